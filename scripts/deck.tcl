@@ -1,0 +1,132 @@
+# Deck text for the loop bench
+namespace eval deck {}
+
+# Bench parts: a clock with 20 ps edges behind 50 ohm and two inverters, and buffered logic levels.
+proc deck::bench_parts {} {
+    return {
+.subckt bench_inverter in out vdd vss
+Np out in vdd vdd pmos_rvt nfin=6 l=20n
+Nn out in vss vss nmos_rvt nfin=6 l=20n
+.ends bench_inverter
+
+.subckt bench_buffer in out vdd vss
+Xfirst in middle vdd vss bench_inverter
+Xsecond middle out vdd vss bench_inverter
+.ends bench_buffer
+
+Vbench vdd_bench 0 {vdd}
+Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
+Rclock clock_source clock_pad 50
+Xclock clock_pad clk vdd_bench 0 bench_buffer
+}
+}
+
+# A logic input: a step at a given time, buffered so that it reaches the block with a real edge.
+proc deck::logic_step {name initial final at} {
+    set from [expr {$initial ? "{vdd}" : "0"}]
+    set to [expr {$final ? "{vdd}" : "0"}]
+    return "V${name}_source ${name}_source 0 pwl(0 $from $at $from [format %.6g [expr {$at + 20e-12}]] $to)\nX${name}_buffer ${name}_source $name vdd_bench 0 bench_buffer\n"
+}
+
+proc deck::logic_level {name level} {
+    return "V$name $name 0 [expr {$level ? "{vdd}" : "0"}]\n"
+}
+
+# The top level with some blocks swapped for stand-ins: models maps a block to the subcircuit and
+# parameters that take its place.
+proc deck::top {root name models} {
+    set handle [open [file join $root circuits dll.sp]]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt dll } $line]} {
+            set line [regsub {^\.subckt dll } $line ".subckt $name "]
+        } elseif {[regexp {^\.ends} $line]} {
+            set line ".ends $name"
+        } elseif {[regexp {^X\S+ .* (\w+)$} $line -> block] && [dict exists $models $block]} {
+            set line "[string range $line 0 end-[string length $block]][dict get $models $block]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc deck::model {models block} {
+    if {[dict exists $models $block]} {return [dict get $models $block]}
+    return $block
+}
+
+# Line sweep: vcdl, buffer, selector and divider as in the loop, vctl from a source, each band in turn.
+proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files} {
+    set text "* ratstrobe line sweep\n.include \"$header\"\n.include \"$netlist\"\n"
+    foreach file $extra_files {append text ".include \"$file\"\n"}
+    append text ".param period=$period vctl_bench=0.4\n"
+    append text [bench_parts]
+    append text "Vdll vdd_dll 0 {vdd}\nVctl vctl 0 {vctl_bench}\nVsel sel 0 0\n"
+    append text "Vband1 band1 0 0\nVband0 band0 0 0\n"
+    append text "Xvcdl vdd_dll 0 clk vctl band1 band0 line [model $models vcdl]\n"
+    append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
+    append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
+    append text "Xdivider vdd_dll 0 clk clk4 [model $models divider]\n"
+    append text "Cline line 0 {cwire}\n"
+    append text ".option rshunt=1e10\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    set index 0
+    foreach band {0 1 2 3} {
+        foreach voltage $voltages {
+            append text "alter Vband1 dc=[expr {($band >> 1) & 1 ? $vdd : 0}]\n"
+            append text "alter Vband0 dc=[expr {$band & 1 ? $vdd : 0}]\n"
+            append text "alterparam vctl_bench=$voltage\nreset\nrun\n"
+            append text "wrdata sweep$index.txt v(clk) v(strobe) v(clkd) v(clk4)\n"
+            incr index
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# The closed loop: standby with vctl preset, exit on a fall of clk, then the loop runs alone.
+proc deck::loop {title header netlist root setup} {
+    dict with setup {}
+    set text "* $title\n.include \"$header\"\n.include \"$netlist\"\n"
+    foreach file $extra_files {append text ".include \"$file\"\n"}
+    append text [top $root $top $models]\n
+    append text ".param period=$period\n"
+    append text [bench_parts]
+    append text "Vdll vdd_dll 0 {vdd}\n"
+    append text "Xdll vdd_dll 0 clk sel reset bias_enable pump_enable preset search band1 band0 trim1 trim0\n+ strobe clk4 early above below $top\n"
+    append text [logic_step reset 1 0 $release]
+    append text [logic_step pump_enable 0 1 $exit]
+    append text [logic_level bias_enable 1]
+    append text [logic_level preset 0]
+    append text [logic_level search 0]
+    append text [logic_level band1 [expr {($band >> 1) & 1}]]
+    append text [logic_level band0 [expr {$band & 1}]]
+    append text [logic_level trim1 [expr {($trim >> 1) & 1}]]
+    append text [logic_level trim0 [expr {$trim & 1}]]
+    append text [modulator $root $code $release]
+    append text ".ic v(xdll.vctl)=$vctl_start $initial\n"
+    append text ".option rshunt=1e10\n.tran $step $stop 0 $step\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append text "meas tran supply_current avg i(Vdll) from=$exit to=$stop\n"
+    append text "print supply_current\n"
+    append text "wrdata edges.txt v(clk) v(xdll.clkd) v(strobe) v(xdll.vctl) v(sel)\n"
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# The modulator in Icarus, clocked by clk4, its sel driven back through two inverters.
+proc deck::modulator {root code release} {
+    set text "Vmodulator_reset modulator_reset_source 0 pwl(0 0 $release 0 [format %.6g [expr {$release + 20e-12}]] {vdd})\n"
+    for {set bit 5} {$bit >= 0} {incr bit -1} {
+        append text "Vcode$bit code$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]\n"
+    }
+    append text "Aclock_in \[clk4 modulator_reset_source code5 code4 code3 code2 code1 code0\] \[d_clk4 d_reset_n d_code5 d_code4 d_code3 d_code2 d_code1 d_code0\] logic_in\n"
+    append text ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)\n"
+    append text "Amodulator \[d_clk4 d_reset_n d_code5 d_code4 d_code3 d_code2 d_code1 d_code0\] \[d_sel d_overflow\] modulator\n"
+    append text ".model modulator d_cosim(simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/sigma_delta_cosim.vvp\"\])\n"
+    append text "Alogic_out \[d_sel d_overflow\] \[sel_logic overflow\] logic_out\n"
+    append text ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)\n"
+    append text "Xsel_buffer sel_logic sel vdd_bench 0 bench_buffer\n"
+    return $text
+}

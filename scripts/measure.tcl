@@ -1,0 +1,160 @@
+# Edge-timing measurements of the loop runs
+namespace eval measure {}
+
+# Read an ngspice wrdata table written with wr_singlescale and wr_vecnames.
+proc measure::read_table {path} {
+    set handle [open $path]
+    set header [gets $handle]
+    set names [lrange $header 1 end]
+    if {[llength $names] == 0 || [lindex $header 0] ne "time"} {
+        close $handle
+        error "$path: no vector names in its first line"
+    }
+    foreach name $names {set column($name) {}}
+    set time {}
+    set row 0
+    while {[gets $handle line] >= 0} {
+        incr row
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != [llength $names] + 1} {
+            close $handle
+            error "$path: line [expr {$row + 1}] has [llength $line] fields, not [expr {[llength $names] + 1}]"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                close $handle
+                error "$path: line [expr {$row + 1}] holds '$value', not a number"
+            }
+        }
+        lappend time [lindex $line 0]
+        foreach name $names value [lrange $line 1 end] {lappend column($name) $value}
+    }
+    close $handle
+    if {[llength $time] < 2} {error "$path: fewer than two time points"}
+    set table [dict create time $time]
+    foreach name $names {dict set table $name $column($name)}
+    return $table
+}
+
+# Times where a waveform crosses a level in one direction, linearly interpolated.
+proc measure::crossings {times values level direction} {
+    if {$direction ni {rise fall}} {error "direction must be rise or fall, not $direction"}
+    if {[llength $times] != [llength $values]} {error "times and values differ in length"}
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$direction eq "rise"} {
+            set crossed [expr {$previous < $level && $value >= $level}]
+        } else {
+            set crossed [expr {$previous > $level && $value <= $level}]
+        }
+        if {$crossed} {
+            lappend found [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {error "mean of no values"}
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc measure::within {times from to} {
+    set kept {}
+    foreach time $times {
+        if {$time >= $from && $time <= $to} {lappend kept $time}
+    }
+    return $kept
+}
+
+# Index of the edge nearest a time, in a sorted list.
+proc measure::nearest {edges time} {
+    set low 0
+    set high [expr {[llength $edges] - 1}]
+    if {$high < 0} {error "no edges"}
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $edges $middle] <= $time} {set low $middle} else {set high $middle}
+    }
+    if {abs([lindex $edges $high] - $time) < abs([lindex $edges $low] - $time)} {return $high}
+    return $low
+}
+
+# Strobe placement error of each strobe edge: the strobe should follow a clock edge by target seconds.
+# Returns pairs {strobe_time error}. An edge whose error exceeds a quarter period has slipped a cycle.
+proc measure::placement_errors {clock_edges strobe_edges target} {
+    set errors {}
+    foreach strobe $strobe_edges {
+        set reference [lindex $clock_edges [nearest $clock_edges [expr {$strobe - $target}]]]
+        lappend errors [list $strobe [expr {$strobe - $target - $reference}]]
+    }
+    return $errors
+}
+
+# Missing, extra or slipped strobe edges against the clock between two times.
+proc measure::count_error {clock_edges strobe_edges target period from to} {
+    set clocks [llength [within $clock_edges [expr {$from - $target}] [expr {$to - $target}]]]
+    set strobes [within $strobe_edges $from $to]
+    set slipped 0
+    foreach pair [placement_errors $clock_edges $strobes $target] {
+        if {abs([lindex $pair 1]) > $period / 4.0} {incr slipped}
+    }
+    return [expr {abs($clocks - [llength $strobes]) + $slipped}]
+}
+
+proc measure::errors_between {errors from to} {
+    set kept {}
+    foreach pair $errors {
+        lassign $pair time error
+        if {$time >= $from && $time <= $to} {lappend kept $error}
+    }
+    return $kept
+}
+
+# +1 when the mean error is smaller in the last window than in the first, -1 when larger, 0 when unchanged.
+proc measure::correction_sign {errors first_window last_window} {
+    set first [expr {abs([mean [errors_between $errors {*}$first_window]])}]
+    set last [expr {abs([mean [errors_between $errors {*}$last_window]])}]
+    if {$last < $first} {return 1}
+    if {$last > $first} {return -1}
+    return 0
+}
+
+# High time over period of each whole cycle between two times, as {least greatest} in percent.
+proc measure::duty_range {rises falls from to} {
+    set rises [within $rises $from $to]
+    set duties {}
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        set fall [lindex $falls [nearest $falls [expr {($rise + $next) / 2.0}]]]
+        if {$fall <= $rise || $fall >= $next} {error "no fall between the rises at $rise and $next"}
+        lappend duties [expr {100.0 * ($fall - $rise) / ($next - $rise)}]
+    }
+    if {[llength $duties] == 0} {error "no whole cycle between $from and $to"}
+    return [list [tcl::mathfunc::min {*}$duties] [tcl::mathfunc::max {*}$duties]]
+}
+
+# Per-cycle decay of the error, from a straight-line fit of log|error| over the cycles given.
+proc measure::decay_per_cycle {errors period} {
+    set points {}
+    foreach pair $errors {
+        lassign $pair time error
+        if {$error == 0.0} continue
+        lappend points [list [expr {$time / $period}] [expr {log(abs($error))}]]
+    }
+    if {[llength $points] < 3} {error "too few cycles to fit a decay"}
+    set count [llength $points]
+    set sum_x 0.0; set sum_y 0.0; set sum_xx 0.0; set sum_xy 0.0
+    foreach point $points {
+        lassign $point x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+        set sum_xx [expr {$sum_xx + $x * $x}]
+        set sum_xy [expr {$sum_xy + $x * $y}]
+    }
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / ($count * $sum_xx - $sum_x * $sum_x)}]
+    return [expr {1.0 - exp($slope)}]
+}

@@ -1,0 +1,155 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+proc clock_edges {count period {start 0.0}} {
+    set edges {}
+    for {set k 0} {$k < $count} {incr k} {lappend edges [expr {$start + $k * $period}]}
+    return $edges
+}
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# crossings
+test crossing-rise {a ramp crosses its middle once, at the interpolated time} {
+    measure::crossings {0 1e-12 2e-12} {0.0 0.2 0.7} 0.35 rise
+} {1.3e-12}
+test crossing-fall-ignored {a rising edge is not a fall} {
+    measure::crossings {0 1e-12 2e-12} {0.0 0.2 0.7} 0.35 fall
+} {}
+test crossing-fall {a falling edge is found} {
+    set times [measure::crossings {0 1e-12 2e-12} {0.7 0.5 0.0} 0.35 fall]
+    close_to [lindex $times 0] 1.3e-12 1e-18
+} 1
+test crossing-bad-direction {an unknown direction fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {direction must be*}
+
+# placement
+test placement-late {a strobe 3 ps late reads +3 ps} {
+    set clocks [clock_edges 10 500e-12]
+    set strobes {}
+    foreach clock [lrange $clocks 0 7] {lappend strobes [expr {$clock + 540e-12 + 3e-12}]}
+    set errors [measure::placement_errors $clocks $strobes 540e-12]
+    close_to [measure::mean [measure::errors_between $errors 0 1]] 3e-12 1e-16
+} 1
+test placement-early {a strobe 6 ps early reads -6 ps, not +6 or -3} {
+    set clocks [clock_edges 10 500e-12]
+    set strobes {}
+    foreach clock [lrange $clocks 0 7] {lappend strobes [expr {$clock + 540e-12 - 6e-12}]}
+    set errors [measure::placement_errors $clocks $strobes 540e-12]
+    close_to [measure::mean [measure::errors_between $errors 0 1]] -6e-12 1e-16
+} 1
+
+# counting
+test count-clean {one strobe a clock gives no count error} {
+    set clocks [clock_edges 40 500e-12]
+    set strobes {}
+    foreach clock [lrange $clocks 0 37] {lappend strobes [expr {$clock + 540e-12}]}
+    measure::count_error $clocks $strobes 540e-12 500e-12 2e-9 15e-9
+} 0
+test count-missing {a missing strobe edge counts one} {
+    set clocks [clock_edges 40 500e-12]
+    set strobes {}
+    foreach clock [lrange $clocks 0 37] {lappend strobes [expr {$clock + 540e-12}]}
+    set strobes [lreplace $strobes 10 10]
+    measure::count_error $clocks $strobes 540e-12 500e-12 2e-9 15e-9
+} 1
+test count-slipped {a strobe a period late on every edge counts as slipped only where it lost its pair} {
+    set clocks [clock_edges 40 500e-12]
+    set strobes {}
+    foreach clock [lrange $clocks 0 37] {lappend strobes [expr {$clock + 540e-12 + 200e-12}]}
+    expr {[measure::count_error $clocks $strobes 540e-12 500e-12 2e-9 15e-9] > 0}
+} 1
+
+# correction sign
+proc decaying {start rate count period} {
+    set errors {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors [list [expr {$k * $period}] [expr {$start * pow(1.0 - $rate, $k)}]]
+    }
+    return $errors
+}
+test sign-decay {a shrinking error corrects} {
+    measure::correction_sign [decaying 20e-12 0.003 200 500e-12] {0 10e-9} {90e-9 100e-9}
+} 1
+test sign-growth {a growing error is the wrong sign} {
+    measure::correction_sign [decaying 20e-12 -0.003 200 500e-12] {0 10e-9} {90e-9 100e-9}
+} -1
+test sign-negative-decay {a shrinking negative error corrects} {
+    measure::correction_sign [decaying -20e-12 0.003 200 500e-12] {0 10e-9} {90e-9 100e-9}
+} 1
+
+# duty
+test duty-known {a 40 % waveform reads 40 %} {
+    set rises [clock_edges 10 500e-12]
+    set falls {}
+    foreach rise $rises {lappend falls [expr {$rise + 200e-12}]}
+    lassign [measure::duty_range $rises $falls 0 5e-9] least greatest
+    list [close_to $least 40.0 1e-9] [close_to $greatest 40.0 1e-9]
+} {1 1}
+test duty-worst-both-orders {the least and greatest duty are found wherever they stand} {
+    set rises [clock_edges 6 500e-12]
+    set first {}; set second {}
+    foreach rise $rises width {230e-12 270e-12 250e-12 250e-12 250e-12 250e-12} {lappend first [expr {$rise + $width}]}
+    foreach rise $rises width {270e-12 230e-12 250e-12 250e-12 250e-12 250e-12} {lappend second [expr {$rise + $width}]}
+    set one [measure::duty_range $rises $first 0 5e-9]
+    set two [measure::duty_range $rises $second 0 5e-9]
+    list [close_to [lindex $one 0] 46.0 1e-9] [close_to [lindex $one 1] 54.0 1e-9] \
+         [close_to [lindex $two 0] 46.0 1e-9] [close_to [lindex $two 1] 54.0 1e-9]
+} {1 1 1 1}
+test duty-no-fall {a missing fall fails} -body {
+    measure::duty_range {0 500e-12 1e-9} {} 0 2e-9
+} -returnCodes error -match glob -result {no edges}
+
+# decay fit
+test decay-known {a known decay rate is recovered} {
+    close_to [measure::decay_per_cycle [decaying 20e-12 0.004 200 500e-12] 500e-12] 0.004 4e-5
+} 1
+test decay-twice {twice the rate reads twice} {
+    close_to [measure::decay_per_cycle [decaying 20e-12 0.008 200 500e-12] 500e-12] 0.008 8e-5
+} 1
+
+# tables
+set folder [makeDirectory measure_tables]
+test table-read {a wrdata table is read by name} {
+    set path [file join $folder good.txt]
+    set handle [open $path w]
+    puts $handle " time v(clk) v(strobe)"
+    puts $handle " 0.0 0.0 0.7"
+    puts $handle " 1e-12 0.7 0.0"
+    close $handle
+    dict get [measure::read_table $path] v(strobe)
+} {0.7 0.0}
+test table-garbled {a table with a word in place of a number fails} -body {
+    set path [file join $folder garbled.txt]
+    set handle [open $path w]
+    puts $handle " time v(clk)"
+    puts $handle " 0.0 0.0"
+    puts $handle " 1e-12 nan-ish"
+    close $handle
+    measure::read_table $path
+} -returnCodes error -match glob -result {*not a number}
+test table-short-line {a table with a missing field fails} -body {
+    set path [file join $folder short.txt]
+    set handle [open $path w]
+    puts $handle " time v(clk) v(strobe)"
+    puts $handle " 0.0 0.0"
+    puts $handle " 1e-12 0.7 0.1"
+    close $handle
+    measure::read_table $path
+} -returnCodes error -match glob -result {*has 2 fields*}
+test table-missing {a missing table fails} -body {
+    measure::read_table [file join $folder absent.txt]
+} -returnCodes error -match glob -result {couldn't open*}
+test mean-empty {the mean of nothing fails} -body {
+    measure::mean {}
+} -returnCodes error -result {mean of no values}
+
+removeDirectory measure_tables
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
