@@ -18,6 +18,7 @@ Vbench vdd_bench 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
 Rclock clock_source clock_pad 50
 Xclock clock_pad clk vdd_bench 0 bench_buffer
+Cclk clk 0 1f
 }
 }
 
@@ -69,7 +70,7 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
     append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
     append text "Xdivider vdd_dll 0 clk clk4 [model $models divider]\n"
-    append text "Cline line 0 {cwire}\n"
+    append text "Cline line 0 {cwire}\nCstrobe strobe 0 10f\n"
     append text ".option rshunt=1e10\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
     set index 0
     foreach band {0 1 2 3} {
@@ -93,7 +94,7 @@ proc deck::loop {title header netlist root setup} {
     append text [top $root $top $models]\n
     append text ".param period=$period\n"
     append text [bench_parts]
-    append text "Vdll vdd_dll 0 {vdd}\n"
+    append text "Vdll vdd_dll 0 {vdd}\nCstrobe strobe 0 10f\n"
     append text "Xdll vdd_dll 0 clk sel reset bias_enable pump_enable preset search band1 band0 trim1 trim0\n+ strobe clk4 early above below $top\n"
     append text [logic_step reset 1 0 $release]
     append text [logic_step pump_enable 0 1 $exit]
@@ -127,6 +128,6 @@ proc deck::modulator {root code release} {
     append text ".model modulator d_cosim(simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/sigma_delta_cosim.vvp\"\])\n"
     append text "Alogic_out \[d_sel d_overflow\] \[sel_logic overflow\] logic_out\n"
     append text ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)\n"
-    append text "Xsel_buffer sel_logic sel vdd_bench 0 bench_buffer\n"
+    append text "Xsel_buffer sel_logic sel vdd_bench 0 bench_buffer\nCsel sel 0 1f\n"
     return $text
 }
