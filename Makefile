@@ -4,7 +4,7 @@ LIMITS := signoff/ratstrobe.limits.toml
 RUN := build/loop/$(CORNER)
 SPICEINIT := build/spice/.spiceinit
 
-.PHONY: all loop behavioural rtl test clean
+.PHONY: all loop behavioural timestep rtl test clean
 
 all: loop
 
@@ -37,6 +37,10 @@ loop: rtl $(SPICEINIT) build/$(CORNER)/header.spice build/$(CORNER)/netlist.spic
 # The same loop with every block replaced by its behavioural stand-in
 behavioural:
 	$(MAKE) loop RUN=build/behavioural/$(CORNER) RATSTROBE_STANDINS="$(BLOCKS)"
+
+# Strobe edges at time steps of 1, 2.5 and 5 ps over the first 20 ns after the standby exit
+timestep:
+	$(MAKE) loop RUN=build/timestep/$(CORNER) RATSTROBE_STUDY=timestep
 
 test: rtl
 	tclsh tests/run.tcl

@@ -19,4 +19,6 @@ Aout [d_selq d_early] [selq early] selector_out
 .model selector_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)
 Bref ref vss V={v(clk,vss) + (v(clkd,vss) - v(clk,vss)) * v(selq,vss) / v(vdd,vss)}
 Bfbk fbk vss V={v(strobe,vss)}
+Bclk_mux clk_mux vss V={v(clk,vss)}
+Bclkd_mux clkd_mux vss V={v(clkd,vss)}
 .ends selector_behavioural

@@ -62,10 +62,10 @@ proc deck::model {models block} {
 proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files} {
     set text "* ratstrobe line sweep\n.include \"$header\"\n.include \"$netlist\"\n"
     foreach file $extra_files {append text ".include \"$file\"\n"}
-    append text ".param period=$period vctl_bench=0.4\n"
+    append text ".param period=$period vctl_bench=0.4 band1_level=0 band0_level=0\n"
     append text [bench_parts]
     append text "Vdll vdd_dll 0 {vdd}\nVctl vctl 0 {vctl_bench}\nVsel sel 0 0\n"
-    append text "Vband1 band1 0 0\nVband0 band0 0 0\n"
+    append text "Vband1 band1 0 {band1_level}\nVband0 band0 0 {band0_level}\n"
     append text "Xvcdl vdd_dll 0 clk vctl band1 band0 line [model $models vcdl]\n"
     append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
     append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
@@ -75,14 +75,31 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     set index 0
     foreach band {0 1 2 3} {
         foreach voltage $voltages {
-            append text "alter Vband1 dc=[expr {($band >> 1) & 1 ? $vdd : 0}]\n"
-            append text "alter Vband0 dc=[expr {$band & 1 ? $vdd : 0}]\n"
+            append text "alterparam band1_level=[expr {($band >> 1) & 1 ? $vdd : 0}]\n"
+            append text "alterparam band0_level=[expr {$band & 1 ? $vdd : 0}]\n"
             append text "alterparam vctl_bench=$voltage\nreset\nrun\n"
-            append text "wrdata sweep$index.txt v(clk) v(strobe) v(clkd) v(clk4)\n"
+            append text "wrdata sweep$index.txt v(clk) v(strobe) v(xselector.clk_mux) v(xselector.clkd_mux) v(clk4)\n"
             incr index
         }
     }
     append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Stand-in line and divider at known settings, behind the transistor buffer, to fit them to the sweep.
+proc deck::standin_fit {header netlist root period currents} {
+    set text "* ratstrobe stand-in fit\n.include \"$header\"\n.include \"$netlist\"\n"
+    foreach block {vcdl divider} {append text ".include \"[file join $root behavioural $block.sp]\"\n"}
+    append text ".param period=$period\n"
+    append text [bench_parts]
+    append text "Vdll vdd_dll 0 {vdd}\n"
+    foreach name {slow fast} current $currents {
+        append text "X${name}_line vdd_dll 0 clk 0 0 0 ${name}_line vcdl_behavioural v1=0 v2=1 i1=$current i2=$current\n"
+        append text "X${name}_buffer vdd_dll 0 ${name}_line ${name}_strobe buffer\nC${name}_strobe ${name}_strobe 0 10f\n"
+    }
+    append text "Xdivider vdd_dll 0 clk clk4 divider_behavioural delay=30p\n"
+    append text ".option rshunt=1e10\n.tran 2e-12 3.2e-9 0 2e-12\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append text "wrdata fit.txt v(clk) v(slow_strobe) v(fast_strobe) v(clk4)\nquit\n.endc\n.end\n"
     return $text
 }
 
@@ -111,23 +128,26 @@ proc deck::loop {title header netlist root setup} {
     append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append text "meas tran supply_current avg i(Vdll) from=$exit to=$stop\n"
     append text "print supply_current\n"
-    append text "wrdata edges.txt v(clk) v(xdll.clkd) v(strobe) v(xdll.vctl) v(sel)\n"
+    append text "wrdata edges.txt v(clk) v(strobe) v(xdll.xselector.clk_mux) v(xdll.xselector.clkd_mux) v(xdll.vctl) v(sel)\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }
 
 # The modulator in Icarus, clocked by clk4, its sel driven back through two inverters.
+# The bridge and logic delays are odd fractions of a picosecond because an XSPICE event that lands on the
+# time grid or on a source breakpoint can stop ngspice with a time step too small.
 proc deck::modulator {root code release} {
     set text "Vmodulator_reset modulator_reset_source 0 pwl(0 0 $release 0 [format %.6g [expr {$release + 20e-12}]] {vdd})\n"
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         append text "Vcode$bit code$bit 0 [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]\n"
     }
-    append text "Aclock_in \[clk4 modulator_reset_source code5 code4 code3 code2 code1 code0\] \[d_clk4 d_reset_n d_code5 d_code4 d_code3 d_code2 d_code1 d_code0\] logic_in\n"
-    append text ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)\n"
+    append text "Alogic_in \[clk4 modulator_reset_source code5 code4 code3 code2 code1 code0\]\n"
+    append text "+ \[d_clk4 d_reset_n d_code5 d_code4 d_code3 d_code2 d_code1 d_code0\] logic_in\n"
+    append text ".model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10.13p fall_delay=10.13p)\n"
     append text "Amodulator \[d_clk4 d_reset_n d_code5 d_code4 d_code3 d_code2 d_code1 d_code0\] \[d_sel d_overflow\] modulator\n"
-    append text ".model modulator d_cosim(simulation=\"ivlng\" sim_args=\[\"$root/build/rtl/sigma_delta_cosim.vvp\"\])\n"
+    append text ".model modulator d_cosim(simulation=\"ivlng\" sim_args=\[\"./modulator.vvp\"\] delay=60.31p)\n"
     append text "Alogic_out \[d_sel d_overflow\] \[sel_logic overflow\] logic_out\n"
-    append text ".model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)\n"
+    append text ".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=20p t_fall=20p)\n"
     append text "Xsel_buffer sel_logic sel vdd_bench 0 bench_buffer\nCsel sel 0 1f\n"
     return $text
 }

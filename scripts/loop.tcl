@@ -22,11 +22,13 @@ set period 500e-12
 set code 32
 set trim 1
 set step [setting RATSTROBE_STEP 2.5e-12]
-set settle_stop [setting RATSTROBE_SETTLE_STOP 1.2e-6]
-set settle_window 200e-9
+set settle_stop [setting RATSTROBE_SETTLE_STOP 1.0e-6]
+set settle_window 150e-9
 set step_run 100e-9
 set error_start 20e-12
-set settle_mode [setting RATSTROBE_SETTLE_MODE transistors]
+# The all-transistor settling run would take about 50 minutes a corner (about 330 devices, 400,000 points of
+# 2.5 ps, 23 us a device and point), against 30 allowed, so it runs with the line and divider fitted.
+set settle_mode [setting RATSTROBE_SETTLE_MODE fitted]
 set sweep_voltages {0.25 0.30 0.35 0.40 0.45 0.50}
 
 # stand-ins for development runs
@@ -43,6 +45,9 @@ set vlow_in [expr {$vdd * 0.27 / 0.70}]
 proc run_ngspice {name text} {
     set run [file join $::folder $name]
     file mkdir $run
+    # ngspice lowers the case of a path in sim_args, so the compiled modulator is linked into the run folder.
+    file delete [file join $run modulator.vvp]
+    file link -symbolic [file join $run modulator.vvp] [file join $::root build rtl sigma_delta_cosim.vvp]
     set handle [open [file join $run deck.sp] w]
     puts $handle $text
     close $handle
@@ -75,38 +80,68 @@ proc interpolate {xs ys x} {
     error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
 }
 
+# Mean delay from a clock rise to the clk4 rise that follows it
+proc divider_delay {clock_rises divided_rises} {
+    set delays {}
+    foreach rise $divided_rises {
+        set before {}
+        foreach clock $clock_rises {
+            if {$clock < $rise} {set before $clock}
+        }
+        if {$before ne ""} {lappend delays [expr {$rise - $before}]}
+    }
+    return [measure::mean $delays]
+}
+
 # line sweep
+set divider_delays {}
 set started [clock seconds]
 set sweep_step 2e-12
-set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 3.2e-9 $sweep_step $models $extra_files]]
+set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 2.4e-9 $sweep_step $models $extra_files]]
 finish_ngspice sweep $pipe
+# A point counts where the line passed the clock with two equal delays in a row. Near the slow end of a band
+# the line cannot pass a 2 GHz clock, and such a point is left out.
 set index 0
 set td_values {}
 foreach band {0 1 2 3} {
+    set voltages($band) {}
     set delays($band) {}
+    set report {}
     foreach voltage $sweep_voltages {
         set table [measure::read_table [file join $folder sweep sweep$index.txt]]
+        incr index
         set time [dict get $table time]
         set clock_rises [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise]
         set strobe_rises [measure::crossings $time [dict get $table v(strobe)] [expr {$vdd / 2}] rise]
-        set delayed_rises [measure::crossings $time [dict get $table v(clkd)] [expr {$vdd / 2}] rise]
-        if {[llength $strobe_rises] < 3 || [llength $clock_rises] < 4} {error "band $band at $voltage V: the line passed too few edges"}
-        lappend delays($band) [expr {([lindex $strobe_rises 1] - [lindex $clock_rises 1] + [lindex $strobe_rises 2] - [lindex $clock_rises 2]) / 2}]
-        lappend td_values [expr {[lindex $delayed_rises 2] - [lindex $clock_rises 2]}]
-        incr index
+        set mux_rises [measure::crossings $time [dict get $table v(xselector.clk_mux)] [expr {$vdd / 2}] rise]
+        set delayed_rises [measure::crossings $time [dict get $table v(xselector.clkd_mux)] [expr {$vdd / 2}] rise]
+        lappend divider_delays [divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] [expr {$vdd / 2}] rise]]
+        lappend td_values [expr {[lindex $delayed_rises 2] - [lindex $mux_rises 2]}]
+        if {[llength $strobe_rises] < 3} {
+            lappend report [format "%.2f V no edges" $voltage]
+            continue
+        }
+        set first [expr {[lindex $strobe_rises 1] - [lindex $clock_rises 1]}]
+        set second [expr {[lindex $strobe_rises 2] - [lindex $clock_rises 2]}]
+        if {abs($first - $second) > 5e-12} {
+            lappend report [format "%.2f V unsteady" $voltage]
+            continue
+        }
+        lappend voltages($band) $voltage
+        lappend delays($band) [expr {($first + $second) / 2}]
+        lappend report [format "%.2f V %.1f ps" $voltage [expr {($first + $second) * 0.5e12}]]
     }
-    puts "line band $band: [join [lmap voltage $sweep_voltages delay $delays($band) {format {%.2f V %.1f ps} $voltage [expr {$delay * 1e12}]}] {, }]"
+    puts "line band $band: [join $report {, }]"
 }
 set td [measure::mean $td_values]
 
-# band and lock point: the band that holds the target farthest inside its acceptance thresholds
+# Band and lock point: the band that holds the target farthest inside its acceptance thresholds
 set target [expr {$period + $code / 64.0 * $td}]
 set best_margin -1
 foreach band {0 1 2 3} {
-    set reversed_voltages [lreverse $sweep_voltages]
-    set reversed_delays [lreverse $delays($band)]
-    if {$target < [lindex $delays($band) end] || $target > [lindex $delays($band) 0]} continue
-    set voltage [interpolate $reversed_delays $reversed_voltages $target]
+    if {[llength $delays($band)] < 2} continue
+    if {$target > [lindex $delays($band) 0] || $target < [lindex $delays($band) end]} continue
+    set voltage [interpolate $delays($band) $voltages($band) $target]
     set margin [expr {min($voltage - $vlow_in, $vhigh_in - $voltage)}]
     if {$margin > $best_margin} {
         set best_margin $margin
@@ -115,8 +150,8 @@ foreach band {0 1 2 3} {
     }
 }
 if {$best_margin <= 0} {error "no band holds [format %.1f [expr {$target * 1e12}]] ps inside its acceptance thresholds"}
-set below [interpolate [lreverse $delays($chosen_band)] [lreverse $sweep_voltages] [expr {$target + 10e-12}]]
-set above [interpolate [lreverse $delays($chosen_band)] [lreverse $sweep_voltages] [expr {$target - 10e-12}]]
+set below [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target + 10e-12}]]
+set above [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target - 10e-12}]]
 set gain [expr {20e-12 / ($above - $below)}]
 set vctl_start [expr {$vctl_lock - $error_start / $gain}]
 puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, preset %.4f V, TD %.1f ps" $chosen_band $vctl_lock [expr {$gain * 1e9}] $vctl_start [expr {$td * 1e12}]]
@@ -128,9 +163,68 @@ set exit_time [expr {8 * $period + $period / 2 + 20e-12}]
 set setup [dict create period $period band $chosen_band trim $trim code $code release $release exit $exit_time \
     vctl_start $vctl_start initial [setting RATSTROBE_INITIAL ""] step $step extra_files $extra_files models $models top dll_loop]
 set step_setup [dict replace $setup stop [expr {$exit_time + $step_run}]]
+
+# Time-step study: the first 20 ns after the exit at three steps, strobe edges compared with the finest.
+if {[setting RATSTROBE_STUDY ""] eq "timestep"} {
+    set steps {1e-12 2.5e-12 5e-12}
+    set pipes {}
+    foreach candidate $steps {
+        set name step_[format %g [expr {$candidate * 1e12}]]ps
+        lappend pipes $name [run_ngspice $name [deck::loop "ratstrobe time-step study" $header $netlist $root \
+            [dict replace $setup stop [expr {$exit_time + 20e-9}] step $candidate]]]
+    }
+    set failed {}
+    foreach {name pipe} $pipes {
+        if {[catch {finish_ngspice $name $pipe} message]} {lappend failed $name; puts "$name: $message"}
+    }
+    set reference {}
+    foreach candidate $steps {
+        set name step_[format %g [expr {$candidate * 1e12}]]ps
+        if {$name in $failed} continue
+        set table [measure::read_table [file join $folder $name edges.txt]]
+        set edges [measure::crossings [dict get $table time] [dict get $table v(strobe)] [expr {$vdd / 2}] rise]
+        if {$reference eq ""} {set reference $edges}
+        set count [expr {min([llength $edges], [llength $reference])}]
+        set differences [lmap edge [lrange $edges 0 $count-1] first [lrange $reference 0 $count-1] {expr {abs($edge - $first)}}]
+        puts [format "%s: %d strobe edges, largest difference from the finest step %.3f ps, mean %.3f ps" $name \
+            [llength $edges] [expr {[tcl::mathfunc::max {*}$differences] * 1e12}] [expr {[measure::mean $differences] * 1e12}]]
+    }
+    exit [expr {[llength $failed] > 0}]
+}
 set settle_setup [dict replace $setup stop $settle_stop]
-if {$settle_mode ne "transistors"} {
-    error "settling mode $settle_mode is not built"
+switch -- $settle_mode {
+    transistors {}
+    fitted {
+        # Stand-in line and divider fitted to the sweep: the line's delay is d0 + k / I in its ramp current.
+        set currents {4e-6 8e-6}
+        set pipe [run_ngspice fit [deck::standin_fit $header $netlist $root $period $currents]]
+        finish_ngspice fit $pipe
+        set table [measure::read_table [file join $folder fit fit.txt]]
+        set time [dict get $table time]
+        set clock_rises [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise]
+        set fitted {}
+        foreach name {slow fast} {
+            set rises [measure::crossings $time [dict get $table v(${name}_strobe)] [expr {$vdd / 2}] rise]
+            lappend fitted [expr {([lindex $rises 1] - [lindex $clock_rises 1] + [lindex $rises 2] - [lindex $clock_rises 2]) / 2}]
+        }
+        lassign $currents slow_current fast_current
+        lassign $fitted slow_delay fast_delay
+        set k [expr {($slow_delay - $fast_delay) / (1.0 / $slow_current - 1.0 / $fast_current)}]
+        set d0 [expr {$slow_delay - $k / $slow_current}]
+        set v1 [expr {$vctl_start - 0.01}]
+        set v2 [expr {$vctl_lock + 0.01}]
+        set i1 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v1] - $d0)}]
+        set i2 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v2] - $d0)}]
+        set divider_offset [expr {[divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] [expr {$vdd / 2}] rise]] - 30e-12}]
+        set divider_fit [expr {[measure::mean $divider_delays] - $divider_offset}]
+        dict set settle_setup models [dict merge $models [dict create \
+            vcdl [format "vcdl_behavioural v1=%.5g v2=%.5g i1=%.5g i2=%.5g" $v1 $v2 $i1 $i2] \
+            divider [format "divider_behavioural delay=%.5g" $divider_fit]]]
+        dict set settle_setup extra_files [lsort -unique [concat $extra_files [lmap block {vcdl divider} {file join $root behavioural $block.sp}]]]
+        puts [format "stand-in fit: line d0 %.1f ps, k %.4g, ramp %.3g A at %.3f V and %.3g A at %.3f V, divider %.1f ps" \
+            [expr {$d0 * 1e12}] $k $i1 $v1 $i2 $v2 [expr {$divider_fit * 1e12}]]
+    }
+    default {error "settling mode $settle_mode is neither transistors nor fitted"}
 }
 set started [clock seconds]
 set step_pipe [run_ngspice step [deck::loop "ratstrobe phase-step run" $header $netlist $root $step_setup]]
@@ -146,7 +240,8 @@ proc loop_edges {name} {
     set level [expr {$::vdd / 2}]
     return [dict create \
         clock [measure::crossings $time [dict get $table v(clk)] $level rise] \
-        delayed [measure::crossings $time [dict get $table v(xdll.clkd)] $level rise] \
+        mux [measure::crossings $time [dict get $table v(xdll.xselector.clk_mux)] $level rise] \
+        delayed [measure::crossings $time [dict get $table v(xdll.xselector.clkd_mux)] $level rise] \
         strobe [measure::crossings $time [dict get $table v(strobe)] $level rise] \
         strobe_falls [measure::crossings $time [dict get $table v(strobe)] $level fall]]
 }
@@ -154,7 +249,7 @@ proc loop_edges {name} {
 # phase-step figures
 set edges [loop_edges step]
 set clock_edges [dict get $edges clock]
-set run_td [measure::mean [lmap clock [lrange $clock_edges 2 end-2] delayed [lrange [dict get $edges delayed] 2 end-2] {expr {$delayed - $clock}}]]
+set run_td [measure::mean [lmap clock [lrange [dict get $edges mux] 2 end-2] delayed [lrange [dict get $edges delayed] 2 end-2] {expr {$delayed - $clock}}]]
 set run_target [expr {$period + $code / 64.0 * $run_td}]
 set errors [measure::placement_errors $clock_edges [dict get $edges strobe] $run_target]
 set stop [dict get $step_setup stop]

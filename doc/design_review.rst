@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification and working
+concrete cases through it by hand and with small bit-level models. Each fault below was shown with a failing
+case, and the plan was changed to fix it. No limit of the specification was eased. A second reading of the plan
+found five more cases, listed after the first eleven.
+
+Where a test is not built yet, the table names its row in ``signoff/pending``, where it stays until the test
+exists and passes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Standby exit released the PFD on the rise of clkd. At tt, 2 GHz, code 63 and a line 20 ps slow, the
+       feedback edge arrives at 98.75 ps, after the release at about 92 ps, so the PFD pairs it with the next
+       reference edge and drives toward a lock one period late.
+     - blocks relock and lock rows
+     - The PFD, selector and modulator run through standby. Only the pump switches open, and exit closes them on a
+       fall of clk. The clkd release is kept for a cold start, where the line is preset below one period.
+     - Loop bench phase-step run through a standby exit at code 32 (``scripts/loop.tcl``, rows
+       ``lock_typical_count`` and ``lock_typical_sign``). The code 63 run at each corner and the model's relock
+       over all codes are pending (``relock-code63-runs``, ``ratstrobe:spec:relock``).
+   * - 2
+     - The modulator's error states ran away at code 0, whose input sits on the quantizer's lower level, and a
+       16-bit state wrapped in 120 cycles after code 63, leaving the strobe TD/2 late.
+     - blocks INL and lock
+     - States cleared on every code change and held clear with sel low at code 0, sized for their peak of 1568
+       code steps (100352 LSB of 1/64 code), saturating with an overflow flag.
+     - ``tests/rtl/sigma_delta_test.sv``: codes 63 to 0, 1 to 63 and back without reset, mean of sel over 8192
+       cycles within 1/128 of code/64, no state beyond its bound. Calibration followed by codes 0, 1, 2 is
+       pending with the logic bench (``ratstrobe:spec:logic_failures``).
+   * - 3
+     - The loss-of-reference watchdog sampled a clk4 toggle in pclk. At clock ratios from one PLL every sample
+       sees the same level, so lor rises with the clock running.
+     - blocks lock in mission mode
+     - Request and acknowledge handshake between pclk and clk4, which cannot alias. lor gates the pump and PFD
+       directly.
+     - Pending with the logic bench (``lor-watchdog``, ``ratstrobe:spec:logic_failures``).
+   * - 4
+     - Pump up/down mismatch acts on pulses as wide as TD in lock. At ss, code 32, 15 % (3 sigma) puts the lock
+       point 6.6 ps off and the end-point INL at 4.2 ps.
+     - blocks static error and INL
+     - One source and one sink conduct all the time and are steered into vctl or a dump node. A slow servo trims
+       the source until the dump node stands at vctl, so balance rests on the same devices.
+     - ``benches/pump.sp`` measures the settled balance. The mismatch bench is pending
+       (``ratstrobe:spec:static_phase_error``).
+   * - 5
+     - A pump current copied from the starving current gives a loop gain that follows device strength and
+       capacitor spread, 2.3:1 between ss and ff against the 2:1 allowed.
+     - blocks bandwidth rows
+     - 2-bit pump trim chosen at calibration from the half-settling time of a code step.
+     - Pending with the model and calibration (``ratstrobe:spec:bandwidth_low``, ``ratstrobe:spec:bandwidth_high``).
+   * - 6
+     - The band budget ignored the capacitor spread and measured span at the rails. The slowest band fell to
+       625 ps at ff against 775.
+     - blocks span and overlap
+     - Span and overlap measured at the tracking thresholds, with MOS band loads.
+     - Pending with the blocks bench (``ratstrobe:spec:span_short``, ``ratstrobe:spec:span_long``,
+       ``ratstrobe:spec:band_overlap``).
+   * - 7
+     - Acceptance and lock used the same thresholds, so a code-63 target a few ps inside vlow was accepted and
+       lock then toggled.
+     - degrades margin
+     - Acceptance on inner thresholds, lock on the tracking thresholds with hysteresis.
+     - The pump's comparators switch between the two sets. The logic case is pending (``calibration``).
+   * - 8
+     - A behavioural-line settling run compares the line gain with itself, and ten cycles remove only 0.44 ps of a
+       20 ps step.
+     - blocks model agreement
+     - An all-transistor run of 100 ns from lock with a 20 ps step, fitted per cycle.
+     - Loop bench phase-step run, whose per-cycle decay fit has a unit test with a known rate and twice that rate
+       (``tests/measure_test.tcl``). The model comparison is pending (``ratstrobe:spec:model_agreement``).
+   * - 9
+     - The correction sign from ten cycles is decided by the modulator pattern 19 to 31 % of the time, and the loop
+       bench's run time was not budgeted.
+     - degrades margin
+     - Count and sign from the 100 ns phase-step run, the time step chosen by a convergence check, run times
+       recorded.
+     - Loop bench phase-step run. ``.ci/run`` prints each run's time from the bench log.
+   * - 10
+     - The kit's DFFHQNx1 takes 69 ps clock-to-output at ss, against 85 ps for flop and AND-OR.
+     - blocks select window
+     - A custom select flop of at most 45 ps at ss.
+     - ``benches/selector.sp``. Row ``select_window`` is pending with the blocks bench.
+   * - 11
+     - A shift of the selector's first edge after a select change moves the mean, which the INL budget left out.
+     - degrades margin
+     - 0.2 ps of the INL budget, measured by the selector bench and used by the model.
+     - ``benches/selector.sp`` prints the shift. Its use in the model is pending (``ratstrobe:spec:inl``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 12
+     - At ss and 2.4 GHz the fastest band must reach 417 ps with about 7 ps to spare at the acceptance
+       threshold, which is 3.5 mV at 2 ns/V. A comparator pair of 16 fins has a 3-sigma offset near 16 mV, so the
+       ``above`` comparator can fire in the fastest band and calibration ends in cal_fail although the line
+       could lock.
+     - blocks span and calibration
+     - Span and overlap are to be measured at the acceptance thresholds moved inward by the comparators' 3-sigma
+       offset from the mismatch seeds, and the bands placed to meet the rows there.
+     - Pending (``review-comparator-offset``), with the blocks and mismatch benches.
+   * - 13
+     - After a long standby, droop can slow the line by more than a period. One reference edge then arrives with
+       UP already set, the pairing slips by one, and exit pulls the line toward two periods, where no band
+       reaches and lock stays low.
+     - blocks relock
+     - At standby exit, if either tracking comparator fires, the sequencer makes a cold start in the kept band.
+     - Pending with the sequencer (``review-long-standby``).
+   * - 14
+     - The gated INL figure came from a balanced nominal pump. A 5 % residual imbalance at ss gives 1.44 ps of
+       INL from the pump alone while every row passes.
+     - blocks INL
+     - The blocks bench is to run the pump's fixed mismatch seeds and take blocks.inl_ps from the worst
+       3-sigma up/down ratio over the control range.
+     - Pending (``review-inl-mismatch``, ``ratstrobe:spec:inl``).
+   * - 15
+     - A few ps of sampler offset or static error moves the trim step's half-settling point, so calibration can
+       pick a trim that puts the bandwidth under 0.5 MHz while the computed rows pass.
+     - blocks bandwidth rows
+     - Time both the 0 to 63 and 63 to 0 steps and use their sum, which cancels the offset to first order, and
+       compute the bandwidth rows with the trim chosen under the measured sampler offset.
+     - Pending with calibration and the model (``review-sampler-offset``).
+   * - 16
+     - A servo that only holds the dump node still leaves it at no set voltage. 0.1 V between dump and vctl
+       moves each source's output node by 0.1 V at every switch, 30 aC a cycle on 0.15 fF, which the loop
+       cancels with 10 ps of phase error.
+     - blocks static error
+     - The servo compares the dump node with vctl and trims the source until they are equal, so the currents
+       balance where they are used and no charge is shared at a switch.
+     - ``benches/pump.sp`` prints dump minus vctl and the charge a cycle with equal up and down pulses.
