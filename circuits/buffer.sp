@@ -1,11 +1,12 @@
 * ratstrobe strobe buffer
 
 .subckt buffer vdd vss in out
-* 2 fins a side: loads the last line stage no more than a line stage does
-Nn1 mid in vss vss nmos_slvt nfin=2 l=20n
-Np1 mid in vdd vdd pmos_slvt nfin=2 l=20n
-* 5 fins a side: drives 10.3 fF with 20 to 80 % edges of about 25 ps
-Nn2 out mid vss vss nmos_slvt nfin=5 l=20n
-Np2 out mid vdd vdd pmos_slvt nfin=5 l=20n
+* 8 fins a side: fanout of about 3.5 into the output stage
+Nn1 mid in vss vss nmos_slvt nfin=8 l=20n
+Np1 mid in vdd vdd pmos_slvt nfin=8 l=20n
+* 28 fins a side: 10.3 fF with 20 to 80 % edges near the clock's, so the dummy path's input stage sees
+* the same slew as the clock's and adds no offset
+Nn2 out mid vss vss nmos_slvt nfin=28 l=20n
+Np2 out mid vdd vdd pmos_slvt nfin=28 l=20n
 C1 mid vss {cwire}
 .ends

@@ -71,7 +71,7 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
     append text "Xdivider vdd_dll 0 clk clk4 [model $models divider]\n"
     append text "Cline line 0 {cwire}\nCstrobe strobe 0 10f\n"
-    append text ".option rshunt=1e10\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append text ".option rshunt=1e9\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
     set index 0
     foreach band {0 1 2 3} {
         foreach voltage $voltages {
@@ -98,7 +98,7 @@ proc deck::standin_fit {header netlist root period currents} {
         append text "X${name}_buffer vdd_dll 0 ${name}_line ${name}_strobe buffer\nC${name}_strobe ${name}_strobe 0 10f\n"
     }
     append text "Xdivider vdd_dll 0 clk clk4 divider_behavioural delay=30p\n"
-    append text ".option rshunt=1e10\n.tran 2e-12 3.2e-9 0 2e-12\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append text ".option rshunt=1e9\n.tran 2e-12 3.2e-9 0 2e-12\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append text "wrdata fit.txt v(clk) v(slow_strobe) v(fast_strobe) v(clk4)\nquit\n.endc\n.end\n"
     return $text
 }
@@ -124,7 +124,7 @@ proc deck::loop {title header netlist root setup} {
     append text [logic_level trim0 [expr {$trim & 1}]]
     append text [modulator $root $code $release]
     append text ".ic v(xdll.vctl)=$vctl_start $initial\n"
-    append text ".option rshunt=1e10\n.tran $step $stop 0 $step\n"
+    append text ".option rshunt=1e9\n.tran $step $stop 0 $step\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append text "meas tran supply_current avg i(Vdll) from=$exit to=$stop\n"
     append text "print supply_current\n"

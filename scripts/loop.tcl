@@ -73,11 +73,16 @@ proc logged_value {log name} {
     return $value
 }
 
-proc interpolate {xs ys x} {
+# Straight-line interpolation in a table, and with extend set, extrapolation from its end segments.
+proc interpolate {xs ys x {extend 0}} {
     foreach x0 [lrange $xs 0 end-1] x1 [lrange $xs 1 end] y0 [lrange $ys 0 end-1] y1 [lrange $ys 1 end] {
         if {($x - $x0) * ($x - $x1) <= 0} {return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]}
     }
-    error "$x lies outside [lindex $xs 0] to [lindex $xs end]"
+    if {!$extend || [llength $xs] < 2} {error "$x lies outside [lindex $xs 0] to [lindex $xs end]"}
+    set near [expr {abs($x - [lindex $xs 0]) < abs($x - [lindex $xs end]) ? {0 1} : {end-1 end}}]
+    lassign [lmap i $near {lindex $xs $i}] x0 x1
+    lassign [lmap i $near {lindex $ys $i}] y0 y1
+    return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
 }
 
 # Mean delay from a clock rise to the clk4 rise that follows it
@@ -97,10 +102,11 @@ proc divider_delay {clock_rises divided_rises} {
 set divider_delays {}
 set started [clock seconds]
 set sweep_step 2e-12
-set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 2.4e-9 $sweep_step $models $extra_files]]
+set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 3.2e-9 $sweep_step $models $extra_files]]
 finish_ngspice sweep $pipe
-# A point counts where the line passed the clock with two equal delays in a row. Near the slow end of a band
-# the line cannot pass a 2 GHz clock, and such a point is left out.
+# A point counts where the line passed the clock with two equal delays in a row, under one and a half periods.
+# Near the slow end of a band the line cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge
+# count then reads a period long, so such a point is left out.
 set index 0
 set td_values {}
 foreach band {0 1 2 3} {
@@ -121,10 +127,15 @@ foreach band {0 1 2 3} {
             lappend report [format "%.2f V no edges" $voltage]
             continue
         }
-        set first [expr {[lindex $strobe_rises 1] - [lindex $clock_rises 1]}]
-        set second [expr {[lindex $strobe_rises 2] - [lindex $clock_rises 2]}]
+        set last [expr {[llength $strobe_rises] - 1}]
+        set first [expr {[lindex $strobe_rises $last-1] - [lindex $clock_rises $last-1]}]
+        set second [expr {[lindex $strobe_rises $last] - [lindex $clock_rises $last]}]
         if {abs($first - $second) > 5e-12} {
             lappend report [format "%.2f V unsteady" $voltage]
+            continue
+        }
+        if {$second > 1.5 * $period} {
+            lappend report [format "%.2f V beyond 1.5 periods" $voltage]
             continue
         }
         lappend voltages($band) $voltage
@@ -213,8 +224,8 @@ switch -- $settle_mode {
         set d0 [expr {$slow_delay - $k / $slow_current}]
         set v1 [expr {$vctl_start - 0.01}]
         set v2 [expr {$vctl_lock + 0.01}]
-        set i1 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v1] - $d0)}]
-        set i2 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v2] - $d0)}]
+        set i1 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v1 1] - $d0)}]
+        set i2 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v2 1] - $d0)}]
         set divider_offset [expr {[divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] [expr {$vdd / 2}] rise]] - 30e-12}]
         set divider_fit [expr {[measure::mean $divider_delays] - $divider_offset}]
         dict set settle_setup models [dict merge $models [dict create \
@@ -273,7 +284,9 @@ set settle_error [measure::mean [measure::errors_between $errors [expr {$settle_
 set drift [expr {[measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window}] [expr {$settle_stop - $settle_window / 2}]]] \
     - [measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window / 2}] $settle_stop]]}]
 
-puts "settling run: $settle_mode, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$error_start * 1e12}]] ps error, mean over the last [format %.0f [expr {$settle_window * 1e9}]] ns"
+set described [dict get {transistors "every block on transistors" fitted "line and divider fitted to their sweeps at this corner, every other block on transistors"} $settle_mode]
+if {[llength [dict keys $models]] > 0} {append described ", stand-ins for [join [dict keys $models] {, }]"}
+puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$error_start * 1e12}]] ps error, mean over the last [format %.0f [expr {$settle_window * 1e9}]] ns"
 puts [format "td_ps = %.3f" [expr {$run_td * 1e12}]]
 puts [format "band = %d" $chosen_band]
 puts [format "lock_vctl = %.4f" $vctl_lock]

@@ -1,0 +1,172 @@
+* ratstrobe pump: steered source and sink with balance servo
+.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
++ vhigh_in vlow_in vctl above below
+
+* Icp = 1 uA x Nb/14 x Nt x 5/9, Nb = 14 11 9 7 legs for band 0 to 3 (B = 2.0 1.57 1.29 1.0)
+* and Nt = 7 9 11 14 legs for trim 0 to 3 (T = 0.78 1.0 1.22 1.56): 5.0 uA at band 0 trim 1,
+* 2.5 uA at band 3 trim 1. Retune B and T by the fins of the A, B and C groups.
+
+* band select, thermometer: A below band 3, B below band 2, C at band 0 through B's switch
+* one fin: static
+Nbi1 band1b band1 vdd vdd pmos_rvt nfin=1 l=20n
+Nbi2 band1b band1 vss vss nmos_rvt nfin=1 l=20n
+Nbi3 band0b band0 vdd vdd pmos_rvt nfin=1 l=20n
+Nbi4 band0b band0 vss vss nmos_rvt nfin=1 l=20n
+* legs as the nbias diode (nfin=2 l=60n, 1 uA): base 7, A 2, B 2, C 3
+Nb0 band_0 nbias vss vss nmos_rvt nfin=14 l=60n
+Nb1 band_a nbias vss vss nmos_rvt nfin=4 l=60n
+Nb2 band_b nbias vss vss nmos_rvt nfin=4 l=60n
+Nb3 band_c nbias vss vss nmos_rvt nfin=6 l=60n
+* switches sized to their legs, so every leg sees the same drain voltage; base always on
+Nb4 pmid vdd band_0 vss nmos_rvt nfin=6 l=20n
+Nb5 pmid band1b band_a vss nmos_rvt nfin=2 l=20n
+Nb6 pmid band0b band_a vss nmos_rvt nfin=2 l=20n
+Nb7 pmid band1b band_b vss nmos_rvt nfin=4 l=20n
+Nb8 band_b band0b band_c vss nmos_rvt nfin=3 l=20n
+* 14 legs, 0.5 to 1 uA a leg
+Nb9 pmid pmid vdd vdd pmos_rvt nfin=28 l=60n
+
+* trim select, thermometer: A from trim 1, B from trim 2, C at trim 3 through B's switch
+* one fin: static
+Nti1 trim1b trim1 vdd vdd pmos_rvt nfin=1 l=20n
+Nti2 trim1b trim1 vss vss nmos_rvt nfin=1 l=20n
+Nti3 trim0b trim0 vdd vdd pmos_rvt nfin=1 l=20n
+Nti4 trim0b trim0 vss vss nmos_rvt nfin=1 l=20n
+* legs as pmid's: base 7, A 2, B 2, C 3, switches sized as in the band stage
+Nt0 trim_0 pmid vdd vdd pmos_rvt nfin=14 l=60n
+Nt1 trim_a pmid vdd vdd pmos_rvt nfin=4 l=60n
+Nt2 trim_b pmid vdd vdd pmos_rvt nfin=4 l=60n
+Nt3 trim_c pmid vdd vdd pmos_rvt nfin=6 l=60n
+Nt4 nsink vss trim_0 vdd pmos_rvt nfin=6 l=20n
+Nt5 nsink trim1b trim_a vdd pmos_rvt nfin=2 l=20n
+Nt6 nsink trim0b trim_a vdd pmos_rvt nfin=2 l=20n
+Nt7 nsink trim1b trim_b vdd pmos_rvt nfin=4 l=20n
+Nt8 trim_b trim0b trim_c vdd pmos_rvt nfin=3 l=20n
+* 9 legs against 5 in the sink
+Nt9 nsink nsink vss vss nmos_rvt nfin=18 l=60n
+
+* sink, 5 legs
+Nk0 sink nsink vss vss nmos_rvt nfin=10 l=60n
+* source, 48 fins: saturated up to vctl = 0.5 V at ss, and a drain small enough to settle in a 40 ps pulse
+Nk1 source pgate vdd vdd pmos_lvt nfin=48 l=60n
+
+* switch drive: equal pass gates in all four paths, so enable adds no skew between up and dn
+* 2 fins: under 1 ps into a 4-fin gate; one-fin keepers hold the pairs open in standby
+Ne0 enableb enable vdd vdd pmos_rvt nfin=1 l=20n
+Ne1 enableb enable vss vss nmos_rvt nfin=1 l=20n
+Ne2 upb enable gate_up vss nmos_rvt nfin=2 l=20n
+Ne3 upb enableb gate_up vdd pmos_rvt nfin=2 l=20n
+Ne4 gate_up enable vdd vdd pmos_rvt nfin=1 l=20n
+Ne5 up enable gate_upd vss nmos_rvt nfin=2 l=20n
+Ne6 up enableb gate_upd vdd pmos_rvt nfin=2 l=20n
+Ne7 gate_upd enableb vss vss nmos_rvt nfin=1 l=20n
+Ne8 dn enable gate_dn vss nmos_rvt nfin=2 l=20n
+Ne9 dn enableb gate_dn vdd pmos_rvt nfin=2 l=20n
+Ne10 gate_dn enableb vss vss nmos_rvt nfin=1 l=20n
+Ne11 dnb enable gate_dnd vss nmos_rvt nfin=2 l=20n
+Ne12 dnb enableb gate_dnd vdd pmos_rvt nfin=2 l=20n
+Ne13 gate_dnd enable vdd vdd pmos_rvt nfin=1 l=20n
+
+* steering pairs, 4 fins: 30 to 40 mV drop at 8 uA, ss
+Ns0 vctl gate_up source vdd pmos_rvt nfin=4 l=20n
+Ns1 dump gate_upd source vdd pmos_rvt nfin=4 l=20n
+Ns2 vctl gate_dn sink vss nmos_rvt nfin=4 l=20n
+Ns3 dump gate_dnd sink vss nmos_rvt nfin=4 l=20n
+* holds the dump within a few mV of vctl through the modulator's pattern
+Cd dump vss {2p*cscale}
+
+* balance servo: a high dump raises pgate and trims the source down
+* 48 fins a side: about 4 mV offset sigma
+Nv0 servo_m dump servo_t vss nmos_rvt nfin=48 l=60n
+Nv1 pgate vctl servo_t vss nmos_rvt nfin=48 l=60n
+* l=100n sets the mirror near pgate, for little systematic offset
+Nv2 servo_m servo_m vdd vdd pmos_rvt nfin=48 l=100n
+Nv3 pgate servo_m vdd vdd pmos_rvt nfin=48 l=100n
+* 0.3 uA tail
+Nv4 servo_t nbias vss vss nmos_rvt nfin=1 l=100n
+* loop crossing 1 to 10 MHz over band, trim and corner, 69 to 81 degrees of margin
+Rz pgate servo {70k*rscale}
+Cs servo vdd {3p*cscale}
+* holds pgate against the source's drain steps at each switch flip
+Cp pgate vdd {150f*cscale}
+
+* loop capacitor
+Cl vctl vss {5p*cscale}
+
+* preset: 128 fins settle 6 pF to 1 % in 5 ns at ss and leak under 1 nA there
+Np0 presetb preset vdd vdd pmos_rvt nfin=2 l=20n
+Np1 presetb preset vss vss nmos_rvt nfin=2 l=20n
+Np2 vctl preset vfast vss nmos_rvt nfin=64 l=20n
+Np3 vctl presetb vfast vdd pmos_rvt nfin=128 l=20n
+
+* threshold select, static: one fin each
+Nh0 searchb search vdd vdd pmos_rvt nfin=1 l=20n
+Nh1 searchb search vss vss nmos_rvt nfin=1 l=20n
+Nh2 high search vhigh vdd pmos_rvt nfin=1 l=20n
+Nh3 high searchb vhigh_in vdd pmos_rvt nfin=1 l=20n
+Nh4 low searchb vlow vss nmos_rvt nfin=1 l=20n
+Nh5 low search vlow_in vss nmos_rvt nfin=1 l=20n
+
+* above: nmos pair for the high common mode, vctl on the diode side, 32 fins a side for 5 mV offset sigma
+Na0 above_m vctl above_t vss nmos_rvt nfin=32 l=60n
+Na1 above_o high above_t vss nmos_rvt nfin=32 l=60n
+Na2 above_m above_m vdd vdd pmos_rvt nfin=32 l=60n
+Na3 above_o above_m vdd vdd pmos_rvt nfin=32 l=60n
+* 0.5 uA tail and second stage: 64 fins carry twice the load's current at its density, for no systematic offset
+Na4 above_t nbias vss vss nmos_rvt nfin=1 l=60n
+Na5 above_s above_o vdd vdd pmos_rvt nfin=64 l=60n
+Na6 above_s nbias vss vss nmos_rvt nfin=1 l=60n
+Na7 above above_s vdd vdd pmos_rvt nfin=1 l=20n
+Na8 above above_s vss vss nmos_rvt nfin=1 l=20n
+
+* below: pmos pair for the low common mode, vctl on the output side
+Nc0 below_m low below_t vdd pmos_rvt nfin=32 l=60n
+Nc1 below_o vctl below_t vdd pmos_rvt nfin=32 l=60n
+Nc2 below_m below_m vss vss nmos_rvt nfin=32 l=60n
+Nc3 below_o below_m vss vss nmos_rvt nfin=32 l=60n
+* 0.25 to 0.5 uA tail and second stage from pmid, matched as above
+Nc4 below_t pmid vdd vdd pmos_rvt nfin=1 l=60n
+Nc5 below_s below_o vss vss nmos_rvt nfin=64 l=60n
+Nc6 below_s pmid vdd vdd pmos_rvt nfin=1 l=60n
+Nc7 below below_s vdd vdd pmos_rvt nfin=1 l=20n
+Nc8 below below_s vss vss nmos_rvt nfin=1 l=20n
+
+C0 band1b vss {cwire}
+C1 band0b vss {cwire}
+C2 band_a vss {cwire}
+C3 band_0 vss {cwire}
+C4 band_b vss {cwire}
+C5 band_c vss {cwire}
+C6 pmid vss {cwire}
+C7 trim1b vss {cwire}
+C8 trim0b vss {cwire}
+C9 trim_a vss {cwire}
+C10 trim_0 vss {cwire}
+C11 trim_b vss {cwire}
+C12 trim_c vss {cwire}
+C13 nsink vss {cwire}
+C14 sink vss {cwire}
+C15 source vss {cwire}
+C16 pgate vss {cwire}
+C17 servo vss {cwire}
+C18 enableb vss {cwire}
+C19 gate_up vss {cwire}
+C20 gate_upd vss {cwire}
+C21 gate_dn vss {cwire}
+C22 gate_dnd vss {cwire}
+C23 dump vss {cwire}
+C24 servo_m vss {cwire}
+C25 servo_t vss {cwire}
+C26 presetb vss {cwire}
+C27 searchb vss {cwire}
+C28 high vss {cwire}
+C29 low vss {cwire}
+C30 above_m vss {cwire}
+C31 above_o vss {cwire}
+C32 above_t vss {cwire}
+C33 above_s vss {cwire}
+C34 below_m vss {cwire}
+C35 below_o vss {cwire}
+C36 below_t vss {cwire}
+C37 below_s vss {cwire}
+.ends pump
