@@ -19,9 +19,51 @@ filters the shaped steps.
        └──► divider ÷4 ──► clk4 ──► logic: sigma-delta modulator (rtl/sigma_delta.sv)
 ```
 
+## Blocks
+
+| Block | File | Function | Devices |
+|---|---|---|---|
+| bias | `circuits/bias.sp` | Beta multiplier with start-up, 1 µA reference (nbias, pbias), comparator thresholds and the preset voltage vfast | 18 |
+| divider | `circuits/divider.sp` | TSPC divide-by-four, a two-stage Johnson counter with no unused state | 26 |
+| selector | `circuits/selector.sp` | TD line, select flop on the fall of clkd, AND-OR mux giving ref, dummy AND-OR giving fbk, early sampler | 94 |
+| pfd | `circuits/pfd.sp` | Three-state PFD with a delayed reset, released on a rise of clkd | 56 |
+| pump | `circuits/pump.sp` | Steered source and sink, balance servo holding the dump node at vctl, band and trim legs, 5 pF, preset switch, two comparators | 81 |
+| vcdl | `circuits/vcdl.sp` | Eight current-starved stages with a fixed and a tuned share of current and MOS band loads | 85 |
+| buffer | `circuits/buffer.sp` | Two inverters driving the 10 fF strobe load | 4 |
+
+Each block has its own bench in `benches/`, run by hand while it was designed. The sign-off benches that are to
+hold the block rows are not built yet. The modulator is `rtl/sigma_delta.sv`, and `doc/notes/` keeps a short note
+on each design failure met on the way.
+
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/ratstrobe.toml` on a clean clone, through the loop
+bench (`doc/loop_bench.md`) at each corner, at 2 GHz and code 32. The phase-step run is all transistors with the
+modulator in Icarus. The settling run has the line and the divider replaced by stand-ins fitted to the line sweep
+of the same corner, with every other block on transistors. All are schematic figures with estimated wire loads,
+since ASAP7 has no analog layout here. No model figure exists yet.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| lock_typical, lock_corners (settled error) | at most 2 ps | 1.087 ps | 1.125 ps | 0.452 ps | settling run |
+| lock_typical_count, lock_corners_count | 0 | 0 | 0 | 0 | phase-step run |
+| lock_typical_sign, lock_corners_sign | 1 | 1 | 1 | 1 | phase-step run |
+| duty_low, duty_high | 45 to 55 % | 47.9 to 48.1 % | 46.6 to 46.8 % | 49.4 to 49.4 % | phase-step run |
+| power_analog | at most 2.5 mW | 0.111 mW | | | phase-step run |
+
+The same runs also give the following figures, which no row holds yet.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| TD at the mux inputs | 80.7 ps | 114.3 ps | 58.8 ps |
+| Band and vctl at lock | band 1 at 0.369 V | band 0 at 0.373 V | band 2 at 0.402 V |
+| Line gain at lock | 2.51 ns/V | 2.34 ns/V | 2.37 ns/V |
+| Phase step, error 0 to 10 ns and 90 to 100 ns after exit | 18.8 to 12.8 ps | 18.6 to 12.0 ps | 19.9 to 13.6 ps |
+| Decay a cycle | 0.00213 | 0.00240 | 0.00214 |
+| Loop bandwidth implied by that decay (a × 2 GHz / 2π) | 0.68 MHz | 0.77 MHz | 0.68 MHz |
+
+Every other row of the specification is open and listed in `signoff/pending`: the blocks, mismatch, logic and
+flow benches, the phase-domain model and the rest of the logic are not built yet.
 
 ## Sign-off
 
@@ -35,9 +77,12 @@ specification not yet met and every part not yet built.
 Set-up, from a clone with the kit under `$PDK_ROOT`:
 
 ```
-make rtl
-signoff run signoff/ratstrobe.toml
+rsync -rl --exclude pending ../shared/lock/ .
+make rtl && signoff run signoff/ratstrobe.toml
 ```
+
+The first command refreshes the project's copy of the locked limits, which signoff compares with the lock. A
+whole sign-off run takes about an hour on eight cores, most of it in the three settling runs.
 
 `make` runs the closed loop at the typical corner as the sign-off bench runs it and prints its figures.
 `make test` runs the project's own tests (the loop bench's measurements in Tcl and the modulator's self-checking

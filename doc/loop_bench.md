@@ -1,0 +1,38 @@
+# Loop bench
+
+The loop bench (`scripts/loop.tcl`) closes the whole loop in ngspice at one corner. signoff runs it as the command
+bench `loop` with every block in its netlist, and `make` runs it by hand at the typical corner. It runs three
+things in turn.
+
+1. **Line sweep.** The line, the buffer, the selector and the divider on transistors, driven by the bench clock at
+   2 GHz, with vctl held at 0.25 to 0.50 V in each band. It gives the line's delay from clk to strobe, TD between
+   the selector's two mux inputs, and the divider's delay. A point counts only where the line passed the clock
+   with two equal delays in a row under one and a half periods.
+2. **Phase-step run.** Every block on transistors and the modulator in Icarus through d_cosim, at code 32. The
+   band is the one that holds T + 32/64 × TD farthest inside its acceptance thresholds. vctl is preset 20 ps slow
+   with the pump switches open (standby). The PFD, selector and modulator run from 1 ns, the pump switches close
+   on a fall of clk at 4.27 ns, and the loop then runs alone for 100 ns.
+3. **Settling run.** The same deck for 1 µs with the line and the divider replaced by stand-ins fitted to the
+   sweep at the same corner. An all-transistor settling run would take about 50 minutes a corner.
+
+Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`.
+
+## Figures
+
+| Figure | Run | Definition |
+|---|---|---|
+| `settle_error_ps` | settling | magnitude of the mean strobe placement error over the last 150 ns |
+| `settle_drift_ps` | settling | mean error of the first half of that window less that of the second half |
+| `count_error` | phase step | strobe rises missing or extra against the clock after the exit, plus those more than a quarter period from their place |
+| `correction_sign` | phase step | 1 where the mean error of the last 10 ns is smaller than that of the first 10 ns after the exit, −1 where larger |
+| `duty_min_pct`, `duty_max_pct` | phase step | least and greatest strobe duty of any whole cycle from 2 periods after the PFD's release, through the exit |
+| `power_mw` | phase step | mean current of the analog top's supply after the exit, times vdd |
+| `step_decay_per_cycle` | phase step | per-cycle decay from a straight-line fit of log of the error after the exit |
+| `td_ps` | phase step | mean delay from the clk mux input to the clkd mux input, rising edges |
+
+The placement error of a strobe rise is its time less the nearest clock rise one period plus 32/64 × TD earlier,
+with TD measured in the same run. Edges are the crossings of vdd/2, interpolated between time points. The tests
+of these measurements are in `tests/measure_test.tcl`.
+
+The error is measured at the strobe port against the clk port. A difference in slew between the two at the
+selector's inputs shifts it directly (see `doc/notes/buffer-strobe-slew.md`).
