@@ -114,32 +114,21 @@ test decay-twice {twice the rate reads twice} {
 
 # tables
 set folder [makeDirectory measure_tables]
-test table-read {a wrdata table is read by name} {
-    set path [file join $folder good.txt]
+proc write_table {name lines} {
+    set path [file join $::folder $name]
     set handle [open $path w]
-    puts $handle " time v(clk) v(strobe)"
-    puts $handle " 0.0 0.0 0.7"
-    puts $handle " 1e-12 0.7 0.0"
+    puts $handle [join $lines \n]
     close $handle
-    dict get [measure::read_table $path] v(strobe)
+    return $path
+}
+test table-read {a wrdata table is read by name} {
+    dict get [measure::read_table [write_table good.txt {{ time v(clk) v(strobe)} { 0.0 0.0 0.7} { 1e-12 0.7 0.0}}]] v(strobe)
 } {0.7 0.0}
 test table-garbled {a table with a word in place of a number fails} -body {
-    set path [file join $folder garbled.txt]
-    set handle [open $path w]
-    puts $handle " time v(clk)"
-    puts $handle " 0.0 0.0"
-    puts $handle " 1e-12 nan-ish"
-    close $handle
-    measure::read_table $path
+    measure::read_table [write_table garbled.txt {{ time v(clk)} { 0.0 0.0} { 1e-12 nan-ish}}]
 } -returnCodes error -match glob -result {*not a number}
 test table-short-line {a table with a missing field fails} -body {
-    set path [file join $folder short.txt]
-    set handle [open $path w]
-    puts $handle " time v(clk) v(strobe)"
-    puts $handle " 0.0 0.0"
-    puts $handle " 1e-12 0.7 0.1"
-    close $handle
-    measure::read_table $path
+    measure::read_table [write_table short.txt {{ time v(clk) v(strobe)} { 0.0 0.0} { 1e-12 0.7 0.1}}]
 } -returnCodes error -match glob -result {*has 2 fields*}
 test table-missing {a missing table fails} -body {
     measure::read_table [file join $folder absent.txt]
