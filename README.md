@@ -19,22 +19,6 @@ filters the shaped steps.
        └──► divider ÷4 ──► clk4 ──► logic: sigma-delta modulator (rtl/sigma_delta.sv)
 ```
 
-## Blocks
-
-| Block | File | Function | Devices |
-|---|---|---|---|
-| bias | `circuits/bias.sp` | Beta multiplier with start-up, 1 µA reference (nbias, pbias), comparator thresholds and the preset voltage vfast | 18 |
-| divider | `circuits/divider.sp` | TSPC divide-by-four, a two-stage Johnson counter with no unused state | 26 |
-| selector | `circuits/selector.sp` | TD line, select flop on the fall of clkd, AND-OR mux giving ref, dummy AND-OR giving fbk, early sampler | 94 |
-| pfd | `circuits/pfd.sp` | Three-state PFD with a delayed reset, released on a rise of clkd | 56 |
-| pump | `circuits/pump.sp` | Steered source and sink, balance servo holding the dump node at vctl, band and trim legs, 5 pF, preset switch, two comparators | 81 |
-| vcdl | `circuits/vcdl.sp` | Eight current-starved stages with a fixed and a tuned share of current and MOS band loads | 85 |
-| buffer | `circuits/buffer.sp` | Two inverters driving the 10 fF strobe load | 4 |
-
-Each block has its own bench in `benches/`, run by hand while it was designed. The sign-off benches that are to
-hold the block rows are not built yet. The modulator is `rtl/sigma_delta.sv`, and `doc/notes/` keeps a short note
-on each design failure met on the way.
-
 ## Results
 
 The figures below come from one run of `signoff run signoff/ratstrobe.toml` on a clean clone, through the loop
@@ -64,6 +48,22 @@ The same runs also give the following figures, which no row holds yet.
 
 Every other row of the specification is open and listed in `signoff/pending`: the blocks, mismatch, logic and
 flow benches, the phase-domain model and the rest of the logic are not built yet.
+
+## Blocks
+
+| Block | File | Function | Devices |
+|---|---|---|---|
+| bias | `circuits/bias.sp` | Beta multiplier with start-up, 1 µA reference (nbias, pbias), comparator thresholds and the preset voltage vfast | 18 |
+| divider | `circuits/divider.sp` | TSPC divide-by-four, a two-stage Johnson counter with no unused state | 26 |
+| selector | `circuits/selector.sp` | TD line, select flop on the fall of clkd, AND-OR mux giving ref, dummy AND-OR giving fbk, early sampler | 94 |
+| pfd | `circuits/pfd.sp` | Three-state PFD with a delayed reset, released on a rise of clkd | 56 |
+| pump | `circuits/pump.sp` | Steered source and sink, balance servo holding the dump node at vctl, band and trim legs, 5 pF, preset switch, two comparators | 81 |
+| vcdl | `circuits/vcdl.sp` | Eight current-starved stages with a fixed and a tuned share of current and MOS band loads | 85 |
+| buffer | `circuits/buffer.sp` | Two inverters driving the 10 fF strobe load | 4 |
+
+Each block has its own bench in `benches/`, run by hand while it was designed. The sign-off benches that are to
+hold the block rows are not built yet. The modulator is `rtl/sigma_delta.sv`, and `doc/notes/` keeps a short note
+on each design failure met on the way.
 
 ## Sign-off
 
