@@ -1,4 +1,4 @@
-# ratstrobe loop bench: line sweep, all-transistor phase-step run, settling run
+# ratstrobe loop bench
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here deck.tcl]
