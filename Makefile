@@ -1,12 +1,12 @@
 CORNER ?= tt
-BLOCKS := bias divider selector pfd pump vcdl buffer
-LIMITS := signoff/ratstrobe.limits.toml
-RUN := build/loop/$(CORNER)
-SPICEINIT := build/spice/.spiceinit
+CONFIG := signoff/ratstrobe.toml
+PYTHON := .venv/bin/python
+SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/make/$@-$(CORNER)
 
-.PHONY: all loop behavioural timestep rtl test clean
+.PHONY: all rtl venv test loop behavioural timestep clean
 
-all: loop
+all: rtl venv
+	$(call SIM,loop)
 
 rtl: build/rtl/sigma_delta_cosim.vvp
 
@@ -14,35 +14,26 @@ build/rtl/sigma_delta_cosim.vvp: rtl/sigma_delta_cosim.sv rtl/sigma_delta.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-$(SPICEINIT):
-	mkdir -p $(@D)
-	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi %s\n' \
-		"$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > $@
+venv: .venv/installed
 
-build/$(CORNER)/header.spice: $(LIMITS) scripts/header.tcl
-	mkdir -p $(@D)
-	tclsh scripts/header.tcl $(LIMITS) $(CORNER) $@ > build/$(CORNER)/corner.sh
+.venv/installed: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
-build/$(CORNER)/netlist.spice: $(wildcard $(BLOCKS:%=circuits/%.sp))
-	mkdir -p $(@D)
-	cat $^ > $@
+# One bench at one corner, as sign-off runs it
+loop: rtl venv
+	$(call SIM,loop)
 
-# The locked loop at one corner, as the signoff bench runs it
-loop: rtl $(SPICEINIT) build/$(CORNER)/header.spice build/$(CORNER)/netlist.spice
-	rm -rf $(RUN) && mkdir -p $(RUN)
-	. build/$(CORNER)/corner.sh && SPICE_USERINIT_DIR=$(CURDIR)/build/spice \
-		SIGNOFF_HEADER=build/$(CORNER)/header.spice SIGNOFF_NETLIST=build/$(CORNER)/netlist.spice \
-		SIGNOFF_DIR=$(RUN) tclsh scripts/loop.tcl
+# The loop with every block replaced by its behavioural stand-in
+behavioural: rtl
+	RATSTROBE_STANDINS="bias divider selector pfd pump vcdl buffer" $(call SIM,loop)
 
-# The same loop with every block replaced by its behavioural stand-in
-behavioural:
-	$(MAKE) loop RUN=build/behavioural/$(CORNER) RATSTROBE_STANDINS="$(BLOCKS)"
+# Strobe edges at largest steps of 1, 2.5, 5 and 10 ps over the first 10 ns after the standby exit
+timestep: rtl
+	RATSTROBE_STUDY=timestep $(call SIM,loop)
 
-# Strobe edges at time steps of 1, 2.5 and 5 ps over the first 20 ns after the standby exit
-timestep:
-	$(MAKE) loop RUN=build/timestep/$(CORNER) RATSTROBE_STUDY=timestep
-
-test: rtl
+test: rtl venv
 	tclsh tests/run.tcl
 
 clean:

@@ -124,7 +124,7 @@ proc deck::loop {title header netlist root setup} {
     append text [logic_level trim0 [expr {$trim & 1}]]
     append text [modulator $root $code $release]
     append text ".ic v(xdll.vctl)=$vctl_start $initial\n"
-    append text ".option rshunt=1e9\n.tran $step $stop 0 $step\n"
+    append text ".option rshunt=1e9 $options\n.tran $step $stop 0 $step\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append text "meas tran supply_current avg i(Vdll) from=$exit to=$stop\n"
     append text "print supply_current\n"

@@ -22,12 +22,17 @@ set period 500e-12
 set code 32
 set trim 1
 set step [setting RATSTROBE_STEP 2.5e-12]
-set settle_stop [setting RATSTROBE_SETTLE_STOP 1.0e-6]
-set settle_window 150e-9
+set settle_stop [setting RATSTROBE_SETTLE_STOP 360e-9]
+set settle_window 100e-9
 set step_run 100e-9
 set error_start 20e-12
-# The all-transistor settling run would take about 50 minutes a corner (about 330 devices, 400,000 points of
-# 2.5 ps, 23 us a device and point), against 30 allowed, so it runs with the line and divider fitted.
+# The settling run starts 5 ps from lock and lasts about one and a half time constants. Its settled error is
+# the asymptote of an exponential fitted to the decay, since running it out to a flat mean would take three
+# times as long (see doc/loop_bench.md).
+set settle_error_start 5e-12
+set settle_fit_from 20e-9
+# The all-transistor settling run would take about 20 minutes a corner even at this length (about 330
+# devices, 144,000 points of 2.5 ps, 23 us a device and point), so it runs with the line and divider fitted.
 set settle_mode [setting RATSTROBE_SETTLE_MODE fitted]
 set sweep_voltages {0.25 0.30 0.35 0.40 0.45 0.50}
 
@@ -165,6 +170,7 @@ set below [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$tar
 set above [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target - 10e-12}]]
 set gain [expr {20e-12 / ($above - $below)}]
 set vctl_start [expr {$vctl_lock - $error_start / $gain}]
+set vctl_settle_start [expr {$vctl_lock - $settle_error_start / $gain}]
 puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, preset %.4f V, TD %.1f ps" $chosen_band $vctl_lock [expr {$gain * 1e9}] $vctl_start [expr {$td * 1e12}]]
 puts "line sweep took [expr {[clock seconds] - $started}] s"
 
@@ -172,25 +178,28 @@ puts "line sweep took [expr {[clock seconds] - $started}] s"
 set release 1.0e-9
 set exit_time [expr {8 * $period + $period / 2 + 20e-12}]
 set setup [dict create period $period band $chosen_band trim $trim code $code release $release exit $exit_time \
-    vctl_start $vctl_start initial [setting RATSTROBE_INITIAL ""] step $step extra_files $extra_files models $models top dll_loop]
+    vctl_start $vctl_start initial [setting RATSTROBE_INITIAL ""] step $step options "" extra_files $extra_files \
+    models $models top dll_loop]
 set step_setup [dict replace $setup stop [expr {$exit_time + $step_run}]]
 
-# Time-step study: the first 20 ns after the exit at three steps, strobe edges compared with the finest.
+# Time-step study: the first 10 ns after the exit at each largest step, and at 5 and 10 ps with a charge
+# tolerance of 1e-16 C, strobe edges compared with the run at 1 ps. One run at a time, so that their
+# times compare. The larger steps are expected to stop with a time step too small at default tolerances.
 if {[setting RATSTROBE_STUDY ""] eq "timestep"} {
-    set steps {1e-12 2.5e-12 5e-12}
-    set pipes {}
-    foreach candidate $steps {
-        set name step_[format %g [expr {$candidate * 1e12}]]ps
-        lappend pipes $name [run_ngspice $name [deck::loop "ratstrobe time-step study" $header $netlist $root \
-            [dict replace $setup stop [expr {$exit_time + 20e-9}] step $candidate]]]
-    }
+    set studies {1e-12 {} 2.5e-12 {} 5e-12 {} 10e-12 {} 5e-12 chgtol=1e-16 10e-12 chgtol=1e-16}
+    set names {}
     set failed {}
-    foreach {name pipe} $pipes {
+    foreach {candidate options} $studies {
+        set name step_[format %g [expr {$candidate * 1e12}]]ps[regsub -all {[=.]} $options _]
+        lappend names $name
+        set began [clock seconds]
+        set pipe [run_ngspice $name [deck::loop "ratstrobe time-step study" $header $netlist $root \
+            [dict replace $setup stop [expr {$exit_time + 10e-9}] step $candidate options $options]]]
         if {[catch {finish_ngspice $name $pipe} message]} {lappend failed $name; puts "$name: $message"}
+        puts "$name took [expr {[clock seconds] - $began}] s"
     }
     set reference {}
-    foreach candidate $steps {
-        set name step_[format %g [expr {$candidate * 1e12}]]ps
+    foreach name $names {
         if {$name in $failed} continue
         set table [measure::read_table [file join $folder $name edges.txt]]
         set edges [measure::crossings [dict get $table time] [dict get $table v(strobe)] [expr {$vdd / 2}] rise]
@@ -200,9 +209,9 @@ if {[setting RATSTROBE_STUDY ""] eq "timestep"} {
         puts [format "%s: %d strobe edges, largest difference from the finest step %.3f ps, mean %.3f ps" $name \
             [llength $edges] [expr {[tcl::mathfunc::max {*}$differences] * 1e12}] [expr {[measure::mean $differences] * 1e12}]]
     }
-    exit [expr {[llength $failed] > 0}]
+    exit [expr {"step_1ps" in $failed || "step_2.5ps" in $failed}]
 }
-set settle_setup [dict replace $setup stop $settle_stop]
+set settle_setup [dict replace $setup stop $settle_stop vctl_start $vctl_settle_start]
 switch -- $settle_mode {
     transistors {}
     fitted {
@@ -222,7 +231,7 @@ switch -- $settle_mode {
         lassign $fitted slow_delay fast_delay
         set k [expr {($slow_delay - $fast_delay) / (1.0 / $slow_current - 1.0 / $fast_current)}]
         set d0 [expr {$slow_delay - $k / $slow_current}]
-        set v1 [expr {$vctl_start - 0.01}]
+        set v1 [expr {min($vctl_start, $vctl_settle_start) - 0.01}]
         set v2 [expr {$vctl_lock + 0.01}]
         set i1 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v1 1] - $d0)}]
         set i2 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v2 1] - $d0)}]
@@ -280,13 +289,16 @@ set decay [measure::decay_per_cycle [lmap pair $errors {
 # settling figures
 set edges [loop_edges settle]
 set errors [measure::placement_errors [dict get $edges clock] [dict get $edges strobe] $run_target]
-set settle_error [measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window}] $settle_stop]]
-set drift [expr {[measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window}] [expr {$settle_stop - $settle_window / 2}]]] \
-    - [measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window / 2}] $settle_stop]]}]
+set window_error [measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window}] $settle_stop]]
+set fitted_errors [lmap pair $errors {
+    if {[lindex $pair 0] < $exit_time + $settle_fit_from} continue
+    set pair
+}]
+lassign [measure::settled_fit $fitted_errors] settle_error settle_amount settle_rate
 
 set described [dict get {transistors "every block on transistors" fitted "line and divider fitted to their sweeps at this corner, every other block on transistors"} $settle_mode]
 if {[llength [dict keys $models]] > 0} {append described ", stand-ins for [join [dict keys $models] {, }]"}
-puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$error_start * 1e12}]] ps error, mean over the last [format %.0f [expr {$settle_window * 1e9}]] ns"
+puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$settle_error_start * 1e12}]] ps error, settled error from an exponential fitted from [format %.0f [expr {$settle_fit_from * 1e9}]] ns after the exit"
 puts [format "td_ps = %.3f" [expr {$run_td * 1e12}]]
 puts [format "band = %d" $chosen_band]
 puts [format "lock_vctl = %.4f" $vctl_lock]
@@ -299,5 +311,8 @@ puts [format "correction_sign = %d" $sign]
 puts [format "duty_min_pct = %.3f" $duty_min]
 puts [format "duty_max_pct = %.3f" $duty_max]
 puts [format "power_mw = %.4f" [expr {-$supply_current * $vdd * 1e3}]]
-puts [format "settle_drift_ps = %.3f" [expr {$drift * 1e12}]]
+puts [format "settle_window_error_ps = %.3f" [expr {$window_error * 1e12}]]
+puts [format "settle_fit_amount_ps = %.3f" [expr {$settle_amount * 1e12}]]
+puts [format "settle_decay_per_cycle = %.6g" [expr {1.0 - exp(-$settle_rate * $period)}]]
+puts [format "settle_time_constants = %.2f" [expr {$settle_rate * ([lindex $fitted_errors end 0] - [lindex $fitted_errors 0 0])}]]
 puts [format "settle_error_ps = %.3f" [expr {abs($settle_error) * 1e12}]]

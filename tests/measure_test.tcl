@@ -112,6 +112,42 @@ test decay-twice {twice the rate reads twice} {
     close_to [measure::decay_per_cycle [decaying 20e-12 0.008 200 500e-12] 500e-12] 0.008 8e-5
 } 1
 
+# settled error
+proc settling {settled amount rate stop {ripple 0.0}} {
+    set errors {}
+    set sign 1
+    for {set time 20e-9} {$time <= $stop} {set time [expr {$time + 500e-12}]} {
+        set sign [expr {-$sign}]
+        lappend errors [list $time [expr {$settled + $amount * exp(-$rate * ($time - 20e-9)) + $sign * $ripple}]]
+    }
+    return $errors
+}
+test settled-known {a known asymptote is recovered from one and a half time constants} {
+    lassign [measure::settled_fit [settling 1.1e-12 4e-12 4.2e6 360e-9]] settled amount rate
+    list [close_to $settled 1.1e-12 0.02e-12] [close_to $amount 4e-12 0.05e-12] [close_to $rate 4.2e6 0.1e6]
+} {1 1 1}
+test settled-twice {twice the rate reads twice, same asymptote} {
+    lassign [measure::settled_fit [settling 1.1e-12 4e-12 8.4e6 360e-9]] settled amount rate
+    list [close_to $settled 1.1e-12 0.02e-12] [close_to $rate 8.4e6 0.2e6]
+} {1 1}
+test settled-sign {an asymptote below zero approached from above keeps its sign} {
+    lassign [measure::settled_fit [settling -0.8e-12 5e-12 4.2e6 360e-9]] settled
+    close_to $settled -0.8e-12 0.02e-12
+} 1
+test settled-ripple {a pattern ripple of 0.5 ps moves the asymptote little} {
+    lassign [measure::settled_fit [settling 0.6e-12 4e-12 4.2e6 360e-9 0.5e-12]] settled
+    close_to $settled 0.6e-12 0.05e-12
+} 1
+test settled-short {a run under one time constant fails} -body {
+    measure::settled_fit [settling 1e-12 4e-12 1e6 360e-9]
+} -returnCodes error -match glob -result {the run covers * time constants, under one}
+test settled-few {too few edges fail} -body {
+    measure::settled_fit {{0 1e-12} {1e-9 1e-12}}
+} -returnCodes error -result {too few edges to fit a settled error}
+test settled-garbled {a garbled pair fails} -body {
+    measure::settled_fit [lreplace [settling 1e-12 4e-12 4.2e6 360e-9] 3 3 {2.1e-8 oops}]
+} -returnCodes error -match glob -result {garbled pair*}
+
 # tables
 set folder [makeDirectory measure_tables]
 proc write_table {name lines} {

@@ -12,8 +12,12 @@ things in turn.
    band is the one that holds T + 32/64 × TD farthest inside its acceptance thresholds. vctl is preset 20 ps slow
    with the pump switches open (standby). The PFD, selector and modulator run from 1 ns, the pump switches close
    on a fall of clk at 4.27 ns, and the loop then runs alone for 100 ns.
-3. **Settling run.** The same deck for 1 µs with the line and the divider replaced by stand-ins fitted to the
-   sweep at the same corner. An all-transistor settling run would take about 50 minutes a corner.
+3. **Settling run.** The same deck for 360 ns with the line and the divider replaced by stand-ins fitted to the
+   sweep at the same corner, started 5 ps from the lock point that the sweep predicts. The loop's time constant is
+   about 240 ns, so the run covers about one and a half of them after the exit. The settled error is the asymptote
+   of an exponential fitted to every strobe edge from 20 ns after the exit, which leaves the decay's tail out of the
+   figure. Running the same deck until a flat mean of the last edges settles within 0.1 ps would take about three
+   times as long (about 50 minutes a corner).
 
 Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`.
 
@@ -21,8 +25,10 @@ Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`
 
 | Figure | Run | Definition |
 |---|---|---|
-| `settle_error_ps` | settling | magnitude of the mean strobe placement error over the last 150 ns |
-| `settle_drift_ps` | settling | mean error of the first half of that window less that of the second half |
+| `settle_error_ps` | settling | magnitude of the settled placement error, the asymptote of the fitted decay |
+| `settle_decay_per_cycle` | settling | per-cycle decay of the same fit |
+| `settle_time_constants` | settling | time constants that the fitted edges cover, at least one or the fit fails |
+| `settle_window_error_ps` | settling | mean placement error over the last 100 ns, still part of the decay |
 | `count_error` | phase step | strobe rises missing or extra against the clock after the exit, plus those more than a quarter period from their place |
 | `correction_sign` | phase step | 1 where the mean error of the last 10 ns is smaller than that of the first 10 ns after the exit, −1 where larger |
 | `duty_min_pct`, `duty_max_pct` | phase step | least and greatest strobe duty of any whole cycle from 2 periods after the PFD's release, through the exit |
