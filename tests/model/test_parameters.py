@@ -1,0 +1,84 @@
+import contextlib
+import io
+import os
+import subprocess
+import sys
+import unittest
+
+from ratstrobe_model import ParameterError, Parameters
+from ratstrobe_model.__main__ import COMMANDS, main
+
+from . import ROOT
+from .support import build_folder, case
+
+GARBLED = os.path.join(ROOT, "tests", "cases", "model_garbled.json")
+
+
+def absent():
+    path = os.path.join(build_folder(), "absent.json")
+    if os.path.exists(path):
+        os.remove(path)
+    return path
+
+
+class Tables(unittest.TestCase):
+    def test_typical_and_linear_tables_load(self):
+        for name in ("typical", "linear"):
+            with self.subTest(name=name):
+                parameters = Parameters.load(os.path.join(ROOT, "tests", "cases", f"model_{name}.json"))
+                self.assertEqual(parameters.corner, "tt")
+                self.assertAlmostEqual(parameters.td, 80.7e-12)
+
+    def test_missing_table_fails(self):
+        path = absent()
+        with self.assertRaises(ParameterError) as caught:
+            Parameters.load(path)
+        self.assertIn("absent.json", str(caught.exception))
+        self.assertIn("cannot read", str(caught.exception))
+
+    def test_garbled_table_fails(self):
+        with self.assertRaises(ParameterError) as caught:
+            Parameters.load(GARBLED)
+        self.assertIn("not JSON", str(caught.exception))
+
+    def assert_names(self, change, *words):
+        with self.assertRaises(ParameterError) as caught:
+            case("typical", change)
+        for word in words:
+            self.assertIn(word, str(caught.exception))
+
+    def test_missing_key_is_named(self):
+        self.assert_names(lambda table: table.pop("capacitance"), "capacitance", "missing")
+        self.assert_names(lambda table: table["thresholds"].pop("vlow_in"), "thresholds.vlow_in", "missing")
+        self.assert_names(lambda table: table["pump"]["up"].pop("2,3"), "pump.up.2,3", "missing")
+        self.assert_names(lambda table: table.pop("pump_ratio_3sigma"), "pump_ratio_3sigma", "missing")
+
+    def test_garbled_key_is_named(self):
+        self.assert_names(lambda table: table.update(td="80.7 ps"), "td", "expected a number")
+        self.assert_names(lambda table: table.update(capacitans=5e-12), "capacitans", "unknown key")
+        self.assert_names(lambda table: table["line"][1]["delay"][2].pop(), "line[1].delay[2]", "entries")
+        self.assert_names(lambda table: table["line"][0]["delay"][0].reverse(), "line[0].delay[0]", "fall")
+        self.assert_names(lambda table: table["noise"].update(reference=-1e-12), "noise.reference")
+        self.assert_names(lambda table: table["thresholds"].update(vhigh=0.2), "thresholds", "order")
+
+
+class Commands(unittest.TestCase):
+    def test_every_figure_fails_on_a_bad_table(self):
+        for path in (absent(), GARBLED):
+            for command in sorted(COMMANDS):
+                with self.subTest(command=command, path=os.path.basename(path)):
+                    out = io.StringIO()
+                    error = io.StringIO()
+                    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(error):
+                        status = main([command, path])
+                    self.assertEqual(status, 2)
+                    self.assertEqual(out.getvalue(), "")
+                    self.assertIn(os.path.basename(path), error.getvalue())
+
+    def test_command_line_exits_non_zero(self):
+        environment = dict(os.environ, PYTHONPATH=os.path.join(ROOT, "model"))
+        result = subprocess.run([sys.executable, "-m", "ratstrobe_model", "inl", GARBLED], env=environment,
+                                capture_output=True, text=True, timeout=60)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertEqual(result.stdout, "")
+        self.assertIn("not JSON", result.stderr)
