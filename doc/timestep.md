@@ -1,19 +1,35 @@
 # Time step of the loop runs
 
-The loop decks run trap integration with a largest step of 2.5 ps. We chose it by running the first 20 ns after
-the standby exit of the phase-step run at 1, 2.5 and 5 ps (`make timestep`) and comparing every strobe edge with
-the run at 1 ps.
+The loop decks run trap integration with a largest step of 2.5 ps and ngspice's default tolerances. We chose
+it with `make timestep`, which runs the first 10 ns after the standby exit of the all-transistor phase-step run
+(every block on transistors, the modulator in Icarus) at several largest steps, one run at a time, and compares
+every strobe edge with the run at 1 ps. The rows below come from `make timestep` at tt and ss on the schematic
+netlists of the first loop, on a machine shared with other runs, so the times compare within a corner only.
 
-| Largest step | Result at tt |
-|---|---|
-| 1 ps | reference, 48 strobe edges |
-| 2.5 ps | 48 edges, mean difference 0.010 ps, largest 0.172 ps |
-| 5 ps | stopped at 1.64 ns with a time step too small |
+| Largest step | Tolerances | tt time | tt mean, largest difference | ss time | ss mean, largest difference |
+|---|---|---|---|---|---|
+| 1 ps | default | 179 s | reference, 28 edges | 140 s | reference, 28 edges |
+| 2.5 ps | default | 92 s | 0.011 ps, 0.178 ps | 98 s | 0.166 ps, 0.177 ps |
+| 5 ps | default | stopped at 2.15 ns | | 42 s | 0.611 ps, 0.677 ps |
+| 10 ps | default | stopped at 0.38 ns | | stopped | |
+| 5 ps | chgtol=1e-16 | 111 s | 0.056 ps, 0.099 ps | 103 s | 0.023 ps, 0.058 ps |
+| 10 ps | chgtol=1e-16 | 110 s | 0.230 ps, 0.362 ps | 149 s | 0.072 ps, 0.174 ps |
 
-The run was made at tt with the transistor bias, divider, selector, PFD, line and buffer and the pump's stand-in,
-before the transistor pump was joined, so it should be repeated with the whole loop and at ss and ff. The loop's
-figures are means over many edges, and 0.01 ps is far below every limit they are held to. 5 ps cannot serve at any
-accuracy, since the kit's inverters alone stop ngspice at that step.
+A larger step buys nothing here. At default tolerances ngspice stops at 5 and 10 ps with a time step too small
+(and exits 0), and where 5 ps runs at ss its edges move by 0.6 ps. A charge tolerance of 1e-16 C mends the stop
+at both steps, but the truncation-error control then holds the step near 2 ps by itself, so those runs take as
+long as the 2.5 ps run or longer. At ss the 2.5 ps run carries an offset of about 0.17 ps on every edge, which
+is small beside the 2 ps of the lock rows and far below the others.
+
+We looked for the cause of the stop in hand runs at tt, 10 ps, on the same deck with the modulator replaced by a
+fixed sel and cut down to one block at a time. The divider, the selector and the line each stopped the same way,
+the bias, the PFD, the pump and the buffer each ran, and so did the bench parts alone. ngspice named a different
+node each time (the bench clock's pad, an inner node of a bench buffer, the pump enable's source, a band driver
+in the line). A damped integration (gear, or trap with xmu below 0.5) stopped earlier, during the first clock
+edge, so the stop is not trap ringing. Only a tighter charge tolerance, which shortens the step, moves it.
+
+The run's cost is therefore cut by its length and its device count, not its step. The settling run is 360 ns
+with the line and divider fitted (see `doc/loop_bench.md`).
 
 Every loop deck also sets `rshunt=1e9`, a 1 Gohm leak from every node to ground. Without a leak ngspice finds no
 operating point for the divider's and the PFD's dynamic nodes at −40 °C, the stand-in loop stopped with a time
