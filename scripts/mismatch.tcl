@@ -4,7 +4,8 @@ namespace eval mismatch {}
 # Gives every transistor of a netlist its own random threshold offset of sigma_1fin / sqrt(nfin). ngspice
 # draws agauss once for each instance as it expands the subcircuits, so the eight stages of the line get
 # eight draws, and `.option seed` fixes them. The sigma is left as the expression given (a parameter name
-# such as {sigma_vt_1fin} serves), so one netlist serves every corner.
+# such as {sigma_vt_1fin} serves), so one netlist serves every corner. ngspice keeps the first seed option it
+# reads, so a deck sets its own `.option seed` before it includes the corner header.
 proc mismatch::offsets {text sigma {subcircuits {}}} {
     set lines {}
     set inside {}
@@ -18,7 +19,12 @@ proc mismatch::offsets {text sigma {subcircuits {}}} {
                   && ([llength $subcircuits] == 0 || $inside in [string tolower $subcircuits])} {
             if {[regexp -nocase {delvtrand} $line]} {error "device already has an offset: $line"}
             if {![regexp -nocase {\mnfin\s*=\s*(\d+)} $line -> fins]} {error "device has no nfin: $line"}
-            append line " delvtrand={agauss(0, $sigma / sqrt($fins), 1)}"
+            set offset " delvtrand={agauss(0, $sigma / sqrt($fins), 1)}"
+            if {[regexp -indices {\s\$\s} $line comment]} {
+                set line "[string range $line 0 [lindex $comment 0]-1]$offset[string range $line [lindex $comment 0] end]"
+            } else {
+                append line $offset
+            }
             incr count
         }
         lappend lines $line

@@ -28,6 +28,10 @@ test offsets-no-fins {a device without nfin fails} -body {
 test offsets-twice {a netlist that already has offsets fails} -body {
     mismatch::offsets [mismatch::offsets $netlist 0.015] 0.015
 } -returnCodes error -match glob -result {device already has an offset*}
+test offsets-side-comment {an offset goes ahead of a side comment, not into it} {
+    set text [mismatch::offsets "N1 a b c d nmos_rvt nfin=4 l=20n \$ 4 fins: drive" 0.015]
+    regexp {l=20n delvtrand=\{agauss\(0, 0.015 / sqrt\(4\), 1\)\} \$ 4 fins: drive$} $text
+} 1
 test offsets-none {a netlist with no transistor fails} -body {
     mismatch::offsets "R1 a b 1k" 0.015
 } -returnCodes error -result {no transistor found for offsets}
