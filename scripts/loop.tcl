@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here deck.tcl]
+source [file join $here ngspice.tcl]
 
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
@@ -46,36 +47,13 @@ foreach block [setting RATSTROBE_STANDINS ""] {
 set vhigh_in [expr {$vdd * 0.48 / 0.70}]
 set vlow_in [expr {$vdd * 0.27 / 0.70}]
 
-# ngspice in its own folder, log checked since ASAP7 aborts with exit code 0
+# ngspice lowers the case of a path in sim_args, so the compiled modulator is linked into the run folder.
 proc run_ngspice {name text} {
-    set run [file join $::folder $name]
-    file mkdir $run
-    # ngspice lowers the case of a path in sim_args, so the compiled modulator is linked into the run folder.
-    file delete [file join $run modulator.vvp]
-    file link -symbolic [file join $run modulator.vvp] [file join $::root build rtl sigma_delta_cosim.vvp]
-    set handle [open [file join $run deck.sp] w]
-    puts $handle $text
-    close $handle
-    return [open "|sh -c {cd '$run' && exec ngspice -b deck.sp > run.log 2>&1}" r]
+    return [ngspice::run $::folder $name $text [list modulator.vvp [file join $::root build rtl sigma_delta_cosim.vvp]]]
 }
 
 proc finish_ngspice {name pipe} {
-    set run [file join $::folder $name]
-    if {[catch {close $pipe} message]} {error "ngspice run $name failed: $message; see $run/run.log"}
-    set handle [open [file join $run run.log]]
-    set log [read $handle]
-    close $handle
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal|FATAL)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
-        if {[regexp -- $pattern $log line]} {error "ngspice run $name stopped ($line); see $run/run.log"}
-    }
-    return $log
-}
-
-proc logged_value {log name} {
-    if {![regexp -line -- "^$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
-        error "no value of $name in the log"
-    }
-    return $value
+    return [ngspice::finish $::folder $name $pipe]
 }
 
 # Straight-line interpolation in a table, and with extend set, extrapolation from its end segments.
@@ -280,7 +258,7 @@ set sign [measure::correction_sign $errors $first_window $last_window]
 set start_error [measure::mean [measure::errors_between $errors {*}$first_window]]
 set end_error [measure::mean [measure::errors_between $errors {*}$last_window]]
 lassign [measure::duty_range [dict get $edges strobe] [dict get $edges strobe_falls] [expr {$release + 2 * $period}] $stop] duty_min duty_max
-set supply_current [logged_value $step_log supply_current]
+set supply_current [ngspice::logged_value $step_log supply_current]
 set decay [measure::decay_per_cycle [lmap pair $errors {
     if {[lindex $pair 0] < $exit_time} continue
     list [lindex $pair 0] [lindex $pair 1]
