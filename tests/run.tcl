@@ -6,6 +6,7 @@ file mkdir build/tests
 set suites {
     measure {tclsh tests/measure_test.tcl}
     blocks {tclsh tests/blocks_test.tcl}
+    noise {tclsh tests/noise_test.tcl}
     mismatch {tclsh tests/mismatch_test.tcl}
     mismatch_bench {tclsh tests/mismatch_bench_test.tcl}
     model {.venv/bin/python -m unittest discover -s tests/model -t .}
