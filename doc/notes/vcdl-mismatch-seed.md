@@ -1,0 +1,8 @@
+# vcdl: every mismatch seed gave the same draw
+
+The first duty run over seeds of the line placed `.option seed=N` after the corner header, which already
+carries `.option seed=1`. Twelve seeds at ss, 1.6 GHz then gave the same duty to ten digits. On a two-device
+deck, a second `.option seed` line changed nothing, and the draw followed whichever seed line came first.
+
+The mismatch driver (`benches/vcdl_mismatch.tcl`) now drops the header's seed line and puts its own at the
+top of each deck. The same twelve seeds then gave twelve different duties.
