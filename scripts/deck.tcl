@@ -64,11 +64,10 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     foreach file $extra_files {append text ".include \"$file\"\n"}
     append text ".param period=$period vctl_bench=0.4 band1_level=0 band0_level=0\n"
     append text [bench_parts]
-    append text "Vdll vdd_dll 0 {vdd}\nVctl vctl 0 {vctl_bench}\nVsel sel 0 0\nVbias_enable bias_enable 0 {vdd}\n"
+    append text "Vdll vdd_dll 0 {vdd}\nVctl vctl 0 {vctl_bench}\nVsel sel 0 0\n"
     append text "Vband1 band1 0 {band1_level}\nVband0 band0 0 {band0_level}\n"
-    append text "Xbias vdd_dll 0 bias_enable nbias pbias vfast vhigh vlow vhigh_in vlow_in [model $models bias]\n"
-    append text "Xvcdl vdd_dll 0 clk vctl nbias band1 band0 line [model $models vcdl]\n"
-    append text "Xbuffer vdd_dll 0 line nbias strobe [model $models buffer]\n"
+    append text "Xvcdl vdd_dll 0 clk vctl band1 band0 line [model $models vcdl]\n"
+    append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
     append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
     append text "Xdivider vdd_dll 0 clk clk4 [model $models divider]\n"
     append text "Cline line 0 {cwire}\nCstrobe strobe 0 10f\n"
@@ -93,11 +92,10 @@ proc deck::standin_fit {header netlist root period currents} {
     foreach block {vcdl divider} {append text ".include \"[file join $root behavioural $block.sp]\"\n"}
     append text ".param period=$period\n"
     append text [bench_parts]
-    append text "Vdll vdd_dll 0 {vdd}\nVbias_enable bias_enable 0 {vdd}\n"
-    append text "Xbias vdd_dll 0 bias_enable nbias pbias vfast vhigh vlow vhigh_in vlow_in bias\n"
+    append text "Vdll vdd_dll 0 {vdd}\n"
     foreach name {slow fast} current $currents {
-        append text "X${name}_line vdd_dll 0 clk 0 0 0 0 ${name}_line vcdl_behavioural v1=0 v2=1 i1=$current i2=$current\n"
-        append text "X${name}_buffer vdd_dll 0 ${name}_line nbias ${name}_strobe buffer\nC${name}_strobe ${name}_strobe 0 10f\n"
+        append text "X${name}_line vdd_dll 0 clk 0 0 0 ${name}_line vcdl_behavioural v1=0 v2=1 i1=$current i2=$current\n"
+        append text "X${name}_buffer vdd_dll 0 ${name}_line ${name}_strobe buffer\nC${name}_strobe ${name}_strobe 0 10f\n"
     }
     append text "Xdivider vdd_dll 0 clk clk4 divider_behavioural delay=30p\n"
     append text ".option rshunt=1e9\n.tran 2e-12 3.2e-9 0 2e-12\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
