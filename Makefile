@@ -3,10 +3,11 @@ CONFIG := signoff/ratstrobe.toml
 PYTHON := .venv/bin/python
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/make/$@-$(CORNER)
 
-.PHONY: all rtl venv test loop behavioural timestep clean
+.PHONY: all rtl venv test blocks mismatch loop logic behavioural timestep clean
 
+# The blocks bench at one corner, with the model's figures from its table
 all: rtl venv
-	$(call SIM,loop)
+	$(call SIM,blocks)
 
 rtl: build/rtl/sigma_delta_cosim.vvp
 
@@ -22,8 +23,8 @@ venv: .venv/installed
 	touch $@
 
 # One bench at one corner, as sign-off runs it
-loop: rtl venv
-	$(call SIM,loop)
+blocks mismatch loop logic: rtl venv
+	$(call SIM,$@)
 
 # The loop with every block replaced by its behavioural stand-in
 behavioural: rtl
