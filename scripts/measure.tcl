@@ -229,3 +229,21 @@ proc measure::settled_solve {times values start rate} {
     }
     return [list $settled $amount $residual]
 }
+
+# Width of the shorter pulse of each up and down pair, which in lock is the PFD's reset delay. Each up pulse
+# is paired with the down pulse that rises nearest to it, within half a period.
+proc measure::shorter_pulses {up_rises up_falls down_rises down_falls period} {
+    set widths {}
+    foreach rise $up_rises {
+        set up_fall [lindex $up_falls [nearest $up_falls [expr {$rise + $period / 4.0}]]]
+        if {$up_fall <= $rise} continue
+        if {[llength $down_rises] == 0} break
+        set down_rise [lindex $down_rises [nearest $down_rises $rise]]
+        if {abs($down_rise - $rise) > $period / 2.0} continue
+        set down_fall [lindex $down_falls [nearest $down_falls [expr {$down_rise + $period / 4.0}]]]
+        if {$down_fall <= $down_rise} continue
+        lappend widths [expr {min($up_fall - $rise, $down_fall - $down_rise)}]
+    }
+    if {[llength $widths] == 0} {error "no up and down pulses pair up"}
+    return $widths
+}

@@ -148,6 +148,30 @@ test settled-garbled {a garbled pair fails} -body {
     measure::settled_fit [lreplace [settling 1e-12 4e-12 4.2e6 360e-9] 3 3 {2.1e-8 oops}]
 } -returnCodes error -match glob -result {garbled pair*}
 
+# reset delay
+proc pulses {count period start width} {
+    set rises {}; set falls {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend rises [expr {$start + $k * $period}]
+        lappend falls [expr {$start + $k * $period + $width}]
+    }
+    return [list $rises $falls]
+}
+test pulses-up-first {up 20 ps ahead of down: the shorter pulse is down's 22 ps, not up's 42 ps} {
+    lassign [pulses 6 500e-12 100e-12 42e-12] up_rises up_falls
+    lassign [pulses 6 500e-12 120e-12 22e-12] down_rises down_falls
+    close_to [measure::mean [measure::shorter_pulses $up_rises $up_falls $down_rises $down_falls 500e-12]] 22e-12 1e-16
+} 1
+test pulses-down-first {down ahead of up: the shorter is up's} {
+    lassign [pulses 6 500e-12 130e-12 21e-12] up_rises up_falls
+    lassign [pulses 6 500e-12 100e-12 51e-12] down_rises down_falls
+    close_to [measure::mean [measure::shorter_pulses $up_rises $up_falls $down_rises $down_falls 500e-12]] 21e-12 1e-16
+} 1
+test pulses-none {no down pulse anywhere near fails} -body {
+    lassign [pulses 4 500e-12 100e-12 22e-12] up_rises up_falls
+    measure::shorter_pulses $up_rises $up_falls {5e-9} {5.02e-9} 500e-12
+} -returnCodes error -result {no up and down pulses pair up}
+
 # tables
 set folder [makeDirectory measure_tables]
 proc write_table {name lines} {
