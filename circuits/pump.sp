@@ -67,24 +67,28 @@ Ne11 dnb enable gate_dnd vss nmos_rvt nfin=2 l=20n
 Ne12 dnb enableb gate_dnd vdd pmos_rvt nfin=2 l=20n
 Ne13 gate_dnd enable vdd vdd pmos_rvt nfin=1 l=20n
 
-* steering pairs, 4 fins: 30 to 40 mV drop at 8 uA, ss
-Ns0 vctl gate_up source vdd pmos_rvt nfin=4 l=20n
-Ns1 dump gate_upd source vdd pmos_rvt nfin=4 l=20n
-Ns2 vctl gate_dn sink vss nmos_rvt nfin=4 l=20n
-Ns3 dump gate_dnd sink vss nmos_rvt nfin=4 l=20n
+* steering pairs, 4 fins
+* LVT keeps each pair near triode at its end of the vctl range. An RVT pair ran as a cascode there, so the
+* source or sink node jumped by the pair's threshold mismatch at each flip, a fixed charge each cycle.
+Ns0 vctl gate_up source vdd pmos_lvt nfin=4 l=20n
+Ns1 dump gate_upd source vdd pmos_lvt nfin=4 l=20n
+Ns2 vctl gate_dn sink vss nmos_lvt nfin=4 l=20n
+Ns3 dump gate_dnd sink vss nmos_lvt nfin=4 l=20n
 * holds the dump within a few mV of vctl through the modulator's pattern
 Cd dump vss {2p*cscale}
 
 * balance servo: a high dump raises pgate and trims the source down
-* 48 fins a side: about 4 mV offset sigma
-Nv0 servo_m dump servo_t vss nmos_rvt nfin=48 l=60n
-Nv1 pgate vctl servo_t vss nmos_rvt nfin=48 l=60n
-* l=100n sets the mirror near pgate, for little systematic offset
-Nv2 servo_m servo_m vdd vdd pmos_rvt nfin=48 l=100n
-Nv3 pgate servo_m vdd vdd pmos_rvt nfin=48 l=100n
+* 192 fins a side: about 2 mV offset sigma
+* The source and sink nodes follow the dump between pulses and vctl during them, so the servo's offset
+* moves their charge into vctl every cycle.
+Nv0 servo_m dump servo_t vss nmos_rvt nfin=192 l=60n
+Nv1 pgate vctl servo_t vss nmos_rvt nfin=192 l=60n
+* l=100n and the degeneration at the end set the mirror near pgate, for little systematic offset
+Nv2 servo_m servo_m mirror_source vdd pmos_rvt nfin=192 l=100n
+Nv3 pgate servo_m copy_source vdd pmos_rvt nfin=192 l=100n
 * 0.3 uA tail
 Nv4 servo_t nbias vss vss nmos_rvt nfin=1 l=100n
-* loop crossing 1 to 10 MHz over band, trim and corner, 69 to 81 degrees of margin
+* loop crossing 1 to 10 MHz, 69 to 81 degrees of margin over band, trim and corner with 48-fin servo devices
 Rz pgate servo {70k*rscale}
 Cs servo vdd {3p*cscale}
 * holds pgate against the source's drain steps at each switch flip
@@ -169,4 +173,11 @@ C34 below_m vss {cwire}
 C35 below_o vss {cwire}
 C36 below_t vss {cwire}
 C37 below_s vss {cwire}
+* mirror degeneration, last in the list: placed beside the mirror, it left the mismatch bench's operating
+* point without a solution for one seed at tt
+* 50 mV at 0.15 uA: brings the wide mirror's diode back down to pgate and cuts its offset share
+Rmirror vdd mirror_source {330k*rscale}
+Rcopy vdd copy_source {330k*rscale}
+C38 mirror_source vss {cwire}
+C39 copy_source vss {cwire}
 .ends pump

@@ -101,33 +101,36 @@ orders, and tables, sweeps and logs that are missing, short or hold a word.
 
 ## Results
 
-The figures below come from one run of the bench at each corner through `signoff sim` with a configuration
-that held this bench alone, on the schematics with estimated wire loads (there is no layout). The bias in that
-run was a revision of 36 transistors that had not been committed yet. Every figure is a transistor figure.
+The figures below come from runs of the bench at each corner through `signoff sim` with a configuration that
+held this bench alone, on the schematics with estimated wire loads (there is no layout). The bias in those runs
+was a revision of 36 transistors that had not been committed yet. Every figure is a transistor figure. The
+first column is the pump before the change described in the pump's note on static phase error, the second is
+the present pump, with LVT steering switches and a 192-fin balance servo whose mirror has a resistor under
+each source.
 
-| Corner | `static_phase_error_ps` | Worst case | Row, at most 6 ps |
-|---|---|---|---|
-| tt | 11.116 | code 32, low | missed |
-| ss | 7.944 | code 63, low | missed |
-| ff | 14.511 | code 32, low | missed |
+| Corner | `static_phase_error_ps` before | `static_phase_error_ps` now | Worst case now | Row, at most 6 ps |
+|---|---|---|---|---|
+| tt | 11.116 | 6.739 | code 0, high | missed |
+| ss | 7.944 | 5.788 | code 0, high | met |
+| ff | 14.511 | 11.748 | code 0, middle | missed |
 
-Mean and sigma of the lock error at code 32, in ps:
+Mean and sigma of the lock error at code 32 with the present pump, in ps:
 
 | Corner | Low | Middle | High |
 |---|---|---|---|
-| tt | 1.014 ± 3.367 | 0.343 ± 1.766 | −0.676 ± 2.605 |
-| ss | 1.508 ± 2.119 | 1.113 ± 1.484 | 0.729 ± 1.943 |
-| ff | 0.424 ± 4.696 | −0.330 ± 2.106 | −1.126 ± 3.285 |
+| tt | −0.423 ± 1.849 | −1.034 ± 1.169 | −0.747 ± 1.778 |
+| ss | 0.385 ± 1.337 | −0.460 ± 1.148 | −0.182 ± 1.742 |
+| ff | 0.939 ± 2.774 | −2.761 ± 2.544 | −2.070 ± 2.633 |
 
-Up/down ratio, mean and three sigma:
+Up/down ratio with the present pump, mean and three sigma:
 
 | Corner | Low | Middle | High | `updown_error_pct` |
 |---|---|---|---|---|
-| tt | 1.0348, 0.1203 | 1.0029, 0.0175 | 0.9769, 0.0409 | 15.51 |
-| ss | 1.0210, 0.0354 | 0.9862, 0.0108 | 0.9713, 0.0254 | 5.65 |
-| ff | 1.0582, 0.2669 | 1.0060, 0.0307 | 0.9900, 0.1134 | 32.51 |
+| tt | 1.0289, 0.0276 | 1.0019, 0.0117 | 0.9788, 0.0313 | 5.65 |
+| ss | 1.0020, 0.0182 | 0.9853, 0.0099 | 0.9782, 0.0225 | 4.43 |
+| ff | 1.0148, 0.1796 | 0.9711, 0.0608 | 0.9985, 0.0946 | 19.43 |
 
-Comparator offsets at the tracking thresholds, in mV:
+Comparator offsets at the tracking thresholds, in mV, the same before and after:
 
 | Corner | above mean, sigma, \|mean\| + 3 sigma | below mean, sigma, \|mean\| + 3 sigma |
 |---|---|---|
@@ -135,14 +138,33 @@ Comparator offsets at the tracking thresholds, in mV:
 | ss | −0.592, 5.820, 18.054 | 0.188, 4.366, 13.287 |
 | ff | −0.655, 5.447, 16.997 | −0.070, 4.450, 13.419 |
 
-The low control point is the worst at every corner. The pump's current itself spreads widely over the seeds.
-The up charge of the TD/2 cycle at the middle point runs from 49 to 175 aC at tt, 96 to 243 aC at ss and
-32 to 153 aC at ff. Seeds 9, 14 and 18 carry the least current and give the largest errors. At tt their nbias
-is 0.318, 0.313 and 0.314 V against 0.349 V at seed 10, and the sink carries 1.1 to 1.3 µA against 4.2 µA.
+The lock error of a seed is nearly the same at all three codes, so it is a fixed charge each cycle divided by
+the pump current. That current spreads widely over the seeds. Before the change, the up charge of the TD/2 cycle
+at the middle point ran from 49 to 175 aC at tt, 96 to 243 aC at ss and 32 to 153 aC at ff. At tt, seeds 9, 14
+and 18 had nbias at 0.318, 0.313 and 0.314 V against 0.349 V at seed 10, and the sink carried 1.1 to 1.3 µA
+against 4.2 µA.
+
+### Check against long runs
+
+Long runs of the lock pattern at tt, on the pump before the change, checked the bench's reading. They used this
+bench's deck procedures, netlist and seeds with a 1 ps step and 48 cycles, sel low for four cycles and high for
+four as at code 32, and the feedback at a fixed offset. Two offsets 6 ps apart gave the mean charge a pattern
+on each side of zero, and the lock point is where the line between them crosses zero.
+
+| Case, low point, code 32 | Long runs | Bench, 2.5 ps step | Bench, 1 ps step |
+|---|---|---|---|
+| no offsets | 0.92 ps | 1.19 ps | 0.96 ps |
+| seed 9 | 7.73 ps | 8.54 ps | 7.93 ps |
+| seed 14 | −7.49 ps | −6.79 ps | −7.04 ps |
+
+The bench reads these lock points within 0.8 ps. The charge a pattern drifted by at most 0.3 aC from one pattern
+to the next, about 0.02 ps, as the servo moved from its DC balance. The long runs were made once by hand with
+scratch decks and are not part of the bench.
 
 ### Time step
 
-The decks of seeds 9 and 14 at tt were run again with a largest step of 1 ps.
+The decks of seeds 9 and 14 at tt, with the pump before the change, were run again with a largest step of
+1 ps.
 
 | Seed, step | Ratio low, middle, high | Code 32 error low, middle, high (ps) |
 |---|---|---|
@@ -156,16 +178,18 @@ would about double the bench's time.
 
 ### Run time
 
-| Corner | Wall time | ngspice CPU time |
-|---|---|---|
-| tt | 181 s | 328 s |
-| ss | 174 s | 309 s |
-| ff | 207 s | 350 s |
+| Corner | Wall time before | ngspice CPU time before | Wall time now | ngspice CPU time now |
+|---|---|---|---|---|
+| tt | 181 s | 328 s | 170 s | 298 s |
+| ss | 174 s | 309 s | 184 s | 325 s |
+| ff | 207 s | 350 s | 200 s | 355 s |
 
-The runs shared a machine of eight cores with other work at a load of six to nine. All three corners are over
-the five CPU-minutes a corner that the project's CI budget gives this bench. A lock-pattern run spends about three quarters of
-its time in the transient and a quarter in the operating point, which ngspice reaches only by gmin stepping
-with these blocks.
+The runs shared a machine of eight cores with other work. The ss and ff runs are over the five CPU-minutes a
+corner that the project's CI budget gives this bench, and the tt run is just under it. A lock-pattern run spends
+about three quarters of its time in the transient and a quarter in the operating point, which ngspice reaches
+only by gmin stepping with these blocks. That operating point is fragile. With the same pump written with its
+mirror resistors in another place in the subcircuit, seed 3 at the high point found no transient operating point
+at tt and the bench failed, as it should when a run stops.
 
 ## What the bench leaves out
 
