@@ -284,6 +284,299 @@ test logged-value {a value is read by name, and a missing or garbled one fails} 
         [catch {ngspice::logged_value "supply_current = nan-ish\n" supply_current}] \
         [catch {ngspice::logged_value "other = 1\n" supply_current}]
 } {-2.5e-05 1 1}
+
+# line delay: clock rises every 625 ps from 24 ps, strobe edges 470 ps behind them
+proc line_edges {delays {first 24e-12} {period 625e-12}} {
+    set clocks {}
+    set strobes {}
+    set k 0
+    foreach delay $delays {
+        set clock [expr {$first + $k * $period}]
+        lappend clocks $clock
+        if {$delay ne "lost"} {lappend strobes [expr {$clock + $delay}]}
+        incr k
+    }
+    return [list $clocks $strobes]
+}
+test line-delay-known {the third edge's delay, 470 ps, from edges paired by count} {
+    lassign [line_edges {480e-12 471e-12 470e-12 470e-12}] clocks strobes
+    lassign [blocks::line_delay $clocks [linsert $strobes 0 5e-12] 625e-12 5e-12] delay reason
+    list [close_to $delay 470e-12 1e-16] $reason
+} {1 {}}
+test line-delay-beyond {a delay of 1.5 periods or more is null, and the count pairing tells it from 0.5 periods} {
+    lassign [line_edges {1000e-12 1000e-12 1000e-12 1000e-12} 24e-12 416.667e-12] clocks strobes
+    blocks::line_delay $clocks $strobes 416.667e-12 5e-12
+} {null {beyond 1.5 periods}}
+test line-delay-lost {a lost edge shifts the pairing and reads beyond 1.5 periods} {
+    lassign [line_edges {600e-12 lost 600e-12 600e-12}] clocks strobes
+    blocks::line_delay $clocks $strobes 625e-12 5e-12
+} {null {beyond 1.5 periods}}
+test line-delay-unsteady {two delays 6 ps apart are unsteady} {
+    lassign [line_edges {470e-12 464e-12 470e-12 470e-12}] clocks strobes
+    blocks::line_delay $clocks $strobes 625e-12 5e-12
+} {null unsteady}
+test line-delay-no-edges {a strobe that stops is null} {
+    lassign [line_edges {470e-12 470e-12 lost lost}] clocks strobes
+    blocks::line_delay $clocks $strobes 625e-12 5e-12
+} {null {no edge}}
+test line-delay-later {read at a later clock rise, the seventh, after the line has settled} {
+    lassign [line_edges {700e-12 690e-12 680e-12 674e-12 671e-12 670e-12 670e-12 670e-12}] clocks strobes
+    list [lindex [blocks::line_delay $clocks $strobes 625e-12 5e-12] 1] \
+        [format %.4g [lindex [blocks::line_delay $clocks $strobes 625e-12 5e-12 6] 0]]
+} {unsteady 6.7e-10}
+test line-delay-no-clock {a clock that rises twice fails} -body {
+    blocks::line_delay {24e-12 649e-12} {500e-12} 625e-12 5e-12
+} -returnCodes error -match glob -result {the clock rises 2 times*}
+
+# line tables: delay falls from 800 to 400 ps as vctl rises from 0.25 to 0.45 V
+test table-at {straight-line value between points, null outside and past a null point} {
+    list [format %.4g [blocks::table_at {0.25 0.35 0.45} {800e-12 600e-12 400e-12} 0.30]] \
+        [blocks::table_at {0.25 0.35 0.45} {800e-12 600e-12 400e-12} 0.50] \
+        [blocks::table_at {0.45 0.35 0.25} {400e-12 null 800e-12} 0.30]
+} {7e-10 null null}
+test holds-known {vctl that gives a delay, counted from the fast end} {
+    list [format %.4g [blocks::holds {{0.25 0.35 0.45} {800e-12 600e-12 400e-12}} 500e-12]] \
+        [blocks::holds {{0.25 0.35 0.45} {null 600e-12 400e-12}} 700e-12] \
+        [blocks::holds {{0.25 0.35 0.45} {800e-12 600e-12 400e-12}} 350e-12]
+} {0.4 null null}
+test holds-rising {a delay that rises with vctl fails} -body {
+    blocks::holds {{0.25 0.35 0.45} {400e-12 600e-12 800e-12}} 500e-12
+} -returnCodes error -match glob -result {the line's delay does not rise*}
+
+# Two bands at two clocks, delay = fast + slope (0.45 - vctl). At 2.4 GHz band 1 passes only its two
+# fastest points. Overlap between 0.30 and 0.40 V is band 0 at 0.30 V less band 1 at 0.40 V.
+proc band_sweep {fast slope {nulls 0}} {
+    set vctls {0.25 0.30 0.35 0.40 0.45}
+    set delays [lmap vctl $vctls {expr {$fast + $slope * (0.45 - $vctl)}}]
+    for {set k 0} {$k < $nulls} {incr k} {lset delays $k null}
+    return [list $vctls $delays]
+}
+proc line_sweeps {order} {
+    set sweeps [dict create]
+    foreach clock $order {
+        if {$clock == 1.6e9} {
+            dict set sweeps $clock 0 [band_sweep 400e-12 2e-9]
+            dict set sweeps $clock 1 [band_sweep 560e-12 2e-9]
+        } else {
+            dict set sweeps $clock 0 [band_sweep 390e-12 2e-9]
+            dict set sweeps $clock 1 [band_sweep 540e-12 2e-9 3]
+        }
+    }
+    return $sweeps
+}
+set line_thresholds {vhigh 0.45 vlow 0.25 vhigh_in 0.42 vlow_in 0.28}
+set line_offsets {above 0.02 below 0.02}
+test line-figures-known {span, overlap and the clocks each band serves, in both orders of the clocks} {
+    set results {}
+    foreach order {{1.6e9 2.4e9} {2.4e9 1.6e9}} {
+        set figures [blocks::line_figures [line_sweeps $order] 100e-12 $line_thresholds $line_offsets]
+        lassign [dict get $figures span_min] value band clock
+        lappend results [format "%.1f %d %.2g" [expr {$value * 1e12}] $band $clock]
+        lassign [dict get $figures span_max] value band clock
+        lappend results [format "%.1f %d %.2g" [expr {$value * 1e12}] $band $clock]
+        lassign [dict get $figures overlap] value faster slower clock
+        lappend results [format "%.1f %.2g" [expr {$value * 1e12}] $clock]
+        lappend results [lsort [dict get $figures served]]
+        lappend results [format %.2f [expr {[dict get $figures gains 0 1.6e9] * 1e9}]]
+    }
+    set results
+} {{390.0 0 2.4e+09} {960.0 1 1.6e+09} {40.0 1.6e+09} {{0 1.6e9} {0 2.4e9} {1 1.6e9}} 2.00 {390.0 0 2.4e+09} {960.0 1 1.6e+09} {40.0 1.6e+09} {{0 1.6e9} {0 2.4e9} {1 1.6e9}} 2.00}
+test line-figures-offsets {the comparators' offsets move the thresholds inward, 120 ps of overlap at the acceptance thresholds and 40 ps with 40 mV off the upper one} {
+    set results {}
+    foreach offsets {{above 0.0 below 0.0} {above 0.04 below 0.0}} {
+        set figures [blocks::line_figures [line_sweeps {1.6e9}] 100e-12 $line_thresholds $offsets]
+        lappend results [format %.1f [expr {[lindex [dict get $figures overlap] 0] * 1e12}]] [dict get $figures inner_high]
+    }
+    set results
+} {120.0 0.42 40.0 0.38}
+test line-figures-no-pair {adjacent bands that never reach the thresholds together give no overlap, and a clock no band serves is named} {
+    set sweeps [dict create 2.4e9 [dict create 0 [band_sweep 390e-12 2e-9] 1 [band_sweep 540e-12 2e-9 4]] \
+        1.6e9 [dict create 0 [band_sweep 900e-12 2e-9] 1 [band_sweep 1200e-12 2e-9 4]]]
+    set figures [blocks::line_figures $sweeps 100e-12 $line_thresholds $line_offsets]
+    list [dict get $figures overlap] [dict get $figures problems]
+} {{} {{no band serves 1.6 GHz} {band overlap: bands 0 and 1 reach the acceptance thresholds together at no clock}}}
+test line-figures-no-range {offsets that close the acceptance range fail} -body {
+    blocks::line_figures [line_sweeps {1.6e9}] 100e-12 $line_thresholds {above 0.1 below 0.1}
+} -returnCodes error -match glob -result {*leave no range}
+
+# standby and preset
+test standby-parse {bias levels, standby currents and preset points are read} {
+    set log "bias vhigh 0.47\nbias vhigh_in 0.45\nbias vlow_in 0.26\nbias vlow 0.24\nbias vfast 0.44\nbias nbias 0.33\n"
+    append log "standby 0.25 -1e-09\nstandby 0.45 -2e-09\npreset 0.43 1e-06\npreset 0.45 -1e-07\n"
+    set results [blocks::standby_results $log {0.25 0.45}]
+    list [dict get $results bias vfast] [dict get $results standby 0.45] [dict size [dict get $results preset]]
+} {0.44 -2e-09 2}
+test standby-garbled {a garbled or missing line fails} {
+    set good "bias vhigh 0.47\nbias vhigh_in 0.45\nbias vlow_in 0.26\nbias vlow 0.24\nbias vfast 0.44\nbias nbias 0.33\n"
+    list [catch {blocks::standby_results "${good}standby 0.25 nan\npreset 0.43 1e-06\npreset 0.45 -1e-07\n" {0.25}}] \
+        [catch {blocks::standby_results "${good}preset 0.43 1e-06\npreset 0.45 -1e-07\n" {0.25}}] \
+        [catch {blocks::standby_results "bias vhigh 0.47\nstandby 0.25 -1e-09\npreset 0.43 1e-06\npreset 0.45 -1e-07\n" {0.25}}]
+} {1 1 1}
+test standby-leakage {the largest current out of vctl less the shunt's, found in both orders, with its sign} {
+    list [format %.3g [blocks::standby_leakage {0.25 -1.25e-09 0.45 -2.45e-09} 1e9]] \
+        [format %.3g [blocks::standby_leakage {0.45 -2.45e-09 0.25 -1.25e-09} 1e9]] \
+        [format %.3g [blocks::standby_leakage {0.25 1e-09 0.45 -0.95e-09} 1e9]]
+} {2e-09 2e-09 -1.25e-09}
+test preset-time-constant {6 pF over 0.1 mS is 60 ns, and a switch that pushes away fails} {
+    list [format %.4g [blocks::preset_time_constant {0.43 1e-06 0.45 -1e-06} 6e-12]] \
+        [format %.4g [blocks::preset_time_constant {0.45 -1e-06 0.43 1e-06} 6e-12]] \
+        [catch {blocks::preset_time_constant {0.43 -1e-06 0.45 1e-06} 6e-12}]
+} {6e-08 6e-08 1}
+test loop-capacitance {the pump's vctl capacitor with cscale, and an unreadable one fails} {
+    write_file $netlist ".subckt pump vdd vss vctl\nCd dump vss {2p*cscale}\nCl vctl vss {5p*cscale}\n.ends\n"
+    set value [blocks::loop_capacitance $netlist 1.2]
+    write_file $netlist ".subckt pump vdd vss vctl\nCl vctl vss 5p\n.ends\n"
+    set fixed [catch {blocks::loop_capacitance $netlist 1.2}]
+    write_file $netlist ".subckt pump vdd vss vctl\nCd dump vss {2p*cscale}\n.ends\n"
+    list [format %.3g $value] $fixed [catch {blocks::loop_capacitance $netlist 1.2}]
+} {6e-12 1 1}
+
+# comparators: above trips 5 mV over a threshold of 0.474 V, below 3 mV under 0.237 V
+proc comparator_sweep {threshold trip direction} {
+    set vctl {}
+    set output {}
+    set levels {}
+    for {set k -20} {$k <= 20} {incr k} {
+        set value [expr {$threshold + $k * 0.001}]
+        lappend vctl $value
+        set high [expr {$value > $trip}]
+        lappend output [expr {($direction eq "rise") == $high ? 0.665 : 0.0}]
+        lappend levels $threshold
+    }
+    return [dict create v(vctl) $vctl v(out) $output v(threshold) $levels]
+}
+test comparator-offset {trip point less threshold with its sign, for a rising and a falling output} {
+    list [format %.4f [blocks::comparator_offset [comparator_sweep 0.474 0.4790 rise] v(out) v(threshold) 0.3325 rise]] \
+        [format %.4f [blocks::comparator_offset [comparator_sweep 0.237 0.2340 fall] v(out) v(threshold) 0.3325 fall]]
+} {0.0055 -0.0025}
+test comparator-no-trip {an output that never crosses, or a missing vector, fails} {
+    list [catch {blocks::comparator_offset [comparator_sweep 0.474 0.9 rise] v(out) v(threshold) 0.3325 rise}] \
+        [catch {blocks::comparator_offset [comparator_sweep 0.474 0.479 rise] v(out) v(vhigh) 0.3325 rise}]
+} {1 1}
+test read-sweep {a DC sweep's vectors by name, and a garbled one fails} {
+    write_file $netlist " v-sweep v(vctl) v(above)\n 0.40 0.40 0.0\n 0.41 0.41 0.7\n"
+    set table [blocks::read_sweep $netlist]
+    write_file $netlist " v-sweep v(vctl) v(above)\n 0.40 0.40 0.0\n 0.41 0.41 nan\n"
+    list [dict get $table v(above)] [catch {blocks::read_sweep $netlist}]
+} {{0.0 0.7} 1}
+test spread-known {|mean| + 3 sigma} {
+    format %.4f [blocks::spread {-1.0 1.0 -1.0 1.0}]
+} 3.4641
+
+# bias start-up: enable at 1 ns, current 1 - exp(-t / 20 ns), 90 % at 20 ln 10 = 46.05 ns
+test startup-known {from enable to 90 % of the final current} {
+    set times {}
+    set enable {}
+    set current {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set time [expr {$k * 0.1e-9}]
+        lappend times $time
+        lappend enable [expr {0.7 * min(1.0, max(0.0, ($time - 0.9e-9) / 0.2e-9))}]
+        lappend current [expr {$time < 1e-9 ? 0.0 : 1e-6 * (1 - exp(-($time - 1e-9) / 20e-9))}]
+    }
+    format %.2f [expr {[blocks::startup_time $times $enable $current 0.35] * 1e9}]
+} 46.05
+test startup-unsettled {a current still rising at the end fails} -body {
+    set times {}
+    set enable {}
+    set current {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        lappend times [expr {$k * 0.1e-9}]
+        lappend enable [expr {$k < 10 ? 0.0 : 0.7}]
+        lappend current [expr {$k * 1e-9}]
+    }
+    blocks::startup_time $times $enable $current 0.35
+} -returnCodes error -match glob -result {*has not settled*}
+
+# PFD pulses: up 40 ps and dn 22 ps each cycle, then the other way about
+test reset-delay {the shorter of each overlapping pair, whichever input it is on} {
+    set up {{1e-9 40e-12} {1.5e-9 22e-12}}
+    set dn {{1.018e-9 22e-12} {1.482e-9 40e-12}}
+    list [format %.3g [blocks::reset_delay $up $dn]] [format %.3g [blocks::reset_delay $dn $up]]
+} {2.2e-11 2.2e-11}
+test reset-delay-apart {pulses that never overlap fail} -body {
+    blocks::reset_delay {{1e-9 20e-12} {2e-9 20e-12}} {{1.5e-9 20e-12} {2.5e-9 20e-12}}
+} -returnCodes error -match glob -result {fewer than two*}
+test pulses-known {widths of pulses after a time} {
+    lassign [segments {{0 0} {0.1e-9 0} {0.11e-9 0.7} {0.15e-9 0.7} {0.16e-9 0} {0.3e-9 0} {0.31e-9 0.7} {0.33e-9 0.7} {0.34e-9 0}} 0.5e-9] times values
+    lmap pulse [blocks::pulses $times $values 0.35 0.2e-9] {format %.3g [lindex $pulse 1]}
+} {3e-11}
+
+# first reference edge after select changes: clock every 400 ps, ref 40 ps behind with select low and
+# 120 ps with it high, the first edge after select rises 3 ps late and after it falls 2 ps early
+test first-edge-shifts {shift of the first edge against the steady delay of its state, with its sign} {
+    set clocks {}
+    set refs {}
+    for {set k 0} {$k < 24} {incr k} {
+        set clock [expr {$k * 400e-12}]
+        lappend clocks $clock
+        set state [expr {($k / 6) % 2}]
+        set first [expr {$k % 6 == 0 && $k > 0}]
+        set delay [expr {$state ? 120e-12 : 40e-12}]
+        if {$first} {set delay [expr {$delay + ($state ? 3e-12 : -2e-12)}]}
+        lappend refs [expr {$clock + $delay}]
+    }
+    set changes {{2.2e-9 rise} {4.6e-9 fall} {7.0e-9 rise}}
+    set shifts [blocks::first_edge_shifts $clocks $refs $changes 1e-9]
+    list [format %.3g [dict get $shifts rise]] [format %.3g [dict get $shifts fall]]
+} {3e-12 -2e-12}
+test first-edge-one-way {a select that only rises fails} -body {
+    blocks::first_edge_shifts {0 4e-10 8e-10 1.2e-9 1.6e-9 2e-9} {4e-11 4.4e-10 8.4e-10 1.32e-9 1.72e-9 2.12e-9} {{1.0e-9 rise}} 0
+} -returnCodes error -match glob -result {no select change that falls*}
+
+# strobe duty: 40 % high with 10 ps edges, 250 ps behind a 625 ps clock, and its complement
+test duty-point {duty and the difference of the means over one period} {
+    set period 625e-12
+    set strobe_corners {{0 0}}
+    set complement_corners {{0 0.7}}
+    for {set k 0} {$k < 6} {incr k} {
+        set rise [expr {25e-12 + 250e-12 + $k * $period}]
+        set fall [expr {$rise + 0.4 * $period}]
+        lappend strobe_corners [list [expr {$rise - 5e-12}] 0] [list [expr {$rise + 5e-12}] 0.7] \
+            [list [expr {$fall - 5e-12}] 0.7] [list [expr {$fall + 5e-12}] 0]
+        lappend complement_corners [list [expr {$rise - 5e-12}] 0.7] [list [expr {$rise + 5e-12}] 0] \
+            [list [expr {$fall - 5e-12}] 0] [list [expr {$fall + 5e-12}] 0.7]
+    }
+    lassign [segments [clock_corners 25e-12 $period 300e-12 6] 3.7e-9] times clock
+    lassign [segments $strobe_corners 3.7e-9] - strobe
+    lassign [segments $complement_corners 3.7e-9] - complement
+    lassign [blocks::duty_point $times $clock $strobe $complement 0.35] duty balance
+    lassign [blocks::duty_point $times $clock $complement $strobe 0.35] other other_balance
+    list [format %.4f $duty] [format %.4f $balance] [format %.4f $other] [format %.4f $other_balance]
+} {0.4000 -0.1400 0.6000 0.1400}
+test duty-balanced {duty at equal means, in both orders, and two levels on one side fail} {
+    list [format %.3f [blocks::balanced_duty {0.45 -0.07} {0.55 0.07}]] \
+        [format %.3f [blocks::balanced_duty {0.55 0.07} {0.40 -0.14}]] \
+        [catch {blocks::balanced_duty {0.55 0.07} {0.52 0.03}}]
+} {0.500 0.500 1}
+test duty-no-fall {a strobe that stays high fails} -body {
+    lassign [segments [clock_corners 25e-12 625e-12 300e-12 6] 3.7e-9] times clock
+    lassign [segments [step_corners {0.3e-9}] 3.7e-9] - strobe
+    blocks::duty_point $times $clock $strobe $strobe 0.35
+} -returnCodes error -result {the strobe rises 1 times, not 3}
+
+test duty-later-rise {duty read from a later strobe rise} {
+    lassign [segments [clock_corners 25e-12 625e-12 300e-12 9] 5.6e-9] times clock
+    lassign [segments [clock_corners 275e-12 625e-12 250e-12 9] 5.6e-9] - strobe
+    format %.4f [lindex [blocks::duty_point $times $clock $strobe $strobe 0.35 5] 0]
+} 0.4000
+test has-nets {a buffer with a corrector has its nets, a plain one not} {
+    write_file $netlist ".subckt buffer vdd vss in nbias out\nNa first in vss vss nmos_rvt nfin=2 l=20n\nNb starve vcorrect vdd vdd pmos_lvt nfin=4 l=40n\nNc complement out vss vss nmos_slvt nfin=4 l=20n\n.ends\n"
+    set with [blocks::has_nets $netlist buffer {vcorrect complement}]
+    write_file $netlist ".subckt buffer vdd vss in out\nNa mid in vss vss nmos_rvt nfin=2 l=20n\n.ends\n"
+    list $with [blocks::has_nets $netlist buffer {vcorrect complement}] [catch {blocks::has_nets $netlist pump {vctl}}]
+} {1 0 1}
+
+# line deck
+test input-load {the devices a port drives and the ones they drive, with their wire loads} {
+    write_file $netlist ".subckt selector vdd vss clk strobe fbk\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\nNb mux bar vss vss nmos_rvt nfin=2 l=20n\nNc fbk mux vss vss nmos_rvt nfin=1 l=20n\nC1 bar vss {cwire}\nC2 fbk vss {cwire}\n.ends\n"
+    set text [blocks::input_load $netlist selector strobe load]
+    list [regexp -all -line {^N} $text] [regexp {C1 bar} $text] [regexp {C2} $text] [regexp {Nc} $text]
+} {2 1 0 0}
+test input-load-none {a port that drives no gate fails} -body {
+    write_file $netlist ".subckt selector vdd vss clk strobe\nNa bar clk vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    blocks::input_load $netlist selector strobe load
+} -returnCodes error -match glob -result {no device of selector*}
 removeDirectory blocks_netlist
 
 set passed $tcltest::numTests(Passed)
