@@ -70,12 +70,12 @@ proc blocks::instance {netlist block {others {}}} {
     if {[dict exists $others $block]} {set names [dict merge $names [dict get $others $block]]}
     set nets {}
     foreach port [ports $netlist $block] {
-        if {[dict exists $names $port]} {
-            lappend nets [dict get $names $port]
-        } elseif {$port eq "vdd"} {
+        if {$port eq "vdd"} {
             lappend nets vdd_dll
         } elseif {$port eq "vss"} {
             lappend nets 0
+        } elseif {[dict exists $names $port]} {
+            lappend nets [dict get $names $port]
         } elseif {$port in $top_nets} {
             lappend nets $port
         } else {
@@ -122,9 +122,8 @@ proc blocks::timing_deck {header netlist setup} {
     append text [select_logic $select_delay]
     # At DC the strobe buffer's duty corrector holds strobe off its rails (0.17 V at tt), where ngspice finds no
     # operating point for the selector's strobe input and sampler. line and strobe start low, as they are
-    # while clk is low, and the corrector near its settled level, since at DC it sits at vdd, where the strobe
-    # never falls.
-    append text ".ic v(vctl)=$vctl v(line)=0 v(strobe)=0 v(xbuffer.vcorrect)=$vcorrect\n"
+    # while clk is low.
+    append text ".ic v(vctl)=$vctl v(line)=0 v(strobe)=0\n"
     append text ".option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     set first 1
@@ -135,7 +134,6 @@ proc blocks::timing_deck {header netlist setup} {
         append text "tran $step $stop 0 $step\n"
         append text "wrdata $name.txt v(clk) v(clk4) v(sel) v(clkd) v(xselector.clk_mux) v(xselector.clkd_mux)\n"
         append text "+ v(xselector.select) v(xselector.select_bar) v(xselector.mux_clk_stack) v(xselector.mux_clkd_stack)\n"
-        append text "+ v(ref) v(up) v(dn) v(reset) v(xpfd.released)\n"
     }
     append text "quit\n.endc\n.end\n"
     return $text
@@ -272,164 +270,6 @@ proc blocks::divider_deck {header netlist setup} {
         if {!$first} {append text "alterparam period=$period\nreset\n"}
         set first 0
         append text "tran $step $stop 0 $step\nwrdata $name.txt v(clk) v(clk4)\n"
-    }
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# The devices of a block that one of its ports drives, and those the first ones drive, as a subcircuit
-# with the block's supplies and that port. It stands for the block's input where the block itself would
-# cost more than the bench it loads.
-proc blocks::input_load {netlist block port name} {
-    set handle [open $netlist]
-    set text [string map {"\n+" " "} [read $handle]]
-    close $handle
-    set inside 0
-    set devices {}
-    set capacitors {}
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} [regsub {\s\$\s.*$} $line {}]]
-        if {[string equal -nocase [lindex $words 0] .subckt]} {
-            set inside [string equal -nocase [lindex $words 1] $block]
-            if {$inside} {set supplies [lrange $words 2 3]}
-        } elseif {[string equal -nocase [lindex $words 0] .ends]} {
-            set inside 0
-        } elseif {$inside && [string match -nocase N* [lindex $words 0]]} {
-            lappend devices $words
-        } elseif {$inside && [string match -nocase C* [lindex $words 0]]} {
-            lappend capacitors $words
-        }
-    }
-    if {![info exists supplies]} {error "$netlist has no subcircuit $block"}
-    set driven {}
-    set kept {}
-    foreach level {1 2} {
-        set gates [expr {$level == 1 ? [list $port] : $driven}]
-        foreach device $devices {
-            if {[lindex $device 2] in $gates && $device ni $kept} {
-                lappend kept $device
-                if {[lindex $device 1] ni [concat $supplies $port]} {lappend driven [lindex $device 1]}
-            }
-        }
-    }
-    if {[llength $kept] == 0} {error "no device of $block has its gate on $port"}
-    set nets [lsort -unique [concat {*}[lmap device $kept {lrange $device 1 4}]]]
-    set body [join [lmap device $kept {join $device}] \n]
-    foreach capacitor $capacitors {
-        if {[lindex $capacitor 1] in $nets && [lindex $capacitor 1] ni [concat $supplies $port]} {
-            append body \n[join $capacitor]
-        }
-    }
-    return ".subckt $name [join $supplies] $port\n$body\n.ends $name\n"
-}
-
-# Line and buffer at one clock, loaded by the selector's strobe input and 10 fF, with nbias from the bias.
-# Each band and vctl level is a run of its own from the operating point, since after a step of vctl the
-# line's replica bias takes several periods to settle. Line and buffer have a supply of their own, so that
-# it can move with vctl and nbias held. The buffer's corrector starts near its settled level, since at DC
-# it sits at vdd and holds the strobe's first stage low.
-proc blocks::line_deck {header netlist setup} {
-    dict with setup {}
-    set text "* ratstrobe blocks bench, line and buffer at [format %.4g [expr {1e-9 / $period}]] GHz\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text ".param period=$period high_extra=0\n"
-    append text [clock_parts]
-    append text "Vdll vdd_dll 0 {vdd}\nVline vdd_line 0 {vdd}\n"
-    append text [top $netlist {bias vcdl buffer} {vcdl {vdd vdd_line} buffer {vdd vdd_line}}]
-    append text [input_load $netlist selector strobe selector_strobe_input]
-    append text "Xstrobe_input vdd_dll 0 strobe selector_strobe_input\nCstrobe strobe 0 10f\n"
-    foreach {name level} {bias_enable 1 band1 0 band0 0} {append text [deck::logic_level $name $level]}
-    append text "Vctl vctl 0 [lindex $points 0 1]\n"
-    append text ".ic v(xbuffer.vcorrect)=$vcorrect\n"
-    if {[dict exists $setup filters] && [dict get $setup filters]} {
-        append text ".ic v(xbuffer.high)=[expr {$vdd / 2}] v(xbuffer.low)=[expr {$vdd / 2}]\n"
-        set vectors {v(clk) v(strobe) v(xbuffer.complement)}
-    } else {
-        set vectors {v(clk) v(strobe)}
-    }
-    append text ".option rshunt=1e9\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    foreach point $points {
-        lassign $point name vctl band supply
-        append text "alter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
-        append text "alter Vctl dc=$vctl\nalter Vline dc=$supply\n"
-        append text "tran $step [format %.6g $stop] 0 $step\nwrdata $name.txt [join $vectors]\n"
-    }
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# Comparators of one seed: bias and pump with offsets drawn on every transistor, the switches held as the
-# PFD holds them in reset, and vctl swept across each tracking threshold.
-proc blocks::comparator_deck {header netlist setup} {
-    dict with setup {}
-    set text "* ratstrobe blocks bench, comparators, seed $seed\n.option seed=$seed\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
-    append text [bench_subcircuits]
-    append text [top $netlist {bias pump}]
-    append text [synchronisers {above below}]
-    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
-    foreach {name level} {bias_enable 1 pump_enable 1 preset 0 search 0 band1 0 band0 0 trim1 0 trim0 1} {
-        append text [deck::logic_level $name $level]
-    }
-    append text "Vhold vctl 0 [lindex $high 0]\n.option rshunt=1e9\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "dc Vhold [join $high]\nwrdata above.txt v(vctl) v(above) v(vhigh)\n"
-    append text "dc Vhold [join $low]\nwrdata below.txt v(vctl) v(below) v(vlow)\n"
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# The bias from enable, loaded by the pump in standby, and a copy of nbias as the line takes it (2 fins,
-# 60 nm) into a held drain, whose current is recorded.
-proc blocks::startup_deck {header netlist setup} {
-    dict with setup {}
-    set text "* ratstrobe blocks bench, bias start-up\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
-    append text [bench_subcircuits]
-    append text [top $netlist {bias pump}]
-    append text [synchronisers {above below}]
-    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
-    append text [deck::logic_step bias_enable 0 1 $enable]
-    foreach {name level} {pump_enable 0 preset 0 search 0 band1 0 band0 0 trim1 0 trim0 1} {
-        append text [deck::logic_level $name $level]
-    }
-    append text "Vhold vctl 0 $vctl\n"
-    append text "Vprobe probe 0 {vdd/2}\nNprobe probe nbias 0 0 nmos_rvt nfin=2 l=60n\n"
-    append text ".option rshunt=1e9\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "tran $step $stop 0 $largest\nwrdata startup.txt v(bias_enable) i(vprobe)\n"
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# Bias and pump at DC in standby: the thresholds and vfast, the current into the held vctl at each control
-# point with the pump's switches open, and with the preset switch closed the current with vctl held 10 mV
-# either side of vfast, whose slope gives the preset's time constant.
-proc blocks::standby_deck {header netlist setup} {
-    dict with setup {}
-    set text "* ratstrobe blocks bench, bias and pump in standby\n"
-    append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
-    append text [bench_subcircuits]
-    append text [top $netlist {bias pump}]
-    append text [synchronisers {above below}]
-    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
-    foreach {name level} {bias_enable 1 pump_enable 0 preset 0 search 0 band1 0 band0 0 trim1 0 trim0 1} {
-        append text [deck::logic_level $name $level]
-    }
-    append text "Vhold vctl 0 [lindex $voltages 0]\n.option rshunt=$shunt\n"
-    append text ".control\nop\n"
-    foreach name {vhigh vhigh_in vlow_in vlow vfast nbias} {append text "let value = v($name)\necho bias $name \$&value\n"}
-    foreach voltage $voltages {
-        append text "alter Vhold dc=$voltage\nop\nlet value = i(vhold)\necho standby $voltage \$&value\n"
-    }
-    append text "alter Vpreset dc=$vdd\n"
-    foreach side {-1 1} {
-        append text "let value = v(vfast) + [expr {$side * 0.01}]\nalter Vhold dc=\$&value\nop\n"
-        append text "let value = v(vctl)\nlet value_current = i(vhold)\necho preset \$&value \$&value_current\n"
     }
     append text "quit\n.endc\n.end\n"
     return $text
