@@ -149,3 +149,58 @@ Second reading
      - The servo compares the dump node with vctl and trims the source until they are equal, so the currents
        balance where they are used and no charge is shared at a switch.
      - ``benches/pump.sp`` prints dump minus vctl and the charge a cycle with equal up and down pulses.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read again, with short runs of the line and buffer at ss and two loop runs at
+the range's corners. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - The strobe's duty is not held. At ss, 2 GHz, a 1-sigma offset on one device of one line stage moves
+       the duty by about 5 points, and offsets on every line device gave 13 to 59 %. At ss, 2.4 GHz, code 63
+       the duty is about 44.9 % with no mismatch. The loop places only the rising edge.
+     - blocks duty rows
+     - A first attempt, a line that restores its edges every second stage and a slow duty corrector in the
+       strobe buffer, held 49.8 to 50.1 % at every corner without mismatch but spread 4 points (sigma) over
+       the seeds, so it is not the product yet (``doc/notes/vcdl-duty-restoring-attempt.md``).
+     - Row ``duty_mismatch`` of the project's configuration, pending until the mismatch bench runs the line
+       and buffer's seeds. The loop bench's duty rows at 2 GHz, code 32, through select changes and the
+       standby exit. Duty at the range's corners in the blocks bench is pending (``bench-blocks``).
+   * - 18
+     - The line follows its supply, −0.45 ps/mV (rise) and −0.78 ps/mV (fall) at ss, 1.6 GHz, partly because
+       vfix comes from a PMOS with its gate at vss.
+     - degrades margin
+     - The same attempt took vfix from the bias's current. The sensitivity changed sign and did not shrink
+       (+0.9 to +1.2 ps/mV at 1.6 GHz), since a stage on a fixed current follows its swing, so the first line
+       stays. A regulated line supply is left for after the specification is met.
+     - The blocks bench's supply figure, pending with the line sweep (``bench-blocks``).
+   * - 19
+     - The bias held vfast on 150 pF of 161 pF in all, about a quarter of a mm² for one DLL.
+     - degrades area and start-up
+     - vfast is driven by a unity-gain amplifier with a slew boost, and the reservoir is gone. The design
+       holds 11.95 pF in all at cscale 1.
+     - ``benches/bias.sp`` at tt, ss and ff and at −40 and 125 °C: start-up, vfast, and a preset of 5 pF ×
+       cscale from 0 V and from vdd landing inside the acceptance window within 159 ns.
+   * - 20
+     - CI took 55 minutes on 8 cores and about 190 CPU-minutes, 150 of them in three settling runs of 1 µs.
+     - blocks landing
+     - The settling run starts 5 ps from lock, lasts 360 ns and takes its settled error from a fitted decay.
+       A time-step study with the transistor pump at 1, 2.5, 5 and 10 ps kept 2.5 ps
+       (``doc/timestep.md``). Every bench prints its wall and CPU time.
+     - ``.ci/run`` prints each bench's time, their sum, the wall time and the CPU time of the whole run.
+   * - 21
+     - Set-up on a fresh machine copied ``../shared/lock``, which a clone lacks, and ``make`` took an hour.
+     - degrades use
+     - Set-up is ``make`` (the blocks bench at tt) and ``make test``. Bench targets run through ``signoff
+       sim``, ``scripts/header.tcl`` is gone, and the lock copy is a maintainer's note in the README.
+     - Tried from a clone with nothing beside it (``.ci/run`` with an empty HOME).

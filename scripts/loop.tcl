@@ -3,6 +3,9 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
 source [file join $here deck.tcl]
 source [file join $here ngspice.tcl]
+source [file join $here blocks_deck.tcl]
+source [file join $here blocks_measure.tcl]
+package require json::write
 
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} {return $::env($name)}
@@ -10,7 +13,7 @@ proc setting {name default} {
 }
 
 set root [pwd]
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_CSCALE} {
     if {![info exists env($name)]} {error "$name is not set"}
 }
 set header [file normalize $env(SIGNOFF_HEADER)]
@@ -25,7 +28,7 @@ set trim 1
 set step [setting RATSTROBE_STEP 2.5e-12]
 set settle_stop [setting RATSTROBE_SETTLE_STOP 360e-9]
 set settle_window 100e-9
-set step_run 100e-9
+set step_run 80e-9
 set error_start 20e-12
 # The settling run starts 5 ps from lock and lasts about one and a half time constants. Its settled error is
 # the asymptote of an exponential fitted to the decay, since running it out to a flat mean would take three
@@ -228,6 +231,8 @@ set started [clock seconds]
 set step_pipe [run_ngspice step [deck::loop "ratstrobe phase-step run" $header $netlist $root $step_setup]]
 set settle_pipe [run_ngspice settle [deck::loop "ratstrobe settling run" $header $netlist $root $settle_setup]]
 set step_log [finish_ngspice step $step_pipe]
+set pump_pipe [run_ngspice pump [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $sweep_voltages]]]
+set pump_log [finish_ngspice pump $pump_pipe]
 puts "phase-step run took [expr {[clock seconds] - $started}] s"
 set settle_log [finish_ngspice settle $settle_pipe]
 puts "settling run ($settle_mode) took [expr {[clock seconds] - $started}] s"
@@ -241,7 +246,11 @@ proc loop_edges {name} {
         mux [measure::crossings $time [dict get $table v(xdll.xselector.clk_mux)] $level rise] \
         delayed [measure::crossings $time [dict get $table v(xdll.xselector.clkd_mux)] $level rise] \
         strobe [measure::crossings $time [dict get $table v(strobe)] $level rise] \
-        strobe_falls [measure::crossings $time [dict get $table v(strobe)] $level fall]]
+        strobe_falls [measure::crossings $time [dict get $table v(strobe)] $level fall] \
+        up [measure::crossings $time [dict get $table v(xdll.up)] $level rise] \
+        up_falls [measure::crossings $time [dict get $table v(xdll.up)] $level fall] \
+        down [measure::crossings $time [dict get $table v(xdll.dn)] $level rise] \
+        down_falls [measure::crossings $time [dict get $table v(xdll.dn)] $level fall]]
 }
 
 # phase-step figures
@@ -259,10 +268,75 @@ set start_error [measure::mean [measure::errors_between $errors {*}$first_window
 set end_error [measure::mean [measure::errors_between $errors {*}$last_window]]
 lassign [measure::duty_range [dict get $edges strobe] [dict get $edges strobe_falls] [expr {$release + 2 * $period}] $stop] duty_min duty_max
 set supply_current [ngspice::logged_value $step_log supply_current]
+set reset_delay [measure::mean [measure::shorter_pulses [measure::within [dict get $edges up] $exit_time $stop] \
+    [dict get $edges up_falls] [dict get $edges down] [dict get $edges down_falls] $period]]
 set decay [measure::decay_per_cycle [lmap pair $errors {
     if {[lindex $pair 0] < $exit_time} continue
     list [lindex $pair 0] [lindex $pair 1]
 }] $period]
+
+# The model on the same step, from this run's line sweep, TD, reset delay and pump. Leakage, offsets,
+# injection, the selector's shifts and noise are not measured here and go in as zero, which moves the lock
+# point but not the decay.
+proc numbers {values} {return [json::write array {*}[lmap value $values {format %.6g $value}]]}
+set results [blocks::dc_results $pump_log $sweep_voltages]
+set currents [blocks::pump_currents $results]
+foreach name {up down} {
+    set pairs {}
+    foreach table_band {0 1 2 3} {
+        foreach table_trim {0 1 2 3} {
+            lappend pairs "$table_band,$table_trim" [numbers [lmap index [lsearch -all $sweep_voltages *] {
+                dict get $currents [list $table_band $table_trim $index] $name
+            }]]
+        }
+    }
+    set pump($name) [json::write object {*}$pairs]
+}
+set line_delays {}
+foreach table_band {0 1 2 3} {
+    lappend line_delays [json::write array {*}[lmap voltage $sweep_voltages {
+        set at [lsearch -real $voltages($table_band) $voltage]
+        expr {$at < 0 ? "null" : [format %.6g [lindex $delays($table_band) $at]]}
+    }]]
+}
+set bias [dict get $results bias]
+set handle [open $netlist]
+set netlist_text [read $handle]
+close $handle
+if {![regexp -line {^Cl vctl vss \{([0-9.]+)p\*cscale\}} $netlist_text -> picofarads]} {
+    error "no loop capacitor Cl on vctl in the pump's netlist"
+}
+set loop_capacitance [expr {$picofarads * 1e-12 * $env(SIGNOFF_CSCALE)}]
+set table [file join $folder model_parameters.json]
+set handle [open $table w]
+puts $handle [json::write object \
+    corner [json::write string $corner] \
+    source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep, TD from the phase-step run, pump from DC sweeps, thresholds and vfast from the bias's operating point, the PFD's reset delay from the shorter pulse of each pair in the phase-step run; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
+    vdd $vdd \
+    td [format %.6g $run_td] \
+    capacitance [format %.6g $loop_capacitance] \
+    leakage 0 \
+    vfast [format %.6g [dict get $bias vfast]] \
+    preset_time_constant 1e-07 \
+    thresholds [json::write object vhigh [dict get $bias vhigh] vlow [dict get $bias vlow] \
+        vhigh_in [dict get $bias vhigh_in] vlow_in [dict get $bias vlow_in]] \
+    comparator_offset [json::write object above 0 below 0] \
+    line [json::write array [json::write object clock_hz [format %.6g [expr {1.0 / $period}]] \
+        vctl [numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
+    pump [json::write object vctl [numbers $sweep_voltages] up $pump(up) down $pump(down)] \
+    pump_ratio_3sigma null \
+    pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \
+    injection 0 \
+    selector [json::write object shift_to_delayed 0 shift_to_clock 0 sampler_offset 0] \
+    noise [json::write object line_white 0 line_flicker 0 pump_current 0 reference 0]]
+close $handle
+set model_command [list [file join $root .venv bin python] -m ratstrobe_model decay $table --clock [expr {1.0 / $period}] \
+    --band $chosen_band --trim $trim --code $code --error $error_start --cycles [expr {int(round($step_run / $period))}]]
+if {[catch {exec env PYTHONPATH=[file join $root model] {*}$model_command 2>@1} model_output]} {
+    error "the model's decay run failed: $model_output"
+}
+set model_decay [ngspice::logged_value $model_output decay_per_cycle]
+set model_error [expr {100.0 * abs($model_decay - $decay) / $decay}]
 
 # settling figures
 set edges [loop_edges settle]
@@ -284,6 +358,9 @@ puts [format "line_gain_ns_per_v = %.3f" [expr {$gain * 1e9}]]
 puts [format "step_start_error_ps = %.3f" [expr {$start_error * 1e12}]]
 puts [format "step_end_error_ps = %.3f" [expr {$end_error * 1e12}]]
 puts [format "step_decay_per_cycle = %.6g" $decay]
+puts [format "model_decay_per_cycle = %.6g" $model_decay]
+puts [format "model_error_pct = %.2f" $model_error]
+puts [format "reset_delay_ps = %.3f" [expr {$reset_delay * 1e12}]]
 puts [format "count_error = %d" $count_error]
 puts [format "correction_sign = %d" $sign]
 puts [format "duty_min_pct = %.3f" $duty_min]
