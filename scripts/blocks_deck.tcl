@@ -139,13 +139,7 @@ proc blocks::timing_deck {header netlist setup} {
     return $text
 }
 
-# The bench's inverter and buffer subcircuits, taken from the loop decks' bench parts.
-proc blocks::bench_subcircuits {} {
-    if {![regexp {\.subckt bench_inverter .*?\.ends bench_buffer\n} [deck::bench_parts] text]} {
-        error "the bench parts no longer define bench_inverter and bench_buffer"
-    }
-    return $text
-}
+
 
 # A PFD output at a logic level, through a bench buffer
 proc blocks::driven_level {name level} {
@@ -163,7 +157,7 @@ proc blocks::pump_deck {header netlist setup} {
     set text "* ratstrobe blocks bench, bias and pump at DC\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
     append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
-    append text [bench_subcircuits]
+    append text [deck::bench_cells]
     append text [top $netlist {bias pump}]
     append text [synchronisers {above below}]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}

@@ -1,8 +1,8 @@
 # Deck text for the loop bench
 namespace eval deck {}
 
-# Bench parts: a clock with 20 ps edges behind 50 ohm and two inverters, and buffered logic levels.
-proc deck::bench_parts {} {
+# Bench inverter and buffer, which give every bench input a real edge
+proc deck::bench_cells {} {
     return {
 .subckt bench_inverter in out vdd vss
 Np out in vdd vdd pmos_rvt nfin=6 l=20n
@@ -13,13 +13,18 @@ Nn out in vss vss nmos_rvt nfin=6 l=20n
 Xfirst in middle vdd vss bench_inverter
 Xsecond middle out vdd vss bench_inverter
 .ends bench_buffer
+}
+}
 
+# Bench parts: a clock with 20 ps edges behind 50 ohm and two inverters, and buffered logic levels.
+proc deck::bench_parts {} {
+    return "[bench_cells]
 Vbench vdd_bench 0 {vdd}
 Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
 Rclock clock_source clock_pad 50
 Xclock clock_pad clk vdd_bench 0 bench_buffer
 Cclk clk 0 1f
-}
+"
 }
 
 # A logic input: a step at a given time, buffered so that it reaches the block with a real edge.

@@ -1,6 +1,7 @@
 # ratstrobe mismatch bench
 set here [file dirname [file normalize [info script]]]
 source [file join $here measure.tcl]
+source [file join $here deck.tcl]
 source [file join $here mismatch.tcl]
 source [file join $here mismatch_measure.tcl]
 source [file join $here mismatch_deck.tcl]

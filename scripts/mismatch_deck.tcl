@@ -44,20 +44,8 @@ proc mismatch_deck::edges {pulses} {
 # and ngspice keeps the first one it reads, so the seed goes first.
 proc mismatch_deck::opening {title seed header netlist} {
     set text "* $title\n.option seed=$seed\n.include \"$header\"\n.include \"$netlist\"\n"
-    append text {
-.subckt bench_inverter in out vdd vss
-Np out in vdd vdd pmos_rvt nfin=6 l=20n
-Nn out in vss vss nmos_rvt nfin=6 l=20n
-.ends bench_inverter
-
-.subckt bench_buffer in out vdd vss
-Xfirst in middle vdd vss bench_inverter
-Xsecond middle out vdd vss bench_inverter
-.ends bench_buffer
-
-Vbench vdd_bench 0 {vdd}
-Vblocks vdd_blocks 0 {vdd}
-}
+    append text [deck::bench_cells]
+    append text "\nVbench vdd_bench 0 {vdd}\nVblocks vdd_blocks 0 {vdd}\n"
     return $text
 }
 

@@ -2,6 +2,7 @@ package require tcltest
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts deck.tcl]
 source [file join $root scripts mismatch.tcl]
 source [file join $root scripts mismatch_measure.tcl]
 source [file join $root scripts mismatch_deck.tcl]
