@@ -21,7 +21,9 @@ filters the shaped steps.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of this revision, whose `signoff run
+The figures below come from one run of `.ci/run` on a clean clone of the revision that added the loop's model
+comparison (later commits change this text, the pending list's wording and where the decks' bench inverter is
+written, with the loop decks' text unchanged), whose `signoff run
 signoff/ratstrobe.toml` ended `SIGNOFF OPEN` with 16 of 35 items passed and every miss on the pending list. All
 transistor figures are schematic with estimated wire loads, since ASAP7 has no analog layout here. The loop's
 settling run has the line and divider replaced by stand-ins fitted to the same corner's sweep, and every other
