@@ -106,29 +106,14 @@ foreach name {slow fast} {
 
 # parameter table for the phase-domain model
 set bias [dict get $results bias]
-proc numbers {values} {return [json::write array {*}[lmap value $values {format %.6g $value}]]}
-foreach name {up down} {
-    set pairs {}
-    foreach band {0 1 2 3} {
-        foreach trim {0 1 2 3} {
-            set row {}
-            for {set index 0} {$index < [llength $voltages]} {incr index} {
-                lappend row [dict get $currents [list $band $trim $index] $name]
-            }
-            lappend pairs "$band,$trim" [numbers $row]
-        }
-    }
-    set pump($name) [json::write object {*}$pairs]
-}
 set parameters [json::write object \
     corner [json::write string $corner] \
     source [json::write string "blocks bench at $corner, schematic with estimated wire loads: TD from the 2 GHz run of the analog top, thresholds and vfast from the bias's operating point with the pump as its load, pump currents from DC sweeps with pgate held at its settled value, injection from the run with ref and fbk on one clock"] \
     vdd $vdd \
     td [format %.6g $td] \
     vfast [format %.6g [dict get $bias vfast]] \
-    thresholds [json::write object vhigh [dict get $bias vhigh] vlow [dict get $bias vlow] \
-        vhigh_in [dict get $bias vhigh_in] vlow_in [dict get $bias vlow_in]] \
-    pump [json::write object vctl [numbers $voltages] up $pump(up) down $pump(down)] \
+    thresholds [blocks::thresholds_table $bias] \
+    pump [blocks::pump_table $currents $voltages] \
     injection [format %.6g [expr {$charge - $standing * $injection_period}]] \
     comment [json::write string [format "injection is the net charge a cycle at band %d, trim %d, vctl %s V less the pump's standing current over a cycle (%.4g A)" \
         $injection_band $injection_trim [lindex $voltages $injection_index] $standing]]]

@@ -1,5 +1,6 @@
 # Measurements of the blocks bench
 namespace eval blocks {}
+package require json::write
 
 # Value of a sampled waveform at a time, linearly interpolated.
 proc blocks::value_at {times values time} {
@@ -242,4 +243,34 @@ proc blocks::pump_currents {results} {
 proc blocks::field_range {currents field} {
     set values [lmap {key value} $currents {dict get $value $field}]
     return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+proc blocks::json_numbers {values} {
+    return [json::write array {*}[lmap value $values {format %.6g $value}]]
+}
+
+# The model's pump table: up and down current at each control point, for every band and trim.
+proc blocks::pump_table {currents voltages} {
+    foreach name {up down} {
+        set pairs {}
+        foreach band {0 1 2 3} {
+            foreach trim {0 1 2 3} {
+                set row {}
+                for {set index 0} {$index < [llength $voltages]} {incr index} {
+                    if {![dict exists $currents [list $band $trim $index]]} {
+                        error "no pump current at band $band, trim $trim, point $index"
+                    }
+                    lappend row [dict get $currents [list $band $trim $index] $name]
+                }
+                lappend pairs "$band,$trim" [json_numbers $row]
+            }
+        }
+        set table($name) [json::write object {*}$pairs]
+    }
+    return [json::write object vctl [json_numbers $voltages] up $table(up) down $table(down)]
+}
+
+proc blocks::thresholds_table {bias} {
+    return [json::write object vhigh [dict get $bias vhigh] vlow [dict get $bias vlow] \
+        vhigh_in [dict get $bias vhigh_in] vlow_in [dict get $bias vlow_in]]
 }

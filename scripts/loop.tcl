@@ -278,20 +278,8 @@ set decay [measure::decay_per_cycle [lmap pair $errors {
 # The model on the same step, from this run's line sweep, TD, reset delay and pump. Leakage, offsets,
 # injection, the selector's shifts and noise are not measured here and go in as zero, which moves the lock
 # point but not the decay.
-proc numbers {values} {return [json::write array {*}[lmap value $values {format %.6g $value}]]}
 set results [blocks::dc_results $pump_log $sweep_voltages]
 set currents [blocks::pump_currents $results]
-foreach name {up down} {
-    set pairs {}
-    foreach table_band {0 1 2 3} {
-        foreach table_trim {0 1 2 3} {
-            lappend pairs "$table_band,$table_trim" [numbers [lmap index [lsearch -all $sweep_voltages *] {
-                dict get $currents [list $table_band $table_trim $index] $name
-            }]]
-        }
-    }
-    set pump($name) [json::write object {*}$pairs]
-}
 set line_delays {}
 foreach table_band {0 1 2 3} {
     lappend line_delays [json::write array {*}[lmap voltage $sweep_voltages {
@@ -318,12 +306,11 @@ puts $handle [json::write object \
     leakage 0 \
     vfast [format %.6g [dict get $bias vfast]] \
     preset_time_constant 1e-07 \
-    thresholds [json::write object vhigh [dict get $bias vhigh] vlow [dict get $bias vlow] \
-        vhigh_in [dict get $bias vhigh_in] vlow_in [dict get $bias vlow_in]] \
+    thresholds [blocks::thresholds_table $bias] \
     comparator_offset [json::write object above 0 below 0] \
     line [json::write array [json::write object clock_hz [format %.6g [expr {1.0 / $period}]] \
-        vctl [numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
-    pump [json::write object vctl [numbers $sweep_voltages] up $pump(up) down $pump(down)] \
+        vctl [blocks::json_numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
+    pump [blocks::pump_table $currents $sweep_voltages] \
     pump_ratio_3sigma null \
     pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \
     injection 0 \

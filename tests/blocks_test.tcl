@@ -286,6 +286,27 @@ test logged-value {a value is read by name, and a missing or garbled one fails} 
 } {-2.5e-05 1 1}
 removeDirectory blocks_netlist
 
+# model tables
+proc pump_currents_of {up down} {
+    set currents {}
+    foreach band {0 1 2 3} {
+        foreach trim {0 1 2 3} {
+            foreach index {0 1} {
+                dict set currents [list $band $trim $index] [dict create up [expr {$up + $index * 1e-6}] down $down]
+            }
+        }
+    }
+    return $currents
+}
+test pump-table-sides {up and down currents land under their own names, point by point} {
+    package require json
+    set table [json::json2dict [blocks::pump_table [pump_currents_of 4e-6 3e-6] {0.3 0.4}]]
+    list [dict get $table vctl] [dict get $table up 2,1] [dict get $table down 2,1]
+} {{0.3 0.4} {4e-06 5e-06} {3e-06 3e-06}}
+test pump-table-missing {a band and trim without its current fails} -body {
+    blocks::pump_table [dict remove [pump_currents_of 4e-6 3e-6] {3 3 1}] {0.3 0.4}
+} -returnCodes error -result {no pump current at band 3, trim 3, point 1}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "blocks: $passed passed, $failed failed"
