@@ -64,7 +64,7 @@ proc deck::model {models block} {
 }
 
 # Line sweep: vcdl, buffer, selector and divider as in the loop, vctl from a source, each band in turn.
-proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files} {
+proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files {bands {0 1 2 3}}} {
     set text "* ratstrobe line sweep\n.include \"$header\"\n.include \"$netlist\"\n"
     foreach file $extra_files {append text ".include \"$file\"\n"}
     append text ".param period=$period vctl_bench=0.4 band1_level=0 band0_level=0\n"
@@ -78,7 +78,7 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     append text "Cline line 0 {cwire}\nCstrobe strobe 0 10f\n"
     append text ".option rshunt=1e9\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
     set index 0
-    foreach band {0 1 2 3} {
+    foreach band $bands {
         foreach voltage $voltages {
             append text "alterparam band1_level=[expr {($band >> 1) & 1 ? $vdd : 0}]\n"
             append text "alterparam band0_level=[expr {$band & 1 ? $vdd : 0}]\n"

@@ -84,69 +84,83 @@ proc divider_delay {clock_rises divided_rises} {
     return [measure::mean $delays]
 }
 
-# line sweep
+# Steady clk-to-strobe delay of one sweep run, or a reason why it has none. A point counts where the line
+# passed the clock with two equal delays in a row, under one and a half periods. Near the slow end of a band
+# the line cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge count then reads a period
+# long, so such a point is left out.
+proc sweep_point {name} {
+    set table [measure::read_table [file join $::folder $name]]
+    set time [dict get $table time]
+    set level [expr {$::vdd / 2}]
+    set clock_rises [measure::crossings $time [dict get $table v(clk)] $level rise]
+    set strobe_rises [measure::crossings $time [dict get $table v(strobe)] $level rise]
+    set mux_rises [measure::crossings $time [dict get $table v(xselector.clk_mux)] $level rise]
+    set delayed_rises [measure::crossings $time [dict get $table v(xselector.clkd_mux)] $level rise]
+    lappend ::divider_delays [divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] $level rise]]
+    lappend ::td_values [expr {[lindex $delayed_rises 2] - [lindex $mux_rises 2]}]
+    if {[llength $strobe_rises] < 3} {return {{} "no edges"}}
+    set last [expr {[llength $strobe_rises] - 1}]
+    set first [expr {[lindex $strobe_rises $last-1] - [lindex $clock_rises $last-1]}]
+    set second [expr {[lindex $strobe_rises $last] - [lindex $clock_rises $last]}]
+    if {abs($first - $second) > 5e-12} {return {{} unsteady}}
+    if {$second > 1.5 * $::period} {return {{} "beyond 1.5 periods"}}
+    set delay [expr {($first + $second) / 2}]
+    return [list $delay [format "%.1f ps" [expr {$delay * 1e12}]]]
+}
+
+# Band probe at the middle of the acceptance window, then a sweep of the band in use
 set divider_delays {}
+set td_values {}
 set started [clock seconds]
 set sweep_step 2e-12
-set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 3.2e-9 $sweep_step $models $extra_files]]
+set middle [expr {($vlow_in + $vhigh_in) / 2}]
+set pipe [run_ngspice probe [deck::line_sweep $header $netlist $root $period $vdd [list $middle] 3.2e-9 $sweep_step $models $extra_files]]
+finish_ngspice probe $pipe
+set report {}
+foreach band {0 1 2 3} {
+    lassign [sweep_point [file join probe sweep$band.txt]] probe_delay($band) text
+    lappend report "band $band $text"
+}
+set target [expr {$period + $code / 64.0 * [measure::mean $td_values]}]
+set chosen_band ""
+foreach band {0 1 2 3} {
+    set delay $probe_delay($band)
+    if {$delay eq ""} continue
+    set distance [expr {abs(log($delay / $target))}]
+    if {$chosen_band eq "" || $distance < $nearest} {
+        set nearest $distance
+        set chosen_band $band
+    }
+}
+puts [format "band probe at %.3f V: %s" $middle [join $report {, }]]
+if {$chosen_band eq ""} {error "no band passes the clock at [format %.3f $middle] V"}
+
+set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 3.2e-9 $sweep_step $models $extra_files $chosen_band]]
 finish_ngspice sweep $pipe
-# A point counts where the line passed the clock with two equal delays in a row, under one and a half periods.
-# Near the slow end of a band the line cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge
-# count then reads a period long, so such a point is left out.
-set index 0
-set td_values {}
 foreach band {0 1 2 3} {
     set voltages($band) {}
     set delays($band) {}
-    set report {}
-    foreach voltage $sweep_voltages {
-        set table [measure::read_table [file join $folder sweep sweep$index.txt]]
-        incr index
-        set time [dict get $table time]
-        set clock_rises [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise]
-        set strobe_rises [measure::crossings $time [dict get $table v(strobe)] [expr {$vdd / 2}] rise]
-        set mux_rises [measure::crossings $time [dict get $table v(xselector.clk_mux)] [expr {$vdd / 2}] rise]
-        set delayed_rises [measure::crossings $time [dict get $table v(xselector.clkd_mux)] [expr {$vdd / 2}] rise]
-        lappend divider_delays [divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] [expr {$vdd / 2}] rise]]
-        lappend td_values [expr {[lindex $delayed_rises 2] - [lindex $mux_rises 2]}]
-        if {[llength $strobe_rises] < 3} {
-            lappend report [format "%.2f V no edges" $voltage]
-            continue
-        }
-        set last [expr {[llength $strobe_rises] - 1}]
-        set first [expr {[lindex $strobe_rises $last-1] - [lindex $clock_rises $last-1]}]
-        set second [expr {[lindex $strobe_rises $last] - [lindex $clock_rises $last]}]
-        if {abs($first - $second) > 5e-12} {
-            lappend report [format "%.2f V unsteady" $voltage]
-            continue
-        }
-        if {$second > 1.5 * $period} {
-            lappend report [format "%.2f V beyond 1.5 periods" $voltage]
-            continue
-        }
-        lappend voltages($band) $voltage
-        lappend delays($band) [expr {($first + $second) / 2}]
-        lappend report [format "%.2f V %.1f ps" $voltage [expr {($first + $second) * 0.5e12}]]
-    }
-    puts "line band $band: [join $report {, }]"
 }
+set report {}
+foreach voltage $sweep_voltages index [lsearch -all $sweep_voltages *] {
+    lassign [sweep_point [file join sweep sweep$index.txt]] delay text
+    lappend report [format "%.2f V %s" $voltage $text]
+    if {$delay eq ""} continue
+    lappend voltages($chosen_band) $voltage
+    lappend delays($chosen_band) $delay
+}
+puts "line band $chosen_band: [join $report {, }]"
 set td [measure::mean $td_values]
 
-# Band and lock point: the band that holds the target farthest inside its acceptance thresholds
+# Lock point inside the acceptance thresholds
 set target [expr {$period + $code / 64.0 * $td}]
-set best_margin -1
-foreach band {0 1 2 3} {
-    if {[llength $delays($band)] < 2} continue
-    if {$target > [lindex $delays($band) 0] || $target < [lindex $delays($band) end]} continue
-    set voltage [interpolate $delays($band) $voltages($band) $target]
-    set margin [expr {min($voltage - $vlow_in, $vhigh_in - $voltage)}]
-    if {$margin > $best_margin} {
-        set best_margin $margin
-        set chosen_band $band
-        set vctl_lock $voltage
-    }
+if {[llength $delays($chosen_band)] < 2 || $target > [lindex $delays($chosen_band) 0] || $target < [lindex $delays($chosen_band) end]} {
+    error "band $chosen_band does not reach [format %.1f [expr {$target * 1e12}]] ps"
 }
-if {$best_margin <= 0} {error "no band holds [format %.1f [expr {$target * 1e12}]] ps inside its acceptance thresholds"}
+set vctl_lock [interpolate $delays($chosen_band) $voltages($chosen_band) $target]
+if {$vctl_lock < $vlow_in || $vctl_lock > $vhigh_in} {
+    error "band $chosen_band holds [format %.1f [expr {$target * 1e12}]] ps at [format %.4f $vctl_lock] V, outside its acceptance thresholds"
+}
 set below [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target + 10e-12}]]
 set above [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target - 10e-12}]]
 set gain [expr {20e-12 / ($above - $below)}]

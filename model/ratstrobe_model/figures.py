@@ -9,7 +9,12 @@ from .parameters import BANDS, TRIMS, ModelError
 
 CLOCKS_HZ = (1.6e9, 2.0e9, 2.4e9)
 TABLE_CODES = (0, 32, 63)
-TRIM_TARGET_HZ = 0.7e6
+# The logic's trim step (rtl/calibration.sv): it starts at trim 1, times both steps in clk4 cycles for
+# at most 2048 cycles each, and compares their sum with 158 x 0.883, 1.105 and 1.380.
+TRIM_START = 1
+STEP_CYCLES = 2048
+SYNCHRONISER_CYCLES = 2
+TRIM_BOUNDS = tuple((158 * scale + 500) // 1000 for scale in (883, 1105, 1380))
 WARM_CYCLES = 8000
 SETTLE_CYCLES = 6000
 AVERAGE_CYCLES = 8192
@@ -101,24 +106,31 @@ def locked_loop(parameters, clock_hz, band, trim, code, up_scale=1.0):
     return loop, modulator
 
 
+def step_count(record, early_wanted, threshold):
+    """clk4 cycles from a code step to the synchronised crossing of early, or None without one."""
+    early = record < threshold
+    crossed = np.nonzero(early == early_wanted)[0]
+    if crossed.size == 0:
+        return None
+    return int(crossed[0]) // 4 + 1 + SYNCHRONISER_CYCLES
+
+
 def calibration_trim(parameters, clock_hz, band):
-    """Trim whose half-settling time of a code step 0 to 63, read from early, is nearest the target's."""
+    """Trim from the sum of the half-settling times of code steps 63 to 0 and 0 to 63, as the logic picks it."""
     p = parameters
-    goal = 1.0 / (2.0 * math.pi * TRIM_TARGET_HZ)
-    step = 63.0 / 64.0 * p.td
-    fraction = (p.td / 2.0 + p.sampler_offset) / step
-    constants = []
-    for trim in range(TRIMS):
-        loop, modulator = locked_loop(p, clock_hz, band, trim, 0)
-        threshold = loop.period + p.td / 2.0 + p.sampler_offset
-        record = run(loop, modulator, 63, 40000)
-        late = np.nonzero(record >= threshold)[0]
-        if late.size == 0:
-            raise ModelError(f"early never fell in a code step 0 to 63 at band {band} trim {trim}")
-        half = (late[0] + 1) * loop.period
-        constants.append(half / -math.log(1.0 - fraction))
-    index, _ = worst([-abs(constant - goal) for constant in constants])
-    return index, constants
+    loop, modulator = locked_loop(p, clock_hz, band, TRIM_START, 63)
+    threshold = loop.period + p.td / 2.0 + p.sampler_offset
+    counts = []
+    for code, early_wanted in ((0, True), (63, False)):
+        record = run(loop, modulator, code, STEP_CYCLES * 4)
+        count = step_count(record, early_wanted, threshold)
+        if count is None:
+            raise ModelError(f"calibration fails: early never crossed in a code step to {code} at band {band}, "
+                             f"{clock_hz / 1e9:.4g} GHz")
+        counts.append(count)
+    total = sum(counts)
+    trim = sum(total >= bound for bound in TRIM_BOUNDS)
+    return trim, counts
 
 
 def loop_gain(parameters, loop, band, trim, code):

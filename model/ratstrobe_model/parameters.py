@@ -194,12 +194,13 @@ class Parameters:
                 key = f"{path}delay[{band}]"
                 delay[band] = _numbers(bands[band], key, len(points), allow_null=True)
                 valid = delay[band][~np.isnan(delay[band])]
-                if valid.size < 2:
-                    _fail(key, "fewer than two delays the line passes")
                 if np.any(valid <= 0.0):
                     _fail(key, "delays must be above zero")
                 if np.any(np.diff(valid) >= 0.0):
                     _fail(key, "delay must fall as vctl rises")
+            # A band that passes the clock at fewer than two points simply serves no code at that clock.
+            if not any(np.count_nonzero(~np.isnan(row)) >= 2 for row in delay):
+                _fail(path + "delay", "no band passes the clock at two vctl points")
             self.line_clocks.append(clock)
             self.line_vctl.append(points)
             self.line_delay.append(delay)

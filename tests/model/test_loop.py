@@ -6,7 +6,7 @@ import unittest
 
 import numpy as np
 
-from ratstrobe_model import Loop, figures
+from ratstrobe_model import Loop, ParameterError, figures
 from ratstrobe_model.modulator import Modulator
 
 from . import ROOT
@@ -110,6 +110,33 @@ class Placement(unittest.TestCase):
             errors.append(loop.placement_error(0))
         self.assertFalse(loop.pfd_in_reset)
         self.assertLess(abs(np.mean(errors[-200:])), 2e-12)
+
+
+class Calibration(unittest.TestCase):
+    def test_half_the_current_doubles_the_step_times(self):
+        trim, counts = figures.calibration_trim(case("linear"), CLOCK, 1)
+        slow_trim, slow_counts = figures.calibration_trim(case("linear", scale_pump(0.5)), CLOCK, 1)
+        fast_trim, fast_counts = figures.calibration_trim(case("linear", scale_pump(2.0)), CLOCK, 1)
+        self.assertAlmostEqual(sum(slow_counts) / sum(counts), 2.0, delta=0.15)
+        self.assertAlmostEqual(sum(counts) / sum(fast_counts), 2.0, delta=0.15)
+        self.assertLess(fast_trim, trim)
+        self.assertLess(trim, slow_trim)
+
+    def test_a_band_that_passes_one_point_serves_no_code(self):
+        def change(table):
+            for sweep in table["line"]:
+                sweep["delay"][0] = [None] * (len(sweep["vctl"]) - 1) + [sweep["delay"][0][-1]]
+        parameters = case("linear", change)
+        bands = figures.accepted_bands(parameters, Loop(parameters, clock_hz=CLOCK, noise=False))
+        self.assertNotIn(0, bands)
+
+    def test_a_clock_no_band_passes_fails(self):
+        def change(table):
+            sweep = table["line"][0]
+            sweep["delay"] = [[None] * len(sweep["vctl"]) for _ in sweep["delay"]]
+        with self.assertRaises(ParameterError) as caught:
+            case("linear", change)
+        self.assertIn("no band passes", str(caught.exception))
 
 
 class Outputs(unittest.TestCase):

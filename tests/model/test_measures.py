@@ -4,7 +4,7 @@ import unittest
 import numpy as np
 
 from ratstrobe_model import ModelError
-from ratstrobe_model.figures import decay_per_cycle, end_point_inl, relock_time, worst
+from ratstrobe_model.figures import decay_per_cycle, end_point_inl, relock_time, step_count, worst
 
 
 class Worst(unittest.TestCase):
@@ -61,3 +61,15 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(end_point_inl(means), 0.5e-12, delta=0.002e-12)
         self.assertAlmostEqual(end_point_inl(means[::-1]), 0.5e-12, delta=0.002e-12)
         self.assertAlmostEqual(end_point_inl(-means), 0.5e-12, delta=0.002e-12)
+
+
+class Steps(unittest.TestCase):
+    def test_crossing_counts_whole_clk4_cycles_and_the_synchronisers(self):
+        threshold = 540e-12
+        falling = np.where(np.arange(100) < 41, 560e-12, 520e-12)
+        self.assertEqual(step_count(falling, True, threshold), 41 // 4 + 3)
+        self.assertEqual(step_count(falling[::-1], False, threshold), 59 // 4 + 3)
+
+    def test_no_crossing_is_none(self):
+        self.assertIsNone(step_count(np.full(100, 560e-12), True, 540e-12))
+        self.assertIsNone(step_count(np.full(100, 520e-12), False, 540e-12))

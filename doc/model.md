@@ -52,7 +52,7 @@ A missing key, an unknown key, a key of the wrong type or a table that breaks th
 | line | | List of sweeps, one a clock |
 | line[].clock_hz | Hz | Clock of the sweep |
 | line[].vctl | V | Control points, rising |
-| line[].delay | s | Four lists, one a band, clock to strobe at each point. null where the line cannot pass this clock. Must fall as vctl rises |
+| line[].delay | s | Four lists, one a band, clock to strobe at each point. null where the line cannot pass this clock. Must fall as vctl rises. A band with fewer than two points serves no code at that clock, and each sweep needs one band with two |
 | pump.vctl | V | Control points, rising |
 | pump.up, pump.down | A | Source and sink current at each point, keyed "band,trim" for all 16 pairs |
 | pump_ratio_3sigma | | Relative up/down error at 3 sigma from the mismatch bench, or null where there is none |
@@ -114,8 +114,11 @@ modulator cycle, four clock cycles with the logic's outputs held. Noise is drawn
 Each command is `python -m ratstrobe_model COMMAND TABLE`, prints `name = number` lines, and exits with
 2 on a bad table and 1 when a figure cannot be made, naming the reason. Band and trim are what
 calibration would pick. The band is the fastest whose lock points for codes 0 and 63 lie inside the
-acceptance thresholds. The trim is the one whose time constant, read as the model's half-settling time
-of a code step from 0 to 63 at the early sampler, is nearest that of 0.7 MHz.
+acceptance thresholds. The trim follows the logic's trim step. From lock at code 63 and trim 1, the model
+steps the code to 0 and back to 63, counts the clk4 cycles from each step to the crossing of early (the
+strobe against clk + TD/2 + the sampler's offset) plus two synchroniser cycles, and compares the sum with
+the logic's bounds of 140, 175 and 218 cycles. A step with no crossing within 2048 cycles is a failed
+calibration, and the figures that need it are not made.
 
 | Command | Figure | How |
 |---|---|---|
