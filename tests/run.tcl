@@ -11,6 +11,7 @@ set suites {
     mismatch_bench {tclsh tests/mismatch_bench_test.tcl}
     model {.venv/bin/python -m unittest discover -s tests/model -t .}
     logic_cases {.venv/bin/python tests/logic/cases_test.py}
+    results {.venv/bin/python tests/results_test.py}
     sigma_delta {sh -c {iverilog -g2012 -o build/tests/sigma_delta_test.vvp tests/rtl/sigma_delta_test.sv rtl/sigma_delta.sv && vvp -n build/tests/sigma_delta_test.vvp}}
 }
 
