@@ -8,7 +8,7 @@ Cramp out vss 1f
 Rhold out target 1g
 .ends vcdl_ramp_stage
 
-.subckt vcdl_behavioural vdd vss in vctl band1 band0 out params: v1=0.25 v2=0.5 i1=4u i2=8u
+.subckt vcdl_behavioural vdd vss in vctl nbias band1 band0 out params: v1=0.25 v2=0.5 i1=4u i2=8u
 X1 vdd vss in s1 vctl vcdl_ramp_stage v1={v1} v2={v2} i1={i1} i2={i2}
 X2 vdd vss s1 s2 vctl vcdl_ramp_stage v1={v1} v2={v2} i1={i1} i2={i2}
 X3 vdd vss s2 s3 vctl vcdl_ramp_stage v1={v1} v2={v2} i1={i1} i2={i2}

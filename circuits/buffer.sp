@@ -1,12 +1,22 @@
 * ratstrobe strobe buffer
 
 .subckt buffer vdd vss in out
-* 8 fins a side: fanout of about 3.5 into the output stage
-Nn1 mid in vss vss nmos_slvt nfin=8 l=20n
-Np1 mid in vdd vdd pmos_slvt nfin=8 l=20n
+* 16 fins lvt, as a line stage's pmos, so the last stage sees the load of the others. 9 fins slvt: a
+* weaker pull-down than a stage's 12, which ends the last stage's ramp about where a stage ends its
+* neighbour's, and holds the strobe within 1 point of 50 % at codes 0 and 63
+Nn1 mid in vss vss nmos_slvt nfin=9 l=20n
+Np1 mid in vdd vdd pmos_lvt nfin=16 l=20n
+* 8 fins a side, two stages: restore the first stage's slow edge and keep the polarity, then drive the
+* output stage at a fanout of about 3.5
+Nn2 mid2 mid vss vss nmos_slvt nfin=8 l=20n
+Np2 mid2 mid vdd vdd pmos_slvt nfin=8 l=20n
+Nn3 mid3 mid2 vss vss nmos_slvt nfin=8 l=20n
+Np3 mid3 mid2 vdd vdd pmos_slvt nfin=8 l=20n
 * 28 fins a side: 10.3 fF with 20 to 80 % edges near the clock's, so the dummy path's input stage sees
 * the same slew as the clock's and adds no offset
-Nn2 out mid vss vss nmos_slvt nfin=28 l=20n
-Np2 out mid vdd vdd pmos_slvt nfin=28 l=20n
+Nn4 out mid3 vss vss nmos_slvt nfin=28 l=20n
+Np4 out mid3 vdd vdd pmos_slvt nfin=28 l=20n
 C1 mid vss {cwire}
+C2 mid2 vss {cwire}
+C3 mid3 vss {cwire}
 .ends

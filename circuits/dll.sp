@@ -7,7 +7,7 @@ Xselector vdd vss clk sel strobe ref fbk clkd early selector
 Xpfd vdd vss ref fbk clkd reset up upb dn dnb pfd
 Xpump vdd vss up upb dn dnb pump_enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below pump
-Xvcdl vdd vss clk vctl band1 band0 line vcdl
+Xvcdl vdd vss clk vctl nbias band1 band0 line vcdl
 Xbuffer vdd vss line strobe buffer
 
 * wire loads

@@ -29,3 +29,5 @@ So the loop keeps the first line and buffer until the next attempt. That attempt
 times the fins on its starve, fixed and switch devices, widen the corrector's range with a slower fixed fall and
 a larger integrating capacitor, and retune the pump's band legs to the new gain. The row `duty_mismatch` stays
 in `signoff/pending`.
+
+The next attempt, a line whose stages starve only their pull-down, is in `vcdl-nmos-starved-line.md`.
