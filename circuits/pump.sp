@@ -2,27 +2,23 @@
 .subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below
 
-* Icp = 1 uA x Nb/14 x Nt x 5/9, Nb = 14 11 9 7 legs for band 0 to 3 (B = 2.0 1.57 1.29 1.0)
-* and Nt = 7 9 11 14 legs for trim 0 to 3 (T = 0.78 1.0 1.22 1.56): 5.0 uA at band 0 trim 1,
-* 2.5 uA at band 3 trim 1. Retune B and T by the fins of the A, B and C groups.
+* Icp = 1 uA x Nb/14 x Nt x 5/9, Nb = 10 11 12 14 legs for band 0 to 3 (B = 0.71 0.79 0.86 1.0)
+* and Nt = 7 9 11 14 legs for trim 0 to 3 (T = 0.78 1.0 1.22 1.56): 3.6 uA at band 0 trim 1,
+* 5.0 uA at band 3 trim 1. The line's gain at lock grows a little from band 0 to band 3, so the slower
+* bands get the larger current. Retune B and T by the fins of the A, B and C groups.
 
-* band select, thermometer: A below band 3, B below band 2, C at band 0 through B's switch
-* one fin: static
-Nbi1 band1b band1 vdd vdd pmos_rvt nfin=1 l=20n
-Nbi2 band1b band1 vss vss nmos_rvt nfin=1 l=20n
-Nbi3 band0b band0 vdd vdd pmos_rvt nfin=1 l=20n
-Nbi4 band0b band0 vss vss nmos_rvt nfin=1 l=20n
-* legs as the nbias diode (nfin=2 l=60n, 1 uA): base 7, A 2, B 2, C 3
-Nb0 band_0 nbias vss vss nmos_rvt nfin=14 l=60n
-Nb1 band_a nbias vss vss nmos_rvt nfin=4 l=60n
-Nb2 band_b nbias vss vss nmos_rvt nfin=4 l=60n
-Nb3 band_c nbias vss vss nmos_rvt nfin=6 l=60n
+* band select, thermometer: A from band 1, B from band 2, C at band 3 through B's switch
+* legs as the nbias diode (nfin=2 l=60n, 1 uA): base 10, A 1, B 1, C 2
+Nb0 band_0 nbias vss vss nmos_rvt nfin=20 l=60n
+Nb1 band_a nbias vss vss nmos_rvt nfin=2 l=60n
+Nb2 band_b nbias vss vss nmos_rvt nfin=2 l=60n
+Nb3 band_c nbias vss vss nmos_rvt nfin=4 l=60n
 * switches sized to their legs, so every leg sees the same drain voltage; base always on
-Nb4 pmid vdd band_0 vss nmos_rvt nfin=6 l=20n
-Nb5 pmid band1b band_a vss nmos_rvt nfin=2 l=20n
-Nb6 pmid band0b band_a vss nmos_rvt nfin=2 l=20n
-Nb7 pmid band1b band_b vss nmos_rvt nfin=4 l=20n
-Nb8 band_b band0b band_c vss nmos_rvt nfin=3 l=20n
+Nb4 pmid vdd band_0 vss nmos_rvt nfin=9 l=20n
+Nb5 pmid band1 band_a vss nmos_rvt nfin=1 l=20n
+Nb6 pmid band0 band_a vss nmos_rvt nfin=1 l=20n
+Nb7 pmid band1 band_b vss nmos_rvt nfin=3 l=20n
+Nb8 band_b band0 band_c vss nmos_rvt nfin=2 l=20n
 * 14 legs, 0.5 to 1 uA a leg
 Nb9 pmid pmid vdd vdd pmos_rvt nfin=28 l=60n
 
@@ -135,8 +131,6 @@ Nc6 below_s pmid vdd vdd pmos_rvt nfin=1 l=60n
 Nc7 below below_s vdd vdd pmos_rvt nfin=1 l=20n
 Nc8 below below_s vss vss nmos_rvt nfin=1 l=20n
 
-C0 band1b vss {cwire}
-C1 band0b vss {cwire}
 C2 band_a vss {cwire}
 C3 band_0 vss {cwire}
 C4 band_b vss {cwire}

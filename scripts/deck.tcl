@@ -63,7 +63,7 @@ proc deck::model {models block} {
     return $block
 }
 
-# Line sweep: vcdl, buffer, selector and divider as in the loop, vctl from a source, each band in turn.
+# Line sweep: bias, vcdl, buffer, selector and divider as in the loop, vctl from a source, each band in turn.
 proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files {bands {0 1 2 3}}} {
     set text "* ratstrobe line sweep\n.include \"$header\"\n.include \"$netlist\"\n"
     foreach file $extra_files {append text ".include \"$file\"\n"}
@@ -71,7 +71,9 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     append text [bench_parts]
     append text "Vdll vdd_dll 0 {vdd}\nVctl vctl 0 {vctl_bench}\nVsel sel 0 0\n"
     append text "Vband1 band1 0 {band1_level}\nVband0 band0 0 {band0_level}\n"
-    append text "Xvcdl vdd_dll 0 clk vctl band1 band0 line [model $models vcdl]\n"
+    append text "Xbias vdd_dll 0 vdd_dll nbias pbias vfast vhigh vlow vhigh_in vlow_in [model $models bias]\n"
+    append text "Cnbias nbias 0 {cwire}\n"
+    append text "Xvcdl vdd_dll 0 clk vctl nbias band1 band0 line [model $models vcdl]\n"
     append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
     append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
     append text "Xdivider vdd_dll 0 clk clk4 [model $models divider]\n"
@@ -99,7 +101,7 @@ proc deck::standin_fit {header netlist root period currents} {
     append text [bench_parts]
     append text "Vdll vdd_dll 0 {vdd}\n"
     foreach name {slow fast} current $currents {
-        append text "X${name}_line vdd_dll 0 clk 0 0 0 ${name}_line vcdl_behavioural v1=0 v2=1 i1=$current i2=$current\n"
+        append text "X${name}_line vdd_dll 0 clk 0 0 0 0 ${name}_line vcdl_behavioural v1=0 v2=1 i1=$current i2=$current\n"
         append text "X${name}_buffer vdd_dll 0 ${name}_line ${name}_strobe buffer\nC${name}_strobe ${name}_strobe 0 10f\n"
     }
     append text "Xdivider vdd_dll 0 clk clk4 divider_behavioural delay=30p\n"

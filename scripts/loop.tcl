@@ -24,7 +24,6 @@ set corner $env(SIGNOFF_CORNER)
 
 set period 500e-12
 set code 32
-set trim 1
 set step [setting RATSTROBE_STEP 2.5e-12]
 set settle_stop [setting RATSTROBE_SETTLE_STOP 360e-9]
 set settle_window 100e-9
@@ -169,6 +168,70 @@ set vctl_settle_start [expr {$vctl_lock - $settle_error_start / $gain}]
 puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, preset %.4f V, TD %.1f ps" $chosen_band $vctl_lock [expr {$gain * 1e9}] $vctl_start [expr {$td * 1e12}]]
 puts "line sweep took [expr {[clock seconds] - $started}] s"
 
+# Model table from this run's line sweep, TD, pump DC sweeps and bias. Leakage, offsets, injection, the
+# selector's shifts and noise are not measured here and go in as zero, which moves the lock point but not
+# the decay.
+set pump_pipe [run_ngspice pump [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $sweep_voltages]]]
+set pump_log [finish_ngspice pump $pump_pipe]
+set results [blocks::dc_results $pump_log $sweep_voltages]
+set currents [blocks::pump_currents $results]
+set bias [dict get $results bias]
+set handle [open $netlist]
+set netlist_text [read $handle]
+close $handle
+if {![regexp -line {^Cl vctl vss \{([0-9.]+)p\*cscale\}} $netlist_text -> picofarads]} {
+    error "no loop capacitor Cl on vctl in the pump's netlist"
+}
+set loop_capacitance [expr {$picofarads * 1e-12 * $env(SIGNOFF_CSCALE)}]
+
+proc write_model_table {path run_td reset_delay reset_source} {
+    global corner vdd period sweep_voltages voltages delays bias loop_capacitance currents
+    set line_delays {}
+    foreach table_band {0 1 2 3} {
+        lappend line_delays [json::write array {*}[lmap voltage $sweep_voltages {
+            set at [lsearch -real $voltages($table_band) $voltage]
+            expr {$at < 0 ? "null" : [format %.6g [lindex $delays($table_band) $at]]}
+        }]]
+    }
+    set handle [open $path w]
+    puts $handle [json::write object \
+        corner [json::write string $corner] \
+        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from the line sweep or the phase-step run, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
+        vdd $vdd \
+        td [format %.6g $run_td] \
+        capacitance [format %.6g $loop_capacitance] \
+        leakage 0 \
+        vfast [format %.6g [dict get $bias vfast]] \
+        preset_time_constant 1e-07 \
+        thresholds [blocks::thresholds_table $bias] \
+        comparator_offset [json::write object above 0 below 0] \
+        line [json::write array [json::write object clock_hz [format %.6g [expr {1.0 / $period}]] \
+            vctl [blocks::json_numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
+        pump [blocks::pump_table $currents $sweep_voltages] \
+        pump_ratio_3sigma null \
+        pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \
+        injection 0 \
+        selector [json::write object shift_to_delayed 0 shift_to_clock 0 sampler_offset 0] \
+        noise [json::write object line_white 0 line_flicker 0 pump_current 0 reference 0]]
+    close $handle
+}
+
+proc run_model {arguments} {
+    set command [list [file join $::root .venv bin python] -m ratstrobe_model {*}$arguments]
+    if {[catch {exec env PYTHONPATH=[file join $::root model] {*}$command 2>@1} output]} {
+        error "the model's run failed: $output"
+    }
+    return $output
+}
+
+# The trim calibration would pick in this band, from a table whose reset delay is a nominal 20 ps
+set table [file join $folder model_parameters.json]
+write_model_table [file join $folder model_trim.json] $td 20e-12 "the PFD's reset delay a nominal 20 ps"
+set trim_output [run_model [list decay [file join $folder model_trim.json] --clock [expr {1.0 / $period}] \
+    --band $chosen_band --code $code --error $error_start --cycles 200]]
+set trim [expr {int([ngspice::logged_value $trim_output trim])}]
+puts "trim calibration picks in band $chosen_band: $trim"
+
 # closed-loop runs
 set release 1.0e-9
 set exit_time [expr {8 * $period + $period / 2 + 20e-12}]
@@ -245,8 +308,6 @@ set started [clock seconds]
 set step_pipe [run_ngspice step [deck::loop "ratstrobe phase-step run" $header $netlist $root $step_setup]]
 set settle_pipe [run_ngspice settle [deck::loop "ratstrobe settling run" $header $netlist $root $settle_setup]]
 set step_log [finish_ngspice step $step_pipe]
-set pump_pipe [run_ngspice pump [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $sweep_voltages]]]
-set pump_log [finish_ngspice pump $pump_pipe]
 puts "phase-step run took [expr {[clock seconds] - $started}] s"
 set settle_log [finish_ngspice settle $settle_pipe]
 puts "settling run ($settle_mode) took [expr {[clock seconds] - $started}] s"
@@ -289,53 +350,10 @@ set decay [measure::decay_per_cycle [lmap pair $errors {
     list [lindex $pair 0] [lindex $pair 1]
 }] $period]
 
-# The model on the same step, from this run's line sweep, TD, reset delay and pump. Leakage, offsets,
-# injection, the selector's shifts and noise are not measured here and go in as zero, which moves the lock
-# point but not the decay.
-set results [blocks::dc_results $pump_log $sweep_voltages]
-set currents [blocks::pump_currents $results]
-set line_delays {}
-foreach table_band {0 1 2 3} {
-    lappend line_delays [json::write array {*}[lmap voltage $sweep_voltages {
-        set at [lsearch -real $voltages($table_band) $voltage]
-        expr {$at < 0 ? "null" : [format %.6g [lindex $delays($table_band) $at]]}
-    }]]
-}
-set bias [dict get $results bias]
-set handle [open $netlist]
-set netlist_text [read $handle]
-close $handle
-if {![regexp -line {^Cl vctl vss \{([0-9.]+)p\*cscale\}} $netlist_text -> picofarads]} {
-    error "no loop capacitor Cl on vctl in the pump's netlist"
-}
-set loop_capacitance [expr {$picofarads * 1e-12 * $env(SIGNOFF_CSCALE)}]
-set table [file join $folder model_parameters.json]
-set handle [open $table w]
-puts $handle [json::write object \
-    corner [json::write string $corner] \
-    source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep, TD from the phase-step run, pump from DC sweeps, thresholds and vfast from the bias's operating point, the PFD's reset delay from the shorter pulse of each pair in the phase-step run; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
-    vdd $vdd \
-    td [format %.6g $run_td] \
-    capacitance [format %.6g $loop_capacitance] \
-    leakage 0 \
-    vfast [format %.6g [dict get $bias vfast]] \
-    preset_time_constant 1e-07 \
-    thresholds [blocks::thresholds_table $bias] \
-    comparator_offset [json::write object above 0 below 0] \
-    line [json::write array [json::write object clock_hz [format %.6g [expr {1.0 / $period}]] \
-        vctl [blocks::json_numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
-    pump [blocks::pump_table $currents $sweep_voltages] \
-    pump_ratio_3sigma null \
-    pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \
-    injection 0 \
-    selector [json::write object shift_to_delayed 0 shift_to_clock 0 sampler_offset 0] \
-    noise [json::write object line_white 0 line_flicker 0 pump_current 0 reference 0]]
-close $handle
-set model_command [list [file join $root .venv bin python] -m ratstrobe_model decay $table --clock [expr {1.0 / $period}] \
-    --band $chosen_band --trim $trim --code $code --error $error_start --cycles [expr {int(round($step_run / $period))}]]
-if {[catch {exec env PYTHONPATH=[file join $root model] {*}$model_command 2>@1} model_output]} {
-    error "the model's decay run failed: $model_output"
-}
+# The model on the same step, with this run's TD and reset delay
+write_model_table $table $run_td $reset_delay "the PFD's reset delay from the shorter pulse of each pair in the phase-step run"
+set model_output [run_model [list decay $table --clock [expr {1.0 / $period}] --band $chosen_band --trim $trim \
+    --code $code --error $error_start --cycles [expr {int(round($step_run / $period))}]]]
 set model_decay [ngspice::logged_value $model_output decay_per_cycle]
 set model_error [expr {100.0 * abs($model_decay - $decay) / $decay}]
 
@@ -354,6 +372,7 @@ if {[llength [dict keys $models]] > 0} {append described ", stand-ins for [join 
 puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$settle_error_start * 1e12}]] ps error, settled error from an exponential fitted from [format %.0f [expr {$settle_fit_from * 1e9}]] ns after the exit"
 puts [format "td_ps = %.3f" [expr {$run_td * 1e12}]]
 puts [format "band = %d" $chosen_band]
+puts [format "trim = %d" $trim]
 puts [format "lock_vctl = %.4f" $vctl_lock]
 puts [format "line_gain_ns_per_v = %.3f" [expr {$gain * 1e9}]]
 puts [format "step_start_error_ps = %.3f" [expr {$start_error * 1e12}]]

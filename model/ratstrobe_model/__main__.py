@@ -14,10 +14,11 @@ def show(name, value, form="{:.6g}"):
 def command_decay(parameters, options):
     clock = options.clock
     band, trim = options.band, options.trim
-    if band is None or trim is None:
-        picked_band, picked_trim = figures.calibration(parameters, clock)
-        band = picked_band if band is None else band
+    if band is None:
+        band, picked_trim = figures.calibration(parameters, clock)
         trim = picked_trim if trim is None else trim
+    elif trim is None:
+        trim, _ = figures.calibration_trim(parameters, clock, band)
     errors = figures.decay_errors(parameters, clock, band, trim, options.code, options.error, options.cycles)
     rate = figures.decay_per_cycle(errors)
     loop = Loop(parameters, clock_hz=clock, noise=False)
