@@ -37,6 +37,32 @@ set shunt 1e9
 set capacitance [expr {5e-12 * $env(SIGNOFF_CSCALE)}]
 set workers 2
 
+# Strobe duty points as {name clock code}: the two ends of the line's delay range, the longest delay
+# (1.6 GHz, code 63) and the shortest (2.4 GHz, code 0).
+set duty_points {{f1600_code63 1.6e9 63} {f2400_code0 2.4e9 0}}
+# Clock pulses in a seed's strobe run, the last of them measured. A slow duty corrector in the buffer needs
+# enough pulses to settle. A run whose last two pulses differ by more than the tolerances is not settled.
+set duty_pulses 6
+# A run not settled is made again with more pulses, since a pulse that dies along the line shrinks for several
+# periods before the strobe stops.
+set duty_pulses_long 16
+set duty_tolerance 0.1
+set duty_delay_tolerance 0.5e-12
+# A seed's strobe counts as brought to its delay within this, the rest taken by the slope of duty on delay.
+# A seed not brought there in duty_seed_limit runs counts as unlocked, with its run nearest the target.
+set duty_miss_tolerance 10e-12
+set duty_seed_limit 3
+# Search for each point's band and vctl on the line without offsets: pulses a run, closeness and runs a point
+set search_pulses 3
+set search_tolerance 3e-12
+set search_limit 8
+# vctl step of the second run without offsets, for the slope of duty on delay
+set slope_step [format %.5g [expr {0.01 * $vdd / 0.70}]]
+# Time step of the strobe runs, written and largest. A run that stops with a time step too small at the
+# largest step is made again with the written step as its largest.
+set duty_step 2.5e-12
+set duty_largest_step 5e-12
+
 # Cycles of the lock pattern as {sel offset}: the feedback offset from the clock edge at two points for each
 # reference, the clock (sel low) and clk+TD (sel high), with one select change between them.
 set cycles [list [list 0 [expr {$td / 2}]] {0 0} [list 1 [expr {$td / 2}]] [list 1 $td]]
@@ -46,34 +72,52 @@ set starts {}
 for {set k 0} {$k < [llength $cycles]} {incr k} {lappend starts [expr {$first_edge + $k * $period}]}
 set windows [lmap start $starts {expr {$start - $lead}}]
 
-# netlists
+# The comparators' sweep runs from about 0.19 to 0.56 V x vdd/0.70 in steps of about 2 mV that land on the
+# three control points, equally spaced.
+set sweep_step [expr {([dict get $points high] - [dict get $points low]) / 126.0}]
+
+# netlists, with offsets and without
 set handle [open $env(SIGNOFF_NETLIST)]
 set netlist_text [read $handle]
 close $handle
+mismatch_deck::check_line_ports $netlist_text
+set line_blocks [mismatch_deck::hierarchy $netlist_text {vcdl buffer}]
 file mkdir $folder
 set mismatch_netlist [file join $folder netlist_mismatch.spice]
 set handle [open $mismatch_netlist w]
-puts $handle [mismatch_deck::with_offsets $netlist_text sigma_vt_1fin $blocks]
+puts $handle [mismatch_deck::with_offsets $netlist_text sigma_vt_1fin [concat $blocks $line_blocks]]
+close $handle
+set nominal_netlist [file join $folder netlist_nominal.spice]
+set handle [open $nominal_netlist w]
+puts $handle [join [lmap line [split $netlist_text \n] {regsub {\s\$\s.*$} $line {}}] \n]
 close $handle
 
 set setup [dict create header $header period $period td $td vdd $vdd band $band trim $trim shunt $shunt \
     points $points cycles $cycles starts $starts stop [expr {[lindex $windows end] + $period + 5e-12}] \
     release 80e-12 reset_fall 10e-12 hold_open 20e-12 step 2.5e-12 \
-    sweep_first [format %.5g [expr {0.19 * $vdd / 0.70}]] sweep_last [format %.5g [expr {0.56 * $vdd / 0.70}]] sweep_step 0.002]
+    sweep_first [format %.10g [expr {[dict get $points low] - 30 * $sweep_step}]] \
+    sweep_last [format %.10g [expr {[dict get $points high] + 30.1 * $sweep_step}]] sweep_step [format %.10g $sweep_step]]
 
-proc start_run {name text} {
+# Runs, at most two at once. A run that others wait for goes to the front of the queue, and what follows it
+# is queued when it ends.
+proc queue_run {name text done {front 0}} {
+    set job [list $name $text $done]
+    if {$front} {set ::pending [linsert $::pending 0 $job]} else {lappend ::pending $job}
+}
+
+proc start_run {name text done} {
     set run [file join $::folder $name]
     file mkdir $run
     set handle [open [file join $run deck.sp] w]
     puts $handle $text
     close $handle
-    set pipe [open "|sh -c {cd '$run' && exec ngspice -b deck.sp > run.log 2>&1}" r]
+    set pipe [open "|sh -c {cd '$run' && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b deck.sp > run.log 2>&1}" r]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list run_ended $name $pipe]
+    fileevent $pipe readable [list run_ended $name $text $pipe $done]
     dict set ::running $name $pipe
 }
 
-proc run_ended {name pipe} {
+proc run_ended {name text pipe done} {
     read $pipe
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
@@ -84,7 +128,18 @@ proc run_ended {name pipe} {
         set handle [open [file join $run run.log]]
         set log [read $handle]
         close $handle
-        if {[catch {mismatch_measure::check_log $log} message]} {lappend ::failures "run $name: $message; see $run/run.log"}
+        if {[catch {mismatch_measure::check_log $log} message]} {
+            # A strobe run at the longer step that stops is made again at the written step.
+            set coarse "0 [format %.6g $::duty_largest_step]\n"
+            if {[string match *Timestep*too*small* $message] && [string match *strobe.txt* $text] && [string first $coarse $text] >= 0} {
+                incr ::duty_fine_runs
+                queue_run ${name}_fine [string map [list $coarse "0 [format %.6g $::duty_step]\n"] $text] $done 1
+            } else {
+                lappend ::failures "run $name: $message; see $run/run.log"
+            }
+        } elseif {$done ne "" && [catch {{*}$done $name} message]} {
+            lappend ::failures "run $name: $message"
+        }
     }
     dict unset ::running $name
     incr ::ended
@@ -133,25 +188,253 @@ proc seed_figures {seed} {
     return $figures
 }
 
-# runs, at most two at once
+# The lock-pattern runs start from nodesets: the seed's own sweep at each control point for the bias and the
+# pump, whose servo node converges so slowly that a guess millivolts away stops early, and the operating point
+# without offsets for the PFD and the bench's inputs, which the sweep lacks. Without them, each run took as
+# long in gmin stepping as in its transient.
+proc points_ended {name} {
+    dict for {point voltage} $::points {
+        dict set ::nominal_points $point [mismatch_measure::read_operating_point \
+            [file join $::folder $name operating_point_$point.txt]]
+    }
+    foreach seed [dict keys $::swept_points] {queue_patterns $seed}
+}
+
+proc comparators_ended {seed name} {
+    set swept [mismatch_measure::raw_points [file join $::folder $name comparators.raw] [dict values $::points]]
+    dict set ::swept_points $seed [dict create {*}[concat {*}[lmap point [dict keys $::points] voltages $swept {list $point $voltages}]]]
+    if {[dict size $::nominal_points] > 0} {queue_patterns $seed}
+}
+
+proc queue_patterns {seed} {
+    set seed_setup [dict replace $::setup seed $seed netlist $::mismatch_netlist]
+    dict for {point voltage} $::points {
+        set nodeset [mismatch_deck::nodesets [dict merge [dict get $::nominal_points $point] [dict get $::swept_points $seed $point]]]
+        queue_run seed${seed}_$point [mismatch_deck::pattern [dict replace $seed_setup voltage $voltage nodeset $nodeset]] {}
+    }
+}
+
+# Strobe runs, which last until the last pulse has fallen for a delay up to the target and a high time up to
+# 80 % of the period.
+proc strobe_run {point band vctl pulses seed netlist nodeset} {
+    lassign [dict get $::duty_targets $point] period target
+    set stop [expr {($pulses - 1) * $period + $target + 0.8 * $period + 30e-12}]
+    return [mismatch_deck::line_run [dict create header $::header netlist $netlist seed $seed period $period \
+        band $band vctl $vctl step $::duty_step largest $::duty_largest_step stop $stop nodeset $nodeset]]
+}
+
+proc strobe_table {name} {
+    return [mismatch_measure::read_table [file join $::folder $name strobe.txt]]
+}
+
+proc run_nodeset {name} {
+    if {$name eq ""} {return ""}
+    return [mismatch_deck::nodesets [mismatch_measure::read_operating_point [file join $::folder $name operating_point.txt]]]
+}
+
+# The search for each point's band and vctl, one run at a time, each starting from the last one's operating point
+proc search_next {point} {
+    global search_state
+    set results [dict get $search_state $point results]
+    lassign [dict get $::duty_targets $point] period target
+    if {[catch {mismatch_measure::search_step $results $target [dict get $::points low] [dict get $::points high] \
+            $::search_tolerance $::search_limit} step]} {
+        error "$point: $step (last run: [dict get $search_state $point message])"
+    }
+    if {[lindex $step 0] eq "run"} {
+        lassign $step - band vctl
+        set name duty_${point}_search[llength $results]
+        set vctl [format %.6g $vctl]
+        queue_run $name [strobe_run $point $band $vctl $::search_pulses "" $::nominal_netlist \
+            [run_nodeset [dict get $search_state $point last]]] [list search_ended $point $band $vctl] 1
+        return
+    }
+    lassign $step - band vctl
+    set vctl [format %.6g $vctl]
+    dict set ::duty_found $point [list $band $vctl]
+    set nodeset [run_nodeset [dict get $search_state $point last]]
+    foreach run {nominal slope} voltage [list $vctl [format %.6g [expr {$vctl + $::slope_step}]]] {
+        queue_run duty_${point}_$run [strobe_run $point $band $voltage $::duty_pulses "" $::nominal_netlist $nodeset] \
+            [list nominal_ended $point $run] 1
+    }
+}
+
+proc search_ended {point band vctl name} {
+    global search_state
+    lassign [dict get $::duty_targets $point] period target
+    if {[catch {mismatch_measure::strobe_pulse [strobe_table $name] $::half $period $::search_pulses} pulse]} {
+        set delay ""
+        dict set search_state $point message $pulse
+    } else {
+        set delay [dict get $pulse delay]
+        dict set search_state $point message [format "%.2f ps" [expr {$delay * 1e12}]]
+    }
+    dict set search_state $point results [concat [dict get $search_state $point results] [list [list $band $vctl $delay]]]
+    dict set search_state $point last $name
+    search_next $point
+}
+
+# The two runs without offsets give the point's duty and the slope of duty on delay, and then the seeds run
+proc nominal_ended {point run name} {
+    lassign [dict get $::duty_targets $point] period target
+    dict set ::duty_nominal $point $run [mismatch_measure::settled_pulse [strobe_table $name] $::half $period \
+        $::duty_pulses $::duty_tolerance $::duty_delay_tolerance]
+    if {[dict size [dict get $::duty_nominal $point]] < 2} return
+    dict set ::duty_slopes $point [mismatch_measure::duty_slope [dict get $::duty_nominal $point nominal] \
+        [dict get $::duty_nominal $point slope]]
+    set nominal [dict get $::duty_nominal $point nominal]
+    set slope [dict get $::duty_nominal $point slope]
+    dict set ::duty_gains $point [expr {([dict get $slope delay] - [dict get $nominal delay]) / $::slope_step}]
+    lassign [dict get $::duty_found $point] band vctl
+    foreach seed $::seeds {
+        dict set ::seed_duty $point $seed [dict create runs {}]
+        seed_run $point $seed $band $vctl $::duty_pulses duty_${point}_nominal
+    }
+}
+
+proc seed_run {point seed band vctl pulses previous} {
+    set count [llength [dict get $::seed_duty $point $seed runs]]
+    set name seed${seed}_duty_${point}_$count
+    queue_run $name [strobe_run $point $band $vctl $pulses $seed $::mismatch_netlist [run_nodeset $previous]] \
+        [list seed_ended $point $seed $band $vctl $pulses] 1
+}
+
+# Each seed's strobe is brought to the point's delay as the loop would bring it within its band: a run at the
+# vctl where the line without offsets meets it, then secant steps on the seed's own delay until it lies within
+# duty_miss_tolerance. The run that meets it gives the duty, moved over the rest of the miss by the slope of
+# duty on delay between it and the seed's next nearest run where the two lie either side of the target, or
+# else by the slope without offsets. A seed's slope can be several times the one without offsets. A run whose
+# pulse has not settled is made again with duty_pulses_long pulses. A seed that the band cannot bring to its
+# delay is unlocked, and its duty is the share of time high in its run nearest the target.
+proc seed_ended {point seed band vctl pulses name} {
+    lassign [dict get $::duty_targets $point] period target
+    set table [strobe_table $name]
+    if {[catch {mismatch_measure::strobe_rise $table $::half $period $pulses $target} rise]} {
+        set delay ""
+    } else {
+        set delay [lindex $rise 1]
+    }
+    if {[catch {mismatch_measure::settled_pulse $table $::half $period $pulses $::duty_tolerance $::duty_delay_tolerance $target} settled]} {
+        set settled ""
+    }
+    set end [lindex [mismatch_measure::column $table time] end]
+    set run [dict create band $band vctl $vctl delay $delay settled $settled name $name \
+        fraction [mismatch_measure::high_fraction $table $::half [expr {$end - 2 * $period}] $end]]
+    dict with ::seed_duty $point $seed {lappend runs $run}
+    set state [dict get $::seed_duty $point $seed]
+    set runs [dict get $state runs]
+    incr ::duty_run_count
+
+    # a final run made again with more pulses
+    if {[dict exists $state final]} {
+        seed_result $point $seed $run $target
+        return
+    }
+    set in_band [lmap each $runs {list [dict get $each vctl] [dict get $each delay]}]
+    if {[catch {mismatch_measure::servo_step $in_band $target [dict get $::points low] [dict get $::points high] \
+            [dict get $::duty_gains $point] $::duty_miss_tolerance $::duty_seed_limit} step]} {
+        dict set ::seed_duty $point $seed unlocked $step
+    } elseif {$step eq "search"} {
+        dict set ::seed_duty $point $seed unlocked "the target lies beyond band $band's control range"
+    }
+    if {[dict exists $::seed_duty $point $seed unlocked]} {
+        seed_result $point $seed $run $target
+        return
+    }
+    if {[lindex $step 0] eq "run"} {
+        seed_run $point $seed $band [format %.6g [lindex $step end]] $::duty_pulses $name
+        return
+    }
+
+    # the run that met the target
+    set met {}
+    foreach each $runs {
+        if {[dict get $each delay] ne "" && ($met eq {} || abs([dict get $each delay] - $target) < abs([dict get $met delay] - $target))} {
+            set met $each
+        }
+    }
+    if {[dict get $met settled] eq "" && [dict get $met delay] ne ""} {
+        dict set ::seed_duty $point $seed final 1
+        incr ::duty_long_runs
+        seed_run $point $seed [dict get $met band] [dict get $met vctl] $::duty_pulses_long [dict get $met name]
+        return
+    }
+    seed_result $point $seed $met $target
+}
+
+# A seed's duty from the run that met its target. Where no run could, it is the share of time high over the
+# last two periods of its run nearest the target, 0 or 100 % for a strobe that has stopped.
+proc seed_result {point seed run target} {
+    if {[dict exists $::seed_duty $point $seed unlocked]} {
+        foreach each [dict get $::seed_duty $point $seed runs] {
+            if {[dict get $each delay] ne "" && ([dict get $run delay] eq "" \
+                    || abs([dict get $each delay] - $target) < abs([dict get $run delay] - $target))} {
+                set run $each
+            }
+        }
+        dict set ::duty_results $point $seed [dict create duty [dict get $run fraction] delay "" kind unlocked \
+            reason [dict get $::seed_duty $point $seed unlocked]]
+    } elseif {[dict get $run settled] ne ""} {
+        set settled [dict get $run settled]
+        set slope [dict get $::duty_slopes $point]
+        set others [lmap each [dict get $::seed_duty $point $seed runs] {
+            if {[dict get $each settled] eq "" || [dict get $each name] eq [dict get $run name]} continue
+            dict get $each settled
+        }]
+        set others [lsort -command [list apply {{target a b} {
+            expr {abs([dict get $a delay] - $target) < abs([dict get $b delay] - $target) ? -1 : 1}}} $target] $others]
+        if {[llength $others] > 0 && ([dict get [lindex $others 0] delay] - $target) * ([dict get $settled delay] - $target) < 0} {
+            set slope [mismatch_measure::duty_slope [lindex $others 0] $settled]
+        }
+        dict set ::duty_results $point $seed [dict create delay [dict get $settled delay] kind locked \
+            duty [mismatch_measure::duty_at_target [dict get $settled duty] [dict get $settled delay] $target $slope]]
+    } elseif {[dict get $run delay] eq ""} {
+        dict set ::duty_results $point $seed [dict create duty [dict get $run fraction] delay "" kind lost]
+    } else {
+        lappend ::duty_failures "seed $seed at $point: the strobe has not settled after $::duty_pulses_long pulses; see [file join $::folder [dict get $run name]]"
+    }
+}
+
 set started [clock seconds]
 set seeds {}
 for {set seed 1} {$seed <= $runs} {incr seed} {lappend seeds $seed}
+set half [expr {$vdd / 2}]
 set pending {}
-foreach seed $seeds {
-    set seed_setup [dict replace $setup seed $seed netlist $mismatch_netlist]
-    dict for {point voltage} $points {
-        lappend pending seed${seed}_$point [mismatch_deck::pattern [dict replace $seed_setup voltage $voltage]]
-    }
-    lappend pending seed${seed}_comparators [mismatch_deck::comparators [dict replace $seed_setup voltage [dict get $points middle]]]
+set nominal_points [dict create]
+set swept_points [dict create]
+set search_state [dict create]
+set duty_targets [dict create]
+set duty_found [dict create]
+set duty_nominal [dict create]
+set duty_slopes [dict create]
+set duty_results [dict create]
+set duty_failures {}
+set duty_long_runs 0
+set duty_run_count 0
+set duty_fine_runs 0
+set duty_gains [dict create]
+set seed_duty [dict create]
+foreach duty_point $duty_points {
+    lassign $duty_point point clock code
+    set duty_period [expr {1.0 / $clock}]
+    dict set duty_targets $point [list $duty_period [expr {$duty_period + $code / 64.0 * $td}]]
+    dict set search_state $point [dict create results {} last "" message "none yet"]
 }
 set running [dict create]
 set failures {}
 set ended 0
+foreach duty_point $duty_points {
+    if {[catch {search_next [lindex $duty_point 0]} message]} {lappend failures $message}
+}
+foreach seed $seeds {
+    queue_run seed${seed}_comparators [mismatch_deck::comparators [dict replace $setup seed $seed \
+        netlist $mismatch_netlist voltage [dict get $points middle]]] [list comparators_ended $seed]
+}
+queue_run nominal_points [mismatch_deck::pattern_points [dict replace $setup netlist $nominal_netlist]] points_ended 1
 while {[llength $pending] > 0 || [dict size $running] > 0} {
     while {[dict size $running] < $workers && [llength $pending] > 0 && [llength $failures] == 0} {
-        set pending [lassign $pending name text]
-        start_run $name $text
+        set pending [lassign $pending job]
+        start_run {*}$job
     }
     if {[dict size $running] == 0} break
     vwait ended
@@ -210,6 +493,45 @@ foreach comparator {above below} {
     puts [format "${comparator}_offset_sigma_mv = %.3f" [expr {$sigma * 1e3}]]
     puts [format "${comparator}_offset_3sigma_mv = %.3f" [expr {[mismatch_measure::spread $offsets] * 1e3}]]
 }
-puts "PFD and pump runs: $elapsed s of wall time, ngspice CPU time [children_cpu]"
 
-# The strobe's duty over seeds of the line and buffer follows the PFD and pump figures.
+# strobe duty over seeds of the line and buffer
+puts "strobe duty: line and buffer at $corner, $runs seeds, each brought to the point's delay in the band the\
+line without offsets serves it from; locked seeds within [format %.0f [expr {$duty_miss_tolerance * 1e12}]] ps of it, the rest of the miss taken by\
+the slope of duty on delay; lost or unlocked seeds by their share of time high"
+puts [format "%-13s %4s %6s %9s %8s %9s %6s %4s %8s %8s %8s %8s" point band vctl target_ps nominal slope/ps \
+    locked lost unlocked mean sigma spread]
+set duty_spreads [dict create]
+foreach duty_point $duty_points {
+    set point [lindex $duty_point 0]
+    lassign [dict get $duty_targets $point] duty_period target
+    lassign [dict get $duty_found $point] duty_band duty_vctl
+    if {![dict exists $duty_results $point] || [dict size [dict get $duty_results $point]] < $runs} continue
+    set duties [lmap seed $seeds {dict get $duty_results $point $seed duty}]
+    set kinds [lmap seed $seeds {dict get $duty_results $point $seed kind}]
+    lassign [mismatch_measure::statistics $duties] mean sigma
+    if {[llength [lsort -unique -real $duties]] < 2} {error "every seed gives the same duty at $point: the offsets had no effect"}
+    set spread [mismatch_measure::duty_spread $duties]
+    dict set duty_spreads $point $spread
+    puts [format "%-13s %4d %6.4f %9.1f %8.3f %9.4f %6d %4d %8d %8.3f %8.3f %8.3f" $point $duty_band $duty_vctl \
+        [expr {$target * 1e12}] [dict get $duty_nominal $point nominal duty] [expr {[dict get $duty_slopes $point] * 1e-12}] \
+        [llength [lsearch -all $kinds locked]] [llength [lsearch -all $kinds lost]] [llength [lsearch -all $kinds unlocked]] \
+        $mean $sigma $spread]
+    puts "seed duties at $point: [join [lmap seed $seeds {format %d:%.2f%s $seed [dict get $duty_results $point $seed duty] \
+        [expr {[dict get $duty_results $point $seed kind] eq "locked" ? "" : "([dict get $duty_results $point $seed kind])"}]}] { }]"
+    foreach seed $seeds {
+        if {[dict exists $duty_results $point $seed reason]} {puts "seed $seed at $point unlocked: [dict get $duty_results $point $seed reason]"}
+    }
+    puts [format "duty_vctl_v_$point = %.4f" $duty_vctl]
+    puts [format "duty_mean_pct_$point = %.3f" $mean]
+    puts [format "duty_sigma_pct_$point = %.3f" $sigma]
+}
+puts "seed strobe runs: $duty_run_count, of them $duty_long_runs of $duty_pulses_long pulses for a pulse not settled after $duty_pulses;\
+strobe runs made again at a largest step of [format %.1f [expr {$duty_step * 1e12}]] ps after a time step too small: $duty_fine_runs"
+if {[llength $duty_failures] > 0} {
+    puts "duty not measured:\n[join $duty_failures \n]"
+} else {
+    lassign [mismatch_measure::worst $duty_spreads] worst_point worst_duty
+    puts "worst duty at $worst_point"
+    puts [format "duty_mismatch_pct = %.3f" $worst_duty]
+}
+puts "mismatch bench runs: $elapsed s of wall time, ngspice CPU time [children_cpu]"

@@ -107,6 +107,7 @@ proc mismatch_deck::pattern {setup} {
     append text [pump_part $setup]
     append text "Xpfd vdd_blocks 0 ref fbk clkd reset up upb dn dnb pfd\n"
     foreach net {ref fbk clkd} {append text "Cwire_$net $net 0 {cwire}\n"}
+    if {[info exists nodeset]} {append text $nodeset}
 
     append text ".option rshunt=$shunt\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -118,7 +119,9 @@ proc mismatch_deck::pattern {setup} {
 
 # The comparators, in one sweep of vctl across both thresholds, with the pump's switch inputs held as the
 # PFD holds them in reset. Each flip of a comparator takes ngspice to gmin stepping. Source stepping would
-# take half the iterations but found no operating point at ff.
+# take half the iterations but found no operating point at ff. The sweep passes through the control points,
+# and every node of it goes to a rawfile, whose points there serve the same seed's lock-pattern runs as
+# nodesets.
 proc mismatch_deck::comparators {setup} {
     dict with setup {}
     set text [opening "ratstrobe mismatch bench, comparators, seed $seed" $seed $header $netlist]
@@ -130,6 +133,148 @@ proc mismatch_deck::comparators {setup} {
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "dc Vhold $sweep_first $sweep_last $sweep_step\n"
     append text "wrdata comparators.txt v(vctl) v(above) v(below) v(vhigh) v(vlow) v(xpump.dump)\n"
+    append text "set filetype=ascii\nwrite comparators.raw\n"
     append text "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
     return $text
+}
+
+# Subcircuits that the named ones instantiate, at any depth, with the named ones themselves.
+proc mismatch_deck::hierarchy {text tops} {
+    set children [dict create]
+    set inside {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} [regsub {\s\$\s.*$} $line {}]]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set inside [string tolower [lindex $words 1]]
+            dict set children $inside {}
+        } elseif {[string equal -nocase [lindex $words 0] .ends]} {
+            set inside {}
+        } elseif {$inside ne {} && [string match -nocase X* [lindex $words 0]]} {
+            set names [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            dict lappend children $inside [string tolower [lindex $names end]]
+        }
+    }
+    set found {}
+    set queue [string tolower $tops]
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue name]
+        if {$name in $found} continue
+        if {![dict exists $children $name]} {error "the netlist has no subcircuit $name"}
+        lappend found $name
+        lappend queue {*}[dict get $children $name]
+    }
+    return $found
+}
+
+# Ports of a subcircuit in a netlist's text.
+proc mismatch_deck::ports {text subckt} {
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $subckt]} {
+            return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+        }
+    }
+    error "the netlist has no subcircuit $subckt"
+}
+
+# Line and buffer as the analog top joins them. A port the redesign adds (nbias from the bias) goes on these
+# two lines, and the deck then brings in the bias as well.
+proc mismatch_deck::line_instances {} {
+    return {Xline vdd_blocks 0 clk vctl band1 band0 line vcdl
+Xbuffer vdd_blocks 0 line strobe buffer}
+}
+
+# Each instance of line_instances must match its subcircuit's ports in number.
+proc mismatch_deck::check_line_ports {text} {
+    foreach line [split [line_instances] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set subckt [lindex $words end]
+        set ports [ports $text $subckt]
+        if {[llength $words] - 2 != [llength $ports]} {
+            error "[lindex $words 0] joins [expr {[llength $words] - 2}] nets to $subckt, whose ports are [join $ports { }]"
+        }
+    }
+}
+
+# The selector's strobe input, which the strobe drives in the loop: its 3-fin inverter with the line stage and
+# mux driver behind it.
+proc mismatch_deck::strobe_input {} {
+    return {
+.subckt strobe_input in vdd vss
+Nin_n bar in vss vss nmos_rvt nfin=3 l=20n
+Nin_p bar in vdd vdd pmos_rvt nfin=3 l=20n
+Nline_n line_copy bar vss vss nmos_rvt nfin=2 l=60n
+Nline_p line_copy bar vdd vdd pmos_rvt nfin=2 l=60n
+Ndrive_n mux_copy bar vss vss nmos_rvt nfin=2 l=20n
+Ndrive_p mux_copy bar vdd vdd pmos_rvt nfin=2 l=20n
+C1 bar vss {cwire}
+C2 line_copy vss {cwire}
+C3 mux_copy vss {cwire}
+.ends strobe_input
+}
+}
+
+# Operating point as .nodeset lines, nodes only, which bring ngspice to a nearby operating point without gmin
+# stepping.
+proc mismatch_deck::nodesets {point} {
+    set text ""
+    dict for {name value} $point {
+        if {[string first # $name] >= 0 || ![regexp {^[A-Za-z0-9_.]+$} $name]} continue
+        append text ".nodeset v($name)=$value\n"
+    }
+    if {$text eq ""} {error "the operating point holds no node"}
+    return $text
+}
+
+# The strobe at one clock, band and vctl, from a clock through 50 ohm and two inverters, loaded by 10 fF and the
+# selector's strobe input. The clock keeps running after the measured pulse, since the rise behind a pulse
+# moves that pulse's fall by a few picoseconds. The clock is a PWL, since with a pulse source and a largest
+# step of 4 or 5 ps ngspice stopped with a time step too small at the clock's pad in a run that the PWL passed.
+proc mismatch_deck::line_run {setup} {
+    dict with setup {}
+    set title "ratstrobe mismatch bench, strobe at [format %.4g [expr {1e-9 / $period}]] GHz, band $band, $vctl V"
+    if {$seed ne ""} {
+        set text [opening "$title, seed $seed" $seed $header $netlist]
+    } else {
+        set text "* $title, without offsets\n.include \"$header\"\n.include \"$netlist\"\n[deck::bench_cells]"
+        append text "\nVbench vdd_bench 0 {vdd}\nVblocks vdd_blocks 0 {vdd}\n"
+    }
+    append text [strobe_input]
+    set pulses {}
+    for {set k 0} {$k * $period < $stop} {incr k} {lappend pulses [list [expr {10e-12 + $k * $period}] [expr {$period / 2}]]}
+    append text "Vclock clock_source 0 [edges $pulses]\n"
+    append text "Rclock clock_source clock_pad 50\nXclock clock_pad clk vdd_bench 0 bench_buffer\n"
+    append text "Vctl vctl 0 $vctl\n"
+    append text "Vband1 band1 0 [expr {($band >> 1) & 1 ? "{vdd}" : "0"}]\n"
+    append text "Vband0 band0 0 [expr {$band & 1 ? "{vdd}" : "0"}]\n"
+    set instances [line_instances]
+    if {[regexp {\mnbias\M} $instances]} {
+        append text "Venable enable 0 {vdd}\nXbias vdd_blocks 0 enable nbias pbias vfast vhigh vlow vhigh_in vlow_in bias\n"
+        foreach net {nbias pbias vfast vhigh vlow vhigh_in vlow_in} {append text "Cwire_$net $net 0 {cwire}\n"}
+    }
+    append text "$instances\n"
+    append text "Xstrobe_input strobe vdd_blocks 0 strobe_input\nCstrobe strobe 0 {10f*cscale}\n"
+    foreach net {clk line} {append text "Cwire_$net $net 0 {cwire}\n"}
+    append text $nodeset
+    append text ".option rshunt=1e9\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\nop\nprint all > operating_point.txt\n"
+    append text "tran $step [format %.6g $stop] 0 $largest\n"
+    append text "wrdata strobe.txt v(clk) v(strobe)\n"
+    append text "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# The bias, PFD and pump at the three control points without offsets, whose operating points give the seeds'
+# lock-pattern runs their nodesets for the PFD and the bench's inputs.
+proc mismatch_deck::pattern_points {setup} {
+    dict with setup {}
+    set text [pattern [dict replace $setup voltage [lindex [dict values $points] 0] seed 1]]
+    set text [regsub -line {^\.option seed=.*$} $text {}]
+    set text [regsub -line {^\* .*$} $text "* ratstrobe mismatch bench, operating points without offsets"]
+    set control ".control\n"
+    dict for {point voltage} $points {
+        append control "alter Vhold dc=$voltage\nop\nprint all > operating_point_$point.txt\n"
+    }
+    append control "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
+    return [regsub {\.control\n.*$} $text $control]
 }

@@ -194,3 +194,299 @@ proc mismatch_measure::comparator_offset {table comparator threshold level direc
     set trip [trip [column $table v(vctl)] [column $table v($comparator)] $level $direction]
     return [expr {$trip - [measure::mean [column $table v($threshold)]]}]
 }
+
+# Operating point as ngspice's `print all` writes it, one "name = value" a line.
+proc mismatch_measure::read_operating_point {path} {
+    if {![file exists $path]} {error "$path: no such operating point"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set point [dict create]
+    set row 0
+    foreach line [split $text \n] {
+        incr row
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s+=\s+(\S+)\s*$} $line -> name value]} {error "$path: line $row is not 'name = value'"}
+        if {![is_number $value]} {error "$path: line $row holds '$value', not a number"}
+        dict set point $name $value
+    }
+    if {[dict size $point] == 0} {error "$path: no values"}
+    return $point
+}
+
+# Delay and duty of the strobe pulse of the k-th clock rise. The run starts with clk and strobe low, so the
+# k-th rise of the strobe follows the k-th rise of the clock, as long as the line carries every edge. A line
+# that drops its first pulses while it starts breaks that count, so where a target delay is given the pulse is
+# the strobe rise within half a period of it. Duty is the strobe's high time over the clock's period, in
+# percent.
+proc mismatch_measure::strobe_pulse {table level period pulse {target ""}} {
+    lassign [strobe_rise $table $level $period $pulse $target] rise delay
+    set strobe [column $table v(strobe)]
+    set rises [measure::crossings [column $table time] $strobe $level rise]
+    set falls [measure::crossings [column $table time] $strobe $level fall]
+    set fall {}
+    foreach time_fall $falls {
+        if {$time_fall > $rise} {
+            set fall $time_fall
+            break
+        }
+    }
+    if {$fall eq {}} {error "strobe pulse $pulse does not fall within the run"}
+    set later [lindex $rises [expr {[lsearch -real -exact $rises $rise] + 1}]]
+    if {$later ne "" && $later < $fall} {error "strobe pulse $pulse rises twice before it falls"}
+    return [dict create delay $delay duty [expr {($fall - $rise) / $period * 100.0}]]
+}
+
+# The strobe rise of the k-th clock rise and its delay, as {rise delay}, paired as strobe_pulse pairs them.
+proc mismatch_measure::strobe_rise {table level period pulse {target ""}} {
+    set time [column $table time]
+    set clock [column $table v(clk)]
+    set strobe [column $table v(strobe)]
+    if {[lindex $clock 0] >= $level || [lindex $strobe 0] >= $level} {error "clk or strobe starts high"}
+    set clock_rises [measure::crossings $time $clock $level rise]
+    set rises [measure::crossings $time $strobe $level rise]
+    if {[llength $clock_rises] < $pulse} {error "[llength $clock_rises] rises of clk, fewer than $pulse"}
+    if {$target eq ""} {
+        if {[llength $rises] < $pulse} {error "[llength $rises] rises of strobe, fewer than $pulse: the line lost an edge or the run is short"}
+        set rise [lindex $rises $pulse-1]
+    } else {
+        set expected [expr {[lindex $clock_rises $pulse-1] + $target}]
+        set inside [measure::within $rises [expr {$expected - $period / 2}] [expr {$expected + $period / 2}]]
+        if {[llength $inside] != 1} {error "[llength $inside] rises of strobe within half a period of clock rise $pulse and its target, not one"}
+        set rise [lindex $inside 0]
+    }
+    set delay [expr {$rise - [lindex $clock_rises $pulse-1]}]
+    if {$delay <= 0} {error "strobe pulse $pulse rises before its clock edge"}
+    return [list $rise $delay]
+}
+
+# Delay and duty of the last of a number of pulses, which must agree with the pulse before it.
+proc mismatch_measure::settled_pulse {table level period pulses duty_tolerance delay_tolerance {target ""}} {
+    if {$pulses < 2} {error "a settled pulse needs two pulses or more, not $pulses"}
+    set last [strobe_pulse $table $level $period $pulses $target]
+    set before [strobe_pulse $table $level $period [expr {$pulses - 1}] $target]
+    set duty_change [expr {[dict get $last duty] - [dict get $before duty]}]
+    set delay_change [expr {[dict get $last delay] - [dict get $before delay]}]
+    if {abs($duty_change) > $duty_tolerance || abs($delay_change) > $delay_tolerance} {
+        error [format "the strobe has not settled after %d pulses: duty moved %.3f points and delay %.3f ps on the last" \
+            $pulses $duty_change [expr {$delay_change * 1e12}]]
+    }
+    return $last
+}
+
+# The next run of the search for the band and vctl that give the line a target delay, from the runs so far as
+# {band vctl delay}, with an empty delay where the line lost edges. As the calibration does, it takes the
+# fastest band whose slow end (vctl low) reaches the target, then closes on the target within that band by
+# secant steps, kept inside the bracket. Returns {run band vctl} or {done band vctl delay}.
+proc mismatch_measure::search_step {results target low high tolerance limit} {
+    foreach result $results {
+        lassign $result band vctl delay
+        if {$delay ne "" && ![is_number $delay]} {error "band $band at $vctl V gave '$delay', not a delay"}
+    }
+    set band 0
+    while 1 {
+        if {$band > 3} {error [format "no band reaches %.1f ps at %.4g V" [expr {$target * 1e12}] $low]}
+        set slow [lsearch -inline -index 1 -real [lsearch -all -inline -index 0 $results $band] $low]
+        if {$slow eq {}} {return [list run $band $low]}
+        set delay [lindex $slow 2]
+        if {$delay eq "" || $delay >= $target} break
+        incr band
+    }
+    set runs [lsearch -all -inline -index 0 $results $band]
+    set fast [lsearch -inline -index 1 -real $runs $high]
+    if {$fast eq {}} {return [list run $band $high]}
+    if {[lindex $fast 2] eq "" || [lindex $fast 2] > $target} {
+        error [format "band %d gives %s at %.4g V, slower than %.1f ps, and band %d is faster at %.4g V: the bands leave a gap" \
+            $band [expr {[lindex $fast 2] eq "" ? "lost edges" : [format "%.1f ps" [expr {[lindex $fast 2] * 1e12}]]}] $high \
+            [expr {$target * 1e12}] [expr {$band - 1}] $low]
+    }
+
+    # closest run, and the bracket around the target
+    set best {}
+    foreach run $runs {
+        lassign $run - vctl delay
+        if {$delay ne "" && ($best eq {} || abs($delay - $target) < abs([lindex $best 2] - $target))} {set best $run}
+    }
+    if {abs([lindex $best 2] - $target) <= $tolerance} {return [list done $band [lindex $best 1] [lindex $best 2]]}
+    if {[llength $runs] >= $limit} {
+        error [format "band %d: no vctl within %.2f ps of %.1f ps after %d runs" $band [expr {$tolerance * 1e12}] [expr {$target * 1e12}] [llength $runs]]
+    }
+    set below {}
+    set above {}
+    foreach run $runs {
+        lassign $run - vctl delay
+        if {$delay eq "" || $delay >= $target} {
+            if {$below eq {} || $vctl > [lindex $below 1]} {set below $run}
+        } elseif {$above eq {} || $vctl < [lindex $above 1]} {
+            set above $run
+        }
+    }
+    lassign $below - v0 d0
+    lassign $above - v1 d1
+    if {$d0 eq ""} {return [list run $band [expr {($v0 + $v1) / 2.0}]]}
+    set next [expr {$v0 + ($target - $d0) * ($v1 - $v0) / ($d1 - $d0)}]
+    # secant through the last two runs, where it stays inside the bracket
+    set numbered [lsearch -all -inline -not -index 2 $runs {}]
+    if {[llength $numbered] >= 2} {
+        lassign [lindex $numbered end-1] - va da
+        lassign [lindex $numbered end] - vb db
+        if {$da != $db} {
+            set secant [expr {$vb + ($target - $db) * ($va - $vb) / ($da - $db)}]
+            if {$secant > $v0 && $secant < $v1} {set next $secant}
+        }
+    }
+    return [list run $band $next]
+}
+
+# Duty of a seed brought to the target delay: the loop locks the strobe's rise on the target, and the seed's
+# run holds vctl where the line without offsets meets it, so the duty moves by the slope of duty on delay
+# (without offsets) times the seed's miss.
+proc mismatch_measure::duty_at_target {duty delay target slope} {
+    foreach value [list $duty $delay $target $slope] {
+        if {![is_number $value]} {error "'$value' is not a number"}
+    }
+    return [expr {$duty + $slope * ($target - $delay)}]
+}
+
+# Slope of duty on delay between two runs.
+proc mismatch_measure::duty_slope {first second} {
+    set spacing [expr {[dict get $second delay] - [dict get $first delay]}]
+    if {abs($spacing) < 1e-12} {error "two runs less than 1 ps apart give no slope"}
+    return [expr {([dict get $second duty] - [dict get $first duty]) / $spacing}]
+}
+
+# |mean - 50| + 3 sigma, in points
+proc mismatch_measure::duty_spread {duties} {
+    lassign [statistics $duties] mean sigma
+    return [expr {abs($mean - 50.0) + 3.0 * $sigma}]
+}
+
+
+# The points of an ASCII rawfile nearest the given values of its sweep, each as a dictionary of node voltages
+# by node name.
+proc mismatch_measure::raw_points {path sweeps} {
+    if {![file exists $path]} {error "$path: no such rawfile"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {No\. Points:\s*(\d+)} $text -> points]} {
+        error "$path: no counts of variables and points"
+    }
+    set start [string first "\nVariables:" $text]
+    set values [string first "\nValues:" $text]
+    if {$start < 0 || $values < 0} {error "$path: no Variables or Values section"}
+    set names {}
+    foreach line [split [string trim [string range $text [expr {$start + 11}] $values]] \n] {
+        if {[llength $line] < 2} {error "$path: variable line '$line' has no name"}
+        lappend names [lindex $line 1]
+    }
+    if {[llength $names] != $count} {error "$path: [llength $names] variables, not $count"}
+    set numbers [string range $text [expr {$values + 8}] end]
+    if {[llength $numbers] != $points * ($count + 1)} {
+        error "$path: [llength $numbers] numbers, not $points points of $count variables and an index"
+    }
+    set best [lrepeat [llength $sweeps] -1]
+    set distance [lrepeat [llength $sweeps] {}]
+    for {set point 0} {$point < $points} {incr point} {
+        set first [expr {$point * ($count + 1)}]
+        if {[lindex $numbers $first] != $point} {error "$path: point $point is numbered [lindex $numbers $first]"}
+        set sweep [lindex $numbers $first+1]
+        if {![is_number $sweep]} {error "$path: point $point sweeps to '$sweep'"}
+        for {set k 0} {$k < [llength $sweeps]} {incr k} {
+            set gap [expr {abs($sweep - [lindex $sweeps $k])}]
+            if {[lindex $best $k] < 0 || $gap < [lindex $distance $k]} {
+                lset best $k $point
+                lset distance $k $gap
+            }
+        }
+    }
+    set found {}
+    foreach point $best {
+        set first [expr {$point * ($count + 1) + 1}]
+        set voltages [dict create]
+        foreach name $names value [lrange $numbers $first [expr {$first + $count - 1}]] {
+            if {![is_number $value]} {error "$path: $name holds '$value' at point $point"}
+            if {[regexp {^v\((.*)\)$} $name -> node]} {dict set voltages $node $value}
+        }
+        lappend found $voltages
+    }
+    return $found
+}
+
+# Percent of a span that the strobe spends above a level, its crossings interpolated. For a strobe that repeats
+# every period, over a whole number of periods, it is the duty; it also gives 0 or 100 % for one stuck at a
+# level, and the mean for one that loses pulses.
+proc mismatch_measure::high_fraction {table level from to} {
+    set time [column $table time]
+    set strobe [column $table v(strobe)]
+    if {$from < [lindex $time 0] || $to > [lindex $time end] || $to <= $from} {error "$from to $to lies outside the run"}
+    set high 0.0
+    foreach t0 [lrange $time 0 end-1] t1 [lrange $time 1 end] y0 [lrange $strobe 0 end-1] y1 [lrange $strobe 1 end] {
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b <= $a} continue
+        # part of [a, b] above the level, on the straight line between the samples
+        if {$y0 >= $level && $y1 >= $level} {
+            set high [expr {$high + $b - $a}]
+        } elseif {$y0 < $level && $y1 < $level} {
+            continue
+        } else {
+            set cross [expr {$t0 + ($level - $y0) * ($t1 - $t0) / ($y1 - $y0)}]
+            if {$y1 >= $level} {
+                set high [expr {$high + max(0.0, $b - max($a, $cross))}]
+            } else {
+                set high [expr {$high + max(0.0, min($b, $cross) - $a)}]
+            }
+        }
+    }
+    return [expr {$high / ($to - $from) * 100.0}]
+}
+
+# The next vctl of a seed's servo to its target delay within one band, from its runs as {vctl delay}: secant
+# steps through the last two runs, or from one run with the gain of the line without offsets (seconds a volt,
+# negative). A run without a delay, whose strobe lost its pulses, steers halfway to the fast end, as the loop
+# would raise vctl without feedback edges. Returns {done vctl delay}, {run vctl}, or {search} where the target
+# lies beyond the band's ends.
+proc mismatch_measure::servo_step {runs target low high gain tolerance limit} {
+    set numbered {}
+    foreach run $runs {
+        lassign $run vctl delay
+        if {$delay eq ""} continue
+        if {![is_number $delay]} {error "the run at $vctl V gave '$delay', not a delay"}
+        lappend numbered $run
+    }
+    if {[llength $numbered] == 0} {
+        if {[llength $runs] >= $limit} {error "no run gave a delay in [llength $runs] runs"}
+        set last [lindex $runs end 0]
+        if {$last >= $high} {return search}
+        return [list run [expr {($last + $high) / 2.0}]]
+    }
+    set best [lindex $numbered 0]
+    foreach run $numbered {
+        if {abs([lindex $run 1] - $target) < abs([lindex $best 1] - $target)} {set best $run}
+    }
+    if {abs([lindex $best 1] - $target) <= $tolerance} {return [list done {*}$best]}
+    if {[llength $runs] >= $limit} {
+        error [format "no vctl within %.2f ps of %.1f ps after %d runs" [expr {$tolerance * 1e12}] [expr {$target * 1e12}] [llength $runs]]
+    }
+    lassign [lindex $numbered end] vb db
+    if {$gain >= 0} {error "a line whose delay does not fall as vctl rises (gain $gain s/V)"}
+    set next [expr {$vb + ($target - $db) / $gain}]
+    if {[llength $numbered] >= 2} {
+        lassign [lindex $numbered end-1] va da
+        if {$da != $db && $va != $vb && ($db - $da) / ($vb - $va) < 0} {
+            set next [expr {$vb + ($target - $db) * ($va - $vb) / ($da - $db)}]
+        }
+    }
+    foreach {end side} [list $low slow $high fast] {
+        set at [lsearch -inline -index 0 -real $numbered $end]
+        if {$side eq "slow" && $next < $low} {
+            if {$at ne {} && [lindex $at 1] < $target} {return search}
+            set next $low
+        } elseif {$side eq "fast" && $next > $high} {
+            if {$at ne {} && [lindex $at 1] > $target} {return search}
+            set next $high
+        }
+    }
+    return [list run $next]
+}

@@ -279,6 +279,304 @@ test netlist-no-block {a netlist without the named blocks fails} -body {
     mismatch_deck::with_offsets $netlist sigma_vt_1fin {bias}
 } -returnCodes error -match glob -result {*no transistor found for offsets*}
 
+# strobe pulses: a clock of period 625 ps rising at 10 ps, and a strobe rising 700 ps after each clock edge and
+# high for 300 ps, both with 10 ps edges
+proc strobe_wave {period delay high pulses {start_high 0}} {
+    set times {}
+    set clock {}
+    set strobe {}
+    set end [expr {$pulses * $period + $delay + $period}]
+    for {set step 0} {$step * 1e-12 <= $end} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set phase [expr {fmod($time, $period)}]
+        set clock_level [expr {min(0.7, max(0.0, min($phase / 10e-12, ($period / 2 + 10e-12 - $phase) / 10e-12) * 0.7))}]
+        set strobe_level 0.0
+        for {set k 0} {$k < $pulses} {incr k} {
+            set rise [expr {$k * $period + 5e-12 + $delay}]
+            set level [expr {min(1.0, max(0.0, min(($time - $rise) / 10e-12 + 0.5, ($rise + $high - $time) / 10e-12 + 0.5)))}]
+            set strobe_level [expr {max($strobe_level, $level * 0.7)}]
+        }
+        if {$start_high && $time < 100e-12} {set strobe_level 0.7}
+        lappend times $time
+        lappend clock $clock_level
+        lappend strobe $strobe_level
+    }
+    return [dict create time $times v(clk) $clock v(strobe) $strobe]
+}
+
+test strobe-known {a strobe 700 ps behind the clock and high for 300 ps of 625 reads 700 ps and 48 %} {
+    set pulse [mismatch_measure::strobe_pulse [strobe_wave 625e-12 700e-12 300e-12 4] 0.35 625e-12 3]
+    list [close_to [dict get $pulse delay] 700e-12 0.2e-12] [close_to [dict get $pulse duty] 48.0 0.05]
+} {1 1}
+test strobe-swapped {the complement of that strobe, high for 325 ps, reads 52 %, not 48} {
+    set pulse [mismatch_measure::strobe_pulse [strobe_wave 625e-12 700e-12 325e-12 4] 0.35 625e-12 3]
+    close_to [dict get $pulse duty] 52.0 0.05
+} 1
+test strobe-pairing {the third strobe rise pairs with the third clock rise, not the nearest} {
+    set pulse [mismatch_measure::strobe_pulse [strobe_wave 625e-12 900e-12 300e-12 4] 0.35 625e-12 3]
+    close_to [dict get $pulse delay] 900e-12 0.2e-12
+} 1
+test strobe-target-pairing {a strobe that dropped its first pulse pairs by its target, and reads 700 ps, not 1325} {
+    set wave [strobe_wave 625e-12 700e-12 300e-12 4]
+    set times [dict get $wave time]
+    set strobe [dict get $wave v(strobe)]
+    # the first pulse never reaches the strobe
+    set kept {}
+    foreach time $times value $strobe {lappend kept [expr {$time < 1100e-12 ? 0.0 : $value}]}
+    dict set wave v(strobe) $kept
+    set counted [mismatch_measure::strobe_pulse $wave 0.35 625e-12 3]
+    set paired [mismatch_measure::strobe_pulse $wave 0.35 625e-12 3 700e-12]
+    list [close_to [dict get $counted delay] 1325e-12 0.2e-12] [close_to [dict get $paired delay] 700e-12 0.2e-12] \
+        [close_to [dict get $paired duty] 48.0 0.05]
+} {1 1 1}
+test strobe-target-none {no strobe rise within half a period of the target fails} -body {
+    mismatch_measure::strobe_pulse [strobe_wave 625e-12 700e-12 300e-12 3] 0.35 625e-12 3 1100e-12
+} -returnCodes error -match glob -result {0 rises of strobe within half a period of clock rise 3*}
+test strobe-rise-without-fall {the rise of a pulse cut off by the end of the run still gives its delay} {
+    set wave [strobe_wave 625e-12 700e-12 300e-12 3]
+    set cut [expr {int(2 * 625 + 5 + 700 + 100)}]
+    dict for {name values} $wave {dict set wave $name [lrange $values 0 $cut]}
+    close_to [lindex [mismatch_measure::strobe_rise $wave 0.35 625e-12 3 700e-12] 1] 700e-12 0.2e-12
+} 1
+test strobe-missing-pulse {a run with fewer strobe pulses than asked for fails} -body {
+    mismatch_measure::strobe_pulse [strobe_wave 625e-12 700e-12 300e-12 2] 0.35 625e-12 3
+} -returnCodes error -match glob -result {2 rises of strobe, fewer than 3*}
+test strobe-starts-high {a strobe that starts high fails, since its rises no longer pair with the clock's} -body {
+    mismatch_measure::strobe_pulse [strobe_wave 625e-12 700e-12 300e-12 3 1] 0.35 625e-12 2
+} -returnCodes error -result {clk or strobe starts high}
+test strobe-no-fall {a last pulse cut off by the end of the run fails} -body {
+    set wave [strobe_wave 625e-12 700e-12 300e-12 3]
+    set cut [expr {int((2 * 625 + 5 + 700 + 100))}]
+    dict for {name values} $wave {dict set wave $name [lrange $values 0 $cut]}
+    mismatch_measure::strobe_pulse $wave 0.35 625e-12 3
+} -returnCodes error -match glob -result {strobe pulse 3 does not fall within the run}
+test settled-moving {a pulse 2 ps longer than the one before fails the settling check} -body {
+    set wave [strobe_wave 625e-12 700e-12 300e-12 3]
+    set times [dict get $wave time]
+    set strobe [dict get $wave v(strobe)]
+    # the third pulse falls 2 ps later
+    set fall [expr {2 * 625e-12 + 5e-12 + 700e-12 + 300e-12}]
+    set moved {}
+    foreach time $times value $strobe {
+        if {$time > $fall - 20e-12 && $time < $fall + 20e-12} {
+            set value [expr {min(0.7, max(0.0, (($fall + 2e-12 - $time) / 10e-12 + 0.5) * 0.7))}]
+        }
+        lappend moved $value
+    }
+    dict set wave v(strobe) $moved
+    mismatch_measure::settled_pulse $wave 0.35 625e-12 3 0.1 0.5e-12
+} -returnCodes error -match glob -result {the strobe has not settled after 3 pulses: duty moved 0.320 points*}
+test settled-still {equal pulses pass the settling check and give the last one} {
+    set pulse [mismatch_measure::settled_pulse [strobe_wave 625e-12 700e-12 300e-12 4] 0.35 625e-12 4 0.1 0.5e-12]
+    close_to [dict get $pulse duty] 48.0 0.05
+} 1
+
+# duty at the target delay and its spread
+test duty-target-known {48 % at 710 ps with a slope of +0.01 points/ps reads 47.9 % at a 700 ps target} {
+    close_to [mismatch_measure::duty_at_target 48.0 710e-12 700e-12 0.01e12] 47.9 1e-9
+} 1
+test duty-target-sign {a seed short of its target moves the other way} {
+    close_to [mismatch_measure::duty_at_target 48.0 690e-12 700e-12 0.01e12] 48.1 1e-9
+} 1
+test duty-slope-known {48 % at 700 ps and 47 % at 680 ps is a slope of 0.05 points/ps} {
+    close_to [mismatch_measure::duty_slope [dict create delay 700e-12 duty 48.0] [dict create delay 680e-12 duty 47.0]] 0.05e12 1e-3
+} 1
+test duty-slope-close {two runs at one delay give no slope} -body {
+    mismatch_measure::duty_slope [dict create delay 700e-12 duty 48.0] [dict create delay 700.1e-12 duty 47.0]
+} -returnCodes error -match glob -result {two runs less than 1 ps apart*}
+test duty-spread-known {45 and 47 % give |46 - 50| + 3 x 1.414 = 8.243 points} {
+    close_to [mismatch_measure::duty_spread {45.0 47.0}] [expr {4 + 3 * sqrt(2)}] 1e-9
+} 1
+test duty-spread-sides {duties as far above 50 % give the same spread as below} {
+    expr {abs([mismatch_measure::duty_spread {45.0 47.0 46.0}] - [mismatch_measure::duty_spread {55.0 53.0 54.0}]) < 1e-9}
+} 1
+test duty-spread-centred {a mean of 50 % counts only the sigma: 48 and 52 give 8.485} {
+    close_to [mismatch_measure::duty_spread {48.0 52.0}] [expr {3 * sqrt(8)}] 1e-9
+} 1
+test duty-spread-word {a seed without a duty fails} -body {
+    mismatch_measure::duty_spread {48.0 fail}
+} -returnCodes error -result {'fail' is not a number}
+test duty-worst-first {the worse point is found when it comes first} {
+    mismatch_measure::worst [dict create f1600_code63 12.5 f2400_code0 7.25]
+} {f1600_code63 12.5}
+test duty-worst-last {the worse point is found when it comes last} {
+    mismatch_measure::worst [dict create f2400_code0 7.25 f1600_code63 12.5]
+} {f1600_code63 12.5}
+
+# the search for band and vctl, on a made-up line: delay = (300 + 250 band) ps x 0.5 V / vctl
+proc made_up_delay {band vctl} {
+    expr {(300e-12 + 250e-12 * $band) * 0.5 / $vctl}
+}
+proc search {target {lost {}}} {
+    set results {}
+    for {set run 0} {$run < 20} {incr run} {
+        set step [mismatch_measure::search_step $results $target 0.25 0.5 0.5e-12 8]
+        if {[lindex $step 0] eq "done"} {return [lrange $step 1 end]}
+        lassign $step - band vctl
+        set delay [made_up_delay $band $vctl]
+        if {$lost ne "" && $vctl < $lost} {set delay ""}
+        lappend results [list $band $vctl $delay]
+    }
+    error "the search did not end"
+}
+test search-band-zero {a target that band 0 reaches is met in band 0, at 0.5 x 300 / 417 V} {
+    lassign [search 416.7e-12] band vctl delay
+    list $band [close_to $vctl [expr {0.5 * 300 / 416.7}] 1e-3] [close_to $delay 416.7e-12 0.5e-12]
+} {0 1 1}
+test search-fastest-band {700 ps, beyond band 0's 600 ps, is met in band 1, the fastest that reaches it} {
+    lassign [search 700e-12] band vctl delay
+    list $band [close_to $delay 700e-12 0.5e-12]
+} {1 1}
+test search-lost-edges {lost edges at the slow end are taken as slow, and the search closes on the target} {
+    lassign [search 500e-12 0.28] band vctl delay
+    list $band [close_to $delay 500e-12 0.5e-12]
+} {0 1}
+test search-none {a target no band reaches fails} -body {
+    search 3000e-12
+} -returnCodes error -match glob -result {no band reaches 3000.0 ps*}
+test search-gap {a target between one band's slow end and the next band's fast end fails} -body {
+    mismatch_measure::search_step {{0 0.25 550e-12} {1 0.25 1100e-12} {1 0.5 600e-12}} 580e-12 0.25 0.5 0.5e-12 8
+} -returnCodes error -match glob -result {*the bands leave a gap}
+test search-word {a run that gave a word fails} -body {
+    mismatch_measure::search_step {{0 0.25 nan}} 580e-12 0.25 0.5 0.5e-12 8
+} -returnCodes error -match glob -result {band 0 at 0.25 V gave 'nan', not a delay}
+test search-limit {a search that has not met its target in the runs allowed fails} -body {
+    mismatch_measure::search_step {{0 0.25 800e-12} {0 0.5 400e-12} {0 0.3 700e-12}} 500e-12 0.25 0.5 0.5e-12 3
+} -returnCodes error -match glob -result {band 0: no vctl within 0.50 ps of 500.0 ps after 3 runs}
+
+# share of time high
+test fraction-known {a strobe high for 300 of every 625 ps reads 48 % over two whole periods} {
+    close_to [mismatch_measure::high_fraction [strobe_wave 625e-12 700e-12 300e-12 4] 0.35 1000e-12 2250e-12] 48.0 0.05
+} 1
+test fraction-complement {the complement, high for 325 ps, reads 52 %} {
+    close_to [mismatch_measure::high_fraction [strobe_wave 625e-12 700e-12 325e-12 4] 0.35 1000e-12 2250e-12] 52.0 0.05
+} 1
+test fraction-stuck {a strobe held low reads 0 % and one held high 100 %} {
+    list [close_to [mismatch_measure::high_fraction [dict create time {0 1e-9 2e-9} v(strobe) {0.0 0.01 0.0}] 0.35 0 2e-9] 0 1e-9] \
+        [close_to [mismatch_measure::high_fraction [dict create time {0 1e-9 2e-9} v(strobe) {0.7 0.7 0.7}] 0.35 0 2e-9] 100 1e-9]
+} {1 1}
+test fraction-outside {a span beyond the run fails} -body {
+    mismatch_measure::high_fraction [dict create time {0 1e-9} v(strobe) {0.0 0.0}] 0.35 0 2e-9
+} -returnCodes error -match glob -result {*lies outside the run}
+
+# a seed's servo within a band, on the made-up line of band 0
+proc servo {target {lost {}} {gain -1.2e-9}} {
+    set runs {}
+    set vctl 0.4
+    for {set run 0} {$run < 10} {incr run} {
+        set delay [made_up_delay 0 $vctl]
+        if {$lost ne "" && $vctl < $lost} {set delay ""}
+        lappend runs [list $vctl $delay]
+        set step [mismatch_measure::servo_step $runs $target 0.25 0.5 $gain 1e-12 6]
+        if {[lindex $step 0] ne "run"} {return [list {*}$step [llength $runs]]}
+        set vctl [lindex $step 1]
+    }
+    error "the servo did not end"
+}
+test servo-known {a seed is brought to 400 ps at 0.375 V, within 1 ps} {
+    lassign [servo 400e-12] result vctl delay
+    list $result [close_to $vctl 0.375 2e-3] [close_to $delay 400e-12 1e-12]
+} {done 1 1}
+test servo-gain-sign {a gain of the wrong sign fails rather than steering away} -body {
+    servo 400e-12 {} 1.2e-9
+} -returnCodes error -match glob -result {a line whose delay does not fall*}
+test servo-beyond-slow {a target beyond the band's slow end gives way to the band search} {
+    lindex [servo 700e-12] 0
+} search
+test servo-beyond-fast {a target beyond the band's fast end gives way to the band search} {
+    lindex [servo 250e-12] 0
+} search
+test servo-lost {a run without a delay steers toward the fast end, and the servo still closes} {
+    set runs [list {0.26 {}}]
+    set first [mismatch_measure::servo_step $runs 400e-12 0.25 0.5 -1.2e-9 1e-12 6]
+    list [lindex $first 0] [close_to [lindex $first 1] 0.38 1e-9]
+} {run 1}
+test servo-limit {a servo that has not closed in its runs fails} -body {
+    mismatch_measure::servo_step {{0.3 500e-12} {0.31 490e-12}} 400e-12 0.25 0.5 -1.2e-9 1e-12 2
+} -returnCodes error -match glob -result {no vctl within 1.00 ps of 400.0 ps after 2 runs}
+test servo-word {a run that gave a word fails} -body {
+    mismatch_measure::servo_step {{0.3 none}} 400e-12 0.25 0.5 -1.2e-9 1e-12 6
+} -returnCodes error -match glob -result {the run at 0.3 V gave 'none', not a delay}
+
+# operating points and nodesets
+test operating-point-read {print all's lines read back, and only nodes become nodesets} {
+    set path [write_file op.txt "vctl = 2.5000000000e-01\nxpump.dump = 2.5012297782e-01\nvhold#branch = -1.5e-09\nn.xpfd.ncn1#di = 1.0e-01\n"]
+    mismatch_deck::nodesets [mismatch_measure::read_operating_point $path]
+} ".nodeset v(vctl)=2.5000000000e-01\n.nodeset v(xpump.dump)=2.5012297782e-01\n"
+test operating-point-garbled {a line that is not 'name = value' fails} -body {
+    mismatch_measure::read_operating_point [write_file op_bad.txt "vctl = 0.25\nNo. of Data Rows : 1\n"]
+} -returnCodes error -match glob -result {*line 2 is not 'name = value'}
+test operating-point-word {a value that is a word fails} -body {
+    mismatch_measure::read_operating_point [write_file op_word.txt "vctl = nan\n"]
+} -returnCodes error -match glob -result {*holds 'nan', not a number}
+test operating-point-missing {an operating point never written fails} -body {
+    mismatch_measure::read_operating_point [file join $scratch absent_op.txt]
+} -returnCodes error -match glob -result {*no such operating point}
+test nodesets-none {an operating point with no node fails} -body {
+    mismatch_deck::nodesets [dict create vhold#branch 1e-9]
+} -returnCodes error -result {the operating point holds no node}
+
+# rawfile of the comparators' sweep
+proc raw_text {points {count_line "No. Variables: 3"}} {
+    set text "Title: sweep\nPlotname: DC transfer characteristic\nFlags: real\n$count_line\nNo. Points: [llength $points]\n"
+    append text "Variables:\n\t0\tv(v-sweep)\tvoltage\n\t1\tv(xpump.dump)\tvoltage\n\t2\ti(vhold)\tcurrent\nValues:\n"
+    set index 0
+    foreach point $points {
+        append text " $index\t[lindex $point 0]\n\t[lindex $point 1]\n\t[lindex $point 2]\n\n"
+        incr index
+    }
+    return $text
+}
+test raw-nearest {the points nearest 0.25 and 0.375 V give their node voltages, and currents are left out} {
+    set path [write_file sweep.raw [raw_text {{0.248 0.2481 1e-9} {0.250 0.2502 2e-9} {0.374 0.3741 3e-9} {0.376 0.3761 4e-9}}]]
+    set found [mismatch_measure::raw_points $path {0.25 0.3751}]
+    list [dict get [lindex $found 0] xpump.dump] [dict get [lindex $found 1] xpump.dump] [dict exists [lindex $found 0] vhold]
+} {0.2502 0.3761 0}
+test raw-short {a rawfile cut short fails} -body {
+    set text [raw_text {{0.25 0.2502 2e-9} {0.375 0.3751 3e-9}}]
+    mismatch_measure::raw_points [write_file short.raw [string range $text 0 end-10]] {0.25}
+} -returnCodes error -match glob -result {*numbers, not 2 points of 3 variables and an index}
+test raw-word {a rawfile with a word for a value fails} -body {
+    mismatch_measure::raw_points [write_file word.raw [raw_text {{0.25 nan 2e-9} {0.375 0.3751 3e-9}}]] {0.25}
+} -returnCodes error -match glob -result {*v(xpump.dump) holds 'nan' at point 0}
+test raw-counts {a rawfile without its counts fails} -body {
+    mismatch_measure::raw_points [write_file counts.raw [raw_text {{0.25 0.2502 2e-9}} "Variables counted: 3"]] {0.25}
+} -returnCodes error -match glob -result {*no counts of variables and points}
+test raw-missing {a rawfile never written fails} -body {
+    mismatch_measure::raw_points [file join $scratch absent.raw] {0.25}
+} -returnCodes error -match glob -result {*no such rawfile}
+
+# line and buffer in the netlist
+set line_netlist {.subckt vcdl_stage vdd vss in out
+N1 out in vss vss nmos_lvt nfin=1 l=100n
+.ends
+.subckt vcdl vdd vss in vctl band1 band0 out
+X1 vdd vss in y1 vcdl_stage
+X2 vdd vss y1 out vcdl_stage
+.ends
+.subckt buffer vdd vss in out
+N2 out in vss vss nmos_slvt nfin=8 l=20n
+.ends
+.subckt pump vdd vss
+N3 a b vss vss nmos_rvt nfin=2 l=20n
+.ends}
+test hierarchy-stages {the line's own stages are found under it, and nothing else} {
+    lsort [mismatch_deck::hierarchy $line_netlist {vcdl buffer}]
+} {buffer vcdl vcdl_stage}
+test hierarchy-offsets {every device of the line's stages gets an offset} {
+    set text [mismatch_deck::with_offsets $line_netlist sigma_vt_1fin [mismatch_deck::hierarchy $line_netlist {vcdl buffer}]]
+    list [regexp {N1 .*delvtrand} $text] [regexp {N2 .*delvtrand} $text] [regexp {N3 .*delvtrand} $text]
+} {1 1 0}
+test hierarchy-missing {a line that instantiates a subcircuit the netlist lacks fails} -body {
+    mismatch_deck::hierarchy [string map {vcdl_stage\n vcdl_restore\n} $line_netlist] {vcdl}
+} -returnCodes error -match glob -result {the netlist has no subcircuit*}
+test line-ports-match {the bench's line and buffer instances match the netlist's ports} {
+    mismatch_deck::check_line_ports $line_netlist
+} {}
+test line-ports-new {a line that gains a port fails until its instance line joins it} -body {
+    mismatch_deck::check_line_ports [string map {"in vctl band1" "in vctl nbias band1"} $line_netlist]
+} -returnCodes error -match glob -result {Xline joins 7 nets to vcdl, whose ports are vdd vss in vctl nbias band1 band0 out}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "mismatch_bench: $passed passed, $failed failed"

@@ -1,18 +1,21 @@
 # Mismatch bench
 
 The mismatch bench (`scripts/mismatch_bench.tcl`) gives the static phase error of the phase detector and pump
-under threshold mismatch, the pump's up/down ratio for the model's INL and the comparators' offsets. signoff
-runs it at each corner as the command bench `mismatch`, with the bias, the PFD and the pump on transistors.
+under threshold mismatch, the pump's up/down ratio for the model's INL, the comparators' offsets, and the
+strobe's duty over seeds of the line and buffer. signoff runs it at each corner as the command bench
+`mismatch`, with the bias, the PFD, the pump, the line and the buffer on transistors.
 
 ## Mismatch
 
-Every transistor of the bias, the PFD and the pump gets its own threshold offset through `delvtrand`, drawn
-from a Gaussian of sigma `sigma_vt_1fin / sqrt(nfin)` with `sigma_vt_1fin` = 15 mV, the corner parameter
-(`scripts/mismatch.tcl`). The bench runs `mismatch_runs` (20) seeds, 1 to 20, each fixed by `.option seed`.
-The seed line goes before the corner header, because the header carries a seed of its own and ngspice keeps
-the first seed line it reads. A side comment on a device line (` $ ...`) would swallow the offset appended
-after it, so the bench drops side comments first and checks that every device holds a live offset. It also
-fails when all seeds give the same ratio, which is what a lost seed or lost offsets look like.
+Every transistor of the bias, the PFD, the pump, the line and the buffer gets its own threshold offset through
+`delvtrand`, drawn from a Gaussian of sigma `sigma_vt_1fin / sqrt(nfin)` with `sigma_vt_1fin` = 15 mV, the
+corner parameter (`scripts/mismatch.tcl`). The line's and buffer's offsets go on every subcircuit they
+instantiate at any depth, so the line's stages get them whatever the stage subcircuit is called. The bench
+runs `mismatch_runs` (20) seeds, 1 to 20, each fixed by `.option seed`. The seed line goes before the corner
+header, because the header carries a seed of its own and ngspice keeps the first seed line it reads. A side
+comment on a device line (` $ ...`) would swallow the offset appended after it, so the bench drops side
+comments first and checks that every device holds a live offset. It also fails when all seeds give the same
+ratio or the same duty, which is what a lost seed or lost offsets look like.
 
 ## Lock pattern
 
@@ -36,7 +39,9 @@ one short transient for each seed and control point.
 
 1. The PFD is held in reset and vctl is held by a source, so the DC operating point settles the pump's balance
    servo with both currents in the dump node. The servo crosses over at 1 to 10 MHz and would need microseconds
-   of transient.
+   of transient. ngspice starts that operating point from nodesets, the seed's own comparator sweep at the
+   same vctl for the bias and the pump and a run without offsets for the PFD and the bench's inputs (see Run
+   time).
 2. At 20 ps vctl is let go on the pump's own 5 pF × cscale, at 80 ps a rise of clkd releases the PFD, and four
    cycles at 2 GHz follow. The feedback edge is placed at TD/2 and 0 with sel low, then at TD/2 and TD with
    sel high, so the pulses are as wide as the lock pattern makes them, up to TD.
@@ -49,12 +54,65 @@ The up/down ratio, as 1 + ε, is the slope of Q0 over the slope of Q1. Both slop
 pulse widths, from the reset overlap to TD/2 more than that.
 
 The comparators are swept in a second deck of the same seed with the bias and the pump alone and the pump's
-switch inputs held as the PFD holds them in reset. vctl runs from 0.19 to 0.56 V × vdd/0.70 in 2 mV steps,
-the trip is where the comparator output crosses vdd/2, interpolated between steps, and the offset is the trip
-less the threshold from the bias in the same sweep (vhigh for `above`, vlow for `below`, search low).
+switch inputs held as the PFD holds them in reset. vctl runs from 0.1905 to 0.5595 V × vdd/0.70 in steps of
+0.125/63 V × vdd/0.70 (1.98 mV at tt), so that the sweep passes through the three control points. The trip is
+where the comparator output crosses vdd/2, interpolated between steps, and the offset is the trip less the
+threshold from the bias in the same sweep (vhigh for `above`, vlow for `below`, search low). The sweep writes
+every node to a rawfile, and its points at the control points become the nodesets of the seed's lock-pattern
+runs, which therefore start after it.
 ngspice draws the offsets instance by instance in the order of the deck, and both decks place the bias and
 the pump first, so they get the same draws. The bench checks this on the servo's offset at the middle point,
 which differs by millivolts from one draw to the next, and fails on a difference over 20 µV.
+
+## Strobe duty
+
+The loop places only the strobe's rising edge, and a pulse-width error in one starved stage grows through the
+stages after it, so the duty is measured over the seeds of the line and buffer at the range's corners. The
+bench takes two of them, the two ends of the line's delay range: 1.6 GHz at code 63, the longest delay
+(T + 63/64 TD), where the stages run slowest, and 2.4 GHz at code 0, the shortest delay and the shortest
+period. The two other corners are left out for time. Each point costs about 70 to 150 CPU-s a corner with the
+present line. 2.4 GHz at code 63 has the longest delay for its period, and the design review (finding 17) found
+the lowest duty without mismatch there at ss (44.9 %), so it is the first to add, as one more entry of
+`duty_points`.
+
+A point is measured in three steps.
+
+1. On the line without offsets, the bench finds the band and vctl that give the point's delay. As the
+   calibration does, it takes the fastest band whose slow end (vctl at the low control point) reaches the
+   delay, then closes on it by secant steps inside the band to within 3 ps. Each run of the search is a short
+   transient of three clock pulses. The search fails where no band reaches the delay, where the bands leave a
+   gap, or after eight runs.
+2. Two runs without offsets, at that vctl and 10 mV × vdd/0.70 above it, give the point's duty without
+   mismatch and the slope of duty on delay, and the line's gain.
+3. Each seed starts at that vctl. The loop would move vctl until the seed's strobe rises on the target, so the
+   bench steps vctl by secant on the seed's own delay, with the gain from step 2 for the first step, until the
+   delay lies within 10 ps of the target, in at most three runs. The rest of the miss is taken by the slope of
+   duty on delay between the seed's two nearest runs where they lie on either side of the target, and by the
+   slope without offsets otherwise. A seed that the band cannot bring to the target within three runs, or
+   whose target lies beyond the band's ends, counts as unlocked, and its duty is the share of time its strobe
+   spends high in the run nearest the target. A strobe that has stopped counts 0 or 100 %.
+
+The figure is `duty_mismatch_pct`, |mean − 50| + 3 sigma of the seeds' duties in points, at the worse of
+the two points. The row `duty_mismatch` holds it to at most 5.
+
+A strobe run starts from the operating point with the clock low, and the clock then runs on. In the search and
+the runs without offsets, the k-th rise of the strobe belongs to the k-th rise of the clock. A seed's line can
+drop its first pulses while it starts, so in a seed's run the pulse of the k-th clock rise is the strobe rise
+within half a period of that clock rise plus the target. The delay is the time between the two rises, and the
+duty of a pulse is its high time at vdd/2 over the clock's period. The bench measures the pulse of the last of
+`duty_pulses` (6) clock pulses and counts the run as not settled when its duty differs from the pulse before by
+more than 0.1 points or its delay by more than 0.5 ps. Such a run is made again with `duty_pulses_long` (16) pulses. Both counts stand near the top of
+the script, and a buffer with a slow duty corrector needs them raised until its corrector settles within
+them. The clock keeps running after the measured pulse because the next rise moves the pulse's fall by a few
+picoseconds.
+
+The deck feeds the clock through 50 Ω and two 6-fin inverters with 20 ps edges, as the other benches do, and
+loads the strobe with 10 fF × cscale and a copy of the selector's strobe input (its 3-fin inverter and the two
+stages behind it), with {cwire} on every net between blocks. The line and buffer are instantiated in one
+place, `mismatch_deck::line_instances`. When the redesigned line or buffer takes `nbias` from the bias, that
+port goes on those lines, and the deck brings in the bias, enabled, with its own offsets. The bench checks
+each instance against its subcircuit's ports and fails on a difference. Band and vctl come from the search
+above, so a line with other gains needs no change here.
 
 ## Bench set-up
 
@@ -67,7 +125,11 @@ which differs by millivolts from one draw to the next, and fails on a difference
 | Codes | 0, 32 and 63 |
 | Loads | each PFD output drives the pump, 1 fF on each comparator output, {cwire} on every net between blocks |
 | Time step | trap, largest step 2.5 ps |
-| Runs | one for each seed and control point, one for each seed's comparators, two at once, one thread each |
+| Strobe points | 1.6 GHz at code 63 and 2.4 GHz at code 0, band and vctl from the search without offsets |
+| Strobe inputs | clock with 20 ps edges behind 50 Ω and two 6-fin inverters, band and vctl from sources |
+| Strobe load | 10 fF × cscale and a copy of the selector's strobe input, {cwire} on clk, line and every net between blocks |
+| Strobe runs | 6 clock pulses (16 where not settled), trap, written every 2.5 ps, largest step 5 ps |
+| Runs | one for each seed and control point, one for each seed's comparators, one to three strobe runs for each seed and strobe point, the search and two runs without offsets for each strobe point, one run of the operating points without offsets, two at once, one thread each |
 
 TD is the loop bench's TD at the mux inputs (80.7, 114.3 and 58.8 ps) rounded to the 2.5 ps time step, so
 that every edge of the pattern sits at the same place on the time grid. In runs without offsets at tt during
@@ -90,14 +152,25 @@ the pump delivers that charge, so the bench adds it back. At tt it is worth abou
 | `above_offset_mean_mv`, `below_offset_mean_mv` | mean of the comparator's trip less its threshold |
 | `above_offset_sigma_mv`, `below_offset_sigma_mv` | sample sigma of the same |
 | `above_offset_3sigma_mv`, `below_offset_3sigma_mv` | \|mean\| + 3 sigma of the same |
+| `duty_mismatch_pct` | worse of the two strobe points of \|mean − 50\| + 3 sigma of the strobe's duty over the seeds, in points |
+| `duty_vctl_v_POINT` | vctl at which the line without offsets meets the point's delay |
+| `duty_mean_pct_POINT`, `duty_sigma_pct_POINT` | mean and sample sigma of the strobe's duty over the seeds |
 
-The bench also prints the mean, sigma and |mean| + 3 sigma of each code and control point. The sigmas are
-sample sigmas over the 20 seeds. The row `static_phase_error` holds `static_phase_error_ps` to at most 6 ps.
+The bench also prints the mean, sigma and |mean| + 3 sigma of each code and control point, and for each strobe
+point its band, target delay, duty without offsets, slope of duty on delay, the count of locked, lost and
+unlocked seeds with the reason for each unlocked one, and every seed's duty. The sigmas are sample sigmas over
+the 20 seeds. The row `static_phase_error` holds `static_phase_error_ps` to at most 6 ps.
 
 The measurements are in `scripts/mismatch_measure.tcl` and their tests in `tests/mismatch_bench_test.tcl`.
 The tests use an ideal pair of currents behind a PFD with a fixed reset overlap, whose lock points are known in
 closed form, and check both directions of an up/down error, swapped ref and fbk, the worst picked from both
-orders, and tables, sweeps and logs that are missing, short or hold a word.
+orders, and tables, sweeps and logs that are missing, short or hold a word. For the strobe they use a clock
+and a strobe drawn with known delay and high time: 48 % read as 48 % and its complement as 52 %, a strobe
+delayed past one period still paired with its own clock edge, a pulse moved by 2 ps failing the settling
+check, stuck strobes at 0 and 100 %, the duty's spread from both sides of 50 % and from both orders of the
+points, and the band search and the seed's servo on a made-up line whose delay is known in closed form,
+including a target beyond the band, a gap between bands, a gain of the wrong sign and lost edges. Rawfiles,
+operating points and runs that are missing, short or hold a word fail.
 
 ## Results
 
@@ -176,20 +249,67 @@ The decks of seeds 9 and 14 at tt, with the pump before the change, were run aga
 Over all codes and points the lock error moved by up to 0.67 ps and the ratio by up to 0.033. A 1 ps step
 would about double the bench's time.
 
+### Strobe duty
+
+The runs `build/final_tt`, `build/final_ss` and `build/final_ff` of the present bench through `signoff sim`
+(schematic, the committed line and buffer) gave the figures below. The lock pattern's and comparators' figures
+of those runs are the ones above, to the printed digits, except the comparators' (see Run time).
+
+| Corner | Point | Band, vctl | Duty without offsets | Mean, sigma over seeds | Locked, unlocked | \|mean − 50\| + 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | 1.6 GHz, code 63 | 0, 0.2531 V | 49.25 % | 52.60 %, 18.23 | 2, 18 | 57.28 |
+| tt | 2.4 GHz, code 0 | 0, 0.3803 V | 48.10 % | 51.79 %, 14.54 | 15, 5 | 45.39 |
+| ss | 1.6 GHz, code 63 | 0, 0.3189 V | 49.29 % | 46.13 %, 16.31 | 9, 11 | 52.79 |
+| ss | 2.4 GHz, code 0 | 0, 0.4382 V | 48.24 % | 52.47 %, 11.77 | 17, 3 | 37.76 |
+| ff | 1.6 GHz, code 63 | 2, 0.3503 V | 49.74 % | 51.76 %, 14.38 | 17, 3 | 44.89 |
+| ff | 2.4 GHz, code 0 | 0, 0.3191 V | 48.83 % | 49.38 %, 16.51 | 15, 5 | 50.15 |
+
+| Corner | `duty_mismatch_pct` | Row, at most 5 |
+|---|---|---|
+| tt | 57.278 | missed |
+| ss | 52.791 | missed |
+| ff | 50.150 | missed |
+
+The first line does not hold the duty under mismatch, as its design review and notes said, and the figure is
+that failure. Most seeds at 1.6 GHz, code 63 cannot be brought to T + TD in the band that serves the line
+without offsets: at the band's slow end their strobe rises early, or their pulses die on the way as vctl comes
+near the target. A seed's duty also moves much faster with its lock point than the line's without offsets.
+At tt, 2.4 GHz, seed 2 went from 35.9 % at 57 ps late to 44.5 % at 15 ps early, 0.12 points a ps against
+0.019 without offsets, so a bench that held every seed at one vctl would read its duty several points off.
+
 ### Run time
 
-| Corner | Wall time before | ngspice CPU time before | Wall time now | ngspice CPU time now |
+| Corner | Wall time | CPU time | ngspice, lock pattern and comparators | ngspice, strobe |
 |---|---|---|---|---|
-| tt | 181 s | 328 s | 170 s | 298 s |
-| ss | 174 s | 309 s | 184 s | 325 s |
-| ff | 207 s | 350 s | 200 s | 355 s |
+| tt, before the strobe part | 216 s | 372 s | 371 s | |
+| tt | 277 s | 498 s | 286 s | 205 s |
+| ss | 277 s | 505 s | 267 s | 231 s |
+| ff | 354 s | 639 s | 333 s | 298 s |
 
-The runs shared a machine of eight cores with other work. The ss and ff runs are over the five CPU-minutes a
-corner that the project's CI budget gives this bench, and the tt run is just under it. A lock-pattern run spends
-about three quarters of its time in the transient and a quarter in the operating point, which ngspice reaches
-only by gmin stepping with these blocks. That operating point is fragile. With the same pump written with its
-mirror resistors in another place in the subcircuit, seed 3 at the high point found no transient operating point
-at tt and the bench failed, as it should when a run stops.
+The CPU time is the bench's user and system time as `/usr/bin/time` prints it, ngspice and Tcl together.
+The runs shared a machine of eight cores with other work, at a load of five to six, and every run's CPU time
+swells with the load: the same lock-pattern deck took 2.5 s and 4.3 s of CPU a few minutes apart. The bench
+is over the five CPU-minutes a corner that the project's CI budget gives it. With the present line most of the
+strobe part goes to seeds that need three runs, and a seed that locks at its first run costs one. The cuts
+below were made, each checked against the runs before it.
+
+| Cut | Saving | Cost in accuracy |
+|---|---|---|
+| The lock pattern's operating point from nodesets | the operating point took 1.9 s of gmin stepping alone at tt (seed 1, low point), 0.04 s from the nodesets | none seen: the pattern tables of seeds 1 to 3 at tt differ by at most 0.25 µV, and every lock-pattern figure at tt, ss and ff is the same to the printed digits |
+| The comparators' sweep through the control points, for those nodesets | none of its own | the trips moved within the sweep's step of about 2 mV: `above_offset_3sigma_mv` by −0.14, −0.22 and +0.90 mV and `below_offset_3sigma_mv` by −0.12, +0.15 and +0.01 mV at tt, ss and ff |
+| Strobe runs at a largest step of 5 ps, written every 2.5 ps | half of each strobe run, 1.9 s against 3.9 s on average at tt | the duties of seeds 1 to 5 at tt moved by at most 0.26 points and those without offsets by 0.06 points against runs at 2.5 ps (`build/check_step25`, a copy of the bench with that one setting changed, against `build/final_tt`) |
+| Seeds within 10 ps of their target in at most three runs, the rest by slope | 23 seed runs against 35 for seeds 1 to 5 at tt | against 2 ps in at most five runs (`build/check_tol2`, a copy with those two settings changed), the locked seeds moved by up to 0.63 points, seed 3 at 2.4 GHz, whose own slope has the other sign from the slope without offsets; at 1.6 GHz one seed of five more locked, and its duty went from 20.05 % to 22.83 % |
+| The band search in runs of three pulses, to within 3 ps | a third of each search run | none on the seeds, which are brought to the target themselves |
+
+A guess from the run without offsets alone would have saved the same time, but it left seed 13's servo node at
+tt 80 µV from where gmin stepping puts it, since Newton's method stops inside its tolerance on that slow node,
+and moved the seed's middle-point ratio from 1.0008 to 1.0019. From the seed's own sweep, which lands on the
+control point, it comes within 1 µV of the gmin-stepped value, and no lock-pattern run at tt, ss or ff fell back
+to gmin stepping.
+
+Larger steps than 2.5 ps in the lock pattern were not tried, since the 2.5 ps step already moves the lock error
+by up to 0.67 ps against 1 ps. A strobe run at 5 ps can stop with a time step too small at the clock's input.
+The bench then makes it again at 2.5 ps and prints how many it made: none at tt and ss, 13 of 96 at ff.
 
 ## What the bench leaves out
 
@@ -202,5 +322,8 @@ at tt and the bench failed, as it should when a run stops.
 - vctl's ripple in the loop and the line's response to it.
 - Bands and trims other than band 3, trim 1, and clocks other than 2 GHz.
 - The error of the 2.5 ps time step, given under Results.
-- The strobe's duty over seeds of the line and buffer, which is to be the bench's second part and is not
-  built yet.
+- Duty at 1.6 GHz, code 0 and at 2.4 GHz, code 63, the range's other corners.
+- The band search for each seed. A seed is brought to its target inside the band that serves the line
+  without offsets, where the calibration would search the bands for it.
+- The duty through select changes and the standby exit, and vctl's ripple, which are the loop bench's.
+- The bias's share of the line's mismatch, while the line takes no current from the bias.
