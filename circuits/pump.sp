@@ -2,9 +2,9 @@
 .subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below
 
-* Icp = 1 uA x Nb/14 x Nt x 5/9, Nb = 10 11 12 14 legs for band 0 to 3 (B = 0.71 0.79 0.86 1.0)
-* and Nt = 7 9 11 14 legs for trim 0 to 3 (T = 0.78 1.0 1.22 1.56): 3.6 uA at band 0 trim 1,
-* 5.0 uA at band 3 trim 1. The line's gain at lock grows a little from band 0 to band 3, so the slower
+* Icp = 1 uA x Nb/14 x Nt x 7/9, Nb = 10 11 12 14 legs for band 0 to 3 (B = 0.71 0.79 0.86 1.0)
+* and Nt = 7 9 11 14 legs for trim 0 to 3 (T = 0.78 1.0 1.22 1.56): 5.0 uA at band 0 trim 1,
+* 7.0 uA at band 3 trim 1. The line's gain at lock grows a little from band 0 to band 3, so the slower
 * bands get the larger current. Retune B and T by the fins of the A, B and C groups.
 
 * band select, thermometer: A from band 1, B from band 2, C at band 3 through B's switch
@@ -38,13 +38,14 @@ Nt5 nsink trim1b trim_a vdd pmos_rvt nfin=2 l=20n
 Nt6 nsink trim0b trim_a vdd pmos_rvt nfin=2 l=20n
 Nt7 nsink trim1b trim_b vdd pmos_rvt nfin=4 l=20n
 Nt8 trim_b trim0b trim_c vdd pmos_rvt nfin=3 l=20n
-* 9 legs against 5 in the sink
+* 9 legs against 7 in the sink
 Nt9 nsink nsink vss vss nmos_rvt nfin=18 l=60n
 
-* sink, 5 legs
-Nk0 sink nsink vss vss nmos_rvt nfin=10 l=60n
-* source, 48 fins: saturated up to vctl = 0.5 V at ss, and a drain small enough to settle in a 40 ps pulse
-Nk1 source pgate vdd vdd pmos_lvt nfin=48 l=60n
+* sink, 7 legs
+Nk0 sink nsink vss vss nmos_rvt nfin=14 l=60n
+* source, 64 fins: near the sink's current density, saturated up to vctl = 0.5 V at ss, and a drain small
+* enough to settle in a 40 ps pulse
+Nk1 source pgate vdd vdd pmos_lvt nfin=64 l=60n
 
 * switch drive: equal pass gates in all four paths, so enable adds no skew between up and dn
 * 2 fins: under 1 ps into a 4-fin gate; one-fin keepers hold the pairs open in standby

@@ -172,18 +172,23 @@ the range's corners. No limit was eased.
      - blocks duty rows
      - A first attempt, a line that restores its edges every second stage and a slow duty corrector in the
        strobe buffer, held 49.8 to 50.1 % at every corner without mismatch but spread 4 points (sigma) over
-       the seeds, so it is not the product yet (``doc/notes/vcdl-duty-restoring-attempt.md``).
-     - Row ``duty_mismatch`` of the project's configuration, pending until the mismatch bench runs the line
-       and buffer's seeds. The loop bench's duty rows at 2 GHz, code 32, through select changes and the
-       standby exit. Duty at the range's corners in the blocks bench is pending (``bench-blocks``).
+       the seeds (``doc/notes/vcdl-duty-restoring-attempt.md``). The second line starves only the pull-downs
+       of twenty loaded stages, so that each edge ramps on the same kind of device and current in every
+       other stage and a shared error moves both edges alike (``doc/notes/vcdl-nmos-starved-line.md``).
+     - Row ``duty_mismatch`` of the project's configuration, from the mismatch bench's 20 seeds of the line
+       and buffer at 1.6 GHz, code 63 and 2.4 GHz, code 0. The loop bench's duty rows at 2 GHz, code 32,
+       through select changes and the standby exit. Duty at the range's corners in the blocks bench is on
+       the branch blocks, not in CI (``bench-blocks``).
    * - 18
      - The line follows its supply, −0.45 ps/mV (rise) and −0.78 ps/mV (fall) at ss, 1.6 GHz, partly because
        vfix comes from a PMOS with its gate at vss.
      - degrades margin
-     - The same attempt took vfix from the bias's current. The sensitivity changed sign and did not shrink
-       (+0.9 to +1.2 ps/mV at 1.6 GHz), since a stage on a fixed current follows its swing, so the first line
-       stays. A regulated line supply is left for after the specification is met.
-     - The blocks bench's supply figure, pending with the line sweep (``bench-blocks``).
+     - The restoring attempt took vfix from the bias's current. The sensitivity changed sign and did not
+       shrink (+0.9 to +1.2 ps/mV at 1.6 GHz). The second line copies its fixed share from the bias's nbias
+       and moves by +0.24 to +0.50 ps/mV in its own bench. A regulated line supply is left for after the
+       specification is met.
+     - ``benches/vcdl.sp`` and the development runs of ``doc/notes/vcdl-nmos-starved-line.md``. The blocks
+       bench's supply figure is on the branch blocks, not in CI (``bench-blocks``).
    * - 19
      - The bias held vfast on 150 pF of 161 pF in all, about a quarter of a mm² for one DLL.
      - degrades area and start-up
@@ -194,7 +199,8 @@ the range's corners. No limit was eased.
    * - 20
      - CI took 55 minutes on 8 cores and about 190 CPU-minutes, 150 of them in three settling runs of 1 µs.
      - blocks landing
-     - The settling run starts 5 ps from lock, lasts 360 ns and takes its settled error from a fitted decay.
+     - The settling run starts 5 ps from lock, lasts 330 ns and takes its settled error from a fitted decay.
+       The loop bench sweeps only the band in use, found by a probe at the middle of the acceptance window.
        A time-step study with the transistor pump at 1, 2.5, 5 and 10 ps kept 2.5 ps
        (``doc/timestep.md``). Every bench prints its wall and CPU time.
      - ``.ci/run`` prints each bench's time, their sum, the wall time and the CPU time of the whole run.

@@ -25,7 +25,7 @@ set corner $env(SIGNOFF_CORNER)
 set period 500e-12
 set code 32
 set step [setting RATSTROBE_STEP 2.5e-12]
-set settle_stop [setting RATSTROBE_SETTLE_STOP 360e-9]
+set settle_stop [setting RATSTROBE_SETTLE_STOP 330e-9]
 set settle_window 100e-9
 set step_run 80e-9
 set error_start 20e-12
@@ -174,7 +174,7 @@ puts "line sweep took [expr {[clock seconds] - $started}] s"
 set pump_pipe [run_ngspice pump [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $sweep_voltages]]]
 set pump_log [finish_ngspice pump $pump_pipe]
 set results [blocks::dc_results $pump_log $sweep_voltages]
-set currents [blocks::pump_currents $results]
+set pump_currents [blocks::pump_currents $results]
 set bias [dict get $results bias]
 set handle [open $netlist]
 set netlist_text [read $handle]
@@ -185,7 +185,7 @@ if {![regexp -line {^Cl vctl vss \{([0-9.]+)p\*cscale\}} $netlist_text -> picofa
 set loop_capacitance [expr {$picofarads * 1e-12 * $env(SIGNOFF_CSCALE)}]
 
 proc write_model_table {path run_td reset_delay reset_source} {
-    global corner vdd period sweep_voltages voltages delays bias loop_capacitance currents
+    global corner vdd period sweep_voltages voltages delays bias loop_capacitance pump_currents
     set line_delays {}
     foreach table_band {0 1 2 3} {
         lappend line_delays [json::write array {*}[lmap voltage $sweep_voltages {
@@ -207,7 +207,7 @@ proc write_model_table {path run_td reset_delay reset_source} {
         comparator_offset [json::write object above 0 below 0] \
         line [json::write array [json::write object clock_hz [format %.6g [expr {1.0 / $period}]] \
             vctl [blocks::json_numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
-        pump [blocks::pump_table $currents $sweep_voltages] \
+        pump [blocks::pump_table $pump_currents $sweep_voltages] \
         pump_ratio_3sigma null \
         pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \
         injection 0 \
@@ -225,7 +225,7 @@ proc run_model {arguments} {
 }
 
 # The trim calibration would pick in this band, from a table whose reset delay is a nominal 20 ps
-set table [file join $folder model_parameters.json]
+set model_table [file join $folder model_parameters.json]
 write_model_table [file join $folder model_trim.json] $td 20e-12 "the PFD's reset delay a nominal 20 ps"
 set trim_output [run_model [list decay [file join $folder model_trim.json] --clock [expr {1.0 / $period}] \
     --band $chosen_band --code $code --error $error_start --cycles 200]]
@@ -351,8 +351,8 @@ set decay [measure::decay_per_cycle [lmap pair $errors {
 }] $period]
 
 # The model on the same step, with this run's TD and reset delay
-write_model_table $table $run_td $reset_delay "the PFD's reset delay from the shorter pulse of each pair in the phase-step run"
-set model_output [run_model [list decay $table --clock [expr {1.0 / $period}] --band $chosen_band --trim $trim \
+write_model_table $model_table $run_td $reset_delay "the PFD's reset delay from the shorter pulse of each pair in the phase-step run"
+set model_output [run_model [list decay $model_table --clock [expr {1.0 / $period}] --band $chosen_band --trim $trim \
     --code $code --error $error_start --cycles [expr {int(round($step_run / $period))}]]]
 set model_decay [ngspice::logged_value $model_output decay_per_cycle]
 set model_error [expr {100.0 * abs($model_decay - $decay) / $decay}]

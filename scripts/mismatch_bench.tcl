@@ -46,11 +46,15 @@ set duty_pulses 6
 # A run not settled is made again with more pulses, since a pulse that dies along the line shrinks for several
 # periods before the strobe stops.
 set duty_pulses_long 16
-set duty_tolerance 0.1
+# Edges read from a run at a 2.5 to 5 ps time step alternate by up to 0.45 ps from pulse to pulse on a
+# settled strobe, 0.11 points at 2.4 GHz, so the duty's tolerance is 0.25 points.
+set duty_tolerance 0.25
 set duty_delay_tolerance 0.5e-12
 # A seed's strobe counts as brought to its delay within this, the rest taken by the slope of duty on delay.
 # A seed not brought there in duty_seed_limit runs counts as unlocked, with its run nearest the target.
-set duty_miss_tolerance 10e-12
+# The line's duty moves by 0.003 to 0.007 points a ps of delay at ss, so a 30 ps miss is worth at most
+# 0.2 points before the slope takes it back, and most seeds need one or two runs.
+set duty_miss_tolerance 30e-12
 set duty_seed_limit 3
 # Search for each point's band and vctl on the line without offsets: pulses a run, closeness and runs a point
 set search_pulses 3
@@ -245,8 +249,12 @@ proc search_next {point} {
         lassign $step - band vctl
         set name duty_${point}_search[llength $results]
         set vctl [format %.6g $vctl]
+        # A run in another band starts without a nodeset, since the last run's band drivers would hold the
+        # wrong levels and ngspice stops at its first time point.
+        set previous [dict get $search_state $point last]
+        if {[llength $results] > 0 && [lindex $results end 0] != $band} {set previous ""}
         queue_run $name [strobe_run $point $band $vctl $::search_pulses "" $::nominal_netlist \
-            [run_nodeset [dict get $search_state $point last]]] [list search_ended $point $band $vctl] 1
+            [run_nodeset $previous]] [list search_ended $point $band $vctl] 1
         return
     }
     lassign $step - band vctl

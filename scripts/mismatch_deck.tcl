@@ -180,7 +180,7 @@ proc mismatch_deck::ports {text subckt} {
 # Line and buffer as the analog top joins them. A port the redesign adds (nbias from the bias) goes on these
 # two lines, and the deck then brings in the bias as well.
 proc mismatch_deck::line_instances {} {
-    return {Xline vdd_blocks 0 clk vctl band1 band0 line vcdl
+    return {Xline vdd_blocks 0 clk vctl nbias band1 band0 line vcdl
 Xbuffer vdd_blocks 0 line strobe buffer}
 }
 

@@ -550,7 +550,7 @@ test raw-missing {a rawfile never written fails} -body {
 set line_netlist {.subckt vcdl_stage vdd vss in out
 N1 out in vss vss nmos_lvt nfin=1 l=100n
 .ends
-.subckt vcdl vdd vss in vctl band1 band0 out
+.subckt vcdl vdd vss in vctl nbias band1 band0 out
 X1 vdd vss in y1 vcdl_stage
 X2 vdd vss y1 out vcdl_stage
 .ends
@@ -574,8 +574,8 @@ test line-ports-match {the bench's line and buffer instances match the netlist's
     mismatch_deck::check_line_ports $line_netlist
 } {}
 test line-ports-new {a line that gains a port fails until its instance line joins it} -body {
-    mismatch_deck::check_line_ports [string map {"in vctl band1" "in vctl nbias band1"} $line_netlist]
-} -returnCodes error -match glob -result {Xline joins 7 nets to vcdl, whose ports are vdd vss in vctl nbias band1 band0 out}
+    mismatch_deck::check_line_ports [string map {"in vctl nbias band1" "in vctl nbias pbias band1"} $line_netlist]
+} -returnCodes error -match glob -result {Xline joins 8 nets to vcdl, whose ports are vdd vss in vctl nbias pbias band1 band0 out}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

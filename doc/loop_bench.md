@@ -1,31 +1,32 @@
 # Loop bench
 
 The loop bench (`scripts/loop.tcl`) closes the whole loop in ngspice at one corner. signoff runs it as the command
-bench `loop` with every block in its netlist, and `make` runs it by hand at the typical corner. It runs three
+bench `loop` with every block in its netlist, and `make` runs it by hand at the typical corner. It runs five
 things in turn.
 
-1. **Line sweep.** The line, the buffer, the selector and the divider on transistors, driven by the bench clock at
-   2 GHz, with vctl held at 0.25 to 0.50 V in each band. It gives the line's delay from clk to strobe, TD between
-   the selector's two mux inputs, and the divider's delay. A point counts only where the line passed the clock
-   with two equal delays in a row under one and a half periods.
-2. **Phase-step run.** Every block on transistors and the modulator in Icarus through d_cosim, at code 32. The
-   band is the one that holds T + 32/64 × TD farthest inside its acceptance thresholds. vctl is preset 20 ps slow
-   with the pump switches open (standby). The PFD, selector and modulator run from 1 ns, the pump switches close
-   on a fall of clk at 4.27 ns, and the loop then runs alone for 80 ns.
-3. **Settling run.** The same deck for 360 ns with the line and the divider replaced by stand-ins fitted to the
+1. **Line sweep.** The bias, the line, the buffer, the selector and the divider on transistors, driven by the
+   bench clock at 2 GHz. A probe with vctl at the middle of the acceptance window runs every band once, and the
+   band whose delay there lies nearest T + 32/64 × TD is swept at 0.25 to 0.50 V. The runs give the line's delay
+   from clk to strobe, TD between the selector's two mux inputs, and the divider's delay. A point counts only
+   where the line passed the clock with two equal delays in a row under one and a half periods.
+2. **Model table and trim.** A DC sweep of the bias and pump gives the pump's up and down currents by band and
+   trim over the sweep's control points (the blocks bench's pump deck). With the line sweep, TD and the loop
+   capacitor from the netlist, they make a parameter table for the phase-domain model, and the model's copy of
+   the logic's trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
+3. **Phase-step run.** Every block on transistors and the modulator in Icarus through d_cosim, at code 32.
+   vctl is preset 20 ps slow with the pump switches open (standby). The PFD, selector and modulator run from
+   1 ns, the pump switches close on a fall of clk at 4.27 ns, and the loop then runs alone for 80 ns.
+4. **Settling run.** The same deck for 330 ns with the line and the divider replaced by stand-ins fitted to the
    sweep at the same corner, started 5 ps from the lock point that the sweep predicts. The loop's time constant is
-   about 240 ns, so the run covers about one and a half of them after the exit. The settled error is the asymptote
-   of an exponential fitted to every strobe edge from 20 ns after the exit, which leaves the decay's tail out of the
-   figure. Running the same deck until a flat mean of the last edges settles within 0.1 ps would take about three
-   times as long (about 50 minutes a corner).
-
-4. **Model comparison.** While the settling run goes on, a DC sweep of the bias and pump gives the pump's up and
-   down currents by band and trim over the sweep's control points (the blocks bench's pump deck). With the line
-   sweep, TD and the PFD's reset delay from the phase-step run and the loop capacitor from the netlist, they
-   make a parameter table for the phase-domain model (`model_parameters.json` in the run folder). The model then
-   runs the same step, 20 ps at code 32 in the chosen band, for the same 160 cycles, and its decay is compared
-   with the transistors'. Leakage, comparator offsets, injection, the selector's shifts and noise are not
-   measured in this bench and go in as zero, which moves the model's lock point but not its decay.
+   about 230 ns at the trim calibration picks, so the run covers more than one of them after the exit. The
+   settled error is the asymptote of an exponential fitted to every strobe edge from 20 ns after the exit, which
+   leaves the decay's tail out of the figure. Running the same deck until a flat mean of the last edges settles
+   within 0.1 ps would take about three times as long.
+5. **Model comparison.** The table is written again with the PFD's reset delay from the phase-step run (the
+   shorter pulse of each pair), and the model runs the same step, 20 ps at code 32 in the chosen band and trim,
+   for the same 160 cycles. Its decay is compared with the transistors'. Leakage, comparator offsets,
+   injection, the selector's shifts and noise are not measured in this bench and go in as zero, which moves the
+   model's lock point but not its decay.
 
 Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`.
 
@@ -44,6 +45,7 @@ Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`
 | `step_decay_per_cycle` | phase step | per-cycle decay from a straight-line fit of log of the error after the exit |
 | `td_ps` | phase step | mean delay from the clk mux input to the clkd mux input, rising edges |
 | `reset_delay_ps` | phase step | mean width of the shorter pulse of each up and down pair after the exit |
+| `band`, `trim` | sweep, model | the swept band, and the trim that the model's copy of the logic's trim step picks in it |
 | `model_decay_per_cycle` | model | the model's per-cycle decay on the same step, fitted as `step_decay_per_cycle` |
 | `model_error_pct` | both | the magnitude of the model's decay less the transistors', over the transistors', in percent |
 

@@ -86,7 +86,7 @@ A point is measured in three steps.
    mismatch and the slope of duty on delay, and the line's gain.
 3. Each seed starts at that vctl. The loop would move vctl until the seed's strobe rises on the target, so the
    bench steps vctl by secant on the seed's own delay, with the gain from step 2 for the first step, until the
-   delay lies within 10 ps of the target, in at most three runs. The rest of the miss is taken by the slope of
+   delay lies within 30 ps of the target, in at most three runs. The rest of the miss is taken by the slope of
    duty on delay between the seed's two nearest runs where they lie on either side of the target, and by the
    slope without offsets otherwise. A seed that the band cannot bring to the target within three runs, or
    whose target lies beyond the band's ends, counts as unlocked, and its duty is the share of time its strobe
@@ -174,12 +174,25 @@ operating points and runs that are missing, short or hold a word fail.
 
 ## Results
 
-The figures below come from runs of the bench at each corner through `signoff sim` with a configuration that
-held this bench alone, on the schematics with estimated wire loads (there is no layout). The bias in those runs
-was a revision of 36 transistors that had not been committed yet. Every figure is a transistor figure. The
-first column is the pump before the change described in the pump's note on static phase error, the second is
-the present pump, with LVT steering switches and a 192-fin balance servo whose mirror has a resistor under
-each source.
+The present design, with the second line and the pump whose current was raised by 1.4 (a 7-leg sink and a
+64-fin source), gives the following. Each figure comes from one run of the bench at its corner through
+`signoff sim signoff/ratstrobe.toml mismatch`, on the schematics with estimated wire loads, at a machine load
+of about six. Every figure is a transistor figure.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `static_phase_error_ps` | 3.371 | SS_STATIC | 4.264 | at most 6 |
+| `updown_error_pct` | 3.84 | SS_UPDOWN | 5.35 | |
+| `above_offset_3sigma_mv`, `below_offset_3sigma_mv` | 19.2, 16.2 | SS_OFFSETS | 19.6, 17.2 | |
+| Duty at 1.6 GHz, code 63, mean and sigma | 50.26, 1.48 % | SS_DUTY16 | 49.99, 1.69 % | |
+| Duty at 2.4 GHz, code 0, mean and sigma | 50.09, 1.10 % | SS_DUTY24 | 49.44, 1.28 % | |
+| `duty_mismatch_pct` | 4.70 | SS_DUTY | 5.08 (missed) | at most 5 |
+| CPU time of the bench | 590 s | SS_CPU | 667 s | about 300 |
+
+At ff, 1.6 GHz, code 63, seven seeds could not be brought within 30 ps of their target in three runs, since
+vctl lies near the slow end of band 1 there, and count as unlocked with the duty of their nearest run. The
+tables below are from the first line and the pump before its current was raised, and show how the static phase
+error came down.
 
 | Corner | `static_phase_error_ps` before | `static_phase_error_ps` now | Worst case now | Row, at most 6 ps |
 |---|---|---|---|---|
@@ -298,7 +311,7 @@ below were made, each checked against the runs before it.
 | The lock pattern's operating point from nodesets | the operating point took 1.9 s of gmin stepping alone at tt (seed 1, low point), 0.04 s from the nodesets | none seen: the pattern tables of seeds 1 to 3 at tt differ by at most 0.25 µV, and every lock-pattern figure at tt, ss and ff is the same to the printed digits |
 | The comparators' sweep through the control points, for those nodesets | none of its own | the trips moved within the sweep's step of about 2 mV: `above_offset_3sigma_mv` by −0.14, −0.22 and +0.90 mV and `below_offset_3sigma_mv` by −0.12, +0.15 and +0.01 mV at tt, ss and ff |
 | Strobe runs at a largest step of 5 ps, written every 2.5 ps | half of each strobe run, 1.9 s against 3.9 s on average at tt | the duties of seeds 1 to 5 at tt moved by at most 0.26 points and those without offsets by 0.06 points against runs at 2.5 ps (`build/check_step25`, a copy of the bench with that one setting changed, against `build/final_tt`) |
-| Seeds within 10 ps of their target in at most three runs, the rest by slope | 23 seed runs against 35 for seeds 1 to 5 at tt | against 2 ps in at most five runs (`build/check_tol2`, a copy with those two settings changed), the locked seeds moved by up to 0.63 points, seed 3 at 2.4 GHz, whose own slope has the other sign from the slope without offsets; at 1.6 GHz one seed of five more locked, and its duty went from 20.05 % to 22.83 % |
+| Seeds within 10 ps of their target in at most three runs, the rest by slope (first line; with the second line, whose duty moves by 0.003 to 0.018 points a ps, the tolerance is 30 ps) | 23 seed runs against 35 for seeds 1 to 5 at tt | against 2 ps in at most five runs (`build/check_tol2`, a copy with those two settings changed), the locked seeds moved by up to 0.63 points, seed 3 at 2.4 GHz, whose own slope has the other sign from the slope without offsets; at 1.6 GHz one seed of five more locked, and its duty went from 20.05 % to 22.83 % |
 | The band search in runs of three pulses, to within 3 ps | a third of each search run | none on the seeds, which are brought to the target themselves |
 
 A guess from the run without offsets alone would have saved the same time, but it left seed 13's servo node at

@@ -119,3 +119,12 @@ current that spreads about four to one over the seeds. Zeroing the offsets of th
 brought the low and high points from 5.86 and 6.26 ps to 5.27 and 5.30 ps, and zeroing only the 2-fin nbias
 diode (10.6 mV sigma) gave 5.68 and 5.29 ps. One seed found no operating point at the low point with the bias's
 offsets zeroed, so that figure is over 19 seeds.
+
+## Seventh attempt, a larger pump current
+
+The second line has less gain at lock than the first (1.3 to 2.0 ns/V against 2.3 to 2.5 ns/V at 2 GHz,
+code 32), so the pump's current was raised by 1.4 (a 7-leg sink and a 64-fin source), and its band legs were
+turned round so that band 0 carries the least current and band 3 the most. A fixed charge a cycle is divided
+by a larger current, and the mismatch bench then gave 4.26 ps at ff and 4.75 ps at ss (schematic, runs of the
+mismatch bench through signoff sim, ss with a 68-fin source). A 68-fin source found no operating point in the
+pump's DC deck at ff, −40 °C, while 58, 64 and 72 fins did, so 64 fins were kept.

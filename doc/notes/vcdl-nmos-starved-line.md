@@ -20,9 +20,8 @@ resistors make the current follow vctl about linearly and lower the effect of an
 rvt diode grows in the cold, which offsets the deeper ramps there. Nothing in the line is biased from the
 supply. The loads are capacitors, the band loads switched to vss by 2-fin nmos (`vcdl-mos-loads.md`).
 
-The line's ports gain `nbias`, and `circuits/dll.sp` and the stand-in in `behavioural/vcdl.sp` follow. The
-line sweep and the stand-in fit in `scripts/deck.tcl` still write the old port list and need `nbias` (and,
-for the sweep, a bias instance) before the loop bench can run this line.
+The line's ports gain `nbias`, and `circuits/dll.sp`, the stand-in in `behavioural/vcdl.sp` and the loop
+bench's line sweep (which now carries the bias) follow.
 
 | Part | Devices |
 |---|---|
@@ -87,9 +86,9 @@ between the two neighbouring levels of the six-level sweep, so it is coarse.
 ## What is open
 
 The gain falls to 0.6 ns/V near the fast end of a band (ss, 2.4 GHz, code 0), under the 2 to 6 ns/V
-that the present pump suits, so the pump's band legs need retuning before the loop bench can judge the
-bandwidth rows. At the
-slow end of bands 1 to 3 at 2.4 GHz, where the loop does not lock since band 0 holds every code there, the
+that the first pump suited. The pump's current was raised by 1.4 and its band legs turned round, so that
+the slower bands get the larger current, but a gain that varies 2.3 to 1 within one band at ss still spreads
+the loop's bandwidth by as much. At the slow end of bands 1 to 3 at 2.4 GHz, where the loop does not lock since band 0 holds every code there, the
 duty falls to 40 to 46 %, because a node has not reached ground when its next edge comes. The edges stay
 full swing. The duty over seeds at ff, 2.4 GHz leaves 0.13 point of the 5 points, so the next step on it is
 more fins on the starved devices. The supply sensitivity is +0.24 to +0.50 ps/mV, against +0.88 to
