@@ -6,9 +6,12 @@ netlist, and it prints its figures as `name = number`. It holds the rows `td`, `
 `divider_ratio`, and it writes the parameter table of the phase-domain model (`doc/model.md`) into
 `$SIGNOFF_DIR/model_parameters.json`.
 
-The bench so far covers TD, the select window, the divider, the pump and the bias. The line sweep (span,
-band overlap and line gain), the strobe's duty, the line's supply sensitivity, the noise sensitivities and the
-model's figures are not built yet, and neither are the keys of the parameter table that they fill.
+The bench in CI covers TD, the select window, the divider, the pump and the bias. The rest of it (the line
+sweep for span, band overlap and line gain, the comparators' offsets and the pump's ratio from 20 seeds, the
+strobe's duty and the line's supply sensitivity at lock points, bias start-up, the noise sensitivities and the
+model's figures) is kept on the branch `blocks`, with its own tests and notes, and is not in CI. On the first
+line it took 670 to 750 CPU-s a corner, and each planted fault on a blocks row reruns the bench at all three
+corners, against about 300 CPU-s a corner in CI's budget. It has not been run on the second line.
 
 ## Decks
 
@@ -108,7 +111,10 @@ The bench writes these keys of the model's table. The others are left to the par
 
 One run of `signoff sim build/blocks/ratstrobe.toml blocks --corner C --out build/blocks/signoff_C` at each
 corner, with a configuration that holds this bench, on the schematics as they stood at the time, with estimated
-wire loads. The CPU time is signoff's user time for the whole command, both ngspice processes included.
+wire loads. The CPU time is signoff's user time for the whole command, both ngspice processes included. The pump
+figures are from the pump before its current was raised for the second line. In the CI run that brought that
+change in, the pump's current spans 3.8 to 10.9, 4.3 to 12.2 and 3.8 to 10.9 µA over bands and trims at tt, ss
+and ff, its injection is −1.45, −1.18 and −1.30 ps, and the bench took 197, 149 and 188 CPU-s.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|

@@ -181,13 +181,13 @@ of about six. Every figure is a transistor figure.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `static_phase_error_ps` | 3.371 | SS_STATIC | 4.264 | at most 6 |
-| `updown_error_pct` | 3.84 | SS_UPDOWN | 5.35 | |
-| `above_offset_3sigma_mv`, `below_offset_3sigma_mv` | 19.2, 16.2 | SS_OFFSETS | 19.6, 17.2 | |
-| Duty at 1.6 GHz, code 63, mean and sigma | 50.26, 1.48 % | SS_DUTY16 | 49.99, 1.69 % | |
-| Duty at 2.4 GHz, code 0, mean and sigma | 50.09, 1.10 % | SS_DUTY24 | 49.44, 1.28 % | |
-| `duty_mismatch_pct` | 4.70 | SS_DUTY | 5.08 (missed) | at most 5 |
-| CPU time of the bench | 590 s | SS_CPU | 667 s | about 300 |
+| `static_phase_error_ps` | 3.371 | 4.721 | 4.264 | at most 6 |
+| `updown_error_pct` | 3.84 | 3.89 | 5.35 | |
+| `above_offset_3sigma_mv`, `below_offset_3sigma_mv` | 19.2, 16.2 | 20.0, 16.8 | 19.6, 17.2 | |
+| Duty at 1.6 GHz, code 63, mean and sigma | 50.26, 1.48 % | 50.44, 1.28 % | 49.99, 1.69 % | |
+| Duty at 2.4 GHz, code 0, mean and sigma | 50.09, 1.10 % | 49.87, 0.77 % | 49.44, 1.28 % | |
+| `duty_mismatch_pct` | 4.70 | 4.29 | 5.08 (missed) | at most 5 |
+| CPU time of the bench | 590 s | 603 s | 667 s | about 300 |
 
 At ff, 1.6 GHz, code 63, seven seeds could not be brought within 30 ps of their target in three runs, since
 vctl lies near the slow end of band 1 there, and count as unlocked with the duty of their nearest run. The
