@@ -177,8 +177,7 @@ proc mismatch_deck::ports {text subckt} {
     error "the netlist has no subcircuit $subckt"
 }
 
-# Line and buffer as the analog top joins them. A port the redesign adds (nbias from the bias) goes on these
-# two lines, and the deck then brings in the bias as well.
+# Line and buffer as the analog top joins them, the line's fixed current from the bias's nbias.
 proc mismatch_deck::line_instances {} {
     return {Xline vdd_blocks 0 clk vctl nbias band1 band0 line vcdl
 Xbuffer vdd_blocks 0 line strobe buffer}
@@ -247,12 +246,9 @@ proc mismatch_deck::line_run {setup} {
     append text "Vctl vctl 0 $vctl\n"
     append text "Vband1 band1 0 [expr {($band >> 1) & 1 ? "{vdd}" : "0"}]\n"
     append text "Vband0 band0 0 [expr {$band & 1 ? "{vdd}" : "0"}]\n"
-    set instances [line_instances]
-    if {[regexp {\mnbias\M} $instances]} {
-        append text "Venable enable 0 {vdd}\nXbias vdd_blocks 0 enable nbias pbias vfast vhigh vlow vhigh_in vlow_in bias\n"
-        foreach net {nbias pbias vfast vhigh vlow vhigh_in vlow_in} {append text "Cwire_$net $net 0 {cwire}\n"}
-    }
-    append text "$instances\n"
+    append text "Venable enable 0 {vdd}\nXbias vdd_blocks 0 enable nbias pbias vfast vhigh vlow vhigh_in vlow_in bias\n"
+    foreach net {nbias pbias vfast vhigh vlow vhigh_in vlow_in} {append text "Cwire_$net $net 0 {cwire}\n"}
+    append text "[line_instances]\n"
     append text "Xstrobe_input strobe vdd_blocks 0 strobe_input\nCstrobe strobe 0 {10f*cscale}\n"
     foreach net {clk line} {append text "Cwire_$net $net 0 {cwire}\n"}
     append text $nodeset

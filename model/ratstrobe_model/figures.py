@@ -5,7 +5,7 @@ import numpy as np
 from . import kernel as k
 from .loop import Loop, configuration
 from .modulator import Modulator
-from .parameters import BANDS, TRIMS, ModelError
+from .parameters import BANDS, ModelError
 
 CLOCKS_HZ = (1.6e9, 2.0e9, 2.4e9)
 TABLE_CODES = (0, 32, 63)
