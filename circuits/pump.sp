@@ -43,8 +43,8 @@ Nt9 nsink nsink vss vss nmos_rvt nfin=18 l=60n
 
 * sink, 7 legs
 Nk0 sink nsink vss vss nmos_rvt nfin=14 l=60n
-* source, 64 fins: near the sink's current density, saturated up to vctl = 0.5 V at ss, and a drain small
-* enough to settle in a 40 ps pulse
+* source, 64 fins: within 5 % of the current density of the earlier 48-fin source, which was saturated up to
+* vctl = 0.5 V at ss, and a drain small enough to settle in a 40 ps pulse
 Nk1 source pgate vdd vdd pmos_lvt nfin=64 l=60n
 
 * switch drive: equal pass gates in all four paths, so enable adds no skew between up and dn
