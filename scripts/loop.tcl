@@ -25,17 +25,18 @@ set corner $env(SIGNOFF_CORNER)
 set period 500e-12
 set code 32
 set step [setting RATSTROBE_STEP 2.5e-12]
-set settle_stop [setting RATSTROBE_SETTLE_STOP 330e-9]
+set settle_stop [setting RATSTROBE_SETTLE_STOP 200e-9]
 set settle_window 100e-9
-set step_run 80e-9
+set step_run 40e-9
 set error_start 20e-12
-# The settling run starts 5 ps from lock and lasts about one and a half time constants. Its settled error is
-# the asymptote of an exponential fitted to the decay, since running it out to a flat mean would take three
-# times as long (see doc/loop_bench.md).
-set settle_error_start 5e-12
+# The settling run starts 5 ps from lock and lasts about one time constant. Its settled error is the asymptote
+# of an exponential at the model's decay rate fitted to the edges, rather than a flat mean of the last edges,
+# which would need several time constants (see doc/loop_bench.md).
+set settle_error_start [setting RATSTROBE_SETTLE_ERROR 5e-12]
 set settle_fit_from 20e-9
-# The all-transistor settling run would take about 20 minutes a corner even at this length (about 330
-# devices, 144,000 points of 2.5 ps, 23 us a device and point), so it runs with the line and divider fitted.
+# A settling run on transistors alone long enough to settle, three time constants or about 700 ns, would take
+# over an hour a corner (about 14 ms a point of 2.5 ps in the phase-step run), so it runs with the line and
+# divider fitted.
 set settle_mode [setting RATSTROBE_SETTLE_MODE fitted]
 set sweep_voltages {0.25 0.30 0.35 0.40 0.45 0.50}
 
@@ -304,12 +305,22 @@ switch -- $settle_mode {
     }
     default {error "settling mode $settle_mode is neither transistors nor fitted"}
 }
+# ngspice with this kit can stop with a time step too small on a bench clock buffer at default tolerances,
+# and a small change of the start point moves or removes the stop (doc/timestep.md). A run that stops so is
+# made once more with a charge tolerance of 1e-16 C, which mended every such stop in the time-step study.
+proc finish_loop_run {name title setup pipe} {
+    if {![catch {finish_ngspice $name $pipe} log]} {return $log}
+    if {![string match "*Timestep too small*" $log]} {error $log}
+    puts "$title stopped with a time step too small at default tolerances; made again with chgtol=1e-16"
+    set pipe [run_ngspice $name [deck::loop "ratstrobe $title" $::header $::netlist $::root [dict replace $setup options chgtol=1e-16]]]
+    return [finish_ngspice $name $pipe]
+}
 set started [clock seconds]
 set step_pipe [run_ngspice step [deck::loop "ratstrobe phase-step run" $header $netlist $root $step_setup]]
 set settle_pipe [run_ngspice settle [deck::loop "ratstrobe settling run" $header $netlist $root $settle_setup]]
-set step_log [finish_ngspice step $step_pipe]
+set step_log [finish_loop_run step "phase-step run" $step_setup $step_pipe]
 puts "phase-step run took [expr {[clock seconds] - $started}] s"
-set settle_log [finish_ngspice settle $settle_pipe]
+set settle_log [finish_loop_run settle "settling run" $settle_setup $settle_pipe]
 puts "settling run ($settle_mode) took [expr {[clock seconds] - $started}] s"
 
 proc loop_edges {name} {
@@ -365,11 +376,12 @@ set fitted_errors [lmap pair $errors {
     if {[lindex $pair 0] < $exit_time + $settle_fit_from} continue
     set pair
 }]
-lassign [measure::settled_fit $fitted_errors] settle_error settle_amount settle_rate
+set settle_rate [expr {-log(1.0 - $model_decay) / $period}]
+lassign [measure::settled_fit $fitted_errors $settle_rate] settle_error settle_amount
 
 set described [dict get {transistors "every block on transistors" fitted "line and divider fitted to their sweeps at this corner, every other block on transistors"} $settle_mode]
 if {[llength [dict keys $models]] > 0} {append described ", stand-ins for [join [dict keys $models] {, }]"}
-puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$settle_error_start * 1e12}]] ps error, settled error from an exponential fitted from [format %.0f [expr {$settle_fit_from * 1e9}]] ns after the exit"
+puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$settle_error_start * 1e12}]] ps error, settled error from an exponential at the model's decay fitted from [format %.0f [expr {$settle_fit_from * 1e9}]] ns after the exit"
 puts [format "td_ps = %.3f" [expr {$run_td * 1e12}]]
 puts [format "band = %d" $chosen_band]
 puts [format "trim = %d" $trim]
@@ -388,6 +400,5 @@ puts [format "duty_max_pct = %.3f" $duty_max]
 puts [format "power_mw = %.4f" [expr {-$supply_current * $vdd * 1e3}]]
 puts [format "settle_window_error_ps = %.3f" [expr {$window_error * 1e12}]]
 puts [format "settle_fit_amount_ps = %.3f" [expr {$settle_amount * 1e12}]]
-puts [format "settle_decay_per_cycle = %.6g" [expr {1.0 - exp(-$settle_rate * $period)}]]
 puts [format "settle_time_constants = %.2f" [expr {$settle_rate * ([lindex $fitted_errors end 0] - [lindex $fitted_errors 0 0])}]]
 puts [format "settle_error_ps = %.3f" [expr {abs($settle_error) * 1e12}]]

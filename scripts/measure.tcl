@@ -160,51 +160,26 @@ proc measure::decay_per_cycle {errors period} {
 }
 
 # Settled error from the last decay: a least-squares fit of error = settled + amount * exp(-rate * (t - t0))
-# to the pairs {time error}. The run stops after about one and a half time constants, so the settled value is
-# the fit's asymptote rather than a mean of the last edges. The rate is searched on a log grid from 1/(20 runs)
-# to 1/(run/200) and refined by golden section. Returns {settled amount rate}. A fit that sees less than one
-# time constant cannot tell the asymptote from the decay, so it fails.
-proc measure::settled_fit {errors} {
+# to the pairs {time error}, at a rate given from outside. The sigma-delta pattern wanders slowly enough that
+# a fit which also searches the rate moves the asymptote by about 0.5 ps for a fifth more or less rate, even
+# over two time constants, so the rate comes from the loop's own Icp K / C. Returns {settled amount}. A run
+# that sees less than half a time constant cannot tell the asymptote from the decay, so it fails.
+proc measure::settled_fit {errors rate} {
+    if {![string is double -strict $rate] || $rate <= 0} {error "the decay rate '$rate' is not a positive number"}
     if {[llength $errors] < 8} {error "too few edges to fit a settled error"}
     set times {}
     set values {}
     foreach pair $errors {
         lassign $pair time error
-        if {![string is double -strict $time] || ![string is double -strict $error]} {error "garbled pair '$pair'"}
+        if {[llength $pair] != 2 || ![string is double -strict $time] || ![string is double -strict $error]} {error "garbled pair '$pair'"}
         lappend times $time
         lappend values $error
     }
     set start [lindex $times 0]
     set span [expr {[lindex $times end] - $start}]
     if {$span <= 0} {error "edges do not advance in time"}
-    set low [expr {log(1.0 / (20.0 * $span))}]
-    set high [expr {log(200.0 / $span)}]
-    set best_cost {}
-    for {set k 0} {$k <= 60} {incr k} {
-        set log_rate [expr {$low + ($high - $low) * $k / 60.0}]
-        set cost [lindex [settled_solve $times $values $start [expr {exp($log_rate)}]] 2]
-        if {$best_cost eq "" || $cost < $best_cost} {
-            set best_cost $cost
-            set best $log_rate
-        }
-    }
-    set step [expr {($high - $low) / 60.0}]
-    set a [expr {$best - $step}]
-    set b [expr {$best + $step}]
-    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set k 0} {$k < 40} {incr k} {
-        set c [expr {$b - $golden * ($b - $a)}]
-        set d [expr {$a + $golden * ($b - $a)}]
-        if {[lindex [settled_solve $times $values $start [expr {exp($c)}]] 2] < [lindex [settled_solve $times $values $start [expr {exp($d)}]] 2]} {
-            set b $d
-        } else {
-            set a $c
-        }
-    }
-    set rate [expr {exp(($a + $b) / 2.0)}]
-    if {$rate * $span < 1.0} {error "the run covers [format %.2f [expr {$rate * $span}]] time constants, under one"}
-    lassign [settled_solve $times $values $start $rate] settled amount
-    return [list $settled $amount $rate]
+    if {$rate * $span < 0.5} {error "the run covers [format %.2f [expr {$rate * $span}]] time constants, under a half"}
+    return [lrange [settled_solve $times $values $start $rate] 0 1]
 }
 
 # Linear least squares for settled and amount at one rate; returns {settled amount squared_residual}.

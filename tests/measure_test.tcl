@@ -122,30 +122,34 @@ proc settling {settled amount rate stop {ripple 0.0}} {
     }
     return $errors
 }
-test settled-known {a known asymptote is recovered from one and a half time constants} {
-    lassign [measure::settled_fit [settling 1.1e-12 4e-12 4.2e6 360e-9]] settled amount rate
-    list [close_to $settled 1.1e-12 0.02e-12] [close_to $amount 4e-12 0.05e-12] [close_to $rate 4.2e6 0.1e6]
-} {1 1 1}
-test settled-twice {twice the rate reads twice, same asymptote} {
-    lassign [measure::settled_fit [settling 1.1e-12 4e-12 8.4e6 360e-9]] settled amount rate
-    list [close_to $settled 1.1e-12 0.02e-12] [close_to $rate 8.4e6 0.2e6]
+test settled-known {a known asymptote is recovered from 0.8 time constants at the loop's rate} {
+    lassign [measure::settled_fit [settling 1.1e-12 2e-12 4.2e6 200e-9] 4.2e6] settled amount
+    list [close_to $settled 1.1e-12 0.01e-12] [close_to $amount 2e-12 0.02e-12]
 } {1 1}
+test settled-double-rate {twice the loop's rate reads the asymptote far off} {
+    lassign [measure::settled_fit [settling 1.1e-12 2e-12 4.2e6 200e-9] 8.4e6] settled
+    expr {abs($settled - 1.1e-12) > 0.3e-12}
+} 1
 test settled-sign {an asymptote below zero approached from above keeps its sign} {
-    lassign [measure::settled_fit [settling -0.8e-12 5e-12 4.2e6 360e-9]] settled
-    close_to $settled -0.8e-12 0.02e-12
+    lassign [measure::settled_fit [settling -0.8e-12 2e-12 4.2e6 200e-9] 4.2e6] settled
+    close_to $settled -0.8e-12 0.01e-12
 } 1
 test settled-ripple {a pattern ripple of 0.5 ps moves the asymptote little} {
-    lassign [measure::settled_fit [settling 0.6e-12 4e-12 4.2e6 360e-9 0.5e-12]] settled
+    lassign [measure::settled_fit [settling 0.6e-12 2e-12 4.2e6 200e-9 0.5e-12] 4.2e6] settled
     close_to $settled 0.6e-12 0.05e-12
 } 1
-test settled-short {a run under one time constant fails} -body {
-    measure::settled_fit [settling 1e-12 4e-12 1e6 360e-9]
-} -returnCodes error -match glob -result {the run covers * time constants, under one}
+test settled-short {a run under half a time constant fails} -body {
+    measure::settled_fit [settling 1e-12 2e-12 1e6 200e-9] 1e6
+} -returnCodes error -match glob -result {the run covers * time constants, under a half}
+test settled-rate {a missing or negative rate fails} -body {
+    list [catch {measure::settled_fit [settling 1e-12 2e-12 4.2e6 200e-9] {}} first] $first \
+        [catch {measure::settled_fit [settling 1e-12 2e-12 4.2e6 200e-9] -4.2e6} second] $second
+} -result {1 {the decay rate '' is not a positive number} 1 {the decay rate '-4.2e6' is not a positive number}}
 test settled-few {too few edges fail} -body {
-    measure::settled_fit {{0 1e-12} {1e-9 1e-12}}
+    measure::settled_fit {{0 1e-12} {1e-9 1e-12}} 4.2e6
 } -returnCodes error -result {too few edges to fit a settled error}
 test settled-garbled {a garbled pair fails} -body {
-    measure::settled_fit [lreplace [settling 1e-12 4e-12 4.2e6 360e-9] 3 3 {2.1e-8 oops}]
+    measure::settled_fit [lreplace [settling 1e-12 2e-12 4.2e6 200e-9] 3 3 {2.1e-8 oops}] 4.2e6
 } -returnCodes error -match glob -result {garbled pair*}
 
 # reset delay

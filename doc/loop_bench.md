@@ -15,16 +15,16 @@ things in turn.
    the logic's trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
 3. **Phase-step run.** Every block on transistors and the modulator in Icarus through d_cosim, at code 32.
    vctl is preset 20 ps slow with the pump switches open (standby). The PFD, selector and modulator run from
-   1 ns, the pump switches close on a fall of clk at 4.27 ns, and the loop then runs alone for 80 ns.
-4. **Settling run.** The same deck for 330 ns with the line and the divider replaced by stand-ins fitted to the
+   1 ns, the pump switches close on a fall of clk at 4.27 ns, and the loop then runs alone for 40 ns.
+4. **Settling run.** The same deck for 200 ns with the line and the divider replaced by stand-ins fitted to the
    sweep at the same corner, started 5 ps from the lock point that the sweep predicts. The loop's time constant is
-   about 230 ns at the trim calibration picks, so the run covers more than one of them after the exit. The
-   settled error is the asymptote of an exponential fitted to every strobe edge from 20 ns after the exit, which
-   leaves the decay's tail out of the figure. Running the same deck until a flat mean of the last edges settles
-   within 0.1 ps would take about three times as long.
+   about 180 to 240 ns at the trim calibration picks, so the run covers about one of them after the exit. The
+   settled error is the asymptote of an exponential fitted to every strobe edge from 20 ns after the exit, at the
+   decay rate that the model gives on the same table (`model_decay_per_cycle`, step 5). The stand-in line is
+   fitted to the same sweep as the model's table, so the two loops share their gain.
 5. **Model comparison.** The table is written again with the PFD's reset delay from the phase-step run (the
    shorter pulse of each pair), and the model runs the same step, 20 ps at code 32 in the chosen band and trim,
-   for the same 160 cycles. Its decay is compared with the transistors'. Leakage, comparator offsets,
+   for the same 80 cycles. Its decay is compared with the transistors'. Leakage, comparator offsets,
    injection, the selector's shifts and noise are not measured in this bench and go in as zero, which moves the
    model's lock point but not its decay.
 
@@ -34,9 +34,9 @@ Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`
 
 | Figure | Run | Definition |
 |---|---|---|
-| `settle_error_ps` | settling | magnitude of the settled placement error, the asymptote of the fitted decay |
-| `settle_decay_per_cycle` | settling | per-cycle decay of the same fit |
-| `settle_time_constants` | settling | time constants that the fitted edges cover, at least one or the fit fails |
+| `settle_error_ps` | settling | magnitude of the settled placement error, the asymptote of the decay fitted at the model's rate |
+| `settle_fit_amount_ps` | settling | the part of the error still decaying 20 ns after the exit, from the same fit |
+| `settle_time_constants` | settling | time constants at the model's rate that the fitted edges cover, at least a half or the fit fails |
 | `settle_window_error_ps` | settling | mean placement error over the last 100 ns, still part of the decay |
 | `count_error` | phase step | strobe rises missing or extra against the clock after the exit, plus those more than a quarter period from their place |
 | `correction_sign` | phase step | 1 where the mean error of the last 10 ns is smaller than that of the first 10 ns after the exit, −1 where larger |
@@ -55,3 +55,43 @@ of these measurements are in `tests/measure_test.tcl`.
 
 The error is measured at the strobe port against the clk port. A difference in slew between the two at the
 selector's inputs shifts it directly (see `doc/notes/buffer-strobe-slew.md`).
+
+## Length of the settling run
+
+The settling run's cost grows with its length at about 3.6 CPU-s a simulated ns, so it runs only as long as its
+figure needs. A fit that searches the decay rate as well as the asymptote is poorly conditioned over one or two
+time constants, because the sigma-delta pattern makes the error wander slowly. Refitting the edges of the 330 ns
+runs from 5 ps of the clean-clone CI run at commit a62bd2a at fixed rates moved the asymptote by about 0.5 ps for
+a fifth more or less rate, at every corner, so the rate comes from the model on the same table.
+
+The rows below give the settled error at the model's rate from those runs' edges, over all 330 ns and over their
+first 200 ns, and from hand runs of the same decks cut to 200 ns and started 2 ps from lock (schematic, stand-in
+line and divider).
+
+| Corner | Model decay a cycle | 330 ns from 5 ps | First 200 ns of it | 200 ns from 2 ps |
+|---|---|---|---|---|
+| tt | 0.00275 | 0.21 ps | 0.03 ps | 0.37 ps |
+| ss | 0.00214 | 0.20 ps | 0.25 ps | 0.50 ps |
+| ff | 0.00275 | −0.43 ps | −0.42 ps | −0.24 ps from 2.2 ps |
+
+Cutting the run to 200 ns moves the figure by at most 0.2 ps, well inside the 2 ps of the lock rows, and saves
+about 470 CPU-s a corner. A start at 2 ps would make the figure less sensitive to the rate, but at ff the hand
+run from 2 ps stopped at 91 ns with a time step too small on the bench clock buffer's middle node (the deck from
+2.2 ps ran through), so the run keeps the 5 ps start, whose first 200 ns ran at every corner. A loop run that
+stops so is made once more with a charge tolerance of 1e-16 C, which mended every such stop in the time-step
+study, and the log says so. That rerun is slow: the 200 ns run from 2 ps at ff took about 1600 s with it on a loaded
+machine (a whole loop bench at ff, `signoff sim`), against about 780 s for the hand run at default tolerances.
+
+## Length of the phase-step run
+
+The phase-step run on transistors is the costlier of the two per simulated ns, about 6 CPU-s. Its decay, fitted
+to the first 30, 40, 50, 60 and 80 ns after the exit of the 80 ns runs of the clean-clone CI run at commit a62bd2a,
+read as below, so the run stops 40 ns after the exit, which keeps the decay within 1.5 % of the 80 ns figure
+and saves about 240 CPU-s a corner.
+
+| Corner | 30 ns | 40 ns | 50 ns | 60 ns | 80 ns |
+|---|---|---|---|---|---|
+| tt | 0.002553 | 0.002464 | 0.002422 | 0.002459 | 0.002459 |
+| ss | 0.002221 | 0.002170 | 0.002055 | 0.002043 | 0.002142 |
+| ff | 0.002756 | 0.002568 | 0.002397 | 0.002330 | 0.002590 |
+
