@@ -222,9 +222,11 @@ def end_point_inl(means):
 
 def inl(parameters, clock_hz=2.0e9):
     band, trim = calibration(parameters, clock_hz)
+    # The up current is scaled by 1 + ratio and divided by it, which for a small ratio is 1 - ratio, and keeps
+    # both currents positive when a pump with its servo open is far from balance.
     scales = [1.0]
     if parameters.pump_ratio_3sigma is not None:
-        scales += [1.0 + parameters.pump_ratio_3sigma, 1.0 - parameters.pump_ratio_3sigma]
+        scales += [1.0 + parameters.pump_ratio_3sigma, 1.0 / (1.0 + parameters.pump_ratio_3sigma)]
     values = []
     for scale in scales:
         means, _ = code_sweep(parameters, clock_hz, band, trim, scale)

@@ -123,8 +123,6 @@ class Parameters:
             self.pump_ratio_3sigma = None
         else:
             self.pump_ratio_3sigma = _number(table, "pump_ratio_3sigma", "", minimum=0.0)
-            if self.pump_ratio_3sigma >= 0.5:
-                _fail("pump_ratio_3sigma", f"a relative error of {self.pump_ratio_3sigma} is not a ratio near 1")
 
         group = _group(table, "pfd", "", ("reset_delay", "dead_zone", "release_delay"))
         self.reset_delay = _number(group, "reset_delay", "pfd.", positive=True)

@@ -78,6 +78,13 @@ class Placement(unittest.TestCase):
         self.assertLess(abs(found / expected - 1.0), 0.1, f"INL {found * 1e12:.3f} ps, expected "
                         f"{expected * 1e12:.3f} ps")
 
+    def test_a_far_ratio_gives_a_large_inl(self):
+        def open_servo(table):
+            table["pump_ratio_3sigma"] = 28.7
+        result = figures.inl(case("linear", open_servo), CLOCK)
+        self.assertGreater(result["inl"], 10e-12, f"INL {result['inl'] * 1e12:.3f} ps")
+        self.assertLess(result["nominal"], 1e-12)
+
     def test_first_edge_shift_moves_the_mean_by_the_transitions(self):
         shift = 1e-12
 
