@@ -246,6 +246,11 @@ class Parameters:
         if clock_hz < clocks[0] * (1.0 - 1e-9) or clock_hz > clocks[-1] * (1.0 + 1e-9):
             raise ModelError(f"clock {clock_hz / 1e9:.4g} GHz lies outside the line table's "
                              f"{clocks[0] / 1e9:.4g} to {clocks[-1] / 1e9:.4g} GHz")
+        # A clock of the table takes its own sweep, since a null of the neighbouring clock times a weight of
+        # zero would still be null.
+        for index, clock in enumerate(clocks):
+            if abs(clock_hz - clock) <= clock * 1e-9:
+                return self.line_vctl[index].copy(), self.line_delay[index].copy()
         upper = int(np.searchsorted(clocks, clock_hz))
         upper = min(max(upper, 1), len(clocks) - 1)
         lower = upper - 1

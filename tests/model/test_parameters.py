@@ -5,6 +5,8 @@ import subprocess
 import sys
 import unittest
 
+import numpy as np
+
 from ratstrobe_model import ParameterError, Parameters
 from ratstrobe_model.__main__ import COMMANDS, main
 
@@ -28,6 +30,18 @@ class Tables(unittest.TestCase):
                 parameters = Parameters.load(os.path.join(ROOT, "tests", "cases", f"model_{name}.json"))
                 self.assertEqual(parameters.corner, "tt")
                 self.assertAlmostEqual(parameters.td, 80.7e-12)
+
+    def test_a_table_clock_keeps_its_own_sweep(self):
+        parameters = case("typical")
+        for index, clock in enumerate(parameters.line_clocks):
+            with self.subTest(clock=clock):
+                grid, delay = parameters.line_at(clock)
+                np.testing.assert_array_equal(grid, parameters.line_vctl[index])
+                np.testing.assert_array_equal(np.isnan(delay), np.isnan(parameters.line_delay[index]))
+        grid, delay = parameters.line_at(1.8e9)
+        at = int(np.argmin(abs(grid - 0.3)))
+        self.assertTrue(np.isnan(delay[0][at - 2]))
+        self.assertAlmostEqual(delay[0][at], 0.695e-9, delta=0.001e-9)
 
     def test_missing_table_fails(self):
         path = absent()
