@@ -37,12 +37,20 @@ set shunt 1e9
 set capacitance [expr {5e-12 * $env(SIGNOFF_CSCALE)}]
 set workers 2
 
-# Strobe duty points as {name clock code}: the two ends of the line's delay range, the longest delay
-# (1.6 GHz, code 63) and the shortest (2.4 GHz, code 0).
-set duty_points {{f1600_code63 1.6e9 63} {f2400_code0 2.4e9 0}}
+# Strobe duty points as {name clock code}: the two ends of the line's delay range, the shortest delay
+# (2.4 GHz, code 0) and the longest (1.6 GHz, code 63). The first point's runs are the shortest, and each
+# seed's first run there tells where its first run at the other points starts.
+set duty_points {{f2400_code0 2.4e9 0} {f1600_code63 1.6e9 63}}
+# A seed's speed error (the delay of the line without offsets over the seed's at the same vctl, less one) at
+# 1.6 GHz, code 63 ran about 1.5, 1.8 and 1.4 times the one at 2.4 GHz, code 0 at tt, ss and ff in runs of
+# the bench, so a seed's first run at a later point starts where the line without offsets, sped by this times
+# the seed's error at the first point, meets the delay. It only sets where the seed's servo starts.
+set duty_speed_ratio 1.5
 # Clock pulses in a seed's strobe run, the last of them measured. A slow duty corrector in the buffer needs
 # enough pulses to settle. A run whose last two pulses differ by more than the tolerances is not settled.
-set duty_pulses 6
+# The first pulse comes out of the operating point several points short, and from the second on the duty
+# creeps by under 0.1 points a pulse, so the fourth lies within 0.1 points of the sixth.
+set duty_pulses 4
 # A run not settled is made again with more pulses, since a pulse that dies along the line shrinks for several
 # periods before the strobe stops.
 set duty_pulses_long 16
@@ -51,13 +59,15 @@ set duty_pulses_long 16
 set duty_tolerance 0.25
 set duty_delay_tolerance 0.5e-12
 # A seed's strobe counts as brought to its delay within this, the rest taken by the slope of duty on delay.
-# A seed not brought there in duty_seed_limit runs counts as unlocked, with its run nearest the target.
-# The line's duty moves by 0.003 to 0.007 points a ps of delay at ss, so a 30 ps miss is worth at most
+# A seed whose last two runs lie either side of its delay, neither within this, is taken on the line of duty
+# through them. A seed not brought there in duty_seed_limit runs counts as unlocked, with its run nearest the
+# target. The line's duty moves by 0.003 to 0.007 points a ps of delay at ss, so a 30 ps miss is worth at most
 # 0.2 points before the slope takes it back, and most seeds need one or two runs.
 set duty_miss_tolerance 30e-12
 set duty_seed_limit 3
-# Search for each point's band and vctl on the line without offsets: pulses a run, closeness and runs a point
-set search_pulses 3
+# Search for each point's band and vctl on the line without offsets: pulses a run, closeness and runs a point.
+# The delay of the second pulse lies within 0.5 ps of the sixth's.
+set search_pulses 2
 set search_tolerance 3e-12
 set search_limit 8
 # vctl step of the second run without offsets, for the slope of duty on delay
@@ -75,6 +85,9 @@ set lead 100e-12
 set starts {}
 for {set k 0} {$k < [llength $cycles]} {incr k} {lappend starts [expr {$first_edge + $k * $period}]}
 set windows [lmap start $starts {expr {$start - $lead}}]
+# A cycle's charge has settled 150 ps after its last input edge at TD; after that vctl drifts by about
+# 0.02 uV in 50 ps, 0.01 ps of lock error. The run ends with the last window.
+set window [expr {$lead + $td + 150e-12}]
 
 # The comparators' sweep runs from about 0.19 to 0.56 V x vdd/0.70 in steps of about 2 mV that land on the
 # three control points, equally spaced.
@@ -97,7 +110,7 @@ puts $handle [join [lmap line [split $netlist_text \n] {regsub {\s\$\s.*$} $line
 close $handle
 
 set setup [dict create header $header period $period td $td vdd $vdd band $band trim $trim shunt $shunt \
-    points $points cycles $cycles starts $starts stop [expr {[lindex $windows end] + $period + 5e-12}] \
+    points $points cycles $cycles starts $starts stop [expr {[lindex $windows end] + $window + 5e-12}] \
     release 80e-12 reset_fall 10e-12 hold_open 20e-12 step 2.5e-12 \
     sweep_first [format %.10g [expr {[dict get $points low] - 30 * $sweep_step}]] \
     sweep_last [format %.10g [expr {[dict get $points high] + 30.1 * $sweep_step}]] sweep_step [format %.10g $sweep_step]]
@@ -163,11 +176,11 @@ proc children_cpu {} {
 
 # Lock errors, up/down ratios and comparator offsets of one seed
 proc seed_figures {seed} {
-    global folder vdd td codes points cycles windows period shunt capacitance
+    global folder vdd td codes points cycles windows window shunt capacitance
     set figures [dict create]
     dict for {point voltage} $points {
         set table [mismatch_measure::read_table [file join $folder seed${seed}_$point pattern.txt]]
-        set pattern [mismatch_measure::pattern_figures $table $cycles $windows $period $td [expr {$vdd / 2}] $codes $shunt $capacitance]
+        set pattern [mismatch_measure::pattern_figures $table $cycles $windows $window $td [expr {$vdd / 2}] $codes $shunt $capacitance]
         dict set figures ratio $point [dict get $pattern ratio]
         dict for {code error} [dict get $pattern errors] {dict set figures error $code $point $error}
         if {$point eq "middle"} {
@@ -220,11 +233,22 @@ proc queue_patterns {seed} {
 
 # Strobe runs, which last until the last pulse has fallen for a delay up to the target and a high time up to
 # 80 % of the period.
-proc strobe_run {point band vctl pulses seed netlist nodeset} {
+proc strobe_run {point band vctl pulses seed netlist nodeset {largest ""}} {
     lassign [dict get $::duty_targets $point] period target
+    if {$largest eq ""} {set largest $::duty_largest_step}
     set stop [expr {($pulses - 1) * $period + $target + 0.8 * $period + 30e-12}]
     return [mismatch_deck::line_run [dict create header $::header netlist $netlist seed $seed period $period \
-        band $band vctl $vctl step $::duty_step largest $::duty_largest_step stop $stop nodeset $nodeset]]
+        band $band vctl $vctl step $::duty_step largest $largest stop $stop nodeset $nodeset]]
+}
+
+# A run whose pulse has not settled is made again at the written step, since at ff the 5 ps step makes some
+# runs jump by up to half a point from pulse to pulse, and then with duty_pulses_long pulses at that step.
+# Returns {pulses largest} of the next run, or "" where there is none left. A run made again after a time step
+# too small has been at the written step already.
+proc settle_again {name pulses largest} {
+    if {$largest ne $::duty_step && ![string match *_fine $name]} {return [list $pulses $::duty_step]}
+    if {$pulses < $::duty_pulses_long} {return [list $::duty_pulses_long $::duty_step]}
+    return ""
 }
 
 proc strobe_table {name} {
@@ -262,8 +286,9 @@ proc search_next {point} {
     dict set ::duty_found $point [list $band $vctl]
     set nodeset [run_nodeset [dict get $search_state $point last]]
     foreach run {nominal slope} voltage [list $vctl [format %.6g [expr {$vctl + $::slope_step}]]] {
+        dict set ::duty_runs $point $run $voltage
         queue_run duty_${point}_$run [strobe_run $point $band $voltage $::duty_pulses "" $::nominal_netlist $nodeset] \
-            [list nominal_ended $point $run] 1
+            [list nominal_ended $point $run $::duty_pulses ""] 1
     }
 }
 
@@ -283,38 +308,69 @@ proc search_ended {point band vctl name} {
 }
 
 # The two runs without offsets give the point's duty and the slope of duty on delay, and then the seeds run
-proc nominal_ended {point run name} {
+proc nominal_ended {point run pulses largest name} {
     lassign [dict get $::duty_targets $point] period target
-    dict set ::duty_nominal $point $run [mismatch_measure::settled_pulse [strobe_table $name] $::half $period \
-        $::duty_pulses $::duty_tolerance $::duty_delay_tolerance]
+    if {[catch {mismatch_measure::settled_pulse [strobe_table $name] $::half $period $pulses $::duty_tolerance \
+            $::duty_delay_tolerance} settled]} {
+        set again [settle_again $name $pulses $largest]
+        if {$again eq ""} {error $settled}
+        lassign $again pulses largest
+        lassign [dict get $::duty_found $point] band
+        incr ::duty_settle_runs
+        queue_run duty_${point}_${run}_$pulses [strobe_run $point $band [dict get $::duty_runs $point $run] $pulses "" \
+            $::nominal_netlist [run_nodeset $name] $largest] [list nominal_ended $point $run $pulses $largest] 1
+        return
+    }
+    dict set ::duty_nominal $point $run $settled
     if {[dict size [dict get $::duty_nominal $point]] < 2} return
     dict set ::duty_slopes $point [mismatch_measure::duty_slope [dict get $::duty_nominal $point nominal] \
         [dict get $::duty_nominal $point slope]]
     set nominal [dict get $::duty_nominal $point nominal]
     set slope [dict get $::duty_nominal $point slope]
     dict set ::duty_gains $point [expr {([dict get $slope delay] - [dict get $nominal delay]) / $::slope_step}]
-    lassign [dict get $::duty_found $point] band vctl
+    dict set ::duty_ready $point 1
     foreach seed $::seeds {
-        dict set ::seed_duty $point $seed [dict create runs {}]
-        seed_run $point $seed $band $vctl $::duty_pulses duty_${point}_nominal
+        if {$point eq [lindex $::duty_points 0 0] || [dict exists $::seed_speeds $seed]} {seed_start $point $seed}
     }
 }
 
-proc seed_run {point seed band vctl pulses previous} {
+# A seed's first run at a point: at the first point where the line without offsets meets the delay, at the
+# others where that line, sped by duty_speed_ratio times the seed's speed error at the first point, meets it.
+proc seed_start {point seed} {
+    lassign [dict get $::duty_found $point] band vctl
+    lassign [dict get $::duty_targets $point] period target
+    if {$point ne [lindex $::duty_points 0 0] && [dict get $::seed_speeds $seed] ne ""} {
+        set curve [lmap result [dict get $::search_state $point results] {
+            lassign $result result_band result_vctl result_delay
+            if {$result_band != $band} continue
+            list $result_vctl $result_delay
+        }]
+        foreach run {nominal slope} {lappend curve [list [dict get $::duty_runs $point $run] [dict get $::duty_nominal $point $run delay]]}
+        set wanted [expr {$target * (1.0 + $::duty_speed_ratio * [dict get $::seed_speeds $seed])}]
+        set vctl [format %.6g [mismatch_measure::vctl_for_delay $curve $wanted [dict get $::points low] [dict get $::points high]]]
+    }
+    dict set ::seed_duty $point $seed [dict create runs {}]
+    seed_run $point $seed $band $vctl $::duty_pulses duty_${point}_nominal
+}
+
+proc seed_run {point seed band vctl pulses previous {largest ""}} {
     set count [llength [dict get $::seed_duty $point $seed runs]]
     set name seed${seed}_duty_${point}_$count
-    queue_run $name [strobe_run $point $band $vctl $pulses $seed $::mismatch_netlist [run_nodeset $previous]] \
-        [list seed_ended $point $seed $band $vctl $pulses] 1
+    queue_run $name [strobe_run $point $band $vctl $pulses $seed $::mismatch_netlist [run_nodeset $previous] $largest] \
+        [list seed_ended $point $seed $band $vctl $pulses $largest] 1
 }
 
 # Each seed's strobe is brought to the point's delay as the loop would bring it within its band: a run at the
 # vctl where the line without offsets meets it, then secant steps on the seed's own delay until it lies within
 # duty_miss_tolerance. The run that meets it gives the duty, moved over the rest of the miss by the slope of
 # duty on delay between it and the seed's next nearest run where the two lie either side of the target, or
-# else by the slope without offsets. A seed's slope can be several times the one without offsets. A run whose
-# pulse has not settled is made again with duty_pulses_long pulses. A seed that the band cannot bring to its
-# delay is unlocked, and its duty is the share of time high in its run nearest the target.
-proc seed_ended {point seed band vctl pulses name} {
+# else by the slope without offsets. A seed's slope can be several times the one without offsets. Where the
+# last two runs lie either side of the target and neither within the tolerance, the duty is read at the target
+# on the line through them instead of a further run. Two runs on one side are not extrapolated, since at ff
+# the duty bends by up to a point between runs 60 ps apart. A run whose pulse has not settled is made again
+# (settle_again). A seed that the band cannot bring to its delay is unlocked, and its duty is the share of time
+# high in its run nearest the target.
+proc seed_ended {point seed band vctl pulses largest name} {
     lassign [dict get $::duty_targets $point] period target
     set table [strobe_table $name]
     if {[catch {mismatch_measure::strobe_rise $table $::half $period $pulses $target} rise]} {
@@ -326,21 +382,39 @@ proc seed_ended {point seed band vctl pulses name} {
         set settled ""
     }
     set end [lindex [mismatch_measure::column $table time] end]
-    set run [dict create band $band vctl $vctl delay $delay settled $settled name $name \
+    set run [dict create band $band vctl $vctl delay $delay settled $settled name $name largest $largest \
         fraction [mismatch_measure::high_fraction $table $::half [expr {$end - 2 * $period}] $end]]
     dict with ::seed_duty $point $seed {lappend runs $run}
     set state [dict get $::seed_duty $point $seed]
     set runs [dict get $state runs]
     incr ::duty_run_count
 
-    # a final run made again with more pulses
+    # the seed's speed error at the first point, which starts its runs at the others
+    if {$point eq [lindex $::duty_points 0 0] && [llength $runs] == 1} {
+        set speed ""
+        if {$delay ne ""} {set speed [expr {[dict get $::duty_nominal $point nominal delay] / $delay - 1.0}]}
+        dict set ::seed_speeds $seed $speed
+        foreach other [lrange $::duty_points 1 end] {
+            if {[dict exists $::duty_ready [lindex $other 0]]} {seed_start [lindex $other 0] $seed}
+        }
+    }
+
+    # a run made again for a pulse not settled
     if {[dict exists $state final]} {
+        set again [settle_again $name $pulses $largest]
+        if {[dict get $run settled] eq "" && [dict get $run delay] ne "" && $again ne ""} {
+            seed_again $point $seed $run $again
+            return
+        }
         seed_result $point $seed $run $target
         return
     }
+    # The line needs the run beyond the target settled, and else the servo takes a further run.
     set in_band [lmap each $runs {list [dict get $each vctl] [dict get $each delay]}]
+    set numbered [lmap each $runs {if {[dict get $each delay] eq ""} continue; set each}]
+    set line [expr {[llength $numbered] < 2 || ([dict get [lindex $numbered end] settled] ne "" && [dict get [lindex $numbered end-1] settled] ne "")}]
     if {[catch {mismatch_measure::servo_step $in_band $target [dict get $::points low] [dict get $::points high] \
-            [dict get $::duty_gains $point] $::duty_miss_tolerance $::duty_seed_limit} step]} {
+            [dict get $::duty_gains $point] $::duty_miss_tolerance $::duty_seed_limit $line} step]} {
         dict set ::seed_duty $point $seed unlocked $step
     } elseif {$step eq "search"} {
         dict set ::seed_duty $point $seed unlocked "the target lies beyond band $band's control range"
@@ -353,6 +427,7 @@ proc seed_ended {point seed band vctl pulses name} {
         seed_run $point $seed $band [format %.6g [lindex $step end]] $::duty_pulses $name
         return
     }
+    if {[lindex $step 0] eq "line"} {dict set ::seed_duty $point $seed line 1}
 
     # the run that met the target
     set met {}
@@ -363,11 +438,16 @@ proc seed_ended {point seed band vctl pulses name} {
     }
     if {[dict get $met settled] eq "" && [dict get $met delay] ne ""} {
         dict set ::seed_duty $point $seed final 1
-        incr ::duty_long_runs
-        seed_run $point $seed [dict get $met band] [dict get $met vctl] $::duty_pulses_long [dict get $met name]
+        seed_again $point $seed $met [settle_again [dict get $met name] $::duty_pulses [dict get $met largest]]
         return
     }
     seed_result $point $seed $met $target
+}
+
+proc seed_again {point seed run again} {
+    lassign $again pulses largest
+    if {$pulses == $::duty_pulses_long} {incr ::duty_long_runs} else {incr ::duty_settle_runs}
+    seed_run $point $seed [dict get $run band] [dict get $run vctl] $pulses [dict get $run name] $largest
 }
 
 # A seed's duty from the run that met its target. Where no run could, it is the share of time high over the
@@ -384,18 +464,23 @@ proc seed_result {point seed run target} {
             reason [dict get $::seed_duty $point $seed unlocked]]
     } elseif {[dict get $run settled] ne ""} {
         set settled [dict get $run settled]
-        set slope [dict get $::duty_slopes $point]
         set others [lmap each [dict get $::seed_duty $point $seed runs] {
             if {[dict get $each settled] eq "" || [dict get $each name] eq [dict get $run name]} continue
             dict get $each settled
         }]
-        set others [lsort -command [list apply {{target a b} {
-            expr {abs([dict get $a delay] - $target) < abs([dict get $b delay] - $target) ? -1 : 1}}} $target] $others]
-        if {[llength $others] > 0 && ([dict get [lindex $others 0] delay] - $target) * ([dict get $settled delay] - $target) < 0} {
-            set slope [mismatch_measure::duty_slope [lindex $others 0] $settled]
+        set line [dict exists $::seed_duty $point $seed line]
+        set beyond [lmap each $others {
+            if {([dict get $each delay] - $target) * ([dict get $settled delay] - $target) >= 0} continue
+            set each
+        }]
+        if {$line && [llength $beyond] == 0} {
+            dict set ::seed_duty $point $seed unlocked [format "no run came within %.0f ps of the target, and the run beyond it has not settled" \
+                [expr {$::duty_miss_tolerance * 1e12}]]
+            seed_result $point $seed $run $target
+            return
         }
-        dict set ::duty_results $point $seed [dict create delay [dict get $settled delay] kind locked \
-            duty [mismatch_measure::duty_at_target [dict get $settled duty] [dict get $settled delay] $target $slope]]
+        dict set ::duty_results $point $seed [dict create delay [dict get $settled delay] kind [expr {$line ? "line" : "locked"}] \
+            duty [mismatch_measure::seed_duty $settled $others $target [dict get $::duty_slopes $point] $line]]
     } elseif {[dict get $run delay] eq ""} {
         dict set ::duty_results $point $seed [dict create duty [dict get $run fraction] delay "" kind lost]
     } else {
@@ -418,9 +503,13 @@ set duty_slopes [dict create]
 set duty_results [dict create]
 set duty_failures {}
 set duty_long_runs 0
+set duty_settle_runs 0
 set duty_run_count 0
 set duty_fine_runs 0
 set duty_gains [dict create]
+set duty_runs [dict create]
+set duty_ready [dict create]
+set seed_speeds [dict create]
 set seed_duty [dict create]
 foreach duty_point $duty_points {
     lassign $duty_point point clock code
@@ -505,9 +594,10 @@ foreach comparator {above below} {
 # strobe duty over seeds of the line and buffer
 puts "strobe duty: line and buffer at $corner, $runs seeds, each brought to the point's delay in the band the\
 line without offsets serves it from; locked seeds within [format %.0f [expr {$duty_miss_tolerance * 1e12}]] ps of it, the rest of the miss taken by\
-the slope of duty on delay; lost or unlocked seeds by their share of time high"
-puts [format "%-13s %4s %6s %9s %8s %9s %6s %4s %8s %8s %8s %8s" point band vctl target_ps nominal slope/ps \
-    locked lost unlocked mean sigma spread]
+the slope of duty on delay; line seeds beyond that in two runs either side of it, taken on the line through them; lost or unlocked\
+seeds by their share of time high"
+puts [format "%-13s %4s %6s %9s %8s %9s %6s %4s %4s %8s %8s %8s %8s" point band vctl target_ps nominal slope/ps \
+    locked line lost unlocked mean sigma spread]
 set duty_spreads [dict create]
 foreach duty_point $duty_points {
     set point [lindex $duty_point 0]
@@ -520,9 +610,10 @@ foreach duty_point $duty_points {
     if {[llength [lsort -unique -real $duties]] < 2} {error "every seed gives the same duty at $point: the offsets had no effect"}
     set spread [mismatch_measure::duty_spread $duties]
     dict set duty_spreads $point $spread
-    puts [format "%-13s %4d %6.4f %9.1f %8.3f %9.4f %6d %4d %8d %8.3f %8.3f %8.3f" $point $duty_band $duty_vctl \
+    puts [format "%-13s %4d %6.4f %9.1f %8.3f %9.4f %6d %4d %4d %8d %8.3f %8.3f %8.3f" $point $duty_band $duty_vctl \
         [expr {$target * 1e12}] [dict get $duty_nominal $point nominal duty] [expr {[dict get $duty_slopes $point] * 1e-12}] \
-        [llength [lsearch -all $kinds locked]] [llength [lsearch -all $kinds lost]] [llength [lsearch -all $kinds unlocked]] \
+        [llength [lsearch -all $kinds locked]] [llength [lsearch -all $kinds line]] [llength [lsearch -all $kinds lost]] \
+        [llength [lsearch -all $kinds unlocked]] \
         $mean $sigma $spread]
     puts "seed duties at $point: [join [lmap seed $seeds {format %d:%.2f%s $seed [dict get $duty_results $point $seed duty] \
         [expr {[dict get $duty_results $point $seed kind] eq "locked" ? "" : "([dict get $duty_results $point $seed kind])"}]}] { }]"
@@ -533,8 +624,9 @@ foreach duty_point $duty_points {
     puts [format "duty_mean_pct_$point = %.3f" $mean]
     puts [format "duty_sigma_pct_$point = %.3f" $sigma]
 }
-puts "seed strobe runs: $duty_run_count, of them $duty_long_runs of $duty_pulses_long pulses for a pulse not settled after $duty_pulses;\
-strobe runs made again at a largest step of [format %.1f [expr {$duty_step * 1e12}]] ps after a time step too small: $duty_fine_runs"
+puts "seed strobe runs: $duty_run_count; strobe runs made again for a pulse not settled, at a largest step of\
+[format %.1f [expr {$duty_step * 1e12}]] ps: $duty_settle_runs with $duty_pulses pulses and $duty_long_runs with $duty_pulses_long;\
+strobe runs made again at that step after a time step too small: $duty_fine_runs"
 if {[llength $duty_failures] > 0} {
     puts "duty not measured:\n[join $duty_failures \n]"
 } else {

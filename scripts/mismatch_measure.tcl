@@ -165,11 +165,12 @@ proc mismatch_measure::check_log {log} {
 # Lock errors and the up/down ratio of one control point, from a run of the lock pattern. Each cycle is
 # {sel offset}, the offset being where the feedback edge was placed after the clock edge. The offset used is
 # the one measured at the PFD's inputs, and with sel high the reference edge stands for the clock edge + TD.
-proc mismatch_measure::pattern_figures {table cycles windows period td level codes {shunt ""} {capacitance ""}} {
+# Each window starts at its cycle's window start and lasts the given length.
+proc mismatch_measure::pattern_figures {table cycles windows length td level codes {shunt ""} {capacitance ""}} {
     set time [column $table time]
-    set steps [cycle_steps $time [column $table v(vctl)] $windows $period $shunt $capacitance]
-    set references [window_rises $time [column $table v(ref)] $level $windows $period]
-    set feedbacks [window_rises $time [column $table v(fbk)] $level $windows $period]
+    set steps [cycle_steps $time [column $table v(vctl)] $windows $length $shunt $capacitance]
+    set references [window_rises $time [column $table v(ref)] $level $windows $length]
+    set feedbacks [window_rises $time [column $table v(fbk)] $level $windows $length]
     set points [dict create 0 {} 1 {}]
     foreach cycle $cycles reference $references feedback $feedbacks step $steps {
         set select [lindex $cycle 0]
@@ -277,7 +278,9 @@ proc mismatch_measure::settled_pulse {table level period pulses duty_tolerance d
 # The next run of the search for the band and vctl that give the line a target delay, from the runs so far as
 # {band vctl delay}, with an empty delay where the line lost edges. As the calibration does, it takes the
 # fastest band whose slow end (vctl low) reaches the target, then closes on the target within that band by
-# secant steps, kept inside the bracket. Returns {run band vctl} or {done band vctl delay}.
+# secant steps, kept inside the bracket. The steps are taken on the inverse of the delay, which the starved
+# line makes nearly straight in vctl where the delay itself bends at the slow end. Returns {run band vctl} or
+# {done band vctl delay}.
 proc mismatch_measure::search_step {results target low high tolerance limit} {
     foreach result $results {
         lassign $result band vctl delay
@@ -324,18 +327,52 @@ proc mismatch_measure::search_step {results target low high tolerance limit} {
     lassign $below - v0 d0
     lassign $above - v1 d1
     if {$d0 eq ""} {return [list run $band [expr {($v0 + $v1) / 2.0}]]}
-    set next [expr {$v0 + ($target - $d0) * ($v1 - $v0) / ($d1 - $d0)}]
+    set next [expr {$v0 + (1.0 / $target - 1.0 / $d0) * ($v1 - $v0) / (1.0 / $d1 - 1.0 / $d0)}]
     # secant through the last two runs, where it stays inside the bracket
     set numbered [lsearch -all -inline -not -index 2 $runs {}]
     if {[llength $numbered] >= 2} {
         lassign [lindex $numbered end-1] - va da
         lassign [lindex $numbered end] - vb db
         if {$da != $db} {
-            set secant [expr {$vb + ($target - $db) * ($va - $vb) / ($da - $db)}]
+            set secant [expr {$vb + (1.0 / $target - 1.0 / $db) * ($va - $vb) / (1.0 / $da - 1.0 / $db)}]
             if {$secant > $v0 && $secant < $v1} {set next $secant}
         }
     }
     return [list run $band $next]
+}
+
+# The vctl at which a line meets a delay, from its runs in one band as {vctl delay}, on the inverse of the
+# delay through the nearest run slower than the delay and the nearest faster, or through the two nearest where
+# all lie on one side, and held within low to high.
+proc mismatch_measure::vctl_for_delay {runs delay low high} {
+    if {![is_number $delay] || $delay <= 0} {error "'$delay' is not a delay"}
+    set slower {}
+    set faster {}
+    set numbered {}
+    foreach run $runs {
+        lassign $run vctl value
+        if {$value eq ""} continue
+        if {![is_number $vctl] || ![is_number $value] || $value <= 0} {error "the run at $vctl V gave '$value', not a delay"}
+        set gap [expr {abs(1.0 / $value - 1.0 / $delay)}]
+        lappend numbered [list $vctl $value $gap]
+        if {$value >= $delay} {
+            if {$slower eq {} || $gap < [lindex $slower 2]} {set slower [list $vctl $value $gap]}
+        } elseif {$faster eq {} || $gap < [lindex $faster 2]} {
+            set faster [list $vctl $value $gap]
+        }
+    }
+    if {[llength $numbered] < 2} {error "[llength $numbered] runs with a delay, fewer than two"}
+    if {$slower ne {} && $faster ne {}} {
+        set pair [list $slower $faster]
+    } else {
+        set pair [lrange [lsort -real -index 2 $numbered] 0 1]
+    }
+    lassign $pair first second
+    lassign $first v0 d0
+    lassign $second v1 d1
+    if {$d0 == $d1} {error "two runs at one delay give no vctl"}
+    set vctl [expr {$v0 + (1.0 / $delay - 1.0 / $d0) * ($v1 - $v0) / (1.0 / $d1 - 1.0 / $d0)}]
+    return [expr {min(max($vctl, $low), $high)}]
 }
 
 # Duty of a seed brought to the target delay: the loop locks the strobe's rise on the target, and the seed's
@@ -346,6 +383,24 @@ proc mismatch_measure::duty_at_target {duty delay target slope} {
         if {![is_number $value]} {error "'$value' is not a number"}
     }
     return [expr {$duty + $slope * ($target - $delay)}]
+}
+
+# Duty of a seed at its target delay from its run nearest the target, as {delay duty}, and its other settled
+# runs. The slope of duty on delay comes from the nearest of the others where the two lie either side of the
+# target, and else from the line without offsets. On the line through two runs, the other run is the nearest
+# on the far side of the target.
+proc mismatch_measure::seed_duty {nearest others target slope {line 0}} {
+    set side [expr {[dict get $nearest delay] - $target}]
+    set other {}
+    foreach run $others {
+        if {$line && ([dict get $run delay] - $target) * $side >= 0} continue
+        if {$other eq {} || abs([dict get $run delay] - $target) < abs([dict get $other delay] - $target)} {set other $run}
+    }
+    if {$line && $other eq {}} {error "the line through two runs needs a settled run on the far side of the target"}
+    if {$other ne {} && ([dict get $other delay] - $target) * $side < 0} {
+        set slope [duty_slope $other $nearest]
+    }
+    return [duty_at_target [dict get $nearest duty] [dict get $nearest delay] $target $slope]
 }
 
 # Slope of duty on delay between two runs.
@@ -445,9 +500,11 @@ proc mismatch_measure::high_fraction {table level from to} {
 # The next vctl of a seed's servo to its target delay within one band, from its runs as {vctl delay}: secant
 # steps through the last two runs, or from one run with the gain of the line without offsets (seconds a volt,
 # negative). A run without a delay, whose strobe lost its pulses, steers halfway to the fast end, as the loop
-# would raise vctl without feedback edges. Returns {done vctl delay}, {run vctl}, or {search} where the target
-# lies beyond the band's ends.
-proc mismatch_measure::servo_step {runs target low high gain tolerance limit} {
+# would raise vctl without feedback edges. Returns {done vctl delay}, {run vctl}, {search} where the target
+# lies beyond the band's ends, or, unless the line is refused, {line vctl delay} with the run nearest the
+# target where no run lies within the tolerance and the last two lie either side of the target, which is then
+# taken on the line through them.
+proc mismatch_measure::servo_step {runs target low high gain tolerance limit {line 1}} {
     set numbered {}
     foreach run $runs {
         lassign $run vctl delay
@@ -466,6 +523,14 @@ proc mismatch_measure::servo_step {runs target low high gain tolerance limit} {
         if {abs([lindex $run 1] - $target) < abs([lindex $best 1] - $target)} {set best $run}
     }
     if {abs([lindex $best 1] - $target) <= $tolerance} {return [list done {*}$best]}
+    set at_low [lsearch -inline -index 0 -real $numbered $low]
+    set at_high [lsearch -inline -index 0 -real $numbered $high]
+    if {($at_low ne {} && [lindex $at_low 1] < $target) || ($at_high ne {} && [lindex $at_high 1] > $target)} {return search}
+    if {$line && [llength $numbered] >= 2} {
+        set before [lindex $numbered end-1 1]
+        set last [lindex $numbered end 1]
+        if {($before - $target) * ($last - $target) < 0} {return [list line {*}$best]}
+    }
     if {[llength $runs] >= $limit} {
         error [format "no vctl within %.2f ps of %.1f ps after %d runs" [expr {$tolerance * 1e12}] [expr {$target * 1e12}] [llength $runs]]
     }
@@ -478,15 +543,5 @@ proc mismatch_measure::servo_step {runs target low high gain tolerance limit} {
             set next [expr {$vb + ($target - $db) * ($va - $vb) / ($da - $db)}]
         }
     }
-    foreach {end side} [list $low slow $high fast] {
-        set at [lsearch -inline -index 0 -real $numbered $end]
-        if {$side eq "slow" && $next < $low} {
-            if {$at ne {} && [lindex $at 1] < $target} {return search}
-            set next $low
-        } elseif {$side eq "fast" && $next > $high} {
-            if {$at ne {} && [lindex $at 1] > $target} {return search}
-            set next $high
-        }
-    }
-    return [list run $next]
+    return [list run [expr {min(max($next, $low), $high)}]]
 }

@@ -185,6 +185,16 @@ test pattern-swapped-inputs {ref and fbk read the other way round give a wrong-s
     set swapped [dict create time [dict get $table time] v(ref) [dict get $table v(fbk)] v(fbk) [dict get $table v(ref)] v(vctl) [dict get $table v(vctl)]]
     mismatch_measure::pattern_figures $swapped $cycles $windows 500e-12 $td 0.35 {32}
 } -returnCodes error -match glob -result {charge falls as the feedback lags*}
+test pattern-short-window {windows of 330 ps that hold each cycle's charge read the same lock errors as whole periods} {
+    set table [ideal_pattern 1.1e3 1e3 25e-12 $td $cycles]
+    set whole [mismatch_measure::pattern_figures $table $cycles $windows 500e-12 $td 0.35 {0 32 63}]
+    set short [mismatch_measure::pattern_figures $table $cycles $windows 330e-12 $td 0.35 {0 32 63}]
+    list [close_to [dict get $short ratio] 1.1 1e-6] {*}[lmap code {0 32 63} {
+        close_to [dict get $short errors $code] [dict get $whole errors $code] 1e-16}]
+} {1 1 1 1}
+test pattern-window-before-charge {windows that end before the charge lands read no charge and fail} -body {
+    mismatch_measure::pattern_figures [ideal_pattern 1.1e3 1e3 25e-12 $td $cycles] $cycles $windows 190e-12 $td 0.35 {32}
+} -returnCodes error -match glob -result {charge falls as the feedback lags*}
 test pattern-one-sided {a pattern with three cycles of one sel fails} -body {
     set three [list [list 0 40e-12] {0 0} [list 0 80e-12] [list 1 80e-12]]
     mismatch_measure::pattern_figures [ideal_pattern 1e3 1e3 25e-12 $td $three] $three $windows 500e-12 $td 0.35 {32}
@@ -378,6 +388,35 @@ test duty-target-known {48 % at 710 ps with a slope of +0.01 points/ps reads 47.
 test duty-target-sign {a seed short of its target moves the other way} {
     close_to [mismatch_measure::duty_at_target 48.0 690e-12 700e-12 0.01e12] 48.1 1e-9
 } 1
+test seed-duty-bracket {runs at 690 and 720 ps either side of 700 ps give the duty on the line through them} {
+    set nearest [dict create delay 690e-12 duty 48.0]
+    set other [dict create delay 720e-12 duty 49.5]
+    close_to [mismatch_measure::seed_duty $nearest [list $other] 700e-12 0.01e12] 48.5 1e-9
+} 1
+test seed-duty-same-side {runs at 710 and 740 ps, both late, take the slope without offsets} {
+    set nearest [dict create delay 710e-12 duty 48.0]
+    set other [dict create delay 740e-12 duty 49.5]
+    close_to [mismatch_measure::seed_duty $nearest [list $other] 700e-12 0.01e12] 47.9 1e-9
+} 1
+test seed-duty-line {on the line, the run on the far side sets the slope, not a nearer one on the near side} {
+    set nearest [dict create delay 710e-12 duty 48.0]
+    set near [dict create delay 720e-12 duty 40.0]
+    set far [dict create delay 660e-12 duty 45.5]
+    close_to [mismatch_measure::seed_duty $nearest [list $near $far] 700e-12 0.01e12 1] 47.5 1e-9
+} 1
+test seed-duty-nearest-other {the other run nearest the target sets the slope, whichever order they come in} {
+    set nearest [dict create delay 690e-12 duty 48.0]
+    set near [dict create delay 720e-12 duty 49.5]
+    set far [dict create delay 800e-12 duty 40.0]
+    list [close_to [mismatch_measure::seed_duty $nearest [list $near $far] 700e-12 0.01e12] 48.5 1e-9] \
+        [close_to [mismatch_measure::seed_duty $nearest [list $far $near] 700e-12 0.01e12] 48.5 1e-9]
+} {1 1}
+test seed-duty-line-alone {the line without a settled run on the far side fails} -body {
+    mismatch_measure::seed_duty [dict create delay 710e-12 duty 48.0] [list [dict create delay 740e-12 duty 49.5]] 700e-12 0.01e12 1
+} -returnCodes error -result {the line through two runs needs a settled run on the far side of the target}
+test seed-duty-word {a run whose duty is a word fails} -body {
+    mismatch_measure::seed_duty [dict create delay 710e-12 duty none] {} 700e-12 0.01e12
+} -returnCodes error -result {'none' is not a number}
 test duty-slope-known {48 % at 700 ps and 47 % at 680 ps is a slope of 0.05 points/ps} {
     close_to [mismatch_measure::duty_slope [dict create delay 700e-12 duty 48.0] [dict create delay 680e-12 duty 47.0]] 0.05e12 1e-3
 } 1
@@ -440,9 +479,47 @@ test search-gap {a target between one band's slow end and the next band's fast e
 test search-word {a run that gave a word fails} -body {
     mismatch_measure::search_step {{0 0.25 nan}} 580e-12 0.25 0.5 0.5e-12 8
 } -returnCodes error -match glob -result {band 0 at 0.25 V gave 'nan', not a delay}
+test search-inverse {on a line whose inverse delay is straight in vctl, 400 ps between 600 ps at 0.25 V and 300 ps at 0.5 V is sought at 0.375 V} {
+    lassign [mismatch_measure::search_step {{0 0.25 600e-12} {0 0.5 300e-12}} 400e-12 0.25 0.5 0.5e-12 8] kind band vctl
+    list $kind $band [close_to $vctl 0.375 1e-9]
+} {run 0 1}
+test search-inverse-runs {the made-up line is met in three runs, both ends of band 0 and one step} {
+    set results {}
+    while 1 {
+        set step [mismatch_measure::search_step $results 400e-12 0.25 0.5 0.5e-12 8]
+        if {[lindex $step 0] eq "done"} break
+        lassign $step - band vctl
+        lappend results [list $band $vctl [made_up_delay $band $vctl]]
+    }
+    list [llength $results] [close_to [lindex $step 3] 400e-12 1e-15]
+} {3 1}
 test search-limit {a search that has not met its target in the runs allowed fails} -body {
     mismatch_measure::search_step {{0 0.25 800e-12} {0 0.5 400e-12} {0 0.3 700e-12}} 500e-12 0.25 0.5 0.5e-12 3
 } -returnCodes error -match glob -result {band 0: no vctl within 0.50 ps of 500.0 ps after 3 runs}
+
+# where a line meets a delay, on the made-up line of band 0, whose inverse delay is straight in vctl
+test vctl-for-delay-known {480 ps on runs at 600, 400 and 300 ps is met at 0.5 x 300 / 480 = 0.3125 V} {
+    close_to [mismatch_measure::vctl_for_delay {{0.25 600e-12} {0.375 400e-12} {0.5 300e-12}} 480e-12 0.25 0.5] 0.3125 1e-9
+} 1
+test vctl-for-delay-order {the runs in the other order give the same vctl} {
+    close_to [mismatch_measure::vctl_for_delay {{0.5 300e-12} {0.375 400e-12} {0.25 600e-12}} 480e-12 0.25 0.5] 0.3125 1e-9
+} 1
+test vctl-for-delay-one-side {runs all faster than the delay extend their line: 600 ps from 375 and 300 ps is 0.25 V} {
+    close_to [mismatch_measure::vctl_for_delay {{0.4 375e-12} {0.5 300e-12}} 600e-12 0.2 0.5] 0.25 1e-9
+} 1
+test vctl-for-delay-held {a delay beyond the slow end is held at the low end, and one beyond the fast end at the high end} {
+    list [mismatch_measure::vctl_for_delay {{0.25 600e-12} {0.5 300e-12}} 700e-12 0.25 0.5] \
+        [mismatch_measure::vctl_for_delay {{0.25 600e-12} {0.5 300e-12}} 250e-12 0.25 0.5]
+} {0.25 0.5}
+test vctl-for-delay-lost {a run that lost its edges is passed over} {
+    close_to [mismatch_measure::vctl_for_delay {{0.2 {}} {0.25 600e-12} {0.5 300e-12}} 480e-12 0.2 0.5] 0.3125 1e-9
+} 1
+test vctl-for-delay-one-run {one run with a delay fails} -body {
+    mismatch_measure::vctl_for_delay {{0.2 {}} {0.25 600e-12}} 480e-12 0.25 0.5
+} -returnCodes error -result {1 runs with a delay, fewer than two}
+test vctl-for-delay-word {a run that gave a word fails} -body {
+    mismatch_measure::vctl_for_delay {{0.25 600e-12} {0.5 nan}} 480e-12 0.25 0.5
+} -returnCodes error -result {the run at 0.5 V gave 'nan', not a delay}
 
 # share of time high
 test fraction-known {a strobe high for 300 of every 625 ps reads 48 % over two whole periods} {
@@ -494,6 +571,21 @@ test servo-lost {a run without a delay steers toward the fast end, and the servo
 test servo-limit {a servo that has not closed in its runs fails} -body {
     mismatch_measure::servo_step {{0.3 500e-12} {0.31 490e-12}} 400e-12 0.25 0.5 -1.2e-9 1e-12 2
 } -returnCodes error -match glob -result {no vctl within 1.00 ps of 400.0 ps after 2 runs}
+test servo-line {two runs either side of the target, neither within the tolerance, give the line with the nearer} {
+    mismatch_measure::servo_step {{0.3 500e-12} {0.45 330e-12}} 400e-12 0.25 0.5 -1.2e-9 1e-12 3
+} {line 0.45 330e-12}
+test servo-line-order {the nearer run is picked whichever ran first} {
+    mismatch_measure::servo_step {{0.45 330e-12} {0.3 500e-12}} 400e-12 0.25 0.5 -1.2e-9 1e-12 3
+} {line 0.45 330e-12}
+test servo-line-refused {runs either side of the target give a further run when the line is refused} {
+    lindex [mismatch_measure::servo_step {{0.3 500e-12} {0.45 330e-12}} 400e-12 0.25 0.5 -1.2e-9 1e-12 3 0] 0
+} run
+test servo-same-side {two runs on one side of the target give a further run, not the line} {
+    lindex [mismatch_measure::servo_step {{0.3 500e-12} {0.33 450e-12}} 400e-12 0.25 0.5 -1.2e-9 1e-12 3] 0
+} run
+test servo-line-beyond {a second run at the slow end still faster than the target gives the band search} {
+    mismatch_measure::servo_step {{0.3 500e-12} {0.25 560e-12}} 700e-12 0.25 0.5 -1.2e-9 1e-12 3
+} search
 test servo-word {a run that gave a word fails} -body {
     mismatch_measure::servo_step {{0.3 none}} 400e-12 0.25 0.5 -1.2e-9 1e-12 6
 } -returnCodes error -match glob -result {the run at 0.3 V gave 'none', not a delay}

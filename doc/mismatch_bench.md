@@ -45,13 +45,19 @@ one short transient for each seed and control point.
 2. At 20 ps vctl is let go on the pump's own 5 pF × cscale, at 80 ps a rise of clkd releases the PFD, and four
    cycles at 2 GHz follow. The feedback edge is placed at TD/2 and 0 with sel low, then at TD/2 and TD with
    sel high, so the pulses are as wide as the lock pattern makes them, up to TD.
-3. The rise of vctl over each cycle, from 100 ps before its clock edge to 400 ps after, is that cycle's charge
-   over the loop capacitor. The charge's scale drops out of the lock point and the ratio.
+3. The rise of vctl over each cycle, from 100 ps before its clock edge to TD + 150 ps after it, is that
+   cycle's charge over the loop capacitor. The charge's scale drops out of the lock point and the ratio. The
+   run ends 5 ps after the last window.
 4. The offset x of each cycle is read at the PFD's inputs as the feedback rise less the reference rise, plus
    TD with sel high. A line through the two cycles of each sel gives Q0 and Q1.
 
 The up/down ratio, as 1 + ε, is the slope of Q0 over the slope of Q1. Both slopes are taken over the same
 pulse widths, from the reset overlap to TD/2 more than that.
+
+A cycle's charge has settled 150 ps after its last input edge. At tt the rise over windows 250 to 500 ps long
+differed by 0.01 to 0.02 µV a 50 ps, the drift of vctl between cycles, against about 1.9 µV a picosecond of
+offset. At ss, with TD at 115 ps, the sel-high cycles moved by up to 0.04 µV between the ends of their pulses
+and 250 ps after the clock edge, and not after that. The windows once lasted the whole period of 500 ps.
 
 The comparators are swept in a second deck of the same seed with the bias and the pump alone and the pump's
 switch inputs held as the PFD holds them in reset. vctl runs from 0.1905 to 0.5595 V × vdd/0.70 in steps of
@@ -68,27 +74,38 @@ which differs by millivolts from one draw to the next, and fails on a difference
 
 The loop places only the strobe's rising edge, and a pulse-width error in one starved stage grows through the
 stages after it, so the duty is measured over the seeds of the line and buffer at the range's corners. The
-bench takes two of them, the two ends of the line's delay range: 1.6 GHz at code 63, the longest delay
-(T + 63/64 TD), where the stages run slowest, and 2.4 GHz at code 0, the shortest delay and the shortest
-period. The two other corners are left out for time. Each point costs about 70 to 150 CPU-s a corner with the
-present line. 2.4 GHz at code 63 has the longest delay for its period, and the design review (finding 17) found
-the lowest duty without mismatch there at ss (44.9 %), so it is the first to add, as one more entry of
-`duty_points`.
+bench takes two of them, the two ends of the line's delay range: 2.4 GHz at code 0, the shortest delay and the
+shortest period, and 1.6 GHz at code 63, the longest delay (T + 63/64 TD), where the stages run slowest. The
+two other corners are left out for time. The points cost 100 to 260 CPU-s a corner together with the present
+line (see Run time). 2.4 GHz at code 63 has the longest delay for its period, and the design review (finding
+17) found the lowest duty without mismatch there at ss (44.9 %), so it is the first to add, as one more entry
+of `duty_points`.
 
 A point is measured in three steps.
 
 1. On the line without offsets, the bench finds the band and vctl that give the point's delay. As the
    calibration does, it takes the fastest band whose slow end (vctl at the low control point) reaches the
-   delay, then closes on it by secant steps inside the band to within 3 ps. Each run of the search is a short
-   transient of three clock pulses. The search fails where no band reaches the delay, where the bands leave a
-   gap, or after eight runs.
+   delay, then closes on it inside the band to within 3 ps by secant steps on the inverse of the delay, which
+   the starved line makes nearly straight in vctl. At tt the inverse delay of band 1 rose by 6.0 /ns a volt
+   from 0.25 to 0.31 V and by 5.9 /ns a volt from 0.31 to 0.50 V, while the delay's own slope fell from 3.1 to
+   1.4 ps a mV. Each run of the search is a short transient of two clock pulses, whose second pulse's delay lay
+   within 0.5 ps of the sixth's. The search fails where no band reaches the delay, where the bands leave a gap,
+   or after eight runs.
 2. Two runs without offsets, at that vctl and 10 mV × vdd/0.70 above it, give the point's duty without
    mismatch and the slope of duty on delay, and the line's gain.
-3. Each seed starts at that vctl. The loop would move vctl until the seed's strobe rises on the target, so the
-   bench steps vctl by secant on the seed's own delay, with the gain from step 2 for the first step, until the
-   delay lies within 30 ps of the target, in at most three runs. The rest of the miss is taken by the slope of
-   duty on delay between the seed's two nearest runs where they lie on either side of the target, and by the
-   slope without offsets otherwise. A seed that the band cannot bring to the target within three runs, or
+3. At the first point, 2.4 GHz at code 0, each seed starts at that vctl. At the later points a seed starts
+   where the line without offsets, sped by 1.5 times the seed's speed error at the first point, meets the
+   delay, read off the runs of steps 1 and 2 on the inverse of the delay. The speed error is the delay without
+   offsets over the seed's delay at the same vctl, less one. In the runs of the bench before it started so,
+   the error at 1.6 GHz, code 63 was about 1.5, 1.8 and 1.4 times the one at 2.4 GHz, code 0 at tt, ss and ff.
+   This sets only where the seed's servo starts. The loop would move vctl until the seed's strobe rises on the target,
+   so the bench steps vctl by secant on the seed's own delay, with the gain from step 2 for the first step,
+   until the delay lies within 30 ps of the target, in at most three runs. The rest of the miss is taken by the
+   slope of duty on delay between the seed's two nearest runs where they lie on either side of the target, and
+   by the slope without offsets otherwise. Where the last two runs lie on either side of the target and
+   neither within 30 ps, both settled, the seed's duty is read at the target on the line through them, and
+   the seed counts as `line`. Two runs on one side are not extrapolated, since at ff a seed's duty bent by up
+   to a point between runs 60 ps apart. A seed that the band cannot bring to the target within three runs, or
    whose target lies beyond the band's ends, counts as unlocked, and its duty is the share of time its strobe
    spends high in the run nearest the target. A strobe that has stopped counts 0 or 100 %.
 
@@ -100,11 +117,19 @@ the runs without offsets, the k-th rise of the strobe belongs to the k-th rise o
 drop its first pulses while it starts, so in a seed's run the pulse of the k-th clock rise is the strobe rise
 within half a period of that clock rise plus the target. The delay is the time between the two rises, and the
 duty of a pulse is its high time at vdd/2 over the clock's period. The bench measures the pulse of the last of
-`duty_pulses` (6) clock pulses and counts the run as not settled when its duty differs from the pulse before by
-more than 0.1 points or its delay by more than 0.5 ps. Such a run is made again with `duty_pulses_long` (16) pulses. Both counts stand near the top of
-the script, and a buffer with a slow duty corrector needs them raised until its corrector settles within
-them. The clock keeps running after the measured pulse because the next rise moves the pulse's fall by a few
-picoseconds.
+`duty_pulses` (4) clock pulses and counts the run as not settled when its duty differs from the pulse before by
+more than 0.25 points or its delay by more than 0.5 ps. Such a run is made again at a largest step of 2.5 ps,
+and if it still has not settled, with `duty_pulses_long` (16) pulses at that step. Both counts stand near the
+top of the script, and a buffer with a slow duty corrector needs them raised until its corrector settles within
+them. The clock keeps running after the measured pulse because the next
+rise moves the pulse's fall by a few picoseconds.
+
+The first pulse comes out of the operating point 5 to 19 points short, and from the second on the duty creeps
+up by under 0.1 points a pulse. In the seeds' runs of six pulses that the bench made before it took four, the
+fourth pulse lay 0 to 0.07 points below the sixth at tt and ss. The third lay up to 0.17 points below the
+sixth and differed from the second by up to 0.38 points, more than the settling tolerance, so three pulses
+would send many runs to 16. At ff the 5 ps step makes some runs jump by up to half a point from pulse to pulse,
+and there the fourth lay from 0.17 points below the sixth to 0.23 above it.
 
 The deck feeds the clock through 50 Ω and two 6-fin inverters with 20 ps edges, as the other benches do, and
 loads the strobe with 10 fF × cscale and a copy of the selector's strobe input (its 3-fin inverter and the two
@@ -125,10 +150,11 @@ above, so a line with other gains needs no change here.
 | Codes | 0, 32 and 63 |
 | Loads | each PFD output drives the pump, 1 fF on each comparator output, {cwire} on every net between blocks |
 | Time step | trap, largest step 2.5 ps |
-| Strobe points | 1.6 GHz at code 63 and 2.4 GHz at code 0, band and vctl from the search without offsets |
+| Lock-pattern windows | from 100 ps before each clock edge to TD + 150 ps after it |
+| Strobe points | 2.4 GHz at code 0, then 1.6 GHz at code 63, band and vctl from the search without offsets |
 | Strobe inputs | clock with 20 ps edges behind 50 Ω and two 6-fin inverters, band and vctl from sources |
 | Strobe load | 10 fF × cscale and a copy of the selector's strobe input, {cwire} on clk, line and every net between blocks |
-| Strobe runs | 6 clock pulses (16 where not settled), trap, written every 2.5 ps, largest step 5 ps |
+| Strobe runs | 4 clock pulses (16 where not settled, 2 in the search), trap, written every 2.5 ps, largest step 5 ps |
 | Runs | one for each seed and control point, one for each seed's comparators, one to three strobe runs for each seed and strobe point, the search and two runs without offsets for each strobe point, one run of the operating points without offsets, two at once, one thread each |
 
 TD is the loop bench's TD at the mux inputs (80.7, 114.3 and 58.8 ps) rounded to the 2.5 ps time step, so
@@ -157,8 +183,8 @@ the pump delivers that charge, so the bench adds it back. At tt it is worth abou
 | `duty_mean_pct_POINT`, `duty_sigma_pct_POINT` | mean and sample sigma of the strobe's duty over the seeds |
 
 The bench also prints the mean, sigma and |mean| + 3 sigma of each code and control point, and for each strobe
-point its band, target delay, duty without offsets, slope of duty on delay, the count of locked, lost and
-unlocked seeds with the reason for each unlocked one, and every seed's duty. The sigmas are sample sigmas over
+point its band, target delay, duty without offsets, slope of duty on delay, the count of locked, line, lost
+and unlocked seeds with the reason for each unlocked one, and every seed's duty. The sigmas are sample sigmas over
 the 20 seeds. The row `static_phase_error` holds `static_phase_error_ps` to at most 6 ps.
 
 The measurements are in `scripts/mismatch_measure.tcl` and their tests in `tests/mismatch_bench_test.tcl`.
@@ -169,30 +195,44 @@ and a strobe drawn with known delay and high time: 48 % read as 48 % and its com
 delayed past one period still paired with its own clock edge, a pulse moved by 2 ps failing the settling
 check, stuck strobes at 0 and 100 %, the duty's spread from both sides of 50 % and from both orders of the
 points, and the band search and the seed's servo on a made-up line whose delay is known in closed form,
-including a target beyond the band, a gap between bands, a gain of the wrong sign and lost edges. Rawfiles,
-operating points and runs that are missing, short or hold a word fail.
+including a target beyond the band, a gap between bands, a gain of the wrong sign and lost edges. On that
+line, whose inverse delay is straight in vctl, the search meets its target in one step inside the band, and
+the vctl for a delay from runs in either order comes out at its closed form. The seed's duty takes the slope
+through a run on the far side of the target and not through a nearer one on the same side, and the line
+through two runs is only offered where they lie either side of the target. Windows of the lock pattern that
+hold each cycle's charge read the same lock errors as whole periods, and windows that end before the charge
+lands fail. Rawfiles, operating points and runs that are missing, short or hold a word fail.
 
 ## Results
 
 The present design, with the second line and the pump whose current was raised by 1.4 (a 7-leg sink and a
-64-fin source), gives the following. Each figure comes from one run of the bench at its corner through
-`signoff sim signoff/ratstrobe.toml mismatch`, on the schematics with estimated wire loads, at a machine load
-of about six. Every figure is a transistor figure.
+64-fin source), gives the following. Each figure comes from one run of the present bench at its corner through
+`signoff sim signoff/ratstrobe.toml mismatch`, on the schematics with estimated wire loads. Every figure is a
+transistor figure. The column before gives the same run of the bench as it stood before the cuts under Run time,
+with six pulses a strobe run and windows of a whole period.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `static_phase_error_ps` | 3.371 | 4.721 | 4.264 | at most 6 |
-| `updown_error_pct` | 3.84 | 3.89 | 5.35 | |
-| `above_offset_3sigma_mv`, `below_offset_3sigma_mv` | 19.2, 16.2 | 20.0, 16.8 | 19.6, 17.2 | |
-| Duty at 1.6 GHz, code 63, mean and sigma | 50.26, 1.48 % | 50.44, 1.28 % | 49.99, 1.69 % | |
-| Duty at 2.4 GHz, code 0, mean and sigma | 50.09, 1.10 % | 49.87, 0.77 % | 49.44, 1.28 % | |
-| `duty_mismatch_pct` | 4.70 | 4.29 | 5.08 (missed) | at most 5 |
-| CPU time of the bench | 590 s | 603 s | 667 s | about 300 |
+| `static_phase_error_ps` | 3.318 (3.371 before) | 4.673 (4.721) | 4.222 (4.264) | at most 6 |
+| `updown_error_pct` | 3.842 (3.843) | 3.887 (3.887) | 5.354 (5.354) | |
+| `above_offset_3sigma_mv`, `below_offset_3sigma_mv` | 19.214, 16.208 (the same) | 20.011, 16.803 (the same) | 19.609, 17.179 (the same) | |
+| Duty at 2.4 GHz, code 0, mean and sigma | 50.08, 1.12 % (50.09, 1.10) | 49.81, 0.81 % (49.87, 0.77) | 49.68, 1.28 % (49.44, 1.28) | |
+| Duty at 1.6 GHz, code 63, mean and sigma | 50.23, 1.46 % (50.26, 1.48) | 50.40, 1.28 % (50.44, 1.28) | 49.98, 1.70 % (49.99, 1.69) | |
+| `duty_mismatch_pct` | 4.620 (4.703) | 4.246 (4.293) | 5.134, missed (5.083, missed) | at most 5 |
+| CPU time of the bench | 384 s (675 s) | 372 s (581 s) | 563 s (714 s) | about 330 |
 
-At ff, 1.6 GHz, code 63, seven seeds could not be brought within 30 ps of their target in three runs, since
-vctl lies near the slow end of band 1 there, and count as unlocked with the duty of their nearest run. The
-tables below are from the first line and the pump before its current was raised, and show how the static phase
-error came down.
+With 20 seeds, |mean| + 3 sigma has a sampling spread of about 0.54 sigma, 0.47 to 0.62 ps for the static
+phase error and 0.69 to 0.91 points for the duty. Both rows moved by about a tenth of that or less. The static
+phase error fell by 0.04 to 0.05 ps at every corner with the shorter windows, which leave out the drift of vctl
+in the last 170 ps of each period. The comparators' figures and the up/down ratios are the same, but for
+0.001 % of the ratio at tt. The mean duty at 2.4 GHz at ff moved most, by 0.24 points against 0.29 for the
+sampling spread of a mean. There the 5 ps step moves a run's duty by up to half a point: the run without
+offsets read 49.65 % at 5 ps before, and 50.10 % at nearly the same vctl now, made again at 2.5 ps since its
+pulse had not settled (see Run time).
+
+At ff, 1.6 GHz, code 63, seven seeds' targets lie beyond the slow end of band 1, and they count as unlocked
+with the duty of their nearest run. The tables below are from the first line and the pump before its current
+was raised, and show how the static phase error came down.
 
 | Corner | `static_phase_error_ps` before | `static_phase_error_ps` now | Worst case now | Row, at most 6 ps |
 |---|---|---|---|---|
@@ -292,19 +332,41 @@ At tt, 2.4 GHz, seed 2 went from 35.9 % at 57 ps late to 44.5 % at 15 ps early, 
 
 ### Run time
 
-| Corner | Wall time | CPU time | ngspice, lock pattern and comparators | ngspice, strobe |
-|---|---|---|---|---|
-| tt, before the strobe part | 216 s | 372 s | 371 s | |
-| tt | 277 s | 498 s | 286 s | 205 s |
-| ss | 277 s | 505 s | 267 s | 231 s |
-| ff | 354 s | 639 s | 333 s | 298 s |
+CPU time by part, the sum of each part's ngspice runs, from the runs of the bench before and after the cuts
+below that gave the figures above (schematic):
 
-The CPU time is the bench's user and system time as `/usr/bin/time` prints it, ngspice and Tcl together.
-The runs shared a machine of eight cores with other work, at a load of five to six, and every run's CPU time
-swells with the load: the same lock-pattern deck took 2.5 s and 4.3 s of CPU a few minutes apart. The bench
-is over the five CPU-minutes a corner that the project's CI budget gives it. With the present line most of the
-strobe part goes to seeds that need three runs, and a seed that locks at its first run costs one. The cuts
-below were made, each checked against the runs before it.
+| Part | tt | ss | ff |
+|---|---|---|---|
+| Lock pattern, 60 runs | 234 → 169 s | 230 → 155 s | 154 → 188 s |
+| Comparator sweeps, 20 runs | 64 → 48 s | 52 → 45 s | 49 → 67 s |
+| Operating points without offsets, 1 run | 3 → 3 s | 4 → 3 s | 3 → 4 s |
+| Band search | 38 → 18 s | 38 → 22 s | 52 → 34 s |
+| Strobe runs without offsets | 19 → 10 s | 16 → 9 s | 33 → 16 s |
+| Seeds' strobe runs | 312 → 132 s | 236 → 132 s | 417 → 249 s |
+| Bench, user and system time | 675 → 384 s | 581 → 372 s | 714 → 563 s |
+| Machine load | 2 to 9 → 2 to 3 | about 6 → 3 to 4 | about 6 → 4 to 5 |
+
+Runs and the simulated time they were set to run, which the load does not touch:
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| Lock pattern | 60 runs, 123.3 → 113.1 ns | 60, 123.3 → 115.2 ns | 60, 123.3 → 111.9 ns |
+| Band search | 10 → 7 runs, 22.2 → 11.0 ns | 13 → 10, 27.3 → 15.4 ns | 14 → 11, 29.4 → 17.0 ns |
+| Strobe runs without offsets | 4 → 4 runs, 14.4 → 10.3 ns | 4 → 4, 14.5 → 10.3 ns | 6 → 5, 21.6 → 12.3 ns |
+| Seeds' strobe runs | 60 → 50 runs, 219.7 → 125.2 ns | 57 → 49, 210.6 → 125.1 ns | 75 → 64, 287.5 → 157.5 ns |
+
+The CPU time is the bench's user and system time as `/usr/bin/time` prints it, ngspice and Tcl together, and
+each part's the sum of its runs' as `/usr/bin/time` prints it for each. The runs shared a machine of eight
+cores with other work, and every run's CPU time swells with the load: one comparator deck took 1.4 to 2.6 s of
+CPU for the same 2914 Newton iterations a few minutes apart, and the lock pattern at ff took more CPU after the
+cuts in runs 9 % shorter.
+In simulated time the strobe part fell by 40 to 45 % and the lock pattern by 7 to 9 %, and the comparators'
+sweeps are unchanged. Scaled by simulated time at the loads of the runs before, the bench would take about 490,
+440 and 470 s, a cut of a quarter to a third. It stays over the CI budget's 330 s at ff, and at tt and ss it
+came under 400 s only at a load of three to four. The lock pattern is now the largest part. Its 60 runs cannot
+be fewer for the same figures, and its step is the one cut left that is worth much, at the cost given below.
+
+The cuts below were made, each checked against the runs before it.
 
 | Cut | Saving | Cost in accuracy |
 |---|---|---|
@@ -312,17 +374,36 @@ below were made, each checked against the runs before it.
 | The comparators' sweep through the control points, for those nodesets | none of its own | the trips moved within the sweep's step of about 2 mV: `above_offset_3sigma_mv` by −0.14, −0.22 and +0.90 mV and `below_offset_3sigma_mv` by −0.12, +0.15 and +0.01 mV at tt, ss and ff |
 | Strobe runs at a largest step of 5 ps, written every 2.5 ps | half of each strobe run, 1.9 s against 3.9 s on average at tt | the duties of seeds 1 to 5 at tt moved by at most 0.26 points and those without offsets by 0.06 points against runs at 2.5 ps (`build/check_step25`, a copy of the bench with that one setting changed, against `build/final_tt`) |
 | Seeds within 10 ps of their target in at most three runs, the rest by slope (first line; with the second line, whose duty moves by 0.003 to 0.018 points a ps, the tolerance is 30 ps) | 23 seed runs against 35 for seeds 1 to 5 at tt | against 2 ps in at most five runs (`build/check_tol2`, a copy with those two settings changed), the locked seeds moved by up to 0.63 points, seed 3 at 2.4 GHz, whose own slope has the other sign from the slope without offsets; at 1.6 GHz one seed of five more locked, and its duty went from 20.05 % to 22.83 % |
-| The band search in runs of three pulses, to within 3 ps | a third of each search run | none on the seeds, which are brought to the target themselves |
+| The band search in short runs (then of three pulses), to within 3 ps | a third of each search run | none on the seeds, which are brought to the target themselves |
+| Lock-pattern windows from 100 ps before each clock edge to TD + 150 ps after it, the run ending with the last | 7 to 9 % of each lock-pattern run | the static phase error fell by 0.04 to 0.05 ps, the up/down ratios moved by at most 0.00001 and the comparators not at all |
+| Strobe runs of four pulses instead of six | 29 % of each strobe run | the seeds' duties at 2.4 GHz at tt, where nothing else changed, moved by up to 0.09 points and their mean by 0.01, the fourth pulse lying up to 0.07 points below the sixth at tt and ss |
+| Search runs of two pulses, closing on the inverse of the delay | seven search runs against ten at tt, and half to 0.58 of the simulated time | the search stops anywhere within 3 ps, so `duty_vctl_v_*` moved by up to 2.4 mV (ss, 2.4 GHz) and the runs without offsets with it |
+| A seed's first run at 1.6 GHz where its speed error at 2.4 GHz puts it, 2.4 GHz first | 22, 23 and 26 seed runs at 1.6 GHz against 32, 31 and 38 at tt, ss and ff; a seed whose target lies beyond the band's slow end starts there and is known after one run | only where inside 30 ps a seed lands |
+| The line through the last two runs where they lie either side of the target, neither within 30 ps, both settled, instead of a further run | on the runs before, a third run for seeds 9 and 18 at tt and seeds 9, 14 and 18 at ff | on the runs before, the line put seeds 9 and 18 at tt within 0.07 points of the duty from their third run, and seeds 9, 14 and 18 at ff within 0.28 |
+| A run whose pulse has not settled made again at a largest step of 2.5 ps with the same pulses, before 16 pulses | a run of 4 pulses at twice the cost, where a run of 16 pulses costs eight times as much | none; at ff the run without offsets at 2.4 GHz would otherwise have stopped the bench, since the 5 ps step moved its last pulse by 0.36 points and 1.8 ps |
 
-A guess from the run without offsets alone would have saved the same time, but it left seed 13's servo node at
-tt 80 µV from where gmin stepping puts it, since Newton's method stops inside its tolerance on that slow node,
-and moved the seed's middle-point ratio from 1.0008 to 1.0019. From the seed's own sweep, which lands on the
-control point, it comes within 1 µV of the gmin-stepped value, and no lock-pattern run at tt, ss or ff fell back
-to gmin stepping.
+A guess from the run without offsets alone would have saved the same time as the lock pattern's nodesets, but
+it left seed 13's servo node at tt 80 µV from where gmin stepping puts it, since Newton's method stops inside
+its tolerance on that slow node, and moved the seed's middle-point ratio from 1.0008 to 1.0019. From the seed's
+own sweep, which lands on the control point, it comes within 1 µV of the gmin-stepped value, and no lock-pattern
+run at tt, ss or ff fell back to gmin stepping.
 
-Larger steps than 2.5 ps in the lock pattern were not tried, since the 2.5 ps step already moves the lock error
-by up to 0.67 ps against 1 ps. A strobe run at 5 ps can stop with a time step too small at the clock's input.
-The bench then makes it again at 2.5 ps and prints how many it made: none at tt and ss, 13 of 96 at ff.
+A strobe run at 5 ps can stop with a time step too small at the clock's input. The bench then makes it again
+at 2.5 ps and prints how many it made: none at tt and ss and 10 at ff, against 14 before the cuts. It also
+prints the runs made again for a pulse not settled: none at tt and ss and 4 at ff, all of four pulses.
+
+These were tried and not taken, on the runs before the cuts at tt unless said:
+
+| Idea | Result |
+|---|---|
+| Several seeds as instances of one deck | three seeds' lock patterns at the high point in one deck took the same 953 time points and 2681 Newton iterations against 2658 to 2667 for each alone, so three times the device evaluations of one run and no saving. Each instance drew its own offsets, but the second and third drew theirs after the first in seed 1's sequence, so they are not seeds 2 and 3 |
+| Fewer ngspice start-ups, shared nodesets | a strobe deck stopped after 10 ps took 0.09 s of CPU without its operating point and 0.13 s with it from nodesets, 2 to 4 % of a run |
+| The lock pattern at a largest step of 5 ps | 544 time points a run against 953 and 124 s of CPU for the 60 runs, but `static_phase_error_ps` went from 3.371 to 3.802 and `updown_error_pct` from 3.84 to 7.53 |
+| The lock pattern with a charge tolerance of 1e-18 or 1e-19 C, so that the step is set by the error at the edges | 1400 to 1900 time points a run against 953; the BSIM-CMG devices add nothing to the step control, so the largest step sets the time points |
+| The comparators by source stepping (`gminsteps=10`) | 40 % fewer iterations at tt with the trips within 1 µV, but at ff 3 seeds of 20 found no operating point after about 37,000 iterations each |
+| The comparators' first point from nodesets of the run without offsets | gmin stepping was still needed for one seed of three |
+| Three strobe pulses | the third pulse lay up to 0.17 points below the sixth, and differed from the second by up to 0.38 points, over the settling tolerance |
+| The line through two runs on one side of the target | at ff, seed 10 at 2.4 GHz read 48.76, 47.65 and 48.74 % at 304, 369 and 397 ps, and the line through the first two put it at 46.8 % at 417 ps against 48.38 % from the third |
 
 ## What the bench leaves out
 
@@ -334,7 +415,8 @@ The bench then makes it again at 2.5 ps and prints how many it made: none at tt 
   current leaves the dump node during its pulses.
 - vctl's ripple in the loop and the line's response to it.
 - Bands and trims other than band 3, trim 1, and clocks other than 2 GHz.
-- The error of the 2.5 ps time step, given under Results.
+- The error of the 2.5 ps time step, given under Results, and that of the strobe runs' 5 ps step, which at ff
+  moves a run's duty by up to half a point.
 - Duty at 1.6 GHz, code 0 and at 2.4 GHz, code 63, the range's other corners.
 - The band search for each seed. A seed is brought to its target inside the band that serves the line
   without offsets, where the calibration would search the bands for it.
