@@ -5,9 +5,11 @@ source [file join $here deck.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here blocks_deck.tcl]
 source [file join $here blocks_measure.tcl]
+source [file join $here blocks_runs.tcl]
+source [file join $here mismatch.tcl]
 package require json::write
 
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_CSCALE SIGNOFF_MISMATCH_RUNS} {
     if {![info exists env($name)] || $env($name) eq ""} {error "$name is not set"}
 }
 set header [file normalize $env(SIGNOFF_HEADER)]
@@ -15,33 +17,90 @@ set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set folder [file normalize $env(SIGNOFF_DIR)]
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
+set cscale $env(SIGNOFF_CSCALE)
+set seeds $env(SIGNOFF_MISMATCH_RUNS)
+if {![string is integer -strict $seeds] || $seeds < 2} {error "SIGNOFF_MISMATCH_RUNS is '$seeds', not a count of two or more"}
 file mkdir $folder
 set started [clock seconds]
+set runs::folder $folder
+set runs::workers 2
+after 200 runs::poll
 
 set step 2.5e-12
 set settle 1e-9
 set fast_period 416.667e-12
+set half [expr {$vdd / 2}]
+set shunt 1e9
 set voltages [lmap voltage {0.25 0.30 0.35 0.40 0.45 0.50} {format %.6g [expr {$voltage * $vdd / 0.70}]}]
+set clocks {1.6e9 2.0e9 2.4e9}
+set bands {0 1 2 3}
+set line_tolerance 5e-12
+
+# Parts that cannot give their figures are listed at the end, after every figure that could be made.
+proc attempt {what script} {
+    if {[catch {uplevel 1 $script} message]} {
+        lappend runs::unmade "$what: $message"
+        return 0
+    }
+    return 1
+}
 
 # The selector runs at 2.4 GHz with the clock high 8 ps longer than half a period, the input duty error that
-# the timing budget allows, and at 2 GHz for TD. sel follows each clk4 rise by about 200 ps.
-set timing [dict create step $step release 1e-9 band 0 vctl [format %.6g [expr {0.40 * $vdd / 0.70}]] \
-    select_delay 171.37p runs [list [list window $fast_period 8e-12 5e-9] [list td 500e-12 0 3e-9]]]
+# the timing budget allows, and at 2 GHz for TD. sel follows each clk4 rise by about 200 ps. The strobe
+# follows the clock by 380 ps, the line's delay at band 0 and 0.40 V at tt.
+set timing [dict create step $step release 1e-9 band 0 vctl [format %.6g [expr {0.40 * $vdd / 0.70}]] strobe_delay 380e-12 \
+    select_delay 171.37p runs [list [list window $fast_period 8e-12 5e-9] [list td 500e-12 0 2.5e-9]]]
 set divider [dict create step $step runs [list [list fast $fast_period 5e-9] [list slow 625e-12 7e-9]]]
 
-set timing_pipe [ngspice::run $folder timing [blocks::timing_deck $header $netlist $timing]]
-set pipe [ngspice::run $folder pump [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $voltages]]]
-set pump_log [ngspice::finish $folder pump $pipe]
-set pipe [ngspice::run $folder divider [blocks::divider_deck $header $netlist $divider]]
-ngspice::finish $folder divider $pipe
+# Comparators and pump over mismatch: the bias and the pump with offsets on every transistor, one deck a
+# seed. The pump's ratio is read at band 3, trim 1, whose current is the least untrimmed.
+set handle [open $netlist]
+set mismatch_text [mismatch::offsets [read $handle] sigma_vt_1fin {bias pump}]
+close $handle
+set mismatch_netlist [file join $folder netlist_mismatch.spice]
+set handle [open $mismatch_netlist w]
+puts $handle $mismatch_text
+close $handle
+# Each comparator sweep spans 24 mV either side of the nominal threshold, 0.50 and 0.25 V × vdd/0.70, in
+# 2 mV steps, and the trips lay within 11 mV of it over the seeds at tt. The nominal thresholds are also the
+# ends of the control range, where the pump's ratio is read.
+set ratio_points [list [lindex $voltages 0] [lindex $voltages end]]
+set windows {}
+foreach {name level} {above 0.50 below 0.25} {
+    set threshold [expr {$level * $vdd / 0.70}]
+    dict set windows $name [list [format %.6g [expr {$threshold - 0.024}]] [format %.6g [expr {$threshold + 0.024}]] 0.002]
+}
+set seed_setup [dict create vdd $vdd band 3 trim 1 windows $windows]
+
+# Bias and pump at DC, every band, trim and switch state as a copy in one sweep, with source stepping
+# alone. Where that finds no operating point (at ff) the deck of one pump, swept for each band and trim in
+# turn with gmin stepping, runs instead.
+runs::submit pump [blocks::pump_copies_deck $header $netlist [dict create vdd $vdd voltages $voltages standby 1 stepping source]] 0 \
+    [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $voltages standby 1]]
+runs::submit timing [blocks::timing_deck $header $netlist $timing]
+set seed_names {}
+for {set seed 1} {$seed <= $seeds} {incr seed} {
+    lappend seed_names seed$seed
+    runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist [dict replace $seed_setup seed $seed]] 0 \
+        [blocks::seed_deck $header $mismatch_netlist [dict replace $seed_setup seed $seed stepping source]]
+}
+runs::submit divider [blocks::divider_deck $header $netlist $divider]
+runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 1e-9 vctl [lindex $voltages 2] \
+    step 10e-12 largest 100e-12 stop 300e-9]]
 
 # pump and bias at DC
+set pump_log [runs::await pump]
 set results [blocks::dc_results $pump_log $voltages]
+set bias [dict get $results bias]
 set currents [blocks::pump_currents $results]
 lassign [blocks::field_range $currents ratio] ratio_min ratio_max
 lassign [blocks::field_range $currents up] up_min up_max
 lassign [blocks::field_range $currents down] down_min down_max
 lassign [blocks::field_range $currents offset] offset_min offset_max
+set standby [blocks::standby_results $pump_log $voltages]
+set capacitance [blocks::loop_capacitance $netlist $cscale]
+set leakage [blocks::standby_leakage [dict get $standby standby] $shunt]
+set preset_tau [blocks::preset_time_constant [dict get $standby preset] $capacitance]
 
 # Charge a cycle where the pump's current is least, since a charge that does not scale with the current
 # weighs most there. The injection run's step is 1 ps: at 2.5 ps its charge came out about 12 % larger.
@@ -57,30 +116,35 @@ lassign $injection_point injection_band injection_trim injection_index
 set injection_period 500e-12
 set injection [dict create period $injection_period release 0.3e-9 band $injection_band trim $injection_trim \
     vctl [lindex $voltages $injection_index] step 1e-12 stop 3.5e-9]
-set pipe [ngspice::run $folder injection [blocks::injection_deck $header $netlist $injection]]
-ngspice::finish $folder injection $pipe
-set table [measure::read_table [file join $folder injection injection.txt]]
-set time [dict get $table time]
-set half [expr {$vdd / 2}]
-set cycles 4
-set clock_rises [measure::crossings $time [dict get $table v(clk)] $half rise]
-if {[llength $clock_rises] < 7} {error "the injection run has [llength $clock_rises] clock rises, not 7"}
-set window_start [expr {[lindex $clock_rises 2] - $injection_period / 2}]
-set window_end [expr {$window_start + $cycles * $injection_period}]
-foreach name {up dn} {
-    set pulses [measure::within [measure::crossings $time [dict get $table v($name)] $half rise] $window_start $window_end]
-    if {[llength $pulses] != $cycles} {error "$name pulsed [llength $pulses] times in $cycles cycles of the injection run"}
-}
-set charge [blocks::charge_per_cycle $time [dict get $table i(vhold)] $window_start $injection_period $cycles]
-set standing [lindex [dict get $table i(vhold)] 0]
-set injection_ps [expr {$charge / $least * 1e12}]
-ngspice::finish $folder timing $timing_pipe
+runs::submit injection [blocks::injection_deck $header $netlist $injection]
+
+runs::await timing
 
 # TD at 2 GHz
 set table [measure::read_table [file join $folder timing td.txt]]
 set time [dict get $table time]
 set td [blocks::mean_delay [measure::crossings $time [dict get $table v(xselector.clk_mux)] $half rise] \
     [measure::crossings $time [dict get $table v(xselector.clkd_mux)] $half rise] $settle 500e-12]
+
+# PFD reset and release at 2 GHz
+set edges {}
+foreach name {up dn} {
+    foreach direction {rise fall} {
+        dict set edges $name $direction [measure::within [measure::crossings $time [dict get $table v($name)] $half $direction] $settle [lindex $time end]]
+    }
+}
+set reset_delay [measure::mean [measure::shorter_pulses [dict get $edges up rise] [dict get $edges up fall] \
+    [dict get $edges dn rise] [dict get $edges dn fall] 500e-12]]
+set reset_fall [lindex [measure::crossings $time [dict get $table v(reset)] $half fall] 0]
+if {$reset_fall eq ""} {error "the PFD's reset never falls in the 2 GHz run"}
+set release_clock [blocks::first_after $time [dict get $table v(xselector.clkd_mux)] $half rise $reset_fall]
+set released [lsort -real [concat [measure::crossings $time [dict get $table v(xpfd.released)] $half rise] \
+    [measure::crossings $time [dict get $table v(xpfd.released)] $half fall]]]
+set release_delay ""
+foreach crossing $released {
+    if {$crossing > $release_clock} {set release_delay [expr {$crossing - $release_clock}]; break}
+}
+if {$release_delay eq ""} {error "the PFD's release node does not move after the first rise of clkd"}
 
 # select window at 2.4 GHz
 set table [measure::read_table [file join $folder timing window.txt]]
@@ -95,8 +159,18 @@ set changes [blocks::select_window $waves $vdd $settle [expr {[lindex [dict get 
 set clock_high [blocks::mean_delay [measure::crossings $time [dict get $table v(clk)] $half rise] \
     [measure::crossings $time [dict get $table v(clk)] $half fall] $settle $fast_period]
 
+# first reference edge after a select change, at 2.4 GHz
+set select_changes {}
+foreach direction {rise fall} {
+    foreach crossing [measure::crossings $time [dict get $table v(xselector.select)] $half $direction] {
+        lappend select_changes [list $crossing $direction]
+    }
+}
+set shifts [blocks::first_edge_shifts [measure::crossings $time [dict get $table v(clk)] $half rise] \
+    [measure::crossings $time [dict get $table v(ref)] $half rise] $select_changes $settle]
+
 # divider
-set ratios {}
+runs::await divider
 foreach name {slow fast} {
     set table [measure::read_table [file join $folder divider $name.txt]]
     set time [dict get $table time]
@@ -104,22 +178,352 @@ foreach name {slow fast} {
         [measure::crossings $time [dict get $table v(clk4)] $half rise] $settle] 4.0]
 }
 
+# comparators and pump over the seeds
+runs::await $seed_names
+set seed_offsets {above {} below {}}
+set seed_ratios [dict create]
+foreach name $seed_names {
+    foreach {comparator threshold direction} {above vhigh rise below vlow fall} {
+        set table [blocks::read_sweep [file join $folder $name sweep.txt]]
+        dict lappend seed_offsets $comparator [blocks::comparator_offset $table v($comparator) v($threshold) $half $direction]
+    }
+    set index 0
+    foreach seed_ratio [blocks::seed_ratios [dict get $runs::logs $name] [llength $ratio_points]] {
+        dict lappend seed_ratios $index $seed_ratio
+        incr index
+    }
+}
+foreach comparator {above below} {
+    if {[llength [lsort -unique -real [dict get $seed_offsets $comparator]]] < 2} {
+        error "every seed gives the $comparator comparator the same offset, so the offsets had no effect"
+    }
+    set offset_spread($comparator) [blocks::spread [dict get $seed_offsets $comparator]]
+}
+if {[llength [lsort -unique -real [concat {*}[dict values $seed_ratios]]]] < 2} {
+    error "every seed gives the pump the same ratio, so the offsets had no effect"
+}
+lassign [blocks::worst_ratio_spread $seed_ratios] ratio_3sigma ratio_3sigma_point
+
+# injection
+runs::await injection
+set table [measure::read_table [file join $folder injection injection.txt]]
+set time [dict get $table time]
+set cycles 4
+set clock_rises [measure::crossings $time [dict get $table v(clk)] $half rise]
+if {[llength $clock_rises] < 7} {error "the injection run has [llength $clock_rises] clock rises, not 7"}
+set window_start [expr {[lindex $clock_rises 2] - $injection_period / 2}]
+set window_end [expr {$window_start + $cycles * $injection_period}]
+foreach name {up dn} {
+    set pulses [measure::within [measure::crossings $time [dict get $table v($name)] $half rise] $window_start $window_end]
+    if {[llength $pulses] != $cycles} {error "$name pulsed [llength $pulses] times in $cycles cycles of the injection run"}
+}
+set charge [blocks::charge_per_cycle $time [dict get $table i(vhold)] $window_start $injection_period $cycles]
+set standing [lindex [dict get $table i(vhold)] 0]
+set injection_ps [expr {$charge / $least * 1e12}]
+
+# Line sweeps at six levels from the fast end of the tracking range to the slow end: vhigh, the two
+# acceptance thresholds moved inward by the comparators' offsets, where the band overlap is read, two levels
+# evenly between those, and vlow. With one level or none between the thresholds, bands whose delay passed a
+# clock's targets there showed no sign of it (no band served 2.4 GHz at tt, or any clock at ss).
+set inner_high [expr {[dict get $bias vhigh_in] - $offset_spread(above)}]
+set inner_low [expr {[dict get $bias vlow_in] + $offset_spread(below)}]
+set levels [lmap level [list [dict get $bias vhigh] $inner_high [expr {(2 * $inner_high + $inner_low) / 3}] \
+    [expr {($inner_high + 2 * $inner_low) / 3}] $inner_low [dict get $bias vlow]] {format %.6g $level}]
+proc clock_name {clock} {return [format %.0f [expr {$clock / 1e8}]]}
+
+# One run a point, a copy of line and buffer at one band, level and clock, from the operating point for 3.5
+# periods, read at the third clock rise against the second. The first strobe edge from the operating point
+# came 15 to 100 ps late, since the band loads that are switched off start with no charge, and the second
+# was within 0.2 ps of the later ones. A level's delay moved by about 1 ps between the clocks that passed it,
+# so each band runs its levels from vhigh down, each at the fastest clock that passed the level before it,
+# and a level that gives no delay runs again at the next slower clock. A delay holds at every slower clock,
+# and a level that fails at 1.6 GHz ends the band.
+set descending [lsort -real -decreasing $clocks]
+set line_periods 3
+set line_stop_periods [expr {$line_periods + 0.5}]
+set bias_levels [dict create nbias [dict get $bias nbias]]
+# Each point runs with source stepping alone for its operating point, 0.2 s against 0.65 s with gmin stepping
+# first, and where that finds none, again as the deck stands.
+proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0}} {
+    if {$supply eq ""} {set supply $::vdd}
+    if {$periods eq ""} {set periods $::line_stop_periods}
+    set period [expr {1.0 / $clock}]
+    set setup [dict create period $period vdd $::vdd step $::step stop [expr {$periods * $period + 60e-12}] \
+        points [list [list $name $vctl $band $supply]] bias_levels $::bias_levels]
+    runs::submit $run [blocks::line_deck $::header $::netlist [dict replace $setup stepping source]] $tolerant \
+        [blocks::line_deck $::header $::netlist $setup]
+}
+proc read_line_point {run name period periods} {
+    set table [measure::read_table [file join $::folder $run line.txt]]
+    set time [dict get $table time]
+    return [blocks::line_delay [measure::crossings $time [dict get $table v(clk_$name)] $::half rise] \
+        [measure::crossings $time [dict get $table v(strobe_$name)] $::half rise] $period $::line_tolerance [expr {$periods - 1}]]
+}
+# tries maps {band index} to the runs of that level, each {clock delay reason}.
+set tries [dict create]
+set pending [dict create]
+proc level_tries {band index} {
+    return [expr {[dict exists $::tries [list $band $index]] ? [dict get $::tries [list $band $index]] : {}}]
+}
+proc submit_level {band index start} {
+    set clock [blocks::next_clock $::descending $start [level_tries $band $index]]
+    if {$clock eq ""} {return 0}
+    set name line_b${band}_${index}_[clock_name $clock]
+    submit_point $name p [lindex $::levels $index] $band $clock
+    dict set ::pending $name [list $band $index $clock]
+    return 1
+}
+foreach band $bands {submit_level $band 0 [lindex $descending 0]}
+while {[dict size $pending] > 0} {
+    set name [runs::await_any [dict keys $pending]]
+    lassign [dict get $pending $name] band index clock
+    dict unset pending $name
+    lassign [read_line_point $name p [expr {1.0 / $clock}] $line_periods] delay reason
+    dict lappend tries [list $band $index] [list $clock $delay $reason]
+    if {$delay ne "null"} {
+        if {$index + 1 < [llength $levels]} {submit_level $band [expr {$index + 1}] $clock}
+    } else {
+        submit_level $band $index ""
+    }
+}
+
+# points maps a clock to a list of {level results} from the fast end, results the {delay reason} of each band
+set points [dict create]
+set sources [dict create]
+foreach clock $clocks {
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        set results {}
+        foreach band $bands {
+            lassign [blocks::point_at [level_tries $band $index] $clock] delay reason run
+            lappend results [list $delay $reason]
+            dict set sources [list $clock $band [lindex $levels $index]] $run
+        }
+        dict lappend points $clock [list [lindex $levels $index] $results]
+    }
+}
+
+# A band's delay rises steeply toward the level where it stops passing the clock, and a clock's targets can lie
+# between two levels there. Each gap between a band's last level that passes and the next runs once more at
+# its middle for the bands whose gap it is, at that clock. The other bands take the straight line between
+# their levels there, as the model and the figures read them anyway, or null past their last level that
+# passes.
+set fill_runs {}
+foreach clock $clocks {
+    foreach fill [blocks::fill_levels [dict get $points $clock]] {
+        lassign $fill level filled
+        foreach band $filled {
+            set name line_fill_b${band}_[clock_name $clock]_[llength $fill_runs]
+            submit_point $name p $level $band $clock
+            lappend fill_runs [list $name $clock $level $band]
+        }
+    }
+}
+runs::await [lmap run $fill_runs {lindex $run 0}]
+set filled [dict create]
+foreach run $fill_runs {
+    lassign $run name clock level band
+    dict set filled $clock $level $band [read_line_point $name p [expr {1.0 / $clock}] $line_periods]
+    dict set sources [list $clock $band $level] $clock
+}
+dict for {clock by_level} $filled {
+    set known [dict get $points $clock]
+    dict for {level results} $by_level {
+        dict lappend points $clock [list $level [lmap band $bands {
+            expr {[dict exists $results $band] ? [dict get $results $band] : [blocks::between $known $band $level]}
+        }]]
+    }
+}
+
+set sweeps [dict create]
+set line_notes {}
+foreach clock $clocks {
+    set ordered [lsort -real -decreasing -index 0 [dict get $points $clock]]
+    foreach band $bands {
+        set delays [lmap point $ordered {lindex $point 1 $band 0}]
+        set notes [lmap point $ordered {
+            lassign [lindex $point 1 $band] delay reason
+            set key [list $clock $band [lindex $point 0]]
+            set run [expr {[dict exists $sources $key] ? [dict get $sources $key] : ""}]
+            set note [expr {$delay eq "null" ? "[lindex $point 0] V $reason" : [format "%s V %.1f ps" [lindex $point 0] [expr {$delay * 1e12}]]}]
+            if {$run eq ""} {
+                if {$delay ne "null"} {append note " between levels"}
+            } elseif {abs($run - $clock) >= 1.0} {
+                append note [format " (%.1f GHz run)" [expr {$run / 1e9}]]
+            }
+            set note
+        }]
+        dict set sweeps $clock $band [list [lreverse [lmap point $ordered {lindex $point 0}]] [lreverse $delays]]
+        lappend line_notes "line band $band at [format %.1f [expr {$clock / 1e9}]] GHz: [join $notes {, }]"
+    }
+}
+set figures [blocks::line_figures $sweeps $td $bias [dict create above $offset_spread(above) below $offset_spread(below)]]
+foreach problem [dict get $figures problems] {lappend runs::unmade $problem}
+
+proc lock_point {clock code} {
+    return [blocks::lock_point $::sweeps [dict get $::figures served] $clock $code $::td $::bias]
+}
+
+# Duty and supply at the corners of the range, 1.6 and 2.4 GHz, in the band calibration would pick: the
+# strobe's duty at the lock points of codes 0 and 63, and at code 32 line and buffer on a supply of their
+# own 10 mV above and below vdd, with the bias, vctl and the clock on vdd. One run a point, 4.5 periods: the
+# duty over the last two whole periods of the strobe, and each edge read as the line's, the rise at the
+# fourth clock rise and the fall at the third clock fall, the last whose strobe edge the run holds.
+set corner_periods 4
+set corner_runs {}
+foreach clock {1.6e9 2.4e9} {
+    if {![attempt "duty and supply at [format %.1f [expr {$clock / 1e9}]] GHz" {
+        set corner_points {}
+        foreach code {0 63} {
+            lassign [lock_point $clock $code] band vctl
+            if {$vctl eq "null"} {error "band $band does not hold code $code"}
+            lappend corner_points [list code$code $vctl $band $vdd]
+        }
+        lassign [lock_point $clock 32] band vctl
+        if {$vctl eq "null"} {error "band $band does not hold code 32"}
+        foreach side {high low} supply [list [expr {$vdd + 0.01}] [expr {$vdd - 0.01}]] {
+            lappend corner_points [list supply_$side $vctl $band [format %.6g $supply]]
+        }
+    }]} continue
+    foreach point $corner_points {
+        lassign $point name vctl band supply
+        set run corner[clock_name $clock]_$name
+        submit_point $run $name $vctl $band $clock $supply [expr {$corner_periods + 0.5}] 1
+        lappend corner_runs $run $clock $name
+    }
+}
+
+# bias start-up
+runs::await startup
+set table [measure::read_table [file join $folder startup startup.txt]]
+set startup [blocks::startup_time [dict get $table time] [dict get $table v(bias_enable)] \
+    [lmap current [dict get $table i(vprobe)] {expr {-$current}}] $half]
+
+runs::await [lmap {run clock name} $corner_runs {set run}]
+set duties {}
+set supply_edges {}
+foreach {run clock name} $corner_runs {
+    if {[dict get $runs::logs $run] eq ""} continue
+    set period [expr {1.0 / $clock}]
+    set table [measure::read_table [file join $folder $run line.txt]]
+    set time [dict get $table time]
+    if {[regexp {^code(\d+)$} $name -> code]} {
+        attempt "duty at [format %.1f [expr {$clock / 1e9}]] GHz, code $code" {
+            dict set duties "$clock $code" [blocks::settled_duty $time [dict get $table v(clk_$name)] \
+                [dict get $table v(strobe_$name)] $half $corner_periods]
+        }
+        continue
+    }
+    regexp {^supply_(\w+)$} $name -> side
+    foreach edge {rise fall} last [list [expr {$corner_periods - 1}] [expr {$corner_periods - 2}]] {
+        lassign [blocks::line_delay [measure::crossings $time [dict get $table v(clk_$name)] $half $edge] \
+            [measure::crossings $time [dict get $table v(strobe_$name)] $half $edge] $period $line_tolerance $last] delay reason
+        if {$delay eq "null"} {
+            lappend runs::unmade "supply at [format %.1f [expr {$clock / 1e9}]] GHz, $side: no steady strobe $edge ($reason)"
+        } else {
+            dict set supply_edges $clock $edge $side $delay
+        }
+    }
+}
+
+# The loop's decay a cycle at a lock point, Icp K / C with the line's gain between the table points around
+# it and the mean of the up and down currents at trim 1.
+proc decay_at {clock band vctl} {
+    lassign [dict get $::sweeps $clock $band] vctls delays
+    set gain ""
+    foreach v0 [lrange $vctls 0 end-1] v1 [lrange $vctls 1 end] d0 [lrange $delays 0 end-1] d1 [lrange $delays 1 end] {
+        if {$d0 ne "null" && $d1 ne "null" && ($vctl - $v0) * ($vctl - $v1) <= 0} {set gain [expr {($d0 - $d1) / ($v1 - $v0)}]}
+    }
+    if {$gain eq ""} {error "no line gain at $vctl V in band $band"}
+    set rows {}
+    foreach name {up down} {
+        lappend rows [blocks::table_at $::voltages [lmap index [lsearch -all $::voltages *] {dict get $::currents [list $band 1 $index] $name}] $vctl]
+    }
+    if {"null" in $rows} {error "no pump current at $vctl V"}
+    return [expr {[measure::mean $rows] * $gain / $::capacitance}]
+}
+
+# Noise at ss only, where the jitter rows are, with the kick run. It runs after every other run, since its
+# own runs go one at a time outside the bench's two workers.
+set noise_parameters {line_white 0 line_flicker 0 pump_current 0 reference 0}
+set noise_made 0
+set noise_lines {}
+set noise_source "The noise parameters are zero: the random-jitter estimate runs at ss only, so no random_jitter_ps is given at $corner."
+if {$corner eq "ss"} {
+    set noise_source "The noise parameters are zero: the random-jitter estimate did not run, so no random_jitter_ps is given."
+    set noise_cpu [runs::process_seconds [pid] 1]
+    set noise_made [attempt "noise estimate" {
+        source [file join $here noise.tcl]
+        lassign [lock_point 1.6e9 32] noise_band noise_vctl
+        if {$noise_vctl eq "null"} {error "band $noise_band does not hold code 32 at 1.6 GHz"}
+        set estimate [noise::estimate [dict create header $header netlist $netlist folder [file join $folder noise] vdd $vdd \
+            vctl $noise_vctl band $noise_band decay [decay_at 1.6e9 $noise_band $noise_vctl] td $td reset_delay $reset_delay \
+            kick 1]]
+        set noise_parameters [dict get $estimate parameters]
+        set noise_lines [split [noise::report $estimate] \n]
+        set noise_source [format "The noise parameters come from the estimate of scripts/noise.tcl at 1.6 GHz, code 32, band %d, vctl %.4f V, from charge-kick sensitivities and .noise device sources, an estimate and not a noise simulation." $noise_band $noise_vctl]
+    }]
+    set noise_cpu [expr {[runs::process_seconds [pid] 1] - $noise_cpu}]
+}
+
 # parameter table for the phase-domain model
-set bias [dict get $results bias]
+proc numbers {values} {return [json::write array {*}[lmap value $values {expr {$value eq "null" ? "null" : [format %.6g $value]}}]]}
+set line_sweeps {}
+foreach clock $clocks {
+    set delays [lmap band $bands {numbers [lindex [dict get $sweeps $clock $band] 1]}]
+    lappend line_sweeps [json::write object clock_hz $clock vctl [numbers [lindex [dict get $sweeps $clock 0] 0]] \
+        delay [json::write array {*}$delays]]
+}
 set parameters [json::write object \
     corner [json::write string $corner] \
-    source [json::write string "blocks bench at $corner, schematic with estimated wire loads: TD from the 2 GHz run of the analog top, thresholds and vfast from the bias's operating point with the pump as its load, pump currents from DC sweeps with pgate held at its settled value, injection from the run with ref and fbk on one clock"] \
+    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, and pump_ratio_3sigma the worst |mean| + 3 sigma of the up/down ratio less one over the same seeds at band 3, trim 1 and vctl [join $ratio_points {, }] V, the ends of the control range, from DC operating points with pgate held at its settled value. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
     vdd $vdd \
     td [format %.6g $td] \
+    capacitance [format %.6g $capacitance] \
+    leakage [format %.6g $leakage] \
     vfast [format %.6g [dict get $bias vfast]] \
+    preset_time_constant [format %.6g $preset_tau] \
     thresholds [blocks::thresholds_table $bias] \
+    comparator_offset [json::write object above [format %.6g [expr {-$offset_spread(above)}]] below [format %.6g $offset_spread(below)]] \
+    line [json::write array {*}$line_sweeps] \
     pump [blocks::pump_table $currents $voltages] \
+    pump_ratio_3sigma [format %.6g $ratio_3sigma] \
+    pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay [format %.6g $release_delay]] \
     injection [format %.6g [expr {$charge - $standing * $injection_period}]] \
+    selector [json::write object shift_to_delayed [format %.6g [dict get $shifts rise]] shift_to_clock [format %.6g [dict get $shifts fall]] sampler_offset 0] \
+    noise [json::write object {*}[concat {*}[lmap {key value} $noise_parameters {list $key [format %.6g $value]}]]] \
     comment [json::write string [format "injection is the net charge a cycle at band %d, trim %d, vctl %s V less the pump's standing current over a cycle (%.4g A)" \
         $injection_band $injection_trim [lindex $voltages $injection_index] $standing]]]
-set handle [open [file join $folder model_parameters.json] w]
+set table_path [file join $folder model_parameters.json]
+set handle [open $table_path w]
 puts $handle $parameters
 close $handle
+
+# model figures
+set root [file dirname $here]
+set python [file join $root .venv bin python]
+set model_figures {}
+set model_messages {}
+set model_started [clock milliseconds]
+set model_cpu [runs::process_seconds [pid] 1]
+# The model prints each figure as it is made, so those before a failure are kept and the rest are unmade.
+attempt "model" {
+    if {![file executable $python]} {error "no Python at $python"}
+    set failed [catch {exec env PYTHONPATH=[file join $root model] $python -m ratstrobe_model figures $table_path 2>@1} output]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            if {![string is double -strict $value]} {error "the model printed '$line'"}
+            dict set model_figures $name $value
+        } elseif {[string trim $line] ne "" && ![string match "child process exited abnormally" $line]} {
+            lappend model_messages $line
+        }
+    }
+    if {$failed} {error "the model stopped on $table_path: [lindex $model_messages end]"}
+    foreach name {bandwidth_min_mhz bandwidth_max_mhz inl_ps pattern_jitter_ps random_jitter_ps relock_ns} {
+        if {![dict exists $model_figures $name]} {error "the model printed no $name"}
+    }
+}
+set model_seconds [expr {([clock milliseconds] - $model_started) / 1000.0}]
+set model_cpu [expr {[runs::process_seconds [pid] 1] - $model_cpu}]
 
 puts [format "td_ps = %.3f" [expr {$td * 1e12}]]
 puts [format "select_slack_ps = %.3f" [expr {[blocks::least $changes slack] * 1e12}]]
@@ -135,6 +539,8 @@ puts [format "divider_ratio_2g4 = %.6f" $ratio(fast)]
 puts [format "divider_ratio = %.6f" [blocks::farthest [list $ratio(slow) $ratio(fast)] 4.0]]
 puts [format "pump_ratio_min = %.5f" $ratio_min]
 puts [format "pump_ratio_max = %.5f" $ratio_max]
+puts [format "pump_ratio_3sigma = %.5f" $ratio_3sigma]
+puts [format "pump_ratio_3sigma_vctl_v = %.4f" [lindex $ratio_points $ratio_3sigma_point]]
 puts [format "pump_current_min_ua = %.4f" [expr {min($up_min, $down_min) * 1e6}]]
 puts [format "pump_current_max_ua = %.4f" [expr {max($up_max, $down_max) * 1e6}]]
 puts [format "pump_dump_offset_mv = %.4f" [expr {max(abs($offset_min), abs($offset_max)) * 1e3}]]
@@ -143,4 +549,87 @@ puts [format "pump_injection_ps = %.4f" $injection_ps]
 foreach name {vhigh vhigh_in vlow_in vlow vfast} {
     puts [format "bias_%s_v = %.5f" $name [dict get $bias $name]]
 }
-puts "blocks bench, selector, divider, pump and bias took [expr {[clock seconds] - $started}] s"
+
+# line, comparators, duty, supply and bias
+foreach note $line_notes {puts $note}
+puts "bands and the clocks they serve: [join [lmap pair [dict get $figures served] {format "band %d at %.1f GHz" [lindex $pair 0] [expr {[lindex $pair 1] / 1e9}]}] {, }]"
+foreach {name key} {span_min_ps span_min span_max_ps span_max} {
+    if {[dict get $figures $key] eq ""} continue
+    lassign [dict get $figures $key] value band clock
+    puts [format "%s = %.2f" $name [expr {$value * 1e12}]]
+    puts [format "%s_band = %d" [string range $name 0 end-3] $band]
+    puts [format "%s_clock_ghz = %.1f" [string range $name 0 end-3] [expr {$clock / 1e9}]]
+}
+if {[dict get $figures overlap] ne ""} {
+    lassign [dict get $figures overlap] value faster slower clock
+    puts "band overlap between [format %.4f [dict get $figures inner_low]] and [format %.4f [dict get $figures inner_high]] V, least for bands $faster and $slower at [format %.1f [expr {$clock / 1e9}]] GHz"
+    puts [format "band_overlap_ps = %.2f" [expr {$value * 1e12}]]
+}
+dict for {band by_clock} [dict get $figures gains] {
+    dict for {clock gain} $by_clock {
+        puts [format "line_gain_band%d_%s_ns_per_v = %.4f" $band [format %.0f [expr {$clock / 1e6}]] [expr {$gain * 1e9}]]
+    }
+}
+foreach comparator {above below} {
+    puts [format "comparator_%s_offset_3sigma_mv = %.3f" $comparator [expr {$offset_spread($comparator) * 1e3}]]
+}
+dict for {point duty} $duties {
+    lassign $point clock code
+    puts [format "duty_%s_code%d_pct = %.2f" [format %.0f [expr {$clock / 1e6}]] $code $duty]
+}
+if {[dict size $duties] == 4} {
+    puts [format "duty_min_pct = %.2f" [tcl::mathfunc::min {*}[dict values $duties]]]
+    puts [format "duty_max_pct = %.2f" [tcl::mathfunc::max {*}[dict values $duties]]]
+}
+dict for {clock edges} $supply_edges {
+    dict for {edge sides} $edges {
+        if {[dict size $sides] < 2} continue
+        puts [format "supply_%s_%s_ps_per_mv = %.4f" $edge [format %.0f [expr {$clock / 1e6}]] \
+            [expr {[blocks::supply_slope $sides 0.01] * 1e9}]]
+    }
+}
+puts [format "bias_startup_ns = %.2f" [expr {$startup * 1e9}]]
+puts [format "standby_leakage_na = %.4f" [expr {$leakage * 1e9}]]
+puts [format "preset_time_constant_ns = %.3f" [expr {$preset_tau * 1e9}]]
+puts [format "pfd_reset_delay_ps = %.2f" [expr {$reset_delay * 1e12}]]
+puts [format "pfd_release_delay_ps = %.2f" [expr {$release_delay * 1e12}]]
+puts [format "select_shift_to_delayed_ps = %.3f" [expr {[dict get $shifts rise] * 1e12}]]
+puts [format "select_shift_to_clock_ps = %.3f" [expr {[dict get $shifts fall] * 1e12}]]
+foreach line $noise_lines {puts $line}
+
+# The model's figures. Random jitter is an estimate from the noise parameters, given where they were made.
+if {[llength $model_messages] > 0} {
+    puts "the model's messages:"
+    foreach line $model_messages {puts "  $line"}
+}
+if {[dict size $model_figures] > 0} {
+    puts "model figures, from the phase-domain model on this run's table ([format %.1f $model_seconds] s):"
+    dict for {name value} $model_figures {
+        if {[string match random_jitter* $name] && !$noise_made} continue
+        puts "$name = $value"
+    }
+    if {$noise_made} {puts "random_jitter_ps is an estimate from charge-kick sensitivities and .noise device sources, not a noise simulation"}
+}
+puts "blocks bench took [expr {[clock seconds] - $started}] s"
+set parts [dict create]
+dict for {name seconds} $runs::cpu {
+    if {$seconds eq ""} continue
+    regsub {^(seed|line|corner|pump)\S*$} $name {\1} part
+    dict set parts $part [expr {([dict exists $parts $part] ? [dict get $parts $part] : 0) + $seconds}]
+}
+if {[info exists noise_cpu]} {dict set parts noise $noise_cpu}
+dict set parts model $model_cpu
+puts "CPU seconds by part: [join [lmap {part seconds} $parts {format "%s %.1f" $part $seconds}] {, }]"
+puts "CPU seconds by run: [join [lmap {name seconds} $runs::cpu {
+    expr {$seconds eq "" ? "$name not read" : [format "%s %.1f" $name $seconds]}
+}] {, }]"
+# The bench ends normally, since signoff reads no figure at all from a bench that exits with an error. The
+# rows of the figures not made fail as not measured.
+if {[llength $runs::replaced] > 0} {
+    puts "runs that failed and ran again as their fallback decks:"
+    foreach problem $runs::replaced {puts "  $problem"}
+}
+if {[llength $runs::unmade] > 0} {
+    puts "figures not made:"
+    foreach problem $runs::unmade {puts "  $problem"}
+}

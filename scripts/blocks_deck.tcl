@@ -70,12 +70,12 @@ proc blocks::instance {netlist block {others {}}} {
     if {[dict exists $others $block]} {set names [dict merge $names [dict get $others $block]]}
     set nets {}
     foreach port [ports $netlist $block] {
-        if {$port eq "vdd"} {
+        if {[dict exists $names $port]} {
+            lappend nets [dict get $names $port]
+        } elseif {$port eq "vdd"} {
             lappend nets vdd_dll
         } elseif {$port eq "vss"} {
             lappend nets 0
-        } elseif {[dict exists $names $port]} {
-            lappend nets [dict get $names $port]
         } elseif {$port in $top_nets} {
             lappend nets $port
         } else {
@@ -111,7 +111,13 @@ proc blocks::timing_deck {header netlist setup} {
     append text ".param period=[lindex $runs 0 1] high_extra=[lindex $runs 0 2]\n"
     append text [clock_parts]
     append text "Vdll vdd_dll 0 {vdd}\n"
-    append text [top $netlist {bias divider selector pfd pump vcdl buffer}]
+    # The strobe comes from a copy of the bench clock delayed by strobe_delay, through a bench buffer, in
+    # place of line and buffer, which held a third of the deck's devices and took two thirds of its time. Its
+    # figures moved by 0.32 ps at most (the clock's high time, from the line's load on clk gone) and the
+    # select slack by 0.03 ps at tt. The line's first two stages alone as the load on clk moved them more.
+    append text [top $netlist {bias divider selector pfd pump}]
+    append text "Vstrobe_source strobe_source 0 pulse(0 {vdd} $strobe_delay 20p 20p {period/2-20p} {period})\n"
+    append text "Xstrobe_buffer strobe_source strobe vdd_bench 0 bench_buffer\nCwire_strobe strobe 0 {cwire}\n"
     append text "Cstrobe strobe 0 10f\n"
     append text [clock_pin]
     append text [synchronisers {early above below}]
@@ -120,10 +126,7 @@ proc blocks::timing_deck {header netlist setup} {
         append text [deck::logic_level $name [expr {$level & 1}]]
     }
     append text [select_logic $select_delay]
-    # At DC the strobe buffer's duty corrector holds strobe off its rails (0.17 V at tt), where ngspice finds no
-    # operating point for the selector's strobe input and sampler. line and strobe start low, as they are
-    # while clk is low.
-    append text ".ic v(vctl)=$vctl v(line)=0 v(strobe)=0\n"
+    append text ".ic v(vctl)=$vctl\n"
     append text ".option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     set first 1
@@ -134,6 +137,7 @@ proc blocks::timing_deck {header netlist setup} {
         append text "tran $step $stop 0 $step\n"
         append text "wrdata $name.txt v(clk) v(clk4) v(sel) v(clkd) v(xselector.clk_mux) v(xselector.clkd_mux)\n"
         append text "+ v(xselector.select) v(xselector.select_bar) v(xselector.mux_clk_stack) v(xselector.mux_clkd_stack)\n"
+        append text "+ v(ref) v(up) v(dn) v(reset) v(xpfd.released)\n"
     }
     append text "quit\n.endc\n.end\n"
     return $text
@@ -213,7 +217,126 @@ proc blocks::pump_deck {header netlist setup} {
             }
         }
     }
+    if {[dict exists $setup standby] && [dict get $setup standby]} {append text [standby_steps $vdd $voltages]}
     append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Bias and pump at DC in one sweep of vctl: a copy of bias and pump for every band, trim and switch state, each
+# pump with vctl from the swept source through a source of its own whose current is read. The settled copy
+# of a band and trim has both currents in the dump, so its servo settles, and the copies with up on and with
+# dn on take its pgate through an ideal copy and 1 ohm. Every pump has a bias of its own, since 49 pumps on
+# one bias moved vhigh by 28 mV. With standby set,
+# a copy in standby and two with the preset closed, vctl held 10 mV either side of vfast, follow. The deck
+# prints the lines of the pump deck. With stepping "source", ngspice goes to source stepping alone when
+# Newton fails. At tt the operating point took 6 s so, against 90 s with gmin stepping first, but at ff
+# source stepping found none, and the deck then prints "no operating point" and stops.
+proc blocks::pump_copies_deck {header netlist setup} {
+    dict with setup {}
+    set standby [expr {[dict exists $setup standby] && [dict get $setup standby]}]
+    set text "* ratstrobe blocks bench, bias and pump at DC\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    append text [deck::bench_cells]
+    append text [deck::logic_level bias_enable 1]
+    foreach {state levels} {settled {0 1 0 1} up {1 0 0 1} down {0 1 1 0}} {
+        foreach name {up upb dn dnb} level $levels {append text [driven_level ${name}_$state $level]}
+    }
+    foreach name {band1 band0 trim1 trim0 search preset pump_enable} {
+        foreach level {0 1} {append text [deck::logic_level ${name}_$level $level]}
+    }
+    append text "Vsweep vsweep 0 [lindex $voltages 0]\n"
+    set bias_outputs [lmap port [ports $netlist bias] {expr {$port in {vdd vss enable} ? [continue] : $port}}]
+    set copies {}
+    foreach band {0 1 2 3} {
+        foreach trim {0 1 2 3} {
+            foreach state {settled up down} {lappend copies [list ${state}_${band}_$trim $state $band $trim 1 0]}
+        }
+    }
+    if {$standby} {
+        lappend copies {standby settled 0 1 0 0} {preset_low settled 0 1 0 1} {preset_high settled 0 1 0 1}
+    }
+    foreach copy $copies {
+        lassign $copy name state band trim enable preset
+        # The first copy takes the bias's own nets, whose levels the deck prints.
+        set suffix [expr {$name eq "settled_0_0" ? "" : "_$name"}]
+        set outputs [concat {*}[lmap port $bias_outputs {list $port $port$suffix}]]
+        append text [regsub {^X(\S+)} [lindex [instance $netlist bias [dict create bias $outputs]] 0] "X\\1$suffix"]\n
+        set pins [dict merge $outputs [dict create up up_$state upb upb_$state dn dn_$state dnb dnb_$state \
+            enable pump_enable_$enable preset preset_$preset search search_0 band1 band1_[expr {$band >> 1 & 1}] \
+            band0 band0_[expr {$band & 1}] trim1 trim1_[expr {$trim >> 1 & 1}] trim0 trim0_[expr {$trim & 1}] \
+            vctl vctl_$name above above_$name below below_$name]]
+        append text [regsub {^X(\S+)} [lindex [instance $netlist pump [dict create pump $pins]] 0] "X\\1_$name"]\n
+        if {[string match preset_* $name]} {
+            append text "Bhold_$name hold_$name 0 V=v(vfast)[expr {$name eq "preset_low" ? "-" : "+"}]0.01\n"
+            append text "Vhold_$name vctl_$name hold_$name 0\n"
+        } else {
+            append text "Vhold_$name vctl_$name vsweep 0\n"
+        }
+        if {$state ne "settled"} {
+            append text "Epgate_$name pgate_hold_$name 0 xpump_settled_${band}_$trim.pgate 0 1\n"
+            append text "Rpgate_$name pgate_hold_$name xpump_$name.pgate 1\n"
+        }
+    }
+    append text ".option rshunt=1e9 klu[expr {$stepping eq "source" ? " gminsteps=0" : ""}]\n"
+    set spacing [expr {([lindex $voltages end] - [lindex $voltages 0]) / ([llength $voltages] - 1)}]
+    append text ".control\nop\nlet solved = 0\nif length(v(vsweep)) > 0\n  let solved = 1\nend\n"
+    append text "if solved = 0\n  echo no operating point\n  quit\nend\n"
+    append text "dc Vsweep [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]\n"
+    foreach name {vhigh vhigh_in vlow_in vlow vfast nbias} {
+        append text "let value = v($name)\[0\]\necho bias $name \$&value\n"
+    }
+    foreach band {0 1 2 3} {
+        foreach trim {0 1 2 3} {
+            set index 0
+            foreach voltage $voltages {
+                set at [expr {5 * $index}]
+                set copy ${band}_$trim
+                append text "let value = v(vsweep)\[$at\]\nlet value_current = i(vhold_settled_$copy)\[$at\]\n"
+                append text "let value_offset = v(xpump_settled_$copy.dump)\[$at\]-v(vsweep)\[$at\]\n"
+                append text "let value_gate = v(xpump_settled_$copy.pgate)\[$at\]\n"
+                append text "echo settled $band $trim \$&value \$&value_current \$&value_offset \$&value_gate\n"
+                foreach state {up down} {
+                    append text "let value_current = i(vhold_${state}_$copy)\[$at\]\necho $state $band $trim \$&value \$&value_current\n"
+                }
+                incr index
+            }
+        }
+    }
+    if {$standby} {
+        set index 0
+        foreach voltage $voltages {
+            set at [expr {5 * $index}]
+            append text "let value = v(vsweep)\[$at\]\nlet value_current = i(vhold_standby)\[$at\]\necho standby \$&value \$&value_current\n"
+            incr index
+        }
+        foreach name {preset_low preset_high} {
+            append text "let value = v(vctl_$name)\[0\]\nlet value_current = i(vhold_$name)\[0\]\necho preset \$&value \$&value_current\n"
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Steps after the pump deck's sweeps: the pump in standby with its switches open, the current into the held
+# vctl at each control point from a sweep as the pump deck's, then with the preset closed the current with
+# vctl held 10 mV either side of vfast, whose slope gives the preset's time constant.
+proc blocks::standby_steps {vdd voltages} {
+    set text "alter Rpgate=1e15\nalter Vpump_enable dc=0\n"
+    append text "alter Vband1 dc=0\nalter Vband0 dc=0\nalter Vtrim1 dc=0\nalter Vtrim0 dc=$vdd\n"
+    set spacing [expr {([lindex $voltages end] - [lindex $voltages 0]) / ([llength $voltages] - 1)}]
+    append text "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]\n"
+    set index 0
+    foreach voltage $voltages {
+        set at [expr {5 * $index}]
+        append text "let value = v(vctl)\[$at\]\nlet value_current = i(vhold)\[$at\]\necho standby \$&value \$&value_current\n"
+        incr index
+    }
+    append text "alter Vpreset dc=$vdd\n"
+    foreach side {-1 1} {
+        append text "let value = v(vfast) + [expr {$side * 0.01}]\nalter Vhold dc=\$&value\nop\n"
+        append text "let value = v(vctl)\nlet value_current = i(vhold)\necho preset \$&value \$&value_current\n"
+    }
     return $text
 }
 
@@ -265,6 +388,253 @@ proc blocks::divider_deck {header netlist setup} {
         set first 0
         append text "tran $step $stop 0 $step\nwrdata $name.txt v(clk) v(clk4)\n"
     }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# The devices of a block that one of its ports drives, and those the first ones drive, as a subcircuit
+# with the block's supplies and that port. It stands for the block's input where the block itself would
+# cost more than the bench it loads. Subcircuits inside the block are opened, their devices named by
+# instance.
+proc blocks::input_load {netlist block port name} {
+    set handle [open $netlist]
+    set text [string map {"\n+" " "} [read $handle]]
+    close $handle
+    set bodies [dict create]
+    set inside ""
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [regsub {\s\$\s.*$} $line {}]]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set inside [string tolower [lindex $words 1]]
+            dict set bodies $inside [dict create ports [lsearch -all -inline -not -glob [lrange $words 2 end] *=*] lines {}]
+        } elseif {[string equal -nocase [lindex $words 0] .ends]} {
+            set inside ""
+        } elseif {$inside ne "" && [llength $words] > 0} {
+            dict with bodies $inside {lappend lines $words}
+        }
+    }
+    set block [string tolower $block]
+    if {![dict exists $bodies $block]} {error "$netlist has no subcircuit $block"}
+    set supplies [lrange [dict get $bodies $block ports] 0 1]
+    lassign [flatten $bodies $block {} ""] devices capacitors
+    set driven {}
+    set kept {}
+    foreach level {1 2} {
+        set gates [expr {$level == 1 ? [list $port] : $driven}]
+        foreach device $devices {
+            if {[lindex $device 2] in $gates && $device ni $kept} {
+                lappend kept $device
+                if {[lindex $device 1] ni [concat $supplies $port]} {lappend driven [lindex $device 1]}
+            }
+        }
+    }
+    if {[llength $kept] == 0} {error "no device of $block has its gate on $port"}
+    set nets [lsort -unique [concat {*}[lmap device $kept {lrange $device 1 4}]]]
+    set body [join [lmap device $kept {join $device}] \n]
+    foreach capacitor $capacitors {
+        if {[lindex $capacitor 1] in $nets && [lindex $capacitor 1] ni [concat $supplies $port]} {
+            append body \n[join $capacitor]
+        }
+    }
+    return ".subckt $name [join $supplies] $port\n$body\n.ends $name\n"
+}
+
+# The transistors and capacitors of a subcircuit with every instance inside it opened, as lists of words.
+# nets maps the subcircuit's ports to the nets they take, and prefix names its own devices and nodes.
+proc blocks::flatten {bodies subckt nets prefix} {
+    set devices {}
+    set capacitors {}
+    set ports [dict get $bodies $subckt ports]
+    foreach words [dict get $bodies $subckt lines] {
+        set kind [string toupper [string index [lindex $words 0] 0]]
+        set count [dict get {N 4 C 2 X 0} [expr {$kind in {N C X} ? $kind : "X"}]]
+        if {$kind ni {N C X}} continue
+        if {$kind eq "X"} {
+            set inner [string tolower [lindex [lsearch -all -inline -not -glob $words *=*] end]]
+            if {![dict exists $bodies $inner]} continue
+            set inner_nets {}
+            foreach inner_port [dict get $bodies $inner ports] node [lrange $words 1 end-1] {
+                if {$inner_port eq ""} break
+                dict set inner_nets $inner_port [map_node $node $nets $prefix]
+            }
+            lassign [flatten $bodies $inner $inner_nets $prefix[string tolower [lindex $words 0]]_] inner_devices inner_capacitors
+            lappend devices {*}$inner_devices
+            lappend capacitors {*}$inner_capacitors
+            continue
+        }
+        set device [lindex $words 0]
+        set mapped [list [string index $device 0]$prefix[string range $device 1 end]]
+        foreach node [lrange $words 1 $count] {lappend mapped [map_node $node $nets $prefix]}
+        lappend mapped {*}[lrange $words [expr {$count + 1}] end]
+        if {$kind eq "N"} {lappend devices $mapped} else {lappend capacitors $mapped}
+    }
+    return [list $devices $capacitors]
+}
+
+proc blocks::map_node {node nets prefix} {
+    if {[dict exists $nets $node]} {return [dict get $nets $node]}
+    if {$prefix eq ""} {return $node}
+    return $prefix$node
+}
+
+# One copy of the strobe path, the line and the buffer, as the loop joins them: its own bench clock, vctl,
+# band levels and supply, and the strobe loaded by the selector's strobe input and 10 fF. Every net of the
+# copy ends in its name. A port that the bias drives joins the deck's one bias.
+proc blocks::line_path {netlist name supply vctl band} {
+    set clock [regexp -all -inline -line {^(?:Vclock|Rclock|Xclock|Cclk) .*$} [deck::bench_parts]]
+    if {[llength $clock] != 4} {error "the bench clock is no longer a source, a resistor, a buffer and a load"}
+    set text [string map [list clock_source clock_source_$name clock_pad clock_pad_$name " clk " " clk_$name "] \
+        [join [lmap line $clock {regsub {^(\S+)} $line "\\1_$name"}] \n]]\n
+    set joined [dict create \
+        vcdl [dict create vdd $supply in clk_$name vctl vctl_$name band1 band1_$name band0 band0_$name out line_$name] \
+        buffer [dict create vdd $supply in line_$name out strobe_$name]]
+    foreach block {vcdl buffer} {
+        append text [regsub {^X(\S+)} [lindex [instance $netlist $block $joined] 0] "X\\1_$name"]\n
+    }
+    append text "Cline_$name line_$name 0 {cwire}\n"
+    append text "Xstrobe_input_$name vdd_dll 0 strobe_$name selector_strobe_input\nCstrobe_$name strobe_$name 0 10f\n"
+    append text "Vctl_$name vctl_$name 0 $vctl\n"
+    foreach {bit level} [list band1 [expr {$band >> 1 & 1}] band0 [expr {$band & 1}]] {
+        append text [deck::logic_level ${bit}_$name $level]
+    }
+    return $text
+}
+
+# Copies of the strobe path at one clock, one a point, each {name vctl band supply}, all in one transient
+# from the operating point. Each copy has its own clock and its own supply source, so that a supply can move
+# with the bias and vctl held. The bench runs one copy a deck, since sixteen copies in one deck took about
+# twice as long a copy, every copy's edges setting the step and the Newton iterations of all. A bias net that the line or the buffer takes is held by a source at its level
+# in bias_levels, the bias's operating point, since the bias in each deck cost a quarter of a one-copy run
+# and moved no delay by 0.1 ps.
+proc blocks::line_deck {header netlist setup} {
+    dict with setup {}
+    set text "* ratstrobe blocks bench, line and buffer at [format %.4g [expr {1e-9 / $period}]] GHz\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text ".param period=$period\n"
+    append text [deck::bench_cells]
+    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    set taken [concat [ports $netlist vcdl] [ports $netlist buffer]]
+    foreach port [ports $netlist bias] {
+        if {$port ni $taken || $port in {vdd vss}} continue
+        if {![dict exists $bias_levels $port]} {error "the line or the buffer takes $port, whose level the bias did not give"}
+        append text "V$port $port 0 [dict get $bias_levels $port]\nCwire_$port $port 0 {cwire}\n"
+    }
+    append text [input_load $netlist selector strobe selector_strobe_input]
+    set vectors {}
+    foreach point $points {
+        lassign $point name vctl band supply
+        if {$supply == $vdd} {
+            set net vdd_dll
+        } else {
+            set net vdd_$name
+            append text "V$net $net 0 $supply\n"
+        }
+        append text [line_path $netlist $name $net $vctl $band]
+        lappend vectors v(clk_$name) v(strobe_$name)
+    }
+    # KLU took 14 % less time than Sparse on one copy.
+    set source [expr {[dict exists $setup stepping] && [dict get $setup stepping] eq "source"}]
+    append text ".option rshunt=1e9 klu[expr {$source ? " gminsteps=0" : ""}]\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step [format %.6g $stop] 0 $step\n"
+    append text "wrdata line.txt [join $vectors]\n"
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+
+# One seed of the bias and pump with offsets: the switches held as the PFD holds them in reset, vctl swept
+# across vlow and on across vhigh with pgate free, which gives each comparator's trip and the servo's settled
+# pgate at the bottom and the top control point, the middles of the two windows. One sweep carries both
+# windows, joined by steps of at most 20 mV, since each sweep starts with gmin stepping (about 0.8 s at tt).
+# At each middle pgate is then held at its settled value through 1 ohm and the current into the held vctl
+# read with up on and with dn on. The deck prints "seed TAG POINT CURRENT", TAG settled, up or down, POINT 0
+# at the bottom and 1 at the top, and writes the sweep to sweep.txt.
+proc blocks::seed_deck {header netlist setup} {
+    dict with setup {}
+    set text "* ratstrobe blocks bench, bias and pump with offsets, seed $seed\n.option seed=$seed\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    append text [deck::bench_cells]
+    append text [top $netlist {bias pump}]
+    append text [synchronisers {above below}]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
+    foreach {name level} [list bias_enable 1 pump_enable 1 preset 0 search 0 band1 [expr {$band >> 1 & 1}] \
+        band0 [expr {$band & 1}] trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]] {
+        append text [deck::logic_level $name $level]
+    }
+    set values [sweep_values [dict get $windows below] [dict get $windows above] 0.02]
+    set middles {}
+    foreach name {below above} {
+        lassign [dict get $windows $name] first last step
+        set middle [format %.6g [expr {$first + round(($last - $first) / $step / 2) * $step}]]
+        set at [lsearch -exact -real $values $middle]
+        if {$at < 0} {error "the sweep holds no point at the middle of the $name window"}
+        lappend middles $at
+    }
+    set corners {}
+    foreach value $values index [lsearch -all $values *] {lappend corners $index $value}
+    append text "Vsweep sweep 0 0\nBramp ramp 0 V=pwl(v(sweep), [join $corners {, }])\nVhold vctl ramp 0\n"
+    append text "Vpgate pgate_hold 0 0\nRpgate pgate_hold xpump.pgate 1e15\n"
+    append text ".option rshunt=1e9\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "dc Vsweep 0 [expr {[llength $values] - 1}] 1\nwrdata sweep.txt v(vctl) v(below) v(vlow) v(above) v(vhigh)\n"
+    # Every value of the sweep is read before the operating points, which make a plot of their own.
+    foreach middle $middles point {0 1} {
+        append text "let value_current = i(vhold)\[$middle\]\nlet gate$point = v(xpump.pgate)\[$middle\]\n"
+        append text "echo seed settled $point \$&value_current\nset gate$point = \$&gate$point\n"
+    }
+    # With stepping "source" the operating points with pgate held go to source stepping alone when Newton
+    # fails. The bench runs this deck where one of those points finds no solution with gmin stepping first,
+    # as seed 18 at ff did with up on at the bottom point.
+    if {[dict exists $setup stepping] && [dict get $setup stepping] eq "source"} {append text "option gminsteps=0\n"}
+    foreach middle $middles point {0 1} {
+        append text "alter Vsweep dc=$middle\nalter Vpgate dc=\$gate$point\nalter Rpgate=1\n"
+        foreach {tag on off} {up Vup_source Vupb_source down Vdn_source Vdnb_source} {
+            append text "alter $on dc=$vdd\nalter $off dc=0\nop\nlet value = i(vhold)\necho seed $tag $point \$&value\n"
+            append text "alter $on dc=0\nalter $off dc=$vdd\n"
+        }
+        append text "alter Rpgate=1e15\n"
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# The points of one sweep through two windows, each {first last step}, joined by steps of at most a given size.
+proc blocks::sweep_values {low high largest} {
+    lassign $low first last step
+    lassign $high high_first high_last high_step
+    if {$high_first <= $last} {error "the windows overlap"}
+    set values {}
+    set count [expr {int(round(($last - $first) / $step))}]
+    for {set k 0} {$k <= $count} {incr k} {lappend values [format %.6g [expr {$first + $k * $step}]]}
+    set gaps [expr {int(ceil(($high_first - $last) / $largest - 1e-9))}]
+    for {set k 1} {$k < $gaps} {incr k} {lappend values [format %.6g [expr {$last + $k * ($high_first - $last) / $gaps}]]}
+    set count [expr {int(round(($high_last - $high_first) / $high_step))}]
+    for {set k 0} {$k <= $count} {incr k} {lappend values [format %.6g [expr {$high_first + $k * $high_step}]]}
+    return $values
+}
+
+# The bias from enable, loaded by the pump in standby, and a copy of nbias as the line takes it (2 fins,
+# 60 nm) into a held drain, whose current is recorded.
+proc blocks::startup_deck {header netlist setup} {
+    dict with setup {}
+    set text "* ratstrobe blocks bench, bias start-up\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    append text [deck::bench_cells]
+    append text [top $netlist {bias pump}]
+    append text [synchronisers {above below}]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
+    append text [deck::logic_step bias_enable 0 1 $enable]
+    foreach {name level} {pump_enable 0 preset 0 search 0 band1 0 band0 0 trim1 0 trim0 1} {
+        append text [deck::logic_level $name $level]
+    }
+    append text "Vhold vctl 0 $vctl\n"
+    append text "Vprobe probe 0 {vdd/2}\nNprobe probe nbias 0 0 nmos_rvt nfin=2 l=60n\n"
+    append text ".option rshunt=1e9\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step $stop 0 $largest\nwrdata startup.txt v(bias_enable) i(vprobe)\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }

@@ -274,3 +274,448 @@ proc blocks::thresholds_table {bias} {
     return [json::write object vhigh [dict get $bias vhigh] vlow [dict get $bias vlow] \
         vhigh_in [dict get $bias vhigh_in] vlow_in [dict get $bias vlow_in]]
 }
+
+# Delay of a line copy run from its operating point: strobe rises paired with clock rises by count from the
+# first clock rise on, read at clock rise number last (counted from 0), after the line has left its DC
+# state. The rise before it must give the same delay within tolerance. The result is {delay reason}, delay
+# null where that strobe rise is missing, where either delay is 1.5 periods or more, or where they differ.
+proc blocks::line_delay {clock_rises strobe_rises period tolerance last} {
+    if {$last < 1} {error "a line delay is read at the second clock rise or later"}
+    if {[llength $clock_rises] < $last + 1} {error "the clock rises [llength $clock_rises] times, not [expr {$last + 1}]"}
+    set first [lindex $clock_rises 0]
+    set strobes [lmap rise $strobe_rises {expr {$rise > $first ? $rise : [continue]}}]
+    if {[llength $strobes] < $last + 1} {return [list null "no edge"]}
+    set early [expr {[lindex $strobes $last-1] - [lindex $clock_rises $last-1]}]
+    set late [expr {[lindex $strobes $last] - [lindex $clock_rises $last]}]
+    if {max($early, $late) >= 1.5 * $period || min($early, $late) <= 0} {return [list null "beyond 1.5 periods"]}
+    if {abs($early - $late) > $tolerance} {return [list null unsteady]}
+    return [list $late ""]
+}
+
+# Straight-line value of a table at x, null outside its valid points. Points with a null value count only
+# up to the first one, seen from the start of the lists.
+proc blocks::table_at {xs ys x} {
+    set points {}
+    foreach x0 $xs y0 $ys {
+        if {$y0 eq "null"} break
+        lappend points $x0 $y0
+    }
+    foreach {x0 y0} [lrange $points 0 end-2] {x1 y1} [lrange $points 2 end] {
+        if {($x - $x0) * ($x - $x1) <= 0} {
+            if {$x1 == $x0} {return $y0}
+            return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
+        }
+    }
+    return null
+}
+
+# A band's sweep at one clock, as vctl rising and delay, turned to run from the fast end (vhigh) down.
+proc blocks::from_fast_end {sweep} {
+    lassign $sweep vctls delays
+    return [list [lreverse $vctls] [lreverse $delays]]
+}
+
+# vctl at which a band's line gives a delay, or null where its valid points do not reach it. The delay must
+# fall as vctl rises.
+proc blocks::holds {sweep target} {
+    lassign [from_fast_end $sweep] vctls delays
+    set valid {}
+    foreach vctl $vctls delay $delays {
+        if {$delay eq "null"} break
+        if {[llength $valid] > 0 && $delay <= [lindex $valid end]} {
+            error "the line's delay does not rise as vctl falls ([format %.1f [expr {$delay * 1e12}]] ps at $vctl V)"
+        }
+        lappend valid $delay
+    }
+    if {[llength $valid] < 2} {return null}
+    return [table_at [lrange $delays 0 [llength $valid]-1] [lrange $vctls 0 [llength $valid]-1] $target]
+}
+
+# Span, band overlap, the clocks each band serves and the line gain. sweeps maps a clock in Hz to a dict of
+# band to {vctls delays}, vctl rising. A band serves a clock when it holds both the code-0 and the code-63
+# target, T and T + 63/64 TD. The span's ends are the shortest and the longest delays of the bands at the
+# clocks they serve. The overlap of two adjacent bands is the slower end of the faster band less the faster
+# end of the slower one, each band at the clock it serves, with vctl at the acceptance thresholds moved
+# inward by the comparators' offsets. offsets holds above and below, both inward and positive. A figure that
+# cannot be made is empty, with the reason under problems.
+proc blocks::line_figures {sweeps td thresholds offsets} {
+    set inner_high [expr {[dict get $thresholds vhigh_in] - [dict get $offsets above]}]
+    set inner_low [expr {[dict get $thresholds vlow_in] + [dict get $offsets below]}]
+    if {$inner_low >= $inner_high} {error "the acceptance thresholds less the offsets leave no range"}
+    set served {}
+    set shortest {}
+    set longest {}
+    set overlaps {}
+    set gains {}
+    dict for {clock bands} $sweeps {
+        set period [expr {1.0 / $clock}]
+        set bands_sorted [lsort -integer [dict keys $bands]]
+        set serving {}
+        foreach band $bands_sorted {
+            set sweep [dict get $bands $band]
+            lassign [from_fast_end $sweep] vctls delays
+            set valid [lmap delay $delays {expr {$delay eq "null" ? [break] : $delay}}]
+            if {[llength $valid] >= 2} {
+                set count [llength $valid]
+                dict set gains $band $clock [expr {([lindex $valid end] - [lindex $valid 0]) / ([lindex $vctls 0] - [lindex $vctls $count-1])}]
+            }
+            if {[holds $sweep $period] ne "null" && [holds $sweep [expr {$period + 63 / 64.0 * $td}]] ne "null"} {
+                lappend served [list $band $clock]
+                lappend serving $band
+                lappend shortest [list [lindex $valid 0] $band $clock]
+                lappend longest [list [lindex $valid end] $band $clock]
+            }
+        }
+        foreach faster [lrange $bands_sorted 0 end-1] slower [lrange $bands_sorted 1 end] {
+            if {$faster ni $serving || $slower ni $serving} continue
+            set slow_end [table_at {*}[from_fast_end [dict get $bands $faster]] $inner_low]
+            set fast_end [table_at {*}[from_fast_end [dict get $bands $slower]] $inner_high]
+            if {$slow_end ne "null" && $fast_end ne "null"} {
+                lappend overlaps [list [expr {$slow_end - $fast_end}] $faster $slower $clock]
+            }
+        }
+    }
+    set problems {}
+    if {[llength $served] == 0} {lappend problems "span: no band serves any clock"}
+    foreach clock [dict keys $sweeps] {
+        if {$clock ni [lmap pair $served {lindex $pair 1}]} {lappend problems "no band serves [format %.1f [expr {$clock / 1e9}]] GHz"}
+    }
+    set pairs [lsort -unique [lmap overlap $overlaps {lrange $overlap 1 2}]]
+    set bands_all [lsort -unique -integer [concat {*}[lmap {clock bands} $sweeps {dict keys $bands}]]]
+    set overlap [lindex [lsort -real -index 0 $overlaps] 0]
+    foreach faster [lrange $bands_all 0 end-1] slower [lrange $bands_all 1 end] {
+        if {[list $faster $slower] ni $pairs} {
+            lappend problems "band overlap: bands $faster and $slower serve no clock together where both pass the acceptance thresholds"
+            set overlap ""
+        }
+    }
+    return [dict create served $served gains $gains problems $problems \
+        span_min [lindex [lsort -real -index 0 $shortest] 0] \
+        span_max [lindex [lsort -real -index 0 -decreasing $longest] 0] \
+        overlap $overlap inner_high $inner_high inner_low $inner_low]
+}
+
+# Lock point of a code at a clock: the fastest band that serves the clock with both ends of the code range
+# inside the acceptance thresholds, as calibration picks it, else the fastest that serves it at all. The
+# result is {band vctl}.
+proc blocks::lock_point {sweeps served clock code td thresholds} {
+    set bands [lsort -integer [lmap pair $served {expr {[lindex $pair 1] == $clock ? [lindex $pair 0] : [continue]}}]]
+    if {[llength $bands] == 0} {error "no band serves [format %.1f [expr {$clock / 1e9}]] GHz"}
+    set period [expr {1.0 / $clock}]
+    set chosen [lindex $bands 0]
+    foreach band $bands {
+        set sweep [dict get $sweeps $clock $band]
+        set ends [list [holds $sweep $period] [holds $sweep [expr {$period + 63 / 64.0 * $td}]]]
+        if {"null" ni $ends && [tcl::mathfunc::max {*}$ends] <= [dict get $thresholds vhigh_in]
+            && [tcl::mathfunc::min {*}$ends] >= [dict get $thresholds vlow_in]} {
+            set chosen $band
+            break
+        }
+    }
+    return [list $chosen [holds [dict get $sweeps $clock $chosen] [expr {$period + $code / 64.0 * $td}]]]
+}
+
+# Middles of the gaps where a band stops passing: points holds {level results} from the fast end, results
+# the {delay reason} of each band. For each band, the gap after its last level that passes, counted from the
+# fast end, when another level follows. The result is a list of {middle bands}, from the fast end, each
+# middle once with the bands whose gap it is.
+proc blocks::fill_levels {points} {
+    set count [llength [lindex $points 0 1]]
+    set fills [dict create]
+    for {set band 0} {$band < $count} {incr band} {
+        set last -1
+        foreach point $points {
+            if {[lindex $point 1 $band 0] eq "null"} break
+            incr last
+        }
+        if {$last >= 0 && $last < [llength $points] - 1} {
+            dict lappend fills [format %.6g [expr {([lindex $points $last 0] + [lindex $points $last+1 0]) / 2.0}]] $band
+        }
+    }
+    return [lsort -real -decreasing -index 0 [lmap {middle bands} $fills {list $middle $bands}]]
+}
+
+# The result of a band at a level that was not run for it: the straight line between the two levels around
+# it where the band passes both, counted from the fast end up to its first null, and null beyond that.
+# points holds {level results} from the fast end.
+proc blocks::between {points band level} {
+    set passed {}
+    foreach point $points {
+        if {[lindex $point 1 $band 0] eq "null"} break
+        lappend passed [lindex $point 0] [lindex $point 1 $band 0]
+    }
+    set value [table_at [lmap {x y} $passed {set x}] [lmap {x y} $passed {set y}] $level]
+    return [list $value [expr {$value eq "null" ? "past the band's last level that passes" : "between levels"}]]
+}
+
+# A decimal number, which nan and inf are not
+proc blocks::number {text} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+# Lines of the pump deck in standby: "standby VCTL CURRENT" at every control point and "preset VCTL CURRENT"
+# on either side of vfast.
+proc blocks::standby_results {log voltages} {
+    set results [dict create standby {} preset {}]
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set tag [lindex $words 0]
+        if {$tag ni {standby preset}} continue
+        if {[llength $words] != 3 || ![number [lindex $words 1]] || ![number [lindex $words 2]]} {
+            error "unparsed line '$line'"
+        }
+        lassign $words - key value
+        if {$tag eq "standby"} {
+            set at [lsearch -exact [lmap voltage $voltages {expr {abs($voltage - $key) < 1e-6}}] 1]
+            if {$at < 0} {error "line '$line' is at no control point"}
+            set key [lindex $voltages $at]
+        }
+        if {[dict exists $results $tag $key]} {error "$tag $key given twice"}
+        dict set results $tag $key $value
+    }
+    if {[dict size [dict get $results standby]] != [llength $voltages]} {
+        error "[dict size [dict get $results standby]] standby points, not [llength $voltages]"
+    }
+    if {[dict size [dict get $results preset]] != 2} {error "[dict size [dict get $results preset]] preset points, not 2"}
+    return $results
+}
+
+# Current out of vctl in standby: the current into the held vctl at the point where it is largest, less
+# what the bench's shunt of vctl draws.
+proc blocks::standby_leakage {points shunt} {
+    set worst ""
+    dict for {vctl current} $points {
+        set leakage [expr {-$current - $vctl / $shunt}]
+        if {$worst eq "" || abs($leakage) > abs($worst)} {set worst $leakage}
+    }
+    return $worst
+}
+
+# Time constant of the preset: the loop capacitance over the slope of the current out of vctl against
+# vctl. The slope takes in the buffer of vfast, which the held vctl pulls along.
+proc blocks::preset_time_constant {points capacitance} {
+    lassign [lsort -real -stride 2 -index 0 $points] low low_current high high_current
+    set conductance [expr {-($high_current - $low_current) / ($high - $low)}]
+    if {$conductance <= 0} {error "the preset switch does not pull vctl toward vfast"}
+    return [expr {$capacitance / $conductance}]
+}
+
+# Loop capacitance of the pump's netlist: the capacitor from vctl to vss, written as {value*cscale}.
+proc blocks::loop_capacitance {netlist cscale} {
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -nocase -- {\.subckt\s+pump\s.*?\n\.ends} $text body]} {error "$netlist has no subcircuit pump"}
+    set found {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase C* [lindex $words 0]] && [lsort [lrange $words 1 2]] eq {vctl vss}} {
+            lappend found [lindex $words 3]
+        }
+    }
+    if {[llength $found] != 1} {error "the pump has [llength $found] capacitors from vctl to vss, not one"}
+    set units {f 1e-15 p 1e-12 n 1e-9}
+    if {![regexp {^\{([0-9.]+)([fpn])\*cscale\}$} [lindex $found 0] -> value unit]} {
+        error "the loop capacitor's value '[lindex $found 0]' is not of the form {value*cscale}"
+    }
+    return [expr {$value * [dict get $units $unit] * $cscale}]
+}
+
+# A comparator's trip point less its threshold, from a DC sweep of vctl: the one crossing of half the
+# supply in the given direction.
+proc blocks::comparator_offset {table output threshold level direction} {
+    foreach name [list v(vctl) $output $threshold] {
+        if {![dict exists $table $name]} {error "the comparator sweep has no $name"}
+    }
+    set trips [measure::crossings [dict get $table v(vctl)] [dict get $table $output] $level $direction]
+    if {[llength $trips] != 1} {error "$output crosses [llength $trips] times in the sweep, not once"}
+    return [expr {[lindex $trips 0] - [measure::mean [dict get $table $threshold]]}]
+}
+
+# |mean| + 3 sigma of a sample, sigma with n - 1
+proc blocks::spread {values} {
+    set count [llength $values]
+    if {$count < 2} {error "a spread of fewer than two values"}
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {set sum [expr {$sum + ($value - $mean) ** 2}]}
+    return [expr {abs($mean) + 3.0 * sqrt($sum / ($count - 1))}]
+}
+
+# Up/down ratio at each point of a seed deck's lines "seed TAG POINT CURRENT": the current into the held
+# vctl with up on less that with both currents in the dump, over the same less that with dn on. A missing,
+# repeated or garbled line fails, and so does a pump that does not source with up on and sink with dn on.
+proc blocks::seed_ratios {log points} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "seed"} continue
+        lassign $words - tag point current
+        if {[llength $words] != 4 || $tag ni {settled up down} || ![number $current]} {error "unparsed line '$line'"}
+        if {![string is integer -strict $point] || $point < 0 || $point >= $points} {error "line '$line' names no point"}
+        if {[dict exists $found $point $tag]} {error "$tag at point $point given twice"}
+        dict set found $point $tag $current
+    }
+    set ratios {}
+    for {set point 0} {$point < $points} {incr point} {
+        foreach tag {settled up down} {
+            if {![dict exists $found $point $tag]} {error "no $tag current at point $point"}
+        }
+        set source [expr {[dict get $found $point up] - [dict get $found $point settled]}]
+        set sink [expr {[dict get $found $point settled] - [dict get $found $point down]}]
+        if {$source <= 0 || $sink <= 0} {error "the pump does not source with up on and sink with dn on at point $point"}
+        lappend ratios [expr {$source / $sink}]
+    }
+    return $ratios
+}
+
+# The worst |mean| + 3 sigma of the ratio less one over the points, as {value point}
+proc blocks::worst_ratio_spread {ratios} {
+    set worst ""
+    dict for {point values} $ratios {
+        set value [spread [lmap ratio $values {expr {$ratio - 1.0}}]]
+        if {$worst eq "" || $value > [lindex $worst 0]} {set worst [list $value $point]}
+    }
+    if {$worst eq ""} {error "no ratios"}
+    return $worst
+}
+
+# Start-up: from the enable's rise through half the supply to the first time the current reaches 90 % of
+# its final value, the mean over the last tenth of the run, which must hold within 2 % over that tenth.
+proc blocks::startup_time {times enable current level} {
+    set edges [measure::crossings $times $enable $level rise]
+    if {[llength $edges] != 1} {error "enable rises [llength $edges] times, not once"}
+    set tail_start [expr {[lindex $times end] - 0.1 * ([lindex $times end] - [lindex $times 0])}]
+    set tail [lmap time $times value $current {expr {$time >= $tail_start ? $value : [continue]}}]
+    set final [measure::mean $tail]
+    if {$final <= 0} {error "no current at the end of the start-up run"}
+    foreach value $tail {
+        if {abs($value - $final) > 0.02 * $final} {error "the current has not settled by the end of the start-up run"}
+    }
+    foreach crossing [measure::crossings $times $current [expr {0.9 * $final}] rise] {
+        if {$crossing > [lindex $edges 0]} {return [expr {$crossing - [lindex $edges 0]}]}
+    }
+    error "the current never reaches 90 % of its final value after enable"
+}
+
+# Shift of the first reference edge after each select change against the steady delay of the same state.
+# changes holds {time direction} of select, rise for the delayed input. Each reference edge's delay is
+# taken from the last clock rise before it.
+proc blocks::first_edge_shifts {clock_rises ref_rises changes from} {
+    set changes [lsort -real -index 0 $changes]
+    set firsts {rise {} fall {}}
+    set steady {rise {} fall {}}
+    set seen {}
+    foreach ref $ref_rises {
+        if {$ref < $from} continue
+        set clock ""
+        foreach rise $clock_rises {
+            if {$rise < $ref} {set clock $rise}
+        }
+        if {$clock eq ""} continue
+        set state ""
+        set change_time ""
+        foreach change $changes {
+            if {[lindex $change 0] < $ref} {lassign $change change_time state}
+        }
+        if {$state eq ""} continue
+        set delay [expr {$ref - $clock}]
+        if {$change_time ni $seen} {
+            lappend seen $change_time
+            if {$change_time >= $from} {dict lappend firsts $state $delay}
+        } else {
+            dict lappend steady $state $delay
+        }
+    }
+    set shifts {}
+    foreach state {rise fall} {
+        if {[llength [dict get $firsts $state]] == 0 || [llength [dict get $steady $state]] == 0} {
+            error "no select change that ${state}s with steady edges around it"
+        }
+        dict set shifts $state [expr {[measure::mean [dict get $firsts $state]] - [measure::mean [dict get $steady $state]]}]
+    }
+    return $shifts
+}
+
+# A DC sweep written by wrdata with wr_singlescale and wr_vecnames, as a dict of vector to values with the
+# swept source under sweep.
+proc blocks::read_sweep {path} {
+    set handle [open $path]
+    set names [regexp -all -inline {\S+} [gets $handle]]
+    set rows [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $names 0] ne "v-sweep" || [llength $names] < 2} {error "$path: no swept vector names in its first line"}
+    set table [dict create]
+    foreach name [lreplace $names 0 0 sweep] {dict set table $name {}}
+    foreach row $rows {
+        set values [regexp -all -inline {\S+} $row]
+        if {[llength $values] != [llength $names]} {error "$path: the row '$row' has [llength $values] fields, not [llength $names]"}
+        foreach name [lreplace $names 0 0 sweep] value $values {
+            if {![number $value]} {error "$path: '$value' is not a number"}
+            dict lappend table $name $value
+        }
+    }
+    if {[llength [dict get $table sweep]] < 2} {error "$path: fewer than two points"}
+    return $table
+}
+
+# Duty of the strobe in percent over its last whole period, from its third-last rise after the first clock
+# rise, which must have at least count rises. The period before must give the same duty within half a
+# point, or the strobe has not settled.
+proc blocks::settled_duty {times clock strobe level count} {
+    set first [lindex [measure::crossings $times $clock $level rise] 0]
+    if {$first eq ""} {error "the clock never rises"}
+    set rises [lmap rise [measure::crossings $times $strobe $level rise] {expr {$rise > $first ? $rise : [continue]}}]
+    if {[llength $rises] < $count} {error "the strobe rises [llength $rises] times, not $count"}
+    lassign [measure::duty_range $rises [measure::crossings $times $strobe $level fall] [lindex $rises end-2] [lindex $rises end]] \
+        least greatest
+    if {$greatest - $least > 0.5} {error [format "the duty moves by %.2f points between the last two periods" [expr {$greatest - $least}]]}
+    set falls [measure::crossings $times $strobe $level fall]
+    set fall [lindex $falls [measure::nearest $falls [expr {([lindex $rises end-1] + [lindex $rises end]) / 2.0}]]]
+    return [expr {100.0 * ($fall - [lindex $rises end-1]) / ([lindex $rises end] - [lindex $rises end-1])}]
+}
+
+# Delay change over supply change, from delays with the supply a step above (high) and below (low) vdd
+proc blocks::supply_slope {delays step} {
+    foreach side {high low} {
+        if {![dict exists $delays $side]} {error "no delay with the supply $side"}
+    }
+    return [expr {([dict get $delays high] - [dict get $delays low]) / (2.0 * $step)}]
+}
+
+# The clock a level runs at next, clocks from the fastest: at first the clock at which the level before it
+# passed (start), and after a run that gave no delay the next slower clock. Empty once a run has passed or the
+# slowest clock has failed. tries holds the level's runs so far, each {clock delay reason}.
+proc blocks::next_clock {clocks start tries} {
+    if {[llength $tries] == 0} {
+        if {$start ni $clocks} {error "$start is not one of the clocks"}
+        return $start
+    }
+    lassign [lindex $tries end] clock delay
+    if {$delay ne "null"} {return ""}
+    set at [lsearch -exact $clocks $clock]
+    if {$at < 0} {error "$clock is not one of the clocks"}
+    return [lindex $clocks $at+1]
+}
+
+# A level's result at one clock from its runs, each {clock delay reason}, as {delay reason clock}, clock that
+# of the run it comes from. A run at the clock gives its own result. A delay from a run at a faster clock
+# holds at a slower one, since the line's delay at one level moved by about 1 ps between the clocks that
+# passed it. A level run only at slower clocks passes this one neither, as the level before it did not, and a
+# level never run lies past the band's last level that passes.
+proc blocks::point_at {tries clock} {
+    if {[llength $tries] == 0} {return [list null "past the band's last level that passes" ""]}
+    foreach try $tries {
+        lassign $try run delay reason
+        if {abs($run - $clock) < 1.0} {return [list $delay $reason $run]}
+    }
+    foreach try $tries {
+        lassign $try run delay reason
+        if {$run > $clock && $delay ne "null"} {return [list $delay "" $run]}
+    }
+    lassign [lindex $tries end] run delay reason
+    if {$delay eq "null"} {return [list null $reason $run]}
+    if {$run > $clock} {error "a run at a faster clock gave a delay and was not taken"}
+    if {$delay >= 1.5 / $clock} {return [list null "beyond 1.5 periods" $run]}
+    return [list null "slower than a level that does not pass" $run]
+}

@@ -618,9 +618,15 @@ proc noise::run {folder name text} {
     return [ngspice::finish $folder $name [ngspice::run $folder $name $text]]
 }
 
-# KLU gives wrong .noise results, so the noise decks ask for Sparse and their logs must show it.
+# KLU gives wrong .noise results, so the noise decks ask for Sparse and their logs must show it. Each held
+# net's operating point starts from nothing, and source stepping alone found them at ss in an eighth of the
+# time that gmin stepping took, with the same currents and spectra. Where it finds none, the deck runs again
+# as written.
 proc noise::run_noise {folder name text} {
-    set log [run $folder $name $text]
+    set fast [string map {".option sparse\n" ".option sparse gminsteps=0\n"} $text]
+    if {$fast eq $text || [catch {run $folder $name $fast} log]} {
+        set log [run $folder $name $text]
+    }
     if {![regexp {Using SPARSE} $log] || [regexp {Using KLU} $log]} {
         error "ngspice run $name did not solve .noise with Sparse; see [file join $folder $name run.log]"
     }
@@ -721,6 +727,92 @@ proc noise::pump {setup text} {
     return $result
 }
 
+# The subcircuit of the instance that drives each net of a block's chain, empty where a transistor does.
+proc noise::drivers {text block} {
+    lassign [subcircuit $text $block] names body
+    set drivers {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![regexp {^x} [lindex $words 0]]} continue
+        set nets {}
+        foreach word [lrange $words 1 end] {if {![string match *=* $word]} {lappend nets $word}}
+        set child [lindex $nets end]
+        lassign [subcircuit $text $child] child_ports
+        set to [lsearch -exact $child_ports out]
+        if {$to >= 0} {dict set drivers [lindex $nets $to] $child}
+    }
+    return [lmap net [chain $text $block] {expr {[dict exists $drivers $net] ? [dict get $drivers $net] : ""}}]
+}
+
+# Nets of the line that are not kicked, as a dict of node to {before after weight}: the kicked nets of the
+# same direction on either side and the weight of the later one. A net is inside a run of like stages when the
+# stage that drives it, the one before and the one after are instances of one subcircuit. Inside the run the
+# second line's nets gave white terms within 4 % of each other for each direction at ss, the run's first and
+# last net apart, so of each run the first pair, the last pair and every fourth pair between are kicked, and
+# the others take the straight line between their kicked neighbours of the same direction, or the nearer one
+# at the run's ends.
+proc noise::thinning {text windows} {
+    set chain [chain $text vcdl]
+    set drivers [drivers $text vcdl]
+    set line_windows [lmap window $windows {expr {[dict get $window group] eq "line" ? $window : [continue]}}]
+    if {[llength $line_windows] != [llength $chain]} {error "the line has [llength $chain] nets but [llength $line_windows] windows"}
+    set inside {}
+    for {set k 1} {$k < [llength $chain] - 1} {incr k} {
+        set kind [lindex $drivers $k]
+        if {$kind ne "" && [lindex $drivers $k-1] eq $kind && [lindex $drivers $k+1] eq $kind} {lappend inside $k}
+    }
+    set unkicked {}
+    set count [llength $inside]
+    set kicked {}
+    foreach k $inside position [lsearch -all $inside *] {
+        if {$position % 8 < 2 || $position >= $count - 2} {lappend kicked $k}
+    }
+    foreach k $inside {
+        if {$k in $kicked} continue
+        set direction [dict get [lindex $line_windows $k] direction]
+        set before ""
+        set after ""
+        foreach other $kicked {
+            if {[dict get [lindex $line_windows $other] direction] ne $direction} continue
+            if {$other < $k} {set before $other} elseif {$after eq ""} {set after $other}
+        }
+        if {$before eq "" && $after eq ""} {error "no kicked net of the line falls and rises as [dict get [lindex $line_windows $k] node]"}
+        if {$before eq ""} {set before $after}
+        if {$after eq ""} {set after $before}
+        set weight [expr {$after == $before ? 0.0 : double($k - $before) / ($after - $before)}]
+        dict set unkicked [dict get [lindex $line_windows $k] node] \
+            [list [dict get [lindex $line_windows $before] node] [dict get [lindex $line_windows $after] node] $weight]
+    }
+    return $unkicked
+}
+
+# Kicks for the nets that were not kicked, each with the sensitivities on the straight line between its
+# neighbours' single kicks and the middle of its own window.
+proc noise::interpolated_kicks {windows kicks unkicked} {
+    set single {}
+    foreach kick $kicks {
+        if {![dict exists $kick double]} {dict set single [dict get $kick node] $kick}
+    }
+    set result $kicks
+    foreach window $windows {
+        set node [dict get $window node]
+        if {![dict exists $unkicked $node]} continue
+        lassign [dict get $unkicked $node] before after weight
+        foreach neighbour [list $before $after] {
+            if {![dict exists $single $neighbour]} {error "$node takes its sensitivity from $neighbour, which was not kicked"}
+        }
+        set kick [dict create node $node output [dict get $window output] interpolated 1 \
+            offset [expr {([dict get $window start] + [dict get $window stop]) / 2.0}]]
+        foreach key {isf carry_isf} {
+            set low [dict get $single $before $key]
+            set high [dict get $single $after $key]
+            dict set kick $key [expr {$low + $weight * ($high - $low)}]
+        }
+        lappend result $kick
+    }
+    return $result
+}
+
 # Kick times: one kick at the middle of each node's window, each in its own clock cycle and each followed by a
 # clean cycle. A kick on the line moves the next cycle's edge as well, by up to a quarter of its own shift at
 # ss and 1.6 GHz, so that cycle is kept free to measure it. Kicks on the feedback path may not share a cycle
@@ -739,8 +831,10 @@ proc noise::plan {setup windows phase} {
     set alone {}
     set shared {}
     set feedback {}
+    set skipped [expr {[dict exists $setup unkicked] ? [dict get $setup unkicked] : {}}]
     foreach window $windows {
         dict with window {}
+        if {[dict exists $skipped $node]} continue
         set kick [dict create node $node output $output charge [expr {$shift_target * $current}] \
             offset [expr {($start + $stop) / 2.0}]]
         switch $output {
@@ -875,6 +969,7 @@ proc noise::node_terms {window kicks} {
     set carries {}
     foreach kick $kicks {
         if {[dict get $kick node] ne $node || [dict exists $kick double]} continue
+        if {[dict exists $kick interpolated]} {set between 1}
         lappend times [dict get $kick offset]
         lappend values [dict get $kick isf]
         lappend carries [dict get $kick carry_isf]
@@ -884,6 +979,8 @@ proc noise::node_terms {window kicks} {
         set values [list [expr {($direction eq "fall" ? 1.0 : -1.0) / $current}]]
         set carries {0.0}
         set origin held
+    } elseif {[info exists between]} {
+        set origin interpolated
     } else {
         set origin kicked
     }
@@ -990,7 +1087,8 @@ proc noise::estimate {setup} {
     set floor {}
     set linear {}
     if {[dict exists $setup kick] && [dict get $setup kick]} {
-        lassign [kicks $setup $text $windows $delays $phase] kicks floor
+        set unkicked [thinning $text $windows]
+        lassign [kicks [dict replace $setup unkicked $unkicked] $text $windows $delays $phase] kicks floor
         dict set steps kicks [expr {[clock milliseconds] - $started}]
         set linear [linearity $kicks]
         if {$linear < 0.8 || $linear > 1.25} {
@@ -1001,6 +1099,7 @@ proc noise::estimate {setup} {
             set miss [format %.3f [expr {$floor * 1e12}]]
             error "the clean delays miss the last clean cycles of the kick run by $miss ps"
         }
+        set kicks [interpolated_kicks $windows $kicks $unkicked]
     }
     set groups [groups $windows $kicks]
     set pump_terms [pump_terms $pump $setup]

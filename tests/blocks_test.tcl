@@ -6,6 +6,7 @@ source [file join $scripts deck.tcl]
 source [file join $scripts ngspice.tcl]
 source [file join $scripts blocks_deck.tcl]
 source [file join $scripts blocks_measure.tcl]
+source [file join $scripts blocks_runs.tcl]
 
 proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -284,6 +285,511 @@ test logged-value {a value is read by name, and a missing or garbled one fails} 
         [catch {ngspice::logged_value "supply_current = nan-ish\n" supply_current}] \
         [catch {ngspice::logged_value "other = 1\n" supply_current}]
 } {-2.5e-05 1 1}
+# line delay: clock rises every 625 ps from 24 ps, strobe edges 470 ps behind them
+proc line_edges {delays {first 24e-12} {period 625e-12}} {
+    set clocks {}
+    set strobes {}
+    set k 0
+    foreach delay $delays {
+        set clock [expr {$first + $k * $period}]
+        lappend clocks $clock
+        if {$delay ne "lost"} {lappend strobes [expr {$clock + $delay}]}
+        incr k
+    }
+    return [list $clocks $strobes]
+}
+test line-delay-known {the third edge's delay, 470 ps, from edges paired by count} {
+    lassign [line_edges {480e-12 471e-12 470e-12 470e-12}] clocks strobes
+    lassign [blocks::line_delay $clocks [linsert $strobes 0 5e-12] 625e-12 5e-12 2] delay reason
+    list [close_to $delay 470e-12 1e-16] $reason
+} {1 {}}
+test line-delay-beyond {a delay of 1.5 periods or more is null, and the count pairing tells it from 0.5 periods} {
+    lassign [line_edges {1000e-12 1000e-12 1000e-12 1000e-12} 24e-12 416.667e-12] clocks strobes
+    blocks::line_delay $clocks $strobes 416.667e-12 5e-12 2
+} {null {beyond 1.5 periods}}
+test line-delay-lost {a lost edge shifts the pairing and reads beyond 1.5 periods} {
+    lassign [line_edges {600e-12 lost 600e-12 600e-12}] clocks strobes
+    blocks::line_delay $clocks $strobes 625e-12 5e-12 2
+} {null {beyond 1.5 periods}}
+test line-delay-unsteady {two delays 6 ps apart are unsteady, in either order} {
+    lassign [line_edges {470e-12 464e-12 470e-12 470e-12}] clocks strobes
+    lassign [line_edges {470e-12 476e-12 470e-12 470e-12}] other_clocks other_strobes
+    list [blocks::line_delay $clocks $strobes 625e-12 5e-12 2] [blocks::line_delay $other_clocks $other_strobes 625e-12 5e-12 2]
+} {{null unsteady} {null unsteady}}
+test line-delay-no-edges {a strobe that stops is null} {
+    lassign [line_edges {470e-12 470e-12 lost lost}] clocks strobes
+    blocks::line_delay $clocks $strobes 625e-12 5e-12 2
+} {null {no edge}}
+test line-delay-later {read at a later clock rise, the fifth, after the line has settled} {
+    lassign [line_edges {700e-12 685e-12 674e-12 671e-12 670e-12 670e-12}] clocks strobes
+    list [lindex [blocks::line_delay $clocks $strobes 625e-12 5e-12 2] 1] \
+        [format %.4g [lindex [blocks::line_delay $clocks $strobes 625e-12 5e-12 4] 0]]
+} {unsteady 6.7e-10}
+test line-delay-falls {falling edges paired the same way give their own delay} {
+    lassign [line_edges {455e-12 452e-12 452e-12 452e-12} 336e-12] clocks strobes
+    format %.4g [lindex [blocks::line_delay $clocks $strobes 625e-12 5e-12 3] 0]
+} 4.52e-10
+test line-delay-no-clock {a clock that rises twice fails} -body {
+    blocks::line_delay {24e-12 649e-12} {500e-12} 625e-12 5e-12 2
+} -returnCodes error -match glob -result {the clock rises 2 times*}
+
+# line tables: delay falls from 800 to 400 ps as vctl rises from 0.25 to 0.45 V
+test table-at {straight-line value between points, null outside and past a null point} {
+    list [format %.4g [blocks::table_at {0.25 0.35 0.45} {800e-12 600e-12 400e-12} 0.30]] \
+        [blocks::table_at {0.25 0.35 0.45} {800e-12 600e-12 400e-12} 0.50] \
+        [blocks::table_at {0.45 0.35 0.25} {400e-12 null 800e-12} 0.30]
+} {7e-10 null null}
+test holds-known {vctl that gives a delay, counted from the fast end} {
+    list [format %.4g [blocks::holds {{0.25 0.35 0.45} {800e-12 600e-12 400e-12}} 500e-12]] \
+        [blocks::holds {{0.25 0.35 0.45} {null 600e-12 400e-12}} 700e-12] \
+        [blocks::holds {{0.25 0.35 0.45} {800e-12 600e-12 400e-12}} 350e-12]
+} {0.4 null null}
+test holds-rising {a delay that rises with vctl fails} -body {
+    blocks::holds {{0.25 0.35 0.45} {400e-12 600e-12 800e-12}} 500e-12
+} -returnCodes error -match glob -result {the line's delay does not rise*}
+
+# Two bands at two clocks, delay = fast + slope (0.45 - vctl). At 2.4 GHz band 1 passes only its two
+# fastest points. Overlap between 0.30 and 0.40 V is band 0 at 0.30 V less band 1 at 0.40 V.
+proc band_sweep {fast slope {nulls 0}} {
+    set vctls {0.25 0.30 0.35 0.40 0.45}
+    set delays [lmap vctl $vctls {expr {$fast + $slope * (0.45 - $vctl)}}]
+    for {set k 0} {$k < $nulls} {incr k} {lset delays $k null}
+    return [list $vctls $delays]
+}
+proc line_sweeps {order} {
+    set sweeps [dict create]
+    foreach clock $order {
+        if {$clock == 1.6e9} {
+            dict set sweeps $clock 0 [band_sweep 400e-12 2e-9]
+            dict set sweeps $clock 1 [band_sweep 560e-12 2e-9]
+        } else {
+            dict set sweeps $clock 0 [band_sweep 390e-12 2e-9]
+            dict set sweeps $clock 1 [band_sweep 540e-12 2e-9 3]
+        }
+    }
+    return $sweeps
+}
+set line_thresholds {vhigh 0.45 vlow 0.25 vhigh_in 0.42 vlow_in 0.28}
+set line_offsets {above 0.02 below 0.02}
+test line-figures-known {span, overlap, gain and the clocks each band serves, in both orders of the clocks} {
+    set results {}
+    foreach order {{1.6e9 2.4e9} {2.4e9 1.6e9}} {
+        set figures [blocks::line_figures [line_sweeps $order] 100e-12 $line_thresholds $line_offsets]
+        lassign [dict get $figures span_min] value band clock
+        lappend results [format "%.1f %d %.2g" [expr {$value * 1e12}] $band $clock]
+        lassign [dict get $figures span_max] value band clock
+        lappend results [format "%.1f %d %.2g" [expr {$value * 1e12}] $band $clock]
+        lassign [dict get $figures overlap] value faster slower clock
+        lappend results [format "%.1f %.2g" [expr {$value * 1e12}] $clock]
+        lappend results [lsort [dict get $figures served]]
+        lappend results [format %.2f [expr {[dict get $figures gains 0 1.6e9] * 1e9}]]
+    }
+    set results
+} {{390.0 0 2.4e+09} {960.0 1 1.6e+09} {40.0 1.6e+09} {{0 1.6e9} {0 2.4e9} {1 1.6e9}} 2.00 {390.0 0 2.4e+09} {960.0 1 1.6e+09} {40.0 1.6e+09} {{0 1.6e9} {0 2.4e9} {1 1.6e9}} 2.00}
+test line-figures-offsets {the comparators' offsets move the thresholds inward, 120 ps of overlap at the acceptance thresholds and 40 ps with 40 mV off the upper one} {
+    set results {}
+    foreach offsets {{above 0.0 below 0.0} {above 0.04 below 0.0}} {
+        set figures [blocks::line_figures [line_sweeps {1.6e9}] 100e-12 $line_thresholds $offsets]
+        lappend results [format %.1f [expr {[lindex [dict get $figures overlap] 0] * 1e12}]] [dict get $figures inner_high]
+    }
+    set results
+} {120.0 0.42 40.0 0.38}
+test line-figures-least-overlap {the least overlap is found at whichever clock gives it} {
+    set first [dict create 1.6e9 [dict create 0 [band_sweep 400e-12 2e-9] 1 [band_sweep 560e-12 2e-9]] \
+        2.0e9 [dict create 0 [band_sweep 400e-12 2e-9] 1 [band_sweep 500e-12 2e-9]]]
+    set second [dict create 1.6e9 [dict create 0 [band_sweep 400e-12 2e-9] 1 [band_sweep 500e-12 2e-9]] \
+        2.0e9 [dict create 0 [band_sweep 340e-12 2e-9] 1 [band_sweep 500e-12 2e-9]]]
+    lmap sweeps [list $first $second] {
+        lassign [dict get [blocks::line_figures $sweeps 100e-12 $line_thresholds $line_offsets] overlap] value - - clock
+        format "%.1f %.2g" [expr {$value * 1e12}] $clock
+    }
+} {{40.0 1.6e+09} {40.0 2e+09}}
+test line-figures-not-served {a band that does not serve the clock gives no overlap there, and a clock no band serves is named} {
+    set sweeps [dict create 2.4e9 [dict create 0 [band_sweep 390e-12 2e-9] 1 [band_sweep 540e-12 2e-9 3]] \
+        1.6e9 [dict create 0 [band_sweep 900e-12 2e-9] 1 [band_sweep 1200e-12 2e-9 4]]]
+    set figures [blocks::line_figures $sweeps 100e-12 $line_thresholds $line_offsets]
+    list [dict get $figures overlap] [dict get $figures problems]
+} {{} {{no band serves 1.6 GHz} {band overlap: bands 0 and 1 serve no clock together where both pass the acceptance thresholds}}}
+test line-figures-no-range {offsets that close the acceptance range fail} -body {
+    blocks::line_figures [line_sweeps {1.6e9}] 100e-12 $line_thresholds {above 0.1 below 0.1}
+} -returnCodes error -match glob -result {*leave no range}
+test lock-point {the fastest band with the code range inside the acceptance thresholds, in either order of the bands served} {
+    set sweeps [dict create 1.6e9 [dict create 0 [band_sweep 400e-12 1.7e-9] 1 [band_sweep 560e-12 2e-9]]]
+    lmap served {{{0 1.6e9} {1 1.6e9}} {{1 1.6e9} {0 1.6e9}}} {
+        lassign [blocks::lock_point $sweeps $served 1.6e9 32 100e-12 $line_thresholds] band vctl
+        format "%d %.4f" $band $vctl
+    }
+} {{1 0.3925} {1 0.3925}}
+test lock-point-fastest {where no band keeps the codes inside the acceptance thresholds, the fastest that serves} {
+    set sweeps [dict create 1.6e9 [dict create 0 [band_sweep 400e-12 1.7e-9] 1 [band_sweep 900e-12 2e-9]]]
+    lassign [blocks::lock_point $sweeps {{0 1.6e9}} 1.6e9 0 100e-12 $line_thresholds] band vctl
+    format "%d %.4f" $band $vctl
+} {0 0.3176}
+test lock-point-none {a clock that no band serves fails} -body {
+    blocks::lock_point [line_sweeps {1.6e9}] {{0 2.4e9}} 1.6e9 32 100e-12 $line_thresholds
+} -returnCodes error -result {no band serves 1.6 GHz}
+
+test fill-levels {the middle of each band's gap after its last level that passes, from the fast end} {
+    set points {
+        {0.50 {{300e-12 {}} {400e-12 {}}}}
+        {0.40 {{350e-12 {}} {null {no edge}}}}
+        {0.30 {{null unsteady} {null {no edge}}}}
+    }
+    list [blocks::fill_levels $points] [blocks::fill_levels [lrange $points 0 1]] \
+        [blocks::fill_levels {{0.5 {{3e-10 {}}}} {0.4 {{4e-10 {}}}}}] [blocks::fill_levels {{0.5 {{null x}}} {0.4 {{null x}}}}]
+} {{{0.45 1} {0.35 0}} {{0.45 1}} {} {}}
+test fill-levels-shared {two bands with one gap share its middle} {
+    blocks::fill_levels {{0.5 {{3e-10 {}} {4e-10 {}} {5e-10 {}}}} {0.4 {{null x} {null x} {6e-10 {}}}}}
+} {{0.45 {0 1}}}
+test fill-between {a band not run at a middle takes the straight line between its levels, or null past its last one} {
+    set points {
+        {0.50 {{300e-12 {}} {400e-12 {}}}}
+        {0.40 {{350e-12 {}} {null {no edge}}}}
+        {0.30 {{450e-12 {}} {600e-12 {}}}}
+    }
+    list [format %.4g [lindex [blocks::between $points 0 0.45] 0]] [lindex [blocks::between $points 1 0.35] 0] \
+        [format %.4g [lindex [blocks::between $points 0 0.35] 0]] [lindex [blocks::between $points 0 0.25] 0]
+} {3.25e-10 null 4e-10 null}
+# standby and preset
+test standby-parse {standby currents and preset points are read, other lines are left} {
+    set log "bias vhigh 0.47\nsettled 0 0 0.25 1e-9 2e-4 0.4\nstandby 0.25 -1e-09\nstandby 0.45 -2e-09\npreset 0.43 1e-06\npreset 0.45 -1e-07\n"
+    set results [blocks::standby_results $log {0.25 0.45}]
+    list [dict get $results standby 0.45] [dict size [dict get $results preset]]
+} {-2e-09 2}
+test standby-garbled {a nan, a missing standby point or a missing preset point fails} {
+    set presets "preset 0.43 1e-06\npreset 0.45 -1e-07\n"
+    list [catch {blocks::standby_results "standby 0.25 nan\n$presets" {0.25}}] \
+        [catch {blocks::standby_results $presets {0.25}}] \
+        [catch {blocks::standby_results "standby 0.25 -1e-09\npreset 0.43 1e-06\n" {0.25}}] \
+        [catch {blocks::standby_results "standby 0.25 -1e-09\nstandby 0.25 -1e-09\n$presets" {0.25}}]
+} {1 1 1 1}
+test standby-leakage {the largest current out of vctl less the shunt's, found in both orders, with its sign} {
+    list [format %.3g [blocks::standby_leakage {0.25 -1.25e-09 0.45 -2.45e-09} 1e9]] \
+        [format %.3g [blocks::standby_leakage {0.45 -2.45e-09 0.25 -1.25e-09} 1e9]] \
+        [format %.3g [blocks::standby_leakage {0.25 1e-09 0.45 -0.95e-09} 1e9]]
+} {2e-09 2e-09 -1.25e-09}
+test preset-time-constant {6 pF over 0.1 mS is 60 ns in both orders, and a switch that pushes away fails} {
+    list [format %.4g [blocks::preset_time_constant {0.43 1e-06 0.45 -1e-06} 6e-12]] \
+        [format %.4g [blocks::preset_time_constant {0.45 -1e-06 0.43 1e-06} 6e-12]] \
+        [catch {blocks::preset_time_constant {0.43 -1e-06 0.45 1e-06} 6e-12}]
+} {6e-08 6e-08 1}
+test loop-capacitance {the pump's vctl capacitor with cscale, and an unreadable one fails} {
+    write_file $netlist ".subckt pump vdd vss vctl\nCd dump vss {2p*cscale}\nCl vctl vss {5p*cscale}\n.ends\n"
+    set value [blocks::loop_capacitance $netlist 1.2]
+    write_file $netlist ".subckt pump vdd vss vctl\nCl vctl vss 5p\n.ends\n"
+    set fixed [catch {blocks::loop_capacitance $netlist 1.2}]
+    write_file $netlist ".subckt pump vdd vss vctl\nCd dump vss {2p*cscale}\n.ends\n"
+    list [format %.3g $value] $fixed [catch {blocks::loop_capacitance $netlist 1.2}]
+} {6e-12 1 1}
+test standby-deck {the standby steps open the switches, set band 0, trim 1, and close the preset last} {
+    set text [blocks::standby_steps 0.7 {0.25 0.5}]
+    list [regexp {alter Vpump_enable dc=0} $text] [regexp {alter Vtrim0 dc=0.7} $text] [regexp -all {echo standby} $text] \
+        [expr {[string first "alter Vpreset dc=0.7" $text] > [string last "echo standby" $text]}]
+} {1 1 2 1}
+
+# comparators: above trips 5 mV over a threshold of 0.474 V, below 3 mV under 0.237 V
+proc comparator_sweep {threshold trip direction} {
+    set vctl {}
+    set output {}
+    set levels {}
+    for {set k -20} {$k <= 20} {incr k} {
+        set value [expr {$threshold + $k * 0.001}]
+        lappend vctl $value
+        set high [expr {$value > $trip}]
+        lappend output [expr {($direction eq "rise") == $high ? 0.665 : 0.0}]
+        lappend levels $threshold
+    }
+    return [dict create v(vctl) $vctl v(out) $output v(threshold) $levels]
+}
+test comparator-offset {trip point less threshold with its sign, for a rising and a falling output} {
+    list [format %.4f [blocks::comparator_offset [comparator_sweep 0.474 0.4790 rise] v(out) v(threshold) 0.3325 rise]] \
+        [format %.4f [blocks::comparator_offset [comparator_sweep 0.237 0.2340 fall] v(out) v(threshold) 0.3325 fall]]
+} {0.0055 -0.0025}
+test comparator-no-trip {an output that never crosses, one read in the wrong direction, or a missing vector fails} {
+    list [catch {blocks::comparator_offset [comparator_sweep 0.474 0.9 rise] v(out) v(threshold) 0.3325 rise}] \
+        [catch {blocks::comparator_offset [comparator_sweep 0.474 0.479 rise] v(out) v(threshold) 0.3325 fall}] \
+        [catch {blocks::comparator_offset [comparator_sweep 0.474 0.479 rise] v(out) v(vhigh) 0.3325 rise}]
+} {1 1 1}
+test read-sweep {a DC sweep's vectors by name, and a garbled one or a cut one fails} {
+    write_file $netlist " v-sweep v(sweep) v(above_1)\n 0.40 0.40 0.0\n 0.41 0.41 0.7\n"
+    set table [blocks::read_sweep $netlist]
+    write_file $netlist " v-sweep v(sweep) v(above_1)\n 0.40 0.40 0.0\n 0.41 0.41 nan\n"
+    set garbled [catch {blocks::read_sweep $netlist}]
+    write_file $netlist " v-sweep v(sweep) v(above_1)\n 0.40 0.40 0.0\n 0.41 0.41\n"
+    list [dict get $table v(above_1)] $garbled [catch {blocks::read_sweep $netlist}]
+} {{0.0 0.7} 1 1}
+test spread-known {|mean| + 3 sigma, and its mean's sign does not matter} {
+    list [format %.4f [blocks::spread {-1.0 1.0 -1.0 1.0}]] [format %.4f [blocks::spread {1.0 3.0 1.0 3.0}]] \
+        [format %.4f [blocks::spread {-1.0 -3.0 -1.0 -3.0}]]
+} {3.4641 5.4641 5.4641}
+test spread-one {a spread of one value fails} -body {
+    blocks::spread {1.0}
+} -returnCodes error -result {a spread of fewer than two values}
+
+# pump over mismatch: 4 uA up and down at the bottom, 4.2 uA up at the top, less a settled -1 nA
+proc seed_log {{extra {}} {skip {}}} {
+    set lines {}
+    foreach point {0 1} up {4e-06 4.2e-06} {
+        foreach tag {settled up down} current [list -1e-09 [expr {$up - 1e-9}] -4.001e-06] {
+            if {"$tag $point" ni $skip} {lappend lines "seed $tag $point $current"}
+        }
+    }
+    return [join [concat $lines $extra] \n]
+}
+test seed-ratios {up over down at each point, less the settled current} {
+    lmap ratio [blocks::seed_ratios [seed_log] 2] {format %.4f $ratio}
+} {1.0000 1.0500}
+test seed-ratio-garbled {a missing, repeated, foreign or garbled line fails, and so does a pump that sinks with up on} {
+    list [catch {blocks::seed_ratios [seed_log {} {{down 1}}] 2}] \
+        [catch {blocks::seed_ratios [seed_log {{seed up 0 4e-06}}] 2}] \
+        [catch {blocks::seed_ratios [seed_log {{seed up 2 4e-06}}] 2}] \
+        [catch {blocks::seed_ratios [seed_log {{seed up 0 4.0e-}}] 2}] \
+        [catch {blocks::seed_ratios [regsub -line {^seed up 1 \S+$} [seed_log] {seed up 1 -5e-06}] 2}]
+} {1 1 1 1 1}
+test seed-ratio-worst {the worst |mean| + 3 sigma of the ratio less one, at whichever point it is} {
+    set first [blocks::worst_ratio_spread [dict create 0 {1.0 1.0 1.0} 1 {1.0 1.05 1.0}]]
+    set second [blocks::worst_ratio_spread [dict create 0 {1.0 0.95 1.0} 1 {1.0 1.0 1.0}]]
+    list [format "%.4f %d" {*}$first] [format "%.4f %d" {*}$second]
+} {{0.1033 1} {0.1033 0}}
+# bias start-up: enable at 1 ns, current 1 - exp(-t / 20 ns), 90 % at 20 ln 10 = 46.05 ns
+test startup-known {from enable to 90 % of the final current} {
+    set times {}
+    set enable {}
+    set current {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set time [expr {$k * 0.1e-9}]
+        lappend times $time
+        lappend enable [expr {0.7 * min(1.0, max(0.0, ($time - 0.9e-9) / 0.2e-9))}]
+        lappend current [expr {$time < 1e-9 ? 0.0 : 1e-6 * (1 - exp(-($time - 1e-9) / 20e-9))}]
+    }
+    format %.2f [expr {[blocks::startup_time $times $enable $current 0.35] * 1e9}]
+} 46.05
+test startup-unsettled {a current still rising at the end fails} -body {
+    set times {}
+    set enable {}
+    set current {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        lappend times [expr {$k * 0.1e-9}]
+        lappend enable [expr {$k < 10 ? 0.0 : 0.7}]
+        lappend current [expr {$k * 1e-9}]
+    }
+    blocks::startup_time $times $enable $current 0.35
+} -returnCodes error -match glob -result {*has not settled*}
+
+# first reference edge after select changes: clock every 400 ps, ref 40 ps behind with select low and
+# 120 ps with it high, the first edge after select rises 3 ps late and after it falls 2 ps early
+test first-edge-shifts {shift of the first edge against the steady delay of its state, with its sign} {
+    set clocks {}
+    set refs {}
+    for {set k 0} {$k < 24} {incr k} {
+        set clock [expr {$k * 400e-12}]
+        lappend clocks $clock
+        set state [expr {($k / 6) % 2}]
+        set first [expr {$k % 6 == 0 && $k > 0}]
+        set delay [expr {$state ? 120e-12 : 40e-12}]
+        if {$first} {set delay [expr {$delay + ($state ? 3e-12 : -2e-12)}]}
+        lappend refs [expr {$clock + $delay}]
+    }
+    set changes {{2.2e-9 rise} {4.6e-9 fall} {7.0e-9 rise}}
+    set shifts [blocks::first_edge_shifts $clocks $refs $changes 1e-9]
+    list [format %.3g [dict get $shifts rise]] [format %.3g [dict get $shifts fall]]
+} {3e-12 -2e-12}
+test first-edge-one-way {a select that only rises fails} -body {
+    blocks::first_edge_shifts {0 4e-10 8e-10 1.2e-9 1.6e-9 2e-9} {4e-11 4.4e-10 8.4e-10 1.32e-9 1.72e-9 2.12e-9} {{1.0e-9 rise}} 0
+} -returnCodes error -match glob -result {no select change that falls*}
+test reset-delay-pairs {the PFD's reset delay is the shorter pulse of each pair, whichever input carries it} {
+    set up_rises {1e-9 1.5e-9}
+    set up_falls {1.04e-9 1.522e-9}
+    set dn_rises {1.018e-9 1.482e-9}
+    set dn_falls {1.04e-9 1.522e-9}
+    list [format %.3g [measure::mean [measure::shorter_pulses $up_rises $up_falls $dn_rises $dn_falls 500e-12]]] \
+        [format %.3g [measure::mean [measure::shorter_pulses $dn_rises $dn_falls $up_rises $up_falls 500e-12]]]
+} {2.2e-11 2.2e-11}
+
+# strobe duty: high 40 % of a 625 ps period with 10 ps edges, 250 ps behind the clock
+test duty-known {40 % over the last period, and 60 % from the complement} {
+    lassign [segments [clock_corners 25e-12 625e-12 300e-12 6] 3.8e-9] times clock
+    lassign [segments [clock_corners 275e-12 625e-12 250e-12 6] 3.8e-9] - strobe
+    set complement [lmap value $strobe {expr {0.7 - $value}}]
+    list [format %.2f [blocks::settled_duty $times $clock $strobe 0.35 4]] \
+        [format %.2f [blocks::settled_duty $times $clock $complement 0.35 4]]
+} {40.00 60.00}
+test duty-unsettled {a duty that moves by a point between the last two periods fails} -body {
+    set corners {{0 0}}
+    foreach rise {275e-12 900e-12 1525e-12 2150e-12 2775e-12 3400e-12} high {250e-12 250e-12 250e-12 250e-12 256e-12 250e-12} {
+        lappend corners [list [expr {$rise - 5e-12}] 0] [list [expr {$rise + 5e-12}] 0.7] \
+            [list [expr {$rise + $high - 5e-12}] 0.7] [list [expr {$rise + $high + 5e-12}] 0]
+    }
+    lassign [segments [clock_corners 25e-12 625e-12 300e-12 6] 3.8e-9] times clock
+    lassign [segments $corners 3.8e-9] - strobe
+    blocks::settled_duty $times $clock $strobe 0.35 4
+} -returnCodes error -match glob -result {the duty moves by 0.96 points*}
+test duty-stopped {a strobe that stays high fails} -body {
+    lassign [segments [clock_corners 25e-12 625e-12 300e-12 6] 3.8e-9] times clock
+    lassign [segments [step_corners {0.3e-9}] 3.8e-9] - strobe
+    blocks::settled_duty $times $clock $strobe 0.35 4
+} -returnCodes error -result {the strobe rises 1 times, not 4}
+
+# supply sensitivity: 10 ps shorter with the supply 10 mV up is -0.5 ps/mV
+test supply-slope {the delay with the supply up less that with it down, over the step, with its sign} {
+    list [format %.3g [blocks::supply_slope {high 600e-12 low 610e-12} 0.01]] \
+        [format %.3g [blocks::supply_slope {low 600e-12 high 610e-12} 0.01]]
+} {-5e-10 5e-10}
+test supply-missing {a missing side fails} -body {
+    blocks::supply_slope {high 600e-12} 0.01
+} -returnCodes error -result {no delay with the supply low}
+
+# line and seed decks
+test input-load {the devices a port drives and the ones they drive, with their wire loads} {
+    write_file $netlist ".subckt selector vdd vss clk strobe fbk\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\nNb mux bar vss vss nmos_rvt nfin=2 l=20n\nNc fbk mux vss vss nmos_rvt nfin=1 l=20n\nC1 bar vss {cwire}\nC2 fbk vss {cwire}\n.ends\n"
+    set text [blocks::input_load $netlist selector strobe load]
+    list [regexp -all -line {^N} $text] [regexp {C1 bar} $text] [regexp {C2} $text] [regexp {Nc} $text]
+} {2 1 0 0}
+test input-load-none {a port that drives no gate fails} -body {
+    write_file $netlist ".subckt selector vdd vss clk strobe\nNa bar clk vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    blocks::input_load $netlist selector strobe load
+} -returnCodes error -match glob -result {no device of selector*}
+test line-path {a copy of line and buffer has nets of its own, its own supply and clock, and a bias port joins the bias} {
+    write_file $netlist ".subckt vcdl vdd vss in vctl nbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n"
+    set text [blocks::line_path $netlist b2_1 vdd_b2_1 0.4 2]
+    list [regexp -line {^Xvcdl_b2_1 vdd_b2_1 0 clk_b2_1 vctl_b2_1 nbias band1_b2_1 band0_b2_1 line_b2_1 vcdl$} $text] \
+        [regexp -line {^Xbuffer_b2_1 vdd_b2_1 0 line_b2_1 strobe_b2_1 buffer$} $text] \
+        [regexp -line {^Xclock_b2_1 clock_pad_b2_1 clk_b2_1 vdd_bench 0 bench_buffer$} $text] \
+        [regexp -line {^Vband1_b2_1 band1_b2_1 0 \{vdd\}$} $text] [regexp -line {^Vband0_b2_1 band0_b2_1 0 0$} $text] \
+        [regexp -line {^Vctl_b2_1 vctl_b2_1 0 0.4$} $text]
+} {1 1 1 1 1 1}
+test seed-deck {a seed deck sets its seed before the corner, holds the band and trim, and reads both ends of the range} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up enable nbias vhigh vctl above\n.ends\n"
+    set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 1 \
+        windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}}]]
+    list [expr {[string first ".option seed=4" $text] < [string first ".include \"header.spice\"" $text]}] \
+        [regexp -line {^Vband1 band1 0 \{vdd\}$} $text] [regexp -line {^Vtrim1 trim1 0 0$} $text] \
+        [regexp -line {^dc Vsweep 0 59 1$} $text] [regexp -line {^Bramp ramp 0 V=pwl\(v\(sweep\), 0, 0.226, 1, 0.228, } $text] \
+        [regexp {, 12, 0.25, } $text] [regexp {, 47, 0.5, } $text] \
+        [regexp -line {^wrdata sweep.txt v\(vctl\) v\(below\) v\(vlow\) v\(above\) v\(vhigh\)$} $text] \
+        [regexp -all -line {^let value_current = i\(vhold\)\[(12|47)\]$} $text] [regexp -all -line {^alter Vsweep dc=(12|47)$} $text] \
+        [regexp -all -line {^echo seed (up|down) [01] } $text] \
+        [expr {[string last "echo seed settled 1" $text] < [string first "\nop\n" $text]}] [regexp {gminsteps} $text] \
+        [regexp -line {^option gminsteps=0$} [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 1 \
+            windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} stepping source]]]
+} {1 1 1 1 1 1 1 1 2 2 4 1 0 1}
+test sweep-values {two windows joined by steps of at most the largest, each window's points on its own grid} {
+    set values [blocks::sweep_values {0.226 0.274 0.002} {0.476 0.524 0.002} 0.02]
+    set steps [lmap a [lrange $values 0 end-1] b [lrange $values 1 end] {expr {$b - $a}}]
+    list [llength $values] [lindex $values 0] [lindex $values 24] [lindex $values 25] [lindex $values 35] [lindex $values end] \
+        [expr {[tcl::mathfunc::max {*}$steps] <= 0.02 + 1e-12}] [expr {[tcl::mathfunc::min {*}$steps] > 0}]
+} {60 0.226 0.274 0.292364 0.476 0.524 1 1}
+test sweep-values-overlap {windows that overlap fail} -body {
+    blocks::sweep_values {0.226 0.274 0.002} {0.25 0.3 0.002} 0.02
+} -returnCodes error -result {the windows overlap}
+test line-deck-bias {a bias net that the line takes is held at the bias's level, and a line without one holds none} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt vcdl vdd vss in vctl band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{b0_0 0.5 0 0.7} {s 0.4 1 0.71}} bias_levels {nbias 0.3347}]
+    set without [blocks::line_deck header.spice $netlist $setup]
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    set with [blocks::line_deck header.spice $netlist $setup]
+    list [regexp -line {^Vnbias } $without] [regexp -line {^Xbias } $with] [regexp -line {^Vnbias nbias 0 0.3347$} $with] \
+        [regexp -line {^Vvdd_s vdd_s 0 0.71$} $with] [regexp -line {^Xbuffer_b0_0 vdd_dll 0 } $with] \
+        [regexp {wrdata line.txt v\(clk_b0_0\) v\(strobe_b0_0\) v\(clk_s\) v\(strobe_s\)} $with] [regexp -line {^\.option rshunt=1e9 klu$} $with]
+} {0 0 1 1 1 1 1}
+test line-deck-bias-missing {a bias net that the line takes with no level fails} -body {
+    write_file $netlist ".subckt bias vdd vss enable nbias pbias\n.ends\n.subckt vcdl vdd vss in vctl nbias pbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    blocks::line_deck header.spice $netlist [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
+} -returnCodes error -result {the line or the buffer takes pbias, whose level the bias did not give}
+test pump-copies-deck {every band, trim and state is a copy with a bias of its own, and up and dn copies take the settled pgate} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
+    set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.3 0.35 0.4 0.45 0.5} standby 1 stepping source]]
+    list [regexp -all -line {^Xpump_} $text] [regexp -all -line {^Xbias} $text] \
+        [regexp -line {^Xbias vdd_dll 0 bias_enable nbias vhigh bias$} $text] \
+        [regexp -line {^Xpump_settled_0_0 vdd_dll 0 up_settled upb_settled dn_settled dnb_settled pump_enable_1 preset_0 band1_0 band0_0 trim1_0 trim0_0 search_0 nbias vhigh vctl_settled_0_0 above_settled_0_0 below_settled_0_0 pump$} $text] \
+        [regexp -line {^Xpump_up_2_3 vdd_dll 0 up_up upb_up dn_up dnb_up pump_enable_1 preset_0 band1_1 band0_0 trim1_1 trim0_1 search_0 nbias_up_2_3 vhigh_up_2_3 } $text] \
+        [regexp -line {^Xbias_up_2_3 vdd_dll 0 bias_enable nbias_up_2_3 vhigh_up_2_3 bias$} $text] \
+        [regexp -line {^Epgate_down_1_2 pgate_hold_down_1_2 0 xpump_settled_1_2.pgate 0 1$} $text] \
+        [regexp -line {^Rpgate_down_1_2 pgate_hold_down_1_2 xpump_down_1_2.pgate 1$} $text] [regexp -line {^Epgate_settled} $text] \
+        [regexp -line {^Vhold_up_2_3 vctl_up_2_3 vsweep 0$} $text] [regexp -line {^Bhold_preset_high hold_preset_high 0 V=v\(vfast\)\+0.01$} $text] \
+        [regexp -line {^Xpump_standby vdd_dll 0 up_settled upb_settled dn_settled dnb_settled pump_enable_0 preset_0 band1_0 band0_0 trim1_0 trim0_1 } $text] \
+        [regexp -line {^\.option rshunt=1e9 klu gminsteps=0$} $text] [regexp -line {^dc Vsweep 0.25 0.5 0.01$} $text] \
+        [regexp -all -line {^echo (settled|up|down) } $text] [regexp -all -line {^echo standby } $text] [regexp -all -line {^echo preset } $text] \
+        [regexp -line {^let value_current = i\(vhold_down_3_1\)\[25\]$} $text] [regexp -line {^  echo no operating point$} $text]
+} {51 51 1 1 1 1 1 1 0 1 1 1 1 1 288 6 2 1 1}
+test pump-copies-gmin {with ngspice's own stepping the deck leaves gmin stepping on} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
+    set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5} stepping default]]
+    list [regexp -line {^\.option rshunt=1e9 klu$} $text] [regexp -all -line {^Xpump_} $text] [regexp -line {^dc Vsweep 0.25 0.5 0.05$} $text]
+} {1 48 1}
+test timing-deck-strobe {the timing deck drives strobe from a delayed copy of the bench clock, with no line or buffer} {
+    write_file $netlist ".subckt bias vdd vss enable nbias\n.ends\n.subckt divider vdd vss clk clk4\n.ends\n.subckt selector vdd vss clk sel strobe ref fbk clkd early\n.ends\n.subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vctl above below\n.ends\n.subckt stage vdd vss in out\nNp out in vdd vdd pmos_lvt nfin=8 l=20n\nNn out in mid vss nmos_slvt nfin=6 l=20n\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\nX1 vdd vss in y1 stage\nX2 vdd vss y1 out stage\n.ends\n.subckt buffer vdd vss in out\n.ends\n"
+    set text [blocks::timing_deck header.spice $netlist [dict create step 2.5e-12 release 1e-9 band 0 vctl 0.4 strobe_delay 380e-12 \
+        select_delay 171.37p runs {{window 4.16667e-10 8e-12 5e-9} {td 5e-10 0 2.5e-9}}]]
+    list [regexp -line {^Xvcdl } $text] [regexp -line {^Xbuffer } $text] \
+        [regexp -line {^Vstrobe_source strobe_source 0 pulse\(0 \{vdd\} 380e-12 20p 20p \{period/2-20p\} \{period\}\)$} $text] \
+        [regexp -line {^Xstrobe_buffer strobe_source strobe vdd_bench 0 bench_buffer$} $text] [regexp -line {^Xselector vdd_dll 0 clk sel strobe ref fbk clkd early selector$} $text]
+} {0 0 1 1 1}
+test input-load-inside {the devices a port drives inside the block's own subcircuits, named by instance, and those they drive} {
+    write_file $netlist ".subckt stage vdd vss in out\nNp out in vdd vdd pmos_lvt nfin=8 l=20n\nNn out in mid vss nmos_slvt nfin=6 l=20n\nC1 mid vss {cwire}\n.ends\n.subckt vcdl vdd vss in vctl out\nX1 vdd vss in y1 stage\nX2 vdd vss y1 y2 stage\nX3 vdd vss y2 out stage\nC5 y1 vss {cwire}\n.ends\n"
+    set text [blocks::input_load $netlist vcdl in load]
+    list [regexp -line {^\.subckt load vdd vss in$} $text] [regexp -line {^Nx1_p y1 in vdd vdd pmos_lvt nfin=8 l=20n$} $text] \
+        [regexp -line {^Nx1_n y1 in x1_mid vss nmos_slvt nfin=6 l=20n$} $text] [regexp -line {^Nx2_n y2 y1 x2_mid vss } $text] \
+        [regexp {Nx3_} $text] [regexp -line {^Cx1_1 x1_mid vss \{cwire\}$} $text] [regexp -line {^C5 y1 vss \{cwire\}$} $text]
+} {1 1 1 1 0 1 1}
+test next-clock {a level starts at the clock its predecessor passed, moves one clock slower after a run with no delay, and ends} {
+    set clocks {2.4e9 2.0e9 1.6e9}
+    list [blocks::next_clock $clocks 2.4e9 {}] [blocks::next_clock $clocks 2.0e9 {}] \
+        [blocks::next_clock $clocks 2.4e9 {{2.4e9 5e-10 ""}}] \
+        [blocks::next_clock $clocks 2.4e9 {{2.4e9 null {beyond 1.5 periods}}}] \
+        [blocks::next_clock $clocks 2.4e9 {{2.4e9 null {no edge}} {2.0e9 null unsteady}}] \
+        [blocks::next_clock $clocks 2.4e9 {{2.4e9 null {no edge}} {2.0e9 null unsteady} {1.6e9 null {no edge}}}]
+} {2.4e9 2.0e9 {} 2.0e9 1.6e9 {}}
+test next-clock-foreign {a start that is not one of the clocks fails} -body {
+    blocks::next_clock {2.4e9 2.0e9 1.6e9} 3e9 {}
+} -returnCodes error -result {3e9 is not one of the clocks}
+test point-at {a level's result at each clock from its runs, in both orders of the clocks it was run at} {
+    set passed_fast {{2.4e9 5.1e-10 ""}}
+    set moved {{2.4e9 null {beyond 1.5 periods}} {2.0e9 6.9e-10 ""}}
+    set late {{2.0e9 7.2e-10 ""}}
+    set early {{2.0e9 5.9e-10 ""}}
+    set failed {{1.6e9 null {no edge}}}
+    list [blocks::point_at $passed_fast 2.4e9] [blocks::point_at $passed_fast 1.6e9] \
+        [blocks::point_at $moved 2.4e9] [blocks::point_at $moved 2.0e9] [blocks::point_at $moved 1.6e9] \
+        [blocks::point_at $late 2.4e9] [blocks::point_at $early 2.4e9] [blocks::point_at $failed 2.0e9] [blocks::point_at {} 2.0e9]
+} [list {5.1e-10 {} 2.4e9} {5.1e-10 {} 2.4e9} {null {beyond 1.5 periods} 2.4e9} {6.9e-10 {} 2.0e9} {6.9e-10 {} 2.0e9} \
+    {null {beyond 1.5 periods} 2.0e9} {null {slower than a level that does not pass} 2.0e9} {null {no edge} 1.6e9} \
+    {null {past the band's last level that passes} {}}]
+test stat-seconds {user and system ticks of a process, or of its reaped children, from a status line whose name holds spaces} {
+    set line "4242 (ngspice -b x) Z 1 4242 4242 0 -1 4194304 1 0 0 0 1234 56 78 9 20 0 1 0 100 0 0"
+    list [runs::stat_seconds $line] [runs::stat_seconds $line 1]
+} {12.9 0.87}
+test stat-seconds-garbled {a status line without its tick fields fails} -body {
+    runs::stat_seconds "4242 (ngspice) Z 1 4242"
+} -returnCodes error -match glob -result {unparsed process status*}
+test runs-any {waiting on any of no runs, or of runs never started, fails} {
+    list [catch {runs::await_any {}} message] $message [catch {runs::await_any {never other}} message] $message
+} {1 {waiting on no runs} 1 {runs never, other were never started}}
+test runs-none {waiting on no runs returns at once, and waiting on one never started fails} {
+    list [runs::await {}] [catch {runs::await {never}} message] $message
+} {{} 1 {runs never were never started}}
+test runs-fallback {a run that fails runs again as its fallback deck, its CPU added, and the failure is kept} -setup {
+    rename ngspice::run ngspice::run_saved
+    rename ngspice::finish ngspice::finish_saved
+    proc ngspice::run {folder name text} {return [open "|sh -c {exec sleep 0.1}" r]}
+    proc ngspice::finish {folder name pipe} {
+        close $pipe
+        if {[incr ::attempts] == 1} {error "ngspice run $name stopped (Error: no operating point)"}
+        return "log of the fallback"
+    }
+    set ::attempts 0
+    set runs::replaced {}
+    set ::polling [after 200 runs::poll]
+} -body {
+    runs::submit fallen "first deck" 0 "fallback deck"
+    list [runs::await fallen] $::attempts $runs::replaced [string is double -strict [dict get $runs::cpu fallen]]
+} -cleanup {
+    foreach event [after info] {after cancel $event}
+    rename ngspice::run {}
+    rename ngspice::finish {}
+    rename ngspice::run_saved ngspice::run
+    rename ngspice::finish_saved ngspice::finish
+} -result {{log of the fallback} 2 {{ngspice run fallen stopped (Error: no operating point)}} 1}
 removeDirectory blocks_netlist
 
 # model tables

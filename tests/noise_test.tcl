@@ -222,6 +222,59 @@ test plan-double-default {without a named net the line's first net gets the doub
     lassign [noise::plan $setup $windows 0.0] kicks
     lmap kick $kicks {if {![dict exists $kick double]} continue; dict get $kick node}
 } y1
+# kicks on a line of like stages
+proc like_line {count} {
+    set text ".subckt end vdd vss in out\nNn out in vss vss nmos_rvt nfin=2 l=20n\n.ends\n"
+    append text ".subckt stage vdd vss in out\nNn out in vss vss nmos_rvt nfin=2 l=20n\n.ends\n"
+    append text ".subckt vcdl vdd vss in out\nX1 vdd vss in y1 end\n"
+    for {set k 2} {$k < $count} {incr k} {append text "X$k vdd vss y[expr {$k - 1}] y$k stage\n"}
+    append text "X$count vdd vss y[expr {$count - 1}] out end\n.ends\n"
+    set windows {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set node [expr {$k == $count ? "line" : "xvcdl.y$k"}]
+        lappend windows [dict create node $node output strobe group line direction [expr {$k % 2 ? "fall" : "rise"}] \
+            start [expr {$k * 1e-11}] stop [expr {$k * 1e-11 + 5e-12}] current 1e-5]
+    }
+    return [list $text $windows]
+}
+test thinning-like-stages {inside a run of like stages the first, the last and every fourth pair are kicked, the rest take their neighbours of the same direction} {
+    lassign [like_line 22] text windows
+    set unkicked [noise::thinning $text $windows]
+    list [dict keys $unkicked] [dict get $unkicked xvcdl.y7] [dict get $unkicked xvcdl.y14]
+} {{xvcdl.y5 xvcdl.y6 xvcdl.y7 xvcdl.y8 xvcdl.y9 xvcdl.y10 xvcdl.y13 xvcdl.y14 xvcdl.y15 xvcdl.y16 xvcdl.y17 xvcdl.y18} {xvcdl.y3 xvcdl.y11 0.5} {xvcdl.y12 xvcdl.y20 0.25}}
+test thinning-short {a line with few like stages has every net kicked} {
+    lassign [like_line 7] text windows
+    noise::thinning $text $windows
+} {}
+test thinning-windows {a line whose windows do not match its nets fails} -body {
+    lassign [like_line 7] text windows
+    noise::thinning $text [lrange $windows 1 end]
+} -returnCodes error -match glob -result {the line has 7 nets but 6 windows}
+test interpolated-kicks {a net between two kicked ones takes the straight line of their sensitivities, in either order of size} {
+    set windows {{node m output strobe group line direction fall start 1e-11 stop 3e-11}}
+    set kicks {{node a isf 2.0 carry_isf 0.2} {node b isf 4.0 carry_isf 0.1} {node a isf 9.0 carry_isf 9.0 double 1}}
+    set one [lindex [noise::interpolated_kicks $windows $kicks {m {a b 0.25}}] end]
+    set two [lindex [noise::interpolated_kicks $windows $kicks {m {b a 0.25}}] end]
+    list [dict get $one isf] [format %.4g [dict get $one carry_isf]] [dict get $two isf] [dict get $one offset] [dict exists $one interpolated]
+} {2.5 0.175 3.5 2e-11 1}
+test interpolated-missing {a net whose neighbour was not kicked fails} -body {
+    noise::interpolated_kicks {{node m output strobe group line direction fall start 0 stop 1e-11}} {{node a isf 1 carry_isf 0}} {m {a b 0.5}}
+} -returnCodes error -result {m takes its sensitivity from b, which was not kicked}
+test plan-unkicked {the plan leaves out the nets that are not kicked} {
+    set setup [noise::settings {header h netlist n folder f vdd 0.7 vctl 0.4 band 0 decay 0.002 td 1e-10
+                                reset_delay 2e-11 double_node a settle_cycles 5 pattern_cycles 4}]
+    set windows {
+        {node a output strobe group line start 0.0 stop 60e-12 current 5e-6}
+        {node m output strobe group line start 60e-12 stop 70e-12 current 5e-6}
+        {node b output strobe group line start 70e-12 stop 80e-12 current 5e-6}
+    }
+    lassign [noise::plan [dict replace $setup unkicked {m {a b 0.5}}] $windows 30e-12] kicks
+    lmap kick $kicks {dict get $kick node}
+} {a a b}
+test node-terms-interpolated {a net with only an interpolated kick says so} {
+    set window {node m group line direction fall start 0.0 stop 1e-11 full_white 1e-24 full_flicker 0 own_flicker 0 current 1e-5}
+    dict get [noise::node_terms $window {{node m isf 1e12 carry_isf 0 offset 5e-12 interpolated 1}}] origin
+} interpolated
 test static-clock {the DC decks hold the bench clock at a level, and a changed bench clock fails} -body {
     set held [noise::static_clock 0]
     rename deck::bench_parts deck::bench_parts_saved
@@ -348,6 +401,26 @@ test noise-solver {a .noise run solved with KLU, or with no solver named, fails}
     rename noise::run {}
     rename noise::run_saved noise::run
 } -result {1 1 0}
+
+test noise-stepping {a noise deck runs with source stepping alone, and where that fails, again as written} -setup {
+    rename noise::run noise::run_saved
+    proc noise::run {folder name text} {
+        lappend ::decks $text
+        if {[string match "*gminsteps=0*" $text] && $::source_fails} {error "ngspice run $name stopped"}
+        return "Using SPARSE 1.3 as Direct Linear Solver\n"
+    }
+} -body {
+    set results {}
+    foreach ::source_fails {0 1} {
+        set ::decks {}
+        catch {noise::run_noise folder name "* deck\n.option rshunt=1e9\n.option sparse\n.control\nop\n"}
+        lappend results [llength $::decks] [lmap deck $::decks {string match "*.option sparse gminsteps=0\n*" $deck}]
+    }
+    set results
+} -cleanup {
+    rename noise::run {}
+    rename noise::run_saved noise::run
+} -result {1 1 2 {1 0}}
 
 # settings and report
 test settings-missing {an estimate without the loop's decay fails} -body {

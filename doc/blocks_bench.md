@@ -1,45 +1,61 @@
 # Blocks bench
 
 The blocks bench (`scripts/blocks.tcl`) measures the blocks one at a time at one corner, each loaded by the
-stage that follows it in the loop. signoff runs it as the command bench `blocks`, with all seven blocks in its
-netlist, and it prints its figures as `name = number`. It holds the rows `td`, `select_window` and
-`divider_ratio`, and it writes the parameter table of the phase-domain model (`doc/model.md`) into
-`$SIGNOFF_DIR/model_parameters.json`.
+stage that follows it in the loop, and then runs the phase-domain model (Phase-domain loop model) on the
+parameter table that it writes from those runs into `$SIGNOFF_DIR/model_parameters.json`. signoff runs it as the
+command bench `blocks`, with all seven blocks in its netlist, and it prints its figures as `name = number`. It
+holds the transistor rows `td`, `select_window`, `span_short`, `span_long`, `band_overlap` and `divider_ratio`,
+and the model rows `bandwidth_low`, `bandwidth_high`, `inl`, `pattern_jitter`, `random_jitter`, `relock` and
+`relock_fast`. The line it measures is the second line, twenty loaded stages that starve only their
+pull-downs and take nbias from the bias.
 
-The bench in CI covers TD, the select window, the divider, the pump and the bias. The rest of it (the line
-sweep for span, band overlap and line gain, the comparators' offsets and the pump's ratio from 20 seeds, the
-strobe's duty and the line's supply sensitivity at lock points, bias start-up, the noise sensitivities and the
-model's figures) is kept on the branch `blocks`, with its own tests and notes, and is not in CI. On the first
-line it took 670 to 750 CPU-s a corner, and each planted fault on a blocks row reruns the bench at all three
-corners, against about 300 CPU-s a corner in CI's budget. It has not been run on the second line.
+A figure that cannot be made, such as a span when no band serves a clock or the model's figures when the model
+rejects the table, is listed at the end of the output under `figures not made`, and its row fails as not
+measured. The model's own messages are printed under `the model's messages`. The bench still ends normally,
+since signoff reads no figure at all from a bench that exits with an error, and the rows it does measure would
+be lost with it. A run that stops with an error, an unparsed line or a missing file stops the bench, except
+the duty and supply runs, whose failure leaves only their own figures unmade. A run that has a fallback deck
+runs that deck when it fails, and the failure is printed under `runs that failed and ran again as their
+fallback decks`. At the end the bench prints the CPU seconds of every ngspice run and of each part, read from
+the kernel's accounts of its child processes.
 
 ## Decks
 
-The decks are written by `scripts/blocks_deck.tcl` and run by ngspice, one thread each, at most two at once.
-Every deck includes the corner header and the netlist that signoff gives it. The blocks are joined by port
-name, read from the netlist, to the nets that `circuits/dll.sp` gives them, and every net between blocks
-carries {cwire}. A port that has no net in the analog top stops the bench, so a block whose ports change must
-be wired here too. The clock is the loop decks' bench clock, a pulse with 20 ps edges behind 50 Ω and two
-6-fin inverters. Static logic inputs are DC levels, as in the loop decks.
+The decks are written by `scripts/blocks_deck.tcl` and run by ngspice, one thread each, at most two at once
+(`scripts/blocks_runs.tcl`). Every deck includes the corner header and the netlist that signoff gives it. The
+blocks are joined by port name, read from the netlist, to the nets that `circuits/dll.sp` gives them, and every
+net between blocks carries {cwire}. A port that has no net in the analog top stops the bench, so a block whose
+ports change must be wired here too. The clock is the loop decks' bench clock, a pulse with 20 ps edges behind
+50 Ω and two 6-fin inverters. Static logic inputs are DC levels, as in the loop decks.
 
 | Deck | Blocks | Drive and loads | Runs |
 |---|---|---|---|
-| `timing` | all seven, joined as in the loop | bench clock on clk; sel from the logic; 10 fF on strobe, the logic's clock pin (an 18-fin inverter, about 2 fF) on clk4, 1 fF synchroniser inputs on early, above and below | 2.4 GHz with the clock high 8 ps longer than half a period, 5 ns; 2 GHz, 3 ns |
-| `divider` | divider | bench clock, the logic's clock pin | 2.4 GHz, 5 ns; 1.6 GHz, 7 ns |
-| `pump` | bias and pump | up, upb, dn and dnb from bench buffers, vctl held by a source, 1 fF on above and below | DC sweeps over band, trim and vctl |
+| `timing` | bias, divider, selector, PFD and pump, joined as in the loop | bench clock on clk, strobe from a copy of the bench clock 380 ps late through a bench buffer, sel from the logic, 10 fF on strobe, the logic's clock pin (an 18-fin inverter, about 2 fF) on clk4, 1 fF synchroniser inputs on early, above and below | 2.4 GHz with the clock high 8 ps longer than half a period, 5 ns, and 2 GHz, 2.5 ns |
+| `divider` | divider | bench clock, the logic's clock pin | 2.4 GHz, 5 ns, and 1.6 GHz, 7 ns |
+| `pump` | a bias and a pump for every band, trim and switch state, and for standby and the preset | up, upb, dn and dnb from bench buffers, each pump's vctl from one swept source through a source of its own, 1 fF on above and below | one DC sweep over the control range |
+| `pump` fallback | bias and pump | as above, one pump | DC sweeps over band, trim and vctl, then the pump in standby and the preset |
 | `injection` | bias, PFD and pump | ref, fbk and clkd all on the bench clock at 2 GHz, vctl held by a source | 3.5 ns at 1 ps |
+| `seed1` to `seed20` | bias and pump, with an offset on every transistor, band 3, trim 1 | as `pump` | one sweep of vctl across vlow and vhigh, then at each end of the control range operating points with up on and with dn on |
+| `line_bB_L_F` | line and buffer at band B, level L and clock F | its own bench clock, vctl source and band levels, nbias from a source at the bias's level, the selector's strobe input and 10 fF on strobe | 3.5 periods from the operating point |
+| `line_fill_bB_F_N` | as the line runs | as the line runs | 3.5 periods at the middle of a gap where band B stops passing clock F |
+| `cornerF_code0`, `cornerF_code63`, `cornerF_supply_high`, `cornerF_supply_low` | as the line runs | as the line runs, the supply runs with line and buffer on a source of their own | 4.5 periods |
+| `startup` | bias and pump, and a copy of nbias as the line takes it (2 fins, 60 nm) into a held drain | enable steps up at 1 ns through a bench buffer, pump in standby | 300 ns, largest step 100 ps |
+| `noise` | the decks of `scripts/noise.tcl` (Random jitter estimate), at ss only | the lock point of code 32 at 1.6 GHz | timing, `.noise` and charge-kick runs |
 
 In the `timing` deck the pump is in standby, so its switches are open and vctl holds 0.40 V × vdd/0.70 on the
 loop capacitor, in band 0. The PFD leaves reset on the first rise of clkd after 1 ns. The logic's sel is an
 XSPICE toggle clocked by clk4 from the transistor divider, turned into a 20 ps edge by a bridge and driven
 through a bench buffer, so that it reaches the selector about 200 ps after each rise of clk4, as late as the
 logic's budget allows. sel therefore rises and falls on alternate clk4 cycles, and both orders of select change
-are measured. The transient starts with line and strobe low. The strobe buffer's duty corrector holds strobe
-off its rails at DC (0.17 V at tt), and there ngspice finds no operating point for the selector's strobe input
-and sampler.
+are measured. The strobe follows each clock rise by 380 ps, the line's delay in band 0 at 0.40 V at tt. Line and
+buffer held a third of the deck's devices and took most of its time, and none of its figures reads them. Without
+them the figures at tt moved by 0.32 ps at most (the clock's high time at the selector, since the line's input
+no longer loads clk), the select slack by 0.03 ps and TD by 0.04 ps. With the line's first two stages alone as
+the load on clk they moved more (the select slack by 0.31 ps), so no stand-in load is kept.
 
-The transient runs take a largest step of 2.5 ps. The injection run takes 1 ps, since its charge a cycle read
-about 12 % larger at 2.5 ps and moved by 1 % from 1 ps to 0.5 ps at tt.
+The transient runs take a largest step of 2.5 ps (Time step of the loop runs). The injection run takes 1 ps,
+since its charge a cycle read about 12 % larger at 2.5 ps and moved by 1 % from 1 ps to 0.5 ps at tt. A line run
+at 5 ps gave a delay 3.6 ps longer than at 2.5 ps.
 
 ## Figures
 
@@ -54,12 +70,28 @@ about 12 % larger at 2.5 ps and moved by 1 % from 1 ps to 0.5 ps at tt.
 | `clock_high_2g4_ps` | timing, 2.4 GHz | high time of clk at the selector's input |
 | `divider_ratio_1g6`, `divider_ratio_2g4` | divider | the clk4 period farthest from 4 clock periods, after 1 ns |
 | `divider_ratio` | divider | the farther from 4 of those two |
-| `pump_ratio_min`, `pump_ratio_max` | pump | least and greatest up current over down current, every band, trim and control point |
+| `pump_ratio_min`, `pump_ratio_max` | pump | least and greatest up current over down current, every band, trim and control point from 0.25 to 0.50 V × vdd/0.70 |
+| `pump_ratio_3sigma` | seeds | the larger over the two ends of the control range of \|mean\| + 3 sigma over the seeds of the up/down ratio less one, band 3, trim 1 |
+| `pump_ratio_3sigma_vctl_v` | seeds | the end where that lies |
 | `pump_current_min_ua`, `pump_current_max_ua` | pump | least and greatest of both currents |
 | `pump_dump_offset_mv` | pump | largest dump node less vctl with the servo settled |
 | `pump_injection_as` | injection | net charge a cycle into the held vctl |
 | `pump_injection_ps` | injection | that charge over the mean of the up and down currents at the same point |
 | `bias_vhigh_v`, `bias_vhigh_in_v`, `bias_vlow_in_v`, `bias_vlow_v`, `bias_vfast_v` | pump | the bias's outputs at the DC operating point |
+| `span_min_ps`, `span_max_ps` | line | shortest and longest delay of the bands at the clocks they serve (below), with the band and clock as `_band` and `_clock_ghz`, the first clock served where several give the same delay |
+| `band_overlap_ps` | line, seeds | least overlap of adjacent bands between the acceptance thresholds moved inward by the comparators' offsets, each band at a clock it serves (below) |
+| `line_gain_bandB_F_ns_per_v` | line | band B at F MHz, delay at the slowest level the line passes less that at vhigh, over the vctl between them |
+| `comparator_above_offset_3sigma_mv`, `comparator_below_offset_3sigma_mv` | seeds | \|mean\| + 3 sigma over the seeds of each comparator's trip point less its own threshold |
+| `duty_F_codeC_pct`, `duty_min_pct`, `duty_max_pct` | corner | the strobe's duty over its last whole period at the lock points of codes 0 and 63 at 1.6 and 2.4 GHz, and the least and greatest of the four |
+| `supply_rise_F_ps_per_mv`, `supply_fall_F_ps_per_mv` | corner | each strobe edge's delay from the clock edge of the same direction with line and buffer 10 mV above vdd less that 10 mV below, over 20 mV, at the lock point of code 32 |
+| `bias_startup_ns` | startup | from the enable's rise to the first time the nbias copy's current reaches 90 % of its final value |
+| `standby_leakage_na` | pump | the largest current out of the held vctl over the six control points in standby, less the 1 GΩ shunt on vctl |
+| `preset_time_constant_ns` | pump | the loop capacitance (5 pF × cscale) over the slope of the current out of vctl against vctl with the preset closed |
+| `pfd_reset_delay_ps` | timing, 2 GHz | mean of the shorter pulse of each pair of up and dn pulses after 1 ns |
+| `pfd_release_delay_ps` | timing, 2 GHz | from the first rise of clkd_mux after reset falls to the first move of the PFD's release node |
+| `select_shift_to_delayed_ps`, `select_shift_to_clock_ps` | timing, 2.4 GHz | delay from the last clock rise of the first ref edge after select rises (or falls), less the mean of the other edges with select in the same state |
+| `jitter_*_ps`, `noise_*` | noise, ss | the lines of `noise::report` (Random jitter estimate), estimates from sensitivities and device noise |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz`, `inl_ps`, `pattern_jitter_ps`, `random_jitter_ps`, `relock_ns` and the rows behind them | model | the model's `figures` command on this run's table. `random_jitter_ps` is printed only where the noise estimate ran, at ss, and it is an estimate |
 
 ### Select window
 
@@ -76,83 +108,341 @@ shows in one margin or the other.
 ### Pump and bias
 
 The balance servo only settles in DC with the source and the sink steered as they are between pulses, both
-into the dump node. For each band and trim the bench sweeps vctl from 0.25 to 0.50 V × vdd/0.70 in that
-state and records pgate at the six control points. It then holds pgate, through 1 Ω, at the settled value of
-each point and sweeps again with up on and with dn on. The current into vctl with up on, less the current with
+into the dump node. The pump deck holds a copy of bias and pump for every band and trim in that state, and
+two more with up on and with dn on, whose pgate follows the settled copy's pgate through an ideal copy and
+1 Ω. One DC sweep takes every copy's vctl from 0.25 to 0.50 V × vdd/0.70 in steps of a fifth of the spacing
+between control points, through a source of its own. The current into vctl with up on, less the current with
 both in the dump, is the up current, and the current drawn out with dn on, less the same, is the down current.
-Both must be positive, or the bench stops. The hold source is a sum of one triangle a control point, worth
-that point's settled pgate at its own vctl and nothing at the others, so pgate takes exactly its settled value
-at every point that is read. The sweeps step by a fifth of the spacing between control points (10 mV at tt),
-since with whole steps ngspice fell back to gmin stepping at several points and took more Newton iterations in
-all. The thresholds
-and vfast are read at the first operating point, band 0 and trim 0 at 0.25 V × vdd/0.70.
+Both must be positive, or the bench stops. A copy in standby (pump_enable low, band 0, trim 1) gives the
+standby current over the control points, and two copies with the preset closed hold vctl 10 mV either side
+of the shared bias's vfast. The thresholds and vfast are read at the first point from the bias of band 0,
+trim 0.
+
+Every pump has a bias of its own, since 49 pumps on one bias pulled vhigh down by 28 mV. The deck asks ngspice
+for source stepping alone when Newton fails. At tt its operating point took 6 s, against 90 s with gmin stepping
+first, and the whole deck 22 to 41 s in the bench runs at tt and ss against 75 to 78 s for the deck of one pump
+swept band by band. At ff source stepping finds no operating point for the copies together, and the deck of one
+pump then runs as its fallback: for each band and trim it sweeps vctl with the currents in the dump, then again
+with pgate held at its settled value by a sum of triangles, one a control point, with up on and with dn on, and
+then runs the standby and preset steps. The copies' figures agree with those of the deck of one pump within 1e-4
+of each current and 8e-5 of each ratio at tt and ss, the standby current within 0.2 % and the preset's time
+constant within 0.4 %.
 
 The charge a cycle is measured where the pump's current is least, since a charge that does not scale with the
-current weighs most there. That was band 3, trim 0 at the lowest control point at every corner. The PFD
-leaves reset at the first rise of clkd after 0.3 ns, and the charge is integrated over four cycles from half
-a period before the third rise of the clock. Each of up and dn must pulse once a cycle there. The figure
-includes the pump's standing current with both currents in the dump, which is the current at the operating
-point (about −1.3 nA at tt, 0.25 nA of it the 1 GΩ from every node to ground that the decks add for
-convergence).
+current weighs most there. The PFD leaves reset at the first rise of clkd after 0.3 ns, and the charge is
+integrated over four cycles from half a period before the third rise of the clock. Each of up and dn must pulse
+once a cycle there. The figure includes the pump's standing current with both currents in the dump.
+
+### Seeds
+
+Each seed is one deck of the bias and the pump with `scripts/mismatch.tcl` offsets on every transistor
+(sigma_vt_1fin / sqrt(nfin)) and `.option seed` set to the seed before the corner's header, for seeds 1 to
+`mismatch_runs`, at band 3, trim 1, whose current is the least of the untrimmed settings. With the switches as
+the PFD holds them in reset and pgate free, one sweep takes vctl 24 mV either side of the nominal vlow in
+2 mV steps, on in steps of at most 20 mV, and 24 mV either side of the nominal vhigh in 2 mV steps (0.25 and
+0.50 V × vdd/0.70). A comparator's offset is its one crossing of half the supply less its own threshold over
+the sweep, `below` falling across vlow and `above` rising across vhigh. At tt the trips lay within 11 mV of
+the nominal thresholds, and every trip fell midway between two steps, so the reading is good to 1 mV.
+
+The middles of the two windows are the ends of the control range, where the up/down ratio is read. At each end
+pgate is held through 1 Ω at its settled value from the sweep, and the current into the held vctl is read at
+an operating point with up on and with dn on, as in the pump deck. `pump_ratio_3sigma` is the larger over the
+two ends of |mean| + 3 sigma over the seeds of the ratio less one. At band 3, trim 1 the nominal ratio rises
+with vctl over the whole range, so the ends bound it. All seeds giving one offset or one ratio fails the
+bench, since that is what lost offsets look like.
+
+Every analysis in these decks starts with ngspice's gmin stepping, about 0.8 s each at tt, and so does every
+flip of a comparator within a sweep. One sweep across both windows instead of two saves one, and a seed deck
+took 5.2 s against 6.8 s at tt with the same trips and currents. A seed deck whose operating points find no
+solution with gmin stepping first runs again with source stepping alone for them, as seed 18 did at ff.
+Two ways to do with fewer steppings were tried and dropped. Source stepping first for the four operating
+points took 4.2 s a seed at tt, but at ff it found no operating point for five seeds, whose failed attempt and
+fallback run took 27 to 68 s each. Source stepping for the whole deck took 26.8 s for seed 1 at tt, one of its
+steppings failing. All twenty seeds as instances of one deck, each drawing its own offsets, was not tried: its
+forty comparator flips would fall on forty different sweep points, each a stepping of a deck twenty times as
+large, where the pump deck's copies, all flipping together, needed one.
+
+The early sampler sits in the selector, which the seed decks do not hold, so `selector.sampler_offset` is 0 in
+the table and not measured.
+
+### Line
+
+The line runs at six vctl levels: vhigh, the acceptance thresholds moved inward by the comparators' offsets
+(vhigh_in less the `above` offset and vlow_in plus the `below` offset), two levels evenly between those two,
+and vlow, all from this run's bias and seeds. The band overlap is read at the inner thresholds without
+interpolation, and the span at the outer levels.
+
+Each point is one run of one copy of line and buffer at one band, level and clock, with its own bench clock,
+vctl source and band levels, and nbias from a source at the level the pump deck's bias gives. The bias in
+every run took a quarter of a one-copy run's time and moved no delay by 0.1 ps. All copies of a clock in one
+run, as the bench had them on the first line, cost about twice as much a copy, since every copy's edges then
+set the step and the Newton iterations of all. A run starts from its operating point and lasts 3.5 periods.
+The first strobe edge from the operating point came 15 to 100 ps late, most in band 0, since the band loads
+that are switched off start with no charge on their floating side, and the second was within 0.2 ps of every
+later one. So a point is read at the third clock rise against the second. Strobe rises are paired with clock
+rises by count from the first clock rise. A point is null where its strobe rise is missing, where either delay
+is 1.5 periods or more, or where the two differ by more than 5 ps. A lost edge makes the count pairing read a
+period more, which the 1.5-period limit catches wherever the delay is above half a period.
+
+On the second line a level's delay moved by about 1 ps between the clocks that passed it (band 0 at 0.29 V
+gave 576.6, 576.4 and 575.7 ps at 1.6, 2.0 and 2.4 GHz at tt). So each band runs its levels from vhigh down,
+each at the fastest clock that passed the level before it (2.4 GHz for vhigh), and a level that gives no delay
+runs again at the next slower clock. A delay holds at every slower clock. A level run only at slower clocks is
+null at a faster one, as beyond 1.5 periods where its delay says so and otherwise as slower than a level that
+does not pass. A level that fails at 1.6 GHz ends the band, and the levels below it are null at every clock as
+past the band's last level that passes. The line's log prints each point with the clock of the run it comes
+from where that is another.
+
+A band's delay rises steeply toward the level where it stops passing a clock, and a clock's targets can lie
+between two levels there. Each gap between a band's last level that passes a clock and the next runs once more
+at its middle, at that clock, for the bands whose gap it is. The other bands take the straight line between
+their levels there, as the model and the figures read them anyway, or null past their last level that
+passes. The log says `between levels` for those values.
+
+A band serves a clock when it holds both the code-0 and the code-63 target at that clock, T and
+T + 63/64 × TD, with TD from the timing deck. It holds a target when the target lies between the delays of its
+levels that pass, counted from vhigh down to the first null one, read by straight lines. `span_min_ps` is the
+shortest delay at vhigh of any band at a clock it serves, and `span_max_ps` the longest delay it passes there.
+A clock that no band serves is listed among the figures not made.
+
+The overlap of two adjacent bands is the delay of the faster band at the lower inner threshold less that of the
+slower band at the upper one, at every clock that both serve, and `band_overlap_ps` is the least over pairs
+and clocks. A pair that serves no clock together leaves the figure unmade.
+
+### Duty and supply
+
+At 1.6 and 2.4 GHz the bench takes the band calibration would pick, the fastest band that serves the clock with
+the lock points of codes 0 and 63 inside the acceptance thresholds, or else the fastest that serves it, and
+reads the lock points of codes 0, 32 and 63 from its sweep. Each clock has four runs, as the line's: codes 0
+and 63 on vdd, and code 32 with line and buffer on a supply 10 mV above and 10 mV below vdd, with the bias
+level, vctl and the clock on vdd. A run lasts 4.5 periods. The duty is the strobe's high time over its period
+from the third-last rise to the last, read at vdd/2, and the period before must give the same duty within half
+a point. The supply figures are each edge's delay read as the line's, the rise at the fourth clock rise and the
+fall at the third clock fall, the last whose strobe edge the run holds. A clock that no band serves gives no
+duty or supply figure there, and a point whose strobe edge does not settle is listed among the figures not
+made.
+
+### Noise
+
+At ss the bench runs the random-jitter estimate of `scripts/noise.tcl` at the lock point of code 32 at
+1.6 GHz, with the charge kicks. Its `.noise` decks find the operating point of every held net with source
+stepping alone, which at ss took about 14 s for the line's and buffer's nets against about 109 s with gmin
+stepping first, with the same held currents and spectra. Where source stepping finds none, the deck runs again
+as written. Of the line's nets inside its run of like stages, only the first pair, the last pair and every
+fourth pair between are kicked, and the others take the straight line between their kicked neighbours'
+sensitivities (Random jitter estimate, How the estimate is made). That leaves 29 kicks of 41, and 54 cycles of
+the kick run of 78.
 
 ## Parameter table
 
-The bench writes these keys of the model's table. The others are left to the parts of the bench not built yet.
-
 | Key | Source |
 |---|---|
-| corner, source, vdd | the corner, and a line naming the runs |
+| corner, source, vdd | the corner, and what the runs were and what is assumed |
 | td | `td_ps` |
+| capacitance | the pump's capacitor from vctl to vss, written {5p*cscale}, with the corner's cscale |
+| leakage | `standby_leakage_na` |
 | vfast, thresholds | the bias's outputs |
+| preset_time_constant | `preset_time_constant_ns` |
+| comparator_offset | −`comparator_above_offset_3sigma_mv` and +`comparator_below_offset_3sigma_mv`, so both trip inside their thresholds |
+| line | one sweep a clock, the six levels and the clock's gap middles rising, and the delays of each band, null where the line does not pass |
 | pump.vctl, pump.up, pump.down | the six control points and the up and down currents at each, for all 16 bands and trims |
+| pump_ratio_3sigma | `pump_ratio_3sigma` |
+| pfd.reset_delay, pfd.release_delay | `pfd_reset_delay_ps`, `pfd_release_delay_ps` |
+| pfd.dead_zone | 0, not measured |
 | injection | the charge a cycle less the standing current over one cycle, since the model adds the leakage separately |
+| selector.shift_to_delayed, shift_to_clock | `select_shift_to_delayed_ps`, `select_shift_to_clock_ps` |
+| selector.sampler_offset | 0, not measured (the seed decks hold no selector) |
+| noise | at ss the parameters of the noise estimate, with the kick run, at the lock point of code 32 at 1.6 GHz, and zero at tt and ff, where no `random_jitter_ps` is printed |
+
+The noise estimate takes the loop's decay a cycle as Icp·K/C, with the mean of the up and down currents at
+trim 1 and the line's gain between the table points around the lock point.
+
+The model reads the line's table at a clock of the table from that clock's sweep alone. Before, it mixed the
+two neighbouring sweeps with weights 0 and 1, and a null of the other clock, though weighted 0, made the point
+null, so band 2 at 1.6 GHz lost every level that did not pass 2.0 GHz and the model stopped at relock.
 
 ## Results
 
-One run of `signoff sim build/blocks/ratstrobe.toml blocks --corner C --out build/blocks/signoff_C` at each
-corner, with a configuration that holds this bench, on the schematics as they stood at the time, with estimated
-wire loads. The CPU time is signoff's user time for the whole command, both ngspice processes included. The pump
-figures are from the pump before its current was raised for the second line. In the CI run that brought that
-change in, the pump's current spans 3.8 to 10.9, 4.3 to 12.2 and 3.8 to 10.9 µA over bands and trims at tt, ss
-and ff, its injection is −1.45, −1.18 and −1.30 ps, and the bench took 197, 149 and 188 CPU-s.
+One run of `signoff sim signoff/ratstrobe.toml blocks --corner C --out /tmp/blocks2-C` at each corner, schematic
+runs of this bench on the working tree as it stands, with the second line and estimated wire loads. Every
+figure in the first table is from the schematic, the second table's from the model on that run's table. An
+empty cell is a figure not made, with its reason under `figures not made` in the run's log, or a figure the
+corner does not print (the noise estimate runs at ss alone).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| td_ps | 50 to 150 | 80.71 | 114.31 | 58.77 |
-| select_slack_ps | at least 0 | 8.39 | 10.90 | 6.16 |
-| select_slack_rise_ps | | 11.85 | 16.09 | 8.79 |
-| select_slack_fall_ps | | 8.39 | 10.90 | 6.16 |
-| select_end_slack_ps | | 81.37 | 32.92 | 112.79 |
-| select_clock_to_output_ps | | 19.20 | 26.66 | 14.37 |
-| select_arrival_ps | | 203.6 | 205.3 | 201.5 |
-| divider_ratio | 3.99 to 4.01 | 4.00009 | 4.00011 | 4.00009 |
-| pump_ratio_min | | 0.99984 | 0.99766 | 1.00000 |
-| pump_ratio_max | | 1.00080 | 1.00118 | 1.00090 |
-| pump_current_min_ua | | 1.94 | 2.21 | 1.92 |
-| pump_current_max_ua | | 7.72 | 8.59 | 7.71 |
-| pump_dump_offset_mv | | 0.88 | 3.44 | 0.31 |
-| pump_injection_as | | −4.65 | −5.67 | −2.65 |
-| pump_injection_ps | | −2.39 | −2.56 | −1.38 |
-| bias_vhigh_v | | 0.4991 | 0.4740 | 0.5243 |
-| bias_vlow_v | | 0.2492 | 0.2366 | 0.2618 |
-| bias_vfast_v | | 0.4594 | 0.4359 | 0.4824 |
-| CPU time | | 110 s | 119 s | 132 s |
+| `td_ps` | 50 to 150 | 80.652 | 114.308 | 58.589 |
+| `select_slack_ps` | at least 0 | 8.243 | 11.127 | 6.053 |
+| `select_slack_rise_ps` |  | 12.210 | 15.907 | 8.514 |
+| `select_slack_fall_ps` |  | 8.243 | 11.127 | 6.053 |
+| `select_start_margin_ps` |  | 8.243 | 11.127 | 6.053 |
+| `select_end_slack_ps` |  | 81.201 | 32.720 | 112.901 |
+| `select_clock_to_output_ps` |  | 19.219 | 26.580 | 13.950 |
+| `select_arrival_ps` |  | 204.490 | 206.487 | 202.170 |
+| `clock_high_2g4_ps` |  | 216.792 | 216.275 | 217.001 |
+| `divider_ratio_1g6` |  | 4.000063 | 4.000075 | 4.000059 |
+| `divider_ratio_2g4` |  | 4.000094 | 4.000112 | 4.000088 |
+| `divider_ratio` | 3.99 to 4.01 | 4.000094 | 4.000112 | 4.000088 |
+| `span_min_ps` | at most 417 | 305.04 | 386.29 | 232.00 |
+| `span_min_band` |  | 0 | 0 | 0 |
+| `span_min_clock_ghz` |  | 2.0 | 2.0 | 2.0 |
+| `span_max_ps` | at least 775 | 936.65 | 934.84 | 887.65 |
+| `span_max_band` |  | 2 | 2 | 3 |
+| `span_max_clock_ghz` |  | 1.6 | 1.6 | 1.6 |
+| `band_overlap_ps` | at least 150 | 184.06 |  | 209.34 |
+| `comparator_above_offset_3sigma_mv` |  | 19.374 | 19.733 | 19.681 |
+| `comparator_below_offset_3sigma_mv` |  | 16.344 | 16.835 | 16.466 |
+| `pump_ratio_min` |  | 0.99990 | 0.99764 | 1.00007 |
+| `pump_ratio_max` |  | 1.00048 | 1.00314 | 1.00056 |
+| `pump_ratio_3sigma` |  | 0.00875 | 0.01480 | 0.00888 |
+| `pump_ratio_3sigma_vctl_v` |  | 0.5000 | 0.4750 | 0.5250 |
+| `pump_current_min_ua` |  | 3.8353 | 4.3296 | 3.7920 |
+| `pump_current_max_ua` |  | 10.9474 | 12.1622 | 10.9420 |
+| `pump_dump_offset_mv` |  | 0.5380 | 3.4692 | 0.3342 |
+| `pump_injection_as` |  | -5.5486 | -5.1213 | -4.9232 |
+| `pump_injection_ps` |  | -1.4465 | -1.1810 | -1.2981 |
+| `bias_vhigh_v` |  | 0.49911 | 0.47399 | 0.52426 |
+| `bias_vhigh_in_v` |  | 0.47909 | 0.45497 | 0.50324 |
+| `bias_vlow_in_v` |  | 0.26919 | 0.25558 | 0.28282 |
+| `bias_vlow_v` |  | 0.24922 | 0.23661 | 0.26184 |
+| `bias_vfast_v` |  | 0.45935 | 0.43594 | 0.48240 |
+| `duty_1600_code0_pct` |  | 50.38 | 50.18 | 50.34 |
+| `duty_1600_code63_pct` |  | 50.52 | 50.39 | 50.45 |
+| `duty_2400_code0_pct` |  | 50.14 | 49.57 | 50.29 |
+| `duty_2400_code63_pct` |  | 50.24 | 49.76 | 50.29 |
+| `duty_min_pct` |  | 50.14 | 49.57 | 50.29 |
+| `duty_max_pct` |  | 50.52 | 50.39 | 50.45 |
+| `supply_rise_1600_ps_per_mv` |  | 0.3803 | 0.3201 | 0.4254 |
+| `supply_fall_1600_ps_per_mv` |  | 0.4287 | 0.3492 | 0.4864 |
+| `supply_rise_2400_ps_per_mv` |  | 0.2669 | 0.1630 | 0.3518 |
+| `supply_fall_2400_ps_per_mv` |  | 0.2938 | 0.1858 | 0.3476 |
+| `bias_startup_ns` |  | 103.99 | 135.35 | 65.68 |
+| `standby_leakage_na` |  | 2.1504 | 2.1971 | 2.3363 |
+| `preset_time_constant_ns` |  | 29.123 | 43.286 | 18.451 |
+| `pfd_reset_delay_ps` |  | 22.05 | 29.10 | 17.41 |
+| `pfd_release_delay_ps` |  | 22.18 | 28.95 | 17.88 |
+| `select_shift_to_delayed_ps` |  | 0.031 | 0.031 | 0.039 |
+| `select_shift_to_clock_ps` |  | 0.027 | 0.027 | 0.028 |
+| `line_gain_band0_1600_ns_per_v` |  | 1.4846 | 1.2932 | 1.4415 |
+| `line_gain_band0_2000_ns_per_v` |  | 1.4846 | 1.2932 | 1.4415 |
+| `line_gain_band0_2400_ns_per_v` |  | 1.2672 | 1.0209 | 1.3128 |
+| `line_gain_band1_1600_ns_per_v` |  | 1.7777 | 1.6068 | 1.6533 |
+| `line_gain_band1_2000_ns_per_v` |  | 1.6417 | 1.2715 | 1.6533 |
+| `line_gain_band1_2400_ns_per_v` |  | 1.3360 | 1.0147 | 1.3723 |
+| `line_gain_band2_1600_ns_per_v` |  | 2.0828 | 1.8082 | 1.8828 |
+| `line_gain_band2_2000_ns_per_v` |  | 1.5737 | 1.3673 | 1.7153 |
+| `line_gain_band2_2400_ns_per_v` |  | 1.2265 | 0.9457 | 1.3535 |
+| `line_gain_band3_1600_ns_per_v` |  | 2.0293 | 1.7626 | 2.0878 |
+| `line_gain_band3_2000_ns_per_v` |  | 1.5812 | 1.2440 | 1.7368 |
+| `line_gain_band3_2400_ns_per_v` |  | 1.2290 |  | 1.3077 |
+| `jitter_line_ps` |  |  | 1.0804 |  |
+| `jitter_buffer_ps` |  |  | 0.0615 |  |
+| `jitter_selector_ps` |  |  | 0.0256 |  |
+| `jitter_clock_input_ps` |  |  | 0.0040 |  |
+| `jitter_pump_ps` |  |  | 0.1016 |  |
+| `jitter_estimate_total_ps` |  |  | 1.0873 |  |
+| `noise_kick_floor_ps` |  |  | 0.0100 |  |
+| `noise_kick_linearity` |  |  | 1.0924 |  |
 
-The select slack is set at every corner by the start of the window: select starts to move 6 to 11 ps after
-clkd_mux has fallen through 10 %. The hand-run selector bench (`benches/selector.sp`) gave 8.9, 13.2 and
-5.9 ps with sel 50 ps after the clock edge, the strobe from a pulse source and inverters in place of the PFD.
+| Model figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `bandwidth_min_mhz` | at least 0.5 | 0.4583 | 0.4123 | 0.5916 |
+| `bandwidth_max_mhz` | at most 1.0 | 1.1939 | 0.8834 | 1.2390 |
+| `inl_ps` | at most 1.0 | 0.1721 | 0.4286 | 0.1255 |
+| `pattern_jitter_ps` | at most 1.5 (ss) | 0.4027 | 0.4771 | 0.4184 |
+| `random_jitter_ps` | at most 2.0 (ss) |  | 1.0860 |  |
+| `relock_ns` | at most 1000, stretch 500 | 1450.0 | 1178.8 | 904.0 |
 
-The charge a cycle with ref and fbk together is 1.4 to 2.6 ps of equivalent phase error, drawn out of vctl,
-against the 1 ps that the architecture's static-error budget gives charge injection. No row holds this figure.
-The pump's own bench gave 0.25 to 1.0 ps at band 3, trim 1 with 40 ps pulses from inverters, where here the
-PFD drives the switches with its 21.6 ps minimum pulses (tt).
+At tt the bands serve 1.6 GHz (bands 1 to 3), 2.0 GHz (all four) and 2.4 GHz (bands 0 to 2). At ss they serve
+1.6 GHz (bands 1 and 2), 2.0 GHz (bands 0 and 1) and 2.4 GHz (band 0). Band 3 serves no clock there, since its
+delay at vhigh, 629.2 ps, is longer than the 1.6 GHz period, so the pair of bands 2 and 3 gives no overlap
+and `band_overlap_ps` is not made. At ff every band serves every clock but band 0 at 1.6 GHz. Where several
+clocks give band 0 the same delay at vhigh, `span_min_clock_ghz` names the first clock served, 2.0 GHz. The
+rows that the second line misses, and why, are in the note "Blocks bench: rows the second line misses".
 
-## Planted fault
+At ff the pump's copies found no operating point with source stepping, and the deck of one pump ran as its
+fallback. Seed 18 at ff found no operating point with up on at the bottom point with gmin stepping first, and
+ran again with source stepping for its operating points.
 
-`tests/faults/select_flop_edge.patch` is a deliberate test bug. It swaps the clock phases of the select flop's
-master, slave and keeper in `circuits/selector.sp`, so the flop fires on the rise of clkd. It was applied with
-`patch -p1` to a copy of the project in `build/blocks/fault` and the bench run there through the same
-configuration at tt and ss. No `[[fault]]` entry runs it.
+### Against the bench before these changes
+
+The bench as it stood on the second line before these changes was run once at each corner
+(`/tmp/blocks2-base-tt`, `/tmp/blocks2-base2-tt`, `/tmp/blocks2-base-ss`, `/tmp/blocks2-base-ff`, the same
+configuration). The two tt runs gave the same figures to the last digit. At ss it did not finish: signoff
+stopped it at its 15 minutes while the noise estimate's kick run was going, so no figure was printed there.
+Against the tt and ff runs the figures moved as follows.
+
+| Part | Largest move, tt | Largest move, ff | What moved them |
+|---|---|---|---|
+| TD, select window, PFD, selector shifts | 0.32 ps (clock high time), select slack +0.03 ps, TD −0.04 ps | 0.28 ps (rising select slack), select slack −0.15 ps, TD −0.19 ps | line and buffer out of the timing deck |
+| divider, bias, comparator offsets | 1e-5 V in vhigh_in, 0.001 mV in an offset | none | the same seeds and bias in other decks |
+| pump currents and ratios | 8e-5 in a ratio at one point (2e-5 in the printed figures), 0.14 % in the standby current, 0.18 % in the preset's time constant | the same deck as before (fallback) | copies in one sweep |
+| span and overlap | −0.09 ps | +0.35 ps | a level's delay taken from a run at another clock |
+| line gains | 0.004 ns/V | 0.004 ns/V | the same |
+| duty | 0.05 points | 0.03 points | one run a point, nbias from a source |
+| supply | −0.011 ps/mV (2.8 %) | −0.026 ps/mV (5.8 %), rise at 1.6 GHz | the same, and the lock point of code 32 moved with the table |
+| model figures | bandwidth +0.002 MHz, INL +0.0004 ps, relock now made | bandwidth +0.003 MHz, relock +0.5 ns | the table, and the model reading a clock of the table from its own sweep |
+
+The supply figure's two runs differ by about 9 ps, read to about 0.1 ps each, so it carries about 2 % of its own
+from one run to the next. The rise at 1.6 GHz at ff moved by more: with the supply 10 mV low the strobe came
+0.9 ps later than before, with it 10 mV high 0.3 ps later.
+
+### CPU time
+
+The CPU time of a run is ngspice's user and system time from the kernel's account of the process, which the
+bench prints for every run and adds up by part. The whole bench is signoff's `bench_user_seconds` plus
+`bench_system_seconds` from the command log, which also holds the model's run and tclsh. Other benches ran on
+the machine's other cores at the same time (load 3 to 6 on 8 cores), and a part took up to 45 % more or less
+from one run to the next. The runs before are those above. At ss the bench before stopped at signoff's
+limit, and its parts are the seconds between each run's deck and its log, which on one thread are close to its
+CPU time, with the kick run still going when it stopped.
+
+| Part | tt before | tt after | ss before (stopped) | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| timing | 71.4 | 39.5 | 52 | 18.3 | 55.5 | 26.7 |
+| pump | 74.7 | 40.7 | 78 | 22.3 | 86.1 | 119.3 |
+| seeds | 175.5 | 129.5 | 135 | 87.1 | 146.3 | 139.1 |
+| line | 708.6 | 116.5 | 660 | 102.6 | 614.4 | 108.8 |
+| duty and supply | 78.3 | 30.6 | 63 | 32.1 | 49.9 | 35.9 |
+| injection | 9.3 | 10.4 | 10 | 9.9 | 12.7 | 9.9 |
+| startup | 4.4 | 8.3 | 6 | 5.2 | 6.1 | 4.9 |
+| divider | 3.5 | 3.6 | 2 | 2.2 | 2.1 | 3.2 |
+| noise |  |  | more than 349 | 192.7 |  |  |
+| model | 7.2 | 5.9 |  | 6.3 | 7.3 | 8.0 |
+| whole bench | 1139.0 | 388.4 | stopped at 900 s wall | 484.2 | 984.8 | 459.0 |
+
+An earlier run of the same bench at tt, the same runs with the same figures, took 303.5 CPU-s (timing 28.4,
+pump 29.6, seeds 89.0, line 97.0, duty and supply 35.0), so one run of this bench at tt varies by about a
+quarter with the machine's load. The bench comes to about 300 to 390 CPU-s at tt. At ss it takes 484 CPU-s
+against about 400, and at ff 459 against about 300.
+
+- At ss the noise estimate takes 193 s, 150 s of it the kick run: 29 kicks, each in its own cycle followed by
+  a clean one, over 54 cycles (34.6 ns) of the strobe path, the selector, the PFD and the divider. Its `.noise`
+  decks took about 15 s and its timing run 19 s. The kicks left out of the line moved its white term by
+  0.08 %, and the estimate's total by 0.07 %, against the run with every net kicked.
+- At ff the pump's copies found no operating point with source stepping, which cost about 40 s before the
+  deck of one pump ran as the fallback (about 80 s). A deck of twelve of the copies, tried by hand at ff, took
+  337 s to fail. Source stepping alone found the operating points of a settled, an up and a standby copy each
+  on its own bias at ff, but not that of a preset copy, and gmin stepping first took 167 s for the whole deck
+  there. No way round it was found, so at ff the pump costs more than before.
+- The seed decks take 4 to 10 s each, most of it in gmin stepping at the start of the sweep, at each
+  comparator's flip and at the four operating points. At ff seed 18's fallback added 30 s. One sweep across
+  both windows saved a quarter of a seed deck at tt and nothing at ff (6.5 s against 6.3 s for seed 1 by hand).
+
+## Left out
+
+- The PFD's dead zone and the early sampler's offset, which the table gives as zero. The seed decks hold no
+  selector, so the sampler's offset does not come from them.
+- The noise estimate at tt and ff, so `random_jitter_ps` is printed at ss alone.
+- The CPU time at ss and ff (above).
+
+## Planted faults
+
+`tests/faults/select_flop_edge.patch` is a deliberate test bug, run by a `[[fault]]` entry of
+`signoff/ratstrobe.toml` against the `select_window` row. It swaps the clock phases of the select flop's
+master, slave and keeper in `circuits/selector.sp`, so the flop fires on the rise of clkd. The runs below were
+made on the first line with an earlier state of this bench, in a copy of the project with the patch applied,
+and not again since.
 
 | Corner | select_slack_ps | Row select_window |
 |---|---|---|
@@ -162,10 +452,15 @@ configuration at tt and ss. No `[[fault]]` entry runs it.
 With the fault, select moves on the rise of clkd that follows the fall the bench expects, about 206 ps after
 clkd_mux fell, so it settles after clk_mux has risen again and the end slack is negative.
 
+A fault that leaves the pump's balance servo open, tying the source's gate to pmid instead of pgate, was run
+the same way at tt on the first line. It moved `pump_ratio_3sigma` from 0.0065 to 28.7, and the model then
+rejected the table ("a relative error of 28.6718 is not a ratio near 1"), so the `inl` row failed as not
+measured rather than missed. Its patch is not in the project, and no `[[fault]]` entry runs it.
+
 ## Tests
 
-`tests/blocks_test.tcl` tests the measurements and ends with `blocks: N passed, M failed`. Its cases are
-written in the test itself.
+`tests/blocks_test.tcl` tests the measurements and the decks and ends with `blocks: N passed, M failed`. It runs
+under `make test`. Its cases are written in the test itself.
 
 | Case | Checks |
 |---|---|
@@ -173,6 +468,31 @@ written in the test itself.
 | Divider | 4 from clean edges, 8 from a clk4 that skips a period, the period farthest from 4 found in both orders, a divider that stops fails |
 | Select window | a known window (18 ps at the start, 68.33 ps at the end), a flop on the rising edge (−372 ps), a late select, a slow select edge, the worse of rise and fall in both orders, a sel that only rises, a missing waveform and a select that never moves fail |
 | Charge | 5 µA for 10 ps each cycle is 50 aC, a drawn current is negative, a window past the run fails |
-| Pump lines | up and down less the settled current, and their ratio, from known lines, a source that draws current with up on fails, a missing, cut, repeated or foreign point fails, a missing threshold fails |
-| Decks | ports joined by name in any order, an unknown port and a missing block fail, the clock's high time is lengthened |
+| Pump lines | up and down less the settled current, and their ratio, from known lines, a source that draws current with up on fails, a missing, cut, repeated or foreign point fails, a missing threshold fails, the lines of chosen bands and trims alone are read and a missing one fails |
+| Decks | ports joined by name in any order, an unknown port and a missing block fail, the clock's high time is lengthened, a copy of line and buffer has nets, clock and supply of its own, a bias net the line takes is held at the bias's level and one with no level fails, a seed deck sets its seed before the corner, holds band 3, trim 1, sweeps both windows in one sweep and reads every sweep value before its operating points, the pump's copies each have a bias, up and dn copies take the settled copy's pgate, and source stepping is asked for only where wanted, the timing deck drives strobe from a delayed clock with no line or buffer, the standby steps open the switches and close the preset last |
+| Input load | the devices a port drives and those they drive, with their wire loads, opened out of the block's own subcircuits and named by instance, a port that drives no gate fails |
+| Sweep points | two windows joined by steps of at most 20 mV on their own grids, overlapping windows fail |
 | ngspice runs | a log with 'Timestep too small' or an error fails although ngspice exits 0, a run with no log fails, a value is read by name and a garbled or missing one fails |
+| Runs | waiting on no runs returns at once, waiting on one or any of runs never started fails, a failed run runs its fallback deck with its CPU added and the failure kept, CPU seconds from a process status line whose name holds spaces, for the process and for its children, and a garbled line fails |
+| Line delay | 470 ps from edges paired by count, with a stray strobe rise before the first clock rise, a delay of 1.5 periods, a lost edge, two delays 6 ps apart in either order and a strobe that stops give null, a drifting line read at the fifth rise gives 670 ps, falling edges give their own delay, a clock with too few rises fails |
+| Line clocks | a level starts at its predecessor's clock and moves one clock slower after a run with no delay, and stops after a pass or a failure at the slowest clock, a start that is not a clock fails, a level's result at each clock from runs at the same, a faster or only a slower clock, in both orders of delay against 1.5 periods, and a level never run |
+| Line tables | straight-line values and null past a null point, the vctl that holds a delay counted from the fast end, a delay that rises with vctl fails |
+| Gap middles | the middle after each band's last level that passes, once and from the fast end, none where every level passes or none does |
+| Span and overlap | known span, overlap, served clocks and gain with the clocks in both orders, offsets that move the overlap from 120 to 40 ps, the least overlap at whichever clock gives it, a band that does not serve a clock gives no overlap there and a clock that no band serves is named, offsets that close the acceptance range fail |
+| Lock point | the fastest band with the code range inside the acceptance thresholds in either order of the bands served, the fastest that serves where none keeps the range inside, a clock no band serves fails |
+| Standby and preset | the deck's lines read, a nan, a missing or a repeated line fails, the largest leakage found in both orders with its sign, 60 ns from a known slope with the points in both orders, a switch that pushes vctl away fails, 6 pF from {5p*cscale} at 1.2, a fixed or missing capacitor fails |
+| Comparators | trips of +5.5 and −2.5 mV with their signs on a rising and a falling output, no crossing, the wrong direction or a missing vector fails, the spread of known samples of either sign, a spread of one value fails, a DC sweep read by name and a garbled or cut one fails |
+| Pump ratio over seeds | up over down less the settled current from a seed deck's lines, a missing, repeated, foreign or garbled line fails and so does a pump that sinks with up on, the worst \|mean\| + 3 sigma of the ratio less one found at whichever point it lies |
+| Start-up | 46.05 ns to 90 % of a known exponential, a current still rising at the end fails |
+| PFD and selector | the shorter pulse of each pair whichever input carries it, first-edge shifts of +3 and −2 ps with their signs, a select that only rises fails |
+| Duty | 40 % and, from the complement, 60 %, a duty that moves by 0.96 points between the last two periods fails, a strobe that stays high fails |
+| Supply | −0.5 ps/mV from delays 10 ps apart, the sign follows the side, a missing side fails |
+
+`tests/noise_test.tcl` holds cases for the noise decks' stepping (a deck runs with source stepping alone, and
+where that fails, again as written) and for the line's kicks: of a run of like stages the right nets are left
+out, each with its kicked neighbours and weight, a short line leaves out none, windows that do not match the
+line's nets fail, a net left out takes the straight line between its neighbours' sensitivities with them in
+either order, a neighbour that was not kicked fails, the plan leaves the nets out, and a net with only an
+interpolated kick says so. The model's tests (`tests/model/test_parameters.py`) hold the line's table
+read at a clock of the table from that clock's sweep alone, and between two clocks a null of either sweep
+still a null.

@@ -40,6 +40,16 @@ cycles of the same phase just before the first kick and just after the last. Fou
 check that line. The line's first net, or the net named by `double_node`, is kicked a second time with twice
 the charge. Without the kick run, the ISF is taken as 1/I of the held current across the window.
 
+A net of the line inside a run of like stages, where the stage that drives it, the one before and the one
+after are instances of one subcircuit, is kicked only if it is in the run's first pair, its last pair or
+every fourth pair between. The others take the straight line between the single kicks of the nearest kicked
+nets of the same direction on either side, or the nearer one at the run's ends, over their own window and
+with their own noise. On the second line at ss the white terms of the falling nets from the fifth to the
+nineteenth lay within 4 % of each other, and those of the rising nets from the fourth to the eighteenth within
+1 %, while the run's first and last net, both kicked, lay 4 and 5 % outside those. From the kicks of every net, left out and
+interpolated, the line's white term moved by 0.09 % and its flicker term by 0.25 %. That leaves 29 kicks of 41 and 54 cycles of 78. The net's
+1/I is no stand-in there, since it gave the rising nets a sixth of their kicked term.
+
 | Part | How it is combined |
 |---|---|
 | White, a net | (ISF² + next-cycle ISF²) integrated over the window, times S/2 |
