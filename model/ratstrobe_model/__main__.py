@@ -50,6 +50,9 @@ def command_bandwidth(parameters, options):
 
 def command_inl(parameters, options):
     result = figures.inl(parameters, options.clock)
+    if result["calibration"]:
+        print(f"inl at band {result['band']} and the start trim {result['trim']}, where the logic leaves them when "
+              f"{result['calibration']}", file=sys.stderr, flush=True)
     show("inl_band", result["band"], "{:d}")
     show("inl_trim", result["trim"], "{:d}")
     show("inl_nominal_ps", result["nominal"] * 1e12, "{:.4g}")
@@ -80,13 +83,19 @@ def command_relock(parameters, options):
 
 
 def command_figures(parameters, options):
-    command_bandwidth(parameters, options)
-    options.clock = 2.0e9
-    command_inl(parameters, options)
-    options.clock = 1.6e9
-    command_pattern_jitter(parameters, options)
-    command_random_jitter(parameters, options)
-    command_relock(parameters, options)
+    # Each figure stands alone, so one that cannot be made leaves the others to be made and printed.
+    failed = []
+    for name, command, clock in (("bandwidth", command_bandwidth, None), ("inl", command_inl, 2.0e9),
+                                 ("pattern_jitter", command_pattern_jitter, 1.6e9),
+                                 ("random_jitter", command_random_jitter, 1.6e9), ("relock", command_relock, None)):
+        options.clock = clock
+        try:
+            command(parameters, options)
+        except ModelError as error:
+            print(f"ratstrobe_model: figures: {name}: {error}", file=sys.stderr, flush=True)
+            failed.append(name)
+    if failed:
+        raise ModelError("not made: " + ", ".join(failed))
 
 
 COMMANDS = {

@@ -221,7 +221,16 @@ def end_point_inl(means):
 
 
 def inl(parameters, clock_hz=2.0e9):
-    band, trim = calibration(parameters, clock_hz)
+    # Where the trim step fails, the logic flags it and leaves the band its search took and the start trim, at
+    # which the DLL still runs under a band override, so the INL is taken there.
+    failure = ""
+    try:
+        band, trim = calibration(parameters, clock_hz)
+    except ModelError as error:
+        if not str(error).startswith("calibration fails"):
+            raise
+        loop = Loop(parameters, clock_hz=clock_hz, seed=1, noise=False)
+        band, trim, failure = accepted_bands(parameters, loop)[0], TRIM_START, str(error)
     # The up current is scaled by 1 + ratio and divided by it, which for a small ratio is 1 - ratio, and keeps
     # both currents positive when a pump with its servo open is far from balance.
     scales = [1.0]
@@ -232,7 +241,8 @@ def inl(parameters, clock_hz=2.0e9):
         means, _ = code_sweep(parameters, clock_hz, band, trim, scale)
         values.append(end_point_inl(means))
     index, value = worst(values)
-    return {"inl": value, "nominal": values[0], "up_scale": scales[index], "band": band, "trim": trim}
+    return {"inl": value, "nominal": values[0], "up_scale": scales[index], "band": band, "trim": trim,
+            "calibration": failure}
 
 
 def pattern_jitter(parameters, clock_hz=1.6e9):

@@ -3,10 +3,12 @@ import shutil
 import subprocess
 import sys
 import unittest
+from unittest import mock
 
 import numpy as np
 
 from ratstrobe_model import Loop, ParameterError, figures
+from ratstrobe_model.parameters import ModelError
 from ratstrobe_model.modulator import Modulator
 
 from . import ROOT
@@ -84,6 +86,23 @@ class Placement(unittest.TestCase):
         result = figures.inl(case("linear", open_servo), CLOCK)
         self.assertGreater(result["inl"], 10e-12, f"INL {result['inl'] * 1e12:.3f} ps")
         self.assertLess(result["nominal"], 1e-12)
+
+    def test_a_failed_trim_step_leaves_the_start_trim(self):
+        def fails(*arguments, **keywords):
+            raise ModelError("calibration fails: a planted failure")
+        with mock.patch.object(figures, "calibration", fails):
+            result = figures.inl(case("linear"), CLOCK)
+        loop = Loop(case("linear"), clock_hz=CLOCK, seed=1, noise=False)
+        self.assertEqual(result["band"], figures.accepted_bands(case("linear"), loop)[0])
+        self.assertEqual(result["trim"], figures.TRIM_START)
+        self.assertIn("planted failure", result["calibration"])
+        self.assertLess(result["inl"], 1e-12)
+
+    def test_other_model_errors_still_stop_the_inl(self):
+        def fails(*arguments, **keywords):
+            raise ModelError("no band holds codes 0 to 63")
+        with mock.patch.object(figures, "calibration", fails), self.assertRaises(ModelError):
+            figures.inl(case("linear"), CLOCK)
 
     def test_first_edge_shift_moves_the_mean_by_the_transitions(self):
         shift = 1e-12

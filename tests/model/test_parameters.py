@@ -4,10 +4,12 @@ import os
 import subprocess
 import sys
 import unittest
+from unittest import mock
 
 import numpy as np
 
-from ratstrobe_model import ParameterError, Parameters
+from ratstrobe_model import ParameterError, Parameters, figures
+from ratstrobe_model.parameters import ModelError
 from ratstrobe_model.__main__ import COMMANDS, main
 
 from . import ROOT
@@ -96,3 +98,27 @@ class Commands(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertEqual(result.stdout, "")
         self.assertIn("not JSON", result.stderr)
+
+    def test_one_figure_that_fails_leaves_the_others(self):
+        path = os.path.join(ROOT, "tests", "cases", "model_linear.json")
+
+        def fails(*arguments, **keywords):
+            raise ModelError("calibration fails: a planted failure")
+        inl = {"inl": 0.5e-12, "nominal": 0.4e-12, "up_scale": 1.0, "band": 1, "trim": 2, "calibration": ""}
+        pattern = {"jitter": 0.3e-12, "code": 5, "band": 1, "trim": 2}
+        random = {"jitter": 1.1e-12, "code": 32, "band": 1, "trim": 2}
+        out = io.StringIO()
+        error = io.StringIO()
+        with mock.patch.object(figures, "bandwidth_table", fails), mock.patch.object(figures, "inl", return_value=inl), \
+                mock.patch.object(figures, "pattern_jitter", return_value=pattern), \
+                mock.patch.object(figures, "random_jitter", return_value=random), \
+                mock.patch.object(figures, "relock", fails), \
+                contextlib.redirect_stdout(out), contextlib.redirect_stderr(error):
+            status = main(["figures", path])
+        self.assertEqual(status, 1)
+        for line in ("inl_ps = 0.5", "pattern_jitter_ps = 0.3000", "random_jitter_ps = 1.1000"):
+            self.assertIn(line, out.getvalue())
+        self.assertNotIn("bandwidth_min_mhz", out.getvalue())
+        self.assertNotIn("relock_ns", out.getvalue())
+        self.assertIn("not made: bandwidth, relock", error.getvalue())
+

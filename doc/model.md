@@ -118,17 +118,17 @@ acceptance thresholds. The trim follows the logic's trim step. From lock at code
 steps the code to 0 and back to 63, counts the clk4 cycles from each step to the crossing of early (the
 strobe against clk + TD/2 + the sampler's offset) plus two synchroniser cycles, and compares the sum with
 the logic's bounds of 140, 175 and 218 cycles. A step with no crossing within 2048 cycles is a failed
-calibration, and the figures that need it are not made.
+calibration, and the figures that need it are not made, except the INL (below).
 
 | Command | Figure | How |
 |---|---|---|
 | decay | decay_per_cycle | From lock at `--code` (32), the strobe set `--error` (20 ps) late, pump closed, `--cycles` (200) of placement error fitted by a straight line through log\|error\| as the loop bench fits its phase-step run. Also prints Icp·K/C. `--clock`, `--band`, `--trim` choose the point, and a band given without a trim takes the trim calibration picks in it |
 | bandwidth | bandwidth_min_mhz, bandwidth_max_mhz | a·Fclk/2π from the tables at the lock points of codes 0, 32 and 63, at 1.6, 2.0 and 2.4 GHz, in every band that calibration would accept, each with its own trim. Every row is printed |
-| inl | inl_ps | Codes 0 to 63 in order at 2 GHz, each settled for 6000 cycles and averaged over 8192, end-point INL. With pump_ratio_3sigma it repeats with up multiplied and divided by 1 + that ratio and gives the worst |
+| inl | inl_ps | Codes 0 to 63 in order at 2 GHz, each settled for 6000 cycles and averaged over 8192, end-point INL. With pump_ratio_3sigma it repeats with up multiplied and divided by 1 + that ratio and gives the worst. Where the trim step fails it runs at the accepted band and the start trim, trim 1, where the logic leaves them, and says so on stderr |
 | pattern_jitter | pattern_jitter_ps | rms of the noiseless strobe delay over the same 8192 cycles, worst code, 1.6 GHz |
 | random_jitter | random_jitter_ps | Estimate from the noise parameters through the loop's transfer, 10 kHz to 800 MHz at 1.6 GHz, worst of codes 0, 32 and 63. It is not a noise simulation and says so on stderr |
 | relock | relock_ns | From lock with the strobe 20 ps early or late, at codes 0 to 63 and each of the three clocks, the time after standby exit from which the mean of the last 32 placement errors stays within 2 ps of T + code/64·TD for the rest of a 4 µs run, at least 0.5 µs. Worst case |
-| figures | all of the above but decay | For the blocks bench |
+| figures | all of the above but decay | For the blocks bench. A figure that cannot be made is named on stderr and the rest are still made, and the command then exits with 1 |
 
 ## Tests
 
