@@ -177,8 +177,8 @@ the range's corners. No limit was eased.
        other stage and a shared error moves both edges alike (``doc/notes/vcdl-nmos-starved-line.md``).
      - Row ``duty_mismatch`` of the project's configuration, from the mismatch bench's 20 seeds of the line
        and buffer at 1.6 GHz, code 63 and 2.4 GHz, code 0. The loop bench's duty rows at 2 GHz, code 32,
-       through select changes and the standby exit. Duty at the range's corners in the blocks bench is on
-       the branch blocks, not in CI (``bench-blocks``).
+       through select changes and the standby exit. The blocks bench's duty at the lock points of codes 0
+       and 63 at 1.6 and 2.4 GHz.
    * - 18
      - The line follows its supply, −0.45 ps/mV (rise) and −0.78 ps/mV (fall) at ss, 1.6 GHz, partly because
        vfix comes from a PMOS with its gate at vss.
@@ -187,8 +187,8 @@ the range's corners. No limit was eased.
        shrink (+0.9 to +1.2 ps/mV at 1.6 GHz). The second line copies its fixed share from the bias's nbias
        and moves by +0.24 to +0.50 ps/mV in its own bench. A regulated line supply is left for after the
        specification is met.
-     - ``benches/vcdl.sp`` and the development runs of ``doc/notes/vcdl-nmos-starved-line.md``. The blocks
-       bench's supply figure is on the branch blocks, not in CI (``bench-blocks``).
+     - ``benches/vcdl.sp``, the development runs of ``doc/notes/vcdl-nmos-starved-line.md``, and the blocks
+       bench's rise and fall figures in ps/mV at 1.6 and 2.4 GHz.
    * - 19
      - The bias held vfast on 150 pF of 161 pF in all, about a quarter of a mm² for one DLL.
      - degrades area and start-up
