@@ -25,11 +25,11 @@ set corner $env(SIGNOFF_CORNER)
 set period 500e-12
 set code 32
 set step [setting RATSTROBE_STEP 2.5e-12]
-set settle_stop [setting RATSTROBE_SETTLE_STOP 200e-9]
+set settle_stop [setting RATSTROBE_SETTLE_STOP 170e-9]
 set settle_window 100e-9
 set step_run 40e-9
 set error_start 20e-12
-# The settling run starts 5 ps from lock and lasts about one time constant. Its settled error is the asymptote
+# The settling run starts 5 ps from lock and lasts about two thirds of a time constant. Its settled error is the asymptote
 # of an exponential at the model's decay rate fitted to the edges, rather than a flat mean of the last edges,
 # which would need several time constants (see doc/loop_bench.md).
 set settle_error_start [setting RATSTROBE_SETTLE_ERROR 5e-12]

@@ -16,9 +16,9 @@ things in turn.
 3. **Phase-step run.** Every block on transistors and the modulator in Icarus through d_cosim, at code 32.
    vctl is preset 20 ps slow with the pump switches open (standby). The PFD, selector and modulator run from
    1 ns, the pump switches close on a fall of clk at 4.27 ns, and the loop then runs alone for 40 ns.
-4. **Settling run.** The same deck for 200 ns with the line and the divider replaced by stand-ins fitted to the
+4. **Settling run.** The same deck for 170 ns with the line and the divider replaced by stand-ins fitted to the
    sweep at the same corner, started 5 ps from the lock point that the sweep predicts. The loop's time constant is
-   about 180 to 240 ns at the trim calibration picks, so the run covers about one of them after the exit. The
+   about 180 to 240 ns at the trim calibration picks, so the run covers about two thirds of one after the exit. The
    settled error is the asymptote of an exponential fitted to every strobe edge from 20 ns after the exit, at the
    decay rate that the model gives on the same table (`model_decay_per_cycle`, step 5). The stand-in line is
    fitted to the same sweep as the model's table, so the two loops share their gain.
@@ -65,17 +65,18 @@ runs from 5 ps of the clean-clone CI run at commit a62bd2a at fixed rates moved 
 a fifth more or less rate, at every corner, so the rate comes from the model on the same table.
 
 The rows below give the settled error at the model's rate from those runs' edges, over all 330 ns and over their
-first 200 ns, and from hand runs of the same decks cut to 200 ns and started 2 ps from lock (schematic, stand-in
-line and divider).
+first 200, 170 and 150 ns, and from hand runs of the same decks cut to 200 ns and started 2 ps from lock
+(schematic, stand-in line and divider).
 
-| Corner | Model decay a cycle | 330 ns from 5 ps | First 200 ns of it | 200 ns from 2 ps |
-|---|---|---|---|---|
-| tt | 0.00275 | 0.21 ps | 0.03 ps | 0.37 ps |
-| ss | 0.00214 | 0.20 ps | 0.25 ps | 0.50 ps |
-| ff | 0.00275 | −0.43 ps | −0.42 ps | −0.24 ps from 2.2 ps |
+| Corner | Model decay a cycle | 330 ns from 5 ps | First 200 ns | First 170 ns | First 150 ns | 200 ns from 2 ps |
+|---|---|---|---|---|---|---|
+| tt | 0.00275 | 0.21 ps | 0.03 ps | −0.01 ps | −0.04 ps | 0.37 ps |
+| ss | 0.00214 | 0.20 ps | 0.25 ps | 0.30 ps | 0.28 ps | 0.50 ps |
+| ff | 0.00275 | −0.43 ps | −0.42 ps | −0.24 ps | −0.09 ps | −0.24 ps from 2.2 ps |
 
-Cutting the run to 200 ns moves the figure by at most 0.2 ps, well inside the 2 ps of the lock rows, and saves
-about 470 CPU-s a corner. A start at 2 ps would make the figure less sensitive to the rate, but at ff the hand
+Cutting the run to 170 ns moves the figure by at most 0.22 ps, well inside the 2 ps of the lock rows, and saves
+about 530 CPU-s a corner. At 170 ns the fitted edges cover 0.64 time constants at ss, and the fit's guard of half
+a time constant leaves room for a decay down to about 0.0017 a cycle. A start at 2 ps would make the figure less sensitive to the rate, but at ff the hand
 run from 2 ps stopped at 91 ns with a time step too small on the bench clock buffer's middle node (the deck from
 2.2 ps ran through), so the run keeps the 5 ps start, whose first 200 ns ran at every corner. A loop run that
 stops so is made once more with a charge tolerance of 1e-16 C, which mended every such stop in the time-step

@@ -28,7 +28,7 @@ node each time (the bench clock's pad, an inner node of a bench buffer, the pump
 in the line). A damped integration (gear, or trap with xmu below 0.5) stopped earlier, during the first clock
 edge, so the stop is not trap ringing. Only a tighter charge tolerance, which shortens the step, moves it.
 
-The run's cost is therefore cut by its length and its device count, not its step. The settling run is 200 ns
+The run's cost is therefore cut by its length and its device count, not its step. The settling run is 170 ns
 with the line and divider fitted (see `doc/loop_bench.md`).
 
 Every loop deck also sets `rshunt=1e9`, a 1 Gohm leak from every node to ground. Without a leak ngspice finds no
