@@ -29,9 +29,9 @@ set settle_stop [setting RATSTROBE_SETTLE_STOP 170e-9]
 set settle_window 100e-9
 set step_run 40e-9
 set error_start 20e-12
-# The settling run starts 5 ps from lock and lasts about two thirds of a time constant. Its settled error is the asymptote
-# of an exponential at the model's decay rate fitted to the edges, rather than a flat mean of the last edges,
-# which would need several time constants (see doc/loop_bench.md).
+# The settling run starts 5 ps from lock and lasts about two thirds of a time constant. Its settled error is
+# the asymptote of an exponential at the model's decay rate fitted to the edges, rather than a flat mean of the
+# last edges, which would need several time constants (see doc/loop_bench.md).
 set settle_error_start [setting RATSTROBE_SETTLE_ERROR 5e-12]
 set settle_fit_from 20e-9
 # A settling run on transistors alone long enough to settle, three time constants or about 700 ns, would take
