@@ -263,8 +263,8 @@ null, so band 2 at 1.6 GHz lost every level that did not pass 2.0 GHz and the mo
 
 ## Results
 
-One run of `signoff sim signoff/ratstrobe.toml blocks --corner C --out /tmp/blocks2-C` at each corner, schematic
-runs of this bench on the working tree as it stands, with the second line and estimated wire loads. Every
+One development run of `signoff sim signoff/ratstrobe.toml blocks --corner C` at each corner, made on the
+bench as it landed with the second line and estimated wire loads. Every
 figure in the first table is from the schematic, the second table's from the model on that run's table. An
 empty cell is a figure not made, with its reason under `figures not made` in the run's log, or a figure the
 corner does not print (the noise estimate runs at ss alone).
@@ -366,9 +366,8 @@ ran again with source stepping for its operating points.
 
 ### Against the bench before these changes
 
-The bench as it stood on the second line before these changes was run once at each corner
-(`/tmp/blocks2-base-tt`, `/tmp/blocks2-base2-tt`, `/tmp/blocks2-base-ss`, `/tmp/blocks2-base-ff`, the same
-configuration). The two tt runs gave the same figures to the last digit. At ss it did not finish: signoff
+The bench as it stood on the second line before these changes was run through `signoff sim` once at ss and
+ff and twice at tt, in the same configuration. The two tt runs gave the same figures to the last digit. At ss it did not finish: signoff
 stopped it at its 15 minutes while the noise estimate's kick run was going, so no figure was printed there.
 Against the tt and ff runs the figures moved as follows.
 
