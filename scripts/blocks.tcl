@@ -627,9 +627,9 @@ puts "CPU seconds by run: [join [lmap {name seconds} $runs::cpu {
 # rows of the figures not made fail as not measured.
 if {[llength $runs::replaced] > 0} {
     puts "runs that failed and ran again as their fallback decks:"
-    foreach problem $runs::replaced {puts "  $problem"}
+    foreach problem $runs::replaced {puts "  [regsub -all {\s+} $problem { }]"}
 }
 if {[llength $runs::unmade] > 0} {
     puts "figures not made:"
-    foreach problem $runs::unmade {puts "  $problem"}
+    foreach problem $runs::unmade {puts "  [regsub -all {\s+} $problem { }]"}
 }

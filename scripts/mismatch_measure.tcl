@@ -150,8 +150,8 @@ proc mismatch_measure::trip {sweep output level direction} {
 # ngspice exits 0 when a run stops, so its log is read for the signs of a failed run.
 proc mismatch_measure::check_log {log} {
     foreach pattern {
-        {(?m)^\s*(Error|ERROR|Fatal|FATAL)\M[^\n]*}
-        {(?m)^\s*error:[^\n]*}
+        {(?m)^[ \t]*(Error|ERROR|Fatal|FATAL)\M[^\n]*}
+        {(?m)^[ \t]*error:[^\n]*}
         {Timestep too small}
         {simulation\(s\) aborted}
         {DC solution failed}

@@ -29,8 +29,8 @@ proc ngspice::finish {folder name pipe} {
         set handle [open [file join $run $file]]
         lappend texts [read $handle]
         close $handle
-        foreach pattern {{(?m)^\s*(Error|ERROR|Fatal|FATAL)\M} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
-            if {[regexp -- $pattern [lindex $texts end] line]} {error "ngspice run $name stopped ($line); see $run/$file"}
+        foreach pattern {{(?m)^[ \t]*(Error|ERROR|Fatal|FATAL)\M[^\n]*} {Timestep too small} {simulation\(s\) aborted} {(?m)^[ \t]*error:[^\n]*}} {
+            if {[regexp -- $pattern [lindex $texts end] line]} {error "ngspice run $name stopped ([string trim $line]); see $run/$file"}
         }
     }
     return [lindex $texts 0]

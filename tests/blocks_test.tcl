@@ -273,6 +273,10 @@ test run-timestep {a run that stopped with a time step too small fails though ng
 test run-error {an error in the log fails} -body {
     ngspice::finish $folder failed [fake_run failed "Error: no such vector v(clk)\n"]
 } -returnCodes error -match glob -result {ngspice run failed stopped*}
+test run-error-one-line {an error line after a blank line is named on one line, not opening a line of its own} -body {
+    set status [catch {ngspice::finish $folder blank [fake_run blank "" "Note: gmin stepping\n\nError: singular matrix\n"]} message]
+    list $status [string first "\n" $message] [string match {ngspice run blank stopped (Error: singular matrix); see *} $message]
+} -result {1 -1 1}
 test run-clean {a clean run returns its output} {
     ngspice::finish $folder clean [fake_run clean "td_ps = 80\n" "Note: Starting dynamic gmin stepping\n"]
 } "td_ps = 80\n"

@@ -267,6 +267,10 @@ test log-aborted {aborted simulations fail} -body {
 test log-error {an error line fails} -body {
     mismatch_measure::check_log "Error: The operating point could not be simulated successfully.$complete"
 } -returnCodes error -match glob -result {*operating point*}
+test log-error-one-line {an error after a blank line is named without the line break} -body {
+    catch {mismatch_measure::check_log "Note: gmin stepping\n\nError: singular matrix$complete"} message
+    set message
+} -result {ngspice stopped (Error: singular matrix)}
 test log-unfinished {a log that stops short of the end fails} -body {
     mismatch_measure::check_log "No. of Data Rows : 900\n"
 } -returnCodes error -result {ngspice did not reach the end of its script}
