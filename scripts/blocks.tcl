@@ -182,13 +182,20 @@ foreach name {slow fast} {
 runs::await $seed_names
 set seed_offsets {above {} below {}}
 set seed_ratios [dict create]
+set ratio_failures {}
 foreach name $seed_names {
     foreach {comparator threshold direction} {above vhigh rise below vlow fall} {
         set table [blocks::read_sweep [file join $folder $name sweep.txt]]
         dict lappend seed_offsets $comparator [blocks::comparator_offset $table v($comparator) v($threshold) $half $direction]
     }
+    # A seed whose pump does not source and sink leaves the ratio over the seeds, and the INL that rests on
+    # it, unmade rather than stopping the bench.
+    if {[catch {blocks::seed_ratios [dict get $runs::logs $name] [llength $ratio_points]} ratios]} {
+        lappend ratio_failures "$name: $ratios"
+        continue
+    }
     set index 0
-    foreach seed_ratio [blocks::seed_ratios [dict get $runs::logs $name] [llength $ratio_points]] {
+    foreach seed_ratio $ratios {
         dict lappend seed_ratios $index $seed_ratio
         incr index
     }
@@ -199,10 +206,15 @@ foreach comparator {above below} {
     }
     set offset_spread($comparator) [blocks::spread [dict get $seed_offsets $comparator]]
 }
-if {[llength [lsort -unique -real [concat {*}[dict values $seed_ratios]]]] < 2} {
-    error "every seed gives the pump the same ratio, so the offsets had no effect"
+if {[llength $ratio_failures] > 0} {
+    lappend runs::unmade "pump_ratio_3sigma and inl_ps: [join $ratio_failures {; }]"
+    set ratio_3sigma ""
+} else {
+    if {[llength [lsort -unique -real [concat {*}[dict values $seed_ratios]]]] < 2} {
+        error "every seed gives the pump the same ratio, so the offsets had no effect"
+    }
+    lassign [blocks::worst_ratio_spread $seed_ratios] ratio_3sigma ratio_3sigma_point
 }
-lassign [blocks::worst_ratio_spread $seed_ratios] ratio_3sigma ratio_3sigma_point
 
 # injection
 runs::await injection
@@ -486,7 +498,7 @@ set parameters [json::write object \
     comparator_offset [json::write object above [format %.6g [expr {-$offset_spread(above)}]] below [format %.6g $offset_spread(below)]] \
     line [json::write array {*}$line_sweeps] \
     pump [blocks::pump_table $currents $voltages] \
-    pump_ratio_3sigma [format %.6g $ratio_3sigma] \
+    pump_ratio_3sigma [expr {$ratio_3sigma eq "" ? "null" : [format %.6g $ratio_3sigma]}] \
     pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay [format %.6g $release_delay]] \
     injection [format %.6g [expr {$charge - $standing * $injection_period}]] \
     selector [json::write object shift_to_delayed [format %.6g [dict get $shifts rise]] shift_to_clock [format %.6g [dict get $shifts fall]] sampler_offset 0] \
@@ -539,8 +551,10 @@ puts [format "divider_ratio_2g4 = %.6f" $ratio(fast)]
 puts [format "divider_ratio = %.6f" [blocks::farthest [list $ratio(slow) $ratio(fast)] 4.0]]
 puts [format "pump_ratio_min = %.5f" $ratio_min]
 puts [format "pump_ratio_max = %.5f" $ratio_max]
-puts [format "pump_ratio_3sigma = %.5f" $ratio_3sigma]
-puts [format "pump_ratio_3sigma_vctl_v = %.4f" [lindex $ratio_points $ratio_3sigma_point]]
+if {$ratio_3sigma ne ""} {
+    puts [format "pump_ratio_3sigma = %.5f" $ratio_3sigma]
+    puts [format "pump_ratio_3sigma_vctl_v = %.4f" [lindex $ratio_points $ratio_3sigma_point]]
+}
 puts [format "pump_current_min_ua = %.4f" [expr {min($up_min, $down_min) * 1e6}]]
 puts [format "pump_current_max_ua = %.4f" [expr {max($up_max, $down_max) * 1e6}]]
 puts [format "pump_dump_offset_mv = %.4f" [expr {max(abs($offset_min), abs($offset_max)) * 1e3}]]
@@ -606,6 +620,7 @@ if {[dict size $model_figures] > 0} {
     puts "model figures, from the phase-domain model on this run's table ([format %.1f $model_seconds] s):"
     dict for {name value} $model_figures {
         if {[string match random_jitter* $name] && !$noise_made} continue
+        if {[string match inl* $name] && $ratio_3sigma eq ""} continue
         puts "$name = $value"
     }
     if {$noise_made} {puts "random_jitter_ps is an estimate from charge-kick sensitivities and .noise device sources, not a noise simulation"}

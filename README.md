@@ -71,24 +71,27 @@ with no figure is listed in `signoff/pending`, with the best figure of its devel
 | duty_mismatch | at most 5 % | 4.703 % | 4.293 % | 5.083 % (missed) | schematic, mismatch bench |
 <!-- end of results table -->
 
-The span, overlap, bandwidth, INL, jitter and relock rows come from the blocks bench's second half, which is
-kept on the branch `blocks` and is not in CI (`doc/blocks_bench.md`). The second line's own bench
-(`benches/vcdl.sp`, schematic) gives band 0 at vhigh 304.6, 388.4 and 230.2 ps, band 3 at vlow 1064.2, 1150.0
-and 883.2 ps, and a least overlap of 311, 223 and 341 ps at tt, ss and ff, and a scaling estimate puts its own
-random jitter near 1.2 ps rms at ss, 1.6 GHz (`doc/notes/vcdl-nmos-starved-line.md`). The same CI run gives
-the following figures, which no row holds.
+The rows still missed are the loop's bandwidth and relock, which calibration's trim target and the line's
+gain across a band's codes keep outside 0.5 to 1 MHz (`doc/notes/loop-bandwidth-spread.md`), the band overlap
+at ss, where band 3 serves no clock (`doc/notes/blocks-second-line-rows.md`), and the strobe's duty under
+mismatch at ff. Each stands in `signoff/pending` with its figures. The same CI run gives the following figures,
+which no row holds.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Band, trim and vctl at lock, 2 GHz, code 32 | band 2, trim 2, 0.392 V | band 1, trim 3, 0.381 V | band 3, trim 0, 0.374 V | loop bench sweep and the model's trim step |
 | Line gain at lock | 1.87 ns/V | 1.34 ns/V | 2.04 ns/V | loop bench sweep |
-| Decay a cycle, transistors and model | 0.00246, 0.00275 | 0.00213, 0.00214 | 0.00259, 0.00275 | loop bench |
-| Loop bandwidth implied by the transistors' decay | 0.78 MHz | 0.68 MHz | 0.83 MHz | loop bench |
+| Decay a cycle, transistors and model | 0.00246, 0.00271 | 0.00216, 0.00209 | 0.00257, 0.00272 | loop bench |
+| Loop bandwidth implied by the transistors' decay | 0.78 MHz | 0.69 MHz | 0.82 MHz | loop bench |
 | PFD reset delay | 21.9 ps | 28.6 ps | 17.1 ps | loop bench phase-step run |
 | Pump current over bands and trims | 3.8 to 10.9 µA | 4.3 to 12.2 µA | 3.8 to 10.9 µA | blocks bench |
 | Pump charge injection with the PFD's pulses | −1.45 ps | −1.18 ps | −1.30 ps | blocks bench |
-| Up/down error under mismatch, 3 sigma | 3.8 % | 3.9 % | 5.4 % | mismatch bench |
-| Comparators' offset, 3 sigma, above and below | 19.2, 16.2 mV | 20.0, 16.8 mV | 19.6, 17.2 mV | mismatch bench |
+| Pump up/down ratio, worst 3 sigma over 20 seeds | 0.88 % | 1.48 % | 0.89 % | blocks bench |
+| Up/down error under mismatch in the lock pattern, 3 sigma | 3.8 % | 3.9 % | 5.4 % | mismatch bench |
+| Comparators' offset, 3 sigma, above and below | 19.4, 16.3 mV | 19.7, 16.8 mV | 19.7, 16.5 mV | blocks bench |
+| Line and buffer supply sensitivity, rise and fall, 1.6 GHz | 0.38, 0.43 ps/mV | 0.32, 0.35 ps/mV | 0.43, 0.49 ps/mV | blocks bench |
+| Line and buffer supply sensitivity, rise and fall, 2.4 GHz | 0.27, 0.29 ps/mV | 0.16, 0.19 ps/mV | 0.35, 0.35 ps/mV | blocks bench |
+| Bias start-up | 104 ns | 135 ns | 66 ns | blocks bench |
 
 ## Blocks
 
@@ -114,7 +117,7 @@ specification not yet met and every part not yet built.
 
 | Bench | Script | What it holds |
 |---|---|---|
-| `blocks` | `scripts/blocks.tcl` (`doc/blocks_bench.md`) | TD, the select window, the divider, the pump by band and trim, the bias, and the model's table and figures |
+| `blocks` | `scripts/blocks.tcl` (`doc/blocks_bench.md`) | TD, the select window, the divider, the pump by band and trim, the bias, the line's span, band overlap and gain at 1.6 to 2.4 GHz, the comparators' offsets and the pump's ratio over 20 seeds, duty and supply at lock points, bias start-up, noise at ss, and the model's table and figures |
 | `mismatch` | `scripts/mismatch_bench.tcl` (`doc/mismatch_bench.md`) | the static phase error of the PFD and pump over 20 seeds, the comparators' offsets, and the strobe's duty over 20 seeds of the line and buffer |
 | `loop` | `scripts/loop.tcl` (`doc/loop_bench.md`) | lock on transistors at the trim calibration picks, count, sign, duty, power, and the model against the phase-step run |
 | `logic` | `tests/logic/run.sh` (`doc/logic.md`) | the logic's cocotb bench around the model, and the four-state reset test |
@@ -129,8 +132,8 @@ make test
 ```
 
 `make` builds the modulator for d_cosim and the Python environment (`.venv`, from `requirements.txt`), then runs
-the blocks bench at tt through `signoff sim` in a few minutes and prints its figures (TD, the select window, the
-divider, the pump by band and trim, the bias's levels). `make test` runs the project's own tests: the measurements of the benches in Tcl, the mismatch and
+the blocks bench at tt through `signoff sim` in about eight minutes and prints its figures (TD, the select window,
+the divider, the pump, the bias, the line, and the model's bandwidth, INL, pattern jitter and relock). `make test` runs the project's own tests: the measurements of the benches in Tcl, the mismatch and
 noise procs, the model's tests, the logic bench's case files and the modulator's self-checking test in Icarus.
 
 Each sign-off bench runs alone at one corner through `signoff sim`, for example `make loop CORNER=ss`,
