@@ -200,7 +200,8 @@ the range's corners. No limit was eased.
      - CI took 55 minutes on 8 cores and about 190 CPU-minutes, 150 of them in three settling runs of 1 µs.
      - blocks landing
      - The settling run starts 5 ps from lock, lasts 170 ns and takes its settled error from a decay fitted
-       at the model's rate (``doc/loop_bench.md``, Length of the settling run).
+       at the model's rate (``doc/loop_bench.md``, Length of the settling run). The whole of ``.ci/run``
+       took 155 CPU-minutes in its last clean-clone run, over the 150, and stays in ``signoff/pending``.
        The loop bench sweeps only the band in use, found by a probe at the middle of the acceptance window.
        A time-step study with the transistor pump at 1, 2.5, 5 and 10 ps kept 2.5 ps
        (``doc/timestep.md``). Every bench prints its wall and CPU time.
