@@ -7,6 +7,11 @@ from .loop import Loop, configuration
 from .modulator import Modulator
 from .parameters import BANDS, ModelError
 
+
+class CalibrationFailure(ModelError):
+    """The trim step saw no crossing of early, as the logic's calibration would fail."""
+
+
 CLOCKS_HZ = (1.6e9, 2.0e9, 2.4e9)
 TABLE_CODES = (0, 32, 63)
 # The logic's trim step (rtl/calibration.sv): it starts at trim 1, times both steps in clk4 cycles for
@@ -125,7 +130,7 @@ def calibration_trim(parameters, clock_hz, band):
         record = run(loop, modulator, code, STEP_CYCLES * 4)
         count = step_count(record, early_wanted, threshold)
         if count is None:
-            raise ModelError(f"calibration fails: early never crossed in a code step to {code} at band {band}, "
+            raise CalibrationFailure(f"calibration fails: early never crossed in a code step to {code} at band {band}, "
                              f"{clock_hz / 1e9:.4g} GHz")
         counts.append(count)
     total = sum(counts)
@@ -226,9 +231,7 @@ def inl(parameters, clock_hz=2.0e9):
     failure = ""
     try:
         band, trim = calibration(parameters, clock_hz)
-    except ModelError as error:
-        if not str(error).startswith("calibration fails"):
-            raise
+    except CalibrationFailure as error:
         loop = Loop(parameters, clock_hz=clock_hz, seed=1, noise=False)
         band, trim, failure = accepted_bands(parameters, loop)[0], TRIM_START, str(error)
     # The up current is scaled by 1 + ratio and divided by it, which for a small ratio is 1 - ratio, and keeps

@@ -89,7 +89,7 @@ class Placement(unittest.TestCase):
 
     def test_a_failed_trim_step_leaves_the_start_trim(self):
         def fails(*arguments, **keywords):
-            raise ModelError("calibration fails: a planted failure")
+            raise figures.CalibrationFailure("calibration fails: a planted failure")
         with mock.patch.object(figures, "calibration", fails):
             result = figures.inl(case("linear"), CLOCK)
         loop = Loop(case("linear"), clock_hz=CLOCK, seed=1, noise=False)
