@@ -3,7 +3,7 @@ CONFIG := signoff/ratstrobe.toml
 PYTHON := .venv/bin/python
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/make/$@-$(CORNER)
 
-.PHONY: all rtl venv test blocks mismatch loop logic behavioural timestep clean
+.PHONY: all rtl venv test timing blocks mismatch loop logic behavioural timestep clean
 
 # The blocks bench at one corner, with the model's figures from its table
 all: rtl venv
@@ -23,7 +23,7 @@ venv: .venv/installed
 	touch $@
 
 # One bench at one corner, as sign-off runs it
-blocks mismatch loop logic: rtl venv
+timing blocks mismatch loop logic: rtl venv
 	$(call SIM,$@)
 
 # The loop with every block replaced by its behavioural stand-in

@@ -28,7 +28,6 @@ after 200 runs::poll
 
 set step 2.5e-12
 set settle 1e-9
-set fast_period 416.667e-12
 set half [expr {$vdd / 2}]
 set shunt 1e9
 set voltages [lmap voltage {0.25 0.30 0.35 0.40 0.45 0.50} {format %.6g [expr {$voltage * $vdd / 0.70}]}]
@@ -45,12 +44,7 @@ proc attempt {what script} {
     return 1
 }
 
-# The selector runs at 2.4 GHz with the clock high 8 ps longer than half a period, the input duty error that
-# the timing budget allows, and at 2 GHz for TD. sel follows each clk4 rise by about 200 ps. The strobe
-# follows the clock by 380 ps, the line's delay at band 0 and 0.40 V at tt.
-set timing [dict create step $step release 1e-9 band 0 vctl [format %.6g [expr {0.40 * $vdd / 0.70}]] strobe_delay 380e-12 \
-    select_delay 171.37p runs [list [list window $fast_period 8e-12 5e-9] [list td 500e-12 0 2.5e-9]]]
-set divider [dict create step $step runs [list [list fast $fast_period 5e-9] [list slow 625e-12 7e-9]]]
+set timing [blocks::timing_setup $vdd $step]
 
 # Comparators and pump over mismatch: the bias and the pump with offsets on every transistor, one deck a
 # seed. The pump's ratio is read at band 3, trim 1, whose current is the least untrimmed.
@@ -84,7 +78,6 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist [dict replace $seed_setup seed $seed]] 0 \
         [blocks::seed_deck $header $mismatch_netlist [dict replace $seed_setup seed $seed stepping source]]
 }
-runs::submit divider [blocks::divider_deck $header $netlist $divider]
 runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 1e-9 vctl [lindex $voltages 2] \
     step 10e-12 largest 100e-12 stop 300e-9]]
 
@@ -123,8 +116,7 @@ runs::await timing
 # TD at 2 GHz
 set table [measure::read_table [file join $folder timing td.txt]]
 set time [dict get $table time]
-set td [blocks::mean_delay [measure::crossings $time [dict get $table v(xselector.clk_mux)] $half rise] \
-    [measure::crossings $time [dict get $table v(xselector.clkd_mux)] $half rise] $settle 500e-12]
+set td [blocks::td $table $half $settle]
 
 # PFD reset and release at 2 GHz
 set edges {}
@@ -146,20 +138,9 @@ foreach crossing $released {
 }
 if {$release_delay eq ""} {error "the PFD's release node does not move after the first rise of clkd"}
 
-# select window at 2.4 GHz
+# first reference edge after a select change, at 2.4 GHz
 set table [measure::read_table [file join $folder timing window.txt]]
 set time [dict get $table time]
-set waves [dict create time $time]
-foreach {name vector} {clock4 v(clk4) sel v(sel) clkd v(clkd) clk_mux v(xselector.clk_mux) clkd_mux v(xselector.clkd_mux)
-    select v(xselector.select) select_bar v(xselector.select_bar) clk_stack v(xselector.mux_clk_stack)
-    clkd_stack v(xselector.mux_clkd_stack)} {
-    dict set waves $name [dict get $table $vector]
-}
-set changes [blocks::select_window $waves $vdd $settle [expr {[lindex [dict get $timing runs] 0 3] - 2 * $fast_period}]]
-set clock_high [blocks::mean_delay [measure::crossings $time [dict get $table v(clk)] $half rise] \
-    [measure::crossings $time [dict get $table v(clk)] $half fall] $settle $fast_period]
-
-# first reference edge after a select change, at 2.4 GHz
 set select_changes {}
 foreach direction {rise fall} {
     foreach crossing [measure::crossings $time [dict get $table v(xselector.select)] $half $direction] {
@@ -168,15 +149,6 @@ foreach direction {rise fall} {
 }
 set shifts [blocks::first_edge_shifts [measure::crossings $time [dict get $table v(clk)] $half rise] \
     [measure::crossings $time [dict get $table v(ref)] $half rise] $select_changes $settle]
-
-# divider
-runs::await divider
-foreach name {slow fast} {
-    set table [measure::read_table [file join $folder divider $name.txt]]
-    set time [dict get $table time]
-    set ratio($name) [blocks::farthest [blocks::divider_ratios [measure::crossings $time [dict get $table v(clk)] $half rise] \
-        [measure::crossings $time [dict get $table v(clk4)] $half rise] $settle] 4.0]
-}
 
 # comparators and pump over the seeds
 runs::await $seed_names
@@ -537,18 +509,8 @@ attempt "model" {
 set model_seconds [expr {([clock milliseconds] - $model_started) / 1000.0}]
 set model_cpu [expr {[runs::process_seconds [pid] 1] - $model_cpu}]
 
+# TD again for the model, which the timing bench's rows hold
 puts [format "td_ps = %.3f" [expr {$td * 1e12}]]
-puts [format "select_slack_ps = %.3f" [expr {[blocks::least $changes slack] * 1e12}]]
-puts [format "select_slack_rise_ps = %.3f" [expr {[blocks::least $changes slack rise] * 1e12}]]
-puts [format "select_slack_fall_ps = %.3f" [expr {[blocks::least $changes slack fall] * 1e12}]]
-puts [format "select_start_margin_ps = %.3f" [expr {[blocks::least $changes start_margin] * 1e12}]]
-puts [format "select_end_slack_ps = %.3f" [expr {[blocks::least $changes end_slack] * 1e12}]]
-puts [format "select_clock_to_output_ps = %.3f" [expr {[blocks::greatest $changes clock_to_output] * 1e12}]]
-puts [format "select_arrival_ps = %.3f" [expr {[blocks::greatest $changes arrival] * 1e12}]]
-puts [format "clock_high_2g4_ps = %.3f" [expr {$clock_high * 1e12}]]
-puts [format "divider_ratio_1g6 = %.6f" $ratio(slow)]
-puts [format "divider_ratio_2g4 = %.6f" $ratio(fast)]
-puts [format "divider_ratio = %.6f" [blocks::farthest [list $ratio(slow) $ratio(fast)] 4.0]]
 puts [format "pump_ratio_min = %.5f" $ratio_min]
 puts [format "pump_ratio_max = %.5f" $ratio_max]
 if {$ratio_3sigma ne ""} {

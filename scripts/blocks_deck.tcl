@@ -104,6 +104,14 @@ proc blocks::top {netlist blocks {others {}}} {
 
 # Selector, TD and divider: the analog top in standby (pump switches open, vctl held on its capacitor), the
 # PFD released and sel from the logic. One run a clock frequency.
+# The selector runs at 2.4 GHz with the clock high 8 ps longer than half a period, the input duty error that
+# the timing budget allows, and at 2 GHz for TD. sel follows each clk4 rise by about 200 ps. The strobe
+# follows the clock by 380 ps, the line's delay at band 0 and 0.40 V at tt.
+proc blocks::timing_setup {vdd step} {
+    return [dict create step $step release 1e-9 band 0 vctl [format %.6g [expr {0.40 * $vdd / 0.70}]] strobe_delay 380e-12 \
+        select_delay 171.37p runs [list [list window 416.667e-12 8e-12 5e-9] [list td 500e-12 0 2.5e-9]]]
+}
+
 proc blocks::timing_deck {header netlist setup} {
     dict with setup {}
     set text "* ratstrobe blocks bench, selector and divider\n"

@@ -78,6 +78,13 @@ proc blocks::mean_delay {starts ends from period} {
     return [measure::mean $delays]
 }
 
+# TD, from the selector's two mux inputs in the timing deck's 2 GHz run
+proc blocks::td {table level from} {
+    set time [dict get $table time]
+    return [mean_delay [measure::crossings $time [dict get $table v(xselector.clk_mux)] $level rise] \
+        [measure::crossings $time [dict get $table v(xselector.clkd_mux)] $level rise] $from 500e-12]
+}
+
 # Each period of the divided clock after a time, over the mean clock period of the same stretch.
 proc blocks::divider_ratios {clock_rises divided_rises from} {
     set divided [lmap rise $divided_rises {expr {$rise >= $from ? $rise : [continue]}}]

@@ -82,6 +82,19 @@ test delay-missing-edge {a start edge with no end edge within a period fails} -b
 test delay-too-few {fewer than two pairs fail} -body {
     blocks::mean_delay {1e-9} {1.08e-9} 0 500e-12
 } -returnCodes error -match glob -result {fewer than two edge pairs*}
+test td-mux-inputs {TD is read from the clk_mux rise to the clkd_mux rise, 80 ps} {
+    lassign [segments [clock_corners 100e-12 500e-12 250e-12 6] 3e-9] times clock
+    lassign [segments [clock_corners 180e-12 500e-12 250e-12 6] 3e-9] - delayed
+    close_to [blocks::td [dict create time $times v(xselector.clk_mux) $clock v(xselector.clkd_mux) $delayed] 0.35 0] 80e-12 1e-15
+} 1
+test td-swapped {swapped mux inputs read 420 ps, not 80} {
+    lassign [segments [clock_corners 100e-12 500e-12 250e-12 6] 3e-9] times clock
+    lassign [segments [clock_corners 180e-12 500e-12 250e-12 6] 3e-9] - delayed
+    close_to [blocks::td [dict create time $times v(xselector.clk_mux) $delayed v(xselector.clkd_mux) $clock] 0.35 0] 420e-12 1e-15
+} 1
+test td-missing-vector {a run without the delayed mux input fails} -body {
+    blocks::td [dict create time {0 1e-12} v(xselector.clk_mux) {0 0.7}] 0.35 0
+} -returnCodes error -match glob -result {*clkd_mux*}
 
 # divider
 proc rises {first period count} {
