@@ -10,11 +10,14 @@ SOURCE = (
     "figures at tt: TD 80.7 ps, band 1 locking code 32 at 2 GHz at vctl 0.369 V with a line gain of "
     "2.51 ns/V, the line's bands at vctl 0.5 V (band 0 about 390 ps, band bit 0 adding about 55 ps and "
     "band bit 1 about 175 ps) and its tuning of about 2.7:1 over 0.25 to 0.5 V, the pump's 1 uA x Nb/14 x "
-    "Nt x 5/9, C 5 pF, thresholds 0.50/0.25 V and 0.48/0.27 V, vfast 0.46 V, the PFD's 23 ps minimum "
+    "9 x 5/9 at the first loop's trim 1, C 5 pF, thresholds 0.50/0.25 V and 0.48/0.27 V, vfast 0.46 V, "
+    "the PFD's 23 ps minimum "
     "pulse, the pump bench's worst injection at tt (0.53 ps at band 3 trim 1), its preset (3.1 ns to 1 %) and standby leakage "
     "(0.6 nA at ss, kept here as a bound), and the selector bench's early threshold 1.6 ps before TD/2. "
     "Assumed, not measured: one delay curve shape for every band and clock, fitted through those points; "
     "null where the delay exceeds 1.6 clock periods; pump currents flat over vctl with up equal to down; "
+    "the first loop's trim-1 current at trim 9 of the 4-bit trim and the other trims scaled from it by their "
+    "nominal currents, (10 + t mod 4)/10 x [1, 40/28, 2, 40/14][t div 4] of trim 0's; "
     "no first-edge shift and a PFD that leaves reset as the clkd edge reaches the mux output; noise set from the architecture's random-jitter budget."
 )
 
@@ -45,10 +48,15 @@ def shape(vctl):
     raise ValueError(vctl)
 
 
+def trim_current(trim):
+    """Nominal current of a trim relative to trim 0."""
+    return (10 + trim % 4) / 10 * (1.0, 40 / 28, 2.0, 40 / 14)[trim // 4]
+
+
 def pump_current(band, trim):
+    # The first loop's 2-bit pump at trim 1 (9 legs) stands for trim 9, the start trim of the 4-bit one.
     legs_band = (14, 11, 9, 7)[band]
-    legs_trim = (7, 9, 11, 14)[trim]
-    return 1e-6 * legs_band / 14.0 * legs_trim * 5.0 / 9.0
+    return 1e-6 * legs_band / 14.0 * 9 * 5.0 / 9.0 * trim_current(trim) / trim_current(9)
 
 
 def table():
@@ -64,7 +72,7 @@ def table():
         line.append({"clock_hz": clock, "vctl": [float(v) for v in VCTL], "delay": delays})
     pump_vctl = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6]
     currents = {f"{b},{t}": [float(f"{pump_current(b, t):.5g}")] * len(pump_vctl)
-                for b in range(4) for t in range(4)}
+                for b in range(4) for t in range(16)}
     return {
         "corner": "tt",
         "source": SOURCE,
@@ -80,7 +88,7 @@ def table():
         "pump": {"vctl": pump_vctl, "up": currents, "down": currents},
         "pump_ratio_3sigma": None,
         "pfd": {"reset_delay": 23e-12, "dead_zone": 0.0, "release_delay": 0.0},
-        "injection": -0.53e-12 * pump_current(3, 1),
+        "injection": -0.53e-12 * pump_current(3, 9),
         "selector": {"shift_to_delayed": 0.0, "shift_to_clock": 0.0, "sampler_offset": -1.6e-12},
         "noise": {"line_white": 1.0e-12, "line_flicker": 1e-25, "pump_current": 0.5e-22, "reference": 0.6e-12},
     }

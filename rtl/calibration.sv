@@ -4,8 +4,8 @@
 // and then at code 63 for the settle count, with the comparators on the acceptance thresholds; a
 // band is taken when neither fires in the last window of either run, and otherwise the search moves
 // one band faster (above) or slower (below). The trim step then times the half-settling of a code
-// step 63 to 0 and 0 to 63 from the early sampler and picks the trim whose current brings their sum
-// nearest the target.
+// step 63 to 0 and 0 to 63 from the early sampler, at the start trim, and picks among the sixteen
+// trims the one whose current brings their sum nearest the target.
 module calibration (
     input  logic       clk,
     input  logic       reset_n,
@@ -17,7 +17,7 @@ module calibration (
     output logic       done,
     output logic       fail,
     output logic [1:0] band,
-    output logic [1:0] trim,
+    output logic [3:0] trim,
     output logic [5:0] code,
     output logic       preset,
     output logic       pfd_reset,
@@ -36,13 +36,34 @@ module calibration (
   // 2 x ln 2 / (2 pi x 0.7 MHz) x 500 MHz. The crossing sits at 0.51 of the step rather than 0.5,
   // which takes about 4 cycles off the sum, and the synchronisers put about 4 back.
   localparam int TargetSettleSum = 158;
-  localparam logic [1:0] TrimStart = 2'd1;
+  localparam int Trims = 16;
+  localparam logic [3:0] TrimStart = 4'd9;
 
-  // The pump's trims give 0.78, 1.0, 1.22 and 1.56 of the trim 1 current, so the bounds between
-  // them sit at the geometric means of neighbours, measured at trim 1.
-  localparam int BoundLow = (TargetSettleSum * 883 + 500) / 1000;
-  localparam int BoundMiddle = (TargetSettleSum * 1105 + 500) / 1000;
-  localparam int BoundHigh = (TargetSettleSum * 1380 + 500) / 1000;
+  // Trim bounds
+  // Trim t nominally gives (10 + t mod 4) / 10 x (1, 40/28, 2, 40/14)[t div 4] of trim 0's current.
+  // With the sum measured at trim 9, the bound between t and t + 1 is the target times the
+  // geometric mean of their currents over trim 9's, written here in thousandths.
+  function automatic logic [12:0] trim_bound(input int step);
+    int ratio;
+    case (step)
+      0: ratio = 477;
+      1: ratio = 522;
+      2: ratio = 568;
+      3: ratio = 619;
+      4: ratio = 681;
+      5: ratio = 746;
+      6: ratio = 811;
+      7: ratio = 876;
+      8: ratio = 953;
+      9: ratio = 1044;
+      10: ratio = 1135;
+      11: ratio = 1239;
+      12: ratio = 1362;
+      13: ratio = 1492;
+      default: ratio = 1622;
+    endcase
+    return 13'((TargetSettleSum * ratio + 500) / 1000);
+  endfunction
 
   typedef enum logic [2:0] {
     Idle,
@@ -70,6 +91,7 @@ module calibration (
   logic [11:0] down_time;
   logic [11:0] up_time;
   logic [12:0] settle_sum;
+  logic [3:0] trim_pick;
 
   logic in_window;
   logic settle_end;
@@ -81,6 +103,15 @@ module calibration (
   assign step_end   = count == 12'(StepCycles - 1);
   assign crossing   = state == StepDown ? early : !early;
   assign settle_sum = 13'(down_time) + 13'(up_time);
+
+  // Trim choice
+  // The bounds rise with the step, so the last one passed gives the count of bounds below the sum.
+  always_comb begin
+    trim_pick = '0;
+    for (int step = 0; step < Trims - 1; step++) begin
+      if (settle_sum >= trim_bound(step)) trim_pick = 4'(step + 1);
+    end
+  end
 
   // Loop controls
   always_comb begin
@@ -207,13 +238,7 @@ module calibration (
         endcase
       end
 
-      // Trim choice
-      if (state == StepUp && step_end && crossed) begin
-        if (settle_sum < 13'(BoundLow)) trim <= 2'd0;
-        else if (settle_sum < 13'(BoundMiddle)) trim <= 2'd1;
-        else if (settle_sum < 13'(BoundHigh)) trim <= 2'd2;
-        else trim <= 2'd3;
-      end
+      if (state == StepUp && step_end && crossed) trim <= trim_pick;
     end
   end
 

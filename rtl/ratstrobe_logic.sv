@@ -26,7 +26,7 @@ module ratstrobe_logic (
     output logic       preset,
     output logic       search,
     output logic [1:0] band,
-    output logic [1:0] trim,
+    output logic [3:0] trim,
     output logic       pfd_reset,
     output logic       bias_enable
 );
@@ -47,14 +47,14 @@ module ratstrobe_logic (
   logic band_override;
   logic [5:0] code;
   logic [1:0] band_write;
-  logic [1:0] trim_write;
+  logic [3:0] trim_write;
 
   logic calibration_start;
   logic calibration_stop;
   logic calibration_done;
   logic calibration_fail;
   logic [1:0] calibration_band;
-  logic [1:0] calibration_trim;
+  logic [3:0] calibration_trim;
   logic [5:0] calibration_code;
   logic calibration_preset;
   logic calibration_pfd_reset;

@@ -28,7 +28,7 @@ module registers (
     input  logic       out_of_range,
     input  logic       overflow,
     input  logic [1:0] band_in_use,
-    input  logic [1:0] trim_in_use,
+    input  logic [3:0] trim_in_use,
 
     output logic       enable,
     output logic       standby,
@@ -36,7 +36,7 @@ module registers (
     output logic       band_override,
     output logic [5:0] code,
     output logic [1:0] band_write,
-    output logic [1:0] trim_write
+    output logic [3:0] trim_write
 );
 
   localparam logic [3:0] AddressCtrl = 4'h0;
@@ -50,7 +50,7 @@ module registers (
   logic       held_band_override;
   logic [5:0] held_code;
   logic [1:0] held_band;
-  logic [1:0] held_trim;
+  logic [3:0] held_trim;
   logic       update;
 
   logic       update_seen;
@@ -65,9 +65,9 @@ module registers (
 
   logic [5:0] status;
   logic [5:0] status_synced;
-  logic [3:0] in_use;
+  logic [5:0] in_use;
   logic [7:0] status_read;
-  logic [3:0] in_use_synced;
+  logic [5:0] in_use_synced;
 
   // Address decode
   assign known   = paddr <= AddressStatus;
@@ -104,7 +104,7 @@ module registers (
         AddressCode: held_code <= pwdata[5:0];
         default: begin
           held_band <= pwdata[1:0];
-          held_trim <= pwdata[3:2];
+          held_trim <= pwdata[5:2];
         end
       endcase
       if (!pending) update <= ~update;
@@ -121,7 +121,7 @@ module registers (
         AddressCtrl:   prdata = {4'd0, held_band_override, held_calibrate && pending, held_standby,
                                  held_enable};
         AddressCode:   prdata = {2'd0, held_code};
-        AddressBand:   prdata = {4'd0, in_use_synced};
+        AddressBand:   prdata = {2'd0, in_use_synced};
         AddressStatus: prdata = status_read;
         default:       prdata = '0;
       endcase
@@ -182,7 +182,7 @@ module registers (
     );
   end
 
-  for (genvar i = 0; i < 4; i++) begin : in_use_bits
+  for (genvar i = 0; i < 6; i++) begin : in_use_bits
     synchroniser in_use_synchroniser (
         .clk(pclk),
         .reset_n(pclk_reset_n),

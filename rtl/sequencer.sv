@@ -14,7 +14,7 @@ module sequencer (
     input  logic       band_override,
     input  logic [5:0] code,
     input  logic [1:0] band_write,
-    input  logic [1:0] trim_write,
+    input  logic [3:0] trim_write,
     input  logic       lor,
     input  logic       above,
     input  logic       below,
@@ -24,7 +24,7 @@ module sequencer (
     input  logic       calibration_done,
     input  logic       calibration_fail,
     input  logic [1:0] calibration_band,
-    input  logic [1:0] calibration_trim,
+    input  logic [3:0] calibration_trim,
     input  logic [5:0] calibration_code,
     input  logic       calibration_preset,
     input  logic       calibration_pfd_reset,
@@ -37,7 +37,7 @@ module sequencer (
     output logic       pfd_reset,
     output logic       search,
     output logic [1:0] band,
-    output logic [1:0] trim,
+    output logic [3:0] trim,
     output logic       bias_enable,
     output logic       tracking,
     output logic       standby_ack,
@@ -63,7 +63,7 @@ module sequencer (
   state_t next;
   logic [8:0] count;
   logic [1:0] band_kept;
-  logic [1:0] trim_kept;
+  logic [3:0] trim_kept;
   logic configured;
   logic count_end;
 

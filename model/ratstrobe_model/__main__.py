@@ -4,7 +4,7 @@ import time
 
 from . import figures
 from .loop import Loop
-from .parameters import ModelError, ParameterError, Parameters
+from .parameters import BANDS, TRIMS, ModelError, ParameterError, Parameters
 
 
 def show(name, value, form="{:.6g}"):
@@ -114,8 +114,8 @@ def main(arguments=None):
     parser.add_argument("command", choices=sorted(COMMANDS))
     parser.add_argument("parameters")
     parser.add_argument("--clock", type=float, help="clock in Hz")
-    parser.add_argument("--band", type=int, choices=range(4))
-    parser.add_argument("--trim", type=int, choices=range(4))
+    parser.add_argument("--band", type=int, choices=range(BANDS))
+    parser.add_argument("--trim", type=int, choices=range(TRIMS))
     parser.add_argument("--code", type=int, default=32, choices=range(64))
     parser.add_argument("--error", type=float, default=20e-12, help="phase error in s")
     parser.add_argument("--cycles", type=int, default=200)

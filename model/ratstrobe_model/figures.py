@@ -5,7 +5,7 @@ import numpy as np
 from . import kernel as k
 from .loop import Loop, configuration
 from .modulator import Modulator
-from .parameters import BANDS, ModelError
+from .parameters import BANDS, TRIM_START, ModelError
 
 
 class CalibrationFailure(ModelError):
@@ -14,12 +14,14 @@ class CalibrationFailure(ModelError):
 
 CLOCKS_HZ = (1.6e9, 2.0e9, 2.4e9)
 TABLE_CODES = (0, 32, 63)
-# The logic's trim step (rtl/calibration.sv): it starts at trim 1, times both steps in clk4 cycles for
-# at most 2048 cycles each, and compares their sum with 158 x 0.883, 1.105 and 1.380.
-TRIM_START = 1
+# The logic's trim step (rtl/calibration.sv): it starts at trim 9, times both steps in clk4 cycles for
+# at most 2048 cycles each, and counts the bounds at or below their sum. Each bound is the target sum
+# times the geometric mean of two neighbouring trims' nominal currents over trim 9's, in thousandths.
+TARGET_SETTLE_SUM = 158
 STEP_CYCLES = 2048
 SYNCHRONISER_CYCLES = 2
-TRIM_BOUNDS = tuple((158 * scale + 500) // 1000 for scale in (883, 1105, 1380))
+TRIM_RATIOS = (477, 522, 568, 619, 681, 746, 811, 876, 953, 1044, 1135, 1239, 1362, 1492, 1622)
+TRIM_BOUNDS = tuple((TARGET_SETTLE_SUM * ratio + 500) // 1000 for ratio in TRIM_RATIOS)
 WARM_CYCLES = 8000
 SETTLE_CYCLES = 6000
 AVERAGE_CYCLES = 8192
@@ -133,9 +135,12 @@ def calibration_trim(parameters, clock_hz, band):
             raise CalibrationFailure(f"calibration fails: early never crossed in a code step to {code} at band {band}, "
                              f"{clock_hz / 1e9:.4g} GHz")
         counts.append(count)
-    total = sum(counts)
-    trim = sum(total >= bound for bound in TRIM_BOUNDS)
-    return trim, counts
+    return trim_for_sum(sum(counts)), counts
+
+
+def trim_for_sum(total):
+    """Trim the logic picks for a sum of half-settling times measured at the start trim."""
+    return sum(total >= bound for bound in TRIM_BOUNDS)
 
 
 def loop_gain(parameters, loop, band, trim, code):

@@ -4,6 +4,7 @@ import numpy as np
 from numba import njit
 
 from .modulator import SEL, modulator_step
+from .parameters import TRIMS
 
 # float state
 VCTL = 0
@@ -169,7 +170,7 @@ def clock_cycle(sf, si, cf, line_grid, line_table, pump_grid, pump_up, pump_down
     reset_delay = cf[RESET_DELAY]
     dead_zone = cf[DEAD_ZONE]
     vctl = sf[VCTL]
-    pump_row = band * 4 + trim
+    pump_row = band * TRIMS + trim
     up_current = interpolate(pump_grid, pump_up[pump_row], vctl) * cf[UP_SCALE]
     down_current = interpolate(pump_grid, pump_down[pump_row], vctl)
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import kernel as k
-from .parameters import ModelError, Parameters
+from .parameters import BANDS, TRIM_START, TRIMS, ModelError, Parameters
 
 FLICKER_LOW_HZ = 1.0e3
 FLICKER_PER_DECADE = 3
@@ -72,7 +72,7 @@ class Loop:
         self.sf[k.VCTL] = parameters.vfast
         self.si[k.HOLD] = k.HELD
         self.band = 0
-        self.trim = 1
+        self.trim = TRIM_START
         self.up_scale = 1.0
         self._empty_noise = np.zeros((0, 0))
         self._record = np.zeros(4)
@@ -126,7 +126,7 @@ class Loop:
 
     def clock4(self, sel, pump_enable, preset, search, band, trim, pfd_reset):
         for name, value, top in (("sel", sel, 1), ("pump_enable", pump_enable, 1), ("preset", preset, 1),
-                                 ("search", search, 1), ("band", band, 3), ("trim", trim, 3),
+                                 ("search", search, 1), ("band", band, BANDS - 1), ("trim", trim, TRIMS - 1),
                                  ("pfd_reset", pfd_reset, 1)):
             if int(value) != value or not 0 <= value <= top:
                 raise ValueError(f"{name} = {value!r}, expected an integer from 0 to {top}")

@@ -4,7 +4,9 @@ import math
 import numpy as np
 
 BANDS = 4
-TRIMS = 4
+TRIMS = 16
+# Trim of a new loop and of calibration's trim step, as the logic's calibration starts
+TRIM_START = 9
 
 
 class ParameterError(ValueError):
@@ -227,7 +229,8 @@ class Parameters:
             expected = {f"{band},{trim}" for band in range(BANDS) for trim in range(TRIMS)}
             for key in currents:
                 if key not in expected:
-                    _fail(f"pump.{name}.{key}", "unknown key, expected \"band,trim\" with both 0 to 3")
+                    _fail(f"pump.{name}.{key}",
+                          f"unknown key, expected \"band,trim\" with band 0 to {BANDS - 1} and trim 0 to {TRIMS - 1}")
             for band in range(BANDS):
                 for trim in range(TRIMS):
                     key = f"{band},{trim}"

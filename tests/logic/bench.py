@@ -16,6 +16,7 @@ ROOT = Path(os.environ.get("LOGIC_ROOT", Path(__file__).resolve().parents[2]))
 sys.path.insert(0, str(ROOT / "model"))
 
 from ratstrobe_model import Loop, Parameters  # noqa: E402
+from ratstrobe_model.figures import trim_for_sum  # noqa: E402
 
 CTRL, CODE, BAND, STATUS = 0, 1, 2, 3
 ENABLE, STANDBY, CALIBRATE, OVERRIDE = 1, 2, 4, 8
@@ -24,9 +25,7 @@ LOCK, CALIBRATED, CAL_FAIL, LOR, STANDBY_ACK, RANGE, OVERFLOW = 1, 2, 4, 8, 16, 
 MEAN_CYCLES = 8192
 TAIL_CYCLES = 1024
 
-# The trim bounds of rtl/calibration.sv, for checking its choice against its own measured sum
-TARGET_SETTLE_SUM = 158
-TRIM_BOUNDS = [(TARGET_SETTLE_SUM * ratio + 500) // 1000 for ratio in (883, 1105, 1380)]
+TRIMS = 16
 
 
 class BenchError(RuntimeError):
@@ -148,13 +147,13 @@ class Closure:
                 raise BenchError(f"unknown output to the analog side: {text}") from None
             code = word & 63
             pfd_reset = (word >> 7) & 1
-            trim = (word >> 8) & 3
-            band = (word >> 10) & 3
-            search = (word >> 12) & 1
-            preset = (word >> 13) & 1
-            pump = (word >> 14) & 1
-            sel = (word >> 15) & 1
-            lock = (word >> 16) & 1
+            trim = (word >> 8) & 15
+            band = (word >> 12) & 3
+            search = (word >> 14) & 1
+            preset = (word >> 15) & 1
+            pump = (word >> 16) & 1
+            sel = (word >> 17) & 1
+            lock = (word >> 18) & 1
             above, below, early = loop.clock4(sel, pump, preset, search, band, trim, pfd_reset)
             if self.droop_step:
                 loop.vctl = max(loop.vctl - self.droop_step, self.droop_floor)
@@ -396,7 +395,7 @@ async def case_reset(bench, case, report):
         unknown.update(unknown_bits())
 
     # A cold start in an override band, still watching
-    await bench.write(BAND, 0b0110)
+    await bench.write(BAND, 9 << 2 | 2)
     await bench.write(CTRL, ENABLE | OVERRIDE | CALIBRATE)
     for _ in range(case["cycles"]):
         await FallingEdge(dut.pclk)
@@ -498,7 +497,7 @@ async def case_crossing(bench, case, report):
 
         watcher = cocotb.start_soon(watch_lor())
         began = cocotb.utils.get_sim_time("us")
-        await bench.write(BAND, 0b0101)
+        await bench.write(BAND, 9 << 2 | 1)
         await bench.write(CTRL, ENABLE | OVERRIDE | CALIBRATE)
         writes = 0
         stalls = 0
@@ -717,9 +716,9 @@ async def case_trim(bench, case, report):
         calibration = dut.logic_top.calibration
         total = int(calibration.down_time.value) + int(calibration.up_time.value)
         trim = (await bench.read(BAND)) >> 2
-        expected = sum(total >= bound for bound in TRIM_BOUNDS)
+        expected = trim_for_sum(total)
         report.check(trim == expected, f"pump x{scale}: trim {trim} for a settling sum of {total} cycles, "
-                                       f"expected {expected}")
+                                       f"expected {expected} from the model's trim step")
         chosen.append((scale, total, trim))
         report.note(f"pump x{scale}: half-settling {int(calibration.down_time.value)} + "
                     f"{int(calibration.up_time.value)} cycles, trim {trim}")
@@ -736,13 +735,28 @@ async def case_trim(bench, case, report):
     ordered = sorted(chosen)
     report.check(all(a[2] >= b[2] for a, b in zip(ordered, ordered[1:])) and ordered[0][2] > ordered[-1][2],
                  f"trims do not fall as the pump strengthens: {[(s, t) for s, _, t in ordered]}")
+    # Ends of the range
+    report.check(ordered[0][2] == TRIMS - 1, f"weakest pump x{ordered[0][0]}: trim {ordered[0][2]}, expected the "
+                                             f"top trim {TRIMS - 1}")
+    report.check(ordered[-1][2] == 0, f"strongest pump x{ordered[-1][0]}: trim {ordered[-1][2]}, expected 0")
+    for scale, _, trim in ordered[1:-1]:
+        report.check(0 < trim < TRIMS - 1, f"pump x{scale}: trim {trim}, expected one inside the range")
 
 
 async def case_apb(bench, case, report):
     dut = bench.dut
+
+    async def check_in_use(trim, band):
+        read = await bench.read(BAND)
+        report.check(read == trim << 2 | band, f"BAND reads {read:#010b} in use, {trim << 2 | band:#010b} written "
+                                               "under override")
+        report.check((int(dut.trim.value), int(dut.band.value)) == (trim, band),
+                     f"trim {dut.trim.value} and band {dut.band.value} at the outputs, {trim} and {band} written")
+
     await bench.start(period_fs(case["clock_hz"] / 4), period_fs(case["pclk_hz"]))
     await bench.write(CODE, 0x2A)
-    await bench.write(BAND, 0b1110)
+    # Bits 7 and 6 are no field, so a write that sets them reads back without them.
+    await bench.write(BAND, 0xC0 | 10 << 2 | 1)
     await bench.write(CTRL, ENABLE | OVERRIDE | CALIBRATE)
     for address in range(16):
         _, error, _ = await bench.transfer(False, address)
@@ -754,8 +768,12 @@ async def case_apb(bench, case, report):
     ctrl = await bench.read(CTRL)
     report.check(ctrl == ENABLE | OVERRIDE, f"CTRL reads {ctrl:#04x}, calibrate should have cleared")
     await Timer(2, "us")
-    band = await bench.read(BAND)
-    report.check(band == 0b1110, f"BAND reads {band:#06b} in use, {0b1110:#06b} written under override")
+    await check_in_use(10, 1)
+    # Every bit of both fields flipped
+    await bench.write(BAND, 5 << 2 | 2)
+    await bench.write(CTRL, ENABLE | OVERRIDE | CALIBRATE)
+    await Timer(2, "us")
+    await check_in_use(5, 2)
     report.check(int(dut.logic_top.code.value) == 0x2A, "CODE not carried into clk4")
     status = await bench.read(STATUS)
     report.check(not status & (CALIBRATED | CAL_FAIL | LOR), f"STATUS {status:#04x} after an override start")

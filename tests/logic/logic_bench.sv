@@ -24,12 +24,12 @@ module logic_bench;
   logic       preset;
   logic       search;
   logic [1:0] band;
-  logic [1:0] trim;
+  logic [3:0] trim;
   logic       pfd_reset;
   logic       bias_enable;
 
   // {lock, sel, pump_enable, preset, search, band, trim, pfd_reset, bias_enable, modulator code}
-  logic [16:0] analog_outputs;
+  logic [18:0] analog_outputs;
 
   ratstrobe_logic logic_top (
       .clk4(clk4),

@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -17,9 +19,10 @@ from .support import build_folder, case, scale_pump
 CLOCK = 2.0e9
 PERIOD = 1.0 / CLOCK
 TD = 80.7e-12
-# band 1, trim 1: 1 uA x 11/14 x 9 x 5/9, on the linear table's 2.5 ns/V and 5 pF
-BAND_1_TRIM_1 = 1e-6 * 11 / 14 * 9 * 5 / 9
-DECAY = BAND_1_TRIM_1 * 2.5e-9 / 5e-12
+# band 1 at trim 9, the start trim: 1 uA x 11/14 x 9 x 5/9, on the linear table's 2.5 ns/V and 5 pF
+TRIM = 9
+BAND_1_TRIM_9 = 1e-6 * 11 / 14 * 9 * 5 / 9
+DECAY = BAND_1_TRIM_9 * 2.5e-9 / 5e-12
 LATE = 40e-12
 
 HARNESS = """
@@ -27,7 +30,7 @@ import sys
 from ratstrobe_model import figures
 from ratstrobe_model.parameters import Parameters
 parameters = Parameters.load(sys.argv[1])
-loop, modulator = figures.locked_loop(parameters, 2.0e9, 1, 1, 32)
+loop, modulator = figures.locked_loop(parameters, 2.0e9, 1, 9, 32)
 aim = figures.target(2.0e9, parameters.td, 32)
 loop.vctl = figures.lock_vctl(loop, 1, aim + 5e-12)
 try:
@@ -40,28 +43,28 @@ except figures.ModelError as error:
 
 class Decay(unittest.TestCase):
     def test_decay_is_icp_k_over_c(self):
-        errors = figures.decay_errors(case("linear"), CLOCK, 1, 1, 32, 20e-12, 200)
+        errors = figures.decay_errors(case("linear"), CLOCK, 1, TRIM, 32, 20e-12, 200)
         rate = figures.decay_per_cycle(errors)
         self.assertAlmostEqual(errors[0], 20e-12, delta=0.5e-12)
         self.assertLess(abs(rate / DECAY - 1.0), 0.03, f"decay {rate:.6g} against Icp*K/C = {DECAY:.6g}")
 
     def test_twice_the_current_decays_twice_as_fast(self):
-        single = figures.decay(case("linear"), CLOCK, 1, 1, 32, 20e-12, 200)
-        double = figures.decay(case("linear", scale_pump(2.0)), CLOCK, 1, 1, 32, 20e-12, 200)
+        single = figures.decay(case("linear"), CLOCK, 1, TRIM, 32, 20e-12, 200)
+        double = figures.decay(case("linear", scale_pump(2.0)), CLOCK, 1, TRIM, 32, 20e-12, 200)
         self.assertLess(abs(double / (2.0 * DECAY) - 1.0), 0.03, f"decay {double:.6g} at twice the current")
         self.assertLess(abs(double / single - 2.0), 0.06)
 
     def test_expected_gain_reads_the_tables(self):
         loop = Loop(case("linear"), clock_hz=CLOCK, noise=False)
-        expected, vctl, gain, current = figures.loop_gain(case("linear"), loop, 1, 1, 32)
+        expected, vctl, gain, current = figures.loop_gain(case("linear"), loop, 1, TRIM, 32)
         self.assertAlmostEqual(gain, 2.5e-9, delta=0.01e-9)
-        self.assertAlmostEqual(current, BAND_1_TRIM_1, delta=1e-9)
+        self.assertAlmostEqual(current, BAND_1_TRIM_9, delta=1e-9)
         self.assertAlmostEqual(expected, DECAY, delta=DECAY * 0.01)
 
 
 class Placement(unittest.TestCase):
     def test_mean_placement_is_code_over_64_td(self):
-        means, _ = figures.code_sweep(case("linear"), CLOCK, 1, 1)
+        means, _ = figures.code_sweep(case("linear"), CLOCK, 1, TRIM)
         for code in (1, 17, 32, 48, 63):
             with self.subTest(code=code):
                 placement = means[code] - PERIOD
@@ -70,7 +73,7 @@ class Placement(unittest.TestCase):
 
     def test_up_down_ratio_gives_the_expected_inl(self):
         epsilon = 0.05
-        means, _ = figures.code_sweep(case("linear"), CLOCK, 1, 1, up_scale=1.0 + epsilon)
+        means, _ = figures.code_sweep(case("linear"), CLOCK, 1, TRIM, up_scale=1.0 + epsilon)
         share = np.arange(64) / 64.0
         reset = 23e-12
         offset = -epsilon * (share * (1.0 - share) * TD + reset) / (1.0 + epsilon * (1.0 - share))
@@ -109,8 +112,8 @@ class Placement(unittest.TestCase):
 
         def change(table):
             table["selector"].update(shift_to_delayed=shift, shift_to_clock=shift)
-        plain, _ = figures.code_sweep(case("linear"), CLOCK, 1, 1)
-        shifted, _ = figures.code_sweep(case("linear", change), CLOCK, 1, 1)
+        plain, _ = figures.code_sweep(case("linear"), CLOCK, 1, TRIM)
+        shifted, _ = figures.code_sweep(case("linear", change), CLOCK, 1, TRIM)
         for code in (8, 32, 45):
             with self.subTest(code=code):
                 modulator = Modulator()
@@ -128,11 +131,11 @@ class Placement(unittest.TestCase):
         self.assertTrue(loop.pfd_in_reset)
         self.assertAlmostEqual(loop.vctl, parameters.vfast)
         for _ in range(8):
-            loop.clock4(0, 1, 1, 0, 0, 1, 1)
+            loop.clock4(0, 1, 1, 0, 0, TRIM, 1)
         self.assertTrue(loop.pfd_in_reset)
         errors = []
         for _ in range(3000):
-            loop.clock4(0, 1, 0, 0, 0, 1, 0)
+            loop.clock4(0, 1, 0, 0, 0, TRIM, 0)
             errors.append(loop.placement_error(0))
         self.assertFalse(loop.pfd_in_reset)
         self.assertLess(abs(np.mean(errors[-200:])), 2e-12)
@@ -165,6 +168,49 @@ class Calibration(unittest.TestCase):
         self.assertIn("no band passes", str(caught.exception))
 
 
+def nominal_current(trim):
+    """Nominal pump current of a trim over trim 0's, as the pump decodes its 4-bit trim."""
+    return (10 + trim % 4) / 10 * (1.0, 40 / 28, 2.0, 40 / 14)[trim // 4]
+
+
+def rtl_trim_step(text):
+    """Target, start trim and bound ratios as rtl/calibration.sv writes them."""
+    target = re.search(r"^\s*localparam int TargetSettleSum = (\d+);$", text, re.M)
+    start = re.search(r"^\s*localparam logic \[3:0\] TrimStart = 4'd(\d+);$", text, re.M)
+    steps = re.findall(r"^\s*(\d+|default): ratio = (\d+);$", text, re.M)
+    rounding = re.search(r"return 13'\(\(TargetSettleSum \* ratio \+ 500\) / 1000\);", text)
+    if not (target and start and rounding) or [step for step, _ in steps] != [str(s) for s in range(14)] + ["default"]:
+        raise ValueError("rtl/calibration.sv does not read as a trim step with fifteen bounds")
+    return int(target.group(1)), int(start.group(1)), tuple(int(ratio) for _, ratio in steps)
+
+
+class TrimStep(unittest.TestCase):
+    def test_bounds_are_geometric_means_over_the_start_trim(self):
+        ratios = tuple(round(1000 * math.sqrt(nominal_current(trim) * nominal_current(trim + 1))
+                             / nominal_current(9)) for trim in range(15))
+        self.assertEqual(figures.TRIM_START, 9)
+        self.assertEqual(figures.TRIM_RATIOS, ratios)
+        self.assertEqual(figures.TRIM_BOUNDS,
+                         (75, 82, 90, 98, 108, 118, 128, 138, 151, 165, 179, 196, 215, 236, 256))
+
+    def test_picks_at_the_ends_and_in_the_middle(self):
+        # the target sum keeps the start trim, and half or twice it asks for twice or half the current
+        for total, trim in ((0, 0), (74, 0), (75, 1), (79, 1), (136, 7), (158, 9), (255, 14), (256, 15),
+                            (316, 15), (4095, 15)):
+            with self.subTest(total=total):
+                self.assertEqual(figures.trim_for_sum(total), trim)
+
+    def test_model_copies_the_rtl(self):
+        with open(os.path.join(ROOT, "rtl", "calibration.sv"), encoding="utf-8") as handle:
+            text = handle.read()
+        target, start, ratios = rtl_trim_step(text)
+        self.assertEqual((target, start, ratios), (figures.TARGET_SETTLE_SUM, figures.TRIM_START, figures.TRIM_RATIOS))
+        with self.assertRaises(ValueError):
+            rtl_trim_step(text.replace("      7: ratio = 876;\n", ""))
+        with self.assertRaises(ValueError):
+            rtl_trim_step(text.replace("TrimStart = 4'd9", "TrimStart = 2'd1"))
+
+
 class Outputs(unittest.TestCase):
     def test_comparators_use_the_thresholds_of_the_mode(self):
         parameters = case("typical")
@@ -173,7 +219,7 @@ class Outputs(unittest.TestCase):
                                        (0.26, 1, (0, 1)), (0.26, 0, (0, 0)), (0.24, 0, (0, 1))):
             with self.subTest(vctl=vctl, search=search):
                 loop.vctl = vctl
-                above, below, _ = loop.clock4(0, 0, 0, search, 0, 1, 0)
+                above, below, _ = loop.clock4(0, 0, 0, search, 0, TRIM, 0)
                 self.assertEqual((above, below), expected)
 
     def test_early_is_the_strobe_before_half_td(self):
@@ -184,15 +230,19 @@ class Outputs(unittest.TestCase):
             with self.subTest(shift=shift):
                 loop.band = 0
                 loop.vctl = figures.lock_vctl(loop, 0, threshold + shift)
-                _, _, early = loop.clock4(0, 0, 0, 0, 0, 1, 0)
+                _, _, early = loop.clock4(0, 0, 0, 0, 0, TRIM, 0)
                 self.assertEqual(early, expected)
 
     def test_outputs_reject_a_bad_level(self):
         loop = Loop(case("typical"), clock_hz=CLOCK, noise=False)
         with self.assertRaises(ValueError):
-            loop.clock4(0, 1, 0, 0, 4, 1, 0)
+            loop.clock4(0, 1, 0, 0, 4, TRIM, 0)
         with self.assertRaises(ValueError):
-            loop.clock4(2, 1, 0, 0, 0, 1, 0)
+            loop.clock4(0, 1, 0, 0, 0, 16, 0)
+        with self.assertRaises(ValueError):
+            loop.clock4(2, 1, 0, 0, 0, TRIM, 0)
+        loop.clock4(0, 1, 0, 0, 3, 15, 0)
+        self.assertEqual((loop.band, loop.trim), (3, 15))
 
 
 class Pairing(unittest.TestCase):
@@ -207,15 +257,15 @@ class Pairing(unittest.TestCase):
             table["pfd"]["release_delay"] = release_delay
         parameters = case("typical", change)
         loop = Loop(parameters, clock_hz=CLOCK, noise=False)
-        loop.start_locked(figures.lock_vctl(loop, 0, PERIOD + 63 / 64 * TD + LATE), 0, 1)
-        loop.clock4(1, 0, 0, 0, 0, 1, 1)
+        loop.start_locked(figures.lock_vctl(loop, 0, PERIOD + 63 / 64 * TD + LATE), 0, TRIM)
+        loop.clock4(1, 0, 0, 0, 0, TRIM, 1)
         before = loop.vctl
-        loop.clock4(1, 1, 0, 0, 0, 1, 0)
+        loop.clock4(1, 1, 0, 0, 0, TRIM, 0)
         return loop.vctl - before, parameters
 
     def test_late_feedback_pairs_with_the_next_reference(self):
         change, parameters = self.released_late(30e-12)
-        current = parameters.pump_currents(0, 1, 0.4)[0]
+        current = parameters.pump_currents(0, TRIM, 0.4)[0]
         late = 63 / 64 * TD + LATE - TD
         # three whole down pulses from the feedback edge to the next reference, and a fourth cut by the window
         least = 3 * (PERIOD - late) * current / parameters.capacitance
@@ -223,7 +273,7 @@ class Pairing(unittest.TestCase):
 
     def test_feedback_after_its_counted_reference_is_up(self):
         change, parameters = self.released_late(0.0)
-        current = parameters.pump_currents(0, 1, 0.4)[0]
+        current = parameters.pump_currents(0, TRIM, 0.4)[0]
         late = 63 / 64 * TD + LATE - TD
         expected = 4 * late * current / parameters.capacitance
         self.assertAlmostEqual(change, expected, delta=0.2 * expected, msg=f"vctl moved {change * 1e6:.1f} uV")
@@ -262,7 +312,7 @@ class Noise(unittest.TestCase):
         def change(table):
             table["noise"].update(noise)
         parameters = case("linear", change)
-        loop, modulator = figures.locked_loop(parameters, CLOCK, 1, 1, 0)
+        loop, modulator = figures.locked_loop(parameters, CLOCK, 1, TRIM, 0)
         loop._noisy = True
         record = figures.run(loop, modulator, 0, cycles)
         return record[20000:].std(), parameters
@@ -292,7 +342,7 @@ DECAY_CODE_0 = DECAY
 
 class Modulated(unittest.TestCase):
     def test_run_and_modulator_agree_on_sel(self):
-        loop, modulator = figures.locked_loop(case("linear"), CLOCK, 1, 1, 21)
+        loop, modulator = figures.locked_loop(case("linear"), CLOCK, 1, TRIM, 21)
         reference = Modulator()
         reference.state[:] = modulator.state
         record = figures.run(loop, modulator, 21, 4 * 64)

@@ -67,11 +67,14 @@ class Tables(unittest.TestCase):
         self.assert_names(lambda table: table.pop("capacitance"), "capacitance", "missing")
         self.assert_names(lambda table: table["thresholds"].pop("vlow_in"), "thresholds.vlow_in", "missing")
         self.assert_names(lambda table: table["pump"]["up"].pop("2,3"), "pump.up.2,3", "missing")
+        self.assert_names(lambda table: table["pump"]["down"].pop("3,15"), "pump.down.3,15", "missing")
         self.assert_names(lambda table: table.pop("pump_ratio_3sigma"), "pump_ratio_3sigma", "missing")
 
     def test_garbled_key_is_named(self):
         self.assert_names(lambda table: table.update(td="80.7 ps"), "td", "expected a number")
         self.assert_names(lambda table: table.update(capacitans=5e-12), "capacitans", "unknown key")
+        self.assert_names(lambda table: table["pump"]["up"].update({"0,16": [1e-6] * 6}), "pump.up.0,16",
+                          "unknown key", "trim 0 to 15")
         self.assert_names(lambda table: table["line"][1]["delay"][2].pop(), "line[1].delay[2]", "entries")
         self.assert_names(lambda table: table["line"][0]["delay"][0].reverse(), "line[0].delay[0]", "fall")
         self.assert_names(lambda table: table["noise"].update(reference=-1e-12), "noise.reference")
