@@ -16,8 +16,8 @@ edge in each domain (`reset_synchroniser`), and every asynchronous bit enters a 
 | `registers` | pclk and clk4 | APB registers, held-data crossing into clk4, status synchronisers into pclk |
 | `lor_watchdog` | pclk and clk4 | Request and acknowledge handshake, lor |
 
-A generic Yosys synthesis of the top (`read_slang`, `synth`) gives 1109 cells, 231 of them flops. The OpenROAD flow
-has not been run on it yet.
+A generic Yosys synthesis of the top (`read_slang`, `synth`) gives 1204 cells, 245 of them flops.
+ The OpenROAD flow has not been run on it yet.
 
 ## Ports
 
@@ -38,7 +38,8 @@ has not been run on it yet.
 | `pump_enable` | out | 1 | Pump switches closed, forced low by lor |
 | `preset` | out | 1 | vctl preset to vfast |
 | `search` | out | 1 | Comparators on the acceptance thresholds |
-| `band`, `trim` | out | 2 each | Line band and pump trim in use |
+| `band` | out | 2 | Line band in use |
+| `trim` | out | 4 | Pump trim in use |
 | `pfd_reset` | out | 1 | PFD held in reset, forced high by lor |
 | `bias_enable` | out | 1 | Bias on |
 
@@ -53,10 +54,10 @@ the flow is still to time.
 |---|---|---|---|
 | 0x0 | CTRL | 0 enable, 1 standby, 2 calibrate, 3 band_override | read and write |
 | 0x1 | CODE | 5:0 code | read and write |
-| 0x2 | BAND | 1:0 band, 3:2 trim | written values used under band_override, reads give those in use |
+| 0x2 | BAND | 1:0 band, 5:2 trim | written values used under band_override, reads give those in use |
 | 0x3 | STATUS | 0 lock, 1 calibrated, 2 cal_fail, 3 lor, 4 standby_ack, 5 range, 6 overflow | read only, writes are ignored |
 
-Every register resets to 0. calibrate reads 1 only until clk4 has taken the write that set it. range is high
+Every register resets to 0. Bits 7 and 6 of BAND are not stored and read 0. calibrate reads 1 only until clk4 has taken the write that set it. range is high
 while the loop tracks and a tracking comparator fires. overflow is the modulator's flag. An address from 0x4 to
 0xF gives pslverr on a read or a write and changes nothing.
 
@@ -94,7 +95,7 @@ it.
 
 ## Calibration
 
-The band search starts at band 0, the fastest, with trim 1. In each band it makes a cold start with search high,
+The band search starts at band 0, the fastest, with trim 9. In each band it makes a cold start with search high,
 then runs the loop at code 0 and at code 63 for 1024 cycles each, which is 1.7 µs at 600 MHz and 2.6 µs at
 400 MHz. A comparator counts as firing if it is high in any of the last 64 cycles of a run. A rising vctl speeds
 the line up, so above means the line is too slow for the target in this band and the search moves one band
@@ -105,15 +106,32 @@ The trim step then steps the code from 63 to 0 and counts the cycles until the s
 2048 cycles, steps back to 63 and counts until early falls. The sampler's offset lengthens one of the two times
 and shortens the other, so their sum is used. The loop is first order, so each half-settling time is 0.69 time
 constants and the sum falls as the pump current rises. The target sum is 158 cycles, the sum at 0.7 MHz with a
-2 GHz clock. The pump's trims give 0.78, 1.0, 1.22 and 1.56 of the trim-1 current, so with the sum measured at
-trim 1 the choice is as below.
+2 GHz clock.
 
-| Sum at trim 1 (clk4 cycles) | Trim |
-|---|---|
-| below 140 | 0 |
-| 140 to 174 | 1 |
-| 175 to 217 | 2 |
-| 218 and above | 3 |
+The pump has sixteen trims. Trim t nominally gives r(t) = (10 + t mod 4)/10 × (1, 40/28, 2, 40/14)[t div 4] of
+the current at trim 0, which makes steps of 1.08 to 1.10 and a range of 3.71:1. The sum is measured at trim 9,
+and the bound between trims t and t + 1 is 158 × √(r(t) r(t+1)) / r(9) cycles, so each sum picks the trim whose
+current brings it nearest the target on a logarithmic scale. The logic holds each ratio √(r(t) r(t+1)) / r(9) in
+thousandths and rounds the bound as (158 × ratio + 500) / 1000.
+
+| Trim | Nominal current over trim 9's | Sum at trim 9 (clk4 cycles) |
+|---|---|---|
+| 0 | 0.455 | below 75 |
+| 1 | 0.500 | 75 to 81 |
+| 2 | 0.545 | 82 to 89 |
+| 3 | 0.591 | 90 to 97 |
+| 4 | 0.649 | 98 to 107 |
+| 5 | 0.714 | 108 to 117 |
+| 6 | 0.779 | 118 to 127 |
+| 7 | 0.844 | 128 to 137 |
+| 8 | 0.909 | 138 to 150 |
+| 9 | 1.000 | 151 to 164 |
+| 10 | 1.091 | 165 to 178 |
+| 11 | 1.182 | 179 to 195 |
+| 12 | 1.299 | 196 to 214 |
+| 13 | 1.429 | 215 to 235 |
+| 14 | 1.558 | 236 to 255 |
+| 15 | 1.688 | 256 and above |
 
 The target is a count of clk4 cycles, because the logic has no other time base. It fixes the decay per clock
 cycle, so the bandwidth it aims at scales with the clock: 0.56 MHz at 1.6 GHz and 0.84 MHz at 2.4 GHz. A crossing
@@ -170,7 +188,7 @@ window, so that the search can be steered band by band without a false lock at t
 | Case | Kind | What it checks |
 |---|---|---|
 | reset | reset | Four-state reset test. Some outputs are x at power-up, so the simulation is four-state. After reset is asserted with no clock running, through release, 500 pclk cycles idle and 2000 more through a cold start, every output bit is 0 or 1. The count of bits ever unknown is `unknown_outputs`. |
-| apb | apb | Addresses 0x4 to 0xF give pslverr on read and write and change no register, the known ones give none, calibrate clears itself, BAND reads back the override band and trim in use, CODE reaches clk4 |
+| apb | apb | Addresses 0x4 to 0xF give pslverr on read and write and change no register, the known ones give none, calibrate clears itself, BAND reads back the override band and trim in use and the outputs carry them, for two writes that between them set every bit of both fields, the first with bits 7 and 6 set as well, which read 0, CODE reaches clk4 |
 | calibration_lock | calibration | At 2 GHz on the typical table, calibration succeeds, lock rises within 20 µs, BAND reads the band in use, and at code 32 the mean of sel over 8192 cycles is within 1/128 of 32/64 and the strobe within 2 ps of its place |
 | calibration_fail | calibration | On synthetic lines that pass the clock at every vctl, every band too fast for the target ends with below in band 3, and every band too slow with above in band 0, each in cal_fail with no lock, the pump open and the PFD held |
 | band_search | calibration | On synthetic lines, band 0 too fast steps the search to band 1, which is taken and locks with code 32 settled. With band 1 too slow as well, the search reverses twice and ends in cal_fail in band 0 |
@@ -182,43 +200,45 @@ window, so that the search can be steered band by band without a false lock at t
 | standby | standby | 50 µs of standby at code 48 with the model's leakage: pump never enabled, PFD running, band, trim and code kept, then an exit with no cold start, no fall of lock and the strobe within 2 ps |
 | standby_droop | standby | The same with vctl drooping to 10 mV below vlow: one cold start at the exit, the same band, lock, and the strobe within 2 ps |
 | vlow_boundary | boundary | The code-63 target at vlow in a band and 2 ps either side: the search takes the next slower band and lock holds for 100 µs |
-| trim | trim | Pump current at 0.6, 1 and 2 times the table: the sum of the half-settling times times the current is within 15 % of the nominal one (which catches a factor of 2), each trim is the one its sum selects, and the trim falls as the pump strengthens |
+| trim | trim | Pump current at 0.4, 1 and 2.5 times the table: the sum of the half-settling times times the current is within 15 % of the nominal one (which catches a factor of 2), each trim is the one the model's copy of the trim step picks for the logic's own sum, the trim falls as the pump strengthens, and the weakest pump picks trim 15, the strongest trim 0 and the nominal one a trim between |
 
 ## Results
 
-The figures come from one run of `signoff sim build/logic/ratstrobe.toml logic --corner tt`, a private
-configuration with the bench as `sh tests/logic/run.sh`. The loop is the phase-domain model with its development
-table (`tests/cases/model_typical.json`), so these are model figures, not schematic ones. The run took 74 s of CPU
-time, 54 s of it in code_sequences.
+The figures come from one run of `signoff sim signoff/ratstrobe.toml logic --out build/logic`, at tt, with the bench
+as `sh tests/logic/run.sh`. The loop is the phase-domain model with its development table
+(`tests/cases/model_typical.json`, sixteen trims a band), so these are model figures, not schematic ones. The run
+took 49 s of CPU time, 35 s of it in code_sequences.
 
 | Figure | Value |
 |---|---|
-| failures | 6, counted as listed misses since `tests/logic/misses.txt` names both cases |
+| listed_misses | 5, in the two cases that `tests/logic/misses.txt` names |
+| failures | 0 |
 | cases | 14 |
 | unknown_outputs | 0 |
 
 | Case | Result |
 |---|---|
-| calibration_lock | band 0, trim 0, 4095 ones against 4096 at code 32, strobe +1.33 ps |
+| calibration_lock | band 0, trim 7, 4095 ones against 4096 at code 32, strobe +1.30 ps |
 | calibration_fail | cal_fail in band 3 (too fast) and in band 0 (too slow) |
-| band_search | band 1 and trim 3, strobe −0.33 ps, then cal_fail in band 0 after two reversals |
-| code_sequences | mean of sel within 1 one of exact at every code, strobe within 2 ps at 124 codes and 2.01, 2.64 and 2.08 ps off at codes 23, 4 and 5 (3 failed checks) |
-| codes_after_calibration | strobe at most 1.53 ps off |
+| band_search | band 1 and trim 15, strobe −0.36 ps, then cal_fail in band 0 after two reversals |
+| code_sequences | mean of sel within 1 one of exact at every code, strobe within 2 ps at 125 codes and 2.60 and 2.04 ps off at codes 4 and 5 (2 failed checks) |
+| codes_after_calibration | strobe at most 1.48 ps off |
 | crossing_exact, crossing_offset | no lor, every code write carried, at most one wait cycle a run |
 | stopped_clock | lor 8 pclk cycles after the unanswered request and 8.38 after the stop |
-| standby | 6.0 mV of droop in 50 µs, no cold start, strobe +0.28 ps after the exit |
-| standby_droop | 94 mV of droop, one cold start, strobe −0.03 ps after relock |
-| trim | half-settling sums of 218, 136 and 73 cycles at 0.6, 1 and 2 times the pump current, trims 3, 0 and 0 |
+| standby | 6.0 mV of droop in 50 µs, no cold start, strobe +0.27 ps after the exit |
+| standby_droop | 94 mV of droop, one cold start, strobe −0.04 ps after relock |
+| trim | half-settling sums of 328, 136 and 60 cycles at 0.4, 1 and 2.5 times the pump current, trims 15, 7 and 0 |
 | vlow_boundary | not set up (3 failed checks) |
 
 With `tests/faults/modulator_gain.patch` applied to a copy (a gain of 1 for 2 in the modulator's error feedback),
-the same bench counts 243 failed checks against 6 without it, in the mean of sel and in the strobe's place.
+`sh tests/logic/run.sh` in that copy counts 243 failed checks against 5 without it, 233 of them in the two listed
+cases and 10 as failures, in the mean of sel and in the strobe's place.
 
 ## What is not covered
 
-The three strobe misses of code_sequences stay in as failed checks. The bound is the specification's 2 ps of mean
-error after relock. The misses lie 0.01 to 0.64 ps beyond it, with the mean of sel exact at those codes, and
-calibration_lock shows +1.33 ps at code 32. Where the model's static error comes from has not been traced.
+The two strobe misses of code_sequences stay in as failed checks. The bound is the specification's 2 ps of mean
+error after relock. The misses lie 0.04 to 0.60 ps beyond it, with the mean of sel exact at those codes, and
+calibration_lock shows +1.30 ps at code 32. Where the model's static error comes from has not been traced.
 
 vlow_boundary cannot be set up with the development table. Every band's delay there is null (the line loses the
 clock) below about 0.29 V at every clock of 1.6 to 2.4 GHz, so no clock puts a code-63 target at vlow (0.25 V) in
@@ -229,6 +249,9 @@ calibration_fail and band_search step through the bands. In development runs of 
 table, a line scaled to half its delay ran vctl to the supply in the model, where the table's delay is null, and a
 line scaled to twice its delay locked at two periods with both comparators quiet. No case uses those tables.
 
-The bench checks the trim's choice against its own sum and the sum against the pump current, not the bandwidth
-that results. The OpenROAD flow has not been run on the logic, so the 200 ps from clk4 to sel is not timed yet.
-The modulator-gain fault is not a `[[fault]]` entry yet.
+The bench checks the trim's choice against the model's trim step for the logic's own sum and the sum against the
+pump current, not the bandwidth that results. The trim case runs at 2 GHz only. The target is still a count of
+clk4 cycles and the sampler's offset is not measured, so the bandwidth the trim aims at still follows the clock.
+The OpenROAD flow has not been run on the logic, so the 200 ps from clk4 to sel is not timed yet. The modulator-gain
+fault stands as a `[[fault]]` on logic_failures in the sign-off configuration, and the count above comes from the
+bench on a patched copy, not from that entry.

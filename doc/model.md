@@ -54,7 +54,7 @@ A missing key, an unknown key, a key of the wrong type or a table that breaks th
 | line[].vctl | V | Control points, rising |
 | line[].delay | s | Four lists, one a band, clock to strobe at each point. null where the line cannot pass this clock. Must fall as vctl rises. A band with fewer than two points serves no code at that clock, and each sweep needs one band with two |
 | pump.vctl | V | Control points, rising |
-| pump.up, pump.down | A | Source and sink current at each point, keyed "band,trim" for all 16 pairs |
+| pump.up, pump.down | A | Source and sink current at each point, keyed "band,trim" for all 64 pairs, bands 0 to 3 and trims 0 to 15 |
 | pump_ratio_3sigma | | Relative up/down error at 3 sigma from the mismatch bench, or null where there is none |
 | pfd.reset_delay | s | Reset delay, the minimum pulse on up and down |
 | pfd.dead_zone | s | Start of each pulse that delivers no current |
@@ -74,7 +74,8 @@ serves every clock. Flicker is made by eighteen first-order sections from 1 kHz 
 `tests/cases/model_typical.json` is a development table, written with `tests/cases/model_linear.json`
 and `tests/cases/model_garbled.json` by `model/make_cases.py`. Its `source` lists the first loop's
 figures it is built from and what it assumes. It is not a bench's table, and no figure from it is a
-sign-off figure.
+sign-off figure. Its pump gives the first loop's trim-1 current at trim 9 and every other trim that current times
+its nominal current over trim 9's, (10 + t mod 4)/10 × (1, 40/28, 2, 40/14)[t div 4] of trim 0's.
 
 ## Interface
 
@@ -85,7 +86,7 @@ loop = Loop(parameters, clock_hz=2.0e9, seed=1)
 above, below, early = loop.clock4(sel, pump_enable, preset, search, band, trim, pfd_reset)
 ```
 
-A new loop has vctl at vfast, the detector held in reset, band 0 and trim 1. Each `clock4` call is one
+A new loop has vctl at vfast, the detector held in reset, band 0 and trim 9. Each `clock4` call is one
 modulator cycle, four clock cycles with the logic's outputs held. Noise is drawn from the seed, and
 `Loop(..., noise=False)` leaves it out.
 
@@ -95,7 +96,7 @@ modulator cycle, four clock cycles with the logic's outputs held. Noise is drawn
 | pump_enable | Pump switches closed |
 | preset | vctl driven toward vfast |
 | search | Comparators on the acceptance thresholds |
-| band, trim | 0 to 3 |
+| band, trim | 0 to 3 and 0 to 15 |
 | pfd_reset | Detector held in reset, released on the next rise of clkd after it falls |
 
 | Output or property | Meaning |
@@ -114,17 +115,18 @@ modulator cycle, four clock cycles with the logic's outputs held. Noise is drawn
 Each command is `python -m ratstrobe_model COMMAND TABLE`, prints `name = number` lines, and exits with
 2 on a bad table and 1 when a figure cannot be made, naming the reason. Band and trim are what
 calibration would pick. The band is the fastest whose lock points for codes 0 and 63 lie inside the
-acceptance thresholds. The trim follows the logic's trim step. From lock at code 63 and trim 1, the model
+acceptance thresholds. The trim follows the logic's trim step. From lock at code 63 and trim 9, the model
 steps the code to 0 and back to 63, counts the clk4 cycles from each step to the crossing of early (the
-strobe against clk + TD/2 + the sampler's offset) plus two synchroniser cycles, and compares the sum with
-the logic's bounds of 140, 175 and 218 cycles. A step with no crossing within 2048 cycles is a failed
+strobe against clk + TD/2 + the sampler's offset) plus two synchroniser cycles, and picks as its trim the
+count of the logic's fifteen bounds, 75 to 256 cycles, at or below the sum. The bounds are the logic's own
+integers (Logic, Calibration). A step with no crossing within 2048 cycles is a failed
 calibration, and the figures that need it are not made, except the INL (below).
 
 | Command | Figure | How |
 |---|---|---|
 | decay | decay_per_cycle | From lock at `--code` (32), the strobe set `--error` (20 ps) late, pump closed, `--cycles` (200) of placement error fitted by a straight line through log\|error\| as the loop bench fits its phase-step run. Also prints Icp·K/C. `--clock`, `--band`, `--trim` choose the point, and a band given without a trim takes the trim calibration picks in it |
 | bandwidth | bandwidth_min_mhz, bandwidth_max_mhz | a·Fclk/2π from the tables at the lock points of codes 0, 32 and 63, at 1.6, 2.0 and 2.4 GHz, in every band that calibration would accept, each with its own trim. Every row is printed |
-| inl | inl_ps | Codes 0 to 63 in order at 2 GHz, each settled for 6000 cycles and averaged over 8192, end-point INL. With pump_ratio_3sigma it repeats with up multiplied and divided by 1 + that ratio and gives the worst. Where the trim step fails it runs at the accepted band and the start trim, trim 1, where the logic leaves them, and says so on stderr |
+| inl | inl_ps | Codes 0 to 63 in order at 2 GHz, each settled for 6000 cycles and averaged over 8192, end-point INL. With pump_ratio_3sigma it repeats with up multiplied and divided by 1 + that ratio and gives the worst. Where the trim step fails it runs at the accepted band and the start trim, trim 9, where the logic leaves them, and says so on stderr |
 | pattern_jitter | pattern_jitter_ps | rms of the noiseless strobe delay over the same 8192 cycles, worst code, 1.6 GHz |
 | random_jitter | random_jitter_ps | Estimate from the noise parameters through the loop's transfer, 10 kHz to 800 MHz at 1.6 GHz, worst of codes 0, 32 and 63. It is not a noise simulation and says so on stderr |
 | relock | relock_ns | From lock with the strobe 20 ps early or late, at codes 0 to 63 and each of the three clocks, the time after standby exit from which the mean of the last 32 placement errors stays within 2 ps of T + code/64·TD for the rest of a 4 µs run, at least 0.5 µs. Worst case |
@@ -144,7 +146,8 @@ calibration, and the figures that need it are not made, except the INL (below).
 | Swapped pump | A deliberate test bug, `tests/model/swapped_pump.patch`, applied to a copy in `build/model/swapped`, swaps the pump's sign. The copy runs 5 ps from lock away by more than 50 ps or loses its edges, and the product settles within 1 ps |
 | Modulator | 2,001 clk4 edges of codes with changes, code-0 holds, random codes and two deposits beyond the error limit, run through the RTL modulator in Icarus, match the model's sel and overflow at every edge |
 | Noise | Time-domain runs give reference jitter times √(a/(2−a)) and line jitter times √(2/(2−a)) within 15 % and 5 %. The estimate's transfer integrates to the same values |
-| Tables and commands | A missing file, a file cut short and a table with a missing, unknown or garbled key fail with the key's name. Every command exits non-zero on both bad files and prints no figure |
+| Trim step | The bounds' ratios equal the geometric means of neighbouring nominal trims over trim 9 in thousandths, and the target, start trim and ratios equal those of `rtl/calibration.sv`, read from its text, which fails to read with a bound left out or a 2-bit start trim. Sums of 0, 74, 75, 79, 136, 158, 255, 256, 316 and 4095 cycles pick trims 0, 0, 1, 1, 7, 9, 14, 15, 15 and 15 |
+| Tables and commands | A missing file, a file cut short and a table with a missing, unknown or garbled key fail with the key's name, among them a missing trim 15 and an unknown trim 16. Every command exits non-zero on both bad files and prints no figure |
 | Measurements | Worst-of picks in both orders, decay fit of known exponentials at two rates, relock time of a known exponential of either sign, end-point INL of a known bow |
 
 The tests do not check the flicker generator's spectrum or the pump noise in the time domain.
@@ -153,21 +156,23 @@ The tests do not check the flicker generator's spectrum or the pump noise in the
 
 These come from the development table, not from a bench, so they show that the model runs and nothing
 about the design. One run of `python -m ratstrobe_model figures tests/cases/model_typical.json` on one
-core took 9 s, numba's compilation included.
+core took 7 s, numba's compilation included.
 
 | Figure | Value |
 |---|---|
-| bandwidth_min_mhz | 0.270 (2.4 GHz, band 0, code 0) |
-| bandwidth_max_mhz | 1.429 (2.4 GHz, band 0, code 63) |
-| inl_ps | 1.5e-06 (pump up equal to down and no select shift in the table) |
-| pattern_jitter_ps | 0.616 (code 63) |
-| random_jitter_ps | 1.39, an estimate from assumed noise parameters |
-| relock_ns | 1462 (2.4 GHz, code 0, −20 ps) |
+| bandwidth_min_mhz | 0.293 (2.4 GHz, band 0, trim 15, code 0) |
+| bandwidth_max_mhz | 1.551 (2.4 GHz, band 0, trim 15, code 63) |
+| inl_ps | 5.2e-07 (band 0, trim 7, pump up equal to down and no select shift in the table) |
+| pattern_jitter_ps | 0.441 (code 63) |
+| random_jitter_ps | 1.44, an estimate from assumed noise parameters |
+| relock_ns | 1353 (2.4 GHz, code 1, −20 ps) |
 
-The bandwidth spread and the relock time follow from the table's assumed curve, which is flat near
-0.45 V where band 0 locks code 0 at 2.4 GHz. On the same table `decay` at 2 GHz, code 32 gives 0.00229
-a cycle against 0.00207 from Icp·K/C, since the 20 ps step spans a stretch of the curve where K changes.
-The test suite runs in about 21 s on one core.
+The trim step picks trims 2, 6 and 14 in bands 0, 1 and 2 at 1.6 GHz, trims 7 and 12 in bands 0 and 1 at
+2 GHz, and trim 15, the top of the range, in band 0 at 2.4 GHz. The bandwidth spread and the relock time
+follow from the table's assumed curve, which is flat near 0.45 V where band 0 locks code 0 at 2.4 GHz. On
+the same table `decay` at 2 GHz, code 32 (band 0, trim 7) gives 0.00249 a cycle against 0.00225 from
+Icp·K/C, since the 20 ps step spans a stretch of the curve where K changes. The test suite runs in about
+17 s on one core.
 
 With the strobe 20 ps late at code 63, as the design review's finding 1 has it, the feedback edge
 follows the reference by about 19 ps, less than the 23 ps reset delay. In the model the first down
