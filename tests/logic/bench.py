@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from ratstrobe_model import Loop, Parameters  # noqa: E402
 from ratstrobe_model.figures import trim_for_sum  # noqa: E402
+from ratstrobe_model.parameters import TRIMS  # noqa: E402
 
 CTRL, CODE, BAND, STATUS = 0, 1, 2, 3
 ENABLE, STANDBY, CALIBRATE, OVERRIDE = 1, 2, 4, 8
@@ -24,8 +25,6 @@ LOCK, CALIBRATED, CAL_FAIL, LOR, STANDBY_ACK, RANGE, OVERFLOW = 1, 2, 4, 8, 16, 
 
 MEAN_CYCLES = 8192
 TAIL_CYCLES = 1024
-
-TRIMS = 16
 
 
 class BenchError(RuntimeError):

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -173,17 +172,6 @@ def nominal_current(trim):
     return (10 + trim % 4) / 10 * (1.0, 40 / 28, 2.0, 40 / 14)[trim // 4]
 
 
-def rtl_trim_step(text):
-    """Target, start trim and bound ratios as rtl/calibration.sv writes them."""
-    target = re.search(r"^\s*localparam int TargetSettleSum = (\d+);$", text, re.M)
-    start = re.search(r"^\s*localparam logic \[3:0\] TrimStart = 4'd(\d+);$", text, re.M)
-    steps = re.findall(r"^\s*(\d+|default): ratio = (\d+);$", text, re.M)
-    rounding = re.search(r"return 13'\(\(TargetSettleSum \* ratio \+ 500\) / 1000\);", text)
-    if not (target and start and rounding) or [step for step, _ in steps] != [str(s) for s in range(14)] + ["default"]:
-        raise ValueError("rtl/calibration.sv does not read as a trim step with fifteen bounds")
-    return int(target.group(1)), int(start.group(1)), tuple(int(ratio) for _, ratio in steps)
-
-
 class TrimStep(unittest.TestCase):
     def test_bounds_are_geometric_means_over_the_start_trim(self):
         ratios = tuple(round(1000 * math.sqrt(nominal_current(trim) * nominal_current(trim + 1))
@@ -200,15 +188,23 @@ class TrimStep(unittest.TestCase):
             with self.subTest(total=total):
                 self.assertEqual(figures.trim_for_sum(total), trim)
 
-    def test_model_copies_the_rtl(self):
-        with open(os.path.join(ROOT, "rtl", "calibration.sv"), encoding="utf-8") as handle:
-            text = handle.read()
-        target, start, ratios = rtl_trim_step(text)
-        self.assertEqual((target, start, ratios), (figures.TARGET_SETTLE_SUM, figures.TRIM_START, figures.TRIM_RATIOS))
-        with self.assertRaises(ValueError):
-            rtl_trim_step(text.replace("      7: ratio = 876;\n", ""))
-        with self.assertRaises(ValueError):
-            rtl_trim_step(text.replace("TrimStart = 4'd9", "TrimStart = 2'd1"))
+    def test_model_picks_as_the_rtl_at_every_sum(self):
+        folder = build_folder("trim_step")
+        program = os.path.join(folder, "trim_step_dump.vvp")
+        picks = os.path.join(folder, "picks.txt")
+        if os.path.exists(picks):
+            os.remove(picks)
+        subprocess.run(["iverilog", "-g2012", "-o", program, os.path.join(ROOT, "tests", "model", "trim_step_dump.sv"),
+                        os.path.join(ROOT, "rtl", "calibration.sv")], check=True, capture_output=True, text=True)
+        result = subprocess.run(["vvp", "-n", program, f"+picks={picks}"], capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        with open(picks, encoding="utf-8") as handle:
+            lines = handle.read().split("\n")[:-1]
+        self.assertEqual(lines[0], f"start {figures.TRIM_START}")
+        self.assertEqual(len(lines), 8192)
+        mismatches = [f"rtl {line!r}, model {figures.trim_for_sum(total)}" for total, line in enumerate(lines[1:])
+                      if line != f"{total} {figures.trim_for_sum(total)}"]
+        self.assertEqual(mismatches, [], "\n".join(mismatches[:10]))
 
 
 class Outputs(unittest.TestCase):

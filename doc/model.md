@@ -135,8 +135,8 @@ calibration, and the figures that need it are not made, except the INL (below).
 ## Tests
 
 `.venv/bin/python -m unittest discover -s tests/model -t .` from the project's top runs them and ends with
-`model: N passed, M failed`. A skipped test counts as failed. The modulator test needs `iverilog` and
-`vvp` and writes its files in `build/model/`.
+`model: N passed, M failed`. A skipped test counts as failed. The modulator and trim-step tests need
+`iverilog` and `vvp` and write their files in `build/model/`.
 
 | Test | Checks |
 |---|---|
@@ -146,7 +146,7 @@ calibration, and the figures that need it are not made, except the INL (below).
 | Swapped pump | A deliberate test bug, `tests/model/swapped_pump.patch`, applied to a copy in `build/model/swapped`, swaps the pump's sign. The copy runs 5 ps from lock away by more than 50 ps or loses its edges, and the product settles within 1 ps |
 | Modulator | 2,001 clk4 edges of codes with changes, code-0 holds, random codes and two deposits beyond the error limit, run through the RTL modulator in Icarus, match the model's sel and overflow at every edge |
 | Noise | Time-domain runs give reference jitter times √(a/(2−a)) and line jitter times √(2/(2−a)) within 15 % and 5 %. The estimate's transfer integrates to the same values |
-| Trim step | The bounds' ratios equal the geometric means of neighbouring nominal trims over trim 9 in thousandths, and the target, start trim and ratios equal those of `rtl/calibration.sv`, read from its text, which fails to read with a bound left out or a 2-bit start trim. Sums of 0, 74, 75, 79, 136, 158, 255, 256, 316 and 4095 cycles pick trims 0, 0, 1, 1, 7, 9, 14, 15, 15 and 15 |
+| Trim step | The bounds' ratios equal the geometric means of neighbouring nominal trims over trim 9 in thousandths. Sums of 0, 74, 75, 79, 136, 158, 255, 256, 316 and 4095 cycles pick trims 0, 0, 1, 1, 7, 9, 14, 15, 15 and 15. Run in Icarus with both half-settling times forced, `rtl/calibration.sv` holds trim 9 after reset and picks the model's trim at every sum from 0 to 8190 cycles |
 | Tables and commands | A missing file, a file cut short and a table with a missing, unknown or garbled key fail with the key's name, among them a missing trim 15 and an unknown trim 16. Every command exits non-zero on both bad files and prints no figure |
 | Measurements | Worst-of picks in both orders, decay fit of known exponentials at two rates, relock time of a known exponential of either sign, end-point INL of a known bow |
 
