@@ -207,7 +207,7 @@ window, so that the search can be steered band by band without a false lock at t
 The figures come from one run of `signoff sim signoff/ratstrobe.toml logic --out build/logic`, at tt, with the bench
 as `sh tests/logic/run.sh`. The loop is the phase-domain model with its development table
 (`tests/cases/model_typical.json`, sixteen trims a band), so these are model figures, not schematic ones. The run
-took 49 s of CPU time, 35 s of it in code_sequences.
+took 46 s of CPU time, 33 s of it in code_sequences.
 
 | Figure | Value |
 |---|---|
