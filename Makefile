@@ -3,7 +3,7 @@ CONFIG := signoff/ratstrobe.toml
 PYTHON := .venv/bin/python
 SIM = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/make/$@-$(CORNER)
 
-.PHONY: all rtl venv test blocks mismatch loop logic behavioural timestep clean
+.PHONY: all rtl venv test blocks mismatch loop logic flow behavioural timestep clean
 
 # The blocks bench at one corner, with the model's figures from its table
 all: rtl venv
@@ -24,6 +24,10 @@ venv: .venv/installed
 
 # One bench at one corner, as sign-off runs it
 blocks mismatch loop logic: rtl venv
+	$(call SIM,$@)
+
+# The logic through the stock OpenROAD flow, with its slow and fast corners in one run
+flow:
 	$(call SIM,$@)
 
 # The loop with every block replaced by its behavioural stand-in

@@ -12,7 +12,9 @@ set suites {
     model {.venv/bin/python -m unittest discover -s tests/model -t .}
     logic_cases {.venv/bin/python tests/logic/cases_test.py}
     results {.venv/bin/python tests/results_test.py}
+    flow {tclsh tests/flow_test.tcl}
     sigma_delta {sh -c {iverilog -g2012 -o build/tests/sigma_delta_test.vvp tests/rtl/sigma_delta_test.sv rtl/sigma_delta.sv && vvp -n build/tests/sigma_delta_test.vvp}}
+    sigma_delta_activity {sh -c {iverilog -g2012 -o build/tests/sigma_delta_activity_test.vvp tests/rtl/sigma_delta_activity_test.sv rtl/sigma_delta.sv && vvp -n build/tests/sigma_delta_activity_test.vvp}}
 }
 
 set passed 0
