@@ -35,10 +35,12 @@ pclk                   5000.00        0.00   2500.00
 Group                  Internal  Switching    Leakage      Total
                           Power      Power      Power      Power (Watts)
 ----------------------------------------------------------------
-Sequential             8.69e-05   6.48e-07   4.16e-08   8.76e-05  46.6%
+Sequential           8.7117e-05 4.5436e-07 4.4652e-08 8.7616e-05  39.8%
+Combinational        5.3164e-06 6.9701e-06 2.4317e-07 1.2530e-05   5.7%
+Clock                6.8735e-05 5.1330e-05 1.1068e-07 1.2017e-04  54.5%
 ----------------------------------------------------------------
-Total                  1.34e-04   5.35e-05   1.24e-07   1.88e-04 100.0%
-                          71.4%      28.5%       0.1%
+Total                1.6117e-04 5.8754e-05 3.9850e-07 2.2032e-04 100.0%
+                          73.2%      28.5%       0.2%
 }
 set route_text {[INFO DRT-0199]   Number of violations = 306.
 [INFO DRT-0199]   Number of violations = 13.
@@ -136,18 +138,18 @@ test violations-missing {a missing log fails and names it} -body {
 } -returnCodes error -match glob -result {flow: no report *absent.log}
 
 # power
-test power-known {a total of 1.88e-04 W reads 0.188 mW} {
-    close_to [dict get [flow::power [report power.rpt $power_text]] power_mw] 0.188 1e-12
+test power-known {a total of 2.2032e-04 W reads 0.22032 mW, not a group's power} {
+    close_to [dict get [flow::power [report power.rpt $power_text]] power_mw] 0.22032 1e-12
 } 1
 test power-wrong-clock {power at a clk4 of 1666.7 ps fails} -body {
     flow::power [report fast_clock.rpt [string map {"clk4                   2000.00" "clk4                   1666.70"} $power_text]]
 } -returnCodes error -match glob -result {*clk4 at 1666.70 ps, not 2000}
 test power-no-total {a report without its total fails} -body {
-    flow::power [report no_total.rpt [join [lrange [split $power_text \n] 0 7] \n]]
+    flow::power [report no_total.rpt [join [lrange [split $power_text \n] 0 9] \n]]
 } -returnCodes error -match glob -result {*has no total power}
 test power-garbled {a total that is not a number fails} -body {
-    flow::power [report garbled_power.rpt [string map {1.88e-04 1.88e-O4} $power_text]]
-} -returnCodes error -match glob -result {*1.88e-O4 where a number should be}
+    flow::power [report garbled_power.rpt [string map {2.2032e-04 2.2032e-O4} $power_text]]
+} -returnCodes error -match glob -result {*2.2032e-O4 where a number should be}
 test power-unit {a report in another unit fails} -body {
     flow::power [report milliwatts.rpt [string map {(Watts) (mW)} $power_text]]
 } -returnCodes error -match glob -result {*power in no known unit}
