@@ -1,4 +1,4 @@
-# The logic through the stock OpenROAD flow for asap7, and its figures from the flow's reports
+# ratstrobe flow bench
 set here [file dirname [file normalize [info script]]]
 
 namespace eval flow {

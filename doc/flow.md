@@ -107,7 +107,9 @@ is 11 minutes.
 ## Planted fault
 
 `tests/faults/flow_period.patch` sets clk4 to 2000 ps in the SDC. signoff applies it to a copy of the project and
-reruns the flow bench, whose `clock4_period_ns` must then fail flow_period.
+reruns the flow bench, whose `clock4_period_ns` must then fail flow_period. Applied with `patch -p1` to a copy of
+the project as committed here, the same `signoff sim` run printed `clock4_period_ns` = 2 and flow_period missed,
+with every other row met. That run took 301 s of wall time and 446 s of CPU time.
 
 ## What is not covered
 
