@@ -116,6 +116,7 @@ set make [list make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=[file 
     WORK_HOME=$work NUM_CORES=2]
 
 # Flow, then power on its result
+# The flow's run target pipes through tee, so a failed power run shows as a missing report.
 if {[catch {exec {*}$make finish >& [file join $work flow.log]}]} {
     puts "flow: ORFS stopped, see [file join $work flow.log]"
     exit 1
