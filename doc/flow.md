@@ -82,9 +82,10 @@ not simulated. The script stops if a named register is missing from the netlist.
 
 ## Results
 
-The figures come from one run of `signoff sim signoff/ratstrobe.toml flow --corner tt` on the flow as it is
-committed here, with other work on the machine. They are from the routed layout with OpenRCX parasitics, the
-power with typical Liberty.
+The figures come from one run of `make flow`, which runs `signoff sim signoff/ratstrobe.toml flow --corner tt`,
+on the flow as it is committed here, with other work on the machine. They are from the routed layout with
+OpenRCX parasitics, the power with typical Liberty. An earlier run of the same command, before two comments of
+`flow/flow.tcl` changed, printed the same figures.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -101,8 +102,8 @@ With the loop bench's 0.2314 mW for the analog blocks, the total is about 0.46 m
 
 The worst setup path at the slow corner is the clk4 output trim[0], which arrives 164.6 ps after the clk4 pin's
 edge, 69.5 ps of it in the clock tree. The design has 231 flops and covers 207 µm² of cells at 40 % of the core.
-The run took 301 s of wall time and 437 s of CPU time, 215 s of it in the detailed router, so the bench's limit
-is 11 minutes.
+The run took 273 s of wall time and 412 s of CPU time, 208 s of it in the detailed router. The earlier run took
+301 s and 437 s, so the bench's limit is 11 minutes.
 
 ## Planted fault
 
