@@ -63,7 +63,7 @@ proc deck::model {models block} {
     return $block
 }
 
-# Line sweep: bias, vcdl, buffer, selector and divider as in the loop, vctl from a source, each band in turn.
+# Line sweep: bias, vcdl, buffer and selector as in the loop, vctl from a source, each band in turn.
 proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files {bands {0 1 2 3}}} {
     set text "* ratstrobe line sweep\n.include \"$header\"\n.include \"$netlist\"\n"
     foreach file $extra_files {append text ".include \"$file\"\n"}
@@ -76,7 +76,6 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
     append text "Xvcdl vdd_dll 0 clk vctl nbias band1 band0 line [model $models vcdl]\n"
     append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
     append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
-    append text "Xdivider vdd_dll 0 clk clk4 [model $models divider]\n"
     append text "Cline line 0 {cwire}\nCstrobe strobe 0 10f\n"
     append text ".option rshunt=1e9\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
     set index 0
@@ -85,28 +84,11 @@ proc deck::line_sweep {header netlist root period vdd voltages stop step models 
             append text "alterparam band1_level=[expr {($band >> 1) & 1 ? $vdd : 0}]\n"
             append text "alterparam band0_level=[expr {$band & 1 ? $vdd : 0}]\n"
             append text "alterparam vctl_bench=$voltage\nreset\nrun\n"
-            append text "wrdata sweep$index.txt v(clk) v(strobe) v(xselector.clk_mux) v(xselector.clkd_mux) v(clk4)\n"
+            append text "wrdata sweep$index.txt v(clk) v(strobe) v(xselector.clk_mux) v(xselector.clkd_mux)\n"
             incr index
         }
     }
     append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# Stand-in line and divider at known settings, behind the transistor buffer, to fit them to the sweep.
-proc deck::standin_fit {header netlist root period currents} {
-    set text "* ratstrobe stand-in fit\n.include \"$header\"\n.include \"$netlist\"\n"
-    foreach block {vcdl divider} {append text ".include \"[file join $root behavioural $block.sp]\"\n"}
-    append text ".param period=$period\n"
-    append text [bench_parts]
-    append text "Vdll vdd_dll 0 {vdd}\n"
-    foreach name {slow fast} current $currents {
-        append text "X${name}_line vdd_dll 0 clk 0 0 0 0 ${name}_line vcdl_behavioural v1=0 v2=1 i1=$current i2=$current\n"
-        append text "X${name}_buffer vdd_dll 0 ${name}_line ${name}_strobe buffer\nC${name}_strobe ${name}_strobe 0 10f\n"
-    }
-    append text "Xdivider vdd_dll 0 clk clk4 divider_behavioural delay=30p\n"
-    append text ".option rshunt=1e9\n.tran 2e-12 3.2e-9 0 2e-12\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-    append text "wrdata fit.txt v(clk) v(slow_strobe) v(fast_strobe) v(clk4)\nquit\n.endc\n.end\n"
     return $text
 }
 

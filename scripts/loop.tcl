@@ -25,19 +25,11 @@ set corner $env(SIGNOFF_CORNER)
 set period 500e-12
 set code 32
 set step [setting RATSTROBE_STEP 2.5e-12]
-set settle_stop [setting RATSTROBE_SETTLE_STOP 170e-9]
-set settle_window 100e-9
-set step_run 40e-9
 set error_start 20e-12
-# The settling run starts 5 ps from lock and lasts about two thirds of a time constant. Its settled error is
-# the asymptote of an exponential at the model's decay rate fitted to the edges, rather than a flat mean of the
-# last edges, which would need several time constants (see doc/loop_bench.md).
-set settle_error_start [setting RATSTROBE_SETTLE_ERROR 5e-12]
-set settle_fit_from 20e-9
-# A settling run on transistors alone long enough to settle, three time constants or about 700 ns, would take
-# over an hour a corner (about 14 ms a point of 2.5 ps in the phase-step run), so it runs with the line and
-# divider fitted.
-set settle_mode [setting RATSTROBE_SETTLE_MODE fitted]
+# The pair runs 60 ns after the exit, about a quarter of a time constant at the slowest corner, which is
+# what the settled point's fit needs (see doc/loop_bench.md).
+set pair_run [setting RATSTROBE_PAIR_RUN 60e-9]
+set pair_fit_from 2e-9
 set sweep_voltages {0.25 0.30 0.35 0.40 0.45 0.50}
 
 # stand-ins for development runs
@@ -71,19 +63,6 @@ proc interpolate {xs ys x {extend 0}} {
     return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
 }
 
-# Mean delay from a clock rise to the clk4 rise that follows it
-proc divider_delay {clock_rises divided_rises} {
-    set delays {}
-    foreach rise $divided_rises {
-        set before {}
-        foreach clock $clock_rises {
-            if {$clock < $rise} {set before $clock}
-        }
-        if {$before ne ""} {lappend delays [expr {$rise - $before}]}
-    }
-    return [measure::mean $delays]
-}
-
 # Steady clk-to-strobe delay of one sweep run, or a reason why it has none. A point counts where the line
 # passed the clock with two equal delays in a row, under one and a half periods. Near the slow end of a band
 # the line cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge count then reads a period
@@ -96,7 +75,6 @@ proc sweep_point {name} {
     set strobe_rises [measure::crossings $time [dict get $table v(strobe)] $level rise]
     set mux_rises [measure::crossings $time [dict get $table v(xselector.clk_mux)] $level rise]
     set delayed_rises [measure::crossings $time [dict get $table v(xselector.clkd_mux)] $level rise]
-    lappend ::divider_delays [divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] $level rise]]
     lappend ::td_values [expr {[lindex $delayed_rises 2] - [lindex $mux_rises 2]}]
     if {[llength $strobe_rises] < 3} {return {{} "no edges"}}
     set last [expr {[llength $strobe_rises] - 1}]
@@ -109,12 +87,14 @@ proc sweep_point {name} {
 }
 
 # Band probe at the middle of the acceptance window, then a sweep of the band in use
-set divider_delays {}
 set td_values {}
 set started [clock seconds]
-set sweep_step 2e-12
+# The line's delay is steady from its second edge, so three clock periods and a largest delay of one and a
+# half periods are enough for a point.
+set sweep_step 2.5e-12
+set sweep_stop 2.2e-9
 set middle [expr {($vlow_in + $vhigh_in) / 2}]
-set pipe [run_ngspice probe [deck::line_sweep $header $netlist $root $period $vdd [list $middle] 3.2e-9 $sweep_step $models $extra_files]]
+set pipe [run_ngspice probe [deck::line_sweep $header $netlist $root $period $vdd [list $middle] $sweep_stop $sweep_step $models $extra_files]]
 finish_ngspice probe $pipe
 set report {}
 foreach band {0 1 2 3} {
@@ -135,7 +115,7 @@ foreach band {0 1 2 3} {
 puts [format "band probe at %.3f V: %s" $middle [join $report {, }]]
 if {$chosen_band eq ""} {error "no band passes the clock at [format %.3f $middle] V"}
 
-set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages 3.2e-9 $sweep_step $models $extra_files $chosen_band]]
+set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages $sweep_stop $sweep_step $models $extra_files $chosen_band]]
 finish_ngspice sweep $pipe
 foreach band {0 1 2 3} {
     set voltages($band) {}
@@ -164,9 +144,10 @@ if {$vctl_lock < $vlow_in || $vctl_lock > $vhigh_in} {
 set below [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target + 10e-12}]]
 set above [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target - 10e-12}]]
 set gain [expr {20e-12 / ($above - $below)}]
-set vctl_start [expr {$vctl_lock - $error_start / $gain}]
-set vctl_settle_start [expr {$vctl_lock - $settle_error_start / $gain}]
-puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, preset %.4f V, TD %.1f ps" $chosen_band $vctl_lock [expr {$gain * 1e9}] $vctl_start [expr {$td * 1e12}]]
+set vctl_late [expr {$vctl_lock - $error_start / $gain}]
+set vctl_early [expr {$vctl_lock + $error_start / $gain}]
+puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, presets %.4f and %.4f V, TD %.1f ps" $chosen_band \
+    $vctl_lock [expr {$gain * 1e9}] $vctl_late $vctl_early [expr {$td * 1e12}]]
 puts "line sweep took [expr {[clock seconds] - $started}] s"
 
 # Model table from this run's line sweep, TD, pump DC sweeps and bias. Leakage, offsets, injection, the
@@ -197,7 +178,7 @@ proc write_model_table {path run_td reset_delay reset_source} {
     set handle [open $path w]
     puts $handle [json::write object \
         corner [json::write string $corner] \
-        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from the line sweep or the phase-step run, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
+        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from the line sweep or the loop pair, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
         vdd $vdd \
         td [format %.6g $run_td] \
         capacitance [format %.6g $loop_capacitance] \
@@ -233,13 +214,13 @@ set trim_output [run_model [list decay [file join $folder model_trim.json] --clo
 set trim [expr {int([ngspice::logged_value $trim_output trim])}]
 puts "trim calibration picks in band $chosen_band: $trim"
 
-# closed-loop runs
+# loop pair
 set release 1.0e-9
 set exit_time [expr {8 * $period + $period / 2 + 20e-12}]
+set stop [expr {$exit_time + $pair_run}]
 set setup [dict create period $period band $chosen_band trim $trim code $code release $release exit $exit_time \
-    vctl_start $vctl_start initial [setting RATSTROBE_INITIAL ""] step $step options "" extra_files $extra_files \
-    models $models top dll_loop]
-set step_setup [dict replace $setup stop [expr {$exit_time + $step_run}]]
+    vctl_start $vctl_late initial [setting RATSTROBE_INITIAL ""] step $step options "" extra_files $extra_files \
+    models $models top dll_loop stop $stop]
 
 # Time-step study: the first 10 ns after the exit at each largest step, and at 5 and 10 ps with a charge
 # tolerance of 1e-16 C, strobe edges compared with the run at 1 ps. One run at a time, so that their
@@ -270,41 +251,7 @@ if {[setting RATSTROBE_STUDY ""] eq "timestep"} {
     }
     exit [expr {"step_1ps" in $failed || "step_2.5ps" in $failed}]
 }
-set settle_setup [dict replace $setup stop $settle_stop vctl_start $vctl_settle_start]
-switch -- $settle_mode {
-    transistors {}
-    fitted {
-        # Stand-in line and divider fitted to the sweep: the line's delay is d0 + k / I in its ramp current.
-        set currents {4e-6 8e-6}
-        set pipe [run_ngspice fit [deck::standin_fit $header $netlist $root $period $currents]]
-        finish_ngspice fit $pipe
-        set table [measure::read_table [file join $folder fit fit.txt]]
-        set time [dict get $table time]
-        set clock_rises [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise]
-        set fitted {}
-        foreach name {slow fast} {
-            set rises [measure::crossings $time [dict get $table v(${name}_strobe)] [expr {$vdd / 2}] rise]
-            lappend fitted [expr {([lindex $rises 1] - [lindex $clock_rises 1] + [lindex $rises 2] - [lindex $clock_rises 2]) / 2}]
-        }
-        lassign $currents slow_current fast_current
-        lassign $fitted slow_delay fast_delay
-        set k [expr {($slow_delay - $fast_delay) / (1.0 / $slow_current - 1.0 / $fast_current)}]
-        set d0 [expr {$slow_delay - $k / $slow_current}]
-        set v1 [expr {min($vctl_start, $vctl_settle_start) - 0.01}]
-        set v2 [expr {$vctl_lock + 0.01}]
-        set i1 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v1 1] - $d0)}]
-        set i2 [expr {$k / ([interpolate $voltages($chosen_band) $delays($chosen_band) $v2 1] - $d0)}]
-        set divider_offset [expr {[divider_delay $clock_rises [measure::crossings $time [dict get $table v(clk4)] [expr {$vdd / 2}] rise]] - 30e-12}]
-        set divider_fit [expr {[measure::mean $divider_delays] - $divider_offset}]
-        dict set settle_setup models [dict merge $models [dict create \
-            vcdl [format "vcdl_behavioural v1=%.5g v2=%.5g i1=%.5g i2=%.5g" $v1 $v2 $i1 $i2] \
-            divider [format "divider_behavioural delay=%.5g" $divider_fit]]]
-        dict set settle_setup extra_files [lsort -unique [concat $extra_files [lmap block {vcdl divider} {file join $root behavioural $block.sp}]]]
-        puts [format "stand-in fit: line d0 %.1f ps, k %.4g, ramp %.3g A at %.3f V and %.3g A at %.3f V, divider %.1f ps" \
-            [expr {$d0 * 1e12}] $k $i1 $v1 $i2 $v2 [expr {$divider_fit * 1e12}]]
-    }
-    default {error "settling mode $settle_mode is neither transistors nor fitted"}
-}
+
 # ngspice with this kit can stop with a time step too small on a bench clock buffer at default tolerances,
 # and a small change of the start point moves or removes the stop (doc/timestep.md). A run that stops so is
 # made once more with a charge tolerance of 1e-16 C, which mended every such stop in the time-step study.
@@ -316,12 +263,15 @@ proc finish_loop_run {name title setup pipe} {
     return [finish_ngspice $name $pipe]
 }
 set started [clock seconds]
-set step_pipe [run_ngspice step [deck::loop "ratstrobe phase-step run" $header $netlist $root $step_setup]]
-set settle_pipe [run_ngspice settle [deck::loop "ratstrobe settling run" $header $netlist $root $settle_setup]]
-set step_log [finish_loop_run step "phase-step run" $step_setup $step_pipe]
-puts "phase-step run took [expr {[clock seconds] - $started}] s"
-set settle_log [finish_loop_run settle "settling run" $settle_setup $settle_pipe]
-puts "settling run ($settle_mode) took [expr {[clock seconds] - $started}] s"
+set pipes {}
+foreach run {late early} preset [list $vctl_late $vctl_early] {
+    set run_setup($run) [dict replace $setup vctl_start $preset]
+    lappend pipes [run_ngspice $run [deck::loop "ratstrobe loop pair, $run run" $header $netlist $root $run_setup($run)]]
+}
+foreach run {late early} pipe $pipes {
+    set log($run) [finish_loop_run $run "$run run" $run_setup($run) $pipe]
+}
+puts "loop pair took [expr {[clock seconds] - $started}] s"
 
 proc loop_edges {name} {
     set table [measure::read_table [file join $::folder $name edges.txt]]
@@ -339,57 +289,66 @@ proc loop_edges {name} {
         down_falls [measure::crossings $time [dict get $table v(xdll.dn)] $level fall]]
 }
 
-# phase-step figures
-set edges [loop_edges step]
-set clock_edges [dict get $edges clock]
-set run_td [measure::mean [lmap clock [lrange [dict get $edges mux] 2 end-2] delayed [lrange [dict get $edges delayed] 2 end-2] {expr {$delayed - $clock}}]]
+# figures of each run
+set td_samples {}
+foreach run {late early} {
+    set edges($run) [loop_edges $run]
+    foreach clock [lrange [dict get $edges($run) mux] 2 end-2] delayed [lrange [dict get $edges($run) delayed] 2 end-2] {
+        lappend td_samples [expr {$delayed - $clock}]
+    }
+}
+set run_td [measure::mean $td_samples]
 set run_target [expr {$period + $code / 64.0 * $run_td}]
-set errors [measure::placement_errors $clock_edges [dict get $edges strobe] $run_target]
-set stop [dict get $step_setup stop]
-set count_error [measure::count_error $clock_edges [dict get $edges strobe] $run_target $period $exit_time $stop]
 set first_window [list $exit_time [expr {$exit_time + 10e-9}]]
 set last_window [list [expr {$stop - 10e-9}] $stop]
-set sign [measure::correction_sign $errors $first_window $last_window]
-set start_error [measure::mean [measure::errors_between $errors {*}$first_window]]
-set end_error [measure::mean [measure::errors_between $errors {*}$last_window]]
-lassign [measure::duty_range [dict get $edges strobe] [dict get $edges strobe_falls] [expr {$release + 2 * $period}] $stop] duty_min duty_max
-set supply_current [ngspice::logged_value $step_log supply_current]
-set reset_delay [measure::mean [measure::shorter_pulses [measure::within [dict get $edges up] $exit_time $stop] \
-    [dict get $edges up_falls] [dict get $edges down] [dict get $edges down_falls] $period]]
-set decay [measure::decay_per_cycle [lmap pair $errors {
-    if {[lindex $pair 0] < $exit_time} continue
-    list [lindex $pair 0] [lindex $pair 1]
-}] $period]
+set reset_pulses {}
+foreach run {late early} {
+    set clock_edges [dict get $edges($run) clock]
+    set strobe_edges [dict get $edges($run) strobe]
+    set errors($run) [measure::placement_errors $clock_edges $strobe_edges $run_target]
+    set counts($run) [measure::count_error $clock_edges $strobe_edges $run_target $period $exit_time $stop]
+    set signs($run) [measure::correction_sign $errors($run) $first_window $last_window]
+    set duties($run) [measure::duty_range $strobe_edges [dict get $edges($run) strobe_falls] [expr {$release + 2 * $period}] $stop]
+    set start_errors($run) [measure::mean [measure::errors_between $errors($run) {*}$first_window]]
+    set end_errors($run) [measure::mean [measure::errors_between $errors($run) {*}$last_window]]
+    lappend reset_pulses {*}[measure::shorter_pulses [measure::within [dict get $edges($run) up] $exit_time $stop] \
+        [dict get $edges($run) up_falls] [dict get $edges($run) down] [dict get $edges($run) down_falls] $period]
+}
+set count_error [measure::pair_count $counts(late) $counts(early)]
+set sign [measure::pair_sign $signs(late) $signs(early)]
+lassign [measure::pair_duty $duties(late) $duties(early)] duty_min duty_max
+set reset_delay [measure::mean $reset_pulses]
+set supply_current [ngspice::logged_value $log(late) supply_current]
 
-# The model on the same step, with this run's TD and reset delay
-write_model_table $model_table $run_td $reset_delay "the PFD's reset delay from the shorter pulse of each pair in the phase-step run"
+# decay and settled point from the pair
+set pairs [lmap pair [measure::pair_errors $errors(late) $errors(early) $period] {
+    if {[lindex $pair 0] < $exit_time + $pair_fit_from || [lindex $pair 0] > $stop} continue
+    set pair
+}]
+lassign [measure::pair_fit $pairs $period] decay settled amount covered
+
+# The model on the same step, with this pair's TD and reset delay
+write_model_table $model_table $run_td $reset_delay "the PFD's reset delay from the shorter pulse of each pair in the loop pair"
 set model_output [run_model [list decay $model_table --clock [expr {1.0 / $period}] --band $chosen_band --trim $trim \
-    --code $code --error $error_start --cycles [expr {int(round($step_run / $period))}]]]
+    --code $code --error $error_start --cycles [expr {int(round($pair_run / $period))}]]]
 set model_decay [ngspice::logged_value $model_output decay_per_cycle]
 set model_error [expr {100.0 * abs($model_decay - $decay) / $decay}]
 
-# settling figures
-set edges [loop_edges settle]
-set errors [measure::placement_errors [dict get $edges clock] [dict get $edges strobe] $run_target]
-set window_error [measure::mean [measure::errors_between $errors [expr {$settle_stop - $settle_window}] $settle_stop]]
-set fitted_errors [lmap pair $errors {
-    if {[lindex $pair 0] < $exit_time + $settle_fit_from} continue
-    set pair
-}]
-set settle_rate [expr {-log(1.0 - $model_decay) / $period}]
-lassign [measure::settled_fit $fitted_errors $settle_rate] settle_error settle_amount
-
-set described [dict get {transistors "every block on transistors" fitted "line and divider fitted to their sweeps at this corner, every other block on transistors"} $settle_mode]
-if {[llength [dict keys $models]] > 0} {append described ", stand-ins for [join [dict keys $models] {, }]"}
-puts "settling run: $described, [format %.0f [expr {$settle_stop * 1e9}]] ns from a [format %.0f [expr {$settle_error_start * 1e12}]] ps error, settled error from an exponential at the model's decay fitted from [format %.0f [expr {$settle_fit_from * 1e9}]] ns after the exit"
+set described "every block on transistors"
+if {[llength [dict keys $models]] > 0} {set described "stand-ins for [join [dict keys $models] {, }], every other block on transistors"}
+puts "loop pair: $described, [format %.0f [expr {$pair_run * 1e9}]] ns after the exit from [format %.0f [expr {$error_start * 1e12}]] ps either side of the sweep's lock point, fitted from [format %.0f [expr {$pair_fit_from * 1e9}]] ns after the exit"
 puts [format "td_ps = %.3f" [expr {$run_td * 1e12}]]
 puts [format "band = %d" $chosen_band]
 puts [format "trim = %d" $trim]
 puts [format "lock_vctl = %.4f" $vctl_lock]
 puts [format "line_gain_ns_per_v = %.3f" [expr {$gain * 1e9}]]
-puts [format "step_start_error_ps = %.3f" [expr {$start_error * 1e12}]]
-puts [format "step_end_error_ps = %.3f" [expr {$end_error * 1e12}]]
-puts [format "step_decay_per_cycle = %.6g" $decay]
+foreach run {late early} {
+    puts [format "${run}_start_error_ps = %.3f" [expr {$start_errors($run) * 1e12}]]
+    puts [format "${run}_end_error_ps = %.3f" [expr {$end_errors($run) * 1e12}]]
+    puts [format "${run}_count_error = %d" $counts($run)]
+    puts [format "${run}_correction_sign = %d" $signs($run)]
+}
+puts [format "pair_decay_per_cycle = %.6g" $decay]
 puts [format "model_decay_per_cycle = %.6g" $model_decay]
 puts [format "model_error_pct = %.2f" $model_error]
 puts [format "reset_delay_ps = %.3f" [expr {$reset_delay * 1e12}]]
@@ -398,7 +357,7 @@ puts [format "correction_sign = %d" $sign]
 puts [format "duty_min_pct = %.3f" $duty_min]
 puts [format "duty_max_pct = %.3f" $duty_max]
 puts [format "power_mw = %.4f" [expr {-$supply_current * $vdd * 1e3}]]
-puts [format "settle_window_error_ps = %.3f" [expr {$window_error * 1e12}]]
-puts [format "settle_fit_amount_ps = %.3f" [expr {$settle_amount * 1e12}]]
-puts [format "settle_time_constants = %.2f" [expr {$settle_rate * ([lindex $fitted_errors end 0] - [lindex $fitted_errors 0 0])}]]
-puts [format "settle_error_ps = %.3f" [expr {abs($settle_error) * 1e12}]]
+puts [format "settle_fit_amount_ps = %.3f" [expr {$amount * 1e12}]]
+puts [format "settle_time_constants = %.3f" $covered]
+puts [format "settle_signed_error_ps = %.3f" [expr {$settled * 1e12}]]
+puts [format "settle_error_ps = %.3f" [expr {abs($settled) * 1e12}]]

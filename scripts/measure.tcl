@@ -159,27 +159,90 @@ proc measure::decay_per_cycle {errors period} {
     return [expr {1.0 - exp($slope)}]
 }
 
-# Settled error from the last decay: a least-squares fit of error = settled + amount * exp(-rate * (t - t0))
-# to the pairs {time error}, at a rate given from outside. The sigma-delta pattern wanders slowly enough that
-# a fit which also searches the rate moves the asymptote by about 0.5 ps for a fifth more or less rate, even
-# over two time constants, so the rate comes from the loop's own Icp K / C. Returns {settled amount}. A run
-# that sees less than half a time constant cannot tell the asymptote from the decay, so it fails.
-proc measure::settled_fit {errors rate} {
-    if {![string is double -strict $rate] || $rate <= 0} {error "the decay rate '$rate' is not a positive number"}
-    if {[llength $errors] < 8} {error "too few edges to fit a settled error"}
+# Pair the edges of the late and early runs of a pair by the clock edge each strobe edge is placed against.
+# Returns {time half_difference mean} a clock edge, where time is the strobe's ideal place. The sigma-delta
+# pattern is the same in both runs, so it cancels in the half-difference and stays in the mean.
+proc measure::pair_errors {late early period} {
+    foreach run {late early} {
+        set keyed($run) {}
+        foreach pair [set $run] {
+            lassign $pair time error
+            if {[llength $pair] != 2 || ![string is double -strict $time] || ![string is double -strict $error]} {
+                error "garbled pair '$pair' in the $run run"
+            }
+            lappend keyed($run) [list [expr {$time - $error}] $error]
+        }
+        if {[llength $keyed($run)] == 0} {error "the $run run has no edges"}
+    }
+    set early_places [lmap pair $keyed(early) {lindex $pair 0}]
+    set pairs {}
+    foreach pair $keyed(late) {
+        lassign $pair place late_error
+        lassign [lindex $keyed(early) [nearest $early_places $place]] early_place early_error
+        if {abs($early_place - $place) > $period / 4.0} continue
+        lappend pairs [list $place [expr {($late_error - $early_error) / 2.0}] [expr {($late_error + $early_error) / 2.0}]]
+    }
+    return $pairs
+}
+
+# Decay a cycle from the half-difference of a pair, and the settled point from a least-squares fit of
+# mean = settled + amount * exp(-rate * (t - t0)) at the half-difference's own rate. Returns
+# {decay settled amount time_constants}. The mean starts where the line sweep put the lock point and moves
+# towards the loop's own settled point at the loop's rate, so over a short run the settled point is an
+# extrapolation whose leverage grows as one over the time constants covered; a pair that covers under a
+# fifth of one fails.
+proc measure::pair_fit {pairs period} {
+    if {![string is double -strict $period] || $period <= 0} {error "the period '$period' is not a positive number"}
+    if {[llength $pairs] < 8} {error "too few paired edges to fit"}
     set times {}
-    set values {}
-    foreach pair $errors {
-        lassign $pair time error
-        if {[llength $pair] != 2 || ![string is double -strict $time] || ![string is double -strict $error]} {error "garbled pair '$pair'"}
+    set halves {}
+    set means {}
+    foreach pair $pairs {
+        lassign $pair time half mean
+        if {[llength $pair] != 3 || ![string is double -strict $time] || ![string is double -strict $half]
+            || ![string is double -strict $mean]} {
+            error "garbled pair '$pair'"
+        }
+        if {$half <= 0} {error "the late run is not behind the early run at [format %.4g $time] s"}
         lappend times $time
-        lappend values $error
+        lappend halves [list $time $half]
+        lappend means $mean
     }
     set start [lindex $times 0]
     set span [expr {[lindex $times end] - $start}]
     if {$span <= 0} {error "edges do not advance in time"}
-    if {$rate * $span < 0.5} {error "the run covers [format %.2f [expr {$rate * $span}]] time constants, under a half"}
-    return [lrange [settled_solve $times $values $start $rate] 0 1]
+    set decay [decay_per_cycle $halves $period]
+    if {$decay <= 0 || $decay >= 1} {error "the half-difference does not decay ([format %.4g $decay] a cycle)"}
+    set rate [expr {-log(1.0 - $decay) / $period}]
+    set covered [expr {$rate * $span}]
+    if {$covered < 0.2} {error "the pair covers [format %.3f $covered] time constants, under a fifth"}
+    lassign [settled_solve $times $means $start $rate] settled amount
+    return [list $decay $settled $amount $covered]
+}
+
+# Figures of a pair taken at its worse run: count errors add, the sign is the lesser, the duty spans both.
+proc measure::pair_count {first second} {
+    foreach count [list $first $second] {
+        if {![string is integer -strict $count] || $count < 0} {error "count error '$count' is not a count"}
+    }
+    return [expr {$first + $second}]
+}
+
+proc measure::pair_sign {first second} {
+    foreach sign [list $first $second] {
+        if {$sign ni {-1 0 1}} {error "correction sign '$sign' is not -1, 0 or 1"}
+    }
+    return [expr {min($first, $second)}]
+}
+
+proc measure::pair_duty {first second} {
+    foreach range [list $first $second] {
+        if {[llength $range] != 2 || ![string is double -strict [lindex $range 0]] || ![string is double -strict [lindex $range 1]]
+            || [lindex $range 0] > [lindex $range 1]} {
+            error "duty range '$range' is not a least and a greatest"
+        }
+    }
+    return [list [expr {min([lindex $first 0], [lindex $second 0])}] [expr {max([lindex $first 1], [lindex $second 1])}]]
 }
 
 # Linear least squares for settled and amount at one rate; returns {settled amount squared_residual}.

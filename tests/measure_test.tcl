@@ -112,45 +112,94 @@ test decay-twice {twice the rate reads twice} {
     close_to [measure::decay_per_cycle [decaying 20e-12 0.008 200 500e-12] 500e-12] 0.008 8e-5
 } 1
 
-# settled error
-proc settling {settled amount rate stop {ripple 0.0}} {
-    set errors {}
+# loop pair
+proc pair_runs {settled amount half decay stop {ripple 0.0}} {
+    set period 500e-12
+    set target 516e-12
+    set rate [expr {-log(1.0 - $decay) / $period}]
+    set late {}
+    set early {}
     set sign 1
-    for {set time 20e-9} {$time <= $stop} {set time [expr {$time + 500e-12}]} {
+    for {set k 0} {$k <= round($stop / $period)} {incr k} {
+        set place [expr {$k * $period + $target}]
+        set fading [expr {exp(-$rate * $k * $period)}]
         set sign [expr {-$sign}]
-        lappend errors [list $time [expr {$settled + $amount * exp(-$rate * ($time - 20e-9)) + $sign * $ripple}]]
+        set common [expr {$settled + $amount * $fading + $sign * $ripple}]
+        set late_error [expr {$common + $half * $fading}]
+        set early_error [expr {$common - $half * $fading}]
+        lappend late [list [expr {$place + $late_error}] $late_error]
+        lappend early [list [expr {$place + $early_error}] $early_error]
     }
-    return $errors
+    return [list $late $early]
 }
-test settled-known {a known asymptote is recovered from 0.8 time constants at the loop's rate} {
-    lassign [measure::settled_fit [settling 1.1e-12 2e-12 4.2e6 200e-9] 4.2e6] settled amount
-    list [close_to $settled 1.1e-12 0.01e-12] [close_to $amount 2e-12 0.02e-12]
+proc pair_fit_of {late early} {
+    measure::pair_fit [measure::pair_errors $late $early 500e-12] 500e-12
+}
+test pair-known {a pair 20 ps either side of a point 1.7 ps late gives its decay and settled point} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
+    lassign [pair_fit_of $late $early] decay settled amount
+    list [close_to $decay 0.0027 1e-6] [close_to $settled 1.7e-12 0.01e-12] [close_to $amount -1.7e-12 0.01e-12]
+} {1 1 1}
+test pair-twice {twice the decay reads twice, and the settled point is fitted at the pair's own rate} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0054 60e-9] late early
+    lassign [pair_fit_of $late $early] decay settled
+    list [close_to $decay 0.0054 2e-6] [close_to $settled 1.7e-12 0.01e-12]
 } {1 1}
-test settled-double-rate {twice the loop's rate reads the asymptote far off} {
-    lassign [measure::settled_fit [settling 1.1e-12 2e-12 4.2e6 200e-9] 8.4e6] settled
-    expr {abs($settled - 1.1e-12) > 0.3e-12}
+test pair-early-point {a settled point below zero keeps its sign} {
+    lassign [pair_runs -1.2e-12 0.8e-12 20e-12 0.0027 60e-9] late early
+    lassign [pair_fit_of $late $early] decay settled amount
+    list [close_to $settled -1.2e-12 0.01e-12] [close_to $amount 0.8e-12 0.01e-12]
+} {1 1}
+test pair-ripple {a pattern ripple common to both runs leaves the decay and moves the settled point little} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9 0.5e-12] late early
+    lassign [pair_fit_of $late $early] decay settled
+    list [close_to $decay 0.0027 1e-6] [close_to $settled 1.7e-12 0.05e-12]
+} {1 1}
+test pair-covered {the time constants covered are the pair's rate times its span} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
+    close_to [lindex [pair_fit_of $late $early] 3] [expr {-log(1.0 - 0.0027) * 120}] 1e-6
 } 1
-test settled-sign {an asymptote below zero approached from above keeps its sign} {
-    lassign [measure::settled_fit [settling -0.8e-12 2e-12 4.2e6 200e-9] 4.2e6] settled
-    close_to $settled -0.8e-12 0.01e-12
-} 1
-test settled-ripple {a pattern ripple of 0.5 ps moves the asymptote little} {
-    lassign [measure::settled_fit [settling 0.6e-12 2e-12 4.2e6 200e-9 0.5e-12] 4.2e6] settled
-    close_to $settled 0.6e-12 0.05e-12
-} 1
-test settled-short {a run under half a time constant fails} -body {
-    measure::settled_fit [settling 1e-12 2e-12 1e6 200e-9] 1e6
-} -returnCodes error -match glob -result {the run covers * time constants, under a half}
-test settled-rate {a missing or negative rate fails} -body {
-    list [catch {measure::settled_fit [settling 1e-12 2e-12 4.2e6 200e-9] {}} first] $first \
-        [catch {measure::settled_fit [settling 1e-12 2e-12 4.2e6 200e-9] -4.2e6} second] $second
-} -result {1 {the decay rate '' is not a positive number} 1 {the decay rate '-4.2e6' is not a positive number}}
-test settled-few {too few edges fail} -body {
-    measure::settled_fit {{0 1e-12} {1e-9 1e-12}} 4.2e6
-} -returnCodes error -result {too few edges to fit a settled error}
-test settled-garbled {a garbled pair fails} -body {
-    measure::settled_fit [lreplace [settling 1e-12 2e-12 4.2e6 200e-9] 3 3 {2.1e-8 oops}] 4.2e6
-} -returnCodes error -match glob -result {garbled pair*}
+test pair-swapped {runs given the wrong way round fail} -body {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
+    pair_fit_of $early $late
+} -returnCodes error -match glob -result {the late run is not behind the early run*}
+test pair-short {a pair under a fifth of a time constant fails} -body {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 30e-9] late early
+    pair_fit_of $late $early
+} -returnCodes error -match glob -result {the pair covers 0.16* time constants, under a fifth}
+test pair-growing {a half-difference that grows fails} -body {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 -0.0027 60e-9] late early
+    pair_fit_of $late $early
+} -returnCodes error -match glob -result {the half-difference does not decay*}
+test pair-missing-edge {an edge missing from one run leaves only its own clock edge unpaired} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
+    list [llength [measure::pair_errors $late [lreplace $early 40 40] 500e-12]] \
+        [llength [measure::pair_errors [lreplace $late 40 40] $early 500e-12]] [llength $late]
+} {120 120 121}
+test pair-empty {a run with no edges fails} -body {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
+    measure::pair_errors $late {} 500e-12
+} -returnCodes error -result {the early run has no edges}
+test pair-garbled {a garbled edge fails} -body {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
+    measure::pair_errors [lreplace $late 3 3 {2.1e-9 oops}] $early 500e-12
+} -returnCodes error -result {garbled pair '2.1e-9 oops' in the late run}
+test pair-few {too few paired edges fail} -body {
+    measure::pair_fit {{0 1e-11 1e-12} {5e-10 1e-11 1e-12}} 500e-12
+} -returnCodes error -result {too few paired edges to fit}
+test pair-count-both-orders {count errors of both runs add, whichever run has them} {
+    list [measure::pair_count 0 2] [measure::pair_count 2 0] [measure::pair_count 1 1] [measure::pair_count 0 0]
+} {2 2 2 0}
+test pair-sign-both-orders {the pair's sign is its worse run's, in either order} {
+    list [measure::pair_sign 1 -1] [measure::pair_sign -1 1] [measure::pair_sign 1 0] [measure::pair_sign 0 1] [measure::pair_sign 1 1]
+} {-1 -1 0 0 1}
+test pair-duty-both-orders {the pair's duty spans both runs, in either order} {
+    list [measure::pair_duty {46.0 51.0} {48.0 54.0}] [measure::pair_duty {48.0 54.0} {46.0 51.0}]
+} {{46.0 54.0} {46.0 54.0}}
+test pair-garbled-figures {a garbled count, sign or duty fails} -body {
+    list [catch {measure::pair_count 0 -1} first] $first [catch {measure::pair_sign 1 up} second] $second \
+        [catch {measure::pair_duty {46.0} {48.0 54.0}} third] $third [catch {measure::pair_duty {54.0 46.0} {48.0 54.0}} fourth] $fourth
+} -result {1 {count error '-1' is not a count} 1 {correction sign 'up' is not -1, 0 or 1} 1 {duty range '46.0' is not a least and a greatest} 1 {duty range '54.0 46.0' is not a least and a greatest}}
 
 # reset delay
 proc pulses {count period start width} {
