@@ -90,8 +90,9 @@ proc sweep_point {name} {
 set td_values {}
 set started [clock seconds]
 # The line's delay is steady from its second edge, so three clock periods and a largest delay of one and a
-# half periods are enough for a point.
-set sweep_step 2.5e-12
+# half periods are enough for a point. At a 2.5 ps step the probe stops at ff with a time step too small on
+# the bench clock's pad.
+set sweep_step 2e-12
 set sweep_stop 2.2e-9
 set middle [expr {($vlow_in + $vhigh_in) / 2}]
 set pipe [run_ngspice probe [deck::line_sweep $header $netlist $root $period $vdd [list $middle] $sweep_stop $sweep_step $models $extra_files]]

@@ -1,98 +1,150 @@
 # Loop bench
 
-The loop bench (`scripts/loop.tcl`) closes the whole loop in ngspice at one corner. signoff runs it as the command
-bench `loop` with every block in its netlist, and `make` runs it by hand at the typical corner. It runs five
-things in turn.
+The loop bench (`scripts/loop.tcl`) closes the whole loop in ngspice at one corner, with every block on
+transistors and the modulator in Icarus through d_cosim. signoff runs it as the command bench `loop`, and
+`make loop` runs it by hand at the typical corner. It runs four things in turn.
 
-1. **Line sweep.** The bias, the line, the buffer, the selector and the divider on transistors, driven by the
-   bench clock at 2 GHz. A probe with vctl at the middle of the acceptance window runs every band once, and the
-   band whose delay there lies nearest T + 32/64 × TD is swept at 0.25 to 0.50 V. The runs give the line's delay
-   from clk to strobe, TD between the selector's two mux inputs, and the divider's delay. A point counts only
-   where the line passed the clock with two equal delays in a row under one and a half periods.
+1. **Line sweep.** The bias, the line, the buffer and the selector on transistors, driven by the bench clock at
+   2 GHz. A probe with vctl at the middle of the acceptance window runs every band once, and the band whose
+   delay there lies nearest T + 32/64 × TD is swept at 0.25 to 0.50 V. The runs give the line's delay from clk
+   to strobe and TD between the selector's two mux inputs. A point counts only where the line passed the clock
+   with two equal delays in a row under one and a half periods. The line's delay is steady from its second edge,
+   so each point runs 2.2 ns. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe at ff
+   stopped with a time step too small on the bench clock's pad.
 2. **Model table and trim.** A DC sweep of the bias and pump gives the pump's up and down currents by band and
    trim over the sweep's control points (the blocks bench's pump deck). With the line sweep, TD and the loop
    capacitor from the netlist, they make a parameter table for the phase-domain model, and the model's copy of
    the logic's trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
-3. **Phase-step run.** Every block on transistors and the modulator in Icarus through d_cosim, at code 32.
-   vctl is preset 20 ps slow with the pump switches open (standby). The PFD, selector and modulator run from
-   1 ns, the pump switches close on a fall of clk at 4.27 ns, and the loop then runs alone for 40 ns.
-4. **Settling run.** The same deck for 170 ns with the line and the divider replaced by stand-ins fitted to the
-   sweep at the same corner, started 5 ps from the lock point that the sweep predicts. The loop's time constant is
-   about 180 to 240 ns at the trim calibration picks, so the run covers about two thirds of one after the exit. The
-   settled error is the asymptote of an exponential fitted to every strobe edge from 20 ns after the exit, at the
-   decay rate that the model gives on the same table (`model_decay_per_cycle`, step 5). The stand-in line is
-   fitted to the same sweep as the model's table, so the two loops share their gain.
-5. **Model comparison.** The table is written again with the PFD's reset delay from the phase-step run (the
-   shorter pulse of each pair), and the model runs the same step, 20 ps at code 32 in the chosen band and trim,
-   for the same 80 cycles. Its decay is compared with the transistors'. Leakage, comparator offsets,
-   injection, the selector's shifts and noise are not measured in this bench and go in as zero, which moves the
-   model's lock point but not its decay.
+3. **Loop pair.** Two runs of the whole loop at code 32, made in parallel. Each starts in standby (pump switches
+   open) with vctl preset so that the strobe sits 20 ps late (the late run) or 20 ps early (the early run) of
+   the lock point that the sweep predicts. The PFD, selector and modulator run from 1 ns, the pump switches close
+   on a fall of clk at 4.27 ns, and the loop then runs alone for 60 ns.
+4. **Model comparison.** The table is written again with TD and the PFD's reset delay from the pair, and the
+   model runs a 20 ps step at code 32 in the chosen band and trim for the same 120 cycles. Its decay is compared
+   with the pair's. Leakage, comparator offsets, injection, the selector's shifts and noise are not measured in
+   this bench and go in as zero, which moves the model's lock point but not its decay.
 
 Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`.
+
+## The pair
+
+In a first-order loop the error of each run is the settled point, plus the pattern ripple of the sigma-delta
+modulator, plus a start error that decays by the same factor every cycle. Both runs see the same modulator
+pattern from the same reset, so half their difference is the start error alone and decays cleanly. Their mean
+keeps the settled point and the ripple, and moves from where the sweep put the lock point towards the loop's own
+settled point at the loop's rate.
+
+The bench pairs each strobe edge of the late run with the edge of the early run placed against the same clock
+edge. It fits a straight line through log of the half-difference for the decay a cycle, and then fits the mean
+as settled + amount × exp(−rate × t) at that decay's rate, so the settled point rests on the transistors' own
+rate and not on the model's. Over 60 ns the mean moves only about a quarter of the way to its settled point, so
+the settled point is an extrapolation whose leverage grows as one over the time constants covered. The fit fails
+below a fifth of a time constant.
 
 ## Figures
 
 | Figure | Run | Definition |
 |---|---|---|
-| `settle_error_ps` | settling | magnitude of the settled placement error, the asymptote of the decay fitted at the model's rate |
-| `settle_fit_amount_ps` | settling | the part of the error still decaying 20 ns after the exit, from the same fit |
-| `settle_time_constants` | settling | time constants at the model's rate that the fitted edges cover, at least a half or the fit fails |
-| `settle_window_error_ps` | settling | mean placement error over the last 100 ns, still part of the decay |
-| `count_error` | phase step | strobe rises missing or extra against the clock after the exit, plus those more than a quarter period from their place |
-| `correction_sign` | phase step | 1 where the mean error of the last 10 ns is smaller than that of the first 10 ns after the exit, −1 where larger |
-| `duty_min_pct`, `duty_max_pct` | phase step | least and greatest strobe duty of any whole cycle from 2 periods after the PFD's release, through the exit |
-| `power_mw` | phase step | mean current of the analog top's supply after the exit, times vdd |
-| `step_decay_per_cycle` | phase step | per-cycle decay from a straight-line fit of log of the error after the exit |
-| `td_ps` | phase step | mean delay from the clk mux input to the clkd mux input, rising edges |
-| `reset_delay_ps` | phase step | mean width of the shorter pulse of each up and down pair after the exit |
+| `settle_error_ps` | pair | magnitude of the settled point |
+| `settle_signed_error_ps` | pair | the settled point, positive where the strobe settles late |
+| `settle_fit_amount_ps` | pair | the part of the mean still to decay 2 ns after the exit, from the same fit |
+| `settle_time_constants` | pair | time constants at the pair's decay that the fitted edges cover, at least a fifth or the fit fails |
+| `pair_decay_per_cycle` | pair | per-cycle decay from a straight-line fit of log of the half-difference from 2 ns after the exit |
+| `count_error` | both runs | strobe rises missing or extra against the clock after the exit, plus those more than a quarter period from their place, added over both runs |
+| `correction_sign` | both runs | 1 where the mean error of the last 10 ns is smaller than that of the first 10 ns after the exit, −1 where larger, the lesser of the two runs |
+| `duty_min_pct`, `duty_max_pct` | both runs | least and greatest strobe duty of any whole cycle from 2 periods after the PFD's release, through the exit, over both runs |
+| `late_*`, `early_*` | each run | each run's count, sign, and mean error over the first and last 10 ns after the exit |
+| `power_mw` | late run | mean current of the analog top's supply after the exit, times vdd |
+| `td_ps` | both runs | mean delay from the clk mux input to the clkd mux input, rising edges |
+| `reset_delay_ps` | both runs | mean width of the shorter pulse of each up and down pair after the exit |
 | `band`, `trim` | sweep, model | the swept band, and the trim that the model's copy of the logic's trim step picks in it |
-| `model_decay_per_cycle` | model | the model's per-cycle decay on the same step, fitted as `step_decay_per_cycle` |
-| `model_error_pct` | both | the magnitude of the model's decay less the transistors', over the transistors', in percent |
+| `model_decay_per_cycle` | model | the model's per-cycle decay on a 20 ps step, fitted through log of its error |
+| `model_error_pct` | both | the magnitude of the model's decay less the pair's, over the pair's, in percent |
 
 The placement error of a strobe rise is its time less the nearest clock rise one period plus 32/64 × TD earlier,
-with TD measured in the same run. Edges are the crossings of vdd/2, interpolated between time points. The tests
+with TD measured in the same runs. Edges are the crossings of vdd/2, interpolated between time points. The tests
 of these measurements are in `tests/measure_test.tcl`.
 
 The error is measured at the strobe port against the clk port. A difference in slew between the two at the
 selector's inputs shifts it directly (see `doc/notes/buffer-strobe-slew.md`).
 
-## Length of the settling run
+## Length of the pair
 
-The settling run's cost grows with its length at about 3.6 CPU-s a simulated ns, so it runs only as long as its
-figure needs. A fit that searches the decay rate as well as the asymptote is poorly conditioned over one or two
-time constants, because the sigma-delta pattern makes the error wander slowly. Refitting the edges of the 330 ns
-runs from 5 ps of the clean-clone CI run at commit a62bd2a at fixed rates moved the asymptote by about 0.5 ps for
-a fifth more or less rate, at every corner, so the rate comes from the model on the same table.
+A loop run costs about 3.9 CPU-s a simulated ns at tt, so the pair runs only as long as its figures need. The
+rows below refit a development pair at tt, made by the bench with a pair of 80 ns and the earlier 3.2 ns line
+sweep, over its first 50, 60, 70 and 80 ns after the exit, with the fits starting 2, 5 and 10 ns after it
+(schematic).
 
-The rows below give the settled error at the model's rate from those runs' edges, over all 330 ns and over their
-first 200, 170 and 150 ns, and from hand runs of the same decks cut to 200 ns and started 2 ps from lock
-(schematic, stand-in line and divider).
-
-| Corner | Model decay a cycle | 330 ns from 5 ps | First 200 ns | First 170 ns | First 150 ns | 200 ns from 2 ps |
-|---|---|---|---|---|---|---|
-| tt | 0.00275 | 0.21 ps | 0.03 ps | −0.01 ps | −0.04 ps | 0.37 ps |
-| ss | 0.00214 | 0.20 ps | 0.25 ps | 0.30 ps | 0.28 ps | 0.50 ps |
-| ff | 0.00275 | −0.43 ps | −0.42 ps | −0.24 ps | −0.09 ps | −0.24 ps from 2.2 ps |
-
-Cutting the run to 170 ns moves the figure by at most 0.22 ps, well inside the 2 ps of the lock rows, and saves
-about 530 CPU-s a corner. At 170 ns the fitted edges cover 0.64 time constants at ss, and the fit's guard of half
-a time constant leaves room for a decay down to about 0.0017 a cycle. A start at 2 ps would make the figure less sensitive to the rate, but at ff the hand
-run from 2 ps stopped at 91 ns with a time step too small on the bench clock buffer's middle node (the deck from
-2.2 ps ran through), so the run keeps the 5 ps start, whose first 200 ns ran at every corner. A loop run that
-stops so is made once more with a charge tolerance of 1e-16 C, which mended every such stop in the time-step
-study, and the log says so. That rerun is slow: the 200 ns run from 2 ps at ff took about 1600 s with it on a loaded
-machine (a whole loop bench at ff, `signoff sim`), against about 780 s for the hand run at default tolerances.
-
-## Length of the phase-step run
-
-The phase-step run on transistors is the costlier of the two per simulated ns, about 6 CPU-s. Its decay, fitted
-to the first 30, 40, 50, 60 and 80 ns after the exit of the 80 ns runs of the clean-clone CI run at commit a62bd2a,
-read as below, so the run stops 40 ns after the exit, which keeps the decay within 1.5 % of the 80 ns figure
-and saves about 240 CPU-s a corner.
-
-| Corner | 30 ns | 40 ns | 50 ns | 60 ns | 80 ns |
+| Fitted span | Decay a cycle | Settled from 2 ns | Settled from 5 ns | Settled from 10 ns | Time constants from 2 ns |
 |---|---|---|---|---|---|
-| tt | 0.002553 | 0.002464 | 0.002422 | 0.002459 | 0.002459 |
-| ss | 0.002221 | 0.002170 | 0.002055 | 0.002043 | 0.002142 |
-| ff | 0.002756 | 0.002568 | 0.002397 | 0.002330 | 0.002590 |
+| 50 ns | 0.002519 | +0.794 ps | +1.074 ps | +1.093 ps | 0.240 |
+| 60 ns | 0.002582 | +0.799 ps | +0.981 ps | +0.990 ps | 0.297 |
+| 70 ns | 0.002609 | +0.760 ps | +0.885 ps | +0.883 ps | 0.353 |
+| 80 ns | 0.002598 | +0.788 ps | +0.884 ps | +0.883 ps | 0.403 |
 
+At 60 ns the decay lies within 0.7 % of the 80 ns figure and the settled point within 0.02 ps when the fit
+starts 2 ns after the exit. Starting the fit later moves the settled point by up to 0.3 ps at 50 ns and 0.1 ps
+at 80 ns. The bench's own pairs of 60 ns at each corner, refitted the same way, spread further at ss and ff.
+
+| Corner | First 50 ns from 2 ns | 60 ns from 2 ns (the bench) | 60 ns from 5 ns | 60 ns from 10 ns |
+|---|---|---|---|---|
+| tt | +0.792 ps | +0.817 ps | +0.997 ps | +1.034 ps |
+| ss | +0.097 ps | +0.675 ps | +1.076 ps | +0.867 ps |
+| ff | +1.455 ps | +2.056 ps | +2.106 ps | +2.381 ps |
+
+So the settled point of a 60 ns pair carries an uncertainty of about 0.2 ps at tt and about 0.5 ps at ss and
+ff, where the mean moves less of its way or has further to go. A development run of the bench at ss with a
+2.5 ps sweep step put the presets 0.2 mV away and gave +0.789 ps. A pair of 50 ns would save about 80 CPU-s a
+corner but covers only 0.20 time constants at ss, at the fit's guard. A longer pair would narrow the spread
+at about 8 CPU-s a ns for the two runs, so the pair runs 60 ns to stay near the bench's budget of about 600
+CPU-s a corner.
+
+The settled point also takes both runs to decay at one rate. The line's gain grows about as its delay squared,
+so the late run, which starts on a slower line, can decay faster than the early one. Refitting each run with the
+late run's rate 5 % above the early's moves the settled point by about 0.4 ps at tt and ss, and 10 % by about
+0.7 to 0.8 ps. The all-transistor pair of 100 ns at tt in the design review (Review of the second loop, finding
+28) settled at +1.7 to +1.8 ps with the same fit. A rate for each run from its own line gain and pump current is
+not built yet and is listed in `signoff/pending`.
+
+## Results
+
+The rows below come from `signoff sim signoff/ratstrobe.toml loop` at each corner on the schematic netlists,
+every block on transistors, with the pair of 60 ns (runs `build/loop-tt2`, `build/loop-ss2` and `build/loop-ff`
+of the bench as committed). The machine carried other runs at a load of about 7 to 8 on 8 cores, so the times
+are loaded times. No loop run stopped with a time step too small.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, trim, lock vctl | 2, 2, 0.3916 V | 1, 3, 0.3803 V | 3, 0, 0.3744 V |
+| Line gain at lock | 1.870 ns/V | 1.339 ns/V | 2.034 ns/V |
+| TD | 80.688 ps | 114.350 ps | 58.788 ps |
+| `settle_signed_error_ps` | +0.817 ps | +0.675 ps | +2.056 ps |
+| `settle_fit_amount_ps` | −2.114 ps | −1.923 ps | −6.398 ps |
+| `settle_time_constants` | 0.299 | 0.245 | 0.320 |
+| `pair_decay_per_cycle` | 0.0025985 | 0.00213 | 0.0027752 |
+| `model_decay_per_cycle` | 0.0027771 | 0.0021606 | 0.0027657 |
+| `model_error_pct` | 6.87 % | 1.44 % | 0.34 % |
+| `count_error`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 |
+| `duty_min_pct`, `duty_max_pct` | 50.217 %, 50.392 % | 49.879 %, 50.129 % | 50.178 %, 50.421 % |
+| `reset_delay_ps` | 21.891 ps | 28.551 ps | 17.051 ps |
+| `power_mw` | 0.2314 mW | 0.2062 mW | 0.2714 mW |
+| Line sweep, wall | 67 s | 63 s | 68 s |
+| Loop pair, wall | 238 s | 227 s | 314 s |
+| Bench, wall and CPU | 371 s, 587 CPU-s | 337 s, 550 CPU-s | 457 s, 657 CPU-s |
+
+The settled point at ff, +2.056 ps, misses the 2 ps of lock_corners, and is listed in `signoff/pending`. At ff the
+mean starts about 4 ps early, since the line's gain changes most across the pair's presets there, so the fit
+extrapolates a larger amount, and the same pair fitted over its first 50 ns gives +1.46 ps. The settled point's
+offset from the ideal placement is the static offset of the architecture (ratstrobe architecture, Static offset),
+whose repair in the circuit is not done yet.
+
+The review of the second loop measured an all-transistor pair at tt (band 2, trim 2) decaying at 0.00273 a cycle
+and settling at +1.7 to +1.8 ps, and at ss (band 1, trim 3) at 0.00226 a cycle and +2.28 ps. The bench's pairs
+decay 5 to 6 % slower and settle 0.9 to 1.6 ps nearer the ideal placement at the same band and trim.
+
+## Time step too small
+
+ngspice with this kit can stop a loop run with a time step too small on a bench clock buffer, and a small change
+of the start point moves or removes the stop (`doc/timestep.md`). A run that stops so is made once more with a
+charge tolerance of 1e-16 C, and the log says so. The retry is slow, about twice the run at default tolerances,
+so a corner whose run stops costs about half as much again.
