@@ -101,17 +101,17 @@ CPU-s a corner.
 
 The settled point also takes both runs to decay at one rate. The line's gain grows about as its delay squared,
 so the late run, which starts on a slower line, can decay faster than the early one. Refitting each run with the
-late run's rate 5 % above the early's moves the settled point by about 0.4 ps at tt and ss, and 10 % by about
-0.7 to 0.8 ps. The all-transistor pair of 100 ns at tt in the design review (Review of the second loop, finding
-28) settled at +1.7 to +1.8 ps with the same fit. A rate for each run from its own line gain and pump current is
-not built yet and is listed in `signoff/pending`.
+late run's rate 5 % above the early's moves the settled point by about 0.4 ps at every corner, and 10 % by about
+0.7 to 0.8 ps. The all-transistor pair of 100 ns at tt in the design review of the plan (Review of the second
+loop, finding 28) settled at +1.7 to +1.8 ps with the same fit. A rate for each run from its own line gain and
+pump current is not built yet and is listed in `signoff/pending`.
 
 ## Results
 
-The rows below come from `signoff sim signoff/ratstrobe.toml loop` at each corner on the schematic netlists,
-every block on transistors, with the pair of 60 ns (runs `build/loop-tt2`, `build/loop-ss2` and `build/loop-ff`
-of the bench as committed). The machine carried other runs at a load of about 7 to 8 on 8 cores, so the times
-are loaded times. No loop run stopped with a time step too small.
+The rows below come from `signoff sim signoff/ratstrobe.toml loop --corner CORNER` on the bench as committed, on
+the schematic netlists with every block on transistors and the pair of 60 ns. The machine carried other runs at
+a load of about 7 to 8 on 8 cores, so the times are loaded times. No loop run stopped with a time step too
+small.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -132,19 +132,22 @@ are loaded times. No loop run stopped with a time step too small.
 | Loop pair, wall | 238 s | 227 s | 314 s |
 | Bench, wall and CPU | 371 s, 587 CPU-s | 337 s, 550 CPU-s | 457 s, 657 CPU-s |
 
-The settled point at ff, +2.056 ps, misses the 2 ps of lock_corners, and is listed in `signoff/pending`. At ff the
-mean starts about 4 ps early, since the line's gain changes most across the pair's presets there, so the fit
-extrapolates a larger amount, and the same pair fitted over its first 50 ns gives +1.46 ps. The settled point's
-offset from the ideal placement is the static offset of the architecture (ratstrobe architecture, Static offset),
-whose repair in the circuit is not done yet.
+The settled point at ff, +2.056 ps, misses the 2 ps of lock_corners, and is listed in `signoff/pending`. At ff
+the pair starts 15.5 ps late and 23.8 ps early, so the mean starts about 4 ps early and the fit extrapolates a
+larger amount, and the same pair fitted over its first 50 ns gives +1.46 ps. The settled point's offset from the
+ideal placement is the static offset of the architecture (ratstrobe architecture, Static offset), whose repair
+in the circuit is not done yet. A development run of the bench at tt with the pair at a largest step of 1 ps
+settled at +0.880 ps with a decay of 0.00252 a cycle (`doc/timestep.md`).
 
-The review of the second loop measured an all-transistor pair at tt (band 2, trim 2) decaying at 0.00273 a cycle
-and settling at +1.7 to +1.8 ps, and at ss (band 1, trim 3) at 0.00226 a cycle and +2.28 ps. The bench's pairs
-decay 5 to 6 % slower and settle 0.9 to 1.6 ps nearer the ideal placement at the same band and trim.
+The design review of the plan (Review of the second loop, finding 28) gives an all-transistor pair at tt (band
+2, trim 2) decaying at 0.00273 a cycle and settling at +1.7 to +1.8 ps, and at ss (band 1, trim 3) at 0.00226 a
+cycle and +2.28 ps. The bench's pairs decay 5 to 6 % slower and settle 0.9 to 1.6 ps nearer the ideal placement
+at the same band and trim.
 
 ## Time step too small
 
 ngspice with this kit can stop a loop run with a time step too small on a bench clock buffer, and a small change
 of the start point moves or removes the stop (`doc/timestep.md`). A run that stops so is made once more with a
-charge tolerance of 1e-16 C, and the log says so. The retry is slow, about twice the run at default tolerances,
-so a corner whose run stops costs about half as much again.
+charge tolerance of 1e-16 C, and the log says so. No run of the pair stopped in the results above, so the
+retry's cost on the pair is not measured. An earlier 200 ns loop run at ff took about twice as long at the
+tighter tolerance as at the default.

@@ -34,7 +34,11 @@ the rows below. The placement column is the strobe's shift less the clock's, whi
 | 10 ps | chgtol=1e-16 | 120 s | 0.186 ps, 0.235 ps | −0.169 ps |
 
 At 2.5 ps the strobe now sits about 0.8 ps later against the clock than at 1 ps over the first 10 ns after the
-exit, against 0.01 ps for the first loop's circuits. STEP-EFFECT
+exit, against 0.01 ps for the first loop's circuits. The settled point hardly moves with it. A development run
+of the loop bench at tt with the pair at 1 ps (the same sweep, presets and trim) started the pair's mean about
+0.8 ps earlier than the bench at 2.5 ps, as the table says, but settled at +0.880 ps against +0.817 ps, with a
+decay of 0.00252 a cycle against 0.00260 (schematic). Its pair took 456 s wall and the bench 1023 CPU-s, so the
+loop runs stay at 2.5 ps.
 
 We looked for the cause of the stop in hand runs at tt, 10 ps, on the same deck with the modulator replaced by a
 fixed sel and cut down to one block at a time. The divider, the selector and the line each stopped the same way,
