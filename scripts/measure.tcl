@@ -160,7 +160,7 @@ proc measure::decay_per_cycle {errors period} {
 }
 
 # Pair the edges of the late and early runs of a pair by the clock edge each strobe edge is placed against.
-# Returns {time half_difference mean} a clock edge, where time is the strobe's ideal place. The sigma-delta
+# Returns {time half_difference mean} for each clock edge, where time is the strobe's ideal place. The sigma-delta
 # pattern is the same in both runs, so it cancels in the half-difference and stays in the mean.
 proc measure::pair_errors {late early period} {
     foreach run {late early} {
@@ -189,7 +189,7 @@ proc measure::pair_errors {late early period} {
 # mean = settled + amount * exp(-rate * (t - t0)) at the half-difference's own rate. Returns
 # {decay settled amount time_constants}. The mean starts where the line sweep put the lock point and moves
 # towards the loop's own settled point at the loop's rate, so over a short run the settled point is an
-# extrapolation whose leverage grows as one over the time constants covered; a pair that covers under a
+# extrapolation whose leverage grows as one over the time constants covered. A pair that covers under a
 # fifth of one fails.
 proc measure::pair_fit {pairs period} {
     if {![string is double -strict $period] || $period <= 0} {error "the period '$period' is not a positive number"}
