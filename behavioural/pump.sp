@@ -1,5 +1,5 @@
 * pump stand-in: ideal steered currents into 5 pF, a preset switch and threshold comparators
-.subckt pump_behavioural vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh
+.subckt pump_behavioural vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vfast vhigh
 + vlow vhigh_in vlow_in vctl above below params: current=5u
 Bsteer vss vctl I={v(enable,vss) > v(vdd,vss) / 2 ? current * (v(up,vss) - v(dn,vss)) / v(vdd,vss) : 0}
 Cloop vctl vss {5p*cscale}

@@ -1,4 +1,4 @@
-* pump bench: currents, balance, charge per cycle, comparators, standby leakage, supply
+* pump bench: currents, trim table, balance, charge per cycle, comparators, standby leakage, supply
 .include ../circuits/pump.sp
 
 .subckt drive in out vdd vss
@@ -33,6 +33,9 @@ Xp pp preset vdd 0 drive
 Ven enable 0 {vdd}
 Vb1 band1 0 0
 Vb0 band0 0 0
+* trim 9, nearest the untrimmed current
+Vt3 trim3 0 {vdd}
+Vt2 trim2 0 0
 Vt1 trim1 0 0
 Vt0 trim0 0 {vdd}
 Vse search 0 0
@@ -52,7 +55,7 @@ Svctl held vctl hold_on 0 hold_switch
 Vsw hold_on 0 pwl(0 1 1 1)
 .model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e16
 
-X0 vddp 0 up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
+X0 vddp 0 up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below pump
 * the operating point at ff needs a start near nbias and the servo
 .nodeset v(nbias)=0.33 v(x0.pgate)=0.5 v(x0.servo)=0.5 v(x0.servo_m)=0.5 v(x0.servo_t)=0.1
@@ -61,9 +64,9 @@ X0 vddp 0 up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast
 .control
 save all @n.x0.ns0[ids] @n.x0.ns2[ids] @n.x0.nk1[vdssat] @n.x0.nk0[vdssat]
 * Icp of each point, kept in the constant plot for the pulse runs
-foreach band 0 3
+foreach point 0_0 0_9 3_9 3_15
   foreach mv 250 375 500
-    let icp_{$band}_{$mv} = 0
+    let icp_{$point}_{$mv} = 0
   end
 end
 op
@@ -73,15 +76,37 @@ set vddv = "$&vdd_op"
 set cloop = "$&cloop_op"
 echo "supply_vdd = $vddv"
 
-* currents into a held vctl with both switch pairs on vctl, servo settled beforehand
-foreach band 0 3
-  if $band = 0
-    alter Vb1 dc = 0
-    alter Vb0 dc = 0
-  else
-    alter Vb1 dc = $vddv
-    alter Vb0 dc = $vddv
+* currents into a held vctl with both switch pairs on vctl, servo settled beforehand, at the least current,
+* at trim 9 in both outer bands and at the largest current
+foreach point 0_0 0_9 3_9 3_15
+  if $point = 0_0
+    set band = 0
+    set trim = 0
   end
+  if $point = 0_9
+    set band = 0
+    set trim = 9
+  end
+  if $point = 3_9
+    set band = 3
+    set trim = 9
+  end
+  if $point = 3_15
+    set band = 3
+    set trim = 15
+  end
+  let level = ($band % 2)*$vddv
+  alter Vb0 dc = $&level
+  let level = floor($band / 2)*$vddv
+  alter Vb1 dc = $&level
+  let level = ($trim % 2)*$vddv
+  alter Vt0 dc = $&level
+  let level = (floor($trim / 2) % 2)*$vddv
+  alter Vt1 dc = $&level
+  let level = (floor($trim / 4) % 2)*$vddv
+  alter Vt2 dc = $&level
+  let level = floor($trim / 8)*$vddv
+  alter Vt3 dc = $&level
   foreach mv 250 375 500
     let vc = $mv/1000
     alter Vhold dc = $&vc
@@ -110,7 +135,7 @@ foreach band 0 3
     meas tran m.src min src_w from=2.2n to=2.9n
     meas tran m.snk min snk_w from=2.2n to=2.9n
     if m.up < -1e29 | m.dn < -1e29 | m.net < -1e29 | m.dump < -1e29 | m.sup < -1e29 | m.src < -1e29 | m.snk < -1e29 | m.servo < -1e29
-      echo "error: current measurement failed at band $band, vctl $mv mV"
+      echo "error: current measurement failed at band $band, trim $trim, vctl $mv mV"
     else
       let up_ua = m.up*1e6
       let dn_ua = m.dn*1e6
@@ -119,90 +144,116 @@ foreach band 0 3
       let supply_ua = m.sup*1e6
       let src_mv = m.src*1000
       let snk_mv = m.snk*1000
-      echo "up_current_ua_b{$band}t1_{$mv} = $&up_ua"
-      echo "dn_current_ua_b{$band}t1_{$mv} = $&dn_ua"
-      echo "ratio_error_pct_b{$band}t1_{$mv} = $&ratio_pct"
-      echo "dump_minus_vctl_mv_b{$band}t1_{$mv} = $&dump_mv"
-      echo "source_vds_margin_mv_b{$band}t1_{$mv} = $&src_mv"
-      echo "sink_vds_margin_mv_b{$band}t1_{$mv} = $&snk_mv"
-      echo "supply_current_ua_b{$band}t1_{$mv} = $&supply_ua"
+      echo "up_current_ua_b{$band}t{$trim}_{$mv} = $&up_ua"
+      echo "dn_current_ua_b{$band}t{$trim}_{$mv} = $&dn_ua"
+      echo "ratio_error_pct_b{$band}t{$trim}_{$mv} = $&ratio_pct"
+      echo "dump_minus_vctl_mv_b{$band}t{$trim}_{$mv} = $&dump_mv"
+      echo "source_vds_margin_mv_b{$band}t{$trim}_{$mv} = $&src_mv"
+      echo "sink_vds_margin_mv_b{$band}t{$trim}_{$mv} = $&snk_mv"
+      echo "supply_current_ua_b{$band}t{$trim}_{$mv} = $&supply_ua"
       let servo_v = m.servo
-      echo "servo_node_v_b{$band}t1_{$mv} = $&servo_v"
-      let icp_{$band}_{$mv} = (m.up+m.dn)/2
+      echo "servo_node_v_b{$band}t{$trim}_{$mv} = $&servo_v"
+      let icp_{$point}_{$mv} = (m.up+m.dn)/2
     end
   end
 end
 
-* Icp over band and trim at vctl = 0.375 V, both currents in the dump
-alter Vhold dc = 0.375
+* Icp over band and trim across the control range, both currents in the dump, each step and the range
 foreach band 0 1 2 3
-  foreach trim 0 1 2 3
-    if $band = 0 | $band = 2
-      alter Vb0 dc = 0
-    else
-      alter Vb0 dc = $vddv
+  let level = ($band % 2)*$vddv
+  alter Vb0 dc = $&level
+  let level = floor($band / 2)*$vddv
+  alter Vb1 dc = $&level
+  foreach mv 250 375 500
+    let vc = $mv/1000*$vddv/0.7
+    alter Vhold dc = $&vc
+    let icp_last = 0
+    let icp_first = 0
+    let step_most = 0
+    foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let level = ($trim % 2)*$vddv
+      alter Vt0 dc = $&level
+      let level = (floor($trim / 2) % 2)*$vddv
+      alter Vt1 dc = $&level
+      let level = (floor($trim / 4) % 2)*$vddv
+      alter Vt2 dc = $&level
+      let level = floor($trim / 8)*$vddv
+      alter Vt3 dc = $&level
+      op
+      let icp_ua = abs(@n.x0.nk0[ids])*1e6
+      if icp_ua > 0 & icp_ua < 100
+        if $mv = 375
+          echo "icp_ua_b{$band}t{$trim} = $&icp_ua"
+        end
+        if $trim = 0
+          let icp_first = icp_ua
+        else
+          let step = icp_ua/icp_last
+          echo "trim_step_b{$band}t{$trim}_{$mv} = $&step"
+          if step > step_most
+            let step_most = step
+          end
+        end
+        let icp_last = icp_ua
+      else
+        echo "error: operating point failed at band $band, trim $trim, vctl $mv mV"
+      end
     end
-    if $band < 2
-      alter Vb1 dc = 0
-    else
-      alter Vb1 dc = $vddv
-    end
-    if $trim = 0 | $trim = 2
-      alter Vt0 dc = 0
-    else
-      alter Vt0 dc = $vddv
-    end
-    if $trim < 2
-      alter Vt1 dc = 0
-    else
-      alter Vt1 dc = $vddv
-    end
-    op
-    let icp_ua = abs(@n.x0.nk0[ids])*1e6
-    if icp_ua > 0 & icp_ua < 100
-      echo "icp_ua_b{$band}t{$trim} = $&icp_ua"
-    else
-      echo "error: operating point failed at band $band, trim $trim"
-    end
+    let range = icp_last/icp_first
+    echo "trim_step_most_b{$band}_{$mv} = $&step_most"
+    echo "trim_range_b{$band}_{$mv} = $&range"
   end
 end
 
-* headroom at the largest current, band 0 trim 3, both currents in the dump at vctl
-alter Vb1 dc = 0
-alter Vb0 dc = 0
+* headroom at the largest current, band 3 trim 15, both currents in the dump at vctl
+alter Vb1 dc = $vddv
+alter Vb0 dc = $vddv
+alter Vt3 dc = $vddv
+alter Vt2 dc = $vddv
 alter Vt1 dc = $vddv
 alter Vt0 dc = $vddv
 foreach mv 200 500
-  let vc = $mv/1000
+  let vc = $mv/1000*$vddv/0.7
   alter Vhold dc = $&vc
   op
   let src_mv = (v(vddp)-v(x0.source)-@n.x0.nk1[vdssat])*1000
   let snk_mv = (v(x0.sink)-@n.x0.nk0[vdssat])*1000
   if abs(src_mv) < 1000 & abs(snk_mv) < 1000
-    echo "source_vds_margin_mv_b0t3_{$mv} = $&src_mv"
-    echo "sink_vds_margin_mv_b0t3_{$mv} = $&snk_mv"
+    echo "source_vds_margin_mv_b3t15_{$mv} = $&src_mv"
+    echo "sink_vds_margin_mv_b3t15_{$mv} = $&snk_mv"
   else
     echo "error: headroom operating point failed at vctl $mv mV"
   end
 end
-alter Vt1 dc = 0
-alter Vt0 dc = $vddv
 
-* servo: a 25 mV step of vctl at 5 ns, the dump follows
+* servo: a 25 mV step of vctl at 5 ns at the least and the largest current, the dump follows
 alter @Vpu[pulse] = [ 0 0 1e-9 20e-12 20e-12 2e-9 20e-9 ]
 alter @Vpub[pulse] = [ $vddv $vddv 1e-9 20e-12 20e-12 2e-9 20e-9 ]
 alter @Vpd[pulse] = [ 0 0 1e-9 20e-12 20e-12 2e-9 20e-9 ]
 alter @Vpdb[pulse] = [ $vddv $vddv 1e-9 20e-12 20e-12 2e-9 20e-9 ]
 alter @Vstep[pwl] = [ 0 0 5e-9 0 5.02e-9 0.025 1e-6 0.025 ]
 alter Vhold dc = 0.375
-foreach band 0 3
-  if $band = 0
-    alter Vb1 dc = 0
-    alter Vb0 dc = 0
-  else
-    alter Vb1 dc = $vddv
-    alter Vb0 dc = $vddv
+foreach point 0_0 3_15
+  if $point = 0_0
+    set band = 0
+    set trim = 0
   end
+  if $point = 3_15
+    set band = 3
+    set trim = 15
+  end
+  let level = ($band % 2)*$vddv
+  alter Vb0 dc = $&level
+  let level = floor($band / 2)*$vddv
+  alter Vb1 dc = $&level
+  let level = ($trim % 2)*$vddv
+  alter Vt0 dc = $&level
+  let level = (floor($trim / 2) % 2)*$vddv
+  alter Vt1 dc = $&level
+  let level = (floor($trim / 4) % 2)*$vddv
+  alter Vt2 dc = $&level
+  let level = floor($trim / 8)*$vddv
+  alter Vt3 dc = $&level
   tran 0.1n 800n 0 0.2n
   let dump_w = v(x0.dump)-v(vctl)
   let m.end = -1e30
@@ -215,14 +266,14 @@ foreach band 0 3
   meas tran m.t1 when err_w=0.25m cross=LAST
   meas tran m.max max dump_w from=5.1n to=800n
   if m.end < -1e29 | m.t10 < -1e29 | m.t1 < -1e29 | m.max < -1e29
-    echo "error: servo step measurement failed at band $band"
+    echo "error: servo step measurement failed at band $band, trim $trim"
   else
     let t10_ns = (m.t10-5e-9)*1e9
     let t1_ns = (m.t1-5e-9)*1e9
     let over_pct = 100*(m.max-m.end)/0.025
-    echo "servo_settle_10pct_ns_b{$band}t1 = $&t10_ns"
-    echo "servo_settle_1pct_ns_b{$band}t1 = $&t1_ns"
-    echo "servo_overshoot_pct_b{$band}t1 = $&over_pct"
+    echo "servo_settle_10pct_ns_b{$band}t{$trim} = $&t10_ns"
+    echo "servo_settle_1pct_ns_b{$band}t{$trim} = $&t1_ns"
+    echo "servo_overshoot_pct_b{$band}t{$trim} = $&over_pct"
   end
 end
 alter @Vstep[pwl] = [ 0 0 1 0 ]
@@ -234,14 +285,35 @@ alter @Vpub[pulse] = [ $vddv 0 1e-9 20e-12 20e-12 20e-12 500e-12 ]
 alter @Vpd[pulse] = [ 0 $vddv 1e-9 20e-12 20e-12 20e-12 500e-12 ]
 alter @Vpdb[pulse] = [ $vddv 0 1e-9 20e-12 20e-12 20e-12 500e-12 ]
 option reltol=1e-5
-foreach band 0 3
-  if $band = 0
-    alter Vb1 dc = 0
-    alter Vb0 dc = 0
-  else
-    alter Vb1 dc = $vddv
-    alter Vb0 dc = $vddv
+foreach point 0_0 0_9 3_9 3_15
+  if $point = 0_0
+    set band = 0
+    set trim = 0
   end
+  if $point = 0_9
+    set band = 0
+    set trim = 9
+  end
+  if $point = 3_9
+    set band = 3
+    set trim = 9
+  end
+  if $point = 3_15
+    set band = 3
+    set trim = 15
+  end
+  let level = ($band % 2)*$vddv
+  alter Vb0 dc = $&level
+  let level = floor($band / 2)*$vddv
+  alter Vb1 dc = $&level
+  let level = ($trim % 2)*$vddv
+  alter Vt0 dc = $&level
+  let level = (floor($trim / 2) % 2)*$vddv
+  alter Vt1 dc = $&level
+  let level = (floor($trim / 4) % 2)*$vddv
+  alter Vt2 dc = $&level
+  let level = floor($trim / 8)*$vddv
+  alter Vt3 dc = $&level
   foreach mv 250 375 500
     let vc = $mv/1000
     alter Vhold dc = $&vc
@@ -255,16 +327,16 @@ foreach band 0 3
     meas tran m.v1 find move_w at=7.95n
     meas tran m.sup avg ipump_w from=2.95n to=7.95n
     if m.v0 < -1e29 | m.v1 < -1e29 | m.sup < -1e29
-      echo "error: pulse run measurement failed at band $band, vctl $mv mV"
+      echo "error: pulse run measurement failed at band $band, trim $trim, vctl $mv mV"
     else
       let dv_uv = (m.v1-m.v0)/10*1e6
       let q_as = (m.v1-m.v0)/10*$cloop*1e18
-      let phase_ps = (m.v1-m.v0)/10*$cloop/icp_{$band}_{$mv}*1e12
+      let phase_ps = (m.v1-m.v0)/10*$cloop/icp_{$point}_{$mv}*1e12
       let supply_ua = m.sup*1e6
-      echo "vctl_change_uv_per_cycle_b{$band}t1_{$mv} = $&dv_uv"
-      echo "charge_as_per_cycle_b{$band}t1_{$mv} = $&q_as"
-      echo "injection_phase_error_ps_b{$band}t1_{$mv} = $&phase_ps"
-      echo "supply_current_ua_2ghz_b{$band}t1_{$mv} = $&supply_ua"
+      echo "vctl_change_uv_per_cycle_b{$band}t{$trim}_{$mv} = $&dv_uv"
+      echo "charge_as_per_cycle_b{$band}t{$trim}_{$mv} = $&q_as"
+      echo "injection_phase_error_ps_b{$band}t{$trim}_{$mv} = $&phase_ps"
+      echo "supply_current_ua_2ghz_b{$band}t{$trim}_{$mv} = $&supply_ua"
     end
   end
 end
@@ -272,6 +344,10 @@ end
 * standby with the same pulses running: vctl must hold
 alter Vb1 dc = 0
 alter Vb0 dc = 0
+alter Vt3 dc = $vddv
+alter Vt2 dc = 0
+alter Vt1 dc = 0
+alter Vt0 dc = $vddv
 alter Ven dc = 0
 alter Vhold dc = 0.375
 tran 0.5p 8n 0 0.5p
@@ -284,7 +360,7 @@ if m.v0 < -1e29 | m.v1 < -1e29
   echo "error: standby pulse run measurement failed"
 else
   let dv_uv = (m.v1-m.v0)/10*1e6
-  echo "standby_vctl_change_uv_per_cycle_b0t1_375 = $&dv_uv"
+  echo "standby_vctl_change_uv_per_cycle_b0t9_375 = $&dv_uv"
 end
 alter Ven dc = $vddv
 option reltol=1e-3

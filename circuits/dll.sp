@@ -1,11 +1,11 @@
 * ratstrobe analog top, included by the loop decks
-.subckt dll vdd vss clk sel reset bias_enable pump_enable preset search band1 band0 trim1 trim0
+.subckt dll vdd vss clk sel reset bias_enable pump_enable preset search band1 band0 trim3 trim2 trim1 trim0
 + strobe clk4 early above below
 Xbias vdd vss bias_enable nbias pbias vfast vhigh vlow vhigh_in vlow_in bias
 Xdivider vdd vss clk clk4 divider
 Xselector vdd vss clk sel strobe ref fbk clkd early selector
 Xpfd vdd vss ref fbk clkd reset up upb dn dnb pfd
-Xpump vdd vss up upb dn dnb pump_enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
+Xpump vdd vss up upb dn dnb pump_enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below pump
 Xvcdl vdd vss clk vctl nbias band1 band0 line vcdl
 Xbuffer vdd vss line strobe buffer

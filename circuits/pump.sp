@@ -1,11 +1,13 @@
 * ratstrobe pump: steered source and sink with balance servo
-.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
+.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below
 
-* Icp = 1 uA x Nb/14 x Nt x 7/9, Nb = 10 11 12 14 legs for band 0 to 3 (B = 0.71 0.79 0.86 1.0)
-* and Nt = 7 9 11 14 legs for trim 0 to 3 (T = 0.78 1.0 1.22 1.56): 5.0 uA at band 0 trim 1,
-* 7.0 uA at band 3 trim 1. The line's gain at lock grows a little from band 0 to band 3, so the slower
-* bands get the larger current. Retune B and T by the fins of the A, B and C groups.
+* Icp = 1 uA x Nb x Nf/28 x 26/Nd, Nb = 10 11 12 14 legs for band 0 to 3 (B = 0.71 0.79 0.86 1.0),
+* Nf = 10 to 13 fins of the fine copy from trim1 and trim0, and Nd = 40 28 20 14 fins of the sink's diode
+* from trim3 and trim2: 2.32 uA at band 0 trim 0, 8.62 uA at band 0 trim 15, and 1.4 times that at band 3.
+* The sink copies the fine current by 1, 1.43, 2 and 2.86, so the table runs 1.0 1.1 1.2 1.3, 1.43 to 1.86,
+* 2.0 to 2.6 and 2.86 to 3.71, in steps of at most 1.1. The line's gain at lock grows a little from band 0 to
+* band 3, so the slower bands get the larger current.
 
 * band select, thermometer: A from band 1, B from band 2, C at band 3 through B's switch
 * legs as the nbias diode (nfin=2 l=60n, 1 uA): base 10, A 1, B 1, C 2
@@ -22,27 +24,40 @@ Nb8 band_b band0 band_c vss nmos_rvt nfin=2 l=20n
 * 14 legs, 0.5 to 1 uA a leg
 Nb9 pmid pmid vdd vdd pmos_rvt nfin=28 l=60n
 
-* trim select, thermometer: A from trim 1, B from trim 2, C at trim 3 through B's switch
 * one fin: static
-Nti1 trim1b trim1 vdd vdd pmos_rvt nfin=1 l=20n
-Nti2 trim1b trim1 vss vss nmos_rvt nfin=1 l=20n
-Nti3 trim0b trim0 vdd vdd pmos_rvt nfin=1 l=20n
-Nti4 trim0b trim0 vss vss nmos_rvt nfin=1 l=20n
-* legs as pmid's: base 7, A 2, B 2, C 3, switches sized as in the band stage
-Nt0 trim_0 pmid vdd vdd pmos_rvt nfin=14 l=60n
-Nt1 trim_a pmid vdd vdd pmos_rvt nfin=4 l=60n
-Nt2 trim_b pmid vdd vdd pmos_rvt nfin=4 l=60n
-Nt3 trim_c pmid vdd vdd pmos_rvt nfin=6 l=60n
-Nt4 nsink vss trim_0 vdd pmos_rvt nfin=6 l=20n
-Nt5 nsink trim1b trim_a vdd pmos_rvt nfin=2 l=20n
-Nt6 nsink trim0b trim_a vdd pmos_rvt nfin=2 l=20n
-Nt7 nsink trim1b trim_b vdd pmos_rvt nfin=4 l=20n
-Nt8 trim_b trim0b trim_c vdd pmos_rvt nfin=3 l=20n
-* 9 legs against 7 in the sink
-Nt9 nsink nsink vss vss nmos_rvt nfin=18 l=60n
+Nti0 trim3b trim3 vdd vdd pmos_rvt nfin=1 l=20n
+Nti1 trim3b trim3 vss vss nmos_rvt nfin=1 l=20n
+Nti2 trim2b trim2 vdd vdd pmos_rvt nfin=1 l=20n
+Nti3 trim2b trim2 vss vss nmos_rvt nfin=1 l=20n
+Nti4 trim1b trim1 vdd vdd pmos_rvt nfin=1 l=20n
+Nti5 trim1b trim1 vss vss nmos_rvt nfin=1 l=20n
+Nti6 trim0b trim0 vdd vdd pmos_rvt nfin=1 l=20n
+Nti7 trim0b trim0 vss vss nmos_rvt nfin=1 l=20n
 
-* sink, 7 legs
-Nk0 sink nsink vss vss nmos_rvt nfin=14 l=60n
+* fine copy of pmid, binary: base 10 fins, 1 from trim 0, 2 from trim 1
+Nf0 fine_0 pmid vdd vdd pmos_rvt nfin=10 l=60n
+Nf1 fine_a pmid vdd vdd pmos_rvt nfin=1 l=60n
+Nf2 fine_b pmid vdd vdd pmos_rvt nfin=2 l=60n
+* switches as large as their legs, so every leg sees the same drain voltage; base always on
+Nf3 nsink vss fine_0 vdd pmos_rvt nfin=10 l=20n
+Nf4 nsink trim0b fine_a vdd pmos_rvt nfin=1 l=20n
+Nf5 nsink trim1b fine_b vdd pmos_rvt nfin=2 l=20n
+
+* sink's diode, thermometer: A off at trim 12, B off from trim 8, C on below trim 4 through B's switch
+* base 14, A 6, B 8, C 12 fins: 40, 28, 20 and 14 against the sink's 26
+Nd0 diode_0 nsink vss vss nmos_rvt nfin=14 l=60n
+Nd1 diode_a nsink vss vss nmos_rvt nfin=6 l=60n
+Nd2 diode_b nsink vss vss nmos_rvt nfin=8 l=60n
+Nd3 diode_c nsink vss vss nmos_rvt nfin=12 l=60n
+* switches as large as the current they pass; base always on
+Nd4 nsink vdd diode_0 vss nmos_rvt nfin=14 l=20n
+Nd5 nsink trim3b diode_a vss nmos_rvt nfin=6 l=20n
+Nd6 nsink trim2b diode_a vss nmos_rvt nfin=6 l=20n
+Nd7 nsink trim3b diode_b vss nmos_rvt nfin=20 l=20n
+Nd8 diode_b trim2b diode_c vss nmos_rvt nfin=12 l=20n
+
+* sink: 26 fins for 2.3 to 12 uA, 0.09 to 0.47 uA a fin
+Nk0 sink nsink vss vss nmos_rvt nfin=26 l=60n
 * source, 64 fins: within 5 % of the current density of the earlier 48-fin source, which was saturated up to
 * vctl = 0.5 V at ss, and a drain small enough to settle in a 40 ps pulse
 Nk1 source pgate vdd vdd pmos_lvt nfin=64 l=60n
@@ -139,10 +154,10 @@ C5 band_c vss {cwire}
 C6 pmid vss {cwire}
 C7 trim1b vss {cwire}
 C8 trim0b vss {cwire}
-C9 trim_a vss {cwire}
-C10 trim_0 vss {cwire}
-C11 trim_b vss {cwire}
-C12 trim_c vss {cwire}
+C9 fine_a vss {cwire}
+C10 fine_0 vss {cwire}
+C11 fine_b vss {cwire}
+C12 diode_0 vss {cwire}
 C13 nsink vss {cwire}
 C14 sink vss {cwire}
 C15 source vss {cwire}
@@ -175,4 +190,9 @@ Rmirror vdd mirror_source {330k*rscale}
 Rcopy vdd copy_source {330k*rscale}
 C38 mirror_source vss {cwire}
 C39 copy_source vss {cwire}
+C40 trim3b vss {cwire}
+C41 trim2b vss {cwire}
+C42 diode_a vss {cwire}
+C43 diode_b vss {cwire}
+C44 diode_c vss {cwire}
 .ends pump
