@@ -53,7 +53,8 @@ set timing [dict create step $step release 1e-9 band 0 vctl [format %.6g [expr {
 set divider [dict create step $step runs [list [list fast $fast_period 5e-9] [list slow 625e-12 7e-9]]]
 
 # Comparators and pump over mismatch: the bias and the pump with offsets on every transistor, one deck a
-# seed. The pump's ratio is read at band 3, trim 1, whose current is the least untrimmed.
+# seed. The pump's ratio is read at band 3, trim 9, whose current is the nearest of the sixteen trims to
+# trim 1 of the earlier two-bit trim (1.03 times it), not at the least current.
 set handle [open $netlist]
 set mismatch_text [mismatch::offsets [read $handle] sigma_vt_1fin {bias pump}]
 close $handle
@@ -70,7 +71,7 @@ foreach {name level} {above 0.50 below 0.25} {
     set threshold [expr {$level * $vdd / 0.70}]
     dict set windows $name [list [format %.6g [expr {$threshold - 0.024}]] [format %.6g [expr {$threshold + 0.024}]] 0.002]
 }
-set seed_setup [dict create vdd $vdd band 3 trim 1 windows $windows]
+set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 
 # Bias and pump at DC, every band, trim and switch state as a copy in one sweep, with source stepping
 # alone. Where that finds no operating point (at ff) the deck of one pump, swept for each band and trim in
@@ -438,7 +439,7 @@ foreach {run clock name} $corner_runs {
 }
 
 # The loop's decay a cycle at a lock point, Icp K / C with the line's gain between the table points around
-# it and the mean of the up and down currents at trim 1.
+# it and the mean of the up and down currents at trim 9, nearest the earlier trim 1.
 proc decay_at {clock band vctl} {
     lassign [dict get $::sweeps $clock $band] vctls delays
     set gain ""
@@ -448,7 +449,7 @@ proc decay_at {clock band vctl} {
     if {$gain eq ""} {error "no line gain at $vctl V in band $band"}
     set rows {}
     foreach name {up down} {
-        lappend rows [blocks::table_at $::voltages [lmap index [lsearch -all $::voltages *] {dict get $::currents [list $band 1 $index] $name}] $vctl]
+        lappend rows [blocks::table_at $::voltages [lmap index [lsearch -all $::voltages *] {dict get $::currents [list $band 9 $index] $name}] $vctl]
     }
     if {"null" in $rows} {error "no pump current at $vctl V"}
     return [expr {[measure::mean $rows] * $gain / $::capacitance}]
@@ -487,7 +488,7 @@ foreach clock $clocks {
 }
 set parameters [json::write object \
     corner [json::write string $corner] \
-    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, and pump_ratio_3sigma the worst |mean| + 3 sigma of the up/down ratio less one over the same seeds at band 3, trim 1 and vctl [join $ratio_points {, }] V, the ends of the control range, from DC operating points with pgate held at its settled value. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
+    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, and pump_ratio_3sigma the worst |mean| + 3 sigma of the up/down ratio less one over the same seeds at band 3, trim 9 and vctl [join $ratio_points {, }] V, the ends of the control range, from DC operating points with pgate held at its settled value. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
     vdd $vdd \
     td [format %.6g $td] \
     capacitance [format %.6g $capacitance] \

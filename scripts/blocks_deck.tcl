@@ -51,8 +51,8 @@ proc blocks::ports {netlist subckt} {
 # The analog top's nets, as the loop joins the blocks. A port takes the net of its own name unless the block
 # names another.
 namespace eval blocks {
-    variable top_nets {clk sel reset bias_enable pump_enable preset search band1 band0 trim1 trim0 strobe clk4
-        early above below nbias pbias vfast vhigh vlow vhigh_in vlow_in ref fbk clkd up upb dn dnb vctl line}
+    variable top_nets {clk sel reset bias_enable pump_enable preset search band1 band0 trim3 trim2 trim1 trim0
+        strobe clk4 early above below nbias pbias vfast vhigh vlow vhigh_in vlow_in ref fbk clkd up upb dn dnb vctl line}
     variable renamed {
         bias {enable bias_enable}
         pump {enable pump_enable}
@@ -60,6 +60,7 @@ namespace eval blocks {
         buffer {in line out strobe}
     }
     variable wired {nbias pbias vfast vhigh vlow vhigh_in vlow_in ref fbk clkd up upb dn dnb vctl line}
+    variable trims {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 }
 
 # Instance line of a block, and its nets
@@ -122,7 +123,7 @@ proc blocks::timing_deck {header netlist setup} {
     append text [clock_pin]
     append text [synchronisers {early above below}]
     append text [deck::logic_step reset 1 0 $release]
-    foreach {name level} [list pump_enable 0 bias_enable 1 preset 0 search 0 band1 [expr {$band >> 1}] band0 $band trim1 0 trim0 1] {
+    foreach {name level} [list pump_enable 0 bias_enable 1 preset 0 search 0 band1 [expr {$band >> 1}] band0 $band trim3 1 trim2 0 trim1 0 trim0 1] {
         append text [deck::logic_level $name [expr {$level & 1}]]
     }
     append text [select_logic $select_delay]
@@ -158,6 +159,7 @@ proc blocks::driven_level {name level} {
 # iterations in all.
 proc blocks::pump_deck {header netlist setup} {
     dict with setup {}
+    variable trims
     set text "* ratstrobe blocks bench, bias and pump at DC\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
     append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
@@ -165,7 +167,7 @@ proc blocks::pump_deck {header netlist setup} {
     append text [top $netlist {bias pump}]
     append text [synchronisers {above below}]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
-    foreach {name level} {bias_enable 1 pump_enable 1 preset 0 search 0 band1 0 band0 0 trim1 0 trim0 0} {
+    foreach {name level} {bias_enable 1 pump_enable 1 preset 0 search 0 band1 0 band0 0 trim3 0 trim2 0 trim1 0 trim0 0} {
         append text [deck::logic_level $name $level]
     }
     append text "Vhold vctl 0 [lindex $voltages 0]\n"
@@ -189,9 +191,10 @@ proc blocks::pump_deck {header netlist setup} {
     append text "let value = v(vlow_in)\necho bias vlow_in \$&value\nlet value = v(vlow)\necho bias vlow \$&value\n"
     append text "let value = v(vfast)\necho bias vfast \$&value\nlet value = v(nbias)\necho bias nbias \$&value\n"
     foreach band {0 1 2 3} {
-        foreach trim {0 1 2 3} {
+        foreach trim $trims {
             set point "$band $trim"
             append text "alter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
+            append text "alter Vtrim3 dc=[level $vdd [expr {$trim >> 3}]]\nalter Vtrim2 dc=[level $vdd [expr {$trim >> 2}]]\n"
             append text "alter Vtrim1 dc=[level $vdd [expr {$trim >> 1}]]\nalter Vtrim0 dc=[level $vdd $trim]\n"
             append text "alter Rpgate=1e15\n$sweep\n"
             append text "let current = i(vhold)\nlet offset = v(xpump.dump)-v(vctl)\nlet gate = v(xpump.pgate)\n"
@@ -233,6 +236,7 @@ proc blocks::pump_deck {header netlist setup} {
 # source stepping found none, and the deck then prints "no operating point" and stops.
 proc blocks::pump_copies_deck {header netlist setup} {
     dict with setup {}
+    variable trims
     set standby [expr {[dict exists $setup standby] && [dict get $setup standby]}]
     set text "* ratstrobe blocks bench, bias and pump at DC\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
@@ -242,19 +246,19 @@ proc blocks::pump_copies_deck {header netlist setup} {
     foreach {state levels} {settled {0 1 0 1} up {1 0 0 1} down {0 1 1 0}} {
         foreach name {up upb dn dnb} level $levels {append text [driven_level ${name}_$state $level]}
     }
-    foreach name {band1 band0 trim1 trim0 search preset pump_enable} {
+    foreach name {band1 band0 trim3 trim2 trim1 trim0 search preset pump_enable} {
         foreach level {0 1} {append text [deck::logic_level ${name}_$level $level]}
     }
     append text "Vsweep vsweep 0 [lindex $voltages 0]\n"
     set bias_outputs [lmap port [ports $netlist bias] {expr {$port in {vdd vss enable} ? [continue] : $port}}]
     set copies {}
     foreach band {0 1 2 3} {
-        foreach trim {0 1 2 3} {
+        foreach trim $trims {
             foreach state {settled up down} {lappend copies [list ${state}_${band}_$trim $state $band $trim 1 0]}
         }
     }
     if {$standby} {
-        lappend copies {standby settled 0 1 0 0} {preset_low settled 0 1 0 1} {preset_high settled 0 1 0 1}
+        lappend copies {standby settled 0 9 0 0} {preset_low settled 0 9 0 1} {preset_high settled 0 9 0 1}
     }
     foreach copy $copies {
         lassign $copy name state band trim enable preset
@@ -264,8 +268,8 @@ proc blocks::pump_copies_deck {header netlist setup} {
         append text [regsub {^X(\S+)} [lindex [instance $netlist bias [dict create bias $outputs]] 0] "X\\1$suffix"]\n
         set pins [dict merge $outputs [dict create up up_$state upb upb_$state dn dn_$state dnb dnb_$state \
             enable pump_enable_$enable preset preset_$preset search search_0 band1 band1_[expr {$band >> 1 & 1}] \
-            band0 band0_[expr {$band & 1}] trim1 trim1_[expr {$trim >> 1 & 1}] trim0 trim0_[expr {$trim & 1}] \
-            vctl vctl_$name above above_$name below below_$name]]
+            band0 band0_[expr {$band & 1}] trim3 trim3_[expr {$trim >> 3 & 1}] trim2 trim2_[expr {$trim >> 2 & 1}] \
+            trim1 trim1_[expr {$trim >> 1 & 1}] trim0 trim0_[expr {$trim & 1}] vctl vctl_$name above above_$name below below_$name]]
         append text [regsub {^X(\S+)} [lindex [instance $netlist pump [dict create pump $pins]] 0] "X\\1_$name"]\n
         if {[string match preset_* $name]} {
             append text "Bhold_$name hold_$name 0 V=v(vfast)[expr {$name eq "preset_low" ? "-" : "+"}]0.01\n"
@@ -287,7 +291,7 @@ proc blocks::pump_copies_deck {header netlist setup} {
         append text "let value = v($name)\[0\]\necho bias $name \$&value\n"
     }
     foreach band {0 1 2 3} {
-        foreach trim {0 1 2 3} {
+        foreach trim $trims {
             set index 0
             foreach voltage $voltages {
                 set at [expr {5 * $index}]
@@ -323,7 +327,8 @@ proc blocks::pump_copies_deck {header netlist setup} {
 # vctl held 10 mV either side of vfast, whose slope gives the preset's time constant.
 proc blocks::standby_steps {vdd voltages} {
     set text "alter Rpgate=1e15\nalter Vpump_enable dc=0\n"
-    append text "alter Vband1 dc=0\nalter Vband0 dc=0\nalter Vtrim1 dc=0\nalter Vtrim0 dc=$vdd\n"
+    append text "alter Vband1 dc=0\nalter Vband0 dc=0\nalter Vtrim3 dc=$vdd\nalter Vtrim2 dc=0\nalter Vtrim1 dc=0\n"
+    append text "alter Vtrim0 dc=$vdd\n"
     set spacing [expr {([lindex $voltages end] - [lindex $voltages 0]) / ([llength $voltages] - 1)}]
     append text "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]\n"
     set index 0
@@ -357,7 +362,7 @@ proc blocks::injection_deck {header netlist setup} {
     append text [synchronisers {above below}]
     append text [deck::logic_step reset 1 0 $release]
     foreach {name level} [list pump_enable 1 bias_enable 1 preset 0 search 0 band1 [expr {$band >> 1}] band0 $band \
-        trim1 [expr {$trim >> 1}] trim0 $trim] {
+        trim3 [expr {$trim >> 3}] trim2 [expr {$trim >> 2}] trim1 [expr {$trim >> 1}] trim0 $trim] {
         append text [deck::logic_level $name [expr {$level & 1}]]
     }
     append text "Vhold vctl 0 $vctl\n"
@@ -560,7 +565,8 @@ proc blocks::seed_deck {header netlist setup} {
     append text [synchronisers {above below}]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
     foreach {name level} [list bias_enable 1 pump_enable 1 preset 0 search 0 band1 [expr {$band >> 1 & 1}] \
-        band0 [expr {$band & 1}] trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]] {
+        band0 [expr {$band & 1}] trim3 [expr {$trim >> 3 & 1}] trim2 [expr {$trim >> 2 & 1}] \
+        trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]] {
         append text [deck::logic_level $name $level]
     }
     set values [sweep_values [dict get $windows below] [dict get $windows above] 0.02]
@@ -627,7 +633,7 @@ proc blocks::startup_deck {header netlist setup} {
     append text [synchronisers {above below}]
     foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
     append text [deck::logic_step bias_enable 0 1 $enable]
-    foreach {name level} {pump_enable 0 preset 0 search 0 band1 0 band0 0 trim1 0 trim0 1} {
+    foreach {name level} {pump_enable 0 preset 0 search 0 band1 0 band0 0 trim3 1 trim2 0 trim1 0 trim0 1} {
         append text [deck::logic_level $name $level]
     }
     append text "Vhold vctl 0 $vctl\n"

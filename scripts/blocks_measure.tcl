@@ -179,6 +179,7 @@ proc blocks::greatest {results field} {
 # and "down B T V CURRENT" for every band, trim and control point. Any other line that starts with one of
 # these words, or a missing or repeated point, fails.
 proc blocks::dc_results {log voltages} {
+    variable trims
     set fields {bias 3 settled 7 up 5 down 5}
     set results [dict create bias {} settled {} up {} down {}]
     foreach line [split $log \n] {
@@ -197,7 +198,7 @@ proc blocks::dc_results {log voltages} {
             if {![string is double -strict $word]} {error "unparsed line '$line'"}
         }
         lassign $words - band trim voltage
-        if {$band ni {0 1 2 3} || $trim ni {0 1 2 3}} {error "line '$line' names no band and trim"}
+        if {$band ni {0 1 2 3} || $trim ni $trims} {error "line '$line' names no band and trim"}
         set index -1
         for {set candidate 0} {$candidate < [llength $voltages]} {incr candidate} {
             if {abs([lindex $voltages $candidate] - $voltage) < 1e-6} {set index $candidate}
@@ -212,7 +213,7 @@ proc blocks::dc_results {log voltages} {
     }
     foreach tag {settled up down} {
         foreach band {0 1 2 3} {
-            foreach trim {0 1 2 3} {
+            foreach trim $trims {
                 for {set index 0} {$index < [llength $voltages]} {incr index} {
                     if {![dict exists $results $tag [list $band $trim $index]]} {
                         error "no $tag point at band $band trim $trim vctl [lindex $voltages $index]"
@@ -251,10 +252,11 @@ proc blocks::json_numbers {values} {
 
 # The model's pump table: up and down current at each control point, for every band and trim.
 proc blocks::pump_table {currents voltages} {
+    variable trims
     foreach name {up down} {
         set pairs {}
         foreach band {0 1 2 3} {
-            foreach trim {0 1 2 3} {
+            foreach trim $trims {
                 set row {}
                 for {set index 0} {$index < [llength $voltages]} {incr index} {
                     if {![dict exists $currents [list $band $trim $index]]} {

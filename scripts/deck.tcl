@@ -119,7 +119,7 @@ proc deck::loop {title header netlist root setup} {
     append text ".param period=$period\n"
     append text [bench_parts]
     append text "Vdll vdd_dll 0 {vdd}\nCstrobe strobe 0 10f\n"
-    append text "Xdll vdd_dll 0 clk sel reset bias_enable pump_enable preset search band1 band0 trim1 trim0\n+ strobe clk4 early above below $top\n"
+    append text "Xdll vdd_dll 0 clk sel reset bias_enable pump_enable preset search band1 band0 trim3 trim2 trim1 trim0\n+ strobe clk4 early above below $top\n"
     append text [logic_step reset 1 0 $release]
     append text [logic_step pump_enable 0 1 $exit]
     append text [logic_level bias_enable 1]
@@ -127,6 +127,8 @@ proc deck::loop {title header netlist root setup} {
     append text [logic_level search 0]
     append text [logic_level band1 [expr {($band >> 1) & 1}]]
     append text [logic_level band0 [expr {$band & 1}]]
+    append text [logic_level trim3 [expr {($trim >> 3) & 1}]]
+    append text [logic_level trim2 [expr {($trim >> 2) & 1}]]
     append text [logic_level trim1 [expr {($trim >> 1) & 1}]]
     append text [logic_level trim0 [expr {$trim & 1}]]
     append text [modulator $root $code $release]

@@ -231,6 +231,7 @@ write_model_table [file join $folder model_trim.json] $td 20e-12 "the PFD's rese
 set trim_output [run_model [list decay [file join $folder model_trim.json] --clock [expr {1.0 / $period}] \
     --band $chosen_band --code $code --error $error_start --cycles 200]]
 set trim [expr {int([ngspice::logged_value $trim_output trim])}]
+if {$trim ni $blocks::trims} {error "the trim calibration picked trim $trim, which the pump does not have"}
 puts "trim calibration picks in band $chosen_band: $trim"
 
 # closed-loop runs

@@ -56,7 +56,8 @@ proc mismatch_deck::pump_part {setup} {
     dict with setup {}
     set text ""
     foreach {input level} [list enable 1 preset 0 search 0 band1 [expr {($band >> 1) & 1}] band0 [expr {$band & 1}] \
-        trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]] {
+        trim3 [expr {($trim >> 3) & 1}] trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] \
+        trim0 [expr {$trim & 1}]] {
         append text "V$input $input 0 [expr {$level ? "{vdd}" : "0"}]\n"
     }
     append text "Vhold hold 0 $voltage\n"
@@ -65,7 +66,7 @@ proc mismatch_deck::pump_part {setup} {
     append text ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e16\n"
     append text {
 Xbias vdd_blocks 0 enable nbias pbias vfast vhigh vlow vhigh_in vlow_in bias
-Xpump vdd_blocks 0 up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vfast vhigh vlow
+Xpump vdd_blocks 0 up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below pump
 Cabove above 0 1f
 Cbelow below 0 1f

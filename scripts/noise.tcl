@@ -16,7 +16,8 @@ namespace eval noise {
         pfd {vdd vdd_dll vss 0 ref ref fbk fbk clkd clkd reset reset up up upb upb dn dn dnb dnb}
         divider {vdd vdd_dll vss 0 clk clk clk4 clk4}
         pump {vdd vdd_dll vss 0 up up upb upb dn dn dnb dnb enable pump_enable preset preset band1 band1
-              band0 band0 trim1 trim1 trim0 trim0 search search nbias nbias vfast vfast vhigh vhigh vlow vlow
+              band0 band0 trim3 trim3 trim2 trim2 trim1 trim1 trim0 trim0
+              search search nbias nbias vfast vfast vhigh vhigh vlow vlow
               vhigh_in vhigh_in vlow_in vlow_in vctl vctl above above below below}
     }
 
@@ -34,7 +35,7 @@ namespace eval noise {
     variable wired {nbias pbias vfast vhigh vlow vhigh_in vlow_in ref fbk clkd up upb dn dnb line clk4}
 
     variable defaults {
-        clock_hz 1.6e9 step 2.5e-12 code 32 trim 1 timing_cycles 7 settle_cycles 8 pattern_cycles 4
+        clock_hz 1.6e9 step 2.5e-12 code 32 trim 9 timing_cycles 7 settle_cycles 8 pattern_cycles 4
         shift_target 2e-12 kick_width 1e-12 double_node {} low_hz 10e3 high_hz 800e6
         noise_from 1e3 noise_to 1e9 white_from 3e8 flicker_below 1.1e5
     }
@@ -397,7 +398,8 @@ proc noise::pump_deck {setup text} {
         append deck "X${name}_buffer ${name}_source $name vdd_bench 0 bench_buffer\n"
     }
     foreach {name level} [list bias_enable 1 pump_enable 1 preset 0 search 0 band1 [expr {$band >> 1 & 1}] \
-                              band0 [expr {$band & 1}] trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]] {
+                              band0 [expr {$band & 1}] trim3 [expr {$trim >> 3 & 1}] trim2 [expr {$trim >> 2 & 1}] \
+                              trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]] {
         append deck [deck::logic_level $name $level]
     }
     append deck "Cabove above 0 1f\nCbelow below 0 1f\n"

@@ -195,10 +195,10 @@ set voltages {0.25 0.3}
 proc dc_log {voltages {extra {}} {skip {}}} {
     set lines {"bias vhigh 0.5" "bias vhigh_in 0.48" "bias vlow_in 0.27" "bias vlow 0.25" "bias vfast 0.47" "bias nbias 0.33"}
     foreach band {0 1 2 3} {
-        foreach trim {0 1 2 3} {
+        foreach trim {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
             foreach voltage $voltages {
                 set up [expr {($band == 2 && $trim == 1 && $voltage == 0.3) ? 5.1e-06 : 4e-06}]
-                set down [expr {($band == 3 && $trim == 2 && $voltage == 0.25) ? 4.2e-06 : 4e-06}]
+                set down [expr {($band == 3 && $trim == 14 && $voltage == 0.25) ? 4.2e-06 : 4e-06}]
                 if {"settled $band $trim $voltage" ni $skip} {lappend lines "settled $band $trim $voltage -1e-09 -0.0002 0.49"}
                 lappend lines "up $band $trim $voltage [expr {$up - 1e-9}]" "down $band $trim $voltage [expr {-$down - 1e-9}]"
             }
@@ -210,18 +210,21 @@ test pump-ratio {up and down currents less the settled one give the ratio, up ov
     set currents [blocks::pump_currents [blocks::dc_results [dc_log $voltages] $voltages]]
     lassign [blocks::field_range $currents ratio] least greatest
     list [format %.5f $least] [format %.5f $greatest] [format %.4g [dict get $currents {2 1 1} up]] \
-        [format %.4g [dict get $currents {3 2 0} down]]
+        [format %.4g [dict get $currents {3 14 0} down]]
 } {0.95238 1.27500 5.1e-06 4.2e-06}
 test pump-bias {the bias lines are read by name} {
     dict get [blocks::dc_results [dc_log $voltages] $voltages] bias vlow_in
 } 0.27
 test pump-swapped-sign {a source that draws current out of vctl with up on fails} -body {
-    regsub -line {^up 1 3 0.25 \S+$} [dc_log $voltages] {up 1 3 0.25 -4e-06} log
+    regsub -line {^up 1 11 0.25 \S+$} [dc_log $voltages] {up 1 11 0.25 -4e-06} log
     blocks::pump_currents [blocks::dc_results $log $voltages]
-} -returnCodes error -result {up draws current out of vctl at band 1 trim 3 point 0}
+} -returnCodes error -result {up draws current out of vctl at band 1 trim 11 point 0}
 test pump-missing-point {a missing point fails} -body {
-    blocks::dc_results [dc_log $voltages {} {{settled 2 2 0.3}}] $voltages
-} -returnCodes error -result {no settled point at band 2 trim 2 vctl 0.3}
+    blocks::dc_results [dc_log $voltages {} {{settled 2 15 0.3}}] $voltages
+} -returnCodes error -result {no settled point at band 2 trim 15 vctl 0.3}
+test pump-foreign-trim {a point at a trim the pump does not have fails} -body {
+    blocks::dc_results [dc_log $voltages {{up 0 16 0.25 4e-06}}] $voltages
+} -returnCodes error -result {line 'up 0 16 0.25 4e-06' names no band and trim}
 test pump-garbled-line {a line cut short fails} -body {
     blocks::dc_results [dc_log $voltages {{down 0 0 0.25 -4.0E-}}] $voltages
 } -returnCodes error -match glob -result {unparsed line*}
@@ -485,11 +488,12 @@ test loop-capacitance {the pump's vctl capacitor with cscale, and an unreadable 
     write_file $netlist ".subckt pump vdd vss vctl\nCd dump vss {2p*cscale}\n.ends\n"
     list [format %.3g $value] $fixed [catch {blocks::loop_capacitance $netlist 1.2}]
 } {6e-12 1 1}
-test standby-deck {the standby steps open the switches, set band 0, trim 1, and close the preset last} {
+test standby-deck {the standby steps open the switches, set band 0, trim 9, and close the preset last} {
     set text [blocks::standby_steps 0.7 {0.25 0.5}]
-    list [regexp {alter Vpump_enable dc=0} $text] [regexp {alter Vtrim0 dc=0.7} $text] [regexp -all {echo standby} $text] \
+    list [regexp {alter Vpump_enable dc=0} $text] [regexp {alter Vtrim3 dc=0.7} $text] [regexp {alter Vtrim2 dc=0\n} $text] \
+        [regexp {alter Vtrim1 dc=0\n} $text] [regexp {alter Vtrim0 dc=0.7} $text] [regexp -all {echo standby} $text] \
         [expr {[string first "alter Vpreset dc=0.7" $text] > [string last "echo standby" $text]}]
-} {1 1 2 1}
+} {1 1 1 1 1 2 1}
 
 # comparators: above trips 5 mV over a threshold of 0.474 V, below 3 mV under 0.237 V
 proc comparator_sweep {threshold trip direction} {
@@ -664,17 +668,18 @@ test line-path {a copy of line and buffer has nets of its own, its own supply an
 } {1 1 1 1 1 1}
 test seed-deck {a seed deck sets its seed before the corner, holds the band and trim, and reads both ends of the range} {
     write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up enable nbias vhigh vctl above\n.ends\n"
-    set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 1 \
+    set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
         windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}}]]
     list [expr {[string first ".option seed=4" $text] < [string first ".include \"header.spice\"" $text]}] \
-        [regexp -line {^Vband1 band1 0 \{vdd\}$} $text] [regexp -line {^Vtrim1 trim1 0 0$} $text] \
+        [regexp -line {^Vband1 band1 0 \{vdd\}$} $text] \
+        [regexp -line {^Vtrim3 trim3 0 \{vdd\}\nVtrim2 trim2 0 0\nVtrim1 trim1 0 0\nVtrim0 trim0 0 \{vdd\}$} $text] \
         [regexp -line {^dc Vsweep 0 59 1$} $text] [regexp -line {^Bramp ramp 0 V=pwl\(v\(sweep\), 0, 0.226, 1, 0.228, } $text] \
         [regexp {, 12, 0.25, } $text] [regexp {, 47, 0.5, } $text] \
         [regexp -line {^wrdata sweep.txt v\(vctl\) v\(below\) v\(vlow\) v\(above\) v\(vhigh\)$} $text] \
         [regexp -all -line {^let value_current = i\(vhold\)\[(12|47)\]$} $text] [regexp -all -line {^alter Vsweep dc=(12|47)$} $text] \
         [regexp -all -line {^echo seed (up|down) [01] } $text] \
         [expr {[string last "echo seed settled 1" $text] < [string first "\nop\n" $text]}] [regexp {gminsteps} $text] \
-        [regexp -line {^option gminsteps=0$} [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 1 \
+        [regexp -line {^option gminsteps=0$} [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
             windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} stepping source]]]
 } {1 1 1 1 1 1 1 1 2 2 4 1 0 1}
 test sweep-values {two windows joined by steps of at most the largest, each window's points on its own grid} {
@@ -701,26 +706,28 @@ test line-deck-bias-missing {a bias net that the line takes with no level fails}
     blocks::line_deck header.spice $netlist [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
 } -returnCodes error -result {the line or the buffer takes pbias, whose level the bias did not give}
 test pump-copies-deck {every band, trim and state is a copy with a bias of its own, and up and dn copies take the settled pgate} {
-    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
     set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.3 0.35 0.4 0.45 0.5} standby 1 stepping source]]
     list [regexp -all -line {^Xpump_} $text] [regexp -all -line {^Xbias} $text] \
         [regexp -line {^Xbias vdd_dll 0 bias_enable nbias vhigh bias$} $text] \
-        [regexp -line {^Xpump_settled_0_0 vdd_dll 0 up_settled upb_settled dn_settled dnb_settled pump_enable_1 preset_0 band1_0 band0_0 trim1_0 trim0_0 search_0 nbias vhigh vctl_settled_0_0 above_settled_0_0 below_settled_0_0 pump$} $text] \
-        [regexp -line {^Xpump_up_2_3 vdd_dll 0 up_up upb_up dn_up dnb_up pump_enable_1 preset_0 band1_1 band0_0 trim1_1 trim0_1 search_0 nbias_up_2_3 vhigh_up_2_3 } $text] \
+        [regexp -line {^Xpump_settled_0_0 vdd_dll 0 up_settled upb_settled dn_settled dnb_settled pump_enable_1 preset_0 band1_0 band0_0 trim3_0 trim2_0 trim1_0 trim0_0 search_0 nbias vhigh vctl_settled_0_0 above_settled_0_0 below_settled_0_0 pump$} $text] \
+        [regexp -line {^Xpump_up_2_3 vdd_dll 0 up_up upb_up dn_up dnb_up pump_enable_1 preset_0 band1_1 band0_0 trim3_0 trim2_0 trim1_1 trim0_1 search_0 nbias_up_2_3 vhigh_up_2_3 } $text] \
+        [regexp -line {^Xpump_up_2_13 vdd_dll 0 up_up upb_up dn_up dnb_up pump_enable_1 preset_0 band1_1 band0_0 trim3_1 trim2_1 trim1_0 trim0_1 search_0 nbias_up_2_13 vhigh_up_2_13 } $text] \
         [regexp -line {^Xbias_up_2_3 vdd_dll 0 bias_enable nbias_up_2_3 vhigh_up_2_3 bias$} $text] \
-        [regexp -line {^Epgate_down_1_2 pgate_hold_down_1_2 0 xpump_settled_1_2.pgate 0 1$} $text] \
-        [regexp -line {^Rpgate_down_1_2 pgate_hold_down_1_2 xpump_down_1_2.pgate 1$} $text] [regexp -line {^Epgate_settled} $text] \
+        [regexp -line {^Epgate_down_1_12 pgate_hold_down_1_12 0 xpump_settled_1_12.pgate 0 1$} $text] \
+        [regexp -line {^Rpgate_down_1_12 pgate_hold_down_1_12 xpump_down_1_12.pgate 1$} $text] [regexp -line {^Epgate_settled} $text] \
         [regexp -line {^Vhold_up_2_3 vctl_up_2_3 vsweep 0$} $text] [regexp -line {^Bhold_preset_high hold_preset_high 0 V=v\(vfast\)\+0.01$} $text] \
-        [regexp -line {^Xpump_standby vdd_dll 0 up_settled upb_settled dn_settled dnb_settled pump_enable_0 preset_0 band1_0 band0_0 trim1_0 trim0_1 } $text] \
+        [regexp -line {^Xpump_standby vdd_dll 0 up_settled upb_settled dn_settled dnb_settled pump_enable_0 preset_0 band1_0 band0_0 trim3_1 trim2_0 trim1_0 trim0_1 } $text] \
         [regexp -line {^\.option rshunt=1e9 klu gminsteps=0$} $text] [regexp -line {^dc Vsweep 0.25 0.5 0.01$} $text] \
         [regexp -all -line {^echo (settled|up|down) } $text] [regexp -all -line {^echo standby } $text] [regexp -all -line {^echo preset } $text] \
-        [regexp -line {^let value_current = i\(vhold_down_3_1\)\[25\]$} $text] [regexp -line {^  echo no operating point$} $text]
-} {51 51 1 1 1 1 1 1 0 1 1 1 1 1 288 6 2 1 1}
+        [regexp -line {^let value_current = i\(vhold_down_3_1\)\[25\]$} $text] [regexp -line {^let value_current = i\(vhold_down_3_15\)\[25\]$} $text] \
+        [regexp -line {^  echo no operating point$} $text]
+} {195 195 1 1 1 1 1 1 1 0 1 1 1 1 1 1152 6 2 1 1 1}
 test pump-copies-gmin {with ngspice's own stepping the deck leaves gmin stepping on} {
-    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
     set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5} stepping default]]
     list [regexp -line {^\.option rshunt=1e9 klu$} $text] [regexp -all -line {^Xpump_} $text] [regexp -line {^dc Vsweep 0.25 0.5 0.05$} $text]
-} {1 48 1}
+} {1 192 1}
 test timing-deck-strobe {the timing deck drives strobe from a delayed copy of the bench clock, with no line or buffer} {
     write_file $netlist ".subckt bias vdd vss enable nbias\n.ends\n.subckt divider vdd vss clk clk4\n.ends\n.subckt selector vdd vss clk sel strobe ref fbk clkd early\n.ends\n.subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vctl above below\n.ends\n.subckt stage vdd vss in out\nNp out in vdd vdd pmos_lvt nfin=8 l=20n\nNn out in mid vss nmos_slvt nfin=6 l=20n\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\nX1 vdd vss in y1 stage\nX2 vdd vss y1 out stage\n.ends\n.subckt buffer vdd vss in out\n.ends\n"
     set text [blocks::timing_deck header.spice $netlist [dict create step 2.5e-12 release 1e-9 band 0 vctl 0.4 strobe_delay 380e-12 \
@@ -800,7 +807,7 @@ removeDirectory blocks_netlist
 proc pump_currents_of {up down} {
     set currents {}
     foreach band {0 1 2 3} {
-        foreach trim {0 1 2 3} {
+        foreach trim {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
             foreach index {0 1} {
                 dict set currents [list $band $trim $index] [dict create up [expr {$up + $index * 1e-6}] down $down]
             }
@@ -811,11 +818,11 @@ proc pump_currents_of {up down} {
 test pump-table-sides {up and down currents land under their own names, point by point} {
     package require json
     set table [json::json2dict [blocks::pump_table [pump_currents_of 4e-6 3e-6] {0.3 0.4}]]
-    list [dict get $table vctl] [dict get $table up 2,1] [dict get $table down 2,1]
-} {{0.3 0.4} {4e-06 5e-06} {3e-06 3e-06}}
+    list [dict get $table vctl] [dict get $table up 2,1] [dict get $table down 2,13] [llength [dict keys [dict get $table up]]]
+} {{0.3 0.4} {4e-06 5e-06} {3e-06 3e-06} 64}
 test pump-table-missing {a band and trim without its current fails} -body {
-    blocks::pump_table [dict remove [pump_currents_of 4e-6 3e-6] {3 3 1}] {0.3 0.4}
-} -returnCodes error -result {no pump current at band 3, trim 3, point 1}
+    blocks::pump_table [dict remove [pump_currents_of 4e-6 3e-6] {3 15 1}] {0.3 0.4}
+} -returnCodes error -result {no pump current at band 3, trim 15, point 1}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
