@@ -558,6 +558,12 @@ if {$ratio_3sigma ne ""} {
 }
 puts [format "pump_current_min_ua = %.4f" [expr {min($up_min, $down_min) * 1e6}]]
 puts [format "pump_current_max_ua = %.4f" [expr {max($up_max, $down_max) * 1e6}]]
+dict for {name worst} [blocks::trim_steps $currents $voltages] {
+    lassign $worst value where
+    lassign $where band trim index
+    puts [format "pump_trim_%s = %.4f" $name $value]
+    puts [format "pump trim %s is at band %d, trim %d, vctl %s V" [string map {_ " "} $name] $band $trim [lindex $voltages $index]]
+}
 puts [format "pump_dump_offset_mv = %.4f" [expr {max(abs($offset_min), abs($offset_max)) * 1e3}]]
 puts [format "pump_injection_as = %.4f" [expr {$charge * 1e18}]]
 puts [format "pump_injection_ps = %.4f" $injection_ps]

@@ -250,6 +250,43 @@ proc blocks::json_numbers {values} {
     return [json::write array {*}[lmap value $values {format %.6g $value}]]
 }
 
+# Trim steps from the mean of the up and down currents, at each band and control point: the greatest and
+# least ratio of a trim's current to the trim below it, and the least ratio of the last trim's current to the
+# first's. Each comes with its band, trim and point.
+proc blocks::trim_steps {currents voltages} {
+    variable trims
+    set worst [dict create step_max {} step_min {} range_min {}]
+    foreach band {0 1 2 3} {
+        for {set index 0} {$index < [llength $voltages]} {incr index} {
+            set row {}
+            foreach trim $trims {
+                if {![dict exists $currents [list $band $trim $index]]} {
+                    error "no pump current at band $band, trim $trim, point $index"
+                }
+                set value [dict get $currents [list $band $trim $index]]
+                set current [expr {([dict get $value up] + [dict get $value down]) / 2.0}]
+                if {$current <= 0} {error "no positive pump current at band $band, trim $trim, point $index"}
+                lappend row $current
+            }
+            foreach trim [lrange $trims 1 end] below [lrange $row 0 end-1] above [lrange $row 1 end] {
+                set step [expr {$above / $below}]
+                set where [list $band $trim $index]
+                if {[dict get $worst step_max] eq "" || $step > [lindex [dict get $worst step_max] 0]} {
+                    dict set worst step_max [list $step $where]
+                }
+                if {[dict get $worst step_min] eq "" || $step < [lindex [dict get $worst step_min] 0]} {
+                    dict set worst step_min [list $step $where]
+                }
+            }
+            set range [expr {[lindex $row end] / [lindex $row 0]}]
+            if {[dict get $worst range_min] eq "" || $range < [lindex [dict get $worst range_min] 0]} {
+                dict set worst range_min [list $range [list $band [lindex $trims end] $index]]
+            }
+        }
+    }
+    return $worst
+}
+
 # The model's pump table: up and down current at each control point, for every band and trim.
 proc blocks::pump_table {currents voltages} {
     variable trims

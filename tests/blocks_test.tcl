@@ -824,6 +824,54 @@ test pump-table-missing {a band and trim without its current fails} -body {
     blocks::pump_table [dict remove [pump_currents_of 4e-6 3e-6] {3 15 1}] {0.3 0.4}
 } -returnCodes error -result {no pump current at band 3, trim 15, point 1}
 
+# trim steps over the nominal table, 1.0 1.1 1.2 1.3, then 40/28, 2 and 40/14 of those
+proc trim_table {{changes {}}} {
+    set currents {}
+    foreach band {0 1 2 3} {
+        foreach trim {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+            foreach index {0 1} {
+                set current [expr {2e-6 * (1 + 0.1 * $band) * (10 + $trim % 4) / 10.0 * [lindex {1.0 1.4285714 2.0 2.8571429} [expr {$trim / 4}]]}]
+                set key [list $band $trim $index]
+                if {[dict exists $changes $key]} {set current [expr {$current * [dict get $changes $key]}]}
+                dict set currents $key [dict create up [expr {$current * 1.01}] down [expr {$current * 0.99}]]
+            }
+        }
+    }
+    return $currents
+}
+proc trim_figures {currents} {
+    lmap {name worst} [blocks::trim_steps $currents {0.25 0.5}] {
+        lassign $worst value where
+        list $name [format %.4f $value] {*}$where
+    }
+}
+test trim-steps-nominal {the nominal table gives its largest step of 1.1, its least of 1.077 and a range of 3.714} {
+    lmap figure [trim_figures [trim_table]] {lrange $figure 0 1}
+} {{step_max 1.1000} {step_min 1.0769} {range_min 3.7143}}
+test trim-steps-doubled {a trim at twice its current gives a step of 2.2 into it and 0.55 out of it} {
+    set figures [trim_figures [trim_table {{2 5 1} 2.0}]]
+    lreplace $figures 2 2 [lrange [lindex $figures 2] 0 1]
+} {{step_max 2.2000 2 5 1} {step_min 0.5455 2 6 1} {range_min 3.7143}}
+test trim-steps-order {the worst step and range are found in the last band as in the first} {
+    list [trim_figures [trim_table {{3 12 1} 1.05 {3 15 1} 0.9}]] [trim_figures [trim_table {{0 12 0} 1.05 {0 15 0} 0.9}]]
+} {{{step_max 1.1538 3 12 1} {step_min 0.9750 3 15 1} {range_min 3.3429 3 15 1}} {{step_max 1.1538 0 12 0} {step_min 0.9750 0 15 0} {range_min 3.3429 0 15 0}}}
+test trim-steps-swapped {a table running down the trims gives steps under one and a range under one} {
+    set currents {}
+    dict for {key value} [trim_table] {
+        lassign $key band trim index
+        dict set currents [list $band [expr {15 - $trim}] $index] $value
+    }
+    lmap figure [trim_figures $currents] {lrange $figure 0 1}
+} {{step_max 0.9286} {step_min 0.9091} {range_min 0.2692}}
+test trim-steps-missing {a missing trim fails} -body {
+    blocks::trim_steps [dict remove [trim_table] {1 7 0}] {0.25 0.5}
+} -returnCodes error -result {no pump current at band 1, trim 7, point 0}
+test trim-steps-negative {a current that is not positive fails} -body {
+    set currents [trim_table]
+    dict set currents {2 0 1} [dict create up -1e-6 down -1e-6]
+    blocks::trim_steps $currents {0.25 0.5}
+} -returnCodes error -result {no positive pump current at band 2, trim 0, point 1}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "blocks: $passed passed, $failed failed"
