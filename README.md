@@ -13,7 +13,7 @@ filters the shaped steps.
  clk ──┬──────────────────► vcdl (20 starved stages, band[1:0]) ─► buffer ──┬──► strobe (10 fF)
        │                         ▲ vctl                                     │
        │                pump + C + balance servo ◄── up/dn ── pfd ◄── fbk ── dummy AND-OR (selector)
-       │                         ▲ bias, trim[1:0]           ▲ ref   ▲ clkd
+       │                         ▲ bias, trim[3:0]           ▲ ref   ▲ clkd
        ├──► selector: TD line, select flop on the fall of clkd, AND-OR mux, early sampler
        │                         ▲ sel                                     │ early
        └──► divider ÷4 ──► clk4 ──► logic: modulator, calibration, lock, LOR watchdog, sequencer, registers

@@ -35,7 +35,7 @@ ports change must be wired here too. The clock is the loop decks' bench clock, a
 | `pump` | a bias and a pump for every band, trim and switch state, and for standby and the preset | up, upb, dn and dnb from bench buffers, each pump's vctl from one swept source through a source of its own, 1 fF on above and below | one DC sweep over the control range |
 | `pump` fallback | bias and pump | as above, one pump | DC sweeps over band, trim and vctl, then the pump in standby and the preset |
 | `injection` | bias, PFD and pump | ref, fbk and clkd all on the bench clock at 2 GHz, vctl held by a source | 3.5 ns at 1 ps |
-| `seed1` to `seed20` | bias and pump, with an offset on every transistor, band 3, trim 1 | as `pump` | one sweep of vctl across vlow and vhigh, then at each end of the control range operating points with up on and with dn on |
+| `seed1` to `seed20` | bias and pump, with an offset on every transistor, band 3, trim 9 | as `pump` | one sweep of vctl across vlow and vhigh, then at each end of the control range operating points with up on and with dn on |
 | `line_bB_L_F` | line and buffer at band B, level L and clock F | its own bench clock, vctl source and band levels, nbias from a source at the bias's level, the selector's strobe input and 10 fF on strobe | 3.5 periods from the operating point |
 | `line_fill_bB_F_N` | as the line runs | as the line runs | 3.5 periods at the middle of a gap where band B stops passing clock F |
 | `cornerF_code0`, `cornerF_code63`, `cornerF_supply_high`, `cornerF_supply_low` | as the line runs | as the line runs, the supply runs with line and buffer on a source of their own | 4.5 periods |
@@ -71,9 +71,11 @@ at 5 ps gave a delay 3.6 ps longer than at 2.5 ps.
 | `divider_ratio_1g6`, `divider_ratio_2g4` | divider | the clk4 period farthest from 4 clock periods, after 1 ns |
 | `divider_ratio` | divider | the farther from 4 of those two |
 | `pump_ratio_min`, `pump_ratio_max` | pump | least and greatest up current over down current, every band, trim and control point from 0.25 to 0.50 V × vdd/0.70 |
-| `pump_ratio_3sigma` | seeds | the larger over the two ends of the control range of \|mean\| + 3 sigma over the seeds of the up/down ratio less one, band 3, trim 1 |
+| `pump_ratio_3sigma` | seeds | the larger over the two ends of the control range of \|mean\| + 3 sigma over the seeds of the up/down ratio less one, band 3, trim 9 |
 | `pump_ratio_3sigma_vctl_v` | seeds | the end where that lies |
 | `pump_current_min_ua`, `pump_current_max_ua` | pump | least and greatest of both currents |
+| `pump_trim_step_max`, `pump_trim_step_min` | pump | greatest and least ratio of a trim's mean current to the trim below it, every band and control point, with the place of each on a line of its own |
+| `pump_trim_range_min` | pump | least ratio of trim 15's mean current to trim 0's, every band and control point |
 | `pump_dump_offset_mv` | pump | largest dump node less vctl with the servo settled |
 | `pump_injection_as` | injection | net charge a cycle into the held vctl |
 | `pump_injection_ps` | injection | that charge over the mean of the up and down currents at the same point |
@@ -113,7 +115,7 @@ two more with up on and with dn on, whose pgate follows the settled copy's pgate
 1 Ω. One DC sweep takes every copy's vctl from 0.25 to 0.50 V × vdd/0.70 in steps of a fifth of the spacing
 between control points, through a source of its own. The current into vctl with up on, less the current with
 both in the dump, is the up current, and the current drawn out with dn on, less the same, is the down current.
-Both must be positive, or the bench stops. A copy in standby (pump_enable low, band 0, trim 1) gives the
+Both must be positive, or the bench stops. A copy in standby (pump_enable low, band 0, trim 9) gives the
 standby current over the control points, and two copies with the preset closed hold vctl 10 mV either side
 of the shared bias's vfast. The thresholds and vfast are read at the first point from the bias of band 0,
 trim 0.
@@ -137,7 +139,8 @@ once a cycle there. The figure includes the pump's standing current with both cu
 
 Each seed is one deck of the bias and the pump with `scripts/mismatch.tcl` offsets on every transistor
 (sigma_vt_1fin / sqrt(nfin)) and `.option seed` set to the seed before the corner's header, for seeds 1 to
-`mismatch_runs`, at band 3, trim 1, whose current is the least of the untrimmed settings. With the switches as
+`mismatch_runs`, at band 3, trim 9, whose current is the nearest of the sixteen trims to trim 1 of the earlier
+two-bit trim (1.03 times it). The least current, at band 0 and trim 0, is not judged here. With the switches as
 the PFD holds them in reset and pgate free, one sweep takes vctl 24 mV either side of the nominal vlow in
 2 mV steps, on in steps of at most 20 mV, and 24 mV either side of the nominal vhigh in 2 mV steps (0.25 and
 0.50 V × vdd/0.70). A comparator's offset is its one crossing of half the supply less its own threshold over
@@ -147,8 +150,8 @@ the nominal thresholds, and every trip fell midway between two steps, so the rea
 The middles of the two windows are the ends of the control range, where the up/down ratio is read. At each end
 pgate is held through 1 Ω at its settled value from the sweep, and the current into the held vctl is read at
 an operating point with up on and with dn on, as in the pump deck. `pump_ratio_3sigma` is the larger over the
-two ends of |mean| + 3 sigma over the seeds of the ratio less one. At band 3, trim 1 the nominal ratio rises
-with vctl over the whole range, so the ends bound it. All seeds giving one offset or one ratio fails the
+two ends of |mean| + 3 sigma over the seeds of the ratio less one. At band 3 and trim 1 of the two-bit trim the
+nominal ratio rose with vctl over the whole range, so the ends bound it. That was not checked again at trim 9. All seeds giving one offset or one ratio fails the
 bench, since that is what lost offsets look like.
 
 Every analysis in these decks starts with ngspice's gmin stepping, about 0.8 s each at tt, and so does every
@@ -245,7 +248,7 @@ the kick run of 78.
 | preset_time_constant | `preset_time_constant_ns` |
 | comparator_offset | −`comparator_above_offset_3sigma_mv` and +`comparator_below_offset_3sigma_mv`, so both trip inside their thresholds |
 | line | one sweep a clock, the six levels and the clock's gap middles rising, and the delays of each band, null where the line does not pass |
-| pump.vctl, pump.up, pump.down | the six control points and the up and down currents at each, for all 16 bands and trims |
+| pump.vctl, pump.up, pump.down | the six control points and the up and down currents at each, for all 64 bands and trims |
 | pump_ratio_3sigma | `pump_ratio_3sigma` |
 | pfd.reset_delay, pfd.release_delay | `pfd_reset_delay_ps`, `pfd_release_delay_ps` |
 | pfd.dead_zone | 0, not measured |
@@ -255,7 +258,7 @@ the kick run of 78.
 | noise | at ss the parameters of the noise estimate, with the kick run, at the lock point of code 32 at 1.6 GHz, and zero at tt and ff, where no `random_jitter_ps` is printed |
 
 The noise estimate takes the loop's decay a cycle as Icp·K/C, with the mean of the up and down currents at
-trim 1 and the line's gain between the table points around the lock point.
+trim 9 and the line's gain between the table points around the lock point.
 
 The model reads the line's table at a clock of the table from that clock's sweep alone. Before, it mixed the
 two neighbouring sweeps with weights 0 and 1, and a null of the other clock, though weighted 0, made the point
@@ -467,8 +470,9 @@ under `make test`. Its cases are written in the test itself.
 | Divider | 4 from clean edges, 8 from a clk4 that skips a period, the period farthest from 4 found in both orders, a divider that stops fails |
 | Select window | a known window (18 ps at the start, 68.33 ps at the end), a flop on the rising edge (−372 ps), a late select, a slow select edge, the worse of rise and fall in both orders, a sel that only rises, a missing waveform and a select that never moves fail |
 | Charge | 5 µA for 10 ps each cycle is 50 aC, a drawn current is negative, a window past the run fails |
-| Pump lines | up and down less the settled current, and their ratio, from known lines, a source that draws current with up on fails, a missing, cut, repeated or foreign point fails, a missing threshold fails, the lines of chosen bands and trims alone are read and a missing one fails |
-| Decks | ports joined by name in any order, an unknown port and a missing block fail, the clock's high time is lengthened, a copy of line and buffer has nets, clock and supply of its own, a bias net the line takes is held at the bias's level and one with no level fails, a seed deck sets its seed before the corner, holds band 3, trim 1, sweeps both windows in one sweep and reads every sweep value before its operating points, the pump's copies each have a bias, up and dn copies take the settled copy's pgate, and source stepping is asked for only where wanted, the timing deck drives strobe from a delayed clock with no line or buffer, the standby steps open the switches and close the preset last |
+| Pump lines | up and down less the settled current, and their ratio, from known lines, a source that draws current with up on fails, a missing, cut, repeated or foreign point or a trim past 15 fails, a missing threshold fails, the lines of chosen bands and trims alone are read and a missing one fails |
+| Trim steps | the nominal table gives a greatest step of 1.1, a least of 1.077 and a range of 3.714, a trim at twice its current gives a step of 2.2 into it, the worst step and range are found in the last band as in the first, a table running down the trims gives steps and a range under one, a missing trim or a current that is not positive fails |
+| Decks | ports joined by name in any order, an unknown port and a missing block fail, the clock's high time is lengthened, a copy of line and buffer has nets, clock and supply of its own, a bias net the line takes is held at the bias's level and one with no level fails, a seed deck sets its seed before the corner, holds band 3, trim 9, sweeps both windows in one sweep and reads every sweep value before its operating points, the pump's copies each have a bias, up and dn copies take the settled copy's pgate, and source stepping is asked for only where wanted, the timing deck drives strobe from a delayed clock with no line or buffer, the standby steps open the switches and close the preset last |
 | Input load | the devices a port drives and those they drive, with their wire loads, opened out of the block's own subcircuits and named by instance, a port that drives no gate fails |
 | Sweep points | two windows joined by steps of at most 20 mV on their own grids, overlapping windows fail |
 | ngspice runs | a log with 'Timestep too small' or an error fails although ngspice exits 0, a run with no log fails, a value is read by name and a garbled or missing one fails |

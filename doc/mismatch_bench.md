@@ -145,7 +145,7 @@ above, so a line with other gains needs no change here.
 |---|---|
 | Inputs | 2 GHz, ref, fbk, clkd and the PFD's reset from 20 ps edges behind 50 Ω and two 6-fin inverters |
 | TD | 80, 115 and 60 ps at tt, ss and ff |
-| Pump | band 3, trim 1, enabled, no preset, search low |
+| Pump | band 3, trim 9, enabled, no preset, search low |
 | Control points | vctl 0.25, 0.375 and 0.50 V × vdd/0.70 (low, middle, high) |
 | Codes | 0, 32 and 63 |
 | Loads | each PFD output drives the pump, 1 fF on each comparator output, {cwire} on every net between blocks |
@@ -160,8 +160,10 @@ above, so a line with other gains needs no change here.
 TD is the loop bench's TD at the mux inputs (80.7, 114.3 and 58.8 ps) rounded to the 2.5 ps time step, so
 that every edge of the pattern sits at the same place on the time grid. In runs without offsets at tt during
 the bench's development, this cut the change of the up/down ratio at the low point between 2.5 and 1 ps steps
-from 0.017 to 0.009. Band 3 at trim 1 has the least pump current of the untrimmed settings, so a given charge
-error costs the most phase there.
+from 0.017 to 0.009. The pump runs at band 3 and trim 9, whose current is the nearest of the sixteen trims to
+trim 1 of the earlier two-bit trim (1.03 times it), so that the figures stay comparable with the earlier ones.
+Band 0 at trim 0 carries the least current, where a given charge error costs the most phase, and is not judged
+here.
 
 The simulator's shunt of 1 GΩ from every node to ground drains vctl / 1 GΩ from the loop capacitor. No part of
 the pump delivers that charge, so the bench adds it back. At tt it is worth about 0.1 ps at the high point.
