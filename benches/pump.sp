@@ -33,11 +33,16 @@ Xp pp preset vdd 0 drive
 Ven enable 0 {vdd}
 Vb1 band1 0 0
 Vb0 band0 0 0
-* trim 9, nearest the untrimmed current
-Vt3 trim3 0 {vdd}
-Vt2 trim2 0 0
-Vt1 trim1 0 0
-Vt0 trim0 0 {vdd}
+* trim bits from one code, ramped between codes so that a DC sweep of the code carries its solution from
+* one trim to the next; trim 9, nearest the untrimmed current
+Vcode code 0 9
+Bt3 trim3 0 V=v(vdd)*pwl(v(code), -1, 0, 7.4, 0, 7.6, 1, 16, 1)
+Bt2 trim2 0 V=v(vdd)*pwl(v(code), -1, 0, 3.4, 0, 3.6, 1, 7.4, 1, 7.6, 0, 11.4, 0, 11.6, 1, 16, 1)
+Bt1 trim1 0 V=v(vdd)*pwl(v(code), -1, 0, 1.4, 0, 1.6, 1, 3.4, 1, 3.6, 0, 5.4, 0, 5.6, 1, 7.4, 1, 7.6, 0, 9.4,
++ 0, 9.6, 1, 11.4, 1, 11.6, 0, 13.4, 0, 13.6, 1, 16, 1)
+Bt0 trim0 0 V=v(vdd)*pwl(v(code), -1, 0, 0.4, 0, 0.6, 1, 1.4, 1, 1.6, 0, 2.4, 0, 2.6, 1, 3.4, 1, 3.6, 0, 4.4,
++ 0, 4.6, 1, 5.4, 1, 5.6, 0, 6.4, 0, 6.6, 1, 7.4, 1, 7.6, 0, 8.4, 0, 8.6, 1, 9.4, 1, 9.6, 0, 10.4, 0, 10.6, 1,
++ 11.4, 1, 11.6, 0, 12.4, 0, 12.6, 1, 13.4, 1, 13.6, 0, 14.4, 0, 14.6, 1, 16, 1)
 Vse search 0 0
 Vvf vfast 0 0.47
 Vvh vhigh 0 0.50
@@ -58,13 +63,14 @@ Vsw hold_on 0 pwl(0 1 1 1)
 X0 vddp 0 up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vfast vhigh vlow
 + vhigh_in vlow_in vctl above below pump
 * the operating point at ff needs a start near nbias and the servo
-.nodeset v(nbias)=0.33 v(x0.pgate)=0.5 v(x0.servo)=0.5 v(x0.servo_m)=0.5 v(x0.servo_t)=0.1
+.nodeset v(nbias)=0.33 v(x0.pgate)=0.5 v(x0.servo)=0.5 v(x0.servo_m)=0.5 v(x0.servo_t)=0.1 v(x0.pmid)=0.38
++ v(x0.nsink)=0.27
 .option itl1=400
 
 .control
 save all @n.x0.ns0[ids] @n.x0.ns2[ids] @n.x0.nk1[vdssat] @n.x0.nk0[vdssat]
 * Icp of each point, kept in the constant plot for the pulse runs
-foreach point 0_0 0_9 3_9 3_15
+foreach point 0 1 2 3
   foreach mv 250 375 500
     let icp_{$point}_{$mv} = 0
   end
@@ -78,20 +84,20 @@ echo "supply_vdd = $vddv"
 
 * currents into a held vctl with both switch pairs on vctl, servo settled beforehand, at the least current,
 * at trim 9 in both outer bands and at the largest current
-foreach point 0_0 0_9 3_9 3_15
-  if $point = 0_0
+foreach point 0 1 2 3
+  if $point = 0
     set band = 0
     set trim = 0
   end
-  if $point = 0_9
+  if $point = 1
     set band = 0
     set trim = 9
   end
-  if $point = 3_9
+  if $point = 2
     set band = 3
     set trim = 9
   end
-  if $point = 3_15
+  if $point = 3
     set band = 3
     set trim = 15
   end
@@ -99,14 +105,7 @@ foreach point 0_0 0_9 3_9 3_15
   alter Vb0 dc = $&level
   let level = floor($band / 2)*$vddv
   alter Vb1 dc = $&level
-  let level = ($trim % 2)*$vddv
-  alter Vt0 dc = $&level
-  let level = (floor($trim / 2) % 2)*$vddv
-  alter Vt1 dc = $&level
-  let level = (floor($trim / 4) % 2)*$vddv
-  alter Vt2 dc = $&level
-  let level = floor($trim / 8)*$vddv
-  alter Vt3 dc = $&level
+  alter Vcode dc = $trim
   foreach mv 250 375 500
     let vc = $mv/1000
     alter Vhold dc = $&vc
@@ -158,7 +157,9 @@ foreach point 0_0 0_9 3_9 3_15
   end
 end
 
-* Icp over band and trim across the control range, both currents in the dump, each step and the range
+* Icp over band and trim across the control range, both currents in the dump, each step and the range.
+* Each band and control point is one DC sweep of the code, read at the whole codes: separate operating points
+* at ff failed about one in thirty from a cold start.
 foreach band 0 1 2 3
   let level = ($band % 2)*$vddv
   alter Vb0 dc = $&level
@@ -167,51 +168,40 @@ foreach band 0 1 2 3
   foreach mv 250 375 500
     let vc = $mv/1000*$vddv/0.7
     alter Vhold dc = $&vc
-    let icp_last = 0
-    let icp_first = 0
-    let step_most = 0
-    foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      let level = ($trim % 2)*$vddv
-      alter Vt0 dc = $&level
-      let level = (floor($trim / 2) % 2)*$vddv
-      alter Vt1 dc = $&level
-      let level = (floor($trim / 4) % 2)*$vddv
-      alter Vt2 dc = $&level
-      let level = floor($trim / 8)*$vddv
-      alter Vt3 dc = $&level
-      op
-      let icp_ua = abs(@n.x0.nk0[ids])*1e6
-      if icp_ua > 0 & icp_ua < 100
+    dc Vcode 0 15 0.05
+    let icp_w = abs(@n.x0.nk0[ids])*1e6
+    if length(icp_w) = 301
+      set step_most = 0
+      foreach trim 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let icp_ua = icp_w[20*$trim]
         if $mv = 375
           echo "icp_ua_b{$band}t{$trim} = $&icp_ua"
         end
-        if $trim = 0
-          let icp_first = icp_ua
-        else
-          let step = icp_ua/icp_last
+        if $trim > 0
+          let below_at = 20*$trim
+          let below_at = below_at - 20
+          let step = icp_ua/icp_w[below_at]
           echo "trim_step_b{$band}t{$trim}_{$mv} = $&step"
-          if step > step_most
-            let step_most = step
+          if step > $step_most
+            set step_most = "$&step"
           end
         end
-        let icp_last = icp_ua
-      else
-        echo "error: operating point failed at band $band, trim $trim, vctl $mv mV"
       end
+      let range = icp_w[300]/icp_w[0]
+      echo "trim_step_most_b{$band}_{$mv} = $step_most"
+      echo "trim_range_b{$band}_{$mv} = $&range"
+    else
+      echo "error: trim sweep failed at band $band, vctl $mv mV"
     end
-    let range = icp_last/icp_first
-    echo "trim_step_most_b{$band}_{$mv} = $&step_most"
-    echo "trim_range_b{$band}_{$mv} = $&range"
   end
 end
+alter Vcode dc = 9
 
-* headroom at the largest current, band 3 trim 15, both currents in the dump at vctl
+* headroom at the largest current, band 3 trim 15, both currents in the dump at vctl, the control range
+* scaled by vdd/0.70 as the table
 alter Vb1 dc = $vddv
 alter Vb0 dc = $vddv
-alter Vt3 dc = $vddv
-alter Vt2 dc = $vddv
-alter Vt1 dc = $vddv
-alter Vt0 dc = $vddv
+alter Vcode dc = 15
 foreach mv 200 500
   let vc = $mv/1000*$vddv/0.7
   alter Vhold dc = $&vc
@@ -219,8 +209,8 @@ foreach mv 200 500
   let src_mv = (v(vddp)-v(x0.source)-@n.x0.nk1[vdssat])*1000
   let snk_mv = (v(x0.sink)-@n.x0.nk0[vdssat])*1000
   if abs(src_mv) < 1000 & abs(snk_mv) < 1000
-    echo "source_vds_margin_mv_b3t15_{$mv} = $&src_mv"
-    echo "sink_vds_margin_mv_b3t15_{$mv} = $&snk_mv"
+    echo "source_dc_margin_mv_b3t15_{$mv} = $&src_mv"
+    echo "sink_dc_margin_mv_b3t15_{$mv} = $&snk_mv"
   else
     echo "error: headroom operating point failed at vctl $mv mV"
   end
@@ -233,12 +223,12 @@ alter @Vpd[pulse] = [ 0 0 1e-9 20e-12 20e-12 2e-9 20e-9 ]
 alter @Vpdb[pulse] = [ $vddv $vddv 1e-9 20e-12 20e-12 2e-9 20e-9 ]
 alter @Vstep[pwl] = [ 0 0 5e-9 0 5.02e-9 0.025 1e-6 0.025 ]
 alter Vhold dc = 0.375
-foreach point 0_0 3_15
-  if $point = 0_0
+foreach point 0 3
+  if $point = 0
     set band = 0
     set trim = 0
   end
-  if $point = 3_15
+  if $point = 3
     set band = 3
     set trim = 15
   end
@@ -246,14 +236,7 @@ foreach point 0_0 3_15
   alter Vb0 dc = $&level
   let level = floor($band / 2)*$vddv
   alter Vb1 dc = $&level
-  let level = ($trim % 2)*$vddv
-  alter Vt0 dc = $&level
-  let level = (floor($trim / 2) % 2)*$vddv
-  alter Vt1 dc = $&level
-  let level = (floor($trim / 4) % 2)*$vddv
-  alter Vt2 dc = $&level
-  let level = floor($trim / 8)*$vddv
-  alter Vt3 dc = $&level
+  alter Vcode dc = $trim
   tran 0.1n 800n 0 0.2n
   let dump_w = v(x0.dump)-v(vctl)
   let m.end = -1e30
@@ -285,20 +268,20 @@ alter @Vpub[pulse] = [ $vddv 0 1e-9 20e-12 20e-12 20e-12 500e-12 ]
 alter @Vpd[pulse] = [ 0 $vddv 1e-9 20e-12 20e-12 20e-12 500e-12 ]
 alter @Vpdb[pulse] = [ $vddv 0 1e-9 20e-12 20e-12 20e-12 500e-12 ]
 option reltol=1e-5
-foreach point 0_0 0_9 3_9 3_15
-  if $point = 0_0
+foreach point 0 1 2 3
+  if $point = 0
     set band = 0
     set trim = 0
   end
-  if $point = 0_9
+  if $point = 1
     set band = 0
     set trim = 9
   end
-  if $point = 3_9
+  if $point = 2
     set band = 3
     set trim = 9
   end
-  if $point = 3_15
+  if $point = 3
     set band = 3
     set trim = 15
   end
@@ -306,14 +289,7 @@ foreach point 0_0 0_9 3_9 3_15
   alter Vb0 dc = $&level
   let level = floor($band / 2)*$vddv
   alter Vb1 dc = $&level
-  let level = ($trim % 2)*$vddv
-  alter Vt0 dc = $&level
-  let level = (floor($trim / 2) % 2)*$vddv
-  alter Vt1 dc = $&level
-  let level = (floor($trim / 4) % 2)*$vddv
-  alter Vt2 dc = $&level
-  let level = floor($trim / 8)*$vddv
-  alter Vt3 dc = $&level
+  alter Vcode dc = $trim
   foreach mv 250 375 500
     let vc = $mv/1000
     alter Vhold dc = $&vc
@@ -344,10 +320,7 @@ end
 * standby with the same pulses running: vctl must hold
 alter Vb1 dc = 0
 alter Vb0 dc = 0
-alter Vt3 dc = $vddv
-alter Vt2 dc = 0
-alter Vt1 dc = 0
-alter Vt0 dc = $vddv
+alter Vcode dc = 9
 alter Ven dc = 0
 alter Vhold dc = 0.375
 tran 0.5p 8n 0 0.5p
