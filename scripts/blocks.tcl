@@ -73,11 +73,15 @@ foreach {name level} {above 0.50 below 0.25} {
 }
 set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 
-# Bias and pump at DC, every band, trim and switch state as a copy in one sweep, with source stepping
-# alone. Where that finds no operating point (at ff) the deck of one pump, swept for each band and trim in
-# turn with gmin stepping, runs instead.
-runs::submit pump [blocks::pump_copies_deck $header $netlist [dict create vdd $vdd voltages $voltages standby 1 stepping source]] 0 \
-    [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $voltages standby 1]]
+# Bias and pump at DC, every trim and switch state of a band as a copy in one sweep, with source stepping
+# alone, one deck a band, since one deck of all 195 copies took 10 minutes at tt and stopped at the last
+# control point. Where that fails (at ff) the deck of one pump, swept for each trim in turn with gmin
+# stepping, runs instead.
+foreach band {0 1 2 3} {
+    set pump_setup [dict create vdd $vdd voltages $voltages standby [expr {$band == 0}] bands $band]
+    runs::submit pump$band [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
+        [blocks::pump_deck $header $netlist $pump_setup]
+}
 runs::submit timing [blocks::timing_deck $header $netlist $timing]
 set seed_names {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
@@ -90,7 +94,7 @@ runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 
     step 10e-12 largest 100e-12 stop 300e-9]]
 
 # pump and bias at DC
-set pump_log [runs::await pump]
+set pump_log [join [lmap band {0 1 2 3} {runs::await pump$band}] \n]
 set results [blocks::dc_results $pump_log $voltages]
 set bias [dict get $results bias]
 set currents [blocks::pump_currents $results]

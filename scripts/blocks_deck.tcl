@@ -156,8 +156,10 @@ proc blocks::driven_level {name level} {
 # again with up on and with dn on. The hold is a sum of triangles, one per control point, each worth that
 # point's settled pgate at its own vctl and nothing at the others. The sweeps take steps of a fifth of the point
 # spacing: with whole steps ngspice fell back to gmin stepping at several points and took more Newton
-# iterations in all.
+# iterations in all. With bands given the deck holds those bands alone, and only a deck that holds band 0
+# prints the bias's levels.
 proc blocks::pump_deck {header netlist setup} {
+    set bands {0 1 2 3}
     dict with setup {}
     variable trims
     set text "* ratstrobe blocks bench, bias and pump at DC\n"
@@ -187,10 +189,12 @@ proc blocks::pump_deck {header netlist setup} {
 
     set sweep "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]"
     append text ".control\nop\n"
-    append text "let value = v(vhigh)\necho bias vhigh \$&value\nlet value = v(vhigh_in)\necho bias vhigh_in \$&value\n"
-    append text "let value = v(vlow_in)\necho bias vlow_in \$&value\nlet value = v(vlow)\necho bias vlow \$&value\n"
-    append text "let value = v(vfast)\necho bias vfast \$&value\nlet value = v(nbias)\necho bias nbias \$&value\n"
-    foreach band {0 1 2 3} {
+    if {0 in $bands} {
+        append text "let value = v(vhigh)\necho bias vhigh \$&value\nlet value = v(vhigh_in)\necho bias vhigh_in \$&value\n"
+        append text "let value = v(vlow_in)\necho bias vlow_in \$&value\nlet value = v(vlow)\necho bias vlow \$&value\n"
+        append text "let value = v(vfast)\necho bias vfast \$&value\nlet value = v(nbias)\necho bias nbias \$&value\n"
+    }
+    foreach band $bands {
         foreach trim $trims {
             set point "$band $trim"
             append text "alter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
@@ -229,12 +233,13 @@ proc blocks::pump_deck {header netlist setup} {
 # pump with vctl from the swept source through a source of its own whose current is read. The settled copy
 # of a band and trim has both currents in the dump, so its servo settles, and the copies with up on and with
 # dn on take its pgate through an ideal copy and 1 ohm. Every pump has a bias of its own, since 49 pumps on
-# one bias moved vhigh by 28 mV. With standby set,
+# one bias moved vhigh by 28 mV. bands limits the copies as in the pump deck. With standby set,
 # a copy in standby and two with the preset closed, vctl held 10 mV either side of vfast, follow. The deck
 # prints the lines of the pump deck. With stepping "source", ngspice goes to source stepping alone when
 # Newton fails. At tt the operating point took 6 s so, against 90 s with gmin stepping first, but at ff
 # source stepping found none, and the deck then prints "no operating point" and stops.
 proc blocks::pump_copies_deck {header netlist setup} {
+    set bands {0 1 2 3}
     dict with setup {}
     variable trims
     set standby [expr {[dict exists $setup standby] && [dict get $setup standby]}]
@@ -252,7 +257,7 @@ proc blocks::pump_copies_deck {header netlist setup} {
     append text "Vsweep vsweep 0 [lindex $voltages 0]\n"
     set bias_outputs [lmap port [ports $netlist bias] {expr {$port in {vdd vss enable} ? [continue] : $port}}]
     set copies {}
-    foreach band {0 1 2 3} {
+    foreach band $bands {
         foreach trim $trims {
             foreach state {settled up down} {lappend copies [list ${state}_${band}_$trim $state $band $trim 1 0]}
         }
@@ -263,7 +268,7 @@ proc blocks::pump_copies_deck {header netlist setup} {
     foreach copy $copies {
         lassign $copy name state band trim enable preset
         # The first copy takes the bias's own nets, whose levels the deck prints.
-        set suffix [expr {$name eq "settled_0_0" ? "" : "_$name"}]
+        set suffix [expr {$name eq "settled_[lindex $bands 0]_0" ? "" : "_$name"}]
         set outputs [concat {*}[lmap port $bias_outputs {list $port $port$suffix}]]
         append text [regsub {^X(\S+)} [lindex [instance $netlist bias [dict create bias $outputs]] 0] "X\\1$suffix"]\n
         set pins [dict merge $outputs [dict create up up_$state upb upb_$state dn dn_$state dnb dnb_$state \
@@ -287,10 +292,12 @@ proc blocks::pump_copies_deck {header netlist setup} {
     append text ".control\nop\nlet solved = 0\nif length(v(vsweep)) > 0\n  let solved = 1\nend\n"
     append text "if solved = 0\n  echo no operating point\n  quit\nend\n"
     append text "dc Vsweep [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]\n"
-    foreach name {vhigh vhigh_in vlow_in vlow vfast nbias} {
-        append text "let value = v($name)\[0\]\necho bias $name \$&value\n"
+    if {0 in $bands} {
+        foreach name {vhigh vhigh_in vlow_in vlow vfast nbias} {
+            append text "let value = v($name)\[0\]\necho bias $name \$&value\n"
+        }
     }
-    foreach band {0 1 2 3} {
+    foreach band $bands {
         foreach trim $trims {
             set index 0
             foreach voltage $voltages {

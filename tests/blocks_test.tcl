@@ -728,6 +728,21 @@ test pump-copies-gmin {with ngspice's own stepping the deck leaves gmin stepping
     set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5} stepping default]]
     list [regexp -line {^\.option rshunt=1e9 klu$} $text] [regexp -all -line {^Xpump_} $text] [regexp -line {^dc Vsweep 0.25 0.5 0.05$} $text]
 } {1 192 1}
+test pump-copies-band {a deck of one band holds that band's copies alone, with the first copy on the shared bias, and prints no bias levels} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
+    set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5} standby 0 stepping source bands 2]]
+    list [regexp -all -line {^Xpump_} $text] [regexp -all -line {^Xpump_\S+_2_} $text] \
+        [regexp -line {^Xbias vdd_dll 0 bias_enable nbias vhigh bias$} $text] [regexp -line {^Xpump_settled_2_0 .* nbias vhigh vctl_settled_2_0 } $text] \
+        [regexp -all -line {^echo bias } $text] [regexp -all -line {^echo (settled|up|down) 2 } $text] [regexp -all -line {^echo (settled|up|down) [013] } $text]
+} {48 48 1 1 0 96 0}
+test pump-deck-band {the deck of one pump for one band sweeps that band's trims alone and prints no bias levels} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
+    set one [blocks::pump_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5} bands 3]]
+    set all [blocks::pump_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5}]]
+    list [regexp -all -line {^echo bias } $one] [regexp -all -line {^alter Vband1 dc=0.7$} $one] [regexp -all -line {^alter Vband0 dc=0.7$} $one] \
+        [regexp -all -line {^alter Vtrim3 dc=0.7$} $one] [regexp -all {echo settled 3 15 } $one] [regexp -all -line {^echo bias } $all] \
+        [regexp -all {echo settled [0-3] [0-9]+ } $all]
+} {0 16 16 8 2 6 128}
 test timing-deck-strobe {the timing deck drives strobe from a delayed copy of the bench clock, with no line or buffer} {
     write_file $netlist ".subckt bias vdd vss enable nbias\n.ends\n.subckt divider vdd vss clk clk4\n.ends\n.subckt selector vdd vss clk sel strobe ref fbk clkd early\n.ends\n.subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vctl above below\n.ends\n.subckt stage vdd vss in out\nNp out in vdd vdd pmos_lvt nfin=8 l=20n\nNn out in mid vss nmos_slvt nfin=6 l=20n\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\nX1 vdd vss in y1 stage\nX2 vdd vss y1 out stage\n.ends\n.subckt buffer vdd vss in out\n.ends\n"
     set text [blocks::timing_deck header.spice $netlist [dict create step 2.5e-12 release 1e-9 band 0 vctl 0.4 strobe_delay 380e-12 \
