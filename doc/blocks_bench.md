@@ -120,7 +120,10 @@ standby current over the control points, and two copies with the preset closed h
 of the shared bias's vfast. The thresholds and vfast are read at the first point from the bias of band 0,
 trim 0.
 
-Every pump has a bias of its own, since 49 pumps on one bias pulled vhigh down by 28 mV. The deck asks ngspice
+Every pump has a bias of its own, since 49 pumps on one bias pulled vhigh down by 28 mV. With sixteen trims
+the copies come in one deck a band, with standby and the preset in band 0's deck. One deck of all 195 copies
+took 10 minutes at tt and stopped at the last control point, while the four decks of a band took 27 to 32 s of
+CPU time each at tt, run alone outside signoff with the bench's own decks. The deck asks ngspice
 for source stepping alone when Newton fails. At tt its operating point took 6 s, against 90 s with gmin stepping
 first, and the whole deck 22 to 41 s in the bench runs at tt and ss against 75 to 78 s for the deck of one pump
 swept band by band. At ff source stepping finds no operating point for the copies together, and the deck of one
