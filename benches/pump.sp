@@ -158,8 +158,9 @@ foreach point 0 1 2 3
 end
 
 * Icp over band and trim across the control range, both currents in the dump, each step and the range.
-* Each band and control point is one DC sweep of the code, read at the whole codes: separate operating points
-* at ff failed about one in thirty from a cold start.
+* Each band and control point is one DC sweep of the code, read at the whole codes, so 12 operating points
+* start cold in place of 192. At ff both ways fail: separate operating points about one in thirty, and every
+* sweep partway.
 foreach band 0 1 2 3
   let level = ($band % 2)*$vddv
   alter Vb0 dc = $&level
