@@ -33,7 +33,7 @@ Steps and range over every band, trim and control point.
 |---|---|---|---|---|---|
 | tt | 1.0985 | 1.0757 | 3.612 | 2.33 to 12.30 µA | blocks bench's pump DC decks, six points, schematic |
 | ss | 1.0978 | 1.0751 | 3.562 | 2.66 to 13.82 µA | blocks bench's pump DC decks, six points, schematic |
-| ff | FF_STEP_MAX | FF_STEP_MIN | FF_RANGE | FF_CURRENTS | blocks bench's pump DC decks, six points, schematic |
+| ff | 1.0989 | 1.0759 | 3.631 | 2.30 to 12.25 µA | blocks bench's fallback DC decks of one pump, six points, schematic |
 | tt | 1.0986 | 1.0755 | 3.613 | 2.33 to 12.27 µA | pump bench, three points, 1 µA into nbias, schematic |
 | ss | 1.0975 | 1.0749 | 3.567 | 2.37 to 12.27 µA | pump bench, three points, 1 µA into nbias, schematic |
 
@@ -45,8 +45,8 @@ The largest step is always trim 0 to 1 and the least is trim 7 to 8. Against the
 |---|---|---|---|---|
 | Source margin over vdsat, band 3, trim 15, vctl 0.50 V × vdd/0.70 | 75.5 mV | 15.3 mV | 118.5 mV | pump bench, schematic |
 | Sink margin over vdsat, band 3, trim 15, vctl 0.20 V × vdd/0.70 | 78.7 mV | 28.8 mV | 115.6 mV | pump bench, schematic |
-| Up/down ratio over every band, trim and point | 0.9998 to 1.0009 | 0.9965 to 1.0060 | FF_RATIO | blocks bench's pump DC decks, schematic |
-| Dump less vctl, largest | 0.66 mV | 4.10 mV | FF_DUMP | blocks bench's pump DC decks, schematic |
+| Up/down ratio over every band, trim and point | 0.9998 to 1.0009 | 0.9965 to 1.0060 | 1.0000 to 1.0009 | blocks bench's pump DC decks, schematic |
+| Dump less vctl, largest | 0.66 mV | 4.10 mV | 0.49 mV | blocks bench's pump DC decks, schematic |
 | Servo to 10 % and 1 % after 25 mV, band 0, trim 0 | 301, 603 ns | 455, 741 ns | 187, 400 ns | pump bench, schematic |
 | Servo to 10 % and 1 % after 25 mV, band 3, trim 15 | 70, 257 ns | 91, 256 ns | 46, 172 ns | pump bench, schematic |
 | Servo overshoot, band 0 trim 0 and band 3 trim 15 | 13.7, 19.9 % | 11.2, 10.1 % | 13.9, 24.8 % | pump bench, schematic |
@@ -56,4 +56,6 @@ The servo settles at both ends of the current, with more overshoot at the larges
 
 ## Runs
 
-The pump bench ran through a private signoff configuration with the bench as a deck, at tt, ss and ff. At tt it stopped on one transient operating point, the injection run at band 0, trim 0, 0.50 V, and at ff every trim sweep and the currents at band 3, trim 15, 0.25 V found no operating point, so the pump bench gives no table at ff. The blocks bench's pump DC decks, one a band, ran alone outside signoff with the bench's own procedures and the corner's models. The blocks bench itself at tt stopped on seed 2, whose bias and pump find no operating point, so it printed no figures, and the model step and the mismatch bench are reported apart from this note.
+The pump bench ran through a private signoff configuration with the bench as a deck, at tt, ss and ff. At tt it stopped on one transient operating point, the injection run at band 0, trim 0, 0.50 V, and at ff every trim sweep and the currents at band 3, trim 15, 0.25 V found no operating point, so the pump bench gives no table at ff. The blocks bench's pump DC decks, one a band, ran alone outside signoff with the bench's own procedures and the corner's models. At ff the decks of copies find no operating point, as before, so the ff figures come from the bench's fallback decks of one pump, run directly. The blocks bench itself at tt stopped on seed 2, whose bias and pump find no operating point, so it printed no figures.
+
+The mismatch bench through signoff at tt, with the pump at band 3 and trim 9, gives a static phase error of 3.336 ps, up/down ratio errors at 3 sigma of 2.90, 1.22 and 2.32 % at the low, middle and high points (updown_error_pct 3.744), comparator offsets at 3 sigma of 16.1 mV above and 20.8 mV below, and a duty spread of 4.62 % (schematic). It was not run at ss or ff.
