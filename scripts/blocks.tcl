@@ -47,7 +47,8 @@ proc attempt {what script} {
 set timing [blocks::timing_setup $vdd $step]
 
 # Comparators and pump over mismatch: the bias and the pump with offsets on every transistor, one deck a
-# seed. The pump's ratio is read at band 3, trim 1, whose current is the least untrimmed.
+# seed. The pump's ratio is read at band 3, trim 9, whose current is the nearest of the sixteen trims to
+# trim 1 of the earlier two-bit trim (1.03 times it), not at the least current.
 set handle [open $netlist]
 set mismatch_text [mismatch::offsets [read $handle] sigma_vt_1fin {bias pump}]
 close $handle
@@ -64,13 +65,17 @@ foreach {name level} {above 0.50 below 0.25} {
     set threshold [expr {$level * $vdd / 0.70}]
     dict set windows $name [list [format %.6g [expr {$threshold - 0.024}]] [format %.6g [expr {$threshold + 0.024}]] 0.002]
 }
-set seed_setup [dict create vdd $vdd band 3 trim 1 windows $windows]
+set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 
-# Bias and pump at DC, every band, trim and switch state as a copy in one sweep, with source stepping
-# alone. Where that finds no operating point (at ff) the deck of one pump, swept for each band and trim in
-# turn with gmin stepping, runs instead.
-runs::submit pump [blocks::pump_copies_deck $header $netlist [dict create vdd $vdd voltages $voltages standby 1 stepping source]] 0 \
-    [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $voltages standby 1]]
+# Bias and pump at DC, every trim and switch state of a band as a copy in one sweep, with source stepping
+# alone, one deck a band, since one deck of all 195 copies took 10 minutes at tt and stopped at the last
+# control point. Where that fails (at ff) the deck of one pump, swept for each trim in turn with gmin
+# stepping, runs instead.
+foreach band {0 1 2 3} {
+    set pump_setup [dict create vdd $vdd voltages $voltages standby [expr {$band == 0}] bands $band]
+    runs::submit pump$band [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
+        [blocks::pump_deck $header $netlist $pump_setup]
+}
 runs::submit timing [blocks::timing_deck $header $netlist $timing]
 set seed_names {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
@@ -82,7 +87,7 @@ runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 
     step 10e-12 largest 100e-12 stop 300e-9]]
 
 # pump and bias at DC
-set pump_log [runs::await pump]
+set pump_log [join [lmap band {0 1 2 3} {runs::await pump$band}] \n]
 set results [blocks::dc_results $pump_log $voltages]
 set bias [dict get $results bias]
 set currents [blocks::pump_currents $results]
@@ -410,7 +415,7 @@ foreach {run clock name} $corner_runs {
 }
 
 # The loop's decay a cycle at a lock point, Icp K / C with the line's gain between the table points around
-# it and the mean of the up and down currents at trim 1.
+# it and the mean of the up and down currents at trim 9, nearest the earlier trim 1.
 proc decay_at {clock band vctl} {
     lassign [dict get $::sweeps $clock $band] vctls delays
     set gain ""
@@ -420,7 +425,7 @@ proc decay_at {clock band vctl} {
     if {$gain eq ""} {error "no line gain at $vctl V in band $band"}
     set rows {}
     foreach name {up down} {
-        lappend rows [blocks::table_at $::voltages [lmap index [lsearch -all $::voltages *] {dict get $::currents [list $band 1 $index] $name}] $vctl]
+        lappend rows [blocks::table_at $::voltages [lmap index [lsearch -all $::voltages *] {dict get $::currents [list $band 9 $index] $name}] $vctl]
     }
     if {"null" in $rows} {error "no pump current at $vctl V"}
     return [expr {[measure::mean $rows] * $gain / $::capacitance}]
@@ -459,7 +464,7 @@ foreach clock $clocks {
 }
 set parameters [json::write object \
     corner [json::write string $corner] \
-    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, and pump_ratio_3sigma the worst |mean| + 3 sigma of the up/down ratio less one over the same seeds at band 3, trim 1 and vctl [join $ratio_points {, }] V, the ends of the control range, from DC operating points with pgate held at its settled value. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
+    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, and pump_ratio_3sigma the worst |mean| + 3 sigma of the up/down ratio less one over the same seeds at band 3, trim 9 and vctl [join $ratio_points {, }] V, the ends of the control range, from DC operating points with pgate held at its settled value. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
     vdd $vdd \
     td [format %.6g $td] \
     capacitance [format %.6g $capacitance] \
@@ -519,6 +524,12 @@ if {$ratio_3sigma ne ""} {
 }
 puts [format "pump_current_min_ua = %.4f" [expr {min($up_min, $down_min) * 1e6}]]
 puts [format "pump_current_max_ua = %.4f" [expr {max($up_max, $down_max) * 1e6}]]
+dict for {name worst} [blocks::trim_steps $currents $voltages] {
+    lassign $worst value where
+    lassign $where band trim index
+    puts [format "pump_trim_%s = %.4f" $name $value]
+    puts [format "pump trim %s is at band %d, trim %d, vctl %s V" [string map {_ " "} $name] $band $trim [lindex $voltages $index]]
+}
 puts [format "pump_dump_offset_mv = %.4f" [expr {max(abs($offset_min), abs($offset_max)) * 1e3}]]
 puts [format "pump_injection_as = %.4f" [expr {$charge * 1e18}]]
 puts [format "pump_injection_ps = %.4f" $injection_ps]
