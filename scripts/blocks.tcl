@@ -80,8 +80,11 @@ runs::submit timing [blocks::timing_deck $header $netlist $timing]
 set seed_names {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     lappend seed_names seed$seed
-    runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist [dict replace $seed_setup seed $seed]] 0 \
-        [blocks::seed_deck $header $mismatch_netlist [dict replace $seed_setup seed $seed stepping source]]
+    set setup [dict replace $seed_setup seed $seed]
+    runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist $setup] 0 \
+        {*}[lmap change {{stepping source} {direction reverse} {direction reverse stepping source}} {
+            blocks::seed_deck $header $mismatch_netlist [dict merge $setup $change]
+        }]
 }
 runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 1e-9 vctl [lindex $voltages 2] \
     step 10e-12 largest 100e-12 stop 300e-9]]

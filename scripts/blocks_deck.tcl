@@ -599,10 +599,17 @@ proc blocks::seed_deck {header netlist setup} {
     append text "Vpgate pgate_hold 0 0\nRpgate pgate_hold xpump.pgate 1e15\n"
     append text ".option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append text "dc Vsweep 0 [expr {[llength $values] - 1}] 1\nwrdata sweep.txt v(vctl) v(below) v(vlow) v(above) v(vhigh)\n"
+    set last [expr {[llength $values] - 1}]
+    # A sweep from the top down meets each comparator's flip from the other side. Newton from the point
+    # before lost its way at a flip for some seeds, and every stepping method then failed from there, where
+    # an operating point of that flip alone was found at once.
+    set reverse [expr {[dict exists $setup direction] && [dict get $setup direction] eq "reverse"}]
+    append text [expr {$reverse ? "dc Vsweep $last 0 -1\n" : "dc Vsweep 0 $last 1\n"}]
+    append text "wrdata sweep.txt v(vctl) v(below) v(vlow) v(above) v(vhigh)\n"
     # Every value of the sweep is read before the operating points, which make a plot of their own.
     foreach middle $middles point {0 1} {
-        append text "let value_current = i(vhold)\[$middle\]\nlet gate$point = v(xpump.pgate)\[$middle\]\n"
+        set index [expr {$reverse ? $last - $middle : $middle}]
+        append text "let value_current = i(vhold)\[$index\]\nlet gate$point = v(xpump.pgate)\[$index\]\n"
         append text "echo seed settled $point \$&value_current\nset gate$point = \$&gate$point\n"
     }
     # With stepping "source" the operating points with pgate held go to source stepping alone when Newton

@@ -702,6 +702,10 @@ proc blocks::read_sweep {path} {
         }
     }
     if {[llength [dict get $table sweep]] < 2} {error "$path: fewer than two points"}
+    # a sweep made from the top down
+    if {[lindex [dict get $table sweep] 0] > [lindex [dict get $table sweep] end]} {
+        dict for {name values} $table {dict set table $name [lreverse $values]}
+    }
     return $table
 }
 

@@ -12,16 +12,17 @@ namespace eval runs {
     variable unmade {}
     # CPU seconds of each ended run, user and system
     variable cpu {}
-    # decks that run in place of a run that fails, and the failures they replaced
+    # decks that run in turn in place of a run that fails, and the failures they replaced
     variable fallbacks {}
     variable replaced {}
 }
 
-proc runs::submit {name text {tolerant 0} {fallback ""}} {
+proc runs::submit {name text {tolerant 0} args} {
     variable queue
     lappend queue $name $text
     if {$tolerant} {lappend runs::tolerant $name}
-    if {$fallback ne ""} {dict set runs::fallbacks $name $fallback}
+    set args [lsearch -all -inline -not -exact $args ""]
+    if {[llength $args] > 0} {dict set runs::fallbacks $name $args}
     start
 }
 
@@ -81,8 +82,9 @@ proc runs::poll {} {
         if {[catch {ngspice::finish $runs::folder $name $pipe} log]} {
             if {[dict exists $runs::fallbacks $name]} {
                 lappend runs::replaced $log
-                lappend runs::queue $name [dict get $runs::fallbacks $name]
-                dict unset runs::fallbacks $name
+                set rest [lassign [dict get $runs::fallbacks $name] fallback]
+                lappend runs::queue $name $fallback
+                if {[llength $rest] > 0} {dict set runs::fallbacks $name $rest} else {dict unset runs::fallbacks $name}
             } elseif {$name in $runs::tolerant} {
                 lappend runs::unmade $log
                 dict set runs::logs $name ""

@@ -539,6 +539,12 @@ test read-sweep {a DC sweep's vectors by name, and a garbled one or a cut one fa
     write_file $netlist " v-sweep v(sweep) v(above_1)\n 0.40 0.40 0.0\n 0.41 0.41\n"
     list [dict get $table v(above_1)] $garbled [catch {blocks::read_sweep $netlist}]
 } {{0.0 0.7} 1 1}
+test read-sweep-reverse {a sweep made from the top down reads from the bottom up, so a rise stays a rise} {
+    write_file $netlist " v-sweep v(vctl) v(above_1)\n 2 0.42 0.7\n 1 0.41 0.7\n 0 0.40 0.0\n"
+    set table [blocks::read_sweep $netlist]
+    list [dict get $table sweep] [dict get $table v(vctl)] [dict get $table v(above_1)] \
+        [format %.3f [lindex [measure::crossings [dict get $table v(vctl)] [dict get $table v(above_1)] 0.35 rise] 0]]
+} {{0 1 2} {0.40 0.41 0.42} {0.0 0.7 0.7} 0.405}
 test spread-known {|mean| + 3 sigma, and its mean's sign does not matter} {
     list [format %.4f [blocks::spread {-1.0 1.0 -1.0 1.0}]] [format %.4f [blocks::spread {1.0 3.0 1.0 3.0}]] \
         [format %.4f [blocks::spread {-1.0 -3.0 -1.0 -3.0}]]
@@ -695,6 +701,14 @@ test seed-deck {a seed deck sets its seed before the corner, holds the band and 
         [regexp -line {^option gminsteps=0$} [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
             windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} stepping source]]]
 } {1 1 1 1 1 1 1 1 2 2 4 1 0 1}
+test seed-deck-reverse {a seed deck swept from the top down reads the middles at their own points} {
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up enable nbias vhigh vctl above\n.ends\n"
+    set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
+        windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} direction reverse]]
+    list [regexp -line {^dc Vsweep 59 0 -1$} $text] [regexp -all -line {^let value_current = i\(vhold\)\[(47|12)\]$} $text] \
+        [regexp -line {^let value_current = i\(vhold\)\[47\]\nlet gate0} $text] [regexp -all -line {^alter Vsweep dc=(12|47)$} $text] \
+        [regexp -line {^alter Vsweep dc=12$} $text]
+} {1 2 1 2 1}
 test sweep-values {two windows joined by steps of at most the largest, each window's points on its own grid} {
     set values [blocks::sweep_values {0.226 0.274 0.002} {0.476 0.524 0.002} 0.02]
     set steps [lmap a [lrange $values 0 end-1] b [lrange $values 1 end] {expr {$b - $a}}]
@@ -829,6 +843,32 @@ test runs-fallback {a run that fails runs again as its fallback deck, its CPU ad
     rename ngspice::run_saved ngspice::run
     rename ngspice::finish_saved ngspice::finish
 } -result {{log of the fallback} 2 {{ngspice run fallen stopped (Error: no operating point)}} 1}
+test runs-fallbacks-in-turn {a run whose fallback fails too runs its next fallback, and each failure is kept} -setup {
+    rename ngspice::run ngspice::run_saved
+    rename ngspice::finish ngspice::finish_saved
+    proc ngspice::run {folder name text} {
+        lappend ::decks $text
+        return [open "|sh -c {exec sleep 0.1}" r]
+    }
+    proc ngspice::finish {folder name pipe} {
+        close $pipe
+        if {[incr ::attempts] < 3} {error "ngspice run $name stopped (Error: attempt $::attempts)"}
+        return "log of [lindex $::decks end]"
+    }
+    set ::attempts 0
+    set ::decks {}
+    set runs::replaced {}
+    set ::polling [after 200 runs::poll]
+} -body {
+    runs::submit fallen_twice "first deck" 0 "second deck" "third deck"
+    list [runs::await fallen_twice] $::decks [llength $runs::replaced] [dict exists $runs::fallbacks fallen_twice]
+} -cleanup {
+    foreach event [after info] {after cancel $event}
+    rename ngspice::run {}
+    rename ngspice::finish {}
+    rename ngspice::run_saved ngspice::run
+    rename ngspice::finish_saved ngspice::finish
+} -result {{log of third deck} {{first deck} {second deck} {third deck}} 2 0}
 removeDirectory blocks_netlist
 
 # model tables
