@@ -212,3 +212,113 @@ the range's corners. No limit was eased.
      - Set-up is ``make`` (the blocks bench at tt) and ``make test``. Bench targets run through ``signoff
        sim``, ``scripts/header.tcl`` is gone, and the lock copy is a maintainer's note in the README.
      - Tried from a clone with nothing beside it (``.ci/run`` with an empty HOME).
+
+Review of the second loop
+-------------------------
+
+The second loop was read again with runs of the blocks bench at tt, the mismatch bench at other pump settings,
+the model on the blocks bench's own tables, and all-transistor loop runs at three of the range's corners and on
+either side of lock. The plan was then revised and read once more by hand against the specification, which
+added rows 30 to 34. No limit was eased. Rows still open name their line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 22
+     - The static phase error was judged at band 3, trim 1, 7.0 µA, while the least current was 3.8 µA. At ff,
+       band 0, trim 0 the mismatch bench gave 7.75 ps against 6.
+     - blocks static_phase_error
+     - Judge the row at the least current calibration can pick and repair the pump's fixed charge and servo
+       offset until it holds there.
+     - Open. The mismatch bench runs band 3 at trim 9, the four-bit trim nearest the old trim 1
+       (``review-static-error-least-current``).
+   * - 23
+     - The INL took the pump's ratio from DC sweeps (0.875 % at tt) while the pump in the lock pattern shows 3.8
+       to 8.3 %. The model's INL on the tt table is 0.73 ps at 3.8 % and 1.03 ps at 5.4 %.
+     - blocks INL
+     - The model takes the code-dependent part of the pump's error in the lock pattern at the least current,
+       measured in the blocks bench's own run, with the fixed charge a cycle kept apart.
+     - Open (``review-inl-lock-pattern``). The pump-servo fault stays on the INL row.
+   * - 24
+     - Relock was counted from the ideal placement, so the loop's static offset (1.33 ps at tt) left 0.67 ps
+       of the 2 ps window, which the 32-cycle mean's pattern ripple crosses again and again.
+     - blocks relock
+     - Count relock from the loop's own settled point over whole modulator patterns.
+     - Open (``ratstrobe:spec:relock``).
+   * - 25
+     - Calibration's trim target is a count of clk4 cycles, so it aims at 0.56 MHz at 1.6 GHz and 0.84 MHz at
+       2.4 GHz, and the model reads the line's gain as straight lines between points 50 mV apart.
+     - blocks bandwidth rows, model agreement
+     - A target in time for the clock in use, finer trim steps, and a smooth gain in the model.
+     - The trim steps are in (row 30). The target in time and the model's smooth gain are open
+       (``review-trim-target-time``, ``review-model-smooth-gain``).
+   * - 26
+     - The line had twenty loaded stages and two end stages, not the specification's eight.
+     - blocks conformance
+     - Eight stages, each of two inverters that starve only their pull-down, one ramping each edge, with the
+       band loads (``doc/notes/vcdl-eight-stage-line.md``).
+     - The blocks bench's span, overlap and gain at every corner, the mismatch bench's duty over seeds.
+   * - 27
+     - Standby holds vctl against 2.15 nA at tt, so 20 ps of error builds up in about 23 µs, and nothing states
+       how long standby may last.
+     - degrades use
+     - Print the leakage at every corner and at −40 and 125 °C with the standby time to a 20 ps error.
+     - Open (``review-standby-length``). The blocks bench prints ``standby_leakage_na`` at each corner.
+   * - 28
+     - The lock rows' settled error came from a settling run on a stand-in line and divider, extrapolated at
+       the model's rate. Two all-transistor runs either side of lock settled at +1.7 to +1.8 ps at tt and
+       +2.28 ps at ss.
+     - blocks lock rows
+     - The settled error from all-transistor runs whose decay and settled point are fitted apart.
+     - The loop bench's pair of 60 ns all-transistor runs from 20 ps either side of lock, its decay from their
+       half-difference and its settled point from their mean (``doc/loop_bench.md``).
+   * - 29
+     - Each circuit fault reran the whole blocks bench at three corners, and a loaded machine stretched the ss
+       blocks bench past its 15-minute limit, so the run ended FAIL and both faults read as catching nothing.
+     - blocks landing
+     - TD, the select window and the divider ratio move to a short bench of their own, and each bench's time
+       limit is at least twice its quiet wall time at its slowest corner.
+     - The ``timing`` bench, which the select-flop fault reruns, and the benches' ``minutes`` in
+       ``signoff/ratstrobe.toml``.
+   * - 30
+     - Two trim bits at steps of about 1.12 span 1.4:1, against the 3.2:1 between what ss at 2.4 GHz, code 0
+       and ff at 1.6 GHz, code 63 need.
+     - blocks bandwidth rows
+     - A four-bit trim in steps of at most 1.12 over at least 3.5:1, through the pump, the ports, the BAND
+       register and the model (``doc/notes/pump-four-bit-trim.md``).
+     - The blocks bench's ``pump_trim_step_max`` and ``pump_trim_range_min`` at every corner, the logic
+       bench's trim case, and the RTL against the model's trim step at every sum.
+   * - 31
+     - Counting relock from the ideal placement ties it to the static offset, which another row allows up
+       to 6 ps, so a die within static_phase_error could never relock by that count.
+     - blocks relock
+     - Relock from the loop's settled point, over whole modulator patterns or with the ripple budgeted.
+     - Open with row 24 (``ratstrobe:spec:relock``).
+   * - 32
+     - Repairing the static error at the least current before the trim reached below it would have raised the
+       charge-over-current errors by about 1.6 at the new least current.
+     - blocks static_phase_error and INL
+     - The trim's range comes first, with the line, and the mismatch bench and the INL take their setting
+       from the pump's trim table.
+     - The four-bit trim is in. The least-current setting is open with rows 22 and 23.
+   * - 33
+     - Aiming the pump-servo fault at an own test would leave no circuit fault that moves a model row, and a
+       quiet run took 238 CPU-minutes on a machine about 1.5 times slower, which on two cores would not finish
+       in two hours.
+     - blocks the faults rule and landing
+     - The pump-servo fault stays on the INL row, the blocks bench is kept near 5 minutes a corner, and the
+       budget is 100 CPU-minutes and 30 minutes on 8 cores with every fault rerun.
+     - ``signoff run`` faults, and the times ``.ci/run`` prints.
+   * - 34
+     - The static-error budget still granted 1 ps of injection and 1.5 ps of systematic error, more than the
+       0.5 ps nominal offset now budgeted, and its terms add to 5.6 ps, not 3.9.
+     - degrades margin
+     - The offset is budgeted as a charge a cycle at the least current (about 1.2 aC) plus about 1 nA of
+       leakage at 125 °C.
+     - Open with row 22, on the mismatch bench and the loop pair at the least current.

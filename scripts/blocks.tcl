@@ -67,13 +67,17 @@ foreach {name level} {above 0.50 below 0.25} {
 }
 set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 
-# Bias and pump at DC, every trim and switch state of a band as a copy in one sweep, with source stepping
-# alone, one deck a band, since one deck of all 195 copies took 10 minutes at tt and stopped at the last
-# control point. Where that fails (at ff) the deck of one pump, swept for each trim in turn with gmin
-# stepping, runs instead.
-foreach band {0 1 2 3} {
-    set pump_setup [dict create vdd $vdd voltages $voltages standby [expr {$band == 0}] bands $band]
-    runs::submit pump$band [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
+# Bias and pump at DC, every switch state as a copy in one sweep, with source stepping alone: band 0 at every
+# trim in one deck, and the other bands at trim 9 in another, from which the rest of the table is composed.
+# Every band at every trim took 137 CPU-s at tt in four decks, and one deck of all 195 copies took 10
+# minutes and stopped at the last control point. Where a deck fails (at ff) the deck of one pump, swept for
+# each setting in turn with gmin stepping, runs instead.
+set reference_trim 9
+set pump_decks [dict create pump_trims [dict create bands 0 trims $blocks::trims standby 1] \
+    pump_bands [dict create bands {1 2 3} trims $reference_trim standby 0]]
+dict for {name settings} $pump_decks {
+    set pump_setup [dict merge [dict create vdd $vdd voltages $voltages] $settings]
+    runs::submit $name [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
         [blocks::pump_deck $header $netlist $pump_setup]
 }
 runs::submit timing [blocks::timing_deck $header $netlist $timing]
@@ -82,22 +86,29 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     lappend seed_names seed$seed
     set setup [dict replace $seed_setup seed $seed]
     runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist $setup] 0 \
-        {*}[lmap change {{stepping source} {direction reverse} {direction reverse stepping source}} {
+        {*}[lmap change {{direction reverse} {stepping source} {direction reverse stepping source}} {
             blocks::seed_deck $header $mismatch_netlist [dict merge $setup $change]
         }]
 }
 runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 1e-9 vctl [lindex $voltages 2] \
     step 10e-12 largest 100e-12 stop 300e-9]]
 
-# pump and bias at DC
-set pump_log [join [lmap band {0 1 2 3} {runs::await pump$band}] \n]
-set results [blocks::dc_results $pump_log $voltages]
+# pump and bias at DC, the ratio and the dump's offset over the settings run, the currents over the composed table
+set pump_log [join [lmap name [dict keys $pump_decks] {runs::await $name}] \n]
+set settings {}
+dict for {name deck} $pump_decks {
+    foreach band [dict get $deck bands] {
+        foreach trim [dict get $deck trims] {lappend settings [list $band $trim]}
+    }
+}
+set results [blocks::dc_results $pump_log $voltages $settings]
 set bias [dict get $results bias]
-set currents [blocks::pump_currents $results]
-lassign [blocks::field_range $currents ratio] ratio_min ratio_max
+set measured [blocks::pump_currents $results]
+lassign [blocks::field_range $measured ratio] ratio_min ratio_max
+lassign [blocks::field_range $measured offset] offset_min offset_max
+set currents [blocks::composed_currents $measured $voltages $reference_trim]
 lassign [blocks::field_range $currents up] up_min up_max
 lassign [blocks::field_range $currents down] down_min down_max
-lassign [blocks::field_range $currents offset] offset_min offset_max
 set standby [blocks::standby_results $pump_log $voltages]
 set capacitance [blocks::loop_capacitance $netlist $cscale]
 set leakage [blocks::standby_leakage [dict get $standby standby] $shunt]

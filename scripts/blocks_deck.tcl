@@ -164,12 +164,12 @@ proc blocks::driven_level {name level} {
 # again with up on and with dn on. The hold is a sum of triangles, one per control point, each worth that
 # point's settled pgate at its own vctl and nothing at the others. The sweeps take steps of a fifth of the point
 # spacing: with whole steps ngspice fell back to gmin stepping at several points and took more Newton
-# iterations in all. With bands given the deck holds those bands alone, and only a deck that holds band 0
+# iterations in all. With bands or trims given the deck holds those alone, and only a deck that holds band 0
 # prints the bias's levels.
 proc blocks::pump_deck {header netlist setup} {
     set bands {0 1 2 3}
+    set trims $blocks::trims
     dict with setup {}
-    variable trims
     set text "* ratstrobe blocks bench, bias and pump at DC\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
     append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
@@ -241,15 +241,15 @@ proc blocks::pump_deck {header netlist setup} {
 # pump with vctl from the swept source through a source of its own whose current is read. The settled copy
 # of a band and trim has both currents in the dump, so its servo settles, and the copies with up on and with
 # dn on take its pgate through an ideal copy and 1 ohm. Every pump has a bias of its own, since 49 pumps on
-# one bias moved vhigh by 28 mV. bands limits the copies as in the pump deck. With standby set,
+# one bias moved vhigh by 28 mV. bands and trims limit the copies as in the pump deck. With standby set,
 # a copy in standby and two with the preset closed, vctl held 10 mV either side of vfast, follow. The deck
 # prints the lines of the pump deck. With stepping "source", ngspice goes to source stepping alone when
 # Newton fails. At tt the operating point took 6 s so, against 90 s with gmin stepping first, but at ff
 # source stepping found none, and the deck then prints "no operating point" and stops.
 proc blocks::pump_copies_deck {header netlist setup} {
     set bands {0 1 2 3}
+    set trims $blocks::trims
     dict with setup {}
-    variable trims
     set standby [expr {[dict exists $setup standby] && [dict get $setup standby]}]
     set text "* ratstrobe blocks bench, bias and pump at DC\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"

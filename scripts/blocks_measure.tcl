@@ -183,10 +183,16 @@ proc blocks::greatest {results field} {
 }
 
 # Lines of the DC deck's output: "bias NAME VALUE", and "settled B T V CURRENT OFFSET PGATE", "up B T V CURRENT"
-# and "down B T V CURRENT" for every band, trim and control point. Any other line that starts with one of
-# these words, or a missing or repeated point, fails.
-proc blocks::dc_results {log voltages} {
+# and "down B T V CURRENT" for every band and trim of settings ({band trim} pairs, every band and trim where
+# none are given) and control point. Any other line that starts with one of these words, a point of no
+# setting, or a missing or repeated point, fails.
+proc blocks::dc_results {log voltages {settings ""}} {
     variable trims
+    if {$settings eq ""} {
+        foreach band {0 1 2 3} {
+            foreach trim $trims {lappend settings [list $band $trim]}
+        }
+    }
     set fields {bias 3 settled 7 up 5 down 5}
     set results [dict create bias {} settled {} up {} down {}]
     foreach line [split $log \n] {
@@ -205,7 +211,7 @@ proc blocks::dc_results {log voltages} {
             if {![string is double -strict $word]} {error "unparsed line '$line'"}
         }
         lassign $words - band trim voltage
-        if {$band ni {0 1 2 3} || $trim ni $trims} {error "line '$line' names no band and trim"}
+        if {[list $band $trim] ni $settings} {error "line '$line' names no band and trim of the deck"}
         set index -1
         for {set candidate 0} {$candidate < [llength $voltages]} {incr candidate} {
             if {abs([lindex $voltages $candidate] - $voltage) < 1e-6} {set index $candidate}
@@ -219,17 +225,43 @@ proc blocks::dc_results {log voltages} {
         if {![dict exists $results bias $name]} {error "no bias $name"}
     }
     foreach tag {settled up down} {
-        foreach band {0 1 2 3} {
-            foreach trim $trims {
-                for {set index 0} {$index < [llength $voltages]} {incr index} {
-                    if {![dict exists $results $tag [list $band $trim $index]]} {
-                        error "no $tag point at band $band trim $trim vctl [lindex $voltages $index]"
-                    }
+        foreach setting $settings {
+            lassign $setting band trim
+            for {set index 0} {$index < [llength $voltages]} {incr index} {
+                if {![dict exists $results $tag [list $band $trim $index]]} {
+                    error "no $tag point at band $band trim $trim vctl [lindex $voltages $index]"
                 }
             }
         }
     }
     return $results
+}
+
+# Currents at every band and trim from band 0 at every trim and the other bands at one reference trim: the
+# trim legs copy whatever current the band legs set, so a band's current at a trim is its current at the
+# reference times band 0's ratio between the two trims, for up and down alike. The dump's offset of the
+# reference trim stands for the band's other trims.
+proc blocks::composed_currents {currents voltages reference} {
+    variable trims
+    set composed $currents
+    foreach band {1 2 3} {
+        foreach trim $trims {
+            for {set index 0} {$index < [llength $voltages]} {incr index} {
+                foreach key [list [list 0 $trim $index] [list 0 $reference $index] [list $band $reference $index]] {
+                    if {![dict exists $currents $key]} {error "no pump current at band [lindex $key 0], trim [lindex $key 1], point $index"}
+                }
+                if {[dict exists $currents [list $band $trim $index]]} continue
+                set value [dict get $currents [list $band $reference $index]]
+                foreach name {up down} {
+                    dict set value $name [expr {[dict get $value $name] * [dict get $currents [list 0 $trim $index] $name] /
+                        [dict get $currents [list 0 $reference $index] $name]}]
+                }
+                dict set value ratio [expr {[dict get $value up] / [dict get $value down]}]
+                dict set composed [list $band $trim $index] $value
+            }
+        }
+    }
+    return $composed
 }
 
 # Source and sink currents into vctl at each point, less the current with both in the dump. up is the current

@@ -153,11 +153,18 @@ puts "line sweep took [expr {[clock seconds] - $started}] s"
 
 # Model table from this run's line sweep, TD, pump DC sweeps and bias. Leakage, offsets, injection, the
 # selector's shifts and noise are not measured here and go in as zero, which moves the lock point but not
-# the decay.
-set pump_pipe [run_ngspice pump [blocks::pump_deck $header $netlist [dict create vdd $vdd voltages $sweep_voltages]]]
-set pump_log [finish_ngspice pump $pump_pipe]
-set results [blocks::dc_results $pump_log $sweep_voltages]
-set pump_currents [blocks::pump_currents $results]
+# the decay. The pump runs as in the blocks bench: band 0 at every trim and the other bands at trim 9, two
+# decks at once, with the rest of the table composed from them.
+set reference_trim 9
+set pump_pipes {}
+foreach {name bands trims} [list pump_trims 0 $blocks::trims pump_bands {1 2 3} $reference_trim] {
+    lappend pump_pipes $name [run_ngspice $name [blocks::pump_deck $header $netlist \
+        [dict create vdd $vdd voltages $sweep_voltages bands $bands trims $trims]]]
+}
+set pump_log [join [lmap {name pipe} $pump_pipes {finish_ngspice $name $pipe}] \n]
+set settings [concat [lmap trim $blocks::trims {list 0 $trim}] [lmap band {1 2 3} {list $band $reference_trim}]]
+set results [blocks::dc_results $pump_log $sweep_voltages $settings]
+set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $sweep_voltages $reference_trim]
 set bias [dict get $results bias]
 set handle [open $netlist]
 set netlist_text [read $handle]

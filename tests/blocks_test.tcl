@@ -237,7 +237,39 @@ test pump-missing-point {a missing point fails} -body {
 } -returnCodes error -result {no settled point at band 2 trim 15 vctl 0.3}
 test pump-foreign-trim {a point at a trim the pump does not have fails} -body {
     blocks::dc_results [dc_log $voltages {{up 0 16 0.25 4e-06}}] $voltages
-} -returnCodes error -result {line 'up 0 16 0.25 4e-06' names no band and trim}
+} -returnCodes error -result {line 'up 0 16 0.25 4e-06' names no band and trim of the deck}
+test pump-settings {a deck of some settings reads those alone, and a point of another setting fails} {
+    set log [join [lsearch -all -inline -regexp [split [dc_log $voltages] \n] {^bias |^\S+ 0 \S+ |^\S+ [123] 9 }] \n]
+    set settings [concat [lmap trim {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list 0 $trim}] {{1 9} {2 9} {3 9}}]
+    set currents [blocks::pump_currents [blocks::dc_results $log $voltages $settings]]
+    list [dict size $currents] [catch {blocks::dc_results $log $voltages [concat $settings {{1 4}}]} message] $message \
+        [catch {blocks::dc_results [dc_log $voltages] $voltages $settings}]
+} {38 1 {no settled point at band 1 trim 4 vctl 0.25} 1}
+proc composed_source {} {
+    set currents {}
+    foreach index {0 1} scale {1.0 1.1} {
+        foreach trim {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
+            set up [expr {1e-6 * (1 + 0.1 * $trim) * $scale}]
+            dict set currents [list 0 $trim $index] [dict create up $up down [expr {$up / 1.01}] ratio 1.01 offset 1e-4]
+        }
+        foreach band {1 2 3} {
+            set up [expr {2e-6 * $band * $scale}]
+            dict set currents [list $band 9 $index] [dict create up $up down [expr {$up * 1.02}] ratio [expr {1 / 1.02}] offset [expr {$band * 1e-3}]]
+        }
+    }
+    return $currents
+}
+test pump-composed {a band's current at a trim is its current at trim 9 times band 0's ratio of the two trims} {
+    set composed [blocks::composed_currents [composed_source] {0.25 0.5} 9]
+    set value [dict get $composed {2 15 1}]
+    list [dict size $composed] [format %.5g [dict get $value up]] [format %.5g [dict get $value down]] \
+        [format %.4f [dict get $value ratio]] [dict get $value offset] [format %.5g [dict get $composed {3 0 0} up]] \
+        [format %.5g [dict get $composed {0 15 0} up]]
+} {128 5.7895e-06 5.9053e-06 0.9804 0.002 3.1579e-06 2.5e-06}
+test pump-composed-missing {a band without its reference trim, or band 0 without a trim, fails} {
+    list [catch {blocks::composed_currents [dict remove [composed_source] {3 9 1}] {0.25 0.5} 9} message] $message \
+        [catch {blocks::composed_currents [dict remove [composed_source] {0 4 0}] {0.25 0.5} 9} message] $message
+} {1 {no pump current at band 3, trim 9, point 1} 1 {no pump current at band 0, trim 4, point 0}}
 test pump-garbled-line {a line cut short fails} -body {
     blocks::dc_results [dc_log $voltages {{down 0 0 0.25 -4.0E-}}] $voltages
 } -returnCodes error -match glob -result {unparsed line*}
