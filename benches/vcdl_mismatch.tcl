@@ -25,7 +25,7 @@ proc slurp {path} {
 # Only the line and the buffer get offsets, the bias none. The header's own seed line is dropped, since the
 # first .option seed of a deck is the one ngspice uses.
 set blocks [mismatch::offsets "[slurp [file join $root circuits vcdl.sp]]\n[slurp [file join $root circuits buffer.sp]]" \
-    {{sigma_vt_1fin}} {vcdl_stage vcdl_end vcdl buffer}]
+    {{sigma_vt_1fin}} {vcdl_inverter vcdl_input vcdl buffer}]
 set bias [slurp [file join $root circuits bias.sp]]
 set corner [regsub -all -line {^\.option seed=.*$} [slurp $header] {}]
 set b1 [expr {$band >> 1}]
@@ -41,13 +41,13 @@ $blocks
 .param period=$period
 Vbench vdd_bench 0 {vdd}
 Vsupply vdd 0 {vdd}
-Vunit unit 0 pulse(0 1 0.2n 18p 18p {period/2-18p} {period})
-Eclock src 0 unit 0 {vdd}
-Nclock1n clock1 src 0 0 nmos_rvt nfin=2 l=20n
-Nclock1p clock1 src vdd_bench vdd_bench pmos_rvt nfin=2 l=20n
-Nclock2n clk clock1 0 0 nmos_rvt nfin=3 l=20n
-Nclock2p clk clock1 vdd_bench vdd_bench pmos_rvt nfin=3 l=20n
-Cselector clk 0 {1f*cscale}
+Vclock clock_source 0 pulse(0 {vdd} 0.2n 20p 20p {period/2-20p} {period})
+Rclock clock_source clock_pad 50
+Nclock1n clock_middle clock_pad 0 0 nmos_rvt nfin=6 l=20n
+Nclock1p clock_middle clock_pad vdd_bench vdd_bench pmos_rvt nfin=6 l=20n
+Nclock2n clk clock_middle 0 0 nmos_rvt nfin=6 l=20n
+Nclock2p clk clock_middle vdd_bench vdd_bench pmos_rvt nfin=6 l=20n
+Cclk clk 0 1f
 Xbias vdd_bench 0 vdd_bench nbias pbias vfast vhigh vlow vhigh_in vlow_in bias
 Vvctl vctl 0 $vctl
 Vband1 band1 0 {$b1*vdd}
