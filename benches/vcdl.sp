@@ -6,13 +6,14 @@
 .param frac=0 supply={vdd}
 Vbench vdd_bench 0 {vdd}
 Vsupply vdd 0 {supply}
-* unit clock scaled to the supply, so the control block can retime it without knowing vdd
-Vunit unit 0 pulse(0 1 0.2n 18p 18p 232p 500p)
-Eclock src 0 unit 0 {vdd}
-Nclock1n clock1 src 0 0 nmos_rvt nfin=2 l=20n
-Nclock1p clock1 src vdd_bench vdd_bench pmos_rvt nfin=2 l=20n
-Nclock2n clk clock1 0 0 nmos_rvt nfin=3 l=20n
-Nclock2p clk clock1 vdd_bench vdd_bench pmos_rvt nfin=3 l=20n
+* the loop decks' bench clock: 20 ps edges behind 50 ohm and two 6-fin inverters
+Vunit unit 0 pulse(0 1 0.2n 20p 20p 230p 500p)
+Eclock source 0 unit 0 {vdd}
+Rclock source pad 50
+Nclock1n clock1 pad 0 0 nmos_rvt nfin=6 l=20n
+Nclock1p clock1 pad vdd_bench vdd_bench pmos_rvt nfin=6 l=20n
+Nclock2n clk clock1 0 0 nmos_rvt nfin=6 l=20n
+Nclock2p clk clock1 vdd_bench vdd_bench pmos_rvt nfin=6 l=20n
 * selector input on the clock net
 Cselector clk 0 {1f*cscale}
 
@@ -32,13 +33,14 @@ Cstrobe strobe 0 {10f*cscale}
 Ndummyn dummy strobe 0 0 nmos_slvt nfin=2 l=20n
 Ndummyp dummy strobe vdd_bench vdd_bench pmos_slvt nfin=2 l=20n
 C1 dummy 0 {cwire}
-.option rshunt=1e9
+.option rshunt=1e9 klu gminsteps=0
 
 .control
 * Comparisons use lt and gt, since < and > redirect in control lines.
 * Every band runs at both tracking thresholds and at 1.6, 2.0 and 2.4 GHz. A rising clk edge is followed
-* through every node of the line and the buffer, each of which must cross vdd/2 within one period, and the
-* next rising edge must come out with the same delay. A run that stops early is repeated at 1 ps.
+* through every node of the line and the buffer, each of which must swing to within a tenth of its rail
+* inside half a period of its driver's crossing, so that every ramp has ended before its input turns, and
+* the next rising edge must come out with the same delay. A run that stops early is repeated at 1 ps.
 * delay_bB_lL_cC is band B, level L (0 at vlow, 1 at vhigh) and clock C (0, 1, 2 for 1.6, 2.0, 2.4 GHz).
 let vdd0 = @vbench[dc]
 let half = vdd0 / 2
@@ -65,8 +67,8 @@ while band lt 4
     let clock = 0
     while clock lt 3
       let per = 1 / clocks[clock]
-      let width = per / 2 - 18p
-      alter @vunit[pulse] = [ 0 1 0.2n 18p 18p $&width $&per ]
+      let width = per / 2 - 20p
+      alter @vunit[pulse] = [ 0 1 0.2n 20p 20p $&width $&per ]
       let tstop = 0.2n + 7 * per + 1.5n
       tran 2p $&tstop 0 2p
       if time[length(time) - 1] lt tstop - 1p
@@ -82,10 +84,10 @@ while band lt 4
         let tnow = tclk
         let up = 1
         let stage = 0
-        foreach node xline.y1 xline.y2 xline.y3 xline.y4 xline.y5 xline.y6 xline.y7 xline.y8 xline.y9 xline.y10 xline.y11 xline.y12 xline.y13 xline.y14 xline.y15 xline.y16 xline.y17 xline.y18 xline.y19 xline.y20 xline.y21 line_out xbuffer.mid xbuffer.mid2 xbuffer.mid3 strobe
+        foreach node xline.y1 xline.y2 xline.y3 xline.y4 xline.y5 xline.y6 xline.y7 xline.y8 xline.y9 xline.y10 xline.y11 xline.y12 xline.y13 xline.y14 xline.y15 line_out xbuffer.mid xbuffer.mid2 xbuffer.mid3 strobe
           if ok eq 1
             let up = 1 - up
-            let tend = tnow + per
+            let tend = tnow + per / 2
             let vstart = -1
             let vmax = -1
             let vmin = 2
@@ -94,9 +96,9 @@ while band lt 4
             meas tran vmax max v($node) from=$&tnow to=$&tend
             meas tran vmin min v($node) from=$&tnow to=$&tend
             if up eq 1
-              let ok = (vstart lt half) and (vmax gt half)
+              let ok = (vstart lt half) and (vmax gt 0.9 * vdd0)
             else
-              let ok = (vstart gt half) and (vmin lt half)
+              let ok = (vstart gt half) and (vmin lt 0.1 * vdd0)
             end
           end
           if ok eq 1

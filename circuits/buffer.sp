@@ -1,10 +1,10 @@
 * ratstrobe strobe buffer
 
 .subckt buffer vdd vss in out
-* 48 fins lvt, as a line inverter's pmos, so the last inverter sees the load of the others. 4 fins slvt: a
+* 48 fins lvt, as a line inverter's pmos, so the last inverter sees the load of the others. 9 fins slvt: a
 * weaker pull-down than an inverter's 36 with its helper, which ends the last ramp about where an inverter
-* ends its neighbour's, and holds the strobe within 1.5 points of 50 % at codes 0 and 63
-Nn1 mid in vss vss nmos_slvt nfin=4 l=20n
+* ends its neighbour's, and holds the strobe within 0.5 points of 50 % at codes 0 and 63
+Nn1 mid in vss vss nmos_slvt nfin=9 l=20n
 Np1 mid in vdd vdd pmos_lvt nfin=48 l=20n
 * 8 fins a side, two stages: restore the first stage's slow edge and keep the polarity, then drive the
 * output stage at a fanout of about 3.5

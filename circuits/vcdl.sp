@@ -35,9 +35,10 @@ C4 load0 vss {cwire}
 C5 load1 vss {cwire}
 .ends
 
-* The first inverter as the others, with small switches, since its gates load the clock net.
+* The first inverter as the others, with small switches, since its gates load the clock net. With a pmos
+* of 8 or 10 fins ngspice found no starting point for the line's runs at ff.
 .subckt vcdl_input vdd vss in out next vctl vfix b0 b1
-Npswitch out in vdd vdd pmos_lvt nfin=8 l=20n
+Npswitch out in vdd vdd pmos_lvt nfin=12 l=20n
 Nnswitch out in mid vss nmos_slvt nfin=12 l=20n
 Nhelper mid next vss vss nmos_slvt nfin=12 l=20n
 Ntune mid vctl tune_source vss nmos_slvt nfin=48 l=40n
