@@ -16,17 +16,19 @@ Nhelper mid next vss vss nmos_slvt nfin=12 l=20n
 * tracking thresholds, which the overlap at ss needs
 Ntune mid vctl tune_source vss nmos_slvt nfin=48 l=40n
 Rtune tune_source vss {667*rscale}
-* 48 fins lvt, 40 nm: the fixed share, the diode's copy at about 24 times its current. The fins keep the
-* duty spread over seeds within budget at ff with eight ramps an edge
-Nfixed mid vfix fixed_source vss nmos_lvt nfin=48 l=40n
-Rfixed fixed_source vss {4.67k*rscale}
+* 48 fins rvt, 40 nm: the fixed share, the diode's copy at 24 times its current. The fins keep the duty
+* spread over seeds within budget at ff with eight ramps an edge. An rvt copy of the rvt diode does not grow
+* in the cold, which keeps band 3 slow enough at ff to hold both codes at 1.6 GHz
+Nfixed mid vfix fixed_source vss nmos_rvt nfin=48 l=40n
+Rfixed fixed_source vss {2.67k*rscale}
 * 9.4 fF: the base load, which sets band 0 near 380 ps at vhigh at ss
 Cload out vss {9.4f*cscale}
-* band loads of 2.9 and 4.6 fF, each switched to vss by a 6-fin nmos from its band bit, so that band 2
-* stays inside 1.5 periods of 1.6 GHz at the lower acceptance threshold at ss
-Cband0 out load0 {2.9f*cscale}
+* band loads of 4.6 and 4.9 fF, each switched to vss by a 6-fin nmos from its band bit. Band 2 stays
+* inside 1.5 periods of 1.6 GHz at the lower acceptance threshold at ss, and band 3, with both loads, holds
+* T + TD at 1.6 GHz inside that threshold at ff, so bands 1 and 2 come out nearly alike
+Cband0 out load0 {4.6f*cscale}
 Nband0 load0 b0 vss vss nmos_slvt nfin=6 l=20n
-Cband1 out load1 {4.6f*cscale}
+Cband1 out load1 {4.9f*cscale}
 Nband1 load1 b1 vss vss nmos_slvt nfin=6 l=20n
 C1 mid vss {cwire}
 C2 tune_source vss {cwire}
@@ -43,12 +45,12 @@ Nnswitch out in mid vss nmos_slvt nfin=12 l=20n
 Nhelper mid next vss vss nmos_slvt nfin=12 l=20n
 Ntune mid vctl tune_source vss nmos_slvt nfin=48 l=40n
 Rtune tune_source vss {667*rscale}
-Nfixed mid vfix fixed_source vss nmos_lvt nfin=48 l=40n
-Rfixed fixed_source vss {4.67k*rscale}
+Nfixed mid vfix fixed_source vss nmos_rvt nfin=48 l=40n
+Rfixed fixed_source vss {2.67k*rscale}
 Cload out vss {9.4f*cscale}
-Cband0 out load0 {2.9f*cscale}
+Cband0 out load0 {4.6f*cscale}
 Nband0 load0 b0 vss vss nmos_slvt nfin=6 l=20n
-Cband1 out load1 {4.6f*cscale}
+Cband1 out load1 {4.9f*cscale}
 Nband1 load1 b1 vss vss nmos_slvt nfin=6 l=20n
 C1 mid vss {cwire}
 C2 tune_source vss {cwire}
@@ -59,13 +61,13 @@ C5 load1 vss {cwire}
 
 * The line instantiates its inverters rather than stages, so that every ramp node is a net of the line.
 .subckt vcdl vdd vss in vctl nbias band1 band0 out
-* fixed share from the bias current: 1 uA into an rvt diode, copied to the lvt fixed devices
+* fixed share from the bias current: 1 uA into an rvt diode, copied to the rvt fixed devices
 * 4 fins rvt, 60 nm: twice the bias's nbias diode
 Nfcopy fmirror nbias vss vss nmos_rvt nfin=4 l=60n
 Nfmirror fmirror fmirror vdd vdd pmos_rvt nfin=4 l=60n
 * 2 fins: 1 uA into the diode
 Nfsource vfix fmirror vdd vdd pmos_rvt nfin=2 l=60n
-* 2 fins rvt with 56 kohm: a fixed device and its resistor scaled by 1/24 and 1/12
+* 2 fins rvt with 56 kohm: a fixed device and its resistor scaled by 1/24 and 1/21
 Nfdiode vfix vfix fixed_diode_source vss nmos_rvt nfin=2 l=40n
 Rfdiode fixed_diode_source vss {56k*rscale}
 * 1 pF: keeps the mirror's noise, which every inverter shares, below a few MHz
