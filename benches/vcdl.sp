@@ -33,7 +33,7 @@ Cstrobe strobe 0 {10f*cscale}
 Ndummyn dummy strobe 0 0 nmos_slvt nfin=2 l=20n
 Ndummyp dummy strobe vdd_bench vdd_bench pmos_slvt nfin=2 l=20n
 C1 dummy 0 {cwire}
-.option rshunt=1e9 klu gminsteps=0
+.option rshunt=1e9
 
 .control
 * Comparisons use lt and gt, since < and > redirect in control lines.

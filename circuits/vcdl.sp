@@ -16,7 +16,7 @@ Nhelper mid next vss vss nmos_slvt nfin=12 l=20n
 * tracking thresholds, which the overlap at ss needs
 Ntune mid vctl tune_source vss nmos_slvt nfin=48 l=40n
 Rtune tune_source vss {667*rscale}
-* 48 fins rvt, 40 nm: the fixed share, the diode's copy at 24 times its current. The fins keep the duty
+* 48 fins rvt, 40 nm: the fixed share, the diode's copy at about 22 times its current. The fins keep the duty
 * spread over seeds within budget at ff with eight ramps an edge. An rvt copy of the rvt diode does not grow
 * in the cold, which keeps band 3 slow enough at ff to hold both codes at 1.6 GHz
 Nfixed mid vfix fixed_source vss nmos_rvt nfin=48 l=40n

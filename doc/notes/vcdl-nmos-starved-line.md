@@ -93,3 +93,5 @@ duty falls to 40 to 46 %, because a node has not reached ground when its next ed
 full swing. The duty over seeds at ff, 2.4 GHz leaves 0.13 point of the 5 points, so the next step on it is
 more fins on the starved devices. The supply sensitivity is +0.24 to +0.50 ps/mV, against +0.88 to
 +1.20 ps/mV for the restoring attempt at 1.6 GHz, code 63. What sets it was not traced.
+
+The eight-stage line that replaced it is in `vcdl-eight-stage-line.md`.
