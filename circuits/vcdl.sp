@@ -12,7 +12,7 @@ Nnswitch out in mid vss nmos_slvt nfin=36 l=20n
 * period still leaves its node at ground before the next edge. It is in series with the input switch, so
 * it lets go as soon as the input falls.
 Nhelper mid next vss vss nmos_slvt nfin=12 l=20n
-* 48 fins slvt, 40 nm for flicker: the tuned share. 667 ohm leaves each band about 2.8:1 between the
+* 48 fins slvt, 40 nm for flicker: the tuned share. 667 ohm leaves each band about 3:1 between the
 * tracking thresholds, which the overlap at ss needs
 Ntune mid vctl tune_source vss nmos_slvt nfin=48 l=40n
 Rtune tune_source vss {667*rscale}

@@ -47,7 +47,7 @@ line at first held 1.6 GHz in no band at ff.
 
 So the eight-stage line has three times the fins of the second line's devices (1.5 times those of the 32-fin
 draft), which brings the duty spread down, and the helper, which lets each ramp run to nearly half a period.
-Its tuned share is less degenerated, which widens each band to about 2.8:1 between the tracking thresholds,
+Its tuned share is less degenerated, which widens each band to about 3:1 between the tracking thresholds (2.9:1 for band 0 at tt),
 because at ss the bands tuned only 1.55:1 between the inner thresholds and bands 0 and 1 overlapped by too
 little (`vcdl-overlap-tuning-ratio.md`).
 
@@ -58,13 +58,80 @@ The figures in the first table come from `signoff sim signoff/ratstrobe.toml blo
 buffer loaded as in the blocks bench. The runs are `build/blocks-tt`, `build/blocks-ss`, `build/blocks-ff` and
 `build/mismatch-ff`. The mismatch bench was run at ff alone.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `span_min_ps` (band 0 at vhigh, 1.6 GHz) | at most 417 | 278.54 | 381.11 | 196.71 |
+| `span_max_ps` (1.6 GHz) | at least 775 | 937.37 (band 3) | 898.51 (band 2) | 834.77 (band 2) |
+| `band_overlap_ps` | at least 150 | 255.84 | 198.59 | 240.81 |
+| duty, 1.6 GHz, codes 0 and 63 (%) | 45 to 55 | not made, 49.55 | 49.88, 49.65 | 49.67, 49.60 |
+| duty, 2.4 GHz, codes 0 and 63 (%) | 45 to 55 | 49.99, 49.76 | 49.96, 49.98 | 49.93, 49.68 |
+| supply, rise and fall, 1.6 GHz (ps/mV) | | 0.390, 0.394 | 0.337, 0.327 | 0.396, 0.396 |
+| supply, rise and fall, 2.4 GHz (ps/mV) | | 0.224, 0.216 | 0.112, 0.087 | 0.264, 0.271 |
+| duty over 20 seeds, 1.6 GHz code 63, mean and sigma (%) | | 49.884, 0.805 | 49.880, 0.630 | 49.895, 0.857 |
+| duty over 20 seeds, 2.4 GHz code 0, mean and sigma (%) | | 50.171, 0.452 | 50.257, 0.384 | 50.123, 0.683 |
+| `duty_mismatch_pct` | at most 5 | 2.533 | 2.011 | 2.676 |
+| `jitter_line_ps` (estimate) | | | 1.079 | |
+| blocks bench, CPU-s and wall s | | 273.1, 151.3 | 342.5, 240.9 | 351.1, 219.1 |
+| mismatch bench, CPU-s | | 288.5 | 274.1 | 367.1 |
+
+The CPU seconds are the bench's user and system time from signoff's command log, with one or two other benches
+running on the machine. The duty at tt, 1.6 GHz, code 0 is not made, because its run found no operating point
+(`vcdl-operating-point-eight-stage.md`). Every band serves 1.6 GHz at every corner but band 0 at ff, and at ss
+band 3 at vhigh is 575 ps in scratch runs, under the 1.6 GHz period, so the overlap is made at ss for the first
+time. The line's part of the random jitter at ss, 1.6 GHz, code 32 is the noise estimate's, not a noise
+simulation.
+
+`benches/vcdl.sp` was run once at ss and once at ff on the final line outside signoff (one ngspice run of the
+bench with the corner's header). It follows a clock edge through every node and asks each node to come within a
+tenth of its rail inside half a period of its driver's crossing. At the slow end of a band and the fastest
+clock that the band serves, the line does not meet that, so the row "every ramp ends inside half a period at
+the slow end of each band that serves a clock" is not met.
+
+| Corner | Band at vlow, clock | Result |
+|---|---|---|
+| ss | band 2, 2.0 GHz | no strobe edge from the operating point (a scratch run of the point shows the strobe stuck) |
+| ss | band 1, 2.0 GHz | passes, 1078 ps, duty 39.4 % |
+| ss | band 3, 1.6 GHz | passes, 1328 ps, duty 43.4 % |
+| ff | band 3, 2.4 GHz | edge lost |
+
+The other points it flags (bands 1 and 2 at 2.4 GHz and band 3 at 2.0 GHz at ss) are at clocks those bands do
+not serve. The blocks bench reads none of these points, since they lie beyond 1.5 periods, and no lock point
+is near them. A likely cause at ss, band 2, is the first edge from the operating point (`vcdl-first-edge-band-loads.md`): band 2
+leaves the 4.6 fF load of band0 floating, the first ramp then carries it and is too slow for half a period at
+2.0 GHz, and a pulse that dies leaves the floating node uncharged for the next. This was not traced further.
+
+The model's figures on these tables moved as well. The bandwidth is 0.496 to 1.286 MHz at tt, 0.452 to
+0.940 MHz at ss and 0.951 to 1.609 MHz at ff, and relock is not made at any corner (no relock within 4000 ns at
+1.6 GHz, 20 ps late), against 1450, 1179 and 904 ns on the second line. The cause was not traced. The line's
+gain at the 1.6 GHz lock points is about 1.2 to 2 times the second line's, which raises both the bandwidth
+there and any static offset in ps that comes from a fixed charge a cycle.
 
 The line's gain at each band's lock points, codes 0 and 63, in ns/V, is the slope of the blocks bench's line
 table between the two levels around each target, read from the model parameter file of the same runs. It
 is coarse, since the levels are about 30 to 60 mV apart. Only bands that serve the clock are listed.
 
-GAIN_TABLE
+| Corner, band | 1.6 GHz | 2.0 GHz | 2.4 GHz |
+|---|---|---|---|
+| tt, 0 | 5.3, 5.3 | 3.0, 3.0 | 1.6, 2.5 |
+| tt, 1 | 3.8, 3.8 | 2.0, 3.2 | 1.2, 2.0 |
+| tt, 2 | 3.9, 3.9 | 2.1, 3.2 | 1.2, 2.1 |
+| tt, 3 | 2.5, 4.6 | 1.4, 2.5 | 0.8, 1.4 |
+| ss, 0 | 2.8, 3.9 | 1.7, 2.8 | 1.0, 1.7 |
+| ss, 1 | 2.2, 3.6 | 0.8, 2.2 | |
+| ss, 2 | 2.2, 3.7 | 0.8, 2.2 | |
+| ss, 3 | 1.6, 2.7 | | |
+| ff, 0 | 5.0, 5.0 | 5.0, 5.0 | 2.6, 2.6 |
+| ff, 1 | 6.1, 6.1 | 3.1, 3.1 | 3.1, 3.1 |
+| ff, 2 | 6.2, 6.2 | 3.2, 3.2 | 3.2, 3.2 |
+| ff, 3 | 3.7, 3.7 | 3.7, 3.7 | 1.9, 1.9 |
+
+At 2.4 GHz the gain is 0.8 to 3.2 ns/V, near the second line's 0.6 to 2.4 ns/V. At 1.6 GHz, and at 2.0 GHz
+in band 0 at ff, the lock points sit in the lower part of a band, where the tuned share is nearly off and the
+delay rises steeply, and the gain reaches 5 to 6.2 ns/V, above the 1.3 to 2.8 ns/V that the pump's trim range
+was sized around. A larger fixed share
+flattens that end only a little (3.2 to 3.1 ns/V at tt, band 1, for a third more fixed current in scratch runs),
+and more degeneration on the tuned share narrows the bands that the overlap at ss needs, so the gain at 1.6 GHz
+is left open.
 
 ## Attempts on the way
 
