@@ -202,10 +202,12 @@ proc blocks::pump_deck {header netlist setup} {
         append text "let value = v(vlow_in)\necho bias vlow_in \$&value\nlet value = v(vlow)\necho bias vlow \$&value\n"
         append text "let value = v(vfast)\necho bias vfast \$&value\nlet value = v(nbias)\necho bias nbias \$&value\n"
     }
+    # Each setting starts from a reset, since at ff the sweep of band 0, trim 4 started from trim 3's
+    # solution found another with 60 uA into vctl and the servo settled.
     foreach band $bands {
         foreach trim $trims {
             set point "$band $trim"
-            append text "alter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
+            append text "reset\nalter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
             append text "alter Vtrim3 dc=[level $vdd [expr {$trim >> 3}]]\nalter Vtrim2 dc=[level $vdd [expr {$trim >> 2}]]\n"
             append text "alter Vtrim1 dc=[level $vdd [expr {$trim >> 1}]]\nalter Vtrim0 dc=[level $vdd $trim]\n"
             append text "alter Rpgate=1e15\n$sweep\n"

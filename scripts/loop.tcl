@@ -142,6 +142,28 @@ set vctl_lock [interpolate $delays($chosen_band) $voltages($chosen_band) $target
 if {$vctl_lock < $vlow_in || $vctl_lock > $vhigh_in} {
     error "band $chosen_band holds [format %.1f [expr {$target * 1e12}]] ps at [format %.4f $vctl_lock] V, outside its acceptance thresholds"
 }
+
+# Two more points 15 mV either side of the lock point, for the model's gain there. The eight-stage line's
+# gain bends so much between points 50 mV apart that the model's straight lines between them gave a decay
+# 23 % off the transistors' at tt.
+set fine_voltages [lmap offset {-0.015 0.015} {format %.4f [expr {$vctl_lock + $offset}]}]
+set pipe [run_ngspice fine [deck::line_sweep $header $netlist $root $period $vdd $fine_voltages $sweep_stop $sweep_step $models $extra_files $chosen_band]]
+finish_ngspice fine $pipe
+set points [lmap voltage $voltages($chosen_band) delay $delays($chosen_band) {list $voltage $delay}]
+set report {}
+foreach voltage $fine_voltages index [lsearch -all $fine_voltages *] {
+    lassign [sweep_point [file join fine sweep$index.txt]] delay text
+    lappend report [format "%.4f V %s" $voltage $text]
+    if {$delay eq ""} {error "band $chosen_band passes no clock at [format %.4f $voltage] V, beside its lock point"}
+    lappend points [list $voltage $delay]
+}
+puts "line band $chosen_band beside the lock point: [join $report {, }]"
+set points [lsort -real -index 0 $points]
+set voltages($chosen_band) [lmap point $points {lindex $point 0}]
+set delays($chosen_band) [lmap point $points {lindex $point 1}]
+set table_voltages [lsort -real -unique [concat $sweep_voltages $fine_voltages]]
+
+set vctl_lock [interpolate $delays($chosen_band) $voltages($chosen_band) $target]
 set below [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target + 10e-12}]]
 set above [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target - 10e-12}]]
 set gain [expr {20e-12 / ($above - $below)}]
@@ -175,10 +197,10 @@ if {![regexp -line {^Cl vctl vss \{([0-9.]+)p\*cscale\}} $netlist_text -> picofa
 set loop_capacitance [expr {$picofarads * 1e-12 * $env(SIGNOFF_CSCALE)}]
 
 proc write_model_table {path run_td reset_delay reset_source} {
-    global corner vdd period sweep_voltages voltages delays bias loop_capacitance pump_currents
+    global corner vdd period sweep_voltages table_voltages voltages delays bias loop_capacitance pump_currents
     set line_delays {}
     foreach table_band {0 1 2 3} {
-        lappend line_delays [json::write array {*}[lmap voltage $sweep_voltages {
+        lappend line_delays [json::write array {*}[lmap voltage $table_voltages {
             set at [lsearch -real $voltages($table_band) $voltage]
             expr {$at < 0 ? "null" : [format %.6g [lindex $delays($table_band) $at]]}
         }]]
@@ -196,7 +218,7 @@ proc write_model_table {path run_td reset_delay reset_source} {
         thresholds [blocks::thresholds_table $bias] \
         comparator_offset [json::write object above 0 below 0] \
         line [json::write array [json::write object clock_hz [format %.6g [expr {1.0 / $period}]] \
-            vctl [blocks::json_numbers $sweep_voltages] delay [json::write array {*}$line_delays]]] \
+            vctl [blocks::json_numbers $table_voltages] delay [json::write array {*}$line_delays]]] \
         pump [blocks::pump_table $pump_currents $sweep_voltages] \
         pump_ratio_3sigma null \
         pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \

@@ -10,7 +10,7 @@ fixed delayed copy of it (clk+TD). The loop is far slower than the modulator, so
 filters the shaped steps.
 
 ```
- clk ──┬──────────────────► vcdl (20 starved stages, band[1:0]) ─► buffer ──┬──► strobe (10 fF)
+ clk ──┬──────────────────► vcdl (8 starved stages, band[1:0]) ──► buffer ──┬──► strobe (10 fF)
        │                         ▲ vctl                                     │
        │                pump + C + balance servo ◄── up/dn ── pfd ◄── fbk ── dummy AND-OR (selector)
        │                         ▲ bias, trim[3:0]           ▲ ref   ▲ clkd
@@ -101,9 +101,9 @@ which no row holds.
 | divider | `circuits/divider.sp` | TSPC divide-by-four, a two-stage Johnson counter with no unused state | 26 |
 | selector | `circuits/selector.sp` | TD line, select flop on the fall of clkd, AND-OR mux giving ref, dummy AND-OR giving fbk, early sampler | 94 |
 | pfd | `circuits/pfd.sp` | Three-state PFD with a delayed reset, released on a rise of clkd | 56 |
-| pump | `circuits/pump.sp` | Steered source and sink on LVT switches, balance servo holding the dump node at vctl, band and trim legs (the slower bands carry more current), 5 pF, preset switch, two comparators | 77 |
-| vcdl | `circuits/vcdl.sp` | Twenty loaded stages and two end stages, each starving only its pull-down, with a tuned share of current from vctl, a fixed share copied from the bias, and capacitor band loads | 140 |
-| buffer | `circuits/buffer.sp` | Four inverters driving the 10 fF strobe load, the first sized as a line stage | 8 |
+| pump | `circuits/pump.sp` | Steered source and sink on LVT switches, balance servo holding the dump node at vctl, band legs (the slower bands carry more current), a 4-bit trim of 1.0 to 3.71 in steps of at most 1.1, 5 pF, preset switch, two comparators | 86 |
+| vcdl | `circuits/vcdl.sp` | Eight stages of two inverters, each inverter starving only its pull-down, so that one ramps the rising edge and the other the falling one, with a tuned share of current from vctl, a fixed share copied from the bias, a helper that grounds each ramp's tail, and capacitor band loads | 126 |
+| buffer | `circuits/buffer.sp` | Four inverters driving the 10 fF strobe load, the first sized as a line inverter | 8 |
 
 Each block has its own design bench in `benches/`. The logic is in `rtl/` (`doc/logic.md`), the phase-domain
 model in `model/` (`doc/model.md`), and `doc/notes/` keeps a short note on each design failure met on the way.
@@ -117,10 +117,12 @@ specification not yet met and every part not yet built.
 
 | Bench | Script | What it holds |
 |---|---|---|
-| `blocks` | `scripts/blocks.tcl` (`doc/blocks_bench.md`) | TD, the select window, the divider, the pump by band and trim, the bias, the line's span, band overlap and gain at 1.6 to 2.4 GHz, the comparators' offsets and the pump's ratio over 20 seeds, duty and supply at lock points, bias start-up, noise at ss, and the model's table and figures |
+| `timing` | `scripts/timing.tcl` | TD, the select window at 2.4 GHz and the divider ratio at 1.6 and 2.4 GHz, each block loaded by its next stage |
+| `blocks` | `scripts/blocks.tcl` (`doc/blocks_bench.md`) | TD again for the model, the pump by band and trim, the bias, the line's span, band overlap and gain at 1.6 to 2.4 GHz, the comparators' offsets and the pump's ratio over 20 seeds, duty and supply at lock points, bias start-up, noise at ss, and the model's table and figures |
 | `mismatch` | `scripts/mismatch_bench.tcl` (`doc/mismatch_bench.md`) | the static phase error of the PFD and pump over 20 seeds, the comparators' offsets, and the strobe's duty over 20 seeds of the line and buffer |
-| `loop` | `scripts/loop.tcl` (`doc/loop_bench.md`) | lock on transistors at the trim calibration picks, count, sign, duty, power, and the model against the phase-step run |
+| `loop` | `scripts/loop.tcl` (`doc/loop_bench.md`) | a pair of all-transistor runs from 20 ps either side of lock at the trim calibration picks: the settled point, count, sign, duty, power, and the model against the pair's decay |
 | `logic` | `tests/logic/run.sh` (`doc/logic.md`) | the logic's cocotb bench around the model, and the four-state reset test |
+| `flow` | `flow/flow.tcl` (`doc/flow.md`) | the logic through the stock OpenROAD flow, with slack at the slow and fast corners, routing violations and power |
 
 ## Use
 
@@ -132,12 +134,12 @@ make test
 ```
 
 `make` builds the modulator for d_cosim and the Python environment (`.venv`, from `requirements.txt`), then runs
-the blocks bench at tt through `signoff sim` in about eight minutes and prints its figures (TD, the select window,
-the divider, the pump, the bias, the line, and the model's bandwidth, INL, pattern jitter and relock). `make test` runs the project's own tests: the measurements of the benches in Tcl, the mismatch and
+the blocks bench at tt through `signoff sim` in about five minutes and prints its figures (TD, the pump, the
+bias, the line, and the model's bandwidth, INL, pattern jitter and relock). `make test` runs the project's own tests: the measurements of the benches in Tcl, the mismatch and
 noise procs, the model's tests, the logic bench's case files and the modulator's self-checking test in Icarus.
 
 Each sign-off bench runs alone at one corner through `signoff sim`, for example `make loop CORNER=ss`,
-`make blocks`, `make mismatch` or `make logic`. `make behavioural` closes the loop with every block replaced by its
+`make timing`, `make blocks`, `make mismatch`, `make logic` or `make flow`. `make behavioural` closes the loop with every block replaced by its
 stand-in in `behavioural/`, and `make timestep` repeats the time-step study of `doc/timestep.md`. The whole
 sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 30 minutes on eight
 cores and 155 CPU-minutes in all, over the budget of 150, see `signoff/pending`).
