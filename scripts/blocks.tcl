@@ -84,9 +84,11 @@ runs::submit timing [blocks::timing_deck $header $netlist $timing]
 set seed_names {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     lappend seed_names seed$seed
-    set setup [dict replace $seed_setup seed $seed]
+    # From the top down first: at tt with the four-bit pump three seeds lost their way at a flip from the
+    # bottom up and none from the top down.
+    set setup [dict replace $seed_setup seed $seed direction reverse]
     runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist $setup] 0 \
-        {*}[lmap change {{direction reverse} {stepping source} {direction reverse stepping source}} {
+        {*}[lmap change {{direction forward} {stepping source} {direction forward stepping source}} {
             blocks::seed_deck $header $mismatch_netlist [dict merge $setup $change]
         }]
 }
@@ -246,7 +248,7 @@ set line_periods 3
 set line_stop_periods [expr {$line_periods + 0.5}]
 set bias_levels [dict create nbias [dict get $bias nbias]]
 # Each point runs with source stepping alone for its operating point, 0.2 s against 0.65 s with gmin stepping
-# first, and where that finds none, again as the deck stands.
+# first, and where that finds none, again as the deck stands, and then with Sparse in place of KLU.
 proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0}} {
     if {$supply eq ""} {set supply $::vdd}
     if {$periods eq ""} {set periods $::line_stop_periods}
@@ -254,7 +256,7 @@ proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0
     set setup [dict create period $period vdd $::vdd step $::step stop [expr {$periods * $period + 60e-12}] \
         points [list [list $name $vctl $band $supply]] bias_levels $::bias_levels]
     runs::submit $run [blocks::line_deck $::header $::netlist [dict replace $setup stepping source]] $tolerant \
-        [blocks::line_deck $::header $::netlist $setup]
+        [blocks::line_deck $::header $::netlist $setup] [blocks::line_deck $::header $::netlist [dict replace $setup solver sparse]]
 }
 proc read_line_point {run name period periods} {
     set table [measure::read_table [file join $::folder $run line.txt]]

@@ -554,9 +554,11 @@ proc blocks::line_deck {header netlist setup} {
         append text [line_path $netlist $name $net $vctl $band]
         lappend vectors v(clk_$name) v(strobe_$name)
     }
-    # KLU took 14 % less time than Sparse on one copy.
+    # KLU took 14 % less time than Sparse on one copy. With solver sparse the deck takes Sparse, which found the
+    # operating point of band 1 near vhigh at ff where KLU found none with either stepping.
     set source [expr {[dict exists $setup stepping] && [dict get $setup stepping] eq "source"}]
-    append text ".option rshunt=1e9 klu[expr {$source ? " gminsteps=0" : ""}]\n"
+    set sparse [expr {[dict exists $setup solver] && [dict get $setup solver] eq "sparse"}]
+    append text ".option rshunt=1e9[expr {$sparse ? "" : " klu"}][expr {$source ? " gminsteps=0" : ""}]\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6g $stop] 0 $step\n"
     append text "wrdata line.txt [join $vectors]\n"

@@ -760,6 +760,12 @@ test line-deck-bias {a bias net that the line takes is held at the bias's level,
         [regexp -line {^Vvdd_s vdd_s 0 0.71$} $with] [regexp -line {^Xbuffer_b0_0 vdd_dll 0 } $with] \
         [regexp {wrdata line.txt v\(clk_b0_0\) v\(strobe_b0_0\) v\(clk_s\) v\(strobe_s\)} $with] [regexp -line {^\.option rshunt=1e9 klu$} $with]
 } {0 0 1 1 1 1 1}
+test line-deck-solver {the line deck takes KLU with or without source stepping alone, and Sparse where asked} {
+    set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
+    lmap change {{} {stepping source} {solver sparse}} {
+        lindex [regexp -inline -line {^\.option .*$} [blocks::line_deck header.spice $netlist [dict merge $setup $change]]] 0
+    }
+} {{.option rshunt=1e9 klu} {.option rshunt=1e9 klu gminsteps=0} {.option rshunt=1e9}}
 test line-deck-bias-missing {a bias net that the line takes with no level fails} -body {
     write_file $netlist ".subckt bias vdd vss enable nbias pbias\n.ends\n.subckt vcdl vdd vss in vctl nbias pbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
     blocks::line_deck header.spice $netlist [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]

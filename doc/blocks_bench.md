@@ -4,10 +4,17 @@ The blocks bench (`scripts/blocks.tcl`) measures the blocks one at a time at one
 stage that follows it in the loop, and then runs the phase-domain model (Phase-domain loop model) on the
 parameter table that it writes from those runs into `$SIGNOFF_DIR/model_parameters.json`. signoff runs it as the
 command bench `blocks`, with all seven blocks in its netlist, and it prints its figures as `name = number`. It
-holds the transistor rows `td`, `select_window`, `span_short`, `span_long`, `band_overlap` and `divider_ratio`,
-and the model rows `bandwidth_low`, `bandwidth_high`, `inl`, `pattern_jitter`, `random_jitter`, `relock` and
-`relock_fast`. The line it measures is the second line, twenty loaded stages that starve only their
-pull-downs and take nbias from the bias.
+holds the transistor rows `span_short`, `span_long` and `band_overlap`, and the model rows `bandwidth_low`,
+`bandwidth_high`, `inl`, `pattern_jitter`, `random_jitter`, `relock` and `relock_fast`. The line it measures is
+the eight-stage line, whose sixteen inverters starve only their pull-downs and take nbias from the bias
+(`doc/notes/vcdl-eight-stage-line.md`).
+
+TD, the select window and the divider ratio are the rows of the short `timing` bench (`scripts/timing.tcl`),
+which runs the timing deck below and the divider deck and prints `td_ps`, the select window's figures and the
+divider's ratios, so that the select-flop fault reruns about 25 CPU-s a corner rather than this bench. This
+bench still runs the timing deck, since the model takes TD, the PFD's reset and release delays and the
+selector's first-edge shifts from it, and benches share no results. It prints `td_ps` for the model's table
+and no longer runs the divider.
 
 A figure that cannot be made, such as a span when no band serves a clock or the model's figures when the model
 rejects the table, is listed at the end of the output under `figures not made`, and its row fails as not
@@ -120,16 +127,22 @@ standby current over the control points, and two copies with the preset closed h
 of the shared bias's vfast. The thresholds and vfast are read at the first point from the bias of band 0,
 trim 0.
 
-Every pump has a bias of its own, since 49 pumps on one bias pulled vhigh down by 28 mV. With sixteen trims
-the copies come in one deck a band, with standby and the preset in band 0's deck. One deck of all 195 copies
-took 10 minutes at tt and stopped at the last control point, while the four decks of a band took 27 to 32 s of
-CPU time each at tt, run alone outside signoff with the bench's own decks. The deck asks ngspice
+Every pump has a bias of its own, since 49 pumps on one bias pulled vhigh down by 28 mV, and one bias for
+the 48 pumps of a band's deck made that deck take 53 s against 37 s at tt. With sixteen trims two decks run:
+band 0 at every trim, with standby and the preset, and bands 1 to 3 at trim 9. The trim legs copy whatever
+current the band legs set, so the rest of the table is composed, a band's current at a trim being its current
+at trim 9 times band 0's ratio between that trim and trim 9, for up and down apart. The pump's ratio and the
+dump's offset are read over the measured settings alone, and the currents, the trim steps and the model's table
+over the composed one. The trim steps are therefore band 0's. Four decks of every band and trim took 137 CPU-s
+at tt in a blocks bench run and gave steps of 1.0757 to 1.0985 over every band, against 1.0758 to 1.0985 from
+band 0's deck alone, and one deck of all 195 copies took 10 minutes at tt and stopped at the last control point. The deck asks ngspice
 for source stepping alone when Newton fails. At tt its operating point took 6 s, against 90 s with gmin stepping
 first, and the whole deck 22 to 41 s in the bench runs at tt and ss against 75 to 78 s for the deck of one pump
 swept band by band. At ff source stepping finds no operating point for the copies together, and the deck of one
 pump then runs as its fallback: for each band and trim it sweeps vctl with the currents in the dump, then again
 with pgate held at its settled value by a sum of triangles, one a control point, with up on and with dn on, and
-then runs the standby and preset steps. The copies' figures agree with those of the deck of one pump within 1e-4
+then runs the standby and preset steps. Each setting starts from a reset, because at ff the loop bench's deck of
+one pump found, for band 0 at trim 4 started from trim 3's solution, a settled point with 60 µA into vctl. The copies' figures agree with those of the deck of one pump within 1e-4
 of each current and 8e-5 of each ratio at tt and ss, the standby current within 0.2 % and the preset's time
 constant within 0.4 %.
 
@@ -161,6 +174,13 @@ Every analysis in these decks starts with ngspice's gmin stepping, about 0.8 s e
 flip of a comparator within a sweep. One sweep across both windows instead of two saves one, and a seed deck
 took 5.2 s against 6.8 s at tt with the same trips and currents. A seed deck whose operating points find no
 solution with gmin stepping first runs again with source stepping alone for them, as seed 18 did at ff.
+With the four-bit pump, seeds 2, 5 and 20 at tt lost their way in the sweep at a comparator's flip: Newton from
+the point before found no solution, and gmin stepping, source stepping and the transient operating point all
+failed from there, while an operating point of that flip alone was found at once. The sweep therefore runs
+from the top down, which meets each flip from the other side. All twenty seeds passed so at tt in 3.1 to 6.2 s
+each, and seed 10 in 23.4 s (run alone outside signoff with the bench's own decks). A seed that fails runs
+again from the bottom up, then from the top down with source stepping alone for its operating points, then from
+the bottom up so.
 Two ways to do with fewer steppings were tried and dropped. Source stepping first for the four operating
 points took 4.2 s a seed at tt, but at ff it found no operating point for five seeds, whose failed attempt and
 fallback run took 27 to 68 s each. Source stepping for the whole deck took 26.8 s for seed 1 at tt, one of its
