@@ -75,10 +75,14 @@ set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 set reference_trim 9
 set pump_decks [dict create pump_trims [dict create bands 0 trims $blocks::trims standby 1] \
     pump_bands [dict create bands {1 2 3} trims $reference_trim standby 0]]
+# The three settings of the other bands run first as the deck of one pump, 12.7 s at ff, where their copies
+# took about 200 s to find no operating point.
 dict for {name settings} $pump_decks {
     set pump_setup [dict merge [dict create vdd $vdd voltages $voltages] $settings]
-    runs::submit $name [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
-        [blocks::pump_deck $header $netlist $pump_setup]
+    set decks [list [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]] \
+        [blocks::pump_deck $header $netlist $pump_setup]]
+    if {$name eq "pump_bands"} {set decks [lreverse $decks]}
+    runs::submit $name {*}[linsert $decks 1 0]
 }
 runs::submit timing [blocks::timing_deck $header $netlist $timing]
 set seed_names {}
