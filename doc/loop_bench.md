@@ -10,9 +10,13 @@ transistors and the modulator in Icarus through d_cosim. signoff runs it as the 
    to strobe and TD between the selector's two mux inputs. A point counts only where the line passed the clock
    with two equal delays in a row under one and a half periods. The line's delay is steady from its second edge,
    so each point runs 2.2 ns. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe at ff
-   stopped with a time step too small on the bench clock's pad.
-2. **Model table and trim.** A DC sweep of the bias and pump gives the pump's up and down currents by band and
-   trim over the sweep's control points (the blocks bench's pump deck). With the line sweep, TD and the loop
+   stopped with a time step too small on the bench clock's pad. Two more points 15 mV either side of the
+   lock point join the sweep, and the lock point and the presets are read again with them. The eight-stage
+   line's gain bends so much between points 50 mV apart that the model's straight lines between them gave a
+   decay 22.7 % off the pair's at tt (band 3, trim 6), and 4.5 % with the two points beside the lock point.
+2. **Model table and trim.** DC sweeps of the bias and pump give the pump's up and down currents over the
+   sweep's control points, for band 0 at every trim and the other bands at trim 9, with the rest of the table
+   composed from them as in the blocks bench (the blocks bench's deck of one pump, two at once). With the line sweep, TD and the loop
    capacitor from the netlist, they make a parameter table for the phase-domain model, and the model's copy of
    the logic's trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
 3. **Loop pair.** Two runs of the whole loop at code 32, made in parallel. Each starts in standby (pump switches
@@ -71,7 +75,7 @@ selector's inputs shifts it directly (see `doc/notes/buffer-strobe-slew.md`).
 ## Length of the pair
 
 A loop run costs about 3.9 CPU-s a simulated ns at tt, so the pair runs only as long as its figures need. The
-rows below refit a development pair at tt, made by the bench with a pair of 80 ns and the earlier 3.2 ns line
+studies of this section were made with the second line and the two-bit trim. The rows below refit a development pair at tt, made by the bench with a pair of 80 ns and the earlier 3.2 ns line
 sweep, over its first 50, 60, 70 and 80 ns after the exit, with the fits starting 2, 5 and 10 ns after it
 (schematic).
 
@@ -108,41 +112,43 @@ pump current is not built yet and is listed in `signoff/pending`.
 
 ## Results
 
-The rows below come from `signoff sim signoff/ratstrobe.toml loop --corner CORNER` on the bench as committed, on
-the schematic netlists with every block on transistors and the pair of 60 ns. The machine carried other runs at
-a load of about 7 to 8 on 8 cores, so the times are loaded times. No loop run stopped with a time step too
-small.
+The rows below come from `signoff sim signoff/ratstrobe.toml loop --corner CORNER` on the bench as committed,
+with the eight-stage line and the four-bit trim, on the schematic netlists with every block on transistors and
+the pair of 60 ns, one run a corner. The machine carried other runs at a load of about 5 to 8 on 8 cores, so the
+times are loaded times. No loop run stopped with a time step too small.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, trim, lock vctl | 2, 2, 0.3916 V | 1, 3, 0.3803 V | 3, 0, 0.3744 V |
-| Line gain at lock | 1.870 ns/V | 1.339 ns/V | 2.034 ns/V |
-| TD | 80.688 ps | 114.350 ps | 58.788 ps |
-| `settle_signed_error_ps` | +0.817 ps | +0.675 ps | +2.056 ps |
-| `settle_fit_amount_ps` | −2.114 ps | −1.923 ps | −6.398 ps |
-| `settle_time_constants` | 0.299 | 0.245 | 0.320 |
-| `pair_decay_per_cycle` | 0.0025985 | 0.00213 | 0.0027752 |
-| `model_decay_per_cycle` | 0.0027771 | 0.0021606 | 0.0027657 |
-| `model_error_pct` | 6.87 % | 1.44 % | 0.34 % |
+| Band, trim, lock vctl | 3, 6, 0.3929 V | 1, 13, 0.3914 V | 3, 0, 0.3423 V |
+| Line gain at lock | 2.092 ns/V | 1.543 ns/V | 3.246 ns/V |
+| TD | 80.714 ps | 114.33 ps | 58.714 ps |
+| Start errors, late and early | +18.45, −19.15 ps | +19.65, −18.32 ps | +16.36, −21.47 ps |
+| `settle_signed_error_ps` | +0.535 ps | +0.885 ps | +1.577 ps |
+| `settle_fit_amount_ps` | −0.952 ps | −0.312 ps | −4.207 ps |
+| `settle_time_constants` | 0.264 | 0.275 | 0.289 |
+| `pair_decay_per_cycle` | 0.0022897 | 0.0023878 | 0.0025066 |
+| `model_decay_per_cycle` | 0.0023915 | 0.0024025 | 0.0026533 |
+| `model_error_pct` | 4.45 % | 0.62 % | 5.85 % |
 | `count_error`, `correction_sign` | 0, 1 | 0, 1 | 0, 1 |
-| `duty_min_pct`, `duty_max_pct` | 50.217 %, 50.392 % | 49.879 %, 50.129 % | 50.178 %, 50.421 % |
-| `reset_delay_ps` | 21.891 ps | 28.551 ps | 17.051 ps |
-| `power_mw` | 0.2314 mW | 0.2062 mW | 0.2714 mW |
-| Line sweep, wall | 67 s | 63 s | 68 s |
-| Loop pair, wall | 238 s | 227 s | 314 s |
-| Bench, wall and CPU | 371 s, 587 CPU-s | 337 s, 550 CPU-s | 457 s, 657 CPU-s |
+| `duty_min_pct`, `duty_max_pct` | 49.984 %, 50.088 % | 50.081 %, 50.217 % | 49.699 %, 49.946 % |
+| `reset_delay_ps` | 21.663 ps | 28.577 ps | 17.151 ps |
+| `power_mw` | 0.5763 mW | 0.4944 mW | 0.6127 mW |
+| Line sweep, wall | 89 s | 59 s | 77 s |
+| Loop pair, wall | 330 s | 219 s | 250 s |
+| Bench, wall and CPU | 492 s, 698 CPU-s | 315 s, 514 CPU-s | 385 s, 624 CPU-s |
 
-The settled point at ff, +2.056 ps, misses the 2 ps of lock_corners, and is listed in `signoff/pending`. At ff
-the pair starts 15.5 ps late and 23.8 ps early, so the mean starts about 4 ps early and the fit extrapolates a
-larger amount, and the same pair fitted over its first 50 ns gives +1.46 ps. The settled point's offset from the
-ideal placement is the static offset of the architecture (ratstrobe architecture, Static offset), whose repair
-in the circuit is not done yet. A development run of the bench at tt with the pair at a largest step of 1 ps
-settled at +0.880 ps with a decay of 0.00252 a cycle (`doc/timestep.md`).
+The eight-stage line's inverters carry three times the second line's fins and current, so the analog power at
+tt rose from 0.231 to 0.576 mW. Before the two points beside the lock point joined the sweep, the same bench at tt
+gave a model error of 22.66 % and at ff of 40.5 %, where the presets, read from the straight line between
+points 50 mV apart, started the pair 8.5 ps late and 22.3 ps early and the settled point came out at +3.16 ps.
 
-The design review of the plan (Review of the second loop, finding 28) gives an all-transistor pair at tt (band
-2, trim 2) decaying at 0.00273 a cycle and settling at +1.7 to +1.8 ps, and at ss (band 1, trim 3) at 0.00226 a
-cycle and +2.28 ps. The bench's pairs decay 5 to 6 % slower and settle 0.9 to 1.6 ps nearer the ideal placement
-at the same band and trim.
+With the second line and the two-bit trim the pairs settled at +0.817, +0.675 and +2.056 ps at tt, ss and ff
+(band 2 trim 2, band 1 trim 3 and band 3 trim 0 of that trim, 587, 550 and 657 CPU-s). The design review of the
+plan (Review of the second loop, finding 28) gives an all-transistor pair of 100 ns at tt (band 2, trim 2 of the
+two-bit trim) decaying at 0.00273 a cycle and settling at +1.7 to +1.8 ps, and at ss (band 1, trim 3) at 0.00226
+a cycle and +2.28 ps. The settled point's offset from the ideal placement is the static offset of the
+architecture (ratstrobe architecture, Static offset), whose repair in the circuit at the least current is not done
+yet.
 
 ## Time step too small
 
