@@ -79,25 +79,26 @@ First review
        20 ps step.
      - blocks model agreement
      - An all-transistor run of 100 ns from lock with a 20 ps step, fitted per cycle.
-     - Loop bench phase-step run, whose per-cycle decay fit has a unit test with a known rate and twice that rate
-       (``tests/measure_test.tcl``). The model comparison is pending (``ratstrobe:spec:model_agreement``).
+     - The loop bench's pair of all-transistor runs from 20 ps either side of lock, whose decay fit has unit tests
+       with a known rate and twice that rate (``tests/measure_test.tcl``), and row ``model_agreement``.
    * - 9
      - The correction sign from ten cycles is decided by the modulator pattern 19 to 31 % of the time, and the loop
        bench's run time was not budgeted.
      - degrades margin
      - Count and sign from the 100 ns phase-step run, the time step chosen by a convergence check, run times
        recorded.
-     - Loop bench phase-step run. ``.ci/run`` prints each run's time from the bench log.
+     - Count and sign from the loop bench's pair, both runs. ``.ci/run`` prints each run's time from the bench log.
    * - 10
      - The kit's DFFHQNx1 takes 69 ps clock-to-output at ss, against 85 ps for flop and AND-OR.
      - blocks select window
      - A custom select flop of at most 45 ps at ss.
-     - ``benches/selector.sp``. Row ``select_window`` is pending with the blocks bench.
+     - ``benches/selector.sp`` and row ``select_window`` of the timing bench at every corner.
    * - 11
      - A shift of the selector's first edge after a select change moves the mean, which the INL budget left out.
      - degrades margin
      - 0.2 ps of the INL budget, measured by the selector bench and used by the model.
-     - ``benches/selector.sp`` prints the shift. Its use in the model is pending (``ratstrobe:spec:inl``).
+     - ``benches/selector.sp`` prints the shift, and the blocks bench measures it in its timing deck for the
+       model's INL.
 
 Second reading
 --------------
@@ -199,9 +200,9 @@ the range's corners. No limit was eased.
    * - 20
      - CI took 55 minutes on 8 cores and about 190 CPU-minutes, 150 of them in three settling runs of 1 µs.
      - blocks landing
-     - The settling run starts 5 ps from lock, lasts 170 ns and takes its settled error from a decay fitted
-       at the model's rate (``doc/loop_bench.md``, Length of the settling run). The whole of ``.ci/run``
-       took 155 CPU-minutes in its last clean-clone run, over the 150, and stays in ``signoff/pending``.
+     - The settling run on stand-ins is gone. The loop bench's pair of 60 ns all-transistor runs from either
+       side of lock gives the settled point and the decay (row 28, ``doc/loop_bench.md``). The budget is now
+       100 CPU-minutes and 30 minutes (row 33).
        The loop bench sweeps only the band in use, found by a probe at the middle of the acceptance window.
        A time-step study with the transistor pump at 1, 2.5, 5 and 10 ps kept 2.5 ps
        (``doc/timestep.md``). Every bench prints its wall and CPU time.

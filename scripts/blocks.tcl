@@ -91,7 +91,7 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     # From the top down first: at tt with the four-bit pump three seeds lost their way at a flip from the
     # bottom up and none from the top down.
     set setup [dict replace $seed_setup seed $seed direction reverse]
-    runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist $setup] 0 \
+    runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist $setup] 1 \
         {*}[lmap change {{direction forward} {stepping source} {direction forward stepping source}} {
             blocks::seed_deck $header $mismatch_netlist [dict merge $setup $change]
         }]
@@ -180,7 +180,16 @@ runs::await $seed_names
 set seed_offsets {above {} below {}}
 set seed_ratios [dict create]
 set ratio_failures {}
+# A seed that finds no operating point in any of its decks leaves the ratio and the INL unmade, and the
+# comparators' offsets come from the other seeds, with the count printed. With the balance servo left open
+# seed 11 did so at tt.
+set lost_seeds {}
 foreach name $seed_names {
+    if {[dict get $runs::logs $name] eq ""} {
+        lappend lost_seeds $name
+        lappend ratio_failures "$name: no operating point in any of its decks"
+        continue
+    }
     foreach {comparator threshold direction} {above vhigh rise below vlow fall} {
         set table [blocks::read_sweep [file join $folder $name sweep.txt]]
         dict lappend seed_offsets $comparator [blocks::comparator_offset $table v($comparator) v($threshold) $half $direction]
@@ -196,6 +205,9 @@ foreach name $seed_names {
         dict lappend seed_ratios $index $seed_ratio
         incr index
     }
+}
+if {[llength $lost_seeds] > 0} {
+    lappend runs::unmade "comparator offsets over [expr {$seeds - [llength $lost_seeds]}] of $seeds seeds, since [join $lost_seeds {, }] found no operating point"
 }
 foreach comparator {above below} {
     if {[llength [lsort -unique -real [dict get $seed_offsets $comparator]]] < 2} {
@@ -580,6 +592,7 @@ dict for {band by_clock} [dict get $figures gains] {
 foreach comparator {above below} {
     puts [format "comparator_%s_offset_3sigma_mv = %.3f" $comparator [expr {$offset_spread($comparator) * 1e3}]]
 }
+puts "comparator_offset_seeds = [llength [dict get $seed_offsets above]]"
 dict for {point duty} $duties {
     lassign $point clock code
     puts [format "duty_%s_code%d_pct = %.2f" [format %.0f [expr {$clock / 1e6}]] $code $duty]

@@ -196,25 +196,29 @@ proc blocks::pump_deck {header netlist setup} {
     append text ".option rshunt=1e9\n"
 
     set sweep "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]"
+    # The settled sweep runs from the top down, where the last setting's sweeps ended. From the bottom up, band
+    # 0 at trim 4 at ff, started from trim 3's solution, found another at the first point with 60 uA into
+    # vctl, and a reset before each setting mended that but left the operating point with the balance servo
+    # open running for over 12 minutes at ff.
+    set last [expr {5 * ([llength $voltages] - 1)}]
+    set settled_sweep "dc Vhold [lindex $voltages end] [lindex $voltages 0] [format %.6g [expr {-$spacing / 5}]]"
     append text ".control\nop\n"
     if {0 in $bands} {
         append text "let value = v(vhigh)\necho bias vhigh \$&value\nlet value = v(vhigh_in)\necho bias vhigh_in \$&value\n"
         append text "let value = v(vlow_in)\necho bias vlow_in \$&value\nlet value = v(vlow)\necho bias vlow \$&value\n"
         append text "let value = v(vfast)\necho bias vfast \$&value\nlet value = v(nbias)\necho bias nbias \$&value\n"
     }
-    # Each setting starts from a reset, since at ff the sweep of band 0, trim 4 started from trim 3's
-    # solution found another with 60 uA into vctl and the servo settled.
     foreach band $bands {
         foreach trim $trims {
             set point "$band $trim"
-            append text "reset\nalter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
+            append text "alter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
             append text "alter Vtrim3 dc=[level $vdd [expr {$trim >> 3}]]\nalter Vtrim2 dc=[level $vdd [expr {$trim >> 2}]]\n"
             append text "alter Vtrim1 dc=[level $vdd [expr {$trim >> 1}]]\nalter Vtrim0 dc=[level $vdd $trim]\n"
-            append text "alter Rpgate=1e15\n$sweep\n"
+            append text "alter Rpgate=1e15\n$settled_sweep\n"
             append text "let current = i(vhold)\nlet offset = v(xpump.dump)-v(vctl)\nlet gate = v(xpump.pgate)\n"
             set index 0
             foreach voltage $voltages {
-                set at [expr {5 * $index}]
+                set at [expr {$last - 5 * $index}]
                 append text "let value = v(vctl)\[$at\]\nlet value_current = current\[$at\]\nlet value_offset = offset\[$at\]\n"
                 append text "let value_gate = gate\[$at\]\nalter Vsettled$index dc=\$&value_gate\n"
                 append text "echo settled $point \$&value \$&value_current \$&value_offset \$&value_gate\n"
