@@ -196,12 +196,15 @@ proc blocks::pump_deck {header netlist setup} {
     append text ".option rshunt=1e9\n"
 
     set sweep "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]"
-    # The settled sweep runs from the top down, where the last setting's sweeps ended. From the bottom up, band
-    # 0 at trim 4 at ff, started from trim 3's solution, found another at the first point with 60 uA into
-    # vctl, and a reset before each setting mended that but left the operating point with the balance servo
-    # open running for over 12 minutes at ff.
+    # The settled sweep and the standby sweep run from the top down, where the sweeps before them ended. From
+    # the bottom up, band 0 at trim 4 at ff, started from trim 3's solution, found another at the first point
+    # with 60 uA into vctl. With restart set, each setting starts from a reset and every sweep runs from the
+    # bottom up instead. That mends the same case, but with the balance servo left open the reset's operating
+    # points at ff ran for over 12 minutes, so it is the later fallback.
+    set restart [expr {[dict exists $setup restart] && [dict get $setup restart]}]
     set last [expr {5 * ([llength $voltages] - 1)}]
-    set settled_sweep "dc Vhold [lindex $voltages end] [lindex $voltages 0] [format %.6g [expr {-$spacing / 5}]]"
+    set settled_sweep [expr {$restart ? $sweep :
+        "dc Vhold [lindex $voltages end] [lindex $voltages 0] [format %.6g [expr {-$spacing / 5}]]"}]
     append text ".control\nop\n"
     if {0 in $bands} {
         append text "let value = v(vhigh)\necho bias vhigh \$&value\nlet value = v(vhigh_in)\necho bias vhigh_in \$&value\n"
@@ -211,6 +214,7 @@ proc blocks::pump_deck {header netlist setup} {
     foreach band $bands {
         foreach trim $trims {
             set point "$band $trim"
+            if {$restart} {append text "reset\n"}
             append text "alter Vband1 dc=[level $vdd [expr {$band >> 1}]]\nalter Vband0 dc=[level $vdd $band]\n"
             append text "alter Vtrim3 dc=[level $vdd [expr {$trim >> 3}]]\nalter Vtrim2 dc=[level $vdd [expr {$trim >> 2}]]\n"
             append text "alter Vtrim1 dc=[level $vdd [expr {$trim >> 1}]]\nalter Vtrim0 dc=[level $vdd $trim]\n"
@@ -218,7 +222,7 @@ proc blocks::pump_deck {header netlist setup} {
             append text "let current = i(vhold)\nlet offset = v(xpump.dump)-v(vctl)\nlet gate = v(xpump.pgate)\n"
             set index 0
             foreach voltage $voltages {
-                set at [expr {$last - 5 * $index}]
+                set at [expr {$restart ? 5 * $index : $last - 5 * $index}]
                 append text "let value = v(vctl)\[$at\]\nlet value_current = current\[$at\]\nlet value_offset = offset\[$at\]\n"
                 append text "let value_gate = gate\[$at\]\nalter Vsettled$index dc=\$&value_gate\n"
                 append text "echo settled $point \$&value \$&value_current \$&value_offset \$&value_gate\n"
@@ -238,7 +242,7 @@ proc blocks::pump_deck {header netlist setup} {
             }
         }
     }
-    if {[dict exists $setup standby] && [dict get $setup standby]} {append text [standby_steps $vdd $voltages]}
+    if {[dict exists $setup standby] && [dict get $setup standby]} {append text [standby_steps $vdd $voltages [expr {!$restart}]]}
     append text "quit\n.endc\n.end\n"
     return $text
 }
@@ -346,15 +350,20 @@ proc blocks::pump_copies_deck {header netlist setup} {
 # Steps after the pump deck's sweeps: the pump in standby with its switches open, the current into the held
 # vctl at each control point from a sweep as the pump deck's, then with the preset closed the current with
 # vctl held 10 mV either side of vfast, whose slope gives the preset's time constant.
-proc blocks::standby_steps {vdd voltages} {
+proc blocks::standby_steps {vdd voltages {downward 0}} {
     set text "alter Rpgate=1e15\nalter Vpump_enable dc=0\n"
     append text "alter Vband1 dc=0\nalter Vband0 dc=0\nalter Vtrim3 dc=$vdd\nalter Vtrim2 dc=0\nalter Vtrim1 dc=0\n"
     append text "alter Vtrim0 dc=$vdd\n"
     set spacing [expr {([lindex $voltages end] - [lindex $voltages 0]) / ([llength $voltages] - 1)}]
-    append text "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]\n"
+    set last [expr {5 * ([llength $voltages] - 1)}]
+    if {$downward} {
+        append text "dc Vhold [lindex $voltages end] [lindex $voltages 0] [format %.6g [expr {-$spacing / 5}]]\n"
+    } else {
+        append text "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]\n"
+    }
     set index 0
     foreach voltage $voltages {
-        set at [expr {5 * $index}]
+        set at [expr {$downward ? $last - 5 * $index : 5 * $index}]
         append text "let value = v(vctl)\[$at\]\nlet value_current = i(vhold)\[$at\]\necho standby \$&value \$&value_current\n"
         incr index
     }

@@ -181,7 +181,7 @@ set reference_trim 9
 set pump_pipes {}
 foreach {name bands trims} [list pump_trims 0 $blocks::trims pump_bands {1 2 3} $reference_trim] {
     lappend pump_pipes $name [run_ngspice $name [blocks::pump_deck $header $netlist \
-        [dict create vdd $vdd voltages $sweep_voltages bands $bands trims $trims]]]
+        [dict create vdd $vdd voltages $sweep_voltages bands $bands trims $trims restart 1]]]
 }
 set pump_log [join [lmap {name pipe} $pump_pipes {finish_ngspice $name $pipe}] \n]
 set settings [concat [lmap trim $blocks::trims {list 0 $trim}] [lmap band {1 2 3} {list $band $reference_trim}]]

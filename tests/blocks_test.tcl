@@ -817,6 +817,14 @@ test pump-deck-settled-down {the deck of one pump sweeps the settled state from 
         [regexp {alter Rpgate=1\n[^\n]*\n[^\n]*\ndc Vhold 0.25 0.35 0.01\nlet current = i\(vhold\)\nlet value = v\(vctl\)\[0\]\nlet value_current = current\[0\]\necho up 0 4 } $text] \
         [regexp -line {^reset$} $text]
 } {1 2 1 1 1 0}
+test pump-deck-restart {with restart each setting of the deck of one pump starts from a reset and sweeps from the bottom up} {
+    set text [blocks::pump_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.3 0.35} bands 0 trims {4 5} standby 1 restart 1]]
+    set plain [blocks::pump_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.3 0.35} bands 0 trims {4 5} standby 1]]
+    list [regexp -all -line {^reset$} $text] [regexp -all -line {^dc Vhold 0.35 0.25 -0.01$} $text] [regexp -all -line {^dc Vhold 0.25 0.35 0.01$} $text] \
+        [regexp {let value = v\(vctl\)\[0\]\nlet value_current = current\[0\]\nlet value_offset} $text] \
+        [regexp {let value = v\(vctl\)\[0\]\nlet value_current = i\(vhold\)\[0\]\necho standby} $text] \
+        [regexp -all -line {^dc Vhold 0.35 0.25 -0.01$} $plain] [regexp {let value = v\(vctl\)\[10\]\nlet value_current = i\(vhold\)\[10\]\necho standby} $plain]
+} {2 0 7 1 1 3 1}
 test timing-deck-strobe {the timing deck drives strobe from a delayed copy of the bench clock, with no line or buffer} {
     write_file $netlist ".subckt bias vdd vss enable nbias\n.ends\n.subckt divider vdd vss clk clk4\n.ends\n.subckt selector vdd vss clk sel strobe ref fbk clkd early\n.ends\n.subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vctl above below\n.ends\n.subckt stage vdd vss in out\nNp out in vdd vdd pmos_lvt nfin=8 l=20n\nNn out in mid vss nmos_slvt nfin=6 l=20n\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\nX1 vdd vss in y1 stage\nX2 vdd vss y1 out stage\n.ends\n.subckt buffer vdd vss in out\n.ends\n"
     set text [blocks::timing_deck header.spice $netlist [dict create step 2.5e-12 release 1e-9 band 0 vctl 0.4 strobe_delay 380e-12 \
