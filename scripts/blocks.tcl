@@ -77,11 +77,13 @@ set pump_decks [dict create pump_trims [dict create bands 0 trims $blocks::trims
     pump_bands [dict create bands {1 2 3} trims $reference_trim standby 0]]
 # The three settings of the other bands run first as the deck of one pump, 12.7 s at ff, where their copies
 # took about 200 s to find no operating point. The deck of one pump that restarts each setting comes after the
-# one that does not, since with the balance servo left open its restarts ran for over 12 minutes at ff.
+# one that does not, since with the balance servo left open its restarts ran for over 12 minutes at ff. The
+# one that does not restart asks for source stepping alone: with gmin stepping first it lost its way at trim 7
+# at ff, and with the servo open it ran for over 7 minutes at ff in the bench, against 41 s for either so.
 dict for {name settings} $pump_decks {
     set pump_setup [dict merge [dict create vdd $vdd voltages $voltages] $settings]
     set copies [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]]
-    set single [blocks::pump_deck $header $netlist $pump_setup]
+    set single [blocks::pump_deck $header $netlist [dict replace $pump_setup stepping source]]
     set restarted [blocks::pump_deck $header $netlist [dict replace $pump_setup restart 1]]
     set decks [expr {$name eq "pump_bands" ? [list $single $restarted $copies] : [list $copies $single $restarted]}]
     runs::submit $name {*}[linsert $decks 1 0]

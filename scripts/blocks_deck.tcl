@@ -193,7 +193,8 @@ proc blocks::pump_deck {header netlist setup} {
     }
     append text "Bpgate pgate_hold 0 V=[join $terms " +\n+ "]\n"
     append text "Rpgate pgate_hold xpump.pgate 1e15\n"
-    append text ".option rshunt=1e9\n"
+    set source [expr {[dict exists $setup stepping] && [dict get $setup stepping] eq "source"}]
+    append text ".option rshunt=1e9[expr {$source ? " gminsteps=0" : ""}]\n"
 
     set sweep "dc Vhold [lindex $voltages 0] [lindex $voltages end] [format %.6g [expr {$spacing / 5}]]"
     # The settled sweep and the standby sweep run from the top down, where the sweeps before them ended. From

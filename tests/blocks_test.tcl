@@ -825,6 +825,11 @@ test pump-deck-restart {with restart each setting of the deck of one pump starts
         [regexp {let value = v\(vctl\)\[0\]\nlet value_current = i\(vhold\)\[0\]\necho standby} $text] \
         [regexp -all -line {^dc Vhold 0.35 0.25 -0.01$} $plain] [regexp {let value = v\(vctl\)\[10\]\nlet value_current = i\(vhold\)\[10\]\necho standby} $plain]
 } {2 0 7 1 1 3 1}
+test pump-deck-stepping {the deck of one pump asks for source stepping alone only where wanted} {
+    set setup [dict create vdd 0.7 voltages {0.25 0.3} bands 0 trims 4]
+    list [regexp -line {^\.option rshunt=1e9 gminsteps=0$} [blocks::pump_deck header.spice $netlist [dict replace $setup stepping source]]] \
+        [regexp -line {^\.option rshunt=1e9$} [blocks::pump_deck header.spice $netlist $setup]]
+} {1 1}
 test timing-deck-strobe {the timing deck drives strobe from a delayed copy of the bench clock, with no line or buffer} {
     write_file $netlist ".subckt bias vdd vss enable nbias\n.ends\n.subckt divider vdd vss clk clk4\n.ends\n.subckt selector vdd vss clk sel strobe ref fbk clkd early\n.ends\n.subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim1 trim0 search nbias vctl above below\n.ends\n.subckt stage vdd vss in out\nNp out in vdd vdd pmos_lvt nfin=8 l=20n\nNn out in mid vss nmos_slvt nfin=6 l=20n\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\nX1 vdd vss in y1 stage\nX2 vdd vss y1 out stage\n.ends\n.subckt buffer vdd vss in out\n.ends\n"
     set text [blocks::timing_deck header.spice $netlist [dict create step 2.5e-12 release 1e-9 band 0 vctl 0.4 strobe_delay 380e-12 \
