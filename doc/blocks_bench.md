@@ -141,11 +141,13 @@ first, and the whole deck 22 to 41 s in the bench runs at tt and ss against 75 t
 swept band by band. At ff source stepping finds no operating point for the copies together, and the deck of one
 pump then runs as its fallback: for each band and trim it sweeps vctl with the currents in the dump, then again
 with pgate held at its settled value by a sum of triangles, one a control point, with up on and with dn on, and
-then runs the standby and preset steps. The settled sweep runs from the top down, where the setting before
-ended. From the bottom up, the loop bench's deck of one pump at ff found, for band 0 at trim 4 started from
+then runs the standby and preset steps, with source stepping alone where Newton fails. The settled sweep runs
+from the top down, where the setting before ended, and a deck that restarts each setting from a reset and
+sweeps from the bottom up is the last fallback (`doc/notes/blocks-pump-dc-decks.md`). From the bottom up, the loop bench's deck of one pump at ff found, for band 0 at trim 4 started from
 trim 3's solution, a settled point with 60 µA into vctl at the first point. A reset before each setting mended
 that, but with the balance servo left open (the planted fault) the reset's operating point at ff ran for over
-12 minutes, where the sweep from the top down took 53 s and the same deck without the fault 68 s. The copies' figures agree with those of the deck of one pump within 1e-4
+12 minutes, where the deck from the top down with source stepping alone took 41 s, and 41 s without the
+fault. The copies' figures agree with those of the deck of one pump within 1e-4
 of each current and 8e-5 of each ratio at tt and ss, the standby current within 0.2 % and the preset's time
 constant within 0.4 %.
 

@@ -14,7 +14,9 @@ bench found a settled point with 60 µA into vctl at 0.25 V, and the bench stopp
 sign. A reset before each setting mended it, but with the balance servo left open the reset's operating points
 at ff ran for over 12 minutes, past the blocks bench's limit, so the planted fault would have timed out there.
 Swept from the top down without a reset, the fault's deck took 53 s, but the deck without the fault then lost
-its way at trim 7. The blocks bench therefore runs the deck without resets from the top down first and the
-one with a reset each setting as the later fallback, and the loop bench, which the faults do not rerun, runs
-the one with resets. The other bands' three settings run as the deck of one pump first, 12.7 s at ff, where
+its way at trim 7, and in one bench run the fault's deck ran for over 7 minutes in gmin stepping. With source
+stepping alone when Newton fails, the same deck took 41 s with the fault and 41 s without it at ff, every
+point made (decks of the bench run alone). The blocks bench therefore runs that deck first, after the copies,
+and the one with a reset each setting as the later fallback, and the loop bench, which the faults do not
+rerun, runs the one with resets. The other bands' three settings run as the deck of one pump first, 12.7 s at ff, where
 their copies took about 200 s to find no operating point.
