@@ -67,26 +67,22 @@ foreach {name level} {above 0.50 below 0.25} {
 }
 set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 
-# Bias and pump at DC, every switch state as a copy in one sweep, with source stepping alone: band 0 at every
-# trim in one deck, and the other bands at trim 9 in another, from which the rest of the table is composed.
-# Every band at every trim took 137 CPU-s at tt in four decks, and one deck of all 195 copies took 10
-# minutes and stopped at the last control point. Where a deck fails (at ff) the deck of one pump, swept for
-# each setting in turn with gmin stepping, runs instead.
+# Bias and pump at DC: band 0 at every trim in one deck, and the other bands at trim 9 in another, from which
+# the rest of the table is composed. Every band at every trim took 137 CPU-s at tt as copies in four decks,
+# and one deck of all 195 copies took 10 minutes and stopped at the last control point.
 set reference_trim 9
 set pump_decks [dict create pump_trims [dict create bands 0 trims $blocks::trims standby 1] \
     pump_bands [dict create bands {1 2 3} trims $reference_trim standby 0]]
-# The three settings of the other bands run first as the deck of one pump, 12.7 s at ff, where their copies
-# took about 200 s to find no operating point. The deck of one pump that restarts each setting comes after the
-# one that does not, since with the balance servo left open its restarts ran for over 12 minutes at ff. The
-# one that does not restart asks for source stepping alone: with gmin stepping first it lost its way at trim 7
-# at ff, and with the servo open it ran for over 7 minutes at ff in the bench, against 41 s for either so.
+# Each runs first as the deck of one pump, swept setting by setting with source stepping alone, which took
+# 23, 24 and 41 s for band 0's sixteen trims at tt, ss and ff, with the balance servo left open too, where the
+# copies of every setting in one sweep took 37 s at tt, found no operating point at ff in about 200 s for the
+# other bands, and with the servo open ran for over 7 minutes at ff. The deck that restarts each setting and
+# the copies follow as fallbacks (doc/notes/blocks-pump-dc-decks.md).
 dict for {name settings} $pump_decks {
     set pump_setup [dict merge [dict create vdd $vdd voltages $voltages] $settings]
-    set copies [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]]
-    set single [blocks::pump_deck $header $netlist [dict replace $pump_setup stepping source]]
-    set restarted [blocks::pump_deck $header $netlist [dict replace $pump_setup restart 1]]
-    set decks [expr {$name eq "pump_bands" ? [list $single $restarted $copies] : [list $copies $single $restarted]}]
-    runs::submit $name {*}[linsert $decks 1 0]
+    runs::submit $name [blocks::pump_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
+        [blocks::pump_deck $header $netlist [dict replace $pump_setup restart 1]] \
+        [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]]
 }
 runs::submit timing [blocks::timing_deck $header $netlist $timing]
 set seed_names {}

@@ -138,8 +138,8 @@ at tt in a blocks bench run and gave steps of 1.0757 to 1.0985 over every band, 
 band 0's deck alone, and one deck of all 195 copies took 10 minutes at tt and stopped at the last control point. The deck asks ngspice
 for source stepping alone when Newton fails. At tt its operating point took 6 s, against 90 s with gmin stepping
 first, and the whole deck 22 to 41 s in the bench runs at tt and ss against 75 to 78 s for the deck of one pump
-swept band by band. At ff source stepping finds no operating point for the copies together, and the deck of one
-pump then runs as its fallback: for each band and trim it sweeps vctl with the currents in the dump, then again
+swept band by band. At ff source stepping finds no operating point for the copies together, so the deck of one
+pump now runs first and the copies last: for each band and trim it sweeps vctl with the currents in the dump, then again
 with pgate held at its settled value by a sum of triangles, one a control point, with up on and with dn on, and
 then runs the standby and preset steps, with source stepping alone where Newton fails. The settled sweep runs
 from the top down, where the setting before ended, and a deck that restarts each setting from a reset and

@@ -15,8 +15,10 @@ sign. A reset before each setting mended it, but with the balance servo left ope
 at ff ran for over 12 minutes, past the blocks bench's limit, so the planted fault would have timed out there.
 Swept from the top down without a reset, the fault's deck took 53 s, but the deck without the fault then lost
 its way at trim 7, and in one bench run the fault's deck ran for over 7 minutes in gmin stepping. With source
-stepping alone when Newton fails, the same deck took 41 s with the fault and 41 s without it at ff, every
-point made (decks of the bench run alone). The blocks bench therefore runs that deck first, after the copies,
-and the one with a reset each setting as the later fallback, and the loop bench, which the faults do not
-rerun, runs the one with resets. The other bands' three settings run as the deck of one pump first, 12.7 s at ff, where
+stepping alone when Newton fails, the same deck took 41 s with the fault and 41 s without it at ff, and 23 to
+31 s at tt and ss with and without the fault, every point made and within 1e-4 of the copies' currents at tt
+(decks of the bench run alone). The copies of band 0's trims with the fault at ff ran for over 7 minutes in
+one bench run. The blocks bench therefore runs the deck of one pump with source stepping alone first, then
+the one with a reset each setting, then the copies, and the loop bench, which the faults do not rerun, runs
+the one with resets. The other bands' three settings run as the deck of one pump first, 12.7 s at ff, where
 their copies took about 200 s to find no operating point.
