@@ -416,7 +416,7 @@ These were tried and not taken, on the runs before the cuts at tt unless said:
 - The servo's shift in lock. Its balance is the DC one, with both currents in the dump node. In lock each
   current leaves the dump node during its pulses.
 - vctl's ripple in the loop and the line's response to it.
-- Bands and trims other than band 3, trim 1, and clocks other than 2 GHz.
+- Bands and trims other than band 3, trim 9, and clocks other than 2 GHz.
 - The error of the 2.5 ps time step, given under Results, and that of the strobe runs' 5 ps step, which at ff
   moves a run's duty by up to half a point.
 - Duty at 1.6 GHz, code 0 and at 2.4 GHz, code 63, the range's other corners.

@@ -124,7 +124,7 @@ calibration, and the figures that need it are not made, except the INL (below).
 
 | Command | Figure | How |
 |---|---|---|
-| decay | decay_per_cycle | From lock at `--code` (32), the strobe set `--error` (20 ps) late, pump closed, `--cycles` (200) of placement error fitted by a straight line through log\|error\| as the loop bench fits its phase-step run. Also prints Icp·K/C. `--clock`, `--band`, `--trim` choose the point, and a band given without a trim takes the trim calibration picks in it |
+| decay | decay_per_cycle | From lock at `--code` (32), the strobe set `--error` (20 ps) late, pump closed, `--cycles` (200) of placement error fitted by a straight line through log\|error\| as the loop bench fits its pair's half-difference. Also prints Icp·K/C. `--clock`, `--band`, `--trim` choose the point, and a band given without a trim takes the trim calibration picks in it |
 | bandwidth | bandwidth_min_mhz, bandwidth_max_mhz | a·Fclk/2π from the tables at the lock points of codes 0, 32 and 63, at 1.6, 2.0 and 2.4 GHz, in every band that calibration would accept, each with its own trim. Every row is printed |
 | inl | inl_ps | Codes 0 to 63 in order at 2 GHz, each settled for 6000 cycles and averaged over 8192, end-point INL. With pump_ratio_3sigma it repeats with up multiplied and divided by 1 + that ratio and gives the worst. Where the trim step fails it runs at the accepted band and the start trim, trim 9, where the logic leaves them, and says so on stderr |
 | pattern_jitter | pattern_jitter_ps | rms of the noiseless strobe delay over the same 8192 cycles, worst code, 1.6 GHz |
