@@ -287,7 +287,7 @@ proc blocks::pump_copies_deck {header netlist setup} {
     foreach copy $copies {
         lassign $copy name state band trim enable preset
         # The first copy takes the bias's own nets, whose levels the deck prints.
-        set suffix [expr {$name eq "settled_[lindex $bands 0]_0" ? "" : "_$name"}]
+        set suffix [expr {$name eq [lindex $copies 0 0] ? "" : "_$name"}]
         set outputs [concat {*}[lmap port $bias_outputs {list $port $port$suffix}]]
         append text [regsub {^X(\S+)} [lindex [instance $netlist bias [dict create bias $outputs]] 0] "X\\1$suffix"]\n
         set pins [dict merge $outputs [dict create up up_$state upb upb_$state dn dn_$state dnb dnb_$state \
