@@ -70,9 +70,8 @@ set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
 # Bias and pump at DC: band 0 at every trim in one deck, and the other bands at trim 9 in another, from which
 # the rest of the table is composed. Every band at every trim took 137 CPU-s at tt as copies in four decks,
 # and one deck of all 195 copies took 10 minutes and stopped at the last control point.
-set reference_trim 9
-set pump_decks [dict create pump_trims [dict create bands 0 trims $blocks::trims standby 1] \
-    pump_bands [dict create bands {1 2 3} trims $reference_trim standby 0]]
+set pump_decks [blocks::pump_settings]
+dict set pump_decks pump_trims standby 1
 # Each runs first as the deck of one pump, swept setting by setting with source stepping alone, which took
 # 23, 24 and 41 s for band 0's sixteen trims at tt, ss and ff, with the balance servo left open too, where the
 # copies of every setting in one sweep took 37 s at tt, found no operating point at ff in about 200 s for the
@@ -101,18 +100,12 @@ runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 
 
 # pump and bias at DC, the ratio and the dump's offset over the settings run, the currents over the composed table
 set pump_log [join [lmap name [dict keys $pump_decks] {runs::await $name}] \n]
-set settings {}
-dict for {name deck} $pump_decks {
-    foreach band [dict get $deck bands] {
-        foreach trim [dict get $deck trims] {lappend settings [list $band $trim]}
-    }
-}
-set results [blocks::dc_results $pump_log $voltages $settings]
+set results [blocks::dc_results $pump_log $voltages [blocks::setting_pairs $pump_decks]]
 set bias [dict get $results bias]
 set measured [blocks::pump_currents $results]
 lassign [blocks::field_range $measured ratio] ratio_min ratio_max
 lassign [blocks::field_range $measured offset] offset_min offset_max
-set currents [blocks::composed_currents $measured $voltages $reference_trim]
+set currents [blocks::composed_currents $measured $voltages $blocks::reference_trim]
 lassign [blocks::field_range $currents up] up_min up_max
 lassign [blocks::field_range $currents down] down_min down_max
 set standby [blocks::standby_results $pump_log $voltages]

@@ -61,6 +61,27 @@ namespace eval blocks {
     }
     variable wired {nbias pbias vfast vhigh vlow vhigh_in vlow_in ref fbk clkd up upb dn dnb vctl line}
     variable trims {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    # the trim nearest trim 1 of the earlier two-bit trim, at which the other bands' currents are measured
+    variable reference_trim 9
+}
+
+# The pump's DC decks by name, each with its bands and trims: band 0 at every trim, and the other bands at the
+# reference trim, from which the rest of the table is composed.
+proc blocks::pump_settings {} {
+    variable trims
+    variable reference_trim
+    return [dict create pump_trims [dict create bands 0 trims $trims] pump_bands [dict create bands {1 2 3} trims $reference_trim]]
+}
+
+# The {band trim} pairs of some decks as pump_settings gives them
+proc blocks::setting_pairs {decks} {
+    set pairs {}
+    dict for {name deck} $decks {
+        foreach band [dict get $deck bands] {
+            foreach trim [dict get $deck trims] {lappend pairs [list $band $trim]}
+        }
+    }
+    return $pairs
 }
 
 # Instance line of a block, and its nets

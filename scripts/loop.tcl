@@ -177,16 +177,15 @@ puts "line sweep took [expr {[clock seconds] - $started}] s"
 # selector's shifts and noise are not measured here and go in as zero, which moves the lock point but not
 # the decay. The pump runs as in the blocks bench: band 0 at every trim and the other bands at trim 9, two
 # decks at once, with the rest of the table composed from them.
-set reference_trim 9
+set pump_decks [blocks::pump_settings]
 set pump_pipes {}
-foreach {name bands trims} [list pump_trims 0 $blocks::trims pump_bands {1 2 3} $reference_trim] {
+dict for {name settings} $pump_decks {
     lappend pump_pipes $name [run_ngspice $name [blocks::pump_deck $header $netlist \
-        [dict create vdd $vdd voltages $sweep_voltages bands $bands trims $trims restart 1]]]
+        [dict merge [dict create vdd $vdd voltages $sweep_voltages restart 1] $settings]]]
 }
 set pump_log [join [lmap {name pipe} $pump_pipes {finish_ngspice $name $pipe}] \n]
-set settings [concat [lmap trim $blocks::trims {list 0 $trim}] [lmap band {1 2 3} {list $band $reference_trim}]]
-set results [blocks::dc_results $pump_log $sweep_voltages $settings]
-set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $sweep_voltages $reference_trim]
+set results [blocks::dc_results $pump_log $sweep_voltages [blocks::setting_pairs $pump_decks]]
+set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $sweep_voltages $blocks::reference_trim]
 set bias [dict get $results bias]
 set handle [open $netlist]
 set netlist_text [read $handle]

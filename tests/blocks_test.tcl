@@ -770,6 +770,13 @@ test line-deck-bias-missing {a bias net that the line takes with no level fails}
     write_file $netlist ".subckt bias vdd vss enable nbias pbias\n.ends\n.subckt vcdl vdd vss in vctl nbias pbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
     blocks::line_deck header.spice $netlist [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
 } -returnCodes error -result {the line or the buffer takes pbias, whose level the bias did not give}
+test pump-settings {band 0 at every trim and the other bands at trim 9, as {band trim} pairs in deck order} {
+    set pairs [blocks::setting_pairs [blocks::pump_settings]]
+    list [dict keys [blocks::pump_settings]] [llength $pairs] [lindex $pairs 0] [lindex $pairs 15] [lrange $pairs 16 end]
+} {{pump_trims pump_bands} 19 {0 0} {0 15} {{1 9} {2 9} {3 9}}}
+test setting-pairs-missing {a deck without its trims fails} -body {
+    blocks::setting_pairs {pump_bands {bands {1 2}}}
+} -returnCodes error -match glob -result {*trims*}
 test pump-copies-deck-bands {a copies deck without band 0 or trim 0 still gives its first copy the bias's own nets} {
     write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search nbias vhigh vctl above below\n.ends\n"
     set text [blocks::pump_copies_deck header.spice $netlist [dict create vdd 0.7 voltages {0.25 0.5} bands {1 2 3} trims 9 stepping source]]
