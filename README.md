@@ -25,7 +25,7 @@ The table below is written by `scripts/results.py` from the bench logs of one ru
 clone of the revision that brought the eight-stage line, the four-bit pump trim, the timing bench, the loop
 pair and the flow into CI (later commits change only documents and the pending list). Its `signoff run
 signoff/ratstrobe.toml` ended `SIGNOFF OPEN` with 32 of 35 rows passed, all four planted faults caught and every
-miss on the pending list. The whole run took 1176 s on eight cores and 102.3 CPU-minutes, over the budget of 100
+miss on the pending list. The whole run took 1146 s on eight cores and 100.5 CPU-minutes, over the budget of 100
 (see `signoff/pending`). Every transistor figure is from the schematics with estimated wire loads, since ASAP7
 has no analog layout here. Every loop figure is all transistors with the modulator in Icarus, from a pair of
 60 ns runs from 20 ps either side of lock. A row with no figure is listed in `signoff/pending`.
@@ -144,7 +144,7 @@ Each sign-off bench runs alone at one corner through `signoff sim`, for example 
 `make timing`, `make blocks`, `make mismatch`, `make logic` or `make flow`. `make behavioural` closes the loop with every block replaced by its
 stand-in in `behavioural/`, and `make timestep` repeats the time-step study of `doc/timestep.md`. The whole
 sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 20 minutes on eight
-cores and 102 CPU-minutes in all, over the budget of 100, see `signoff/pending`).
+cores and 100.5 CPU-minutes in all, just over the budget of 100, see `signoff/pending`).
 
 The Python packages are numpy, numba and cocotb at the versions in `requirements.txt`, installed from PyPI into
 `.venv` so that the system's Python is left alone.
