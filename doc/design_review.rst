@@ -264,7 +264,8 @@ added rows 30 to 34. No limit was eased. Rows still open name their line in ``si
      - blocks conformance
      - Eight stages, each of two inverters that starve only their pull-down, one ramping each edge, with the
        band loads (``doc/notes/vcdl-eight-stage-line.md``).
-     - The blocks bench's span, overlap and gain at every corner, the mismatch bench's duty over seeds.
+     - The blocks bench's span, overlap and gain at every corner, each clock's table from runs at that clock
+       alone, and the mismatch bench's duty over seeds.
    * - 27
      - Standby holds vctl against 2.15 nA at tt, so 20 ps of error builds up in about 23 µs, and nothing states
        how long standby may last.

@@ -248,16 +248,16 @@ proc clock_name {clock} {return [format %.0f [expr {$clock / 1e8}]]}
 # One run a point, a copy of line and buffer at one band, level and clock, from the operating point for 3.5
 # periods, read at the third clock rise against the second. The first strobe edge from the operating point
 # came 15 to 100 ps late, since the band loads that are switched off start with no charge, and the second
-# was within 0.2 ps of the later ones. A level's delay moved by about 1 ps between the clocks that passed it,
-# so each band runs its levels from vhigh down, each at the fastest clock that passed the level before it,
-# and a level that gives no delay runs again at the next slower clock. A delay holds at every slower clock,
-# and a level that fails at 1.6 GHz ends the band.
-set descending [lsort -real -decreasing $clocks]
+# was within 0.2 ps of the later ones. Each band runs its levels from vhigh down at every clock, and the first
+# level that gives no delay at a clock ends the band there, so that each clock's table, and the gains read
+# from it at lock, come from runs at that clock alone.
 set line_periods 3
 set line_stop_periods [expr {$line_periods + 0.5}]
 set bias_levels [dict create nbias [dict get $bias nbias]]
 # Each point runs with source stepping alone for its operating point, 0.2 s against 0.65 s with gmin stepping
-# first, and where that finds none, again as the deck stands, and then with Sparse in place of KLU.
+# first. Where that finds none it runs again with Sparse in place of KLU, then with gmin stepping first with
+# each solver. At ff every band's level next to vhigh found no operating point with KLU either way, and
+# Sparse with source stepping alone found it in 1.3 s.
 proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0}} {
     if {$supply eq ""} {set supply $::vdd}
     if {$periods eq ""} {set periods $::line_stop_periods}
@@ -265,6 +265,7 @@ proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0
     set setup [dict create period $period vdd $::vdd step $::step stop [expr {$periods * $period + 60e-12}] \
         points [list [list $name $vctl $band $supply]] bias_levels $::bias_levels]
     runs::submit $run [blocks::line_deck $::header $::netlist [dict replace $setup stepping source]] $tolerant \
+        [blocks::line_deck $::header $::netlist [dict replace $setup stepping source solver sparse]] \
         [blocks::line_deck $::header $::netlist $setup] [blocks::line_deck $::header $::netlist [dict replace $setup solver sparse]]
 }
 proc read_line_point {run name period periods} {
@@ -273,47 +274,32 @@ proc read_line_point {run name period periods} {
     return [blocks::line_delay [measure::crossings $time [dict get $table v(clk_$name)] $::half rise] \
         [measure::crossings $time [dict get $table v(strobe_$name)] $::half rise] $period $::line_tolerance [expr {$periods - 1}]]
 }
-# tries maps {band index} to the runs of that level, each {clock delay reason}.
-set tries [dict create]
+# results maps {band clock index} to {delay reason}
+set level_results [dict create]
 set pending [dict create]
-proc level_tries {band index} {
-    return [expr {[dict exists $::tries [list $band $index]] ? [dict get $::tries [list $band $index]] : {}}]
-}
-proc submit_level {band index start} {
-    set clock [blocks::next_clock $::descending $start [level_tries $band $index]]
-    if {$clock eq ""} {return 0}
+proc submit_level {band clock index} {
     set name line_b${band}_${index}_[clock_name $clock]
     submit_point $name p [lindex $::levels $index] $band $clock
-    dict set ::pending $name [list $band $index $clock]
-    return 1
+    dict set ::pending $name [list $band $clock $index]
 }
-foreach band $bands {submit_level $band 0 [lindex $descending 0]}
+foreach clock [lsort -real -decreasing $clocks] {
+    foreach band $bands {submit_level $band $clock 0}
+}
 while {[dict size $pending] > 0} {
     set name [runs::await_any [dict keys $pending]]
-    lassign [dict get $pending $name] band index clock
+    lassign [dict get $pending $name] band clock index
     dict unset pending $name
-    lassign [read_line_point $name p [expr {1.0 / $clock}] $line_periods] delay reason
-    dict lappend tries [list $band $index] [list $clock $delay $reason]
-    if {$delay ne "null"} {
-        if {$index + 1 < [llength $levels]} {submit_level $band [expr {$index + 1}] $clock}
-    } else {
-        submit_level $band $index ""
-    }
+    set result [read_line_point $name p [expr {1.0 / $clock}] $line_periods]
+    dict set level_results [list $band $clock $index] $result
+    if {[lindex $result 0] ne "null" && $index + 1 < [llength $levels]} {submit_level $band $clock [expr {$index + 1}]}
 }
 
 # points maps a clock to a list of {level results} from the fast end, results the {delay reason} of each band
-set points [dict create]
+set points [blocks::clock_points $level_results $bands $clocks $levels]
 set sources [dict create]
-foreach clock $clocks {
-    for {set index 0} {$index < [llength $levels]} {incr index} {
-        set results {}
-        foreach band $bands {
-            lassign [blocks::point_at [level_tries $band $index] $clock] delay reason run
-            lappend results [list $delay $reason]
-            dict set sources [list $clock $band [lindex $levels $index]] $run
-        }
-        dict lappend points $clock [list [lindex $levels $index] $results]
-    }
+dict for {key result} $level_results {
+    lassign $key band clock index
+    dict set sources [list $clock $band [lindex $levels $index]] $clock
 }
 
 # A band's delay rises steeply toward the level where it stops passing the clock, and a clock's targets can lie
@@ -359,11 +345,7 @@ foreach clock $clocks {
             set key [list $clock $band [lindex $point 0]]
             set run [expr {[dict exists $sources $key] ? [dict get $sources $key] : ""}]
             set note [expr {$delay eq "null" ? "[lindex $point 0] V $reason" : [format "%s V %.1f ps" [lindex $point 0] [expr {$delay * 1e12}]]}]
-            if {$run eq ""} {
-                if {$delay ne "null"} {append note " between levels"}
-            } elseif {abs($run - $clock) >= 1.0} {
-                append note [format " (%.1f GHz run)" [expr {$run / 1e9}]]
-            }
+            if {$run eq "" && $delay ne "null"} {append note " between levels"}
             set note
         }]
         dict set sweeps $clock $band [list [lreverse [lmap point $ordered {lindex $point 0}]] [lreverse $delays]]

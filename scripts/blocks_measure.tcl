@@ -765,39 +765,30 @@ proc blocks::supply_slope {delays step} {
     return [expr {([dict get $delays high] - [dict get $delays low]) / (2.0 * $step)}]
 }
 
-# The clock a level runs at next, clocks from the fastest: at first the clock at which the level before it
-# passed (start), and after a run that gave no delay the next slower clock. Empty once a run has passed or the
-# slowest clock has failed. tries holds the level's runs so far, each {clock delay reason}.
-proc blocks::next_clock {clocks start tries} {
-    if {[llength $tries] == 0} {
-        if {$start ni $clocks} {error "$start is not one of the clocks"}
-        return $start
+# Each clock's table from the runs of the line's levels at that clock, results mapping {band clock index} to
+# {delay reason}: a list of {level results} from the fast end, with the {delay reason} of each band. A level
+# not run for a band at a clock lies past its last level that passes there. A result at a clock or level
+# that is not in the lists fails.
+proc blocks::clock_points {results bands clocks levels} {
+    set known [dict create]
+    dict for {key result} $results {
+        lassign $key band clock index
+        set at [lsearch -exact -real $clocks $clock]
+        if {$band ni $bands || $at < 0 || ![string is integer -strict $index] || $index < 0 || $index >= [llength $levels]} {
+            error "a line result at band $band, clock $clock, level $index lies outside the table"
+        }
+        dict set known [list $band [lindex $clocks $at] $index] $result
     }
-    lassign [lindex $tries end] clock delay
-    if {$delay ne "null"} {return ""}
-    set at [lsearch -exact $clocks $clock]
-    if {$at < 0} {error "$clock is not one of the clocks"}
-    return [lindex $clocks $at+1]
-}
-
-# A level's result at one clock from its runs, each {clock delay reason}, as {delay reason clock}, clock that
-# of the run it comes from. A run at the clock gives its own result. A delay from a run at a faster clock
-# holds at a slower one, since the line's delay at one level moved by about 1 ps between the clocks that
-# passed it. A level run only at slower clocks passes this one neither, as the level before it did not, and a
-# level never run lies past the band's last level that passes.
-proc blocks::point_at {tries clock} {
-    if {[llength $tries] == 0} {return [list null "past the band's last level that passes" ""]}
-    foreach try $tries {
-        lassign $try run delay reason
-        if {abs($run - $clock) < 1.0} {return [list $delay $reason $run]}
+    set points [dict create]
+    foreach clock $clocks {
+        set index 0
+        foreach level $levels {
+            dict lappend points $clock [list $level [lmap band $bands {
+                set key [list $band $clock $index]
+                expr {[dict exists $known $key] ? [dict get $known $key] : [list null "past the band's last level that passes"]}
+            }]]
+            incr index
+        }
     }
-    foreach try $tries {
-        lassign $try run delay reason
-        if {$run > $clock && $delay ne "null"} {return [list $delay "" $run]}
-    }
-    lassign [lindex $tries end] run delay reason
-    if {$delay eq "null"} {return [list null $reason $run]}
-    if {$run > $clock} {error "a run at a faster clock gave a delay and was not taken"}
-    if {$delay >= 1.5 / $clock} {return [list null "beyond 1.5 periods" $run]}
-    return [list null "slower than a level that does not pass" $run]
+    return $points
 }

@@ -859,29 +859,23 @@ test input-load-inside {the devices a port drives inside the block's own subcirc
         [regexp -line {^Nx1_n y1 in x1_mid vss nmos_slvt nfin=6 l=20n$} $text] [regexp -line {^Nx2_n y2 y1 x2_mid vss } $text] \
         [regexp {Nx3_} $text] [regexp -line {^Cx1_1 x1_mid vss \{cwire\}$} $text] [regexp -line {^C5 y1 vss \{cwire\}$} $text]
 } {1 1 1 1 0 1 1}
-test next-clock {a level starts at the clock its predecessor passed, moves one clock slower after a run with no delay, and ends} {
-    set clocks {2.4e9 2.0e9 1.6e9}
-    list [blocks::next_clock $clocks 2.4e9 {}] [blocks::next_clock $clocks 2.0e9 {}] \
-        [blocks::next_clock $clocks 2.4e9 {{2.4e9 5e-10 ""}}] \
-        [blocks::next_clock $clocks 2.4e9 {{2.4e9 null {beyond 1.5 periods}}}] \
-        [blocks::next_clock $clocks 2.4e9 {{2.4e9 null {no edge}} {2.0e9 null unsteady}}] \
-        [blocks::next_clock $clocks 2.4e9 {{2.4e9 null {no edge}} {2.0e9 null unsteady} {1.6e9 null {no edge}}}]
-} {2.4e9 2.0e9 {} 2.0e9 1.6e9 {}}
-test next-clock-foreign {a start that is not one of the clocks fails} -body {
-    blocks::next_clock {2.4e9 2.0e9 1.6e9} 3e9 {}
-} -returnCodes error -result {3e9 is not one of the clocks}
-test point-at {a level's result at each clock from its runs, in both orders of the clocks it was run at} {
-    set passed_fast {{2.4e9 5.1e-10 ""}}
-    set moved {{2.4e9 null {beyond 1.5 periods}} {2.0e9 6.9e-10 ""}}
-    set late {{2.0e9 7.2e-10 ""}}
-    set early {{2.0e9 5.9e-10 ""}}
-    set failed {{1.6e9 null {no edge}}}
-    list [blocks::point_at $passed_fast 2.4e9] [blocks::point_at $passed_fast 1.6e9] \
-        [blocks::point_at $moved 2.4e9] [blocks::point_at $moved 2.0e9] [blocks::point_at $moved 1.6e9] \
-        [blocks::point_at $late 2.4e9] [blocks::point_at $early 2.4e9] [blocks::point_at $failed 2.0e9] [blocks::point_at {} 2.0e9]
-} [list {5.1e-10 {} 2.4e9} {5.1e-10 {} 2.4e9} {null {beyond 1.5 periods} 2.4e9} {6.9e-10 {} 2.0e9} {6.9e-10 {} 2.0e9} \
-    {null {beyond 1.5 periods} 2.0e9} {null {slower than a level that does not pass} 2.0e9} {null {no edge} 1.6e9} \
-    {null {past the band's last level that passes} {}}]
+test clock-points {each clock's table takes only the runs at that clock, in either order of the results, and a level not run is past the band's last level that passes} {
+    set results [dict create {0 2.4e9 0} {3.0e-10 {}} {0 2.4e9 1} {null {no edge}} {0 1.6e9 0} {3.1e-10 {}} \
+        {0 1.6e9 1} {6.2e-10 {}} {1 1.6e9 0} {4.0e-10 {}}]
+    set reversed [dict create {*}[lreverse [concat {*}[lmap {key value} $results {list $value $key}]]]]
+    set points [blocks::clock_points $results {0 1} {1.6e9 2.4e9} {0.5 0.3}]
+    list [expr {$points eq [blocks::clock_points $reversed {0 1} {1.6e9 2.4e9} {0.5 0.3}]}] \
+        [dict get $points 2.4e9] [dict get $points 1.6e9]
+} [list 1 {{0.5 {{3.0e-10 {}} {null {past the band's last level that passes}}}} {0.3 {{null {no edge}} {null {past the band's last level that passes}}}}} \
+    {{0.5 {{3.1e-10 {}} {4.0e-10 {}}}} {0.3 {{6.2e-10 {}} {null {past the band's last level that passes}}}}}]
+test clock-points-clock-spelling {a clock spelled another way in a result still finds its table} {
+    dict get [blocks::clock_points [dict create {0 2400000000.0 0} {3.0e-10 {}}] {0} {2.4e9} {0.5}] 2.4e9
+} {{0.5 {{3.0e-10 {}}}}}
+test clock-points-foreign {a result at a clock, band or level outside the table fails} {
+    list [catch {blocks::clock_points [dict create {0 2.0e9 0} {3e-10 ""}] {0} {1.6e9 2.4e9} {0.5}} message] $message \
+        [catch {blocks::clock_points [dict create {2 2.4e9 0} {3e-10 ""}] {0 1} {2.4e9} {0.5}}] \
+        [catch {blocks::clock_points [dict create {0 2.4e9 1} {3e-10 ""}] {0} {2.4e9} {0.5}}]
+} {1 {a line result at band 0, clock 2.0e9, level 0 lies outside the table} 1 1}
 test stat-seconds {user and system ticks of a process, or of its reaped children, from a status line whose name holds spaces} {
     set line "4242 (ngspice -b x) Z 1 4242 4242 0 -1 4194304 1 0 0 0 1234 56 78 9 20 0 1 0 100 0 0"
     list [runs::stat_seconds $line] [runs::stat_seconds $line 1]

@@ -215,14 +215,13 @@ rises by count from the first clock rise. A point is null where its strobe rise 
 is 1.5 periods or more, or where the two differ by more than 5 ps. A lost edge makes the count pairing read a
 period more, which the 1.5-period limit catches wherever the delay is above half a period.
 
-On the second line a level's delay moved by about 1 ps between the clocks that passed it (band 0 at 0.29 V
-gave 576.6, 576.4 and 575.7 ps at 1.6, 2.0 and 2.4 GHz at tt). So each band runs its levels from vhigh down,
-each at the fastest clock that passed the level before it (2.4 GHz for vhigh), and a level that gives no delay
-runs again at the next slower clock. A delay holds at every slower clock. A level run only at slower clocks is
-null at a faster one, as beyond 1.5 periods where its delay says so and otherwise as slower than a level that
-does not pass. A level that fails at 1.6 GHz ends the band, and the levels below it are null at every clock as
-past the band's last level that passes. The line's log prints each point with the clock of the run it comes
-from where that is another.
+Each band runs its levels from vhigh down at every clock, and the first level that gives no delay at a clock
+ends the band there. The levels below it are null at that clock, as past the band's last level that passes.
+Each clock's table, and every gain read from it at lock, so comes from runs at that clock alone. Until the
+eight-stage line the bench ran a level only at the fastest clock that passed it and kept that delay at the
+slower clocks, since on the second line a level's delay moved by about 1 ps between the clocks that passed it
+(band 0 at 0.29 V gave 576.6, 576.4 and 575.7 ps at 1.6, 2.0 and 2.4 GHz at tt). That took about a third of
+the runs.
 
 A band's delay rises steeply toward the level where it stops passing a clock, and a clock's targets can lie
 between two levels there. Each gap between a band's last level that passes a clock and the next runs once more
@@ -506,7 +505,7 @@ under `make test`. Its cases are written in the test itself.
 | ngspice runs | a log with 'Timestep too small' or an error fails although ngspice exits 0, a run with no log fails, a value is read by name and a garbled or missing one fails |
 | Runs | waiting on no runs returns at once, waiting on one or any of runs never started fails, a failed run runs its fallback deck with its CPU added and the failure kept, CPU seconds from a process status line whose name holds spaces, for the process and for its children, and a garbled line fails |
 | Line delay | 470 ps from edges paired by count, with a stray strobe rise before the first clock rise, a delay of 1.5 periods, a lost edge, two delays 6 ps apart in either order and a strobe that stops give null, a drifting line read at the fifth rise gives 670 ps, falling edges give their own delay, a clock with too few rises fails |
-| Line clocks | a level starts at its predecessor's clock and moves one clock slower after a run with no delay, and stops after a pass or a failure at the slowest clock, a start that is not a clock fails, a level's result at each clock from runs at the same, a faster or only a slower clock, in both orders of delay against 1.5 periods, and a level never run |
+| Line clocks | each clock's table from the runs at that clock alone in either order of the results, a level not run as past the band's last level that passes, a clock written another way, and a result at a clock, band or level outside the table, which fails |
 | Line tables | straight-line values and null past a null point, the vctl that holds a delay counted from the fast end, a delay that rises with vctl fails |
 | Gap middles | the middle after each band's last level that passes, once and from the fast end, none where every level passes or none does |
 | Span and overlap | known span, overlap, served clocks and gain with the clocks in both orders, offsets that move the overlap from 120 to 40 ps, the least overlap at whichever clock gives it, a band that does not serve a clock gives no overlap there and a clock that no band serves is named, offsets that close the acceptance range fail |
