@@ -63,31 +63,52 @@ proc deck::model {models block} {
     return $block
 }
 
-# Line sweep: bias, vcdl, buffer and selector as in the loop, vctl from a source, each band in turn.
-proc deck::line_sweep {header netlist root period vdd voltages stop step models extra_files {bands {0 1 2 3}}} {
-    set text "* ratstrobe line sweep\n.include \"$header\"\n.include \"$netlist\"\n"
-    foreach file $extra_files {append text ".include \"$file\"\n"}
-    append text ".param period=$period vctl_bench=0.4 band1_level=0 band0_level=0\n"
-    append text [bench_parts]
-    append text "Vdll vdd_dll 0 {vdd}\nVctl vctl 0 {vctl_bench}\nVsel sel 0 0\n"
-    append text "Vband1 band1 0 {band1_level}\nVband0 band0 0 {band0_level}\n"
-    append text "Xbias vdd_dll 0 vdd_dll nbias pbias vfast vhigh vlow vhigh_in vlow_in [model $models bias]\n"
-    append text "Cnbias nbias 0 {cwire}\n"
-    append text "Xvcdl vdd_dll 0 clk vctl nbias band1 band0 line [model $models vcdl]\n"
-    append text "Xbuffer vdd_dll 0 line strobe [model $models buffer]\n"
-    append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
-    append text "Cline line 0 {cwire}\nCstrobe strobe 0 10f\n"
-    append text ".option rshunt=1e9\n.tran $step $stop 0 $step\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    set index 0
-    foreach band $bands {
-        foreach voltage $voltages {
-            append text "alterparam band1_level=[expr {($band >> 1) & 1 ? $vdd : 0}]\n"
-            append text "alterparam band0_level=[expr {$band & 1 ? $vdd : 0}]\n"
-            append text "alterparam vctl_bench=$voltage\nreset\nrun\n"
-            append text "wrdata sweep$index.txt v(clk) v(strobe) v(xselector.clk_mux) v(xselector.clkd_mux)\n"
-            incr index
+# A deck with some blocks swapped for stand-ins: every instance line that ends in a block of models takes its
+# stand-in, and the stand-ins' files are included after the deck's own includes.
+proc deck::with_models {text models extra_files} {
+    set lines {}
+    set heading 1
+    foreach line [split $text \n] {
+        if {$heading && [llength $lines] > 0 && ![regexp {^\.include } $line]} {
+            foreach file $extra_files {lappend lines ".include \"$file\""}
+            set heading 0
         }
+        if {[regexp {^X\S+ .* (\w+)$} $line -> block] && [dict exists $models $block]} {
+            set line "[string range $line 0 end-[string length $block]][dict get $models $block]"
+        }
+        lappend lines $line
     }
+    return [join $lines \n]
+}
+
+# TD: the selector on the bench clock with sel low, its clock shared with the line's and the divider's inputs
+# and its outputs loaded by the PFD's inputs and the synchroniser, as in the loop. The strobe is a copy of the
+# clock through a bench buffer, strobe_delay late. With stepping "source" the operating point takes source
+# stepping alone when Newton fails, which took a run of 3.6 periods at tt from 3.7 to 2.8 CPU-s.
+proc deck::selector_td {header netlist setup} {
+    dict with setup {}
+    set text "* ratstrobe loop bench, TD\n.include \"$header\"\n.include \"$netlist\"\n"
+    foreach file $extra_files {append text ".include \"$file\"\n"}
+    append text ".param period=$period\n"
+    append text [bench_parts]
+    append text "Vdll vdd_dll 0 {vdd}\nVsel sel 0 0\n"
+    append text "Xselector vdd_dll 0 clk sel strobe ref fbk clkd early [model $models selector]\n"
+    foreach {block port} {vcdl in divider clk} {
+        append text [blocks::input_load $netlist $block $port ${block}_${port}_load]
+        append text "X${block}_${port}_load vdd_dll 0 clk ${block}_${port}_load\n"
+    }
+    foreach port {ref fbk clkd} {
+        append text [blocks::input_load $netlist pfd $port pfd_${port}_load]
+        append text "Xpfd_${port}_load vdd_dll 0 $port pfd_${port}_load\nC$port $port 0 {cwire}\n"
+    }
+    append text "Cearly early 0 1f\n"
+    append text "Vstrobe_source strobe_source 0 pulse(0 {vdd} $strobe_delay 20p 20p {period/2-20p} {period})\n"
+    append text "Xstrobe_buffer strobe_source strobe vdd_bench 0 bench_buffer\nCstrobe strobe 0 10f\n"
+    set source [expr {[dict exists $setup stepping] && [dict get $setup stepping] eq "source"}]
+    append text ".option rshunt=1e9 klu[expr {$source ? " gminsteps=0" : ""}]\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step [format %.6g $stop] 0 $step\n"
+    append text "wrdata td.txt v(clk) v(xselector.clk_mux) v(xselector.clkd_mux)\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }

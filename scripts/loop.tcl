@@ -5,6 +5,7 @@ source [file join $here deck.tcl]
 source [file join $here ngspice.tcl]
 source [file join $here blocks_deck.tcl]
 source [file join $here blocks_measure.tcl]
+source [file join $here blocks_runs.tcl]
 package require json::write
 
 proc setting {name default} {
@@ -21,6 +22,9 @@ set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set folder [file normalize $env(SIGNOFF_DIR)]
 set vdd $env(SIGNOFF_VDD)
 set corner $env(SIGNOFF_CORNER)
+set runs::folder $folder
+set runs::workers 2
+after 200 runs::poll
 
 set period 500e-12
 set code 32
@@ -63,46 +67,78 @@ proc interpolate {xs ys x {extend 0}} {
     return [expr {$y0 + ($x - $x0) * ($y1 - $y0) / ($x1 - $x0)}]
 }
 
-# Steady clk-to-strobe delay of one sweep run, or a reason why it has none. A point counts where the line
-# passed the clock with two equal delays in a row, under one and a half periods. Near the slow end of a band
-# the line cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge count then reads a period
-# long, so such a point is left out.
-proc sweep_point {name} {
-    set table [measure::read_table [file join $::folder $name]]
+# Bias and pump at DC, whose operating point also gives the bias's levels for the line sweep. The pump runs as
+# in the blocks bench: band 0 at every trim and the other bands at trim 9, two decks at once, with the rest of
+# the table composed from them.
+set pump_started [clock seconds]
+set pump_decks [blocks::pump_settings]
+set pump_pipes {}
+dict for {name settings} $pump_decks {
+    lappend pump_pipes $name [run_ngspice $name [blocks::pump_deck $header $netlist \
+        [dict merge [dict create vdd $vdd voltages $sweep_voltages restart 1] $settings]]]
+}
+set pump_log [join [lmap {name pipe} $pump_pipes {finish_ngspice $name $pipe}] \n]
+puts "pump DC decks took [expr {[clock seconds] - $pump_started}] s"
+set results [blocks::dc_results $pump_log $sweep_voltages [blocks::setting_pairs $pump_decks]]
+set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $sweep_voltages $blocks::reference_trim]
+set bias [dict get $results bias]
+
+# Line sweep: one run a point, a copy of line and buffer as in the blocks bench with nbias held at the bias's
+# operating point and the strobe loaded by the selector's strobe input, two runs at once. A point runs 3.5
+# periods from the operating point and is read at the third clock rise against the second, and counts only
+# where those two delays agree within 5 ps under one and a half periods. Near the slow end of a band the line
+# cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge count then reads a period long, so
+# such a point is left out. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe at ff stopped
+# with a time step too small on the bench clock's pad.
+set sweep_step 2e-12
+set line_periods 3
+set line_tolerance 5e-12
+set bias_levels [dict create nbias [dict get $bias nbias]]
+set line_runs {}
+proc line_deck {setup} {
+    return [deck::with_models [blocks::line_deck $::header $::netlist $setup] $::models $::extra_files]
+}
+# Each point runs with source stepping alone for its operating point, and where that finds none, again as the
+# deck stands, and then with Sparse in place of KLU.
+proc submit_point {run vctl band} {
+    set setup [dict create period $::period vdd $::vdd step $::sweep_step \
+        stop [expr {($::line_periods + 0.5) * $::period + 60e-12}] points [list [list p $vctl $band $::vdd]] \
+        bias_levels $::bias_levels]
+    runs::submit $run [line_deck [dict replace $setup stepping source]] 0 [line_deck $setup] \
+        [line_deck [dict replace $setup solver sparse]]
+    lappend ::line_runs $run
+}
+proc read_point {run} {
+    set table [measure::read_table [file join $::folder $run line.txt]]
     set time [dict get $table time]
     set level [expr {$::vdd / 2}]
-    set clock_rises [measure::crossings $time [dict get $table v(clk)] $level rise]
-    set strobe_rises [measure::crossings $time [dict get $table v(strobe)] $level rise]
-    set mux_rises [measure::crossings $time [dict get $table v(xselector.clk_mux)] $level rise]
-    set delayed_rises [measure::crossings $time [dict get $table v(xselector.clkd_mux)] $level rise]
-    lappend ::td_values [expr {[lindex $delayed_rises 2] - [lindex $mux_rises 2]}]
-    if {[llength $strobe_rises] < 3} {return {{} "no edges"}}
-    set last [expr {[llength $strobe_rises] - 1}]
-    set first [expr {[lindex $strobe_rises $last-1] - [lindex $clock_rises $last-1]}]
-    set second [expr {[lindex $strobe_rises $last] - [lindex $clock_rises $last]}]
-    if {abs($first - $second) > 5e-12} {return {{} unsteady}}
-    if {$second > 1.5 * $::period} {return {{} "beyond 1.5 periods"}}
-    set delay [expr {($first + $second) / 2}]
+    lassign [blocks::line_delay [measure::crossings $time [dict get $table v(clk_p)] $level rise] \
+        [measure::crossings $time [dict get $table v(strobe_p)] $level rise] $::period $::line_tolerance \
+        [expr {$::line_periods - 1}]] delay reason
+    if {$delay eq "null"} {return [list {} $reason]}
     return [list $delay [format "%.1f ps" [expr {$delay * 1e12}]]]
 }
 
-# Band probe at the middle of the acceptance window, then a sweep of the band in use
-set td_values {}
+# TD from one run of the selector as the loop loads it, beside the band probe at the middle of the acceptance
+# window. TD is read from the clk mux input to the clkd mux input at the second and third clock rises, which
+# gave it within 0.01 ps of a run twice as long at tt. The strobe follows the clock by 32/64 of a nominal
+# 80 ps TD, as the locked loop places it.
 set started [clock seconds]
-# The line's delay is steady from its second edge, so three clock periods and a largest delay of one and a
-# half periods are enough for a point. At a 2.5 ps step the probe stops at ff with a time step too small on
-# the bench clock's pad.
-set sweep_step 2e-12
-set sweep_stop 2.2e-9
+set td_setup [dict create period $period step $sweep_step stop [expr {2 * $period + 200e-12}] \
+    strobe_delay [expr {$code / 64.0 * 80e-12}] models $models extra_files $extra_files]
+runs::submit td [deck::selector_td $header $netlist [dict replace $td_setup stepping source]] 0 \
+    [deck::selector_td $header $netlist $td_setup]
+lappend line_runs td
 set middle [expr {($vlow_in + $vhigh_in) / 2}]
-set pipe [run_ngspice probe [deck::line_sweep $header $netlist $root $period $vdd [list $middle] $sweep_stop $sweep_step $models $extra_files]]
-finish_ngspice probe $pipe
+foreach band {0 1 2 3} {submit_point probe_$band $middle $band}
+runs::await [concat td [lmap band {0 1 2 3} {string cat probe_$band}]]
+set td [blocks::td [measure::read_table [file join $folder td td.txt]] [expr {$vdd / 2}] [expr {$period / 2}]]
 set report {}
 foreach band {0 1 2 3} {
-    lassign [sweep_point [file join probe sweep$band.txt]] probe_delay($band) text
+    lassign [read_point probe_$band] probe_delay($band) text
     lappend report "band $band $text"
 }
-set target [expr {$period + $code / 64.0 * [measure::mean $td_values]}]
+set target [expr {$period + $code / 64.0 * $td}]
 set chosen_band ""
 foreach band {0 1 2 3} {
     set delay $probe_delay($band)
@@ -116,25 +152,27 @@ foreach band {0 1 2 3} {
 puts [format "band probe at %.3f V: %s" $middle [join $report {, }]]
 if {$chosen_band eq ""} {error "no band passes the clock at [format %.3f $middle] V"}
 
-set pipe [run_ngspice sweep [deck::line_sweep $header $netlist $root $period $vdd $sweep_voltages $sweep_stop $sweep_step $models $extra_files $chosen_band]]
-finish_ngspice sweep $pipe
+set names {}
+foreach voltage $sweep_voltages index [lsearch -all $sweep_voltages *] {
+    submit_point sweep_$index $voltage $chosen_band
+    lappend names sweep_$index
+}
+runs::await $names
 foreach band {0 1 2 3} {
     set voltages($band) {}
     set delays($band) {}
 }
 set report {}
 foreach voltage $sweep_voltages index [lsearch -all $sweep_voltages *] {
-    lassign [sweep_point [file join sweep sweep$index.txt]] delay text
+    lassign [read_point sweep_$index] delay text
     lappend report [format "%.2f V %s" $voltage $text]
     if {$delay eq ""} continue
     lappend voltages($chosen_band) $voltage
     lappend delays($chosen_band) $delay
 }
 puts "line band $chosen_band: [join $report {, }]"
-set td [measure::mean $td_values]
 
 # Lock point inside the acceptance thresholds
-set target [expr {$period + $code / 64.0 * $td}]
 if {[llength $delays($chosen_band)] < 2 || $target > [lindex $delays($chosen_band) 0] || $target < [lindex $delays($chosen_band) end]} {
     error "band $chosen_band does not reach [format %.1f [expr {$target * 1e12}]] ps"
 }
@@ -147,12 +185,12 @@ if {$vctl_lock < $vlow_in || $vctl_lock > $vhigh_in} {
 # gain bends so much between points 50 mV apart that the model's straight lines between them gave a decay
 # 23 % off the transistors' at tt.
 set fine_voltages [lmap offset {-0.015 0.015} {format %.4f [expr {$vctl_lock + $offset}]}]
-set pipe [run_ngspice fine [deck::line_sweep $header $netlist $root $period $vdd $fine_voltages $sweep_stop $sweep_step $models $extra_files $chosen_band]]
-finish_ngspice fine $pipe
+foreach voltage $fine_voltages index {0 1} {submit_point fine_$index $voltage $chosen_band}
+runs::await {fine_0 fine_1}
 set points [lmap voltage $voltages($chosen_band) delay $delays($chosen_band) {list $voltage $delay}]
 set report {}
-foreach voltage $fine_voltages index [lsearch -all $fine_voltages *] {
-    lassign [sweep_point [file join fine sweep$index.txt]] delay text
+foreach voltage $fine_voltages index {0 1} {
+    lassign [read_point fine_$index] delay text
     lappend report [format "%.4f V %s" $voltage $text]
     if {$delay eq ""} {error "band $chosen_band passes no clock at [format %.4f $voltage] V, beside its lock point"}
     lappend points [list $voltage $delay]
@@ -171,22 +209,17 @@ set vctl_late [expr {$vctl_lock - $error_start / $gain}]
 set vctl_early [expr {$vctl_lock + $error_start / $gain}]
 puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, presets %.4f and %.4f V, TD %.1f ps" $chosen_band \
     $vctl_lock [expr {$gain * 1e9}] $vctl_late $vctl_early [expr {$td * 1e12}]]
-puts "line sweep took [expr {[clock seconds] - $started}] s"
+set seconds [lmap run $line_runs {expr {[dict exists $runs::cpu $run] ? [dict get $runs::cpu $run] : ""}}]
+if {"" in $seconds} {
+    puts "line sweep took [expr {[clock seconds] - $started}] s, CPU not read for every run"
+} else {
+    puts [format "line sweep took %d s, %.1f CPU-s in %d runs" [expr {[clock seconds] - $started}] \
+        [tcl::mathop::+ {*}$seconds] [llength $line_runs]]
+}
 
 # Model table from this run's line sweep, TD, pump DC sweeps and bias. Leakage, offsets, injection, the
 # selector's shifts and noise are not measured here and go in as zero, which moves the lock point but not
-# the decay. The pump runs as in the blocks bench: band 0 at every trim and the other bands at trim 9, two
-# decks at once, with the rest of the table composed from them.
-set pump_decks [blocks::pump_settings]
-set pump_pipes {}
-dict for {name settings} $pump_decks {
-    lappend pump_pipes $name [run_ngspice $name [blocks::pump_deck $header $netlist \
-        [dict merge [dict create vdd $vdd voltages $sweep_voltages restart 1] $settings]]]
-}
-set pump_log [join [lmap {name pipe} $pump_pipes {finish_ngspice $name $pipe}] \n]
-set results [blocks::dc_results $pump_log $sweep_voltages [blocks::setting_pairs $pump_decks]]
-set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $sweep_voltages $blocks::reference_trim]
-set bias [dict get $results bias]
+# the decay.
 set handle [open $netlist]
 set netlist_text [read $handle]
 close $handle
@@ -207,7 +240,7 @@ proc write_model_table {path run_td reset_delay reset_source} {
     set handle [open $path w]
     puts $handle [json::write object \
         corner [json::write string $corner] \
-        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from the line sweep or the loop pair, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
+        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from a run of the selector or the loop pair, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
         vdd $vdd \
         td [format %.6g $run_td] \
         capacitance [format %.6g $loop_capacitance] \

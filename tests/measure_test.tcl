@@ -1,6 +1,8 @@
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts deck.tcl]
+source [file join [file dirname [info script]] .. scripts blocks_deck.tcl]
 
 proc clock_edges {count period {start 0.0}} {
     set edges {}
@@ -251,6 +253,57 @@ test mean-empty {the mean of nothing fails} -body {
 } -returnCodes error -result {mean of no values}
 
 removeDirectory measure_tables
+# line sweep decks
+set folder [makeDirectory loop_netlist]
+set netlist [file join $folder cells.spice]
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+set cells [string cat \
+    ".subckt selector vdd vss clk sel strobe ref fbk clkd early\nNa bar clk vss vss nmos_rvt nfin=3 l=20n\n.ends\n" \
+    ".subckt vcdl vdd vss in vctl nbias band1 band0 out\nNb stage in vss vss nmos_slvt nfin=12 l=20n\n.ends\n" \
+    ".subckt divider vdd vss clk clk4\nNc first clk vss vss nmos_rvt nfin=2 l=20n\n.ends\n" \
+    ".subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\nNd arm ref vss vss nmos_lvt nfin=6 l=20n\n" \
+    "Ne set fbk vss vss nmos_lvt nfin=6 l=20n\nNf hold clkd vss vss nmos_lvt nfin=2 l=20n\n.ends\n"]
+proc td_deck {{models {}} {extra_files {}}} {
+    deck::selector_td header.spice $::netlist [dict create period 5e-10 step 2e-12 stop 1.81e-9 strobe_delay 40e-12 \
+        models $models extra_files $extra_files]
+}
+test selector-td-deck {the selector with sel low, clk also into the line's and the divider's inputs, ref, fbk and clkd into the PFD's} {
+    write_file $netlist $cells
+    set text [td_deck]
+    list [regexp -line {^Xselector vdd_dll 0 clk sel strobe ref fbk clkd early selector$} $text] \
+        [regexp -line {^Vsel sel 0 0$} $text] \
+        [regexp -line {^Xvcdl_in_load vdd_dll 0 clk vcdl_in_load$} $text] [regexp -line {^Nb stage in vss vss } $text] \
+        [regexp -line {^Xdivider_clk_load vdd_dll 0 clk divider_clk_load$} $text] \
+        [regexp -all -line {^Xpfd_(ref|fbk|clkd)_load vdd_dll 0 (ref|fbk|clkd) pfd_\1_load$} $text] \
+        [regexp -all -line {^C(ref|fbk|clkd) \1 0 \{cwire\}$} $text] [regexp -line {^Cearly early 0 1f$} $text] \
+        [regexp -line {^Vstrobe_source strobe_source 0 pulse\(0 \{vdd\} 40e-12 } $text] \
+        [regexp -line {^tran 2e-12 1.81e-09 0 2e-12$} $text] \
+        [regexp -line {^wrdata td.txt v\(clk\) v\(xselector.clk_mux\) v\(xselector.clkd_mux\)$} $text]
+} {1 1 1 1 1 3 3 1 1 1 1}
+test selector-td-standin {a stand-in selector takes the selector's place and its file is included} {
+    write_file $netlist $cells
+    set text [td_deck {selector selector_behavioural} {/stand/selector.sp}]
+    list [regexp -line {^Xselector .* selector_behavioural$} $text] [regexp -line {^\.include "/stand/selector.sp"$} $text]
+} {1 1}
+test selector-td-no-pfd {a netlist without the PFD fails} -body {
+    write_file $netlist [string range $cells 0 [string first ".subckt pfd" $cells]-1]
+    td_deck
+} -returnCodes error -match glob -result {*has no subcircuit pfd}
+test with-models {an instance of a block with a stand-in takes it, other instances and names that merely end alike keep theirs, and the stand-ins follow the includes} {
+    set text "* title\n.include \"h.spice\"\n.include \"n.spice\"\n.param period=5e-10\nXvcdl_p vdd 0 clk_p vctl_p nbias b1 b0 line_p vcdl\nXbuffer_p vdd 0 line_p strobe_p buffer\nXother a b my_vcdl\n.end"
+    set lines [split [deck::with_models $text {vcdl vcdl_behavioural} {/a/vcdl.sp /a/buffer.sp}] \n]
+    list [lrange $lines 1 4] [lindex $lines 6] [lindex $lines 7] [lindex $lines 8]
+} {{{.include "h.spice"} {.include "n.spice"} {.include "/a/vcdl.sp"} {.include "/a/buffer.sp"}} {Xvcdl_p vdd 0 clk_p vctl_p nbias b1 b0 line_p vcdl_behavioural} {Xbuffer_p vdd 0 line_p strobe_p buffer} {Xother a b my_vcdl}}
+test with-models-none {without stand-ins the deck is unchanged} {
+    set text "* title\n.include \"h.spice\"\nXvcdl_p a b vcdl\n.end"
+    expr {[deck::with_models $text {} {}] eq $text}
+} 1
+removeDirectory loop_netlist
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "measure: $passed passed, $failed failed"
