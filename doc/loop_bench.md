@@ -2,28 +2,34 @@
 
 The loop bench (`scripts/loop.tcl`) closes the whole loop in ngspice at one corner, with every block on
 transistors and the modulator in Icarus through d_cosim. signoff runs it as the command bench `loop`, and
-`make loop` runs it by hand at the typical corner. It runs four things in turn.
+`make loop` runs it by hand at the typical corner. It runs five things in turn.
 
-1. **Line sweep.** The bias, the line, the buffer and the selector on transistors, driven by the bench clock at
-   2 GHz. A probe with vctl at the middle of the acceptance window runs every band once, and the band whose
-   delay there lies nearest T + 32/64 × TD is swept at 0.25 to 0.50 V. The runs give the line's delay from clk
-   to strobe and TD between the selector's two mux inputs. A point counts only where the line passed the clock
-   with two equal delays in a row under one and a half periods. The line's delay is steady from its second edge,
-   so each point runs 2.2 ns. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe at ff
-   stopped with a time step too small on the bench clock's pad. Two more points 15 mV either side of the
-   lock point join the sweep, and the lock point and the presets are read again with them. The eight-stage
-   line's gain bends so much between points 50 mV apart that the model's straight lines between them gave a
-   decay 22.7 % off the pair's at tt (band 3, trim 6), and 4.5 % with the two points beside the lock point.
-2. **Model table and trim.** DC sweeps of the bias and pump give the pump's up and down currents over the
-   sweep's control points, for band 0 at every trim and the other bands at trim 9, with the rest of the table
-   composed from them as in the blocks bench (the blocks bench's deck of one pump, two at once). With the line sweep, TD and the loop
-   capacitor from the netlist, they make a parameter table for the phase-domain model, and the model's copy of
-   the logic's trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
-3. **Loop pair.** Two runs of the whole loop at code 32, made in parallel. Each starts in standby (pump switches
+1. **Bias and pump at DC.** DC sweeps of the bias and pump give the pump's up and down currents over the
+   control points 0.25 to 0.50 V, for band 0 at every trim and the other bands at trim 9, with the rest of the
+   table composed from them as in the blocks bench (the blocks bench's deck of one pump, two at once). Their
+   operating point gives the bias's levels, nbias among them, for the line sweep.
+2. **Line sweep.** One ngspice run a point, two at once, each a copy of the line and the buffer on transistors
+   as the blocks bench runs them (`blocks::line_deck`), driven by its own bench clock at 2 GHz. nbias is held by
+   a source at the bias's level, the strobe is loaded by the selector's strobe input and 10 fF, and the clock by
+   the selector's clock input. A probe with vctl at the middle of the acceptance window runs every band once,
+   and the band whose delay there lies nearest T + 32/64 × TD is swept at 0.25 to 0.50 V. TD comes from one run
+   of the selector beside the probe, with sel low, its clock also driving the line's and the divider's inputs,
+   and ref, fbk and clkd loaded by the PFD's inputs as in the loop. It is read between the selector's two mux
+   inputs at the second and third clock rises. A point runs 3.5 periods from its operating point and is read at
+   the third clock rise against the second. It counts only where the two delays agree within 5 ps under one and
+   a half periods. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe at ff stopped with a time
+   step too small on the bench clock's pad. Two more points 15 mV either side of the lock point join the sweep,
+   and the lock point and the presets are read again with them. The eight-stage line's gain bends so much
+   between points 50 mV apart that the model's straight lines between them gave a decay 22.7 % off the pair's
+   at tt (band 3, trim 6), and 4.5 % with the two points beside the lock point.
+3. **Model table and trim.** With the pump's currents, the line sweep, TD and the loop capacitor from the
+   netlist, the bench makes a parameter table for the phase-domain model, and the model's copy of the logic's
+   trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
+4. **Loop pair.** Two runs of the whole loop at code 32, made in parallel. Each starts in standby (pump switches
    open) with vctl preset so that the strobe sits 20 ps late (the late run) or 20 ps early (the early run) of
    the lock point that the sweep predicts. The PFD, selector and modulator run from 1 ns, the pump switches close
    on a fall of clk at 4.27 ns, and the loop then runs alone for 60 ns.
-4. **Model comparison.** The table is written again with TD and the PFD's reset delay from the pair, and the
+5. **Model comparison.** The table is written again with TD and the PFD's reset delay from the pair, and the
    model runs a 20 ps step at code 32 in the chosen band and trim for the same 120 cycles. Its decay is compared
    with the pair's. Leakage, comparator offsets, injection, the selector's shifts and noise are not measured in
    this bench and go in as zero, which moves the model's lock point but not its decay.
@@ -133,9 +139,12 @@ times are loaded times. No loop run stopped with a time step too small.
 | `duty_min_pct`, `duty_max_pct` | 49.984 %, 50.088 % | 50.081 %, 50.217 % | 49.699 %, 49.946 % |
 | `reset_delay_ps` | 21.663 ps | 28.577 ps | 17.151 ps |
 | `power_mw` | 0.5763 mW | 0.4944 mW | 0.6127 mW |
-| Line sweep, wall | 89 s | 59 s | 77 s |
+| Line sweep, wall (one deck of every point) | 89 s | 59 s | 77 s |
 | Loop pair, wall | 330 s | 219 s | 250 s |
 | Bench, wall and CPU | 492 s, 698 CPU-s | 315 s, 514 CPU-s | 385 s, 624 CPU-s |
+
+These rows were made with the line sweep as one deck of every point. The section on the cost of the line sweep
+gives how far its change moved them at tt.
 
 The eight-stage line's inverters carry three times the second line's fins and current, so the analog power at
 tt rose from 0.231 to 0.576 mW. Before the two points beside the lock point joined the sweep, the same bench at tt
@@ -149,6 +158,46 @@ two-bit trim) decaying at 0.00273 a cycle and settling at +1.7 to +1.8 ps, and a
 a cycle and +2.28 ps. The settled point's offset from the ideal placement is the static offset of the
 architecture (ratstrobe architecture, Static offset), whose repair in the circuit at the least current is not done
 yet.
+
+## Cost of the line sweep
+
+The line sweep once ran as three decks, each one ngspice process with the bias, the line, the buffer and the
+selector on transistors that ran its points in turn with a reset, each point 2.2 ns. It now runs one copy of
+line and buffer a point and one run of the selector for TD, two runs at once. The rows below compare the two
+on the schematic netlists. The figures before come from the bench as it stood before the change, the whole
+bench at tt and its line sweep alone at ss and ff (at ff its script cut after the sweep, on the header and
+netlists that signoff wrote for the run after). Those after come from the bench as committed, the whole bench
+at tt and stopped after the sweep at ss and ff. The rows of one run at a time rerun each version's sweep decks
+from their run folders in turn, under a load of about 4 to 5 from other runs on the 8 cores. The bench's own
+line gives the new sweep's CPU with its runs two at once.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| Band probe, bands 0 to 3 (ps) | 389.6, 480.0, 485.6, 579.0 | 389.6, 480.0, 485.6, 579.0 | 494.8, 619.1, 626.6, beyond 1.5 periods | 494.8, 619.1, 626.6, beyond 1.5 periods | 287.0, 343.7, 347.3, 405.3 | 287.0, 343.7, 347.3, 405.2 |
+| Band chosen | 3 | 3 | 1 | 1 | 3 | 3 |
+| 0.30, 0.35, 0.40, 0.45, 0.50 V (ps) | none, 647.3, 525.6, 451.3, 406.9 | none, 647.3, 525.6, 451.3, 406.9 | none, 632.6, 544.0, 489.8, 458.2 | none, 632.6, 544.0, 489.8, 458.2 | 701.2, 504.4, 394.4, 328.1, 287.7 | 701.1, 504.3, 394.4, 328.1, 287.7 |
+| Beside the lock point | 0.3789 V 569.7 ps, 0.4089 V 509.4 ps | 0.3789 V 569.7 ps, 0.4089 V 509.4 ps | 0.3775 V 578.7 ps, 0.4075 V 534.0 ps | 0.3776 V 578.5 ps, 0.4076 V 533.9 ps | 0.3286 V 573.8 ps, 0.3586 V 481.0 ps | 0.3287 V 573.4 ps, 0.3587 V 480.7 ps |
+| Lock vctl, line gain | 0.3929 V, 2.092 ns/V | 0.3929 V, 2.092 ns/V | 0.3914 V, 1.54 ns/V | 0.3914 V, 1.54 ns/V | 0.3423 V, 3.25 ns/V | 0.3423 V, 3.24 ns/V |
+| Presets | 0.3833, 0.4025 V | 0.3834, 0.4025 V | 0.3784, 0.4043 V | 0.3785, 0.4044 V | 0.3361, 0.3485 V | 0.3361, 0.3485 V |
+| TD | 80.83 ps | 80.73 ps | 114.60 ps | 114.34 ps | 58.8 ps | 58.67 ps |
+| Sweep, one run at a time | 69.6 CPU-s | 27.9 CPU-s | 85.4 CPU-s | 30.8 CPU-s | 95.8 CPU-s | 36.5 CPU-s |
+| Sweep in the bench | 71 s wall | 12 s wall, 20.5 CPU-s | 69 s wall | 11 s wall, 19.3 CPU-s | 105 s wall | 12 s wall, 19.9 CPU-s |
+
+Below 0.30 V, and at 0.30 V at tt and ss, the band in use passes no clock either way, read as no edge or
+beyond 1.5 periods. Every delay of the band in use that passes the clock came within 0.003 ps of the deck
+before at tt, within 0.001 ps at ss and within 0.08 ps at ff, where the slowest point moved most. The points
+beside the lock point at ss and ff moved with it by 0.1 mV, and their delays by 0.1 to 0.4 ps along the line.
+TD moved by −0.11, −0.26 and about −0.13 ps at tt, ss and ff in the selector's run as the loop loads it, and
+lies within 0.05 ps of the pairs' 80.714, 114.33 and 58.714 ps in the results above. The lock point moved by
+less than a tenth of a millivolt, and the presets by a tenth of a millivolt in the last printed digit or not at
+all. The sweep's CPU, one run at a time, fell to 0.36 to 0.40 of the deck before.
+
+The whole bench at tt after the change gave the pair's start errors as +18.41 and −19.19 ps, its settled point
+as +0.520 ps, its decay as 0.0022885 a cycle and the model's error as 4.50 %, against +18.45, −19.15, +0.535 ps,
+0.0022897 and 4.45 % before, from the presets' shift of a tenth of a millivolt. The pair's TD, reset delay and
+the model table's line delays stayed within 0.003 ps. It took 219 s wall and 389 CPU-s under a lighter load than
+the run before (377 s, 614 CPU-s), so the bench's totals do not compare. The bias and pump DC decks now run
+before the sweep, since their operating point gives nbias, and took 42 s wall at tt.
 
 ## Time step too small
 
