@@ -82,7 +82,7 @@ proc deck::with_models {text models extra_files} {
 }
 
 # The selector's clock input on the clock of each line copy of a deck, as the line's clock drives it in the loop.
-# Without it the line's delay at tt read 0.1 ps short at 0.35 V and 0.5 ps short at 0.50 V.
+# Without it band 3's delay at tt read 0.08 ps short at 0.35 V and 0.49 ps short at 0.50 V.
 proc deck::with_clock_inputs {text netlist names} {
     set at [string first "\n.control\n" $text]
     if {$at < 0} {error "the deck has no control section"}

@@ -162,14 +162,14 @@ yet.
 ## Cost of the line sweep
 
 The line sweep once ran as three decks, each one ngspice process with the bias, the line, the buffer and the
-selector on transistors that ran its points in turn with a reset, each point 2.2 ns. It now runs one copy of
-line and buffer a point and one run of the selector for TD, two runs at once. The rows below compare the two
-on the schematic netlists. The figures before come from the bench as it stood before the change, the whole
-bench at tt and its line sweep alone at ss and ff (at ff its script cut after the sweep, on the header and
-netlists that signoff wrote for the run after). Those after come from the bench as committed, the whole bench
-at tt and stopped after the sweep at ss and ff. The rows of one run at a time rerun each version's sweep decks
-from their run folders in turn, under a load of about 4 to 5 from other runs on the 8 cores. The bench's own
-line gives the new sweep's CPU with its runs two at once.
+selector on transistors that ran its points in turn with a reset, each point 2.2 ns. It now runs one copy of line
+and buffer a point and one run of the selector for TD, two runs at once. The rows below compare the two on the
+schematic netlists. The figures before come from the bench as it stood before the change, the whole bench at tt
+and its line sweep alone at ss and ff (at ff its script cut after the sweep, on the header and netlists that
+signoff wrote for the run after). Those after come from the bench after the change, the whole bench at tt and
+stopped after the sweep at ss and ff. The rows of one run at a time rerun each version's sweep decks from their
+run folders in turn, under a load of about 3 to 5 from other runs on the 8 cores. The bench's own line gives the
+new sweep's CPU with its runs two at once.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
@@ -181,7 +181,7 @@ line gives the new sweep's CPU with its runs two at once.
 | Presets | 0.3833, 0.4025 V | 0.3834, 0.4025 V | 0.3784, 0.4043 V | 0.3785, 0.4044 V | 0.3361, 0.3485 V | 0.3361, 0.3485 V |
 | TD | 80.83 ps | 80.73 ps | 114.60 ps | 114.34 ps | 58.8 ps | 58.67 ps |
 | Sweep, one run at a time | 69.6 CPU-s | 27.9 CPU-s | 85.4 CPU-s | 30.8 CPU-s | 95.8 CPU-s | 36.5 CPU-s |
-| Sweep in the bench | 71 s wall | 12 s wall, 20.5 CPU-s | 69 s wall | 11 s wall, 19.3 CPU-s | 105 s wall | 12 s wall, 19.9 CPU-s |
+| Sweep in the bench | 71 s wall | 11 s wall, 18.5 CPU-s | 69 s wall | 11 s wall, 19.3 CPU-s | 105 s wall | 12 s wall, 19.9 CPU-s |
 
 Below 0.30 V, and at 0.30 V at tt and ss, the band in use passes no clock either way, read as no edge or
 beyond 1.5 periods. Every delay of the band in use that passes the clock came within 0.003 ps of the deck
@@ -195,9 +195,9 @@ all. The sweep's CPU, one run at a time, fell to 0.36 to 0.40 of the deck before
 The whole bench at tt after the change gave the pair's start errors as +18.41 and −19.19 ps, its settled point
 as +0.520 ps, its decay as 0.0022885 a cycle and the model's error as 4.50 %, against +18.45, −19.15, +0.535 ps,
 0.0022897 and 4.45 % before, from the presets' shift of a tenth of a millivolt. The pair's TD, reset delay and
-the model table's line delays stayed within 0.003 ps. It took 219 s wall and 389 CPU-s under a lighter load than
+the model table's line delays stayed within 0.003 ps. It took 265 s wall and 467 CPU-s under a lighter load than
 the run before (377 s, 614 CPU-s), so the bench's totals do not compare. The bias and pump DC decks now run
-before the sweep, since their operating point gives nbias, and took 42 s wall at tt.
+before the sweep, since their operating point gives nbias, and took 40 s wall at tt.
 
 ## Time step too small
 
