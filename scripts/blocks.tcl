@@ -247,12 +247,15 @@ proc clock_name {clock} {return [format %.0f [expr {$clock / 1e8}]]}
 
 # One run a point, a copy of line and buffer at one band, level and clock, from the operating point for 3.5
 # periods, read at the third clock rise against the second. The first strobe edge from the operating point
-# came 15 to 100 ps late, since the band loads that are switched off start with no charge, and the second
-# was within 0.2 ps of the later ones. Each band runs its levels from vhigh down at every clock, and the first
-# level that gives no delay at a clock ends the band there, so that each clock's table, and the gains read
-# from it at lock, come from runs at that clock alone.
+# came 15 to 145 ps late in bands 0 to 2, since the band loads that are switched off start with no charge, and
+# the second was within 0.13 ps of the third wherever the line passed the clock (tt, eight-stage line). Each
+# band runs its levels from vhigh down at every clock, and the first level that gives no delay at a clock ends
+# the band there, so that each clock's table, and the gains read from it at lock, come from runs at that clock
+# alone. A level that gave a steady delay at the next faster clock runs for 2.5 periods and is read once, at
+# the second clock rise, which took about 0.7 of the time of a run read twice.
 set line_periods 3
 set line_stop_periods [expr {$line_periods + 0.5}]
+set line_once_periods [expr {$line_periods - 0.5}]
 set bias_levels [dict create nbias [dict get $bias nbias]]
 # Each point runs with source stepping alone for its operating point, 0.2 s against 0.65 s with gmin stepping
 # first. Where that finds none it runs again with Sparse in place of KLU, then with gmin stepping first with
@@ -268,30 +271,42 @@ proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0
         [blocks::line_deck $::header $::netlist [dict replace $setup stepping source solver sparse]] \
         [blocks::line_deck $::header $::netlist $setup] [blocks::line_deck $::header $::netlist [dict replace $setup solver sparse]]
 }
-proc read_line_point {run name period periods} {
+proc read_line_point {run name period periods {once 0}} {
     set table [measure::read_table [file join $::folder $run line.txt]]
     set time [dict get $table time]
-    return [blocks::line_delay [measure::crossings $time [dict get $table v(clk_$name)] $::half rise] \
-        [measure::crossings $time [dict get $table v(strobe_$name)] $::half rise] $period $::line_tolerance [expr {$periods - 1}]]
+    set clock_rises [measure::crossings $time [dict get $table v(clk_$name)] $::half rise]
+    set strobe_rises [measure::crossings $time [dict get $table v(strobe_$name)] $::half rise]
+    if {$once} {return [blocks::line_delay_once $clock_rises $strobe_rises $period 1]}
+    return [blocks::line_delay $clock_rises $strobe_rises $period $::line_tolerance [expr {$periods - 1}]]
 }
 # results maps {band clock index} to {delay reason}
 set level_results [dict create]
 set pending [dict create]
-proc submit_level {band clock index} {
-    set name line_b${band}_${index}_[clock_name $clock]
-    submit_point $name p [lindex $::levels $index] $band $clock
-    dict set ::pending $name [list $band $clock $index]
+set line_started {}
+set descending [lsort -real -decreasing $clocks]
+proc submit_ready_levels {} {
+    foreach clock $::descending {
+        foreach band $::bands {
+            for {set index 0} {$index < [llength $::levels]} {incr index} {
+                set how [blocks::level_run $::level_results $::line_started $band $clock $index $::descending]
+                if {$how ni {full single}} continue
+                set name line_b${band}_${index}_[clock_name $clock]
+                set once [expr {$how eq "single"}]
+                submit_point $name p [lindex $::levels $index] $band $clock "" \
+                    [expr {$once ? $::line_once_periods : $::line_stop_periods}]
+                lappend ::line_started [list $band $clock $index]
+                dict set ::pending $name [list $band $clock $index $once]
+            }
+        }
+    }
 }
-foreach clock [lsort -real -decreasing $clocks] {
-    foreach band $bands {submit_level $band $clock 0}
-}
+submit_ready_levels
 while {[dict size $pending] > 0} {
     set name [runs::await_any [dict keys $pending]]
-    lassign [dict get $pending $name] band clock index
+    lassign [dict get $pending $name] band clock index once
     dict unset pending $name
-    set result [read_line_point $name p [expr {1.0 / $clock}] $line_periods]
-    dict set level_results [list $band $clock $index] $result
-    if {[lindex $result 0] ne "null" && $index + 1 < [llength $levels]} {submit_level $band $clock [expr {$index + 1}]}
+    dict set level_results [list $band $clock $index] [read_line_point $name p [expr {1.0 / $clock}] $line_periods $once]
+    submit_ready_levels
 }
 
 # points maps a clock to a list of {level results} from the fast end, results the {delay reason} of each band

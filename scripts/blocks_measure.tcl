@@ -765,6 +765,48 @@ proc blocks::supply_slope {delays step} {
     return [expr {([dict get $delays high] - [dict get $delays low]) / (2.0 * $step)}]
 }
 
+# How a level of a band runs at a clock, given the results so far, results mapping {band clock index} to
+# {delay reason}, started the keys already run or running, and clocks from the fastest: wait, for the level
+# before it at this clock or for this level at the next faster clock; none, where it has run or the level
+# before it gave no delay; single, where the next faster clock gave this level a steady delay, so that one
+# delay a run suffices; and full otherwise.
+proc blocks::level_run {results started band clock index clocks} {
+    set key [list $band $clock $index]
+    if {[dict exists $results $key] || $key in $started} {return none}
+    if {$index > 0} {
+        set before [list $band $clock [expr {$index - 1}]]
+        if {![dict exists $results $before]} {return wait}
+        if {[lindex [dict get $results $before] 0] eq "null"} {return none}
+    }
+    set at [lsearch -exact $clocks $clock]
+    if {$at < 0} {error "$clock is not one of the clocks"}
+    if {$at == 0} {return full}
+    set faster [lindex $clocks $at-1]
+    set same [list $band $faster $index]
+    if {[dict exists $results $same]} {
+        return [expr {[lindex [dict get $results $same] 0] eq "null" ? "full" : "single"}]
+    }
+    for {set earlier 0} {$earlier < $index} {incr earlier} {
+        set key [list $band $faster $earlier]
+        if {[dict exists $results $key] && [lindex [dict get $results $key] 0] eq "null"} {return full}
+    }
+    return wait
+}
+
+# Delay of a line copy read once, at clock rise number index (counted from 0) with its strobe rise paired by
+# count from the first clock rise, for a level that gave a steady delay at a faster clock. The result is
+# {delay reason}, delay null where that strobe rise is missing or the delay is 1.5 periods or more.
+proc blocks::line_delay_once {clock_rises strobe_rises period index} {
+    if {$index < 1} {error "a line delay is read at the second clock rise or later"}
+    if {[llength $clock_rises] < $index + 1} {error "the clock rises [llength $clock_rises] times, not [expr {$index + 1}]"}
+    set first [lindex $clock_rises 0]
+    set strobes [lmap rise $strobe_rises {expr {$rise > $first ? $rise : [continue]}}]
+    if {[llength $strobes] < $index + 1} {return [list null "no edge"]}
+    set delay [expr {[lindex $strobes $index] - [lindex $clock_rises $index]}]
+    if {$delay >= 1.5 * $period || $delay <= 0} {return [list null "beyond 1.5 periods"]}
+    return [list $delay ""]
+}
+
 # Each clock's table from the runs of the line's levels at that clock, results mapping {band clock index} to
 # {delay reason}: a list of {level results} from the fast end, with the {delay reason} of each band. A level
 # not run for a band at a clock lies past its last level that passes there. A result at a clock or level

@@ -751,15 +751,19 @@ test sweep-values-overlap {windows that overlap fail} -body {
     blocks::sweep_values {0.226 0.274 0.002} {0.25 0.3 0.002} 0.02
 } -returnCodes error -result {the windows overlap}
 test line-deck-bias {a bias net that the line takes is held at the bias's level, and a line without one holds none} {
-    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt vcdl vdd vss in vctl band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt vcdl vdd vss in vctl band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss clk strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\nNc clock_bar clk vss vss nmos_rvt nfin=2 l=20n\n.ends\n.subckt divider vdd vss clk out\nNd divided clk vss vss nmos_rvt nfin=4 l=20n\n.ends\n"
     set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{b0_0 0.5 0 0.7} {s 0.4 1 0.71}} bias_levels {nbias 0.3347}]
     set without [blocks::line_deck header.spice $netlist $setup]
-    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt vcdl vdd vss in vctl nbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss clk strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\nNc clock_bar clk vss vss nmos_rvt nfin=2 l=20n\n.ends\n.subckt divider vdd vss clk out\nNd divided clk vss vss nmos_rvt nfin=4 l=20n\n.ends\n"
     set with [blocks::line_deck header.spice $netlist $setup]
     list [regexp -line {^Vnbias } $without] [regexp -line {^Xbias } $with] [regexp -line {^Vnbias nbias 0 0.3347$} $with] \
         [regexp -line {^Vvdd_s vdd_s 0 0.71$} $with] [regexp -line {^Xbuffer_b0_0 vdd_dll 0 } $with] \
-        [regexp {wrdata line.txt v\(clk_b0_0\) v\(strobe_b0_0\) v\(clk_s\) v\(strobe_s\)} $with] [regexp -line {^\.option rshunt=1e9 klu$} $with]
-} {0 0 1 1 1 1 1}
+        [regexp {wrdata line.txt v\(clk_b0_0\) v\(strobe_b0_0\) v\(clk_s\) v\(strobe_s\)} $with] [regexp -line {^\.option rshunt=1e9 klu$} $with] \
+        [regexp -line {^Xclock_selector_s vdd_dll 0 clk_s selector_clock_input$} $with] \
+        [regexp -line {^Xclock_divider_b0_0 vdd_dll 0 clk_b0_0 divider_clock_input$} $with] \
+        [regexp -all -line {^\.subckt (selector_clock_input|divider_clock_input) vdd vss clk$} $with] \
+        [regexp -line {^Nc clock_bar clk vss vss } $with] [regexp -line {^Nd divided clk vss vss } $with]
+} {0 0 1 1 1 1 1 1 1 2 1 1}
 test line-deck-solver {the line deck takes KLU with or without source stepping alone, and Sparse where asked} {
     set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
     lmap change {{} {stepping source} {solver sparse}} {
@@ -767,7 +771,7 @@ test line-deck-solver {the line deck takes KLU with or without source stepping a
     }
 } {{.option rshunt=1e9 klu} {.option rshunt=1e9 klu gminsteps=0} {.option rshunt=1e9}}
 test line-deck-bias-missing {a bias net that the line takes with no level fails} -body {
-    write_file $netlist ".subckt bias vdd vss enable nbias pbias\n.ends\n.subckt vcdl vdd vss in vctl nbias pbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\n.ends\n"
+    write_file $netlist ".subckt bias vdd vss enable nbias pbias\n.ends\n.subckt vcdl vdd vss in vctl nbias pbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss clk strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\nNc clock_bar clk vss vss nmos_rvt nfin=2 l=20n\n.ends\n.subckt divider vdd vss clk out\nNd divided clk vss vss nmos_rvt nfin=4 l=20n\n.ends\n"
     blocks::line_deck header.spice $netlist [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
 } -returnCodes error -result {the line or the buffer takes pbias, whose level the bias did not give}
 test pump-settings {band 0 at every trim and the other bands at trim 9, as {band trim} pairs in deck order} {
@@ -859,6 +863,32 @@ test input-load-inside {the devices a port drives inside the block's own subcirc
         [regexp -line {^Nx1_n y1 in x1_mid vss nmos_slvt nfin=6 l=20n$} $text] [regexp -line {^Nx2_n y2 y1 x2_mid vss } $text] \
         [regexp {Nx3_} $text] [regexp -line {^Cx1_1 x1_mid vss \{cwire\}$} $text] [regexp -line {^C5 y1 vss \{cwire\}$} $text]
 } {1 1 1 1 0 1 1}
+test level-run {a level waits for the level before it and for the faster clock, runs once after a steady delay there and in full after none, and runs no more after a failure or a run} {
+    set clocks {2.4e9 2.0e9 1.6e9}
+    set results [dict create {0 2.4e9 0} {3e-10 {}} {0 2.4e9 1} {null {no edge}} {0 2.0e9 0} {3e-10 {}}]
+    list [blocks::level_run $results {} 0 2.4e9 0 $clocks] [blocks::level_run $results {} 0 2.4e9 2 $clocks] \
+        [blocks::level_run $results {} 0 2.0e9 1 $clocks] [blocks::level_run $results {} 0 2.0e9 2 $clocks] \
+        [blocks::level_run $results {} 0 1.6e9 0 $clocks] [blocks::level_run $results {{0 1.6e9 0}} 0 1.6e9 0 $clocks] \
+        [blocks::level_run $results {} 0 1.6e9 1 $clocks] [blocks::level_run $results {} 1 2.4e9 0 $clocks] \
+        [blocks::level_run $results {} 1 2.0e9 0 $clocks] [blocks::level_run [dict create {0 2.4e9 0} {3e-10 {}}] {} 0 2.0e9 1 $clocks]
+} {none none full wait single none wait full wait wait}
+test level-run-chain-ended {a level past the faster clock's last passing level runs in full without waiting} {
+    set results [dict create {0 2.4e9 0} {3e-10 {}} {0 2.4e9 1} {null {no edge}} {0 2.0e9 0} {3e-10 {}} {0 2.0e9 1} {4e-10 {}}]
+    blocks::level_run $results {} 0 2.0e9 2 {2.4e9 2.0e9 1.6e9}
+} full
+test level-run-foreign {a clock that is not one of the clocks fails} -body {
+    blocks::level_run {} {} 0 3e9 0 {2.4e9 2.0e9}
+} -returnCodes error -result {3e9 is not one of the clocks}
+test line-delay-once {one delay at the second clock rise, paired by count, null where its strobe rise is missing or 1.5 periods late} {
+    set clock_rises {0 5e-10 1e-9}
+    list [blocks::line_delay_once $clock_rises {4.7e-10 9.1e-10 1.41e-9} 5e-10 1] \
+        [blocks::line_delay_once $clock_rises {4.7e-10} 5e-10 1] \
+        [blocks::line_delay_once $clock_rises {6.2e-10 1.26e-9} 5e-10 1] \
+        [blocks::line_delay_once {-1e-11 5e-10} {-2e-11 1e-10 6e-10} 5e-10 1]
+} [list [list [expr {9.1e-10 - 5e-10}] {}] {null {no edge}} {null {beyond 1.5 periods}} [list [expr {6e-10 - 5e-10}] {}]]
+test line-delay-once-short {a read at the first clock rise, or past the clock rises, fails} {
+    list [catch {blocks::line_delay_once {0 5e-10} {4e-10 9e-10} 5e-10 0}] [catch {blocks::line_delay_once {0} {4e-10} 5e-10 1} message] $message
+} {1 1 {the clock rises 1 times, not 2}}
 test clock-points {each clock's table takes only the runs at that clock, in either order of the results, and a level not run is past the band's last level that passes} {
     set results [dict create {0 2.4e9 0} {3.0e-10 {}} {0 2.4e9 1} {null {no edge}} {0 1.6e9 0} {3.1e-10 {}} \
         {0 1.6e9 1} {6.2e-10 {}} {1 1.6e9 0} {4.0e-10 {}}]

@@ -217,7 +217,12 @@ period more, which the 1.5-period limit catches wherever the delay is above half
 
 Each band runs its levels from vhigh down at every clock, and the first level that gives no delay at a clock
 ends the band there. The levels below it are null at that clock, as past the band's last level that passes.
-Each clock's table, and every gain read from it at lock, so comes from runs at that clock alone. Until the
+Each clock's table, and every gain read from it at lock, so comes from runs at that clock alone. A level that
+gave a steady delay at the next faster clock runs for 2.5 periods at the slower one and is read once, at the
+second clock rise, with the same limits on a missing strobe rise and on 1.5 periods. On the eight-stage line
+at tt the second rise's delay was within 0.13 ps of the third's at every point that passed its clock, and the
+first rise's came 17 to 145 ps late in bands 0 to 2 and within 0.9 ps in band 3, whose loads are all on. Such
+a run takes about 0.7 of the time of one read twice. Until the
 eight-stage line the bench ran a level only at the fastest clock that passed it and kept that delay at the
 slower clocks, since on the second line a level's delay moved by about 1 ps between the clocks that passed it
 (band 0 at 0.29 V gave 576.6, 576.4 and 575.7 ps at 1.6, 2.0 and 2.4 GHz at tt). That took about a third of
@@ -506,6 +511,7 @@ under `make test`. Its cases are written in the test itself.
 | Runs | waiting on no runs returns at once, waiting on one or any of runs never started fails, a failed run runs its fallback deck with its CPU added and the failure kept, CPU seconds from a process status line whose name holds spaces, for the process and for its children, and a garbled line fails |
 | Line delay | 470 ps from edges paired by count, with a stray strobe rise before the first clock rise, a delay of 1.5 periods, a lost edge, two delays 6 ps apart in either order and a strobe that stops give null, a drifting line read at the fifth rise gives 670 ps, falling edges give their own delay, a clock with too few rises fails |
 | Line clocks | each clock's table from the runs at that clock alone in either order of the results, a level not run as past the band's last level that passes, a clock written another way, and a result at a clock, band or level outside the table, which fails |
+| Line levels | a level waits for the level before it and for the next faster clock, runs once after a steady delay there and in full after none or past the faster clock's last passing level, runs no more after a failure or a run, and a clock not in the list fails; a delay read once at the second clock rise, with a missing strobe rise, a delay of 1.5 periods, a strobe rise before the first clock rise, and a read at the first rise or past the clock rises, which fail |
 | Line tables | straight-line values and null past a null point, the vctl that holds a delay counted from the fast end, a delay that rises with vctl fails |
 | Gap middles | the middle after each band's last level that passes, once and from the fast end, none where every level passes or none does |
 | Span and overlap | known span, overlap, served clocks and gain with the clocks in both orders, offsets that move the overlap from 120 to 40 ps, the least overlap at whichever clock gives it, a band that does not serve a clock gives no overlap there and a clock that no band serves is named, offsets that close the acceptance range fail |
