@@ -550,6 +550,10 @@ proc blocks::line_path {netlist name supply vctl band} {
     }
     append text "Cline_$name line_$name 0 {cwire}\n"
     append text "Xstrobe_input_$name vdd_dll 0 strobe_$name selector_strobe_input\nCstrobe_$name strobe_$name 0 10f\n"
+    # The selector's and the divider's clock inputs, which the line's clock drives in the loop. Without the
+    # selector's, band 3's delay at tt read 0.08 to 0.49 ps short between 0.35 and 0.50 V.
+    append text "Xclock_selector_$name vdd_dll 0 clk_$name selector_clock_input\n"
+    append text "Xclock_divider_$name vdd_dll 0 clk_$name divider_clock_input\n"
     append text "Vctl_$name vctl_$name 0 $vctl\n"
     foreach {bit level} [list band1 [expr {$band >> 1 & 1}] band0 [expr {$band & 1}]] {
         append text [deck::logic_level ${bit}_$name $level]
@@ -577,6 +581,8 @@ proc blocks::line_deck {header netlist setup} {
         append text "V$port $port 0 [dict get $bias_levels $port]\nCwire_$port $port 0 {cwire}\n"
     }
     append text [input_load $netlist selector strobe selector_strobe_input]
+    append text [input_load $netlist selector clk selector_clock_input]
+    append text [input_load $netlist divider clk divider_clock_input]
     set vectors {}
     foreach point $points {
         lassign $point name vctl band supply

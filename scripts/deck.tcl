@@ -81,16 +81,6 @@ proc deck::with_models {text models extra_files} {
     return [join $lines \n]
 }
 
-# The selector's clock input on the clock of each line copy of a deck, as the line's clock drives it in the loop.
-# Without it band 3's delay at tt read 0.08 ps short at 0.35 V and 0.49 ps short at 0.50 V.
-proc deck::with_clock_inputs {text netlist names} {
-    set at [string first "\n.control\n" $text]
-    if {$at < 0} {error "the deck has no control section"}
-    set loads [blocks::input_load $netlist selector clk selector_clock_input]
-    foreach name $names {append loads "Xclock_input_$name vdd_dll 0 clk_$name selector_clock_input\n"}
-    return [string replace $text $at $at "\n$loads"]
-}
-
 # TD: the selector on the bench clock with sel low, its clock shared with the line's and the divider's inputs
 # and its outputs loaded by the PFD's inputs and the synchroniser, as in the loop. The strobe is a copy of the
 # clock through a bench buffer, strobe_delay late. With stepping "source" the operating point takes source

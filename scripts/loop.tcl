@@ -84,11 +84,11 @@ set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $s
 set bias [dict get $results bias]
 
 # Line sweep: one run a point, a copy of line and buffer as in the blocks bench with nbias held at the bias's
-# operating point, the strobe loaded by the selector's strobe input and the clock by its clock input, two runs
-# at once. A point runs 3.5 periods from the operating point and is read at the third clock rise against the
-# second, and counts only where those two delays agree within 5 ps under one and a half periods. Near the slow
-# end of a band the line cannot pass a 2 GHz clock: it drops edges, and a delay paired by edge count then reads
-# a period long, so such a point is left out. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe
+# operating point, the strobe loaded by the selector's strobe input and the clock by the selector's and the
+# divider's clock inputs, two runs at once. A point runs 3.5 periods from the operating point and is read at
+# the third clock rise against the second, and counts only where those two delays agree within 5 ps under one
+# and a half periods. Near the slow end of a band the line cannot pass a 2 GHz clock: it drops edges, and a
+# delay paired by edge count then reads a period long, so such a point is left out. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe
 # at ff stopped with a time step too small on the bench clock's pad.
 set sweep_step 2e-12
 set line_periods 3
@@ -96,9 +96,7 @@ set line_tolerance 5e-12
 set bias_levels [dict create nbias [dict get $bias nbias]]
 set line_runs {}
 proc line_deck {setup} {
-    set text [deck::with_clock_inputs [blocks::line_deck $::header $::netlist $setup] $::netlist \
-        [lmap point [dict get $setup points] {lindex $point 0}]]
-    return [deck::with_models $text $::models $::extra_files]
+    return [deck::with_models [blocks::line_deck $::header $::netlist $setup] $::models $::extra_files]
 }
 # Each point runs with source stepping alone for its operating point, and where that finds none, again as the
 # deck stands, and then with Sparse in place of KLU.

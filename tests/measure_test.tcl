@@ -302,18 +302,6 @@ test with-models-none {without stand-ins the deck is unchanged} {
     set text "* title\n.include \"h.spice\"\nXvcdl_p a b vcdl\n.end"
     expr {[deck::with_models $text {} {}] eq $text}
 } 1
-test clock-inputs {each named copy's clock takes the selector's clock input, ahead of the control section} {
-    write_file $netlist $cells
-    set text [deck::with_clock_inputs "* deck\nXvcdl_a x\nXvcdl_b y\n.control\nrun\n.endc\n" $netlist {a b}]
-    list [regexp -line {^Xclock_input_a vdd_dll 0 clk_a selector_clock_input$} $text] \
-        [regexp -line {^Xclock_input_b vdd_dll 0 clk_b selector_clock_input$} $text] \
-        [regexp -all -line {^\.subckt selector_clock_input vdd vss clk$} $text] [regexp -line {^Na bar clk vss vss } $text] \
-        [expr {[string first ".ends selector_clock_input" $text] < [string first ".control" $text]}]
-} {1 1 1 1 1}
-test clock-inputs-no-control {a deck without a control section fails} -body {
-    write_file $netlist $cells
-    deck::with_clock_inputs "* deck\nXvcdl_a x\n.end\n" $netlist {a}
-} -returnCodes error -result {the deck has no control section}
 removeDirectory loop_netlist
 
 set passed $tcltest::numTests(Passed)

@@ -11,7 +11,7 @@ transistors and the modulator in Icarus through d_cosim. signoff runs it as the 
 2. **Line sweep.** One ngspice run a point, two at once, each a copy of the line and the buffer on transistors
    as the blocks bench runs them (`blocks::line_deck`), driven by its own bench clock at 2 GHz. nbias is held by
    a source at the bias's level, the strobe is loaded by the selector's strobe input and 10 fF, and the clock by
-   the selector's clock input. A probe with vctl at the middle of the acceptance window runs every band once,
+   the selector's and the divider's clock inputs. A probe with vctl at the middle of the acceptance window runs every band once,
    and the band whose delay there lies nearest T + 32/64 × TD is swept at 0.25 to 0.50 V. TD comes from one run
    of the selector beside the probe, with sel low, its clock also driving the line's and the divider's inputs,
    and ref, fbk and clkd loaded by the PFD's inputs as in the loop. It is read between the selector's two mux
