@@ -117,13 +117,21 @@ set setup [dict create header $header period $period td $td vdd $vdd band $band 
     sweep_last [format %.10g [expr {[dict get $points high] + 30.1 * $sweep_step}]] sweep_step [format %.10g $sweep_step]]
 
 # Runs, at most two at once. A run that others wait for goes to the front of the queue, and what follows it
-# is queued when it ends.
-proc queue_run {name text done {front 0}} {
-    set job [list $name $text $done]
+# is queued when it ends. A run given a fallback deck runs that deck in its place where it fails.
+proc queue_run {name text done {front 0} {fallback ""}} {
+    set job [list $name $text $done $fallback]
     if {$front} {set ::pending [linsert $::pending 0 $job]} else {lappend ::pending $job}
 }
 
-proc start_run {name text done} {
+# A deck whose operating points go to source stepping alone where Newton fails, with the deck as it stands
+# as its fallback. Source stepping took a third to a half of the iterations of gmin stepping first in the
+# comparators' sweeps and in the strobe runs without nodesets, but failed at a comparator's flip in 6 sweeps
+# of 20 at ff.
+proc queue_stepped {name text done {front 0}} {
+    queue_run $name [mismatch_deck::source_stepping $text] $done $front $text
+}
+
+proc start_run {name text done fallback} {
     set run [file join $::folder $name]
     file mkdir $run
     set handle [open [file join $run deck.sp] w]
@@ -131,17 +139,22 @@ proc start_run {name text done} {
     close $handle
     set pipe [open "|sh -c {cd '$run' && exec /usr/bin/time -f '%U %S' -o cpu.txt ngspice -b deck.sp > run.log 2>&1}" r]
     fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list run_ended $name $text $pipe $done]
+    fileevent $pipe readable [list run_ended $name $text $pipe $done $fallback]
     dict set ::running $name $pipe
 }
 
-proc run_ended {name text pipe done} {
+proc run_ended {name text pipe done fallback} {
     read $pipe
     if {![eof $pipe]} return
     fconfigure $pipe -blocking 1
     set run [file join $::folder $name]
     if {[catch {close $pipe} message]} {
-        lappend ::failures "ngspice run $name failed: $message; see $run/run.log"
+        if {$fallback ne ""} {
+            incr ::stepping_fallbacks
+            queue_run ${name}_gmin $fallback $done 1
+        } else {
+            lappend ::failures "ngspice run $name failed: $message; see $run/run.log"
+        }
     } else {
         set handle [open [file join $run run.log]]
         set log [read $handle]
@@ -151,7 +164,11 @@ proc run_ended {name text pipe done} {
             set coarse "0 [format %.6g $::duty_largest_step]\n"
             if {[string match *Timestep*too*small* $message] && [string match *strobe.txt* $text] && [string first $coarse $text] >= 0} {
                 incr ::duty_fine_runs
-                queue_run ${name}_fine [string map [list $coarse "0 [format %.6g $::duty_step]\n"] $text] $done 1
+                set fine [list $coarse "0 [format %.6g $::duty_step]\n"]
+                queue_run ${name}_fine [string map $fine $text] $done 1 [string map $fine $fallback]
+            } elseif {$fallback ne ""} {
+                incr ::stepping_fallbacks
+                queue_run ${name}_gmin $fallback $done 1
             } else {
                 lappend ::failures "run $name: $message; see $run/run.log"
             }
@@ -160,7 +177,15 @@ proc run_ended {name text pipe done} {
         }
     }
     dict unset ::running $name
+    lappend ::ended_runs $name
     incr ::ended
+}
+
+proc read_log {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
 # CPU seconds of the ngspice runs, which the kernel adds to this process's children as each is reaped
@@ -189,7 +214,7 @@ proc seed_figures {seed} {
         }
     }
 
-    set table [mismatch_measure::read_table [file join $folder seed${seed}_comparators comparators.txt]]
+    set table [mismatch_measure::read_table [file join $folder [dict get $::comparator_runs $seed] comparators.txt]]
     foreach {comparator threshold edge} {above vhigh rise below vlow fall} {
         dict set figures offset $comparator [mismatch_measure::comparator_offset $table $comparator $threshold [expr {$vdd / 2}] $edge]
     }
@@ -219,6 +244,7 @@ proc points_ended {name} {
 }
 
 proc comparators_ended {seed name} {
+    dict set ::comparator_runs $seed $name
     set swept [mismatch_measure::raw_points [file join $::folder $name comparators.raw] [dict values $::points]]
     dict set ::swept_points $seed [dict create {*}[concat {*}[lmap point [dict keys $::points] voltages $swept {list $point $voltages}]]]
     if {[dict size $::nominal_points] > 0} {queue_patterns $seed}
@@ -247,7 +273,7 @@ proc strobe_run {point band vctl pulses seed netlist nodeset {largest ""}} {
 # Returns {pulses largest} of the next run, or "" where there is none left. A run made again after a time step
 # too small has been at the written step already.
 proc settle_again {name pulses largest} {
-    if {$largest ne $::duty_step && ![string match *_fine $name]} {return [list $pulses $::duty_step]}
+    if {$largest ne $::duty_step && ![string match *_fine* $name]} {return [list $pulses $::duty_step]}
     if {$pulses < $::duty_pulses_long} {return [list $::duty_pulses_long $::duty_step]}
     return ""
 }
@@ -278,7 +304,7 @@ proc search_next {point} {
         # wrong levels and ngspice stops at its first time point.
         set previous [dict get $search_state $point last]
         if {[llength $results] > 0 && [lindex $results end 0] != $band} {set previous ""}
-        queue_run $name [strobe_run $point $band $vctl $::search_pulses "" $::nominal_netlist \
+        queue_stepped $name [strobe_run $point $band $vctl $::search_pulses "" $::nominal_netlist \
             [run_nodeset $previous]] [list search_ended $point $band $vctl] 1
         return
     }
@@ -288,7 +314,7 @@ proc search_next {point} {
     set nodeset [run_nodeset [dict get $search_state $point last]]
     foreach run {nominal slope} voltage [list $vctl [format %.6g [expr {$vctl + $::slope_step}]]] {
         dict set ::duty_runs $point $run $voltage
-        queue_run duty_${point}_$run [strobe_run $point $band $voltage $::duty_pulses "" $::nominal_netlist $nodeset] \
+        queue_stepped duty_${point}_$run [strobe_run $point $band $voltage $::duty_pulses "" $::nominal_netlist $nodeset] \
             [list nominal_ended $point $run $::duty_pulses ""] 1
     }
 }
@@ -318,7 +344,7 @@ proc nominal_ended {point run pulses largest name} {
         lassign $again pulses largest
         lassign [dict get $::duty_found $point] band
         incr ::duty_settle_runs
-        queue_run duty_${point}_${run}_$pulses [strobe_run $point $band [dict get $::duty_runs $point $run] $pulses "" \
+        queue_stepped duty_${point}_${run}_$pulses [strobe_run $point $band [dict get $::duty_runs $point $run] $pulses "" \
             $::nominal_netlist [run_nodeset $name] $largest] [list nominal_ended $point $run $pulses $largest] 1
         return
     }
@@ -357,7 +383,7 @@ proc seed_start {point seed} {
 proc seed_run {point seed band vctl pulses previous {largest ""}} {
     set count [llength [dict get $::seed_duty $point $seed runs]]
     set name seed${seed}_duty_${point}_$count
-    queue_run $name [strobe_run $point $band $vctl $pulses $seed $::mismatch_netlist [run_nodeset $previous] $largest] \
+    queue_stepped $name [strobe_run $point $band $vctl $pulses $seed $::mismatch_netlist [run_nodeset $previous] $largest] \
         [list seed_ended $point $seed $band $vctl $pulses $largest] 1
 }
 
@@ -507,6 +533,8 @@ set duty_long_runs 0
 set duty_settle_runs 0
 set duty_run_count 0
 set duty_fine_runs 0
+set stepping_fallbacks 0
+set comparator_runs [dict create]
 set duty_gains [dict create]
 set duty_runs [dict create]
 set duty_ready [dict create]
@@ -521,14 +549,15 @@ foreach duty_point $duty_points {
 set running [dict create]
 set failures {}
 set ended 0
+set ended_runs {}
 foreach duty_point $duty_points {
     if {[catch {search_next [lindex $duty_point 0]} message]} {lappend failures $message}
 }
 foreach seed $seeds {
-    queue_run seed${seed}_comparators [mismatch_deck::comparators [dict replace $setup seed $seed \
+    queue_stepped seed${seed}_comparators [mismatch_deck::comparators [dict replace $setup seed $seed \
         netlist $mismatch_netlist voltage [dict get $points middle]]] [list comparators_ended $seed]
 }
-queue_run nominal_points [mismatch_deck::pattern_points [dict replace $setup netlist $nominal_netlist]] points_ended 1
+queue_stepped nominal_points [mismatch_deck::pattern_points [dict replace $setup netlist $nominal_netlist]] points_ended 1
 while {[llength $pending] > 0 || [dict size $running] > 0} {
     while {[dict size $running] < $workers && [llength $pending] > 0 && [llength $failures] == 0} {
         set pending [lassign $pending job]
@@ -628,6 +657,7 @@ foreach duty_point $duty_points {
 puts "seed strobe runs: $duty_run_count; strobe runs made again for a pulse not settled, at a largest step of\
 [format %.1f [expr {$duty_step * 1e12}]] ps: $duty_settle_runs with $duty_pulses pulses and $duty_long_runs with $duty_pulses_long;\
 strobe runs made again at that step after a time step too small: $duty_fine_runs"
+puts "runs made again with gmin stepping after source stepping failed: $stepping_fallbacks"
 if {[llength $duty_failures] > 0} {
     puts "duty not measured:\n[join $duty_failures \n]"
 } else {
@@ -636,3 +666,30 @@ if {[llength $duty_failures] > 0} {
     puts [format "duty_mismatch_pct = %.3f" $worst_duty]
 }
 puts "mismatch bench runs: $elapsed s of wall time, ngspice CPU time [children_cpu]"
+# CPU seconds and Newton iterations by part and by run. A run that failed and was made again counts in its part.
+set parts [dict create]
+set by_run {}
+foreach name $ended_runs {
+    set part [mismatch_measure::run_part $name]
+    set run [file join $folder $name]
+    if {![dict exists $parts $part]} {dict set parts $part [dict create runs 0 seconds 0.0 iterations 0]}
+    dict with parts $part {incr runs}
+    set figures {}
+    foreach {key reader} {seconds {mismatch_measure::cpu_seconds [file join $run cpu.txt]} iterations {
+            mismatch_measure::iterations [read_log [file join $run run.log]]}} {
+        if {[catch $reader value]} {
+            dict set parts $part $key "not read"
+            lappend figures "$key not read"
+            continue
+        }
+        lappend figures $value
+        if {[dict get $parts $part $key] ne "not read"} {dict set parts $part $key [expr {[dict get $parts $part $key] + $value}]}
+    }
+    lappend by_run "$name [join $figures { }]"
+}
+puts [format "%-15s %5s %12s %12s" part runs cpu_seconds iterations]
+dict for {part totals} $parts {
+    dict with totals {}
+    puts [format "%-15s %5d %12s %12s" $part $runs [expr {$seconds eq "not read" ? $seconds : [format %.1f $seconds]}] $iterations]
+}
+puts "CPU seconds and Newton iterations by run: [join $by_run {, }]"

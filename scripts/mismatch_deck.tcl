@@ -114,13 +114,14 @@ proc mismatch_deck::pattern {setup} {
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "tran $step [format %.6g $stop] 0 $step\n"
     append text "wrdata pattern.txt v(ref) v(fbk) v(vctl) v(xpump.dump)\n"
-    append text "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
+    append text "rusage totiter\necho \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
     return $text
 }
 
 # The comparators, in one sweep of vctl across both thresholds, with the pump's switch inputs held as the
-# PFD holds them in reset. Each flip of a comparator takes ngspice to gmin stepping. Source stepping would
-# take half the iterations but found no operating point at ff. The sweep passes through the control points,
+# PFD holds them in reset. Each flip of a comparator takes ngspice to gmin stepping as the deck stands, and
+# the bench runs it first with source stepping alone (source_stepping), which takes about half the iterations
+# but found no operating point at a flip in 6 sweeps of 20 at ff. The sweep passes through the control points,
 # and every node of it goes to a rawfile, whose points there serve the same seed's lock-pattern runs as
 # nodesets.
 proc mismatch_deck::comparators {setup} {
@@ -135,7 +136,7 @@ proc mismatch_deck::comparators {setup} {
     append text "dc Vhold $sweep_first $sweep_last $sweep_step\n"
     append text "wrdata comparators.txt v(vctl) v(above) v(below) v(vhigh) v(vlow) v(xpump.dump)\n"
     append text "set filetype=ascii\nwrite comparators.raw\n"
-    append text "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
+    append text "rusage totiter\necho \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
     return $text
 }
 
@@ -257,7 +258,7 @@ proc mismatch_deck::line_run {setup} {
     append text ".control\nset wr_singlescale\nset wr_vecnames\nop\nprint all > operating_point.txt\n"
     append text "tran $step [format %.6g $stop] 0 $largest\n"
     append text "wrdata strobe.txt v(clk) v(strobe)\n"
-    append text "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
+    append text "rusage totiter\necho \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
     return $text
 }
 
@@ -272,6 +273,17 @@ proc mismatch_deck::pattern_points {setup} {
     dict for {point voltage} $points {
         append control "alter Vhold dc=$voltage\nop\nprint all > operating_point_$point.txt\n"
     }
-    append control "echo \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
+    append control "rusage totiter\necho \"mismatch_run_complete = 1\"\nquit\n.endc\n.end\n"
     return [regsub {\.control\n.*$} $text $control]
+}
+
+# The same deck with its operating points by source stepping alone where Newton fails. Its last resort, a
+# transient of 10 us whose end stands for the operating point, is switched off by a step of 0, since it took
+# about 36,000 iterations in a comparators' sweep at ff before it failed, and the fallback deck has it.
+proc mismatch_deck::source_stepping {text} {
+    set count [regsub -all -line {^(\.option rshunt=\S+)$} $text {\1 gminsteps=0} text]
+    if {$count != 1} {error "$count lines of .option rshunt in the deck, not one"}
+    set count [regsub -all -line {^\.control$} $text ".control\noptran 1 0 1 0 10u 0" text]
+    if {$count != 1} {error "$count .control lines in the deck, not one"}
+    return $text
 }

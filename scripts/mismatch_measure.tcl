@@ -545,3 +545,40 @@ proc mismatch_measure::servo_step {runs target low high gain tolerance limit {li
     }
     return [list run [expr {min(max($next, $low), $high)}]]
 }
+
+# User and system CPU seconds of a run from the file that /usr/bin/time -f '%U %S' writes, whose last line
+# holds them after any note that the command failed.
+proc mismatch_measure::cpu_seconds {path} {
+    if {![file exists $path]} {error "$path: no such file"}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set fields [lindex $lines end]
+    if {[llength $fields] != 2 || ![is_number [lindex $fields 0]] || ![is_number [lindex $fields 1]]} {
+        error "$path: '[lindex $lines end]' is not user and system seconds"
+    }
+    return [expr {[lindex $fields 0] + [lindex $fields 1]}]
+}
+
+# The part of the bench that a run belongs to, from its name.
+proc mismatch_measure::run_part {name} {
+    foreach {pattern part} {
+        {^seed\d+_(low|middle|high)(_\S+)?$} pattern
+        {^seed\d+_comparators(_\S+)?$} comparators
+        {^nominal_points(_\S+)?$} points
+        {^duty_\S+_search\d+(_\S+)?$} search
+        {^duty_\S+_(nominal|slope)(_\S+)?$} nominal_strobe
+        {^seed\d+_duty_\S+$} seed_strobe
+    } {
+        if {[regexp $pattern $name]} {return $part}
+    }
+    error "run $name belongs to no part of the bench"
+}
+
+# Newton iterations of a run, all its analyses together, as ngspice's rusage totiter prints them in its log.
+# They do not swell with the machine's load as CPU time does.
+proc mismatch_measure::iterations {log} {
+    set counts [regexp -all -inline -line {^Total iterations = (\d+)$} $log]
+    if {[llength $counts] != 2} {error "[expr {[llength $counts] / 2}] counts of total iterations in the log, not one"}
+    return [lindex $counts 1]
+}

@@ -673,6 +673,66 @@ test line-ports-new {a line that gains a port fails until its instance line join
     mismatch_deck::check_line_ports [string map {"in vctl nbias band1" "in vctl nbias pbias band1"} $line_netlist]
 } -returnCodes error -match glob -result {Xline joins 8 nets to vcdl, whose ports are vdd vss in vctl nbias pbias band1 band0 out}
 
+# CPU time of runs
+test cpu-known {1.64 s of user and 0.01 s of system time read as 1.65 s} {
+    close_to [mismatch_measure::cpu_seconds [write_file cpu.txt "1.64 0.01\n"]] 1.65 1e-9
+} 1
+test cpu-order {the two fields add, so 0.01 and 1.64 read the same as 1.64 and 0.01} {
+    close_to [mismatch_measure::cpu_seconds [write_file cpu_swapped.txt "0.01 1.64\n"]] 1.65 1e-9
+} 1
+test cpu-failed-command {a run that exited with an error still gives its seconds from the last line} {
+    close_to [mismatch_measure::cpu_seconds [write_file cpu_failed.txt "Command exited with non-zero status 1\n2.5 0.5\n"]] 3.0 1e-9
+} 1
+test cpu-missing {a run that left no time fails} -body {
+    mismatch_measure::cpu_seconds [file join $scratch absent_cpu.txt]
+} -returnCodes error -match glob -result {*no such file}
+test cpu-garbled {a time line with a word in it fails} -body {
+    mismatch_measure::cpu_seconds [write_file cpu_word.txt "1.64 soon\n"]
+} -returnCodes error -match glob -result {*is not user and system seconds}
+test cpu-empty {an empty time file fails} -body {
+    mismatch_measure::cpu_seconds [write_file cpu_empty.txt ""]
+} -returnCodes error -match glob -result {*is not user and system seconds}
+test iterations-known {a log with 2484 total iterations reads 2484, not the transient's 2478} {
+    mismatch_measure::iterations "Total analysis time (seconds) = 2.07\nTotal iterations = 2484\nTransient iterations = 2478\nmismatch_run_complete = 1\n"
+} 2484
+test iterations-missing {a log without the count fails} -body {
+    mismatch_measure::iterations "mismatch_run_complete = 1\n"
+} -returnCodes error -result {0 counts of total iterations in the log, not one}
+test iterations-twice {a log with two counts fails} -body {
+    mismatch_measure::iterations "Total iterations = 10\nTotal iterations = 20\n"
+} -returnCodes error -result {2 counts of total iterations in the log, not one}
+test iterations-word {a count that is a word fails} -body {
+    mismatch_measure::iterations "Total iterations = many\n"
+} -returnCodes error -result {0 counts of total iterations in the log, not one}
+test deck-counts-iterations {each deck asks ngspice for its iterations before it ends} {
+    set setup [dict create seed 1 header h.spice netlist n.spice band 3 trim 9 voltage 0.375 hold_open 20e-12 shunt 1e9 \
+        sweep_first 0.19 sweep_last 0.56 sweep_step 0.002]
+    regexp {rusage totiter\necho "mismatch_run_complete = 1"} [mismatch_deck::comparators $setup]
+} 1
+test run-parts {each run's name gives its part, with the names of runs made again} {
+    lmap name {seed3_middle seed12_comparators seed12_comparators_gmin nominal_points duty_f2400_code0_search4_fine
+        duty_f1600_code63_slope duty_f1600_code63_nominal_16 seed7_duty_f2400_code0_2_fine_gmin} {mismatch_measure::run_part $name}
+} {pattern comparators comparators points search nominal_strobe nominal_strobe seed_strobe}
+test run-part-unknown {a run of no known part fails} -body {
+    mismatch_measure::run_part seed3_anything
+} -returnCodes error -result {run seed3_anything belongs to no part of the bench}
+
+# source stepping
+test stepping-source {the deck gains gminsteps=0 and the transient operating point switched off, and nothing else changes} {
+    mismatch_deck::source_stepping "* deck\n.option rshunt=1e9\n.control\nop\n.endc\n"
+} "* deck\n.option rshunt=1e9 gminsteps=0\n.control\noptran 1 0 1 0 10u 0\nop\n.endc\n"
+test stepping-comparators {the comparators' deck takes source stepping} {
+    regexp -line {^\.option rshunt=1e9 gminsteps=0$} [mismatch_deck::source_stepping [mismatch_deck::comparators [dict create \
+        seed 1 header h.spice netlist n.spice band 3 trim 9 voltage 0.375 hold_open 20e-12 shunt 1e9 \
+        sweep_first 0.19 sweep_last 0.56 sweep_step 0.002]]]
+} 1
+test stepping-no-option {a deck without its option line fails} -body {
+    mismatch_deck::source_stepping "* deck\n.control\nop\n.endc\n"
+} -returnCodes error -result {0 lines of .option rshunt in the deck, not one}
+test stepping-no-control {a deck without its control section fails} -body {
+    mismatch_deck::source_stepping "* deck\n.option rshunt=1e9\nop\n"
+} -returnCodes error -result {0 .control lines in the deck, not one}
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 puts "mismatch_bench: $passed passed, $failed failed"
