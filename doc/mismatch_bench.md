@@ -155,6 +155,7 @@ above, so a line with other gains needs no change here.
 | Strobe inputs | clock with 20 ps edges behind 50 Ω and two 6-fin inverters, band and vctl from sources |
 | Strobe load | 10 fF × cscale and a copy of the selector's strobe input, {cwire} on clk, line and every net between blocks |
 | Strobe runs | 4 clock pulses (16 where not settled, 2 in the search), trap, written every 2.5 ps, largest step 5 ps |
+| Operating points | by source stepping alone where Newton fails in the comparators' sweeps, the strobe runs and the run of operating points without offsets, and made again as ngspice's default (gmin stepping first) where that fails; the lock-pattern runs from nodesets |
 | Runs | one for each seed and control point, one for each seed's comparators, one to three strobe runs for each seed and strobe point, the search and two runs without offsets for each strobe point, one run of the operating points without offsets, two at once, one thread each |
 
 TD is the loop bench's TD at the mux inputs (80.7, 114.3 and 58.8 ps) rounded to the 2.5 ps time step, so
@@ -187,7 +188,8 @@ the pump delivers that charge, so the bench adds it back. At tt it is worth abou
 The bench also prints the mean, sigma and |mean| + 3 sigma of each code and control point, and for each strobe
 point its band, target delay, duty without offsets, slope of duty on delay, the count of locked, line, lost
 and unlocked seeds with the reason for each unlocked one, and every seed's duty. The sigmas are sample sigmas over
-the 20 seeds. The row `static_phase_error` holds `static_phase_error_ps` to at most 6 ps.
+the 20 seeds. The row `static_phase_error` holds `static_phase_error_ps` to at most 6 ps. Last it prints each
+part's runs, CPU seconds and Newton iterations, and the same for every run (see Run time).
 
 The measurements are in `scripts/mismatch_measure.tcl` and their tests in `tests/mismatch_bench_test.tcl`.
 The tests use an ideal pair of currents behind a PFD with a fixed reset overlap, whose lock points are known in
@@ -203,7 +205,10 @@ the vctl for a delay from runs in either order comes out at its closed form. The
 through a run on the far side of the target and not through a nearer one on the same side, and the line
 through two runs is only offered where they lie either side of the target. Windows of the lock pattern that
 hold each cycle's charge read the same lock errors as whole periods, and windows that end before the charge
-lands fail. Rawfiles, operating points and runs that are missing, short or hold a word fail.
+lands fail. Rawfiles, operating points and runs that are missing, short or hold a word fail. The CPU time of a
+run reads 1.64 and 0.01 s as 1.65 s in either order, the iteration count of a log is its total and not the
+transient's, and a time or log without its figure, with a word in it or with two counts fails. Every run's
+name maps to its part, and a name of no part fails.
 
 ## Results
 
@@ -334,6 +339,86 @@ At tt, 2.4 GHz, seed 2 went from 35.9 % at 57 ps late to 44.5 % at 15 ps early, 
 
 ### Run time
 
+#### Operating points by source stepping
+
+The comparators' sweeps, the strobe runs and the run of operating points without offsets now go to source
+stepping alone (`gminsteps=0`) where Newton fails, with ngspice's transient operating point switched off
+(`optran` with a step of 0). A run that finds no operating point that way is made again as the deck stood,
+with gmin stepping first, and the bench prints how many were. The lock-pattern runs are unchanged, since they
+start from nodesets and take 6 iterations for their operating point.
+
+The bench prints each part's CPU seconds and Newton iterations (`rusage totiter` in every deck). The
+iterations do not swell with the machine's load. The 60 lock-pattern runs at tt took 148,980 and 148,979
+iterations in the two runs below, and 142.9 and 108.6 s of CPU. They are the measure of the cut here.
+
+Iterations by part, before and after, on the schematics. Before is the bench as it stood with `rusage totiter`
+added to its decks, run outside `signoff` on the netlists and headers of the `signoff sim` runs
+`build/mismatchcost-base-tt`, `-base-ss` and `-base-ff`, whose every figure it printed to the digit. After is
+the `signoff sim` runs `build/mismatchcost-a3-tt`, `-a3-ss` and `-a2-ff` of the present bench.
+
+| Part | tt | ss | ff |
+|---|---|---|---|
+| Lock pattern, 60 runs | 148,980 → 148,979 | 154,599 → 154,595 | 145,721 → 145,712 |
+| Comparator sweeps, 20 runs | 94,867 → 40,581 | 84,652 → 36,455 | 105,979 → 83,043, 6 made again |
+| Operating points without offsets, 1 run | 3,349 → 799 | 3,079 → 917 | 4,041 → 1,530 |
+| Band search | 18,591 → 13,147 | 18,649 → 17,357 | 37,065 → 27,354 |
+| Strobe runs without offsets | 9,069 → 9,074 | 8,765 → 8,765 | 13,948 → 10,317 |
+| Seeds' strobe runs | 102,061 → 102,029 | 100,478 → 100,478 | 171,375 → 160,764 |
+| Bench | 376,917 → 314,609, −16.5 % | 370,222 → 318,567, −14.0 % | 478,129 → 428,720, −10.3 % |
+| Bench CPU, user and system | 290.6 → 194.0 s | 340.7 → 244.4 s | 357.2 → 231.0 s |
+
+The CPU time before is that of the `signoff sim` runs. It fell by more than the iterations because the
+machine was less loaded in the runs after. The lock-pattern runs, whose decks did not change, took 24 % less
+CPU at tt.
+
+The figures that moved at tt and ss are the comparators' and one ratio.
+
+| Figure | tt before, after | ss before, after |
+|---|---|---|
+| `above_offset_mean_mv` | −0.007, −0.006 | −0.121, −0.120 |
+| `above_offset_3sigma_mv` | 16.104, the same | 16.103, 16.102 |
+| `below_offset_mean_mv` | 0.285, 0.286 | 0.413, 0.414 |
+| `below_offset_3sigma_mv` | 20.803, 20.804 | 21.639, 21.640 |
+| `updown_ratio_mean_middle` | 0.99262, the same | 0.97817, 0.97816 |
+
+No seed's offset moved by more than 0.9, 1.1 and 0.7 µV at tt, ss and ff. At ss the lock-pattern runs start
+from nodesets taken from the seeds' sweeps, which moved by as little. Every other figure at tt and ss, and
+every seed's duty, is the same to the printed digit.
+
+At ff the band search without offsets started from an operating point found by source stepping, whose nodes
+lay within 20 nV of those found by gmin stepping, and the runs after it started from those. The 5 ps step at
+ff is sensitive to that. At 2.4 GHz the search's run at 0.3281 V stopped with a time step too small where it
+had passed before, the run at 0.2953 V passed where it had stopped, and the search ended at 0.3233 V against
+0.3232 V. The seeds' strobe runs followed from there, and their duties at 2.4 GHz moved by up to 0.42 points
+(seed 16), where the 5 ps step moves a run's duty by up to half a point (see Strobe duty).
+
+| Figure at ff | Before | After |
+|---|---|---|
+| `static_phase_error_ps`, `updown_error_pct` | 4.859, 6.725 | the same |
+| `above_offset_mean_mv`, sigma, 3 sigma | −0.297, 5.322, 16.263 | −0.296, 5.322, 16.263 |
+| `below_offset_mean_mv`, sigma, 3 sigma | 0.556, 6.809, 20.982 | the same |
+| `duty_vctl_v_f2400_code0`, mean, sigma | 0.3232 V, 50.123, 0.683 % | 0.3233 V, 50.150, 0.714 % |
+| `duty_vctl_v_f1600_code63`, mean, sigma | 0.2821 V, 49.895, 0.857 % | 0.2821 V, 49.909, 0.889 % |
+| `duty_mismatch_pct` | 2.676 | 2.758 |
+
+`duty_mismatch_pct` moved by 0.08 points against a sampling spread of about 0.54 sigma of the seeds, 0.47
+points here. The up/down ratios at ff are the same to the printed digit.
+
+Over the three corners the iterations fell by 13.3 %. Scaled by them, the 970 CPU-s of the bench in CI's last
+clean-clone run would be about 840 s, under the 15 CPU-minutes that the plan gives the bench (architecture,
+Simulation time), but that is an estimate and not a CI run. The lock pattern and the seeds' strobe runs now take
+80 % of the iterations at tt and 71 % at ff, and neither has a cut left that keeps its figures. Their time
+points are set by the 2.5 and 5 ps largest steps and their lengths by what is read from them: the last
+window's end, the fall of the last pulse and the two periods before the end. In seed 1's lock-pattern run at
+the middle point at tt, 91 % of the analysis time went to loading the devices' matrix entries and 1.2 % to
+solving the matrix. KLU took 2.5 s for the same 2484 iterations of that deck against 1.7 and 2.1 s for Sparse
+in two runs, so the decks keep Sparse. What is left to cut is in the comparators' sweeps, which still step at
+three or four points of each sweep at tt, in the 6 sweeps at ff that are made again, and in the strobe runs at
+ff that stop at 5 ps with a time step too small at the clock's pad and are made again at 2.5 ps (10 runs, 8 of
+them seeds').
+
+#### Earlier cuts
+
 CPU time by part, the sum of each part's ngspice runs, from the runs of the bench before and after the cuts
 below that gave the figures above (schematic):
 
@@ -402,7 +487,7 @@ These were tried and not taken, on the runs before the cuts at tt unless said:
 | Fewer ngspice start-ups, shared nodesets | a strobe deck stopped after 10 ps took 0.09 s of CPU without its operating point and 0.13 s with it from nodesets, 2 to 4 % of a run |
 | The lock pattern at a largest step of 5 ps | 544 time points a run against 953 and 124 s of CPU for the 60 runs, but `static_phase_error_ps` went from 3.371 to 3.802 and `updown_error_pct` from 3.84 to 7.53 |
 | The lock pattern with a charge tolerance of 1e-18 or 1e-19 C, so that the step is set by the error at the edges | 1400 to 1900 time points a run against 953; the BSIM-CMG devices add nothing to the step control, so the largest step sets the time points |
-| The comparators by source stepping (`gminsteps=10`) | 40 % fewer iterations at tt with the trips within 1 µV, but at ff 3 seeds of 20 found no operating point after about 37,000 iterations each |
+| The comparators by source stepping alone, with no fallback | about half the iterations at tt with the trips within 1 µV, but at ff 6 seeds of 20 found no operating point at a flip after about 37,000 iterations each, most of them in ngspice's transient operating point. It is now taken with that last resort off and the deck as it stood as the fallback (see Operating points by source stepping) |
 | The comparators' first point from nodesets of the run without offsets | gmin stepping was still needed for one seed of three |
 | Three strobe pulses | the third pulse lay up to 0.17 points below the sixth, and differed from the second by up to 0.38 points, over the settling tolerance |
 | The line through two runs on one side of the target | at ff, seed 10 at 2.4 GHz read 48.76, 47.65 and 48.74 % at 304, 369 and 397 ps, and the line through the first two put it at 46.8 % at 417 ps against 48.38 % from the third |
