@@ -150,7 +150,7 @@ proc run_ended {name text pipe done fallback} {
     set run [file join $::folder $name]
     if {[catch {close $pipe} message]} {
         if {$fallback ne ""} {
-            incr ::stepping_fallbacks
+            lappend ::replaced "$name: $message; see $run/run.log"
             queue_run ${name}_gmin $fallback $done 1
         } else {
             lappend ::failures "ngspice run $name failed: $message; see $run/run.log"
@@ -167,7 +167,7 @@ proc run_ended {name text pipe done fallback} {
                 set fine [list $coarse "0 [format %.6g $::duty_step]\n"]
                 queue_run ${name}_fine [string map $fine $text] $done 1 [string map $fine $fallback]
             } elseif {$fallback ne ""} {
-                incr ::stepping_fallbacks
+                lappend ::replaced "$name: $message; see $run/run.log"
                 queue_run ${name}_gmin $fallback $done 1
             } else {
                 lappend ::failures "run $name: $message; see $run/run.log"
@@ -533,7 +533,7 @@ set duty_long_runs 0
 set duty_settle_runs 0
 set duty_run_count 0
 set duty_fine_runs 0
-set stepping_fallbacks 0
+set replaced {}
 set comparator_runs [dict create]
 set duty_gains [dict create]
 set duty_runs [dict create]
@@ -657,7 +657,8 @@ foreach duty_point $duty_points {
 puts "seed strobe runs: $duty_run_count; strobe runs made again for a pulse not settled, at a largest step of\
 [format %.1f [expr {$duty_step * 1e12}]] ps: $duty_settle_runs with $duty_pulses pulses and $duty_long_runs with $duty_pulses_long;\
 strobe runs made again at that step after a time step too small: $duty_fine_runs"
-puts "runs made again with gmin stepping after source stepping failed: $stepping_fallbacks"
+puts "runs with source stepping alone that failed and were made again as their decks stood: [llength $replaced]"
+foreach problem $replaced {puts "  [regsub -all {\s+} $problem { }]"}
 if {[llength $duty_failures] > 0} {
     puts "duty not measured:\n[join $duty_failures \n]"
 } else {
@@ -673,7 +674,7 @@ foreach name $ended_runs {
     set part [mismatch_measure::run_part $name]
     set run [file join $folder $name]
     if {![dict exists $parts $part]} {dict set parts $part [dict create runs 0 seconds 0.0 iterations 0]}
-    dict with parts $part {incr runs}
+    dict set parts $part runs [expr {[dict get $parts $part runs] + 1}]
     set figures {}
     foreach {key reader} {seconds {mismatch_measure::cpu_seconds [file join $run cpu.txt]} iterations {
             mismatch_measure::iterations [read_log [file join $run run.log]]}} {
@@ -682,14 +683,15 @@ foreach name $ended_runs {
             lappend figures "$key not read"
             continue
         }
-        lappend figures $value
+        lappend figures [if {$key eq "seconds"} {format %.2f $value} else {set value}]
         if {[dict get $parts $part $key] ne "not read"} {dict set parts $part $key [expr {[dict get $parts $part $key] + $value}]}
     }
     lappend by_run "$name [join $figures { }]"
 }
 puts [format "%-15s %5s %12s %12s" part runs cpu_seconds iterations]
 dict for {part totals} $parts {
-    dict with totals {}
-    puts [format "%-15s %5d %12s %12s" $part $runs [expr {$seconds eq "not read" ? $seconds : [format %.1f $seconds]}] $iterations]
+    set seconds [dict get $totals seconds]
+    puts [format "%-15s %5d %12s %12s" $part [dict get $totals runs] \
+        [expr {$seconds eq "not read" ? $seconds : [format %.1f $seconds]}] [dict get $totals iterations]]
 }
 puts "CPU seconds and Newton iterations by run: [join $by_run {, }]"

@@ -208,7 +208,9 @@ hold each cycle's charge read the same lock errors as whole periods, and windows
 lands fail. Rawfiles, operating points and runs that are missing, short or hold a word fail. The CPU time of a
 run reads 1.64 and 0.01 s as 1.65 s in either order, the iteration count of a log is its total and not the
 transient's, and a time or log without its figure, with a word in it or with two counts fails. Every run's
-name maps to its part, and a name of no part fails.
+name maps to its part, and a name of no part fails. A deck made for source stepping gains its option and the
+transient operating point switched off and nothing else, and one without its option line or control section
+fails.
 
 ## Results
 
@@ -343,9 +345,9 @@ At tt, 2.4 GHz, seed 2 went from 35.9 % at 57 ps late to 44.5 % at 15 ps early, 
 
 The comparators' sweeps, the strobe runs and the run of operating points without offsets now go to source
 stepping alone (`gminsteps=0`) where Newton fails, with ngspice's transient operating point switched off
-(`optran` with a step of 0). A run that finds no operating point that way is made again as the deck stood,
-with gmin stepping first, and the bench prints how many were. The lock-pattern runs are unchanged, since they
-start from nodesets and take 6 iterations for their operating point.
+(`optran` with a step of 0). A run that fails that way is made again as the deck stood, with gmin stepping
+first, and the bench prints each such run with the failure that sent it back. The lock-pattern runs are
+unchanged, since they start from nodesets and take 6 iterations for their operating point.
 
 The bench prints each part's CPU seconds and Newton iterations (`rusage totiter` in every deck). The
 iterations do not swell with the machine's load. The 60 lock-pattern runs at tt took 148,980 and 148,979
@@ -369,7 +371,8 @@ the `signoff sim` runs `build/mismatchcost-a3-tt`, `-a3-ss` and `-a2-ff` of the 
 
 The CPU time before is that of the `signoff sim` runs. It fell by more than the iterations because the
 machine was less loaded in the runs after. The lock-pattern runs, whose decks did not change, took 24 % less
-CPU at tt.
+CPU at tt. A second run of the present bench at ff, `build/mismatchcost-a4-ff`, printed the same figures and
+iterations to the digit and took 330.9 s of CPU against 231.0 s.
 
 The figures that moved at tt and ss are the comparators' and one ratio.
 
