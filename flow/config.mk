@@ -24,11 +24,21 @@ export DONT_BUFFER_PORTS = 1
 # Floorplan and placement
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
+# A free site each side of every cell keeps neighbouring pins apart, which cuts each pin access
+# search to about a third. The core has room for it.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Clock tree, with a strong root for a short insertion delay
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -root_buf BUFx24_ASAP7_75t_L -buf_list BUFx12f_ASAP7_75t_L
 
 # Repair, in ps
 export HOLD_SLACK_MARGIN = 20
+
+# Detailed routing
+# The global routing step has run pin access on the final placement and kept the access points in
+# the database, so the detailed router takes them rather than searching again. The other
+# arguments are the flow's own defaults.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 export POST_FINAL_REPORT_TCL = $(project)/flow/corners.tcl
