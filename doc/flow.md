@@ -18,8 +18,10 @@ and in `build/flow` otherwise, with two threads.
 | `ASAP7_USE_VT` | LVT | the clk4 outputs miss their 200 ps with RVT cells (`doc/notes/flow-clk4-outputs.md`) |
 | `DONT_BUFFER_PORTS` | 1 | one stage less on the clk4 outputs |
 | `CTS_ARGS` | BUFx24 root, BUFx12f leaves, both LVT | a short tree from the clk4 pin |
-| `CORE_UTILIZATION`, `PLACE_DENSITY` | 35 %, 0.50 | room for the router, which took as long at 30 % and 0.40 in a development run |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 35 %, 0.50 | room for the router, which was slower at 25 % and 0.35 and no faster at 50 % and 0.65 (Time, below) |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1 site | neighbouring cells' pins stay apart, which halves the pin access search |
 | `HOLD_SLACK_MARGIN` | 20 ps | hold is repaired with a margin at both corners |
+| `DETAILED_ROUTE_ARGS` | the flow's own defaults and `-no_pin_access` | the detailed router takes the access points that the global routing step found on the same placement and kept in the database |
 
 The kit's fast RVT Liberty is a later issue than its slow one, and gives the XOR, XNOR and half-adder cells a
 non-unate arc from each input that the slow Liberty lacks, so OpenSTA warns (STA-1111) that it cannot pair those
@@ -82,35 +84,70 @@ not simulated. The script stops if a named register is missing from the netlist.
 
 ## Results
 
-The figures come from one run of `make flow`, which runs `signoff sim signoff/ratstrobe.toml flow --corner tt`,
-on the flow as it is committed here, with other work on the machine. They are from the routed layout with
-OpenRCX parasitics, the power with typical Liberty. An earlier run of the same command, before two comments of
-`flow/flow.tcl` changed, printed the same figures.
+The figures come from one run of `signoff sim signoff/ratstrobe.toml flow --out build/flowcost` at tt, on the flow
+as it is committed here, with other work on the machine. They are from the routed layout with OpenRCX parasitics,
+the power with typical Liberty.
 
 | Figure | Value | Limit |
 |---|---|---|
 | clock4_period_ns | 1.66667 | at most 1.6667 |
 | derate_pct | 5 | at least 5 |
-| setup_slack_slow_ns | 0.0354 | at least 0 |
-| hold_slack_slow_ns | 0.0394 | at least 0 |
-| setup_slack_fast_ns | 0.1149 | at least 0 |
-| hold_slack_fast_ns | 0.0201 | at least 0 |
+| setup_slack_slow_ns | 0.0390 | at least 0 |
+| hold_slack_slow_ns | 0.0413 | at least 0 |
+| setup_slack_fast_ns | 0.1145 | at least 0 |
+| hold_slack_fast_ns | 0.0209 | at least 0 |
 | route_violations | 0 | at most 0 |
-| power_mw | 0.2256 | at most 2.5 |
+| power_mw | 0.2432 | at most 2.5 |
 
-With the loop bench's 0.2314 mW for the analog blocks, the total is about 0.46 mW against the goal's 2.5 mW.
+With the loop bench's 0.2314 mW for the analog blocks, the total is about 0.47 mW against the goal's 2.5 mW.
 
-The worst setup path at the slow corner is the clk4 output trim[0], which arrives 164.6 ps after the clk4 pin's
-edge, 69.5 ps of it in the clock tree. The design has 231 flops and covers 207 µm² of cells at 40 % of the core.
-The run took 273 s of wall time and 412 s of CPU time, 208 s of it in the detailed router. The earlier run took
-301 s and 437 s, so the bench's limit is 11 minutes.
+The worst setup path at the slow corner in the flow's final report is the clk4 output pfd_reset, which arrives
+161.0 ps after the clk4 pin's edge, 68.3 ps of it in the clock tree. The same report gives 245 sequential cells and
+223 µm² of cells at 40 % of the core. The same command on the flow before the cell padding and the router's
+`-no_pin_access` printed setup slack of 0.0349 and 0.1147 ns, hold slack of 0.0384 and 0.0194 ns at slow and fast,
+no violations and 0.2494 mW.
+
+## Time
+
+The run above took 161 s of wall time and 237 s of CPU time (224 s user, 13 s system, as the bench prints them
+from `/usr/bin/time`). The detailed router took 140 CPU-s of it in three passes that left 296, 4 and 0
+violations, and the global routing step 17 CPU-s. The same command on the flow before these two settings took
+284 s and 436 s, 274 CPU-s in the detailed router. The machine's load differed between the two runs, and on this
+machine the CPU time of the same work moves by up to a factor of two with the load. Two runs of the flow's own
+`make finish` with one thread each, started together, give the fairer comparison. The flow before the two
+settings took 365 CPU-s and 415 s, the flow as committed 297 CPU-s and 341 s. Pin access took 38 and 27 CPU-s
+in the global routing step and the detailed router before, and 16 CPU-s once after.
+
+Each setting below was tried alone on the flow before these two settings, by the flow's `make` with the setting
+given on its command line and one thread, on the shared machine. The tries of one thread, `MAX_ROUTING_LAYER` and
+`-no_pin_access` reran only the routing steps on the placed design of the earlier run. The detailed router's
+passes are given as the violations each left.
+
+| Try | Passes | CPU-s | Finding |
+|---|---|---|---|
+| one thread for the detailed router | 221, 5, 0 | 285 in the router | no less than with two threads (274) |
+| `CORE_UTILIZATION` 25 %, `PLACE_DENSITY` 0.35 | 269 after the first | 152 in the first pass | more violations and a slower first pass, stopped there |
+| `CORE_UTILIZATION` 50 %, `PLACE_DENSITY` 0.65 | 286, 8, 0 | 351 in all, 179 in the router | no saving |
+| `MAX_ROUTING_LAYER` M5 | 221, 5, 0 | 185 in the router | the same routes, no saving |
+| M1 to M2 grid vias at 0.54 µm | 221 after the first | 86 in the first pass | no faster, stopped there |
+| `-no_pin_access` for the detailed router | 221 after the first | | the first pass the same as with the search, in violations, wire length and vias |
+| cell padding of one site | 296 after the first | 9 for pin access | pin access at about a third of the 23 to 36 CPU-s without, stopped in the second pass |
+
+With both settings the flow took 313 CPU-s in one run and 297 CPU-s in another. Adding 50 % and 0.65 to them
+gave four passes and 298 CPU-s, and a global routing adjustment of 0.6 on M2 gave 254, 4 and 0 violations and
+281 CPU-s, neither clearly below the two settings alone, so neither is kept. The detailed router's first two
+passes each route the whole block, since the second reroutes every region in which the first left a violation,
+and the first leaves a few hundred. The two are about half of the CPU time. None of the settings tried lets the
+first pass finish clean.
+
+The bench's limit stays at 15 minutes, more than twice its wall time in either run above.
 
 ## Planted fault
 
 `tests/faults/flow_period.patch` sets clk4 to 2000 ps in the SDC. signoff applies it to a copy of the project and
 reruns the flow bench, whose `clock4_period_ns` must then fail flow_period. Applied with `patch -p1` to a copy of
 the project as committed here, the same `signoff sim` run printed `clock4_period_ns` = 2 and flow_period missed,
-with every other row met. That run took 301 s of wall time and 446 s of CPU time.
+with every other row met. That run took 199 s of wall time and 283 s of CPU time.
 
 ## What is not covered
 
