@@ -25,7 +25,7 @@ export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.50
 # A free site each side of every cell keeps neighbouring pins apart, which cuts each pin access
-# search to about a third. The core has room for it.
+# search to under half. The core has room for it.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
@@ -36,8 +36,8 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -root_buf BUFx24_AS
 export HOLD_SLACK_MARGIN = 20
 
 # Detailed routing
-# The global routing step has run pin access on the final placement and kept the access points in
-# the database, so the detailed router takes them rather than searching again. The other
+# The global routing step runs pin access and keeps the access points in the database, so the
+# detailed router takes them rather than search again, with the same first pass. The other
 # arguments are the flow's own defaults.
 export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 

@@ -19,9 +19,9 @@ and in `build/flow` otherwise, with two threads.
 | `DONT_BUFFER_PORTS` | 1 | one stage less on the clk4 outputs |
 | `CTS_ARGS` | BUFx24 root, BUFx12f leaves, both LVT | a short tree from the clk4 pin |
 | `CORE_UTILIZATION`, `PLACE_DENSITY` | 35 %, 0.50 | room for the router, which was slower at 25 % and 0.35 and no faster at 50 % and 0.65 (Time, below) |
-| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1 site | neighbouring cells' pins stay apart, which halves the pin access search |
+| `CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`, `CELL_PAD_IN_SITES_DETAIL_PLACEMENT` | 1 site | neighbouring cells' pins stay apart, which cuts the pin access search to under half |
 | `HOLD_SLACK_MARGIN` | 20 ps | hold is repaired with a margin at both corners |
-| `DETAILED_ROUTE_ARGS` | the flow's own defaults and `-no_pin_access` | the detailed router takes the access points that the global routing step found on the same placement and kept in the database |
+| `DETAILED_ROUTE_ARGS` | the flow's own defaults and `-no_pin_access` | the detailed router takes the access points that the global routing step found and kept in the database, with the same first pass |
 
 The kit's fast RVT Liberty is a later issue than its slow one, and gives the XOR, XNOR and half-adder cells a
 non-unate arc from each input that the slow Liberty lacks, so OpenSTA warns (STA-1111) that it cannot pair those
@@ -110,9 +110,10 @@ no violations and 0.2494 mW.
 ## Time
 
 The run above took 161 s of wall time and 237 s of CPU time (224 s user, 13 s system, as the bench prints them
-from `/usr/bin/time`). The detailed router took 140 CPU-s of it in three passes that left 296, 4 and 0
+from `/usr/bin/time`). A second run of the same command a few minutes later printed the same figures and took
+200 s and 286 CPU-s. In the first run the detailed router took 140 CPU-s of it in three passes that left 296, 4 and 0
 violations, and the global routing step 17 CPU-s. The same command on the flow before these two settings took
-284 s and 436 s, 274 CPU-s in the detailed router. The machine's load differed between the two runs, and on this
+284 s and 436 s, 274 CPU-s in the detailed router. The machine's load differed between these runs, and on this
 machine the CPU time of the same work moves by up to a factor of two with the load. Two runs of the flow's own
 `make finish` with one thread each, started together, give the fairer comparison. The flow before the two
 settings took 365 CPU-s and 415 s, the flow as committed 297 CPU-s and 341 s. Pin access took 38 and 27 CPU-s
