@@ -43,7 +43,7 @@ ports change must be wired here too. The clock is the loop decks' bench clock, a
 | `pump` fallback | bias and pump | as above, one pump | DC sweeps over band, trim and vctl, then the pump in standby and the preset |
 | `injection` | bias, PFD and pump | ref, fbk and clkd all on the bench clock at 2 GHz, vctl held by a source | 3.5 ns at 1 ps |
 | `seed1` to `seed20` | bias and pump, with an offset on every transistor, band 3, trim 9 | as `pump` | one sweep of vctl across vlow and vhigh, then at each end of the control range operating points with up on and with dn on |
-| `line_bB_L_F` | line and buffer at band B, level L and clock F | its own bench clock, vctl source and band levels, nbias from a source at the bias's level, the selector's strobe input and 10 fF on strobe | 3.5 periods from the operating point |
+| `line_bB_L_F` | line and buffer at band B, level L and clock F | its own bench clock, loaded by the selector's and the divider's clock inputs, vctl source and band levels, nbias from a source at the bias's level, the selector's strobe input and 10 fF on strobe | 3.5 periods from the operating point, or 2.5 where the next faster clock gave the level a steady delay |
 | `line_fill_bB_F_N` | as the line runs | as the line runs | 3.5 periods at the middle of a gap where band B stops passing clock F |
 | `cornerF_code0`, `cornerF_code63`, `cornerF_supply_high`, `cornerF_supply_low` | as the line runs | as the line runs, the supply runs with line and buffer on a source of their own | 4.5 periods |
 | `startup` | bias and pump, and a copy of nbias as the line takes it (2 fins, 60 nm) into a held drain | enable steps up at 1 ns through a bench buffer, pump in standby | 300 ns, largest step 100 ps |
@@ -207,7 +207,10 @@ Each point is one run of one copy of line and buffer at one band, level and cloc
 vctl source and band levels, and nbias from a source at the level the pump deck's bias gives. The bias in
 every run took a quarter of a one-copy run's time and moved no delay by 0.1 ps. All copies of a clock in one
 run, as the bench had them on the first line, cost about twice as much a copy, since every copy's edges then
-set the step and the Newton iterations of all. A run starts from its operating point and lasts 3.5 periods.
+set the step and the Newton iterations of all. Each copy's clock drives the selector's and the divider's
+clock inputs, the devices clk drives in each and those they drive, as `circuits/dll.sp` joins them. Without
+them every delay at tt read about 0.9 ps short, and with them a run took about 1.2 times as long (quiet run of
+one point at tt). A run starts from its operating point and lasts 3.5 periods.
 The first strobe edge from the operating point came 15 to 100 ps late, most in band 0, since the band loads
 that are switched off start with no charge on their floating side, and the second was within 0.2 ps of every
 later one. So a point is read at the third clock rise against the second. Strobe rises are paired with clock
