@@ -259,17 +259,23 @@ set line_once_periods [expr {$line_periods - 0.5}]
 set bias_levels [dict create nbias [dict get $bias nbias]]
 # Each point runs with source stepping alone for its operating point, 0.2 s against 0.65 s with gmin stepping
 # first. Where that finds none it runs again with Sparse in place of KLU, then with gmin stepping first with
-# each solver. At ff every band's level next to vhigh found no operating point with KLU either way, and
-# Sparse with source stepping alone found it in 1.3 s.
+# each solver. At ss and ff every band's level next to vhigh found no operating point with KLU either way, and
+# Sparse with source stepping alone found it in 1.3 s, so a level whose run fell back once starts with Sparse.
+set sparse_levels {}
 proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0}} {
     if {$supply eq ""} {set supply $::vdd}
     if {$periods eq ""} {set periods $::line_stop_periods}
     set period [expr {1.0 / $clock}]
     set setup [dict create period $period vdd $::vdd step $::step stop [expr {$periods * $period + 60e-12}] \
         points [list [list $name $vctl $band $supply]] bias_levels $::bias_levels]
-    runs::submit $run [blocks::line_deck $::header $::netlist [dict replace $setup stepping source]] $tolerant \
-        [blocks::line_deck $::header $::netlist [dict replace $setup stepping source solver sparse]] \
-        [blocks::line_deck $::header $::netlist $setup] [blocks::line_deck $::header $::netlist [dict replace $setup solver sparse]]
+    set decks [lmap change {{stepping source} {stepping source solver sparse} {} {solver sparse}} {
+        blocks::line_deck $::header $::netlist [dict merge $setup $change]
+    }]
+    if {$vctl in $::sparse_levels} {set decks [concat [lrange $decks 1 end] [lrange $decks 0 0]]}
+    runs::submit $run [lindex $decks 0] $tolerant {*}[lrange $decks 1 end]
+}
+proc fell_back {run} {
+    return [expr {[lsearch -glob $runs::replaced "ngspice run $run *"] >= 0}]
 }
 proc read_line_point {run name period periods {once 0}} {
     set table [measure::read_table [file join $::folder $run line.txt]]
@@ -306,6 +312,7 @@ while {[dict size $pending] > 0} {
     lassign [dict get $pending $name] band clock index once
     dict unset pending $name
     dict set level_results [list $band $clock $index] [read_line_point $name p [expr {1.0 / $clock}] $line_periods $once]
+    if {[fell_back $name] && [lindex $levels $index] ni $sparse_levels} {lappend sparse_levels [lindex $levels $index]}
     submit_ready_levels
 }
 
