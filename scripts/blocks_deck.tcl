@@ -601,6 +601,9 @@ proc blocks::line_deck {header netlist setup} {
     set sparse [expr {[dict exists $setup solver] && [dict get $setup solver] eq "sparse"}]
     append text ".option rshunt=1e9[expr {$sparse ? "" : " klu"}][expr {$source ? " gminsteps=0" : ""}]\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    # A deck by source stepping alone leaves out ngspice's last resort, a transient of 10 us, since its
+    # fallback decks keep it.
+    if {$source} {append text "optran 1 0 1 0 10u 0\n"}
     append text "tran $step [format %.6g $stop] 0 $step\n"
     append text "wrdata line.txt [join $vectors]\n"
     append text "quit\n.endc\n.end\n"
@@ -644,6 +647,10 @@ proc blocks::seed_deck {header netlist setup} {
     append text "Vpgate pgate_hold 0 0\nRpgate pgate_hold xpump.pgate 1e15\n"
     append text ".option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    # ngspice's last resort for an operating point, a transient of 10 us, is left out. It found no point of any
+    # seed at tt, ss and ff that the other methods missed, and with the balance servo left open one deck spent
+    # 64 s in it before failing where it fails in 2.3 s without.
+    append text "optran 1 1 1 0 10u 0\n"
     set last [expr {[llength $values] - 1}]
     # A sweep from the top down meets each comparator's flip from the other side. Newton from the point
     # before lost its way at a flip for some seeds, and every stepping method then failed from there, where

@@ -69,15 +69,18 @@ proc interpolate {xs ys x {extend 0}} {
 
 # Bias and pump at DC, whose operating point also gives the bias's levels for the line sweep. The pump runs as
 # in the blocks bench: band 0 at every trim and the other bands at trim 9, two decks at once, with the rest of
-# the table composed from them.
+# the table composed from them, each first as the deck of one pump by source stepping alone, then the deck that
+# restarts each setting and the copies as fallbacks. The restart decks alone took 68 to 100 s at the three
+# corners in CI's run.
 set pump_started [clock seconds]
 set pump_decks [blocks::pump_settings]
-set pump_pipes {}
 dict for {name settings} $pump_decks {
-    lappend pump_pipes $name [run_ngspice $name [blocks::pump_deck $header $netlist \
-        [dict merge [dict create vdd $vdd voltages $sweep_voltages restart 1] $settings]]]
+    set pump_setup [dict merge [dict create vdd $vdd voltages $sweep_voltages] $settings]
+    runs::submit $name [blocks::pump_deck $header $netlist [dict replace $pump_setup stepping source]] 0 \
+        [blocks::pump_deck $header $netlist [dict replace $pump_setup restart 1]] \
+        [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]]
 }
-set pump_log [join [lmap {name pipe} $pump_pipes {finish_ngspice $name $pipe}] \n]
+set pump_log [join [lmap name [dict keys $pump_decks] {runs::await $name}] \n]
 puts "pump DC decks took [expr {[clock seconds] - $pump_started}] s"
 set results [blocks::dc_results $pump_log $sweep_voltages [blocks::setting_pairs $pump_decks]]
 set pump_currents [blocks::composed_currents [blocks::pump_currents $results] $sweep_voltages $blocks::reference_trim]
@@ -209,7 +212,7 @@ set vctl_late [expr {$vctl_lock - $error_start / $gain}]
 set vctl_early [expr {$vctl_lock + $error_start / $gain}]
 puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, presets %.4f and %.4f V, TD %.1f ps" $chosen_band \
     $vctl_lock [expr {$gain * 1e9}] $vctl_late $vctl_early [expr {$td * 1e12}]]
-foreach problem $runs::replaced {puts "line sweep run failed and ran again as its fallback deck: [regsub -all {\s+} $problem { }]"}
+foreach problem $runs::replaced {puts "run failed and ran again as its fallback deck: [regsub -all {\s+} $problem { }]"}
 set seconds [lmap run $line_runs {expr {[dict exists $runs::cpu $run] ? [dict get $runs::cpu $run] : ""}}]
 if {"" in $seconds} {
     puts "line sweep took [expr {[clock seconds] - $started}] s, CPU not read for every run"

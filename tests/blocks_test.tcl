@@ -731,8 +731,9 @@ test seed-deck {a seed deck sets its seed before the corner, holds the band and 
         [regexp -all -line {^echo seed (up|down) [01] } $text] \
         [expr {[string last "echo seed settled 1" $text] < [string first "\nop\n" $text]}] [regexp {gminsteps} $text] \
         [regexp -line {^option gminsteps=0$} [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
-            windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} stepping source]]]
-} {1 1 1 1 1 1 1 1 2 2 4 1 0 1}
+            windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} stepping source]]] \
+        [regexp {\.control\nset wr_singlescale\nset wr_vecnames\noptran 1 1 1 0 10u 0\ndc Vsweep } $text]
+} {1 1 1 1 1 1 1 1 2 2 4 1 0 1 1}
 test seed-deck-reverse {a seed deck swept from the top down reads the middles at their own points} {
     write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up enable nbias vhigh vctl above\n.ends\n"
     set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
@@ -770,6 +771,11 @@ test line-deck-solver {the line deck takes KLU with or without source stepping a
         lindex [regexp -inline -line {^\.option .*$} [blocks::line_deck header.spice $netlist [dict merge $setup $change]]] 0
     }
 } {{.option rshunt=1e9 klu} {.option rshunt=1e9 klu gminsteps=0} {.option rshunt=1e9}}
+test line-deck-last-resort {a line deck by source stepping alone leaves out the transient operating point, and one with gmin stepping keeps it} {
+    set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
+    list [regexp -line {^optran 1 0 1 0 10u 0$} [blocks::line_deck header.spice $netlist [dict merge $setup {stepping source}]]] \
+        [regexp {optran} [blocks::line_deck header.spice $netlist $setup]]
+} {1 0}
 test line-deck-bias-missing {a bias net that the line takes with no level fails} -body {
     write_file $netlist ".subckt bias vdd vss enable nbias pbias\n.ends\n.subckt vcdl vdd vss in vctl nbias pbias band1 band0 out\n.ends\n.subckt buffer vdd vss in out\n.ends\n.subckt selector vdd vss clk strobe\nNa bar strobe vss vss nmos_rvt nfin=3 l=20n\nNc clock_bar clk vss vss nmos_rvt nfin=2 l=20n\n.ends\n.subckt divider vdd vss clk out\nNd divided clk vss vss nmos_rvt nfin=4 l=20n\n.ends\n"
     blocks::line_deck header.spice $netlist [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
