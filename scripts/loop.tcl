@@ -101,13 +101,14 @@ set line_runs {}
 proc line_deck {setup} {
     return [deck::with_models [blocks::line_deck $::header $::netlist $setup] $::models $::extra_files]
 }
-# Each point runs with source stepping alone for its operating point, and where that finds none, again as the
-# deck stands, and then with Sparse in place of KLU.
+# Each point runs as in the blocks bench: with source stepping alone for its operating point, and where that
+# finds none, again with Sparse in place of KLU, then with gmin stepping first with each solver.
 proc submit_point {run vctl band} {
     set setup [dict create period $::period vdd $::vdd step $::sweep_step \
         stop [expr {($::line_periods + 0.5) * $::period + 60e-12}] points [list [list p $vctl $band $::vdd]] \
         bias_levels $::bias_levels]
-    runs::submit $run [line_deck [dict replace $setup stepping source]] 0 [line_deck $setup] \
+    runs::submit $run [line_deck [dict replace $setup stepping source]] 0 \
+        [line_deck [dict replace $setup stepping source solver sparse]] [line_deck $setup] \
         [line_deck [dict replace $setup solver sparse]]
     lappend ::line_runs $run
 }

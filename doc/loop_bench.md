@@ -6,8 +6,12 @@ transistors and the modulator in Icarus through d_cosim. signoff runs it as the 
 
 1. **Bias and pump at DC.** DC sweeps of the bias and pump give the pump's up and down currents over the
    control points 0.25 to 0.50 V, for band 0 at every trim and the other bands at trim 9, with the rest of the
-   table composed from them as in the blocks bench (the blocks bench's deck of one pump, two at once). Their
-   operating point gives the bias's levels, nbias among them, for the line sweep.
+   table composed from them as in the blocks bench (the blocks bench's deck of one pump by source stepping
+   alone, two at once, with the deck that restarts each setting and the copies as fallbacks). Their operating
+   point gives the bias's levels, nbias among them, for the line sweep. The decks that restart each setting
+   took 100, 68 and 99 s wall at tt, ss and ff in CI's run, and the decks by source stepping took 19 and 22 s
+   at tt and ss. At ff with the loop bench's control points the band-0 deck by source stepping found no
+   operating point and fell back, which took 110 s.
 2. **Line sweep.** One ngspice run a point, two at once, each a copy of the line and the buffer on transistors
    as the blocks bench runs them (`blocks::line_deck`), driven by its own bench clock at 2 GHz. nbias is held by
    a source at the bias's level, the strobe is loaded by the selector's strobe input and 10 fF, and the clock by
