@@ -22,11 +22,10 @@ filters the shaped steps.
 ## Results
 
 The table below is written by `scripts/results.py` from the bench logs of one run of `.ci/run` on a clean
-clone of the revision that brought the eight-stage line, the four-bit pump trim, the timing bench, the loop
-pair and the flow into CI (later commits change only documents and the pending list). Its `signoff run
-signoff/ratstrobe.toml` ended `SIGNOFF OPEN` with 32 of 35 rows passed, all four planted faults caught and every
-miss on the pending list. The whole run took 1146 s on eight cores and 100.5 CPU-minutes, over the budget of 100
-(see `signoff/pending`). Every transistor figure is from the schematics with estimated wire loads, since ASAP7
+clone of the revision that runs each clock's line table at that clock (later commits change only documents and
+the pending list). Its `signoff run signoff/ratstrobe.toml` ended `SIGNOFF OPEN` with 32 of 35 rows passed, all
+four planted faults caught and every miss on the pending list. The whole run took 1005 s on eight cores and
+85.9 CPU-minutes, inside the budget of 30 minutes and 100 CPU-minutes. Every transistor figure is from the schematics with estimated wire loads, since ASAP7
 has no analog layout here. Every loop figure is all transistors with the modulator in Icarus, from a pair of
 60 ns runs from 20 ps either side of lock. A row with no figure is listed in `signoff/pending`.
 
@@ -36,39 +35,39 @@ has no analog layout here. Every loop figure is all transistors with the modulat
 | td | 50 to 150 ps | 80.652 ps | 114.308 ps | 58.589 ps | schematic, timing bench |
 | select_window | at least 0 ps | 8.243 ps | 11.127 ps | 6.053 ps | schematic, timing bench |
 | divider_ratio | 3.99 to 4.01 | 4.00009 | 4.00011 | 4.00009 | schematic, timing bench |
-| span_short | at most 417 ps | 278.54 ps | 381.11 ps | 196.71 ps | schematic, blocks bench |
-| span_long | at least 775 ps | 908.85 ps | 934.83 ps | 834.77 ps | schematic, blocks bench |
-| band_overlap | at least 150 ps | 239.85 ps | 186.48 ps | 228.01 ps | schematic, blocks bench |
-| bandwidth_low | at least 0.5 MHz | 0.4493 MHz (missed) | 0.4584 MHz (missed) | 0.7336 MHz | model, blocks bench |
-| bandwidth_high | at most 1 MHz | 1.0337 MHz (missed) | 1.0345 MHz (missed) | 1.415 MHz (missed) | model, blocks bench |
+| span_short | at most 417 ps | 279.29 ps | 382.24 ps | 197.14 ps | schematic, blocks bench |
+| span_long | at least 775 ps | 908.87 ps | 935.12 ps | 834.71 ps | schematic, blocks bench |
+| band_overlap | at least 150 ps | 239.12 ps | 185.47 ps | 228.16 ps | schematic, blocks bench |
+| bandwidth_low | at least 0.5 MHz | 0.4486 MHz (missed) | 0.4566 MHz (missed) | 0.7327 MHz | model, blocks bench |
+| bandwidth_high | at most 1 MHz | 1.031 MHz (missed) | 1.0241 MHz (missed) | 1.4234 MHz (missed) | model, blocks bench |
 | inl | at most 1 ps | 0.1346 ps | 0.5345 ps | 0.1011 ps | model, blocks bench |
-| pattern_jitter | at most 1.5 ps |  | 0.6313 ps |  | model, blocks bench |
-| random_jitter | at most 2 ps |  | 1.0976 ps |  | model, blocks bench |
-| relock | at most 1000 ns | no figure | 975 ns | 820 ns | model, blocks bench |
-| relock_fast (stretch) | at most 500 ns | no figure | 975 ns (missed) | 820 ns (missed) | model, blocks bench |
+| pattern_jitter | at most 1.5 ps |  | 0.6298 ps |  | model, blocks bench |
+| random_jitter | at most 2 ps |  | 1.0974 ps |  | model, blocks bench |
+| relock | at most 1000 ns | no figure | 976.2 ns | 820 ns | model, blocks bench |
+| relock_fast (stretch) | at most 500 ns | no figure | 976.2 ns (missed) | 820 ns (missed) | model, blocks bench |
 | static_phase_error | at most 6 ps | 3.336 ps | 3.468 ps | 4.859 ps | schematic, mismatch bench |
-| lock_typical | at most 2 ps | 0.535 ps |  |  | schematic, loop bench |
+| lock_typical | at most 2 ps | 0.437 ps |  |  | schematic, loop bench |
 | lock_typical_count | at most 0 | 0 |  |  | schematic, loop bench |
 | lock_typical_sign | at least 1 | 1 |  |  | schematic, loop bench |
-| lock_corners | at most 2 ps | 0.535 ps | 0.885 ps | 1.577 ps | schematic, loop bench |
+| lock_corners | at most 2 ps | 0.437 ps | 0.701 ps | 1.584 ps | schematic, loop bench |
 | lock_corners_count | at most 0 | 0 | 0 | 0 | schematic, loop bench |
 | lock_corners_sign | at least 1 | 1 | 1 | 1 | schematic, loop bench |
-| duty_low | at least 45 % | 49.984 % | 50.081 % | 49.699 % | schematic, loop bench |
-| duty_high | at most 55 % | 50.088 % | 50.217 % | 49.946 % | schematic, loop bench |
-| model_agreement | at most 20 % | 4.45 % | 0.62 % | 5.85 % | model against the schematic, loop bench |
+| duty_low | at least 45 % | 49.983 % | 50.073 % | 49.691 % | schematic, loop bench |
+| duty_high | at most 55 % | 50.09 % | 50.215 % | 49.956 % | schematic, loop bench |
+| model_agreement | at most 20 % | 4.6 % | 0.95 % | 5.67 % | model against the schematic, loop bench |
 | power_analog | at most 2.5 mW | 0.5763 mW |  |  | schematic, loop bench |
 | logic_failures | at most 0 | 0 |  |  | RTL around the model, logic bench |
 | logic_cases | at least 10 | 14 |  |  | RTL around the model, logic bench |
 | logic_reset | at most 0 | 0 |  |  | RTL around the model, logic bench |
 | flow_period | at most 1.6667 ns | 1.66667 ns |  |  | routed logic, flow bench |
 | flow_derate | at least 5 % | 5 % |  |  | routed logic, flow bench |
-| flow_setup_slow | at least 0 ns | 0.0348765 ns |  |  | routed logic, flow bench |
-| flow_hold_slow | at least 0 ns | 0.038433 ns |  |  | routed logic, flow bench |
-| flow_setup_fast | at least 0 ns | 0.11472 ns |  |  | routed logic, flow bench |
-| flow_hold_fast | at least 0 ns | 0.0194481 ns |  |  | routed logic, flow bench |
+| flow_setup_slow | at least 0 ns | 0.0389669 ns |  |  | routed logic, flow bench |
+| flow_hold_slow | at least 0 ns | 0.0413094 ns |  |  | routed logic, flow bench |
+| flow_setup_fast | at least 0 ns | 0.114532 ns |  |  | routed logic, flow bench |
+| flow_hold_fast | at least 0 ns | 0.0209282 ns |  |  | routed logic, flow bench |
 | flow_violations | at most 0 | 0 |  |  | routed logic, flow bench |
-| power_logic | at most 2.5 mW | 0.24935 mW |  |  | routed logic, flow bench |
-| duty_mismatch | at most 5 % | 2.533 % | 2.011 % | 2.676 % | schematic, mismatch bench |
+| power_logic | at most 2.5 mW | 0.2432 mW |  |  | routed logic, flow bench |
+| duty_mismatch | at most 5 % | 2.533 % | 2.011 % | 2.758 % | schematic, mismatch bench |
 <!-- end of results table -->
 
 The rows still missed are the loop's bandwidth and relock. Calibration still aims its trim at a count of clk4
@@ -79,9 +78,9 @@ made, since the model finds a band that cannot start 20 ps from its code inside 
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Band, trim and vctl at lock, 2 GHz, code 32 | band 3, trim 6, 0.393 V | band 1, trim 13, 0.391 V | band 3, trim 0, 0.342 V | loop bench sweep and the model's trim step |
-| Line gain at lock | 2.09 ns/V | 1.54 ns/V | 3.25 ns/V | loop bench sweep |
-| Decay a cycle, transistors and model | 0.00229, 0.00239 | 0.00239, 0.00240 | 0.00251, 0.00265 | loop bench |
+| Band, trim and vctl at lock, 2 GHz, code 32 | band 3, trim 6, 0.393 V | band 1, trim 13, 0.392 V | band 3, trim 0, 0.342 V | loop bench sweep and the model's trim step |
+| Line gain at lock | 2.09 ns/V | 1.54 ns/V | 3.24 ns/V | loop bench sweep |
+| Decay a cycle, transistors and model | 0.00228, 0.00239 | 0.00237, 0.00239 | 0.00251, 0.00265 | loop bench |
 | Loop bandwidth implied by the transistors' decay | 0.73 MHz | 0.76 MHz | 0.80 MHz | loop bench |
 | PFD reset delay | 21.7 ps | 28.6 ps | 17.2 ps | loop bench pair |
 | Pump current over bands and trims | 2.3 to 12.3 µA | 2.7 to 13.8 µA | 2.3 to 12.3 µA | blocks bench |
@@ -90,8 +89,8 @@ made, since the model finds a band that cannot start 20 ps from its code inside 
 | Pump up/down ratio, worst 3 sigma over 20 seeds, DC | 0.68 % | 1.80 % | 0.70 % | blocks bench |
 | Up/down error under mismatch in the lock pattern, 3 sigma | 3.7 % | 5.3 % | 6.7 % | mismatch bench |
 | Comparators' offset, 3 sigma, above and below | 16.2, 21.0 mV | 16.9, 21.1 mV | 16.4, 20.4 mV | blocks bench |
-| Line and buffer supply sensitivity, rise and fall, 1.6 GHz | 0.39, 0.40 ps/mV | 0.34, 0.33 ps/mV | 0.38, 0.41 ps/mV | blocks bench |
-| Line and buffer supply sensitivity, rise and fall, 2.4 GHz | 0.23, 0.22 ps/mV | 0.11, 0.09 ps/mV | 0.29, 0.27 ps/mV | blocks bench |
+| Line and buffer supply sensitivity, rise and fall, 1.6 GHz | 0.39, 0.39 ps/mV | 0.34, 0.32 ps/mV | 0.41, 0.40 ps/mV | blocks bench |
+| Line and buffer supply sensitivity, rise and fall, 2.4 GHz | 0.23, 0.22 ps/mV | 0.11, 0.08 ps/mV | 0.29, 0.29 ps/mV | blocks bench |
 | Standby leakage | 2.15 nA | 2.19 nA | 2.34 nA | blocks bench |
 | Bias start-up | 104 ns | 135 ns | 66 ns | blocks bench |
 
@@ -143,8 +142,8 @@ noise procs, the model's tests, the logic bench's case files and the modulator's
 Each sign-off bench runs alone at one corner through `signoff sim`, for example `make loop CORNER=ss`,
 `make timing`, `make blocks`, `make mismatch`, `make logic` or `make flow`. `make behavioural` closes the loop with every block replaced by its
 stand-in in `behavioural/`, and `make timestep` repeats the time-step study of `doc/timestep.md`. The whole
-sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 20 minutes on eight
-cores and 100.5 CPU-minutes in all, just over the budget of 100, see `signoff/pending`).
+sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 17 minutes on eight
+cores and 86 CPU-minutes in all, against a budget of 30 minutes and 100 CPU-minutes).
 
 The Python packages are numpy, numba and cocotb at the versions in `requirements.txt`, installed from PyPI into
 `.venv` so that the system's Python is left alone.

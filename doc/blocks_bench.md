@@ -453,6 +453,12 @@ pump 29.6, seeds 89.0, line 97.0, duty and supply 35.0), so one run of this benc
 quarter with the machine's load. The bench comes to about 300 to 390 CPU-s at tt. At ss it takes 484 CPU-s
 against about 400, and at ff 459 against about 300.
 
+With each clock's line table run at that clock (see Line above), CI's clean-clone run gave the bench 312, 371
+and 336 CPU-s at tt, ss and ff, the line 148, 138 and 152 of them, against 78, 73 and 98 when the slower clocks
+kept the 2.4 GHz delays. The runs read once at the slower clocks and the seed decks without ngspice's transient
+operating point paid for most of it. The pump-servo fault's reruns took 299, 397 and 363 CPU-s, where a seed
+that finds no operating point under the fault had spent 178 s at tt.
+
 - At ss the noise estimate takes 193 s, 150 s of it the kick run: 29 kicks, each in its own cycle followed by
   a clean one, over 54 cycles (34.6 ns) of the strobe path, the selector, the PFD and the divider. Its `.noise`
   decks took about 15 s and its timing run 19 s. The kicks left out of the line moved its white term by
