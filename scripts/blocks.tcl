@@ -274,9 +274,6 @@ proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0
     if {$vctl in $::sparse_levels} {set decks [concat [lrange $decks 1 end] [lrange $decks 0 0]]}
     runs::submit $run [lindex $decks 0] $tolerant {*}[lrange $decks 1 end]
 }
-proc fell_back {run} {
-    return [expr {[lsearch -glob $runs::replaced "ngspice run $run *"] >= 0}]
-}
 proc read_line_point {run name period periods {once 0}} {
     set table [measure::read_table [file join $::folder $run line.txt]]
     set time [dict get $table time]
@@ -312,7 +309,7 @@ while {[dict size $pending] > 0} {
     lassign [dict get $pending $name] band clock index once
     dict unset pending $name
     dict set level_results [list $band $clock $index] [read_line_point $name p [expr {1.0 / $clock}] $line_periods $once]
-    if {[fell_back $name] && [lindex $levels $index] ni $sparse_levels} {lappend sparse_levels [lindex $levels $index]}
+    if {$name in $runs::fell_back && [lindex $levels $index] ni $sparse_levels} {lappend sparse_levels [lindex $levels $index]}
     submit_ready_levels
 }
 

@@ -12,9 +12,10 @@ namespace eval runs {
     variable unmade {}
     # CPU seconds of each ended run, user and system
     variable cpu {}
-    # decks that run in turn in place of a run that fails, and the failures they replaced
+    # decks that run in turn in place of a run that fails, the failures they replaced, and the runs that fell back
     variable fallbacks {}
     variable replaced {}
+    variable fell_back {}
 }
 
 proc runs::submit {name text {tolerant 0} args} {
@@ -82,6 +83,7 @@ proc runs::poll {} {
         if {[catch {ngspice::finish $runs::folder $name $pipe} log]} {
             if {[dict exists $runs::fallbacks $name]} {
                 lappend runs::replaced $log
+                if {$name ni $runs::fell_back} {lappend runs::fell_back $name}
                 set rest [lassign [dict get $runs::fallbacks $name] fallback]
                 lappend runs::queue $name $fallback
                 if {[llength $rest] > 0} {dict set runs::fallbacks $name $rest} else {dict unset runs::fallbacks $name}

@@ -936,17 +936,18 @@ test runs-fallback {a run that fails runs again as its fallback deck, its CPU ad
     }
     set ::attempts 0
     set runs::replaced {}
+    set runs::fell_back {}
     set ::polling [after 200 runs::poll]
 } -body {
     runs::submit fallen "first deck" 0 "fallback deck"
-    list [runs::await fallen] $::attempts $runs::replaced [string is double -strict [dict get $runs::cpu fallen]]
+    list [runs::await fallen] $::attempts $runs::replaced [string is double -strict [dict get $runs::cpu fallen]] $runs::fell_back
 } -cleanup {
     foreach event [after info] {after cancel $event}
     rename ngspice::run {}
     rename ngspice::finish {}
     rename ngspice::run_saved ngspice::run
     rename ngspice::finish_saved ngspice::finish
-} -result {{log of the fallback} 2 {{ngspice run fallen stopped (Error: no operating point)}} 1}
+} -result {{log of the fallback} 2 {{ngspice run fallen stopped (Error: no operating point)}} 1 fallen}
 test runs-fallbacks-in-turn {a run whose fallback fails too runs its next fallback, and each failure is kept} -setup {
     rename ngspice::run ngspice::run_saved
     rename ngspice::finish ngspice::finish_saved
@@ -962,17 +963,18 @@ test runs-fallbacks-in-turn {a run whose fallback fails too runs its next fallba
     set ::attempts 0
     set ::decks {}
     set runs::replaced {}
+    set runs::fell_back {}
     set ::polling [after 200 runs::poll]
 } -body {
     runs::submit fallen_twice "first deck" 0 "second deck" "third deck"
-    list [runs::await fallen_twice] $::decks [llength $runs::replaced] [dict exists $runs::fallbacks fallen_twice]
+    list [runs::await fallen_twice] $::decks [llength $runs::replaced] [dict exists $runs::fallbacks fallen_twice] $runs::fell_back
 } -cleanup {
     foreach event [after info] {after cancel $event}
     rename ngspice::run {}
     rename ngspice::finish {}
     rename ngspice::run_saved ngspice::run
     rename ngspice::finish_saved ngspice::finish
-} -result {{log of third deck} {{first deck} {second deck} {third deck}} 2 0}
+} -result {{log of third deck} {{first deck} {second deck} {third deck}} 2 0 fallen_twice}
 removeDirectory blocks_netlist
 
 # model tables

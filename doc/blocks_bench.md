@@ -517,7 +517,7 @@ under `make test`. Its cases are written in the test itself.
 | Input load | the devices a port drives and those they drive, with their wire loads, opened out of the block's own subcircuits and named by instance, a port that drives no gate fails |
 | Sweep points | two windows joined by steps of at most 20 mV on their own grids, overlapping windows fail |
 | ngspice runs | a log with 'Timestep too small' or an error fails although ngspice exits 0, a run with no log fails, a value is read by name and a garbled or missing one fails |
-| Runs | waiting on no runs returns at once, waiting on one or any of runs never started fails, a failed run runs its fallback deck with its CPU added and the failure kept, CPU seconds from a process status line whose name holds spaces, for the process and for its children, and a garbled line fails |
+| Runs | waiting on no runs returns at once, waiting on one or any of runs never started fails, a failed run runs its fallback deck with its CPU added, the failure kept and its name listed, CPU seconds from a process status line whose name holds spaces, for the process and for its children, and a garbled line fails |
 | Line delay | 470 ps from edges paired by count, with a stray strobe rise before the first clock rise, a delay of 1.5 periods, a lost edge, two delays 6 ps apart in either order and a strobe that stops give null, a drifting line read at the fifth rise gives 670 ps, falling edges give their own delay, a clock with too few rises fails |
 | Line clocks | each clock's table from the runs at that clock alone in either order of the results, a level not run as past the band's last level that passes, a clock written another way, and a result at a clock, band or level outside the table, which fails |
 | Line levels | a level waits for the level before it and for the next faster clock, runs once after a steady delay there and in full after none or past the faster clock's last passing level, runs no more after a failure or a run, and a clock not in the list fails; a delay read once at the second clock rise, with a missing strobe rise, a delay of 1.5 periods, a strobe rise before the first clock rise, and a read at the first rise or past the clock rises, which fail |
