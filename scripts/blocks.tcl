@@ -268,9 +268,7 @@ proc submit_point {run name vctl band clock {supply ""} {periods ""} {tolerant 0
     set period [expr {1.0 / $clock}]
     set setup [dict create period $period vdd $::vdd step $::step stop [expr {$periods * $period + 60e-12}] \
         points [list [list $name $vctl $band $supply]] bias_levels $::bias_levels]
-    set decks [lmap change {{stepping source} {stepping source solver sparse} {} {solver sparse}} {
-        blocks::line_deck $::header $::netlist [dict merge $setup $change]
-    }]
+    set decks [blocks::line_decks $::header $::netlist $setup]
     if {$vctl in $::sparse_levels} {set decks [concat [lrange $decks 1 end] [lrange $decks 0 0]]}
     runs::submit $run [lindex $decks 0] $tolerant {*}[lrange $decks 1 end]
 }

@@ -611,6 +611,14 @@ proc blocks::line_deck {header netlist setup} {
 }
 
 
+# The decks a line run tries in turn: source stepping alone with KLU, then with Sparse, then gmin stepping
+# first with each solver.
+proc blocks::line_decks {header netlist setup} {
+    return [lmap change {{stepping source} {stepping source solver sparse} {} {solver sparse}} {
+        line_deck $header $netlist [dict merge $setup $change]
+    }]
+}
+
 # One seed of the bias and pump with offsets: the switches held as the PFD holds them in reset, vctl swept
 # across vlow and on across vhigh with pgate free, which gives each comparator's trip and the servo's settled
 # pgate at the bottom and the top control point, the middles of the two windows. One sweep carries both

@@ -91,25 +91,23 @@ set bias [dict get $results bias]
 # divider's clock inputs, two runs at once. A point runs 3.5 periods from the operating point and is read at
 # the third clock rise against the second, and counts only where those two delays agree within 5 ps under one
 # and a half periods. Near the slow end of a band the line cannot pass a 2 GHz clock: it drops edges, and a
-# delay paired by edge count then reads a period long, so such a point is left out. The sweep keeps a largest step of 2 ps, since at 2.5 ps the probe
-# at ff stopped with a time step too small on the bench clock's pad.
+# delay paired by edge count then reads a period long, so such a point is left out. The sweep keeps a largest
+# step of 2 ps, since at 2.5 ps the probe at ff stopped with a time step too small on the bench clock's pad.
 set sweep_step 2e-12
 set line_periods 3
 set line_tolerance 5e-12
 set bias_levels [dict create nbias [dict get $bias nbias]]
 set line_runs {}
-proc line_deck {setup} {
-    return [deck::with_models [blocks::line_deck $::header $::netlist $setup] $::models $::extra_files]
-}
-# Each point runs as in the blocks bench: with source stepping alone for its operating point, and where that
-# finds none, again with Sparse in place of KLU, then with gmin stepping first with each solver.
+# Each point runs the blocks bench's decks in turn: source stepping alone for its operating point, and where
+# that finds none, Sparse in place of KLU, then gmin stepping first with each solver.
 proc submit_point {run vctl band} {
     set setup [dict create period $::period vdd $::vdd step $::sweep_step \
         stop [expr {($::line_periods + 0.5) * $::period + 60e-12}] points [list [list p $vctl $band $::vdd]] \
         bias_levels $::bias_levels]
-    runs::submit $run [line_deck [dict replace $setup stepping source]] 0 \
-        [line_deck [dict replace $setup stepping source solver sparse]] [line_deck $setup] \
-        [line_deck [dict replace $setup solver sparse]]
+    set decks [lmap deck [blocks::line_decks $::header $::netlist $setup] {
+        deck::with_models $deck $::models $::extra_files
+    }]
+    runs::submit $run [lindex $decks 0] 0 {*}[lrange $decks 1 end]
     lappend ::line_runs $run
 }
 proc read_point {run} {

@@ -771,6 +771,10 @@ test line-deck-solver {the line deck takes KLU with or without source stepping a
         lindex [regexp -inline -line {^\.option .*$} [blocks::line_deck header.spice $netlist [dict merge $setup $change]]] 0
     }
 } {{.option rshunt=1e9 klu} {.option rshunt=1e9 klu gminsteps=0} {.option rshunt=1e9}}
+test line-decks {a line run tries source stepping alone with KLU, then with Sparse, then gmin stepping first with each} {
+    set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
+    lmap deck [blocks::line_decks header.spice $netlist $setup] {lindex [regexp -inline -line {^\.option .*$} $deck] 0}
+} {{.option rshunt=1e9 klu gminsteps=0} {.option rshunt=1e9 gminsteps=0} {.option rshunt=1e9 klu} {.option rshunt=1e9}}
 test line-deck-last-resort {a line deck by source stepping alone leaves out the transient operating point, and one with gmin stepping keeps it} {
     set setup [dict create period 5e-10 vdd 0.7 step 2.5e-12 stop 2e-9 points {{p 0.5 0 0.7}} bias_levels {nbias 0.3347}]
     list [regexp -line {^optran 1 0 1 0 10u 0$} [blocks::line_deck header.spice $netlist [dict merge $setup {stepping source}]]] \
