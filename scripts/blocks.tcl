@@ -313,11 +313,6 @@ while {[dict size $pending] > 0} {
 
 # points maps a clock to a list of {level results} from the fast end, results the {delay reason} of each band
 set points [blocks::clock_points $level_results $bands $clocks $levels]
-set sources [dict create]
-dict for {key result} $level_results {
-    lassign $key band clock index
-    dict set sources [list $clock $band [lindex $levels $index]] $clock
-}
 
 # A band's delay rises steeply toward the level where it stops passing the clock, and a clock's targets can lie
 # between two levels there. Each gap between a band's last level that passes and the next runs once more at
@@ -340,7 +335,6 @@ set filled [dict create]
 foreach run $fill_runs {
     lassign $run name clock level band
     dict set filled $clock $level $band [read_line_point $name p [expr {1.0 / $clock}] $line_periods]
-    dict set sources [list $clock $band $level] $clock
 }
 dict for {clock by_level} $filled {
     set known [dict get $points $clock]
@@ -359,10 +353,9 @@ foreach clock $clocks {
         set delays [lmap point $ordered {lindex $point 1 $band 0}]
         set notes [lmap point $ordered {
             lassign [lindex $point 1 $band] delay reason
-            set key [list $clock $band [lindex $point 0]]
-            set run [expr {[dict exists $sources $key] ? [dict get $sources $key] : ""}]
+            # A run's delay has no reason, and one read between levels says so.
             set note [expr {$delay eq "null" ? "[lindex $point 0] V $reason" : [format "%s V %.1f ps" [lindex $point 0] [expr {$delay * 1e12}]]}]
-            if {$run eq "" && $delay ne "null"} {append note " between levels"}
+            if {$delay ne "null" && $reason ne ""} {append note " $reason"}
             set note
         }]
         dict set sweeps $clock $band [list [lreverse [lmap point $ordered {lindex $point 0}]] [lreverse $delays]]

@@ -353,18 +353,25 @@ proc blocks::thresholds_table {bias} {
         vhigh_in [dict get $bias vhigh_in] vlow_in [dict get $bias vlow_in]]
 }
 
+# Strobe rises paired with clock rises by count from the first clock rise, as delays at clock rises 0 to last,
+# or none where the strobe rises fewer times after the first clock rise.
+proc blocks::paired_delays {clock_rises strobe_rises last} {
+    if {[llength $clock_rises] < $last + 1} {error "the clock rises [llength $clock_rises] times, not [expr {$last + 1}]"}
+    set first [lindex $clock_rises 0]
+    set strobes [lmap rise $strobe_rises {expr {$rise > $first ? $rise : [continue]}}]
+    if {[llength $strobes] < $last + 1} {return {}}
+    return [lmap strobe [lrange $strobes 0 $last] clock [lrange $clock_rises 0 $last] {expr {$strobe - $clock}}]
+}
+
 # Delay of a line copy run from its operating point: strobe rises paired with clock rises by count from the
 # first clock rise on, read at clock rise number last (counted from 0), after the line has left its DC
 # state. The rise before it must give the same delay within tolerance. The result is {delay reason}, delay
 # null where that strobe rise is missing, where either delay is 1.5 periods or more, or where they differ.
 proc blocks::line_delay {clock_rises strobe_rises period tolerance last} {
     if {$last < 1} {error "a line delay is read at the second clock rise or later"}
-    if {[llength $clock_rises] < $last + 1} {error "the clock rises [llength $clock_rises] times, not [expr {$last + 1}]"}
-    set first [lindex $clock_rises 0]
-    set strobes [lmap rise $strobe_rises {expr {$rise > $first ? $rise : [continue]}}]
-    if {[llength $strobes] < $last + 1} {return [list null "no edge"]}
-    set early [expr {[lindex $strobes $last-1] - [lindex $clock_rises $last-1]}]
-    set late [expr {[lindex $strobes $last] - [lindex $clock_rises $last]}]
+    set delays [paired_delays $clock_rises $strobe_rises $last]
+    if {[llength $delays] == 0} {return [list null "no edge"]}
+    lassign [lrange $delays end-1 end] early late
     if {max($early, $late) >= 1.5 * $period || min($early, $late) <= 0} {return [list null "beyond 1.5 periods"]}
     if {abs($early - $late) > $tolerance} {return [list null unsteady]}
     return [list $late ""]
@@ -798,11 +805,9 @@ proc blocks::level_run {results started band clock index clocks} {
 # {delay reason}, delay null where that strobe rise is missing or the delay is 1.5 periods or more.
 proc blocks::line_delay_once {clock_rises strobe_rises period index} {
     if {$index < 1} {error "a line delay is read at the second clock rise or later"}
-    if {[llength $clock_rises] < $index + 1} {error "the clock rises [llength $clock_rises] times, not [expr {$index + 1}]"}
-    set first [lindex $clock_rises 0]
-    set strobes [lmap rise $strobe_rises {expr {$rise > $first ? $rise : [continue]}}]
-    if {[llength $strobes] < $index + 1} {return [list null "no edge"]}
-    set delay [expr {[lindex $strobes $index] - [lindex $clock_rises $index]}]
+    set delays [paired_delays $clock_rises $strobe_rises $index]
+    if {[llength $delays] == 0} {return [list null "no edge"]}
+    set delay [lindex $delays end]
     if {$delay >= 1.5 * $period || $delay <= 0} {return [list null "beyond 1.5 periods"]}
     return [list $delay ""]
 }

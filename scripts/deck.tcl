@@ -50,12 +50,10 @@ proc deck::top {root name models} {
             set line [regsub {^\.subckt dll } $line ".subckt $name "]
         } elseif {[regexp {^\.ends} $line]} {
             set line ".ends $name"
-        } elseif {[regexp {^X\S+ .* (\w+)$} $line -> block] && [dict exists $models $block]} {
-            set line "[string range $line 0 end-[string length $block]][dict get $models $block]"
         }
         lappend lines $line
     }
-    return [join $lines \n]
+    return [with_models [join $lines \n] $models {}]
 }
 
 proc deck::model {models block} {

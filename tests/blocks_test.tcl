@@ -889,6 +889,10 @@ test level-run-chain-ended {a level past the faster clock's last passing level r
 test level-run-foreign {a clock that is not one of the clocks fails} -body {
     blocks::level_run {} {} 0 3e9 0 {2.4e9 2.0e9}
 } -returnCodes error -result {3e9 is not one of the clocks}
+test paired-delays {strobe rises paired by count from the first clock rise, none when too few, and too few clock rises fails} {
+    list [blocks::paired_delays {0 5e-10 1e-9} {-1e-11 3e-10 8e-10 1.3e-9} 2] [blocks::paired_delays {0 5e-10} {3e-10} 1] \
+        [catch {blocks::paired_delays {0} {3e-10} 1}]
+} [list [list 3e-10 [expr {8e-10 - 5e-10}] [expr {1.3e-9 - 1e-9}]] {} 1]
 test line-delay-once {one delay at the second clock rise, paired by count, null where its strobe rise is missing or 1.5 periods late} {
     set clock_rises {0 5e-10 1e-9}
     list [blocks::line_delay_once $clock_rises {4.7e-10 9.1e-10 1.41e-9} 5e-10 1] \
