@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 set scripts [file join [file dirname [file normalize [info script]]] .. scripts]
 source [file join $scripts measure.tcl]
 source [file join $scripts deck.tcl]
@@ -286,11 +287,6 @@ test bias-missing {a missing threshold fails} -body {
 # deck text
 set folder [makeDirectory blocks_netlist]
 set netlist [file join $folder cells.spice]
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 test ports-by-name {a block's ports are joined by name, whatever their order} {
     write_file $netlist ".subckt vcdl vdd vss in vctl nbias band1 band0 out\n.ends\n.subckt buffer vdd vss in\n+ nbias out\n.ends\n"
     string trim [blocks::top $netlist {vcdl buffer}]

@@ -1,5 +1,6 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts deck.tcl]
 source [file join [file dirname [info script]] .. scripts blocks_deck.tcl]
@@ -256,11 +257,6 @@ removeDirectory measure_tables
 # line sweep decks
 set folder [makeDirectory loop_netlist]
 set netlist [file join $folder cells.spice]
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 set cells [string cat \
     ".subckt selector vdd vss clk sel strobe ref fbk clkd early\nNa bar clk vss vss nmos_rvt nfin=3 l=20n\n.ends\n" \
     ".subckt vcdl vdd vss in vctl nbias band1 band0 out\nNb stage in vss vss nmos_slvt nfin=12 l=20n\n.ends\n" \

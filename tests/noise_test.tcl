@@ -1,18 +1,12 @@
 package require tcltest
 namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 source [file join [file dirname [info script]] .. scripts noise.tcl]
 
 proc close_to {value expected relative} {
     expr {abs($value - $expected) <= $relative * abs($expected)}
 }
 
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
 
 set scratch [file join [file dirname [file dirname [file normalize [info script]]]] build noise tests]
 file mkdir $scratch
