@@ -22,10 +22,10 @@ filters the shaped steps.
 ## Results
 
 The table below is written by `scripts/results.py` from the bench logs of one run of `.ci/run` on a clean
-clone of the revision that runs each clock's line table at that clock (later commits change only documents and
-the pending list). Its `signoff run signoff/ratstrobe.toml` ended `SIGNOFF OPEN` with 32 of 35 rows passed, all
-four planted faults caught and every miss on the pending list. The whole run took 1005 s on eight cores and
-85.9 CPU-minutes, inside the budget of 30 minutes and 100 CPU-minutes. Every transistor figure is from the schematics with estimated wire loads, since ASAP7
+clone of the revision that runs each clock's line table at that clock, with its bench code tidied after (later
+commits change only documents and the pending list). Its `signoff run signoff/ratstrobe.toml` ended `SIGNOFF
+OPEN` with 32 of 35 rows passed, all four planted faults caught and every miss on the pending list. The whole
+run took 964 s on eight cores and 82.0 CPU-minutes, inside the budget of 30 minutes and 100 CPU-minutes. Every transistor figure is from the schematics with estimated wire loads, since ASAP7
 has no analog layout here. Every loop figure is all transistors with the modulator in Icarus, from a pair of
 60 ns runs from 20 ps either side of lock. A row with no figure is listed in `signoff/pending`.
 
@@ -142,8 +142,8 @@ noise procs, the model's tests, the logic bench's case files and the modulator's
 Each sign-off bench runs alone at one corner through `signoff sim`, for example `make loop CORNER=ss`,
 `make timing`, `make blocks`, `make mismatch`, `make logic` or `make flow`. `make behavioural` closes the loop with every block replaced by its
 stand-in in `behavioural/`, and `make timestep` repeats the time-step study of `doc/timestep.md`. The whole
-sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 17 minutes on eight
-cores and 86 CPU-minutes in all, against a budget of 30 minutes and 100 CPU-minutes).
+sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 16 minutes on eight
+cores and 82 CPU-minutes in all, against a budget of 30 minutes and 100 CPU-minutes).
 
 The Python packages are numpy, numba and cocotb at the versions in `requirements.txt`, installed from PyPI into
 `.venv` so that the system's Python is left alone.
