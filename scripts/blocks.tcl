@@ -7,6 +7,8 @@ source [file join $here blocks_deck.tcl]
 source [file join $here blocks_measure.tcl]
 source [file join $here blocks_runs.tcl]
 source [file join $here mismatch.tcl]
+source [file join $here mismatch_measure.tcl]
+source [file join $here mismatch_deck.tcl]
 package require json::write
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER SIGNOFF_CSCALE SIGNOFF_MISMATCH_RUNS} {
@@ -46,11 +48,11 @@ proc attempt {what script} {
 
 set timing [blocks::timing_setup $vdd $step]
 
-# Comparators and pump over mismatch: the bias and the pump with offsets on every transistor, one deck a
-# seed. The pump's ratio is read at band 3, trim 9, whose current is the nearest of the sixteen trims to
-# trim 1 of the earlier two-bit trim (1.03 times it), not at the least current.
+# Comparators and the pump's lock pattern over mismatch: the bias, the pump and the PFD with offsets on every
+# transistor, one deck a seed for the comparators and one a seed and end of the control range for the lock
+# pattern, at the least current.
 set handle [open $netlist]
-set mismatch_text [mismatch::offsets [read $handle] sigma_vt_1fin {bias pump}]
+set mismatch_text [mismatch::offsets [read $handle] sigma_vt_1fin {bias pump pfd}]
 close $handle
 set mismatch_netlist [file join $folder netlist_mismatch.spice]
 set handle [open $mismatch_netlist w]
@@ -58,14 +60,14 @@ puts $handle $mismatch_text
 close $handle
 # Each comparator sweep spans 24 mV either side of the nominal threshold, 0.50 and 0.25 V × vdd/0.70, in
 # 2 mV steps, and the trips lay within 11 mV of it over the seeds at tt. The nominal thresholds are also the
-# ends of the control range, where the pump's ratio is read.
-set ratio_points [list [lindex $voltages 0] [lindex $voltages end]]
+# ends of the control range, where the lock pattern runs.
+set pattern_points [list [lindex $voltages 0] [lindex $voltages end]]
 set windows {}
 foreach {name level} {above 0.50 below 0.25} {
     set threshold [expr {$level * $vdd / 0.70}]
     dict set windows $name [list [format %.6g [expr {$threshold - 0.024}]] [format %.6g [expr {$threshold + 0.024}]] 0.002]
 }
-set seed_setup [dict create vdd $vdd band 3 trim 9 windows $windows]
+set seed_setup [dict create vdd $vdd windows $windows]
 
 # Bias and pump at DC: band 0 at every trim in one deck, and the other bands at trim 9 in another, from which
 # the rest of the table is composed. Every band at every trim took 137 CPU-s at tt as copies in four decks,
@@ -84,17 +86,6 @@ dict for {name settings} $pump_decks {
         [blocks::pump_copies_deck $header $netlist [dict replace $pump_setup stepping source]]
 }
 runs::submit timing [blocks::timing_deck $header $netlist $timing]
-set seed_names {}
-for {set seed 1} {$seed <= $seeds} {incr seed} {
-    lappend seed_names seed$seed
-    # From the top down first: at tt with the four-bit pump three seeds lost their way at a flip from the
-    # bottom up and none from the top down.
-    set setup [dict replace $seed_setup seed $seed direction reverse]
-    runs::submit seed$seed [blocks::seed_deck $header $mismatch_netlist $setup] 1 \
-        {*}[lmap change {{direction forward} {stepping source} {direction forward stepping source}} {
-            blocks::seed_deck $header $mismatch_netlist [dict merge $setup $change]
-        }]
-}
 runs::submit startup [blocks::startup_deck $header $netlist [dict create enable 1e-9 vctl [lindex $voltages 2] \
     step 10e-12 largest 100e-12 stop 300e-9]]
 
@@ -128,6 +119,20 @@ set injection_period 500e-12
 set injection [dict create period $injection_period release 0.3e-9 band $injection_band trim $injection_trim \
     vctl [lindex $voltages $injection_index] step 1e-12 stop 3.5e-9]
 runs::submit injection [blocks::injection_deck $header $netlist $injection]
+
+# The seeds run with the pump at the least current too, where the lock pattern runs. Their comparators' trips
+# at band 0, trim 0 were those at band 3, trim 9 to 0.1 uV for seeds 1 to 4 at tt.
+set seed_names {}
+for {set seed 1} {$seed <= $seeds} {incr seed} {
+    lappend seed_names seed$seed
+    # From the top down first: at tt with the four-bit pump three seeds lost their way at a flip from the
+    # bottom up and none from the top down.
+    set setup [dict merge $seed_setup [dict create seed $seed band $injection_band trim $injection_trim direction reverse]]
+    set seed_deck [blocks::seed_deck $header $mismatch_netlist $setup]
+    set pattern_indices [dict get $seed_deck middles]
+    runs::submit seed$seed [dict get $seed_deck text] 1 \
+        [dict get [blocks::seed_deck $header $mismatch_netlist [dict replace $setup direction forward]] text]
+}
 
 runs::await timing
 
@@ -168,35 +173,21 @@ foreach direction {rise fall} {
 set shifts [blocks::first_edge_shifts [measure::crossings $time [dict get $table v(clk)] $half rise] \
     [measure::crossings $time [dict get $table v(ref)] $half rise] $select_changes $settle]
 
-# comparators and pump over the seeds
+# comparators over the seeds
 runs::await $seed_names
 set seed_offsets {above {} below {}}
-set seed_ratios [dict create]
-set ratio_failures {}
-# A seed that finds no operating point in any of its decks leaves the ratio and the INL unmade, and the
+# A seed that finds no operating point in any of its decks leaves the lock pattern and the INL unmade, and the
 # comparators' offsets come from the other seeds, with the count printed. With the balance servo left open
 # seed 11 did so at tt.
 set lost_seeds {}
 foreach name $seed_names {
     if {[dict get $runs::logs $name] eq ""} {
         lappend lost_seeds $name
-        lappend ratio_failures "$name: no operating point in any of its decks"
         continue
     }
     foreach {comparator threshold direction} {above vhigh rise below vlow fall} {
         set table [blocks::read_sweep [file join $folder $name sweep.txt]]
         dict lappend seed_offsets $comparator [blocks::comparator_offset $table v($comparator) v($threshold) $half $direction]
-    }
-    # A seed whose pump does not source and sink leaves the ratio over the seeds, and the INL that rests on
-    # it, unmade rather than stopping the bench.
-    if {[catch {blocks::seed_ratios [dict get $runs::logs $name] [llength $ratio_points]} ratios]} {
-        lappend ratio_failures "$name: $ratios"
-        continue
-    }
-    set index 0
-    foreach seed_ratio $ratios {
-        dict lappend seed_ratios $index $seed_ratio
-        incr index
     }
 }
 if {[llength $lost_seeds] > 0} {
@@ -208,14 +199,28 @@ foreach comparator {above below} {
     }
     set offset_spread($comparator) [blocks::spread [dict get $seed_offsets $comparator]]
 }
-if {[llength $ratio_failures] > 0} {
-    lappend runs::unmade "pump_ratio_3sigma and inl_ps: [join $ratio_failures {; }]"
-    set ratio_3sigma ""
-} else {
-    if {[llength [lsort -unique -real [concat {*}[dict values $seed_ratios]]]] < 2} {
-        error "every seed gives the pump the same ratio, so the offsets had no effect"
+
+# The lock pattern of each seed at both ends of the control range, from the operating point of the seed's own
+# sweep there. TD is this run's, on the 2.5 ps grid. A charge tolerance of 2e-17 C moved the up/down error by
+# -0.0035 to -0.0001 and the fixed part by up to 0.1 ps against 1e-18 C, over seeds 2, 7, 13 and 19 at both
+# ends at tt, with about half the time steps (560 to 575 against 1087 to 1128).
+set pattern [blocks::lock_pattern_setup $td]
+set pattern_runs {}
+set pattern_failures [lmap name $lost_seeds {string cat "$name: no operating point in any of its decks"}]
+foreach name $seed_names {
+    if {$name in $lost_seeds} continue
+    set seed [string range $name 4 end]
+    if {[catch {mismatch_measure::raw_points [file join $folder $name sweep.raw] $pattern_indices} operating_points]} {
+        lappend pattern_failures "$name: $operating_points"
+        continue
     }
-    lassign [blocks::worst_ratio_spread $seed_ratios] ratio_3sigma ratio_3sigma_point
+    foreach vctl $pattern_points point {low high} operating_point $operating_points {
+        set run pattern_${name}_$point
+        set setup [dict create seed $seed vctl $vctl band $injection_band trim $injection_trim pattern $pattern \
+            charge_tolerance 2e-17 largest 10e-12 nodeset [mismatch_deck::nodesets [dict remove $operating_point sweep]]]
+        runs::submit $run [blocks::pattern_deck $header $mismatch_netlist $setup] 1
+        lappend pattern_runs [list $run $seed $point]
+    }
 }
 
 # injection
@@ -448,6 +453,43 @@ proc decay_at {clock band vctl} {
     return [expr {[measure::mean $rows] * $gain / $::capacitance}]
 }
 
+# The pump's error in the lock pattern over the seeds. Each seed's lock errors at codes 0, 32 and 63 give the
+# relative up/down error that makes their bow and the fixed part that moves every code alike, the lock error
+# at code 0. pump_ratio_3sigma is the worst |mean| + 3 sigma of the error over the two ends of the range.
+runs::await [lmap run $pattern_runs {lindex $run 0}]
+set pattern_ratios [dict create]
+set pattern_fixed [dict create]
+set pattern_charges [dict create]
+foreach run $pattern_runs {
+    lassign $run name seed point
+    if {[dict get $runs::logs $name] eq ""} {
+        lappend pattern_failures "$name: the run failed"
+        continue
+    }
+    if {[catch {
+        set table [mismatch_measure::read_table [file join $folder $name pattern.txt]]
+        set lock [blocks::lock_pattern $table $pattern $half {0 32 63} $shunt $capacitance]
+        blocks::lock_error_parts [dict get $lock errors] [dict get $pattern td]
+    } parts]} {
+        lappend pattern_failures "$name: $parts"
+        continue
+    }
+    lassign $parts error fixed
+    dict lappend pattern_ratios $point $error
+    dict lappend pattern_fixed $point $fixed
+    dict lappend pattern_charges $point [dict get $lock fixed]
+}
+if {[llength $pattern_failures] > 0} {
+    lappend runs::unmade "pump_ratio_3sigma and inl_ps: [join $pattern_failures {; }]"
+    set ratio_3sigma ""
+} else {
+    if {[llength [lsort -unique -real [concat {*}[dict values $pattern_ratios]]]] < 2} {
+        error "every seed gives the pump the same up/down error, so the offsets had no effect"
+    }
+    lassign [blocks::worst_spread $pattern_ratios] ratio_3sigma ratio_3sigma_point
+    lassign [blocks::worst_spread $pattern_fixed] fixed_3sigma fixed_3sigma_point
+}
+
 # Noise at ss only, where the jitter rows are, with the kick run. It runs after every other run, since its
 # own runs go one at a time outside the bench's two workers.
 set noise_parameters {line_white 0 line_flicker 0 pump_current 0 reference 0}
@@ -481,7 +523,7 @@ foreach clock $clocks {
 }
 set parameters [json::write object \
     corner [json::write string $corner] \
-    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, and pump_ratio_3sigma the worst |mean| + 3 sigma of the up/down ratio less one over the same seeds at band 3, trim 9 and vctl [join $ratio_points {, }] V, the ends of the control range, from DC operating points with pgate held at its settled value. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
+    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias, the pump and the PFD, taken inward, with the pump at band $injection_band, trim $injection_trim. pump_ratio_3sigma is the worst over vctl [join $pattern_points { and }] V, the ends of the control range, of |mean| + 3 sigma over the same seeds of the code-dependent part of the pump's error in the lock pattern at 2 GHz at band $injection_band, trim $injection_trim, the least current: the relative up/down error that gives the bow of the seed's lock errors at codes 0, 32 and 63 from the line through codes 0 and 63, with the fixed part, the lock error at code 0, kept apart. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
     vdd $vdd \
     td [format %.6g $td] \
     capacitance [format %.6g $capacitance] \
@@ -535,9 +577,22 @@ set model_cpu [expr {[runs::process_seconds [pid] 1] - $model_cpu}]
 puts [format "td_ps = %.3f" [expr {$td * 1e12}]]
 puts [format "pump_ratio_min = %.5f" $ratio_min]
 puts [format "pump_ratio_max = %.5f" $ratio_max]
+puts [format "pump lock pattern at band %d, trim %d, TD %.1f ps, vctl %s V" $injection_band $injection_trim \
+    [expr {[dict get $pattern td] * 1e12}] [join $pattern_points { and }]]
 if {$ratio_3sigma ne ""} {
     puts [format "pump_ratio_3sigma = %.5f" $ratio_3sigma]
-    puts [format "pump_ratio_3sigma_vctl_v = %.4f" [lindex $ratio_points $ratio_3sigma_point]]
+    puts [format "pump_ratio_3sigma_vctl_v = %.4f" [lindex $pattern_points [lsearch {low high} $ratio_3sigma_point]]]
+    foreach point {low high} {
+        lassign [mismatch_measure::statistics [dict get $pattern_ratios $point]] mean sigma
+        puts [format "pump_lock_ratio_mean_%s = %.5f" $point $mean]
+        puts [format "pump_lock_ratio_sigma_%s = %.5f" $point $sigma]
+        lassign [mismatch_measure::statistics [dict get $pattern_fixed $point]] mean sigma
+        puts [format "pump_lock_fixed_mean_%s_ps = %.4f" $point [expr {$mean * 1e12}]]
+        puts [format "pump_lock_fixed_sigma_%s_ps = %.4f" $point [expr {$sigma * 1e12}]]
+        puts [format "pump_lock_fixed_charge_%s_as = %.4f" $point [expr {[measure::mean [dict get $pattern_charges $point]] * 1e18}]]
+    }
+    puts [format "pump_lock_fixed_ps = %.4f" [expr {$fixed_3sigma * 1e12}]]
+    puts [format "pump_lock_fixed_vctl_v = %.4f" [lindex $pattern_points [lsearch {low high} $fixed_3sigma_point]]]
 }
 puts [format "pump_current_min_ua = %.4f" [expr {min($up_min, $down_min) * 1e6}]]
 puts [format "pump_current_max_ua = %.4f" [expr {max($up_max, $down_max) * 1e6}]]
@@ -620,7 +675,7 @@ puts "blocks bench took [expr {[clock seconds] - $started}] s"
 set parts [dict create]
 dict for {name seconds} $runs::cpu {
     if {$seconds eq ""} continue
-    regsub {^(seed|line|corner|pump)\S*$} $name {\1} part
+    regsub {^(seed|line|corner|pump|pattern)\S*$} $name {\1} part
     dict set parts $part [expr {([dict exists $parts $part] ? [dict get $parts $part] : 0) + $seconds}]
 }
 if {[info exists noise_cpu]} {dict set parts noise $noise_cpu}

@@ -619,27 +619,104 @@ proc blocks::line_decks {header netlist setup} {
     }]
 }
 
-# One seed of the bias and pump with offsets: the switches held as the PFD holds them in reset, vctl swept
-# across vlow and on across vhigh with pgate free, which gives each comparator's trip and the servo's settled
-# pgate at the bottom and the top control point, the middles of the two windows. One sweep carries both
-# windows, joined by steps of at most 20 mV, since each sweep starts with gmin stepping (about 0.8 s at tt).
-# At each middle pgate is then held at its settled value through 1 ohm and the current into the held vctl
-# read with up on and with dn on. The deck prints "seed TAG POINT CURRENT", TAG settled, up or down, POINT 0
-# at the bottom and 1 at the top, and writes the sweep to sweep.txt.
+# The lock pattern as the mismatch bench drives it: cycles as {sel offset}, the feedback placed at TD/2 and at 0
+# after the clock edge with sel low, then at TD/2 and TD with sel high, one select change between them, one
+# cycle a period of 500 ps. TD is rounded to 2.5 ps, so that every edge of the pattern sits on that grid. Each
+# cycle's window runs from lead before its clock edge to 150 ps after TD, by when its charge has settled, and
+# the run ends 5 ps after the last window.
+proc blocks::lock_pattern_setup {td} {
+    set td [expr {round($td / 2.5e-12) * 2.5e-12}]
+    if {$td <= 0} {error "TD of [format %.4g $td] s gives no lock pattern"}
+    set period 500e-12
+    set lead 100e-12
+    set first_edge 150e-12
+    set cycles [list [list 0 [expr {$td / 2}]] {0 0} [list 1 [expr {$td / 2}]] [list 1 $td]]
+    set starts {}
+    for {set k 0} {$k < [llength $cycles]} {incr k} {lappend starts [expr {$first_edge + $k * $period}]}
+    set windows [lmap start $starts {expr {$start - $lead}}]
+    set window [expr {$lead + $td + 150e-12}]
+    return [dict create td $td period $period cycles $cycles starts $starts windows $windows window $window \
+        hold_open 20e-12 reset_fall 10e-12 release 80e-12 stop [expr {[lindex $windows end] + $window + 5e-12}]]
+}
+
+# Edges of a lock-pattern input, {rise width} pairs with 20 ps edges, through 50 ohm and a bench buffer
+proc blocks::pattern_input {name pulses} {
+    set points {0 0}
+    foreach pulse $pulses {
+        lassign $pulse rise width
+        foreach time [list $rise [expr {$rise + 20e-12}] [expr {$rise + $width}] [expr {$rise + $width + 20e-12}]] \
+            level {0 {vdd} {vdd} 0} {
+            lappend points [format %.6g $time] $level
+        }
+    }
+    return "V${name}_source ${name}_source 0 pwl($points)\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
+}
+
+# Bias, pump and PFD as the seed and pattern decks share them, all but the band and trim inputs and the source
+# of vctl's hold. The PFD is held in reset until reset_fall, so that through the operating point the pump's
+# switches stay as it holds them and the balance servo settles with both currents in the dump. It leaves reset
+# on the first rise of clkd. vctl is held from the node hold through a switch that opens at hold_open, and is
+# then on the pump's own capacitor. Without a pattern every input holds its level at the start of the pattern,
+# as the seed deck's DC sweep needs, on the same nodes. The bias and the pump come first, so that they draw
+# the same offsets with the PFD as without it.
+proc blocks::pattern_circuit {netlist {pattern {}}} {
+    set text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    append text [deck::bench_cells]
+    append text [top $netlist {bias pump pfd}]
+    append text [synchronisers {above below}]
+    if {[dict size $pattern] == 0} {
+        foreach name {ref fbk clkd} {
+            append text "V${name}_source ${name}_source 0 0\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
+        }
+        append text "Vreset_source reset_source 0 {vdd}\nXreset_buffer reset_source reset vdd_bench 0 bench_buffer\n"
+        set control 1
+    } else {
+        foreach key {td period cycles starts windows window release reset_fall hold_open} {
+            if {![dict exists $pattern $key]} {error "the lock pattern has no $key"}
+            set $key [dict get $pattern $key]
+        }
+        # Every input falls at one time in each cycle, midway between the cycle's window and the next, so that
+        # the PFD rearms in one burst of time steps rather than three.
+        set references {}
+        set feedbacks {}
+        set delayed [list [list $release 80e-12]]
+        foreach cycle $cycles cycle_start $starts window_start $windows {
+            lassign $cycle select offset
+            set fall [expr {$window_start + ($window + $period) / 2 - $cycle_start}]
+            lappend references [list [expr {$cycle_start + $select * $td}] [expr {$fall - $select * $td}]]
+            lappend feedbacks [list [expr {$cycle_start + $offset}] [expr {$fall - $offset}]]
+            lappend delayed [list [expr {$cycle_start + $td}] [expr {$fall - $td}]]
+        }
+        append text [pattern_input ref $references] [pattern_input fbk $feedbacks] [pattern_input clkd $delayed]
+        append text [deck::logic_step reset 1 0 $reset_fall]
+        set control "pwl(0 1 [format %.6g $hold_open] 1 [format %.6g [expr {$hold_open + 1e-12}]] 0)"
+    }
+    foreach {name level} {bias_enable 1 pump_enable 1 preset 0 search 0} {append text [deck::logic_level $name $level]}
+    append text "Shold hold vctl hold_control 0 hold_switch\nVhold_control hold_control 0 $control\n"
+    append text ".model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e16\n"
+    return $text
+}
+
+# Band and trim inputs as {name level} pairs, most significant bit first
+proc blocks::setting_bits {band trim} {
+    return [list band1 [expr {$band >> 1 & 1}] band0 [expr {$band & 1}] trim3 [expr {$trim >> 3 & 1}] \
+        trim2 [expr {$trim >> 2 & 1}] trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]]
+}
+
+# One seed of the bias, the pump and the PFD with offsets, the PFD held in reset, in one DC sweep of vctl across
+# vlow and on across vhigh, which gives each comparator's trip. One sweep carries both windows, joined by steps
+# of at most 20 mV, since each sweep starts with gmin stepping (about 0.8 s at tt). The pump is at the
+# pattern's band and trim, and the middles of the windows, the ends of the control range, give the seed's
+# pattern runs their nodesets: from those the pattern's operating point takes a few Newton iterations, where
+# it took 1.2 to 1.9 s of gmin stepping at tt from no nodesets or from those of the pump without offsets.
+# The deck writes the comparators' outputs to sweep.txt and every node to sweep.raw. Its result holds the
+# deck's text and the sweep's indices of the middles.
 proc blocks::seed_deck {header netlist setup} {
     dict with setup {}
-    set text "* ratstrobe blocks bench, bias and pump with offsets, seed $seed\n.option seed=$seed\n"
+    set text "* ratstrobe blocks bench, bias, pump and PFD with offsets, seed $seed\n.option seed=$seed\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
-    append text [deck::bench_cells]
-    append text [top $netlist {bias pump}]
-    append text [synchronisers {above below}]
-    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
-    foreach {name level} [list bias_enable 1 pump_enable 1 preset 0 search 0 band1 [expr {$band >> 1 & 1}] \
-        band0 [expr {$band & 1}] trim3 [expr {$trim >> 3 & 1}] trim2 [expr {$trim >> 2 & 1}] \
-        trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]] {
-        append text [deck::logic_level $name $level]
-    }
+    append text [pattern_circuit $netlist]
+    foreach {name level} [setting_bits $band $trim] {append text [deck::logic_level $name $level]}
     set values [sweep_values [dict get $windows below] [dict get $windows above] 0.02]
     set middles {}
     foreach name {below above} {
@@ -651,8 +728,7 @@ proc blocks::seed_deck {header netlist setup} {
     }
     set corners {}
     foreach value $values index [lsearch -all $values *] {lappend corners $index $value}
-    append text "Vsweep sweep 0 0\nBramp ramp 0 V=pwl(v(sweep), [join $corners {, }])\nVhold vctl ramp 0\n"
-    append text "Vpgate pgate_hold 0 0\nRpgate pgate_hold xpump.pgate 1e15\n"
+    append text "Vsweep sweep 0 0\nBhold hold 0 V=pwl(v(sweep), [join $corners {, }])\n"
     append text ".option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     # ngspice's last resort for an operating point, a transient of 10 us, is left out. It found no point of any
@@ -666,24 +742,32 @@ proc blocks::seed_deck {header netlist setup} {
     set reverse [expr {[dict exists $setup direction] && [dict get $setup direction] eq "reverse"}]
     append text [expr {$reverse ? "dc Vsweep $last 0 -1\n" : "dc Vsweep 0 $last 1\n"}]
     append text "wrdata sweep.txt v(vctl) v(below) v(vlow) v(above) v(vhigh)\n"
-    # Every value of the sweep is read before the operating points, which make a plot of their own.
-    foreach middle $middles point {0 1} {
-        set index [expr {$reverse ? $last - $middle : $middle}]
-        append text "let value_current = i(vhold)\[$index\]\nlet gate$point = v(xpump.pgate)\[$index\]\n"
-        append text "echo seed settled $point \$&value_current\nset gate$point = \$&gate$point\n"
-    }
-    # With stepping "source" the operating points with pgate held go to source stepping alone when Newton
-    # fails. The bench runs this deck where one of those points finds no solution with gmin stepping first,
-    # as seed 18 at ff did with up on at the bottom point.
-    if {[dict exists $setup stepping] && [dict get $setup stepping] eq "source"} {append text "option gminsteps=0\n"}
-    foreach middle $middles point {0 1} {
-        append text "alter Vsweep dc=$middle\nalter Vpgate dc=\$gate$point\nalter Rpgate=1\n"
-        foreach {tag on off} {up Vup_source Vupb_source down Vdn_source Vdnb_source} {
-            append text "alter $on dc=$vdd\nalter $off dc=0\nop\nlet value = i(vhold)\necho seed $tag $point \$&value\n"
-            append text "alter $on dc=0\nalter $off dc=$vdd\n"
-        }
-        append text "alter Rpgate=1e15\n"
-    }
+    append text "set filetype=ascii\nwrite sweep.raw\n"
+    append text "quit\n.endc\n.end\n"
+    return [dict create text $text middles $middles]
+}
+
+# The bias, the pump and the PFD in the lock pattern at one control point, the pump at the pattern's band and
+# trim, vctl held at the point until hold_open. With a seed the deck sets it before the corner, since
+# signoff's header carries a seed of its own and ngspice keeps the first. The time step follows the charge on
+# the nets' wire capacitors (chgtol, charge_tolerance), which places the steps on the edges, up to a largest
+# step between them. A fixed step of 2.5 ps gave seed 1 at tt an up/down error of 0.0327 at the bottom of
+# the range, against 0.0464 and 0.0504 at 1.25 and 0.625 ps, and 0.0503 to 0.0507 with a charge tolerance of
+# 1e-18 C and largest steps of 5 to 20 ps. The deck writes pattern.txt.
+proc blocks::pattern_deck {header netlist setup} {
+    dict with setup {}
+    set text "* ratstrobe blocks bench, lock pattern at $vctl V, band $band, trim $trim"
+    append text [expr {$seed eq "" ? ", without offsets\n" : ", seed $seed\n.option seed=$seed\n"}]
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text [pattern_circuit $netlist $pattern]
+    foreach {name level} [setting_bits $band $trim] {append text [deck::logic_level $name $level]}
+    append text "Vhold hold 0 $vctl\n"
+    if {[info exists nodeset]} {append text $nodeset}
+    append text ".option rshunt=1e9 chgtol=$charge_tolerance\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "optran 1 1 1 0 10u 0\n"
+    append text "tran 2.5e-12 [format %.6g [dict get $pattern stop]] 0 $largest\n"
+    append text "wrdata pattern.txt v(ref) v(fbk) v(vctl)\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }

@@ -627,41 +627,100 @@ proc blocks::spread {values} {
     return [expr {abs($mean) + 3.0 * sqrt($sum / ($count - 1))}]
 }
 
-# Up/down ratio at each point of a seed deck's lines "seed TAG POINT CURRENT": the current into the held
-# vctl with up on less that with both currents in the dump, over the same less that with dn on. A missing,
-# repeated or garbled line fails, and so does a pump that does not source with up on and sink with dn on.
-proc blocks::seed_ratios {log points} {
-    set found [dict create]
-    foreach line [split $log \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] ne "seed"} continue
-        lassign $words - tag point current
-        if {[llength $words] != 4 || $tag ni {settled up down} || ![number $current]} {error "unparsed line '$line'"}
-        if {![string is integer -strict $point] || $point < 0 || $point >= $points} {error "line '$line' names no point"}
-        if {[dict exists $found $point $tag]} {error "$tag at point $point given twice"}
-        dict set found $point $tag $current
+# Lock errors of one run of the lock pattern, as the mismatch bench reads them (mismatch_measure, which the
+# bench sources). pattern is the deck's lock_pattern_setup. The rise of vctl over each cycle's window is its
+# charge over the loop capacitor, and the offset of the feedback is read at the PFD's inputs, plus TD with
+# sel high. A line through the two cycles of each sel gives the charge against offset, and a code's lock
+# point is where the mix of the two lines is zero. The result holds the lock error (lock point less
+# code/64 TD) of each code, the up and down currents as the slopes of the two lines times the capacitance,
+# and fixed, the charge of a sel-low cycle whose feedback meets the clock edge.
+proc blocks::lock_pattern {table pattern level codes shunt capacitance} {
+    foreach key {td cycles windows window} {
+        if {![dict exists $pattern $key]} {error "the lock pattern has no $key"}
     }
-    set ratios {}
-    for {set point 0} {$point < $points} {incr point} {
-        foreach tag {settled up down} {
-            if {![dict exists $found $point $tag]} {error "no $tag current at point $point"}
-        }
-        set source [expr {[dict get $found $point up] - [dict get $found $point settled]}]
-        set sink [expr {[dict get $found $point settled] - [dict get $found $point down]}]
-        if {$source <= 0 || $sink <= 0} {error "the pump does not source with up on and sink with dn on at point $point"}
-        lappend ratios [expr {$source / $sink}]
+    set td [dict get $pattern td]
+    set windows [dict get $pattern windows]
+    set window [dict get $pattern window]
+    set time [mismatch_measure::column $table time]
+    set steps [mismatch_measure::cycle_steps $time [mismatch_measure::column $table v(vctl)] $windows $window $shunt $capacitance]
+    set references [mismatch_measure::window_rises $time [mismatch_measure::column $table v(ref)] $level $windows $window]
+    set feedbacks [mismatch_measure::window_rises $time [mismatch_measure::column $table v(fbk)] $level $windows $window]
+    set points [dict create 0 {} 1 {}]
+    foreach cycle [dict get $pattern cycles] reference $references feedback $feedbacks step $steps {
+        set select [lindex $cycle 0]
+        if {$select ni {0 1}} {error "sel is '$select', not 0 or 1"}
+        dict lappend points $select [list [expr {$feedback - $reference + $select * $td}] $step]
     }
-    return $ratios
+    foreach select {0 1} {
+        if {[llength [dict get $points $select]] != 2} {error "the pattern has [llength [dict get $points $select]] cycles with sel $select, not two"}
+        lassign [dict get $points $select] first second
+        set lines($select) [mismatch_measure::line {*}$first {*}$second]
+    }
+    set errors [dict create]
+    foreach code $codes {
+        set fraction [expr {$code / 64.0}]
+        dict set errors $code [expr {[mismatch_measure::lock_offset $fraction $lines(0) $lines(1)] - $fraction * $td}]
+    }
+    return [dict create errors $errors up [expr {[lindex $lines(0) 0] * $capacitance}] \
+        down [expr {[lindex $lines(1) 0] * $capacitance}] fixed [expr {[lindex $lines(0) 1] * $capacitance}]]
 }
 
-# The worst |mean| + 3 sigma of the ratio less one over the points, as {value point}
-proc blocks::worst_ratio_spread {ratios} {
+# The lock errors of codes 0, 32 and 63 split into the part that moves every code alike and the relative
+# up/down error e that gives the rest. A relative error e with a fixed charge moves code p = code/64 by
+#     err(p) = (err(0) (1 + e) - e p (1 - p) TD) / (1 + e (1 - p))
+# which is the model's -(e (p (1 - p) TD + reset delay) + fixed charge / current) / (1 + e (1 - p)) with the
+# fixed charge and the reset delay's share both taken from err(0). e is the one that gives code 32 the bow
+# measured from the straight line between codes 0 and 63, the end-point INL there, and of the roots of the
+# quadratic that gives it the one nearest zero. The result is {e fixed}, fixed being err(0).
+proc blocks::lock_error_parts {errors td} {
+    foreach code {0 32 63} {
+        if {![dict exists $errors $code]} {error "no lock error at code $code"}
+        if {![number [dict get $errors $code]]} {error "the lock error at code $code is '[dict get $errors $code]'"}
+    }
+    if {![number $td] || $td <= 0} {error "'$td' is not a TD"}
+    set first [dict get $errors 0]
+    set weight [expr {32.0 / 63.0}]
+    set bow [expr {[dict get $errors 32] - $first - $weight * ([dict get $errors 63] - $first)}]
+    set middle 0.5
+    set last [expr {63.0 / 64.0}]
+    # bow = e (A / (1 + e u) - B / (1 + e v))
+    set a [expr {$middle * ($first - (1.0 - $middle) * $td)}]
+    set b [expr {$weight * $last * ($first - (1.0 - $last) * $td)}]
+    set u [expr {1.0 - $middle}]
+    set v [expr {1.0 - $last}]
+    set square [expr {$bow * $u * $v - $a * $v + $b * $u}]
+    set linear [expr {$bow * ($u + $v) - $a + $b}]
+    set roots {}
+    if {abs($square) < 1e-9 * abs($linear)} {
+        if {$linear != 0} {lappend roots [expr {-$bow / $linear}]}
+    } else {
+        set discriminant [expr {$linear * $linear - 4.0 * $square * $bow}]
+        if {$discriminant >= 0} {
+            set root [expr {sqrt($discriminant)}]
+            set q [expr {-0.5 * ($linear + ($linear >= 0 ? $root : -$root))}]
+            if {$q != 0} {lappend roots [expr {$q / $square}] [expr {$bow / $q}]}
+        }
+    }
+    set best ""
+    foreach root $roots {
+        if {1.0 + $root * $u <= 0 || 1.0 + $root * $v <= 0} continue
+        if {$best eq "" || abs($root) < abs($best)} {set best $root}
+    }
+    if {$best eq ""} {
+        error [format "no up/down error gives a bow of %.4g ps at code 32 with TD %.4g ps" [expr {$bow * 1e12}] [expr {$td * 1e12}]]
+    }
+    return [list $best $first]
+}
+
+# |mean| + 3 sigma of each point's values over the seeds, the worst point's as {value point}. values maps a
+# point to its list over the seeds.
+proc blocks::worst_spread {values} {
     set worst ""
-    dict for {point values} $ratios {
-        set value [spread [lmap ratio $values {expr {$ratio - 1.0}}]]
+    dict for {point list} $values {
+        set value [spread $list]
         if {$worst eq "" || $value > [lindex $worst 0]} {set worst [list $value $point]}
     }
-    if {$worst eq ""} {error "no ratios"}
+    if {$worst eq ""} {error "no values"}
     return $worst
 }
 

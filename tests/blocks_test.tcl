@@ -8,6 +8,8 @@ source [file join $scripts ngspice.tcl]
 source [file join $scripts blocks_deck.tcl]
 source [file join $scripts blocks_measure.tcl]
 source [file join $scripts blocks_runs.tcl]
+source [file join $scripts mismatch_measure.tcl]
+source [file join $scripts mismatch_deck.tcl]
 
 proc close_to {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -581,31 +583,142 @@ test spread-one {a spread of one value fails} -body {
     blocks::spread {1.0}
 } -returnCodes error -result {a spread of fewer than two values}
 
-# pump over mismatch: 4 uA up and down at the bottom, 4.2 uA up at the top, less a settled -1 nA
-proc seed_log {{extra {}} {skip {}}} {
-    set lines {}
-    foreach point {0 1} up {4e-06 4.2e-06} {
-        foreach tag {settled up down} current [list -1e-09 [expr {$up - 1e-9}] -4.001e-06] {
-            if {"$tag $point" ni $skip} {lappend lines "seed $tag $point $current"}
+# Lock pattern of an ideal pair of sources behind a PFD whose reset leaves both outputs on for reset: a sel-low
+# cycle gives up (x + reset) - down reset + fixed, a sel-high cycle up reset - down (TD - x + reset) + fixed.
+# Each cycle's charge lands on the capacitance in one step 200 ps after its clock edge, and the edges rise
+# 15 ps after their places, as through a buffer.
+proc ideal_lock_table {up down reset fixed pattern {capacitance 5e-12}} {
+    set td [dict get $pattern td]
+    set cycles [dict get $pattern cycles]
+    set starts [dict get $pattern starts]
+    set times {}
+    set reference {}
+    set feedback {}
+    set vctl {}
+    set level 0.3
+    set landed 0
+    for {set step 0} {$step <= [expr {int([dict get $pattern stop] * 1e12)}]} {incr step} {
+        set time [expr {$step * 1e-12}]
+        set ref_level 0.0
+        set fbk_level 0.0
+        foreach cycle $cycles start $starts {
+            lassign $cycle select offset
+            foreach rise [list [expr {$start + $select * $td + 15e-12}] [expr {$start + $offset + 15e-12}]] name {ref_level fbk_level} {
+                if {$time > $rise - 5e-12 && $time < $rise + 150e-12} {
+                    set $name [expr {min(0.7, max(0.0, ($time - $rise) / 10e-12 * 0.7 + 0.35))}]
+                }
+            }
         }
+        if {$landed < [llength $cycles] && $time >= [lindex $starts $landed] + 200e-12} {
+            lassign [lindex $cycles $landed] select offset
+            if {$select} {
+                set charge [expr {$up * $reset - $down * ($td - $offset + $reset) + $fixed}]
+            } else {
+                set charge [expr {$up * ($offset + $reset) - $down * $reset + $fixed}]
+            }
+            set level [expr {$level + $charge / $capacitance}]
+            incr landed
+        }
+        lappend times $time
+        lappend reference $ref_level
+        lappend feedback $fbk_level
+        lappend vctl $level
     }
-    return [join [concat $lines $extra] \n]
+    return [dict create time $times v(ref) $reference v(fbk) $feedback v(vctl) $vctl]
 }
-test seed-ratios {up over down at each point, less the settled current} {
-    lmap ratio [blocks::seed_ratios [seed_log] 2] {format %.4f $ratio}
-} {1.0000 1.0500}
-test seed-ratio-garbled {a missing, repeated, foreign or garbled line fails, and so does a pump that sinks with up on} {
-    list [catch {blocks::seed_ratios [seed_log {} {{down 1}}] 2}] \
-        [catch {blocks::seed_ratios [seed_log {{seed up 0 4e-06}}] 2}] \
-        [catch {blocks::seed_ratios [seed_log {{seed up 2 4e-06}}] 2}] \
-        [catch {blocks::seed_ratios [seed_log {{seed up 0 4.0e-}}] 2}] \
-        [catch {blocks::seed_ratios [regsub -line {^seed up 1 \S+$} [seed_log] {seed up 1 -5e-06}] 2}]
-} {1 1 1 1 1}
-test seed-ratio-worst {the worst |mean| + 3 sigma of the ratio less one, at whichever point it is} {
-    set first [blocks::worst_ratio_spread [dict create 0 {1.0 1.0 1.0} 1 {1.0 1.05 1.0}]]
-    set second [blocks::worst_ratio_spread [dict create 0 {1.0 0.95 1.0} 1 {1.0 1.0 1.0}]]
-    list [format "%.4f %d" {*}$first] [format "%.4f %d" {*}$second]
-} {{0.1033 1} {0.1033 0}}
+
+# Lock error of the ideal pair at a fraction p of sel-high cycles, from (1 - p) Q0(x) + p Q1(x) = 0
+proc ideal_lock_error {up down reset fixed td fraction} {
+    set offset [expr {($fraction * $down * $td + ($down - $up) * $reset - $fixed) / ((1 - $fraction) * $up + $fraction * $down)}]
+    return [expr {$offset - $fraction * $td}]
+}
+
+# Lock errors at codes 0, 32 and 63 of the model's relative error e and fixed time f
+proc formula_errors {error fixed reset td} {
+    set errors {}
+    foreach code {0 32 63} {
+        set p [expr {$code / 64.0}]
+        dict set errors $code [expr {-($error * ($p * (1 - $p) * $td + $reset) + $fixed) / (1 + $error * (1 - $p))}]
+    }
+    return $errors
+}
+
+test lock-pattern-setup {TD on the 2.5 ps grid, windows 100 ps before each clock edge to 150 ps after TD, the run to 5 ps after the last} {
+    set pattern [blocks::lock_pattern_setup 79.1e-12]
+    list [format %.1f [expr {[dict get $pattern td] * 1e12}]] [lmap start [dict get $pattern windows] {format %.0f [expr {$start * 1e12}]}] \
+        [format %.1f [expr {[dict get $pattern window] * 1e12}]] [format %.1f [expr {[dict get $pattern stop] * 1e12}]] \
+        [lmap cycle [dict get $pattern cycles] {format "%d %.1f" [lindex $cycle 0] [expr {[lindex $cycle 1] * 1e12}]}]
+} {80.0 {50 550 1050 1550} 330.0 1885.0 {{0 40.0} {0 0.0} {1 40.0} {1 80.0}}}
+test lock-pattern-setup-none {a TD that rounds to nothing fails} -body {
+    blocks::lock_pattern_setup 1e-12
+} -returnCodes error -match glob -result {TD of * gives no lock pattern}
+
+set lock_pattern [blocks::lock_pattern_setup 80e-12]
+test lock-pattern-strong-up {up 5 % strong with a fixed charge: the ideal pair's lock errors, currents and fixed charge} {
+    set lock [blocks::lock_pattern [ideal_lock_table 1.05e-6 1e-6 23e-12 -2e-18 $lock_pattern] $lock_pattern 0.35 {0 32 63} "" 5e-12]
+    set result {}
+    foreach code {0 32 63} {
+        lappend result [close_to [dict get $lock errors $code] [ideal_lock_error 1.05e-6 1e-6 23e-12 -2e-18 80e-12 [expr {$code / 64.0}]] 1e-17]
+    }
+    # the sel-low charge with the feedback on the clock edge: 0.05 uA over the 23 ps reset less 2 aC
+    list {*}$result [close_to [dict get $lock up] 1.05e-6 1e-12] [close_to [dict get $lock down] 1e-6 1e-12] \
+        [close_to [dict get $lock fixed] [expr {0.05e-6 * 23e-12 - 2e-18}] 1e-22]
+} {1 1 1 1 1 1}
+test lock-pattern-strong-down {down 5 % strong holds code 32 late, up strong early} {
+    set late [blocks::lock_pattern [ideal_lock_table 1e-6 1.05e-6 23e-12 0 $lock_pattern] $lock_pattern 0.35 {32} "" 5e-12]
+    set early [blocks::lock_pattern [ideal_lock_table 1.05e-6 1e-6 23e-12 0 $lock_pattern] $lock_pattern 0.35 {32} "" 5e-12]
+    list [expr {[dict get $late errors 32] > 1e-12}] [expr {[dict get $early errors 32] < -1e-12}]
+} {1 1}
+test lock-pattern-swapped {ref and fbk read the other way round give a wrong-sign pump and fail} -body {
+    set table [ideal_lock_table 1e-6 1e-6 23e-12 0 $lock_pattern]
+    blocks::lock_pattern [dict replace $table v(ref) [dict get $table v(fbk)] v(fbk) [dict get $table v(ref)]] $lock_pattern 0.35 {32} "" 5e-12
+} -returnCodes error -match glob -result {charge falls as the feedback lags*}
+test lock-pattern-missing {a table without vctl, or a pattern without its windows, fails} {
+    set table [ideal_lock_table 1e-6 1e-6 23e-12 0 $lock_pattern]
+    list [catch {blocks::lock_pattern [dict remove $table v(vctl)] $lock_pattern 0.35 {32} "" 5e-12} message] $message \
+        [catch {blocks::lock_pattern $table [dict remove $lock_pattern windows] 0.35 {32} "" 5e-12} message] $message
+} {1 {no column v(vctl) in the table} 1 {the lock pattern has no windows}}
+test lock-pattern-short {a run that ends before the last window fails} -body {
+    blocks::lock_pattern [ideal_lock_table 1e-6 1e-6 23e-12 0 [dict replace $lock_pattern stop 1.6e-9]] $lock_pattern 0.35 {32} "" 5e-12
+} -returnCodes error -match glob -result {*lies outside the run*}
+
+test lock-parts-known {the relative error and the fixed part of the model's formula, for errors of either sign and twice the size} {
+    lmap error {0.05 -0.05 0.1 0.3} {
+        lassign [blocks::lock_error_parts [formula_errors $error 1e-12 23e-12 80e-12] 80e-12] found fixed
+        list [format %.6f $found] [close_to $fixed [expr {-($error * 23e-12 + 1e-12) / (1 + $error)}] 1e-20]
+    }
+} {{0.050000 1} {-0.050000 1} {0.100000 1} {0.300000 1}}
+test lock-parts-pattern {the ideal pair's lock pattern gives its up/down ratio less one} {
+    set errors [dict get [blocks::lock_pattern [ideal_lock_table 1.05e-6 1e-6 23e-12 -2e-18 $lock_pattern] $lock_pattern 0.35 {0 32 63} "" 5e-12] errors]
+    format %.5f [lindex [blocks::lock_error_parts $errors 80e-12] 0]
+} 0.05000
+test lock-parts-gain {a lock error straight in the code leaves the error as it is, and a shift moves the fixed part alone} {
+    set errors [formula_errors 0.05 1e-12 23e-12 80e-12]
+    set straight [dict map {code value} $errors {expr {$value + 2e-12 * $code / 64.0}}]
+    set shifted [dict map {code value} $errors {expr {$value + 0.5e-12}}]
+    lassign [blocks::lock_error_parts $errors 80e-12] error fixed
+    lassign [blocks::lock_error_parts $straight 80e-12] straight_error straight_fixed
+    lassign [blocks::lock_error_parts $shifted 80e-12] shifted_error shifted_fixed
+    list [close_to $straight_error $error 1e-12] [close_to $straight_fixed $fixed 1e-24] \
+        [close_to $shifted_error $error 2e-3] [close_to [expr {$shifted_fixed - $fixed}] 0.5e-12 1e-24]
+} {1 1 1 1}
+test lock-parts-codes {errors given for codes 0 and 32 the other way round give an error of the other sign} {
+    set errors [formula_errors 0.05 1e-12 23e-12 80e-12]
+    set swapped [dict replace $errors 0 [dict get $errors 32] 32 [dict get $errors 0]]
+    expr {[lindex [blocks::lock_error_parts $swapped 80e-12] 0] < -0.02}
+} 1
+test lock-parts-bad {a missing code, a word, a TD of zero and a bow that no error gives fail} {
+    set errors [formula_errors 0.05 1e-12 23e-12 80e-12]
+    list [catch {blocks::lock_error_parts [dict remove $errors 32] 80e-12} message] $message \
+        [catch {blocks::lock_error_parts [dict replace $errors 63 nan] 80e-12} message] $message \
+        [catch {blocks::lock_error_parts $errors 0} message] $message \
+        [catch {blocks::lock_error_parts [dict replace $errors 32 -200e-12] 80e-12} message] [string match {no up/down error gives a bow of*} $message]
+} {1 {no lock error at code 32} 1 {the lock error at code 63 is 'nan'} 1 {'0' is not a TD} 1 1}
+test worst-spread {the worst |mean| + 3 sigma over the points, found at whichever point it is} {
+    set first [blocks::worst_spread [dict create low {0.0 0.0 0.0} high {0.0 0.05 0.0}]]
+    set second [blocks::worst_spread [dict create low {0.0 -0.05 0.0} high {0.0 0.0 0.0}]]
+    list [format "%.4f %s" {*}$first] [format "%.4f %s" {*}$second] [catch {blocks::worst_spread {}}] [catch {blocks::worst_spread {low {0.1}}}]
+} {{0.1033 high} {0.1033 low} 1 1}
 # bias start-up: enable at 1 ns, current 1 - exp(-t / 20 ns), 90 % at 20 ln 10 = 46.05 ns
 test startup-known {from enable to 90 % of the final current} {
     set times {}
@@ -713,31 +826,72 @@ test line-path {a copy of line and buffer has nets of its own, its own supply an
         [regexp -line {^Vband1_b2_1 band1_b2_1 0 \{vdd\}$} $text] [regexp -line {^Vband0_b2_1 band0_b2_1 0 0$} $text] \
         [regexp -line {^Vctl_b2_1 vctl_b2_1 0 0.4$} $text]
 } {1 1 1 1 1 1}
-test seed-deck {a seed deck sets its seed before the corner, holds the band and trim, and reads both ends of the range} {
-    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up enable nbias vhigh vctl above\n.ends\n"
-    set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
+set lock_netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up upb dn dnb enable band1 band0 trim3 trim2 trim1 trim0 nbias vhigh vctl above below\n.ends\n.subckt pfd vdd vss ref fbk clkd reset up upb dn dnb\n.ends\n"
+# Times at which a PWL source's text has fallen from vdd to 0
+proc pwl_falls {text name} {
+    if {![regexp -line "^V${name}_source ${name}_source 0 pwl\\((.*)\\)\$" $text -> points]} {error "no PWL source for $name"}
+    set falls {}
+    set previous ""
+    foreach {time level} $points {
+        if {$previous eq "vdd" && $level eq "0"} {lappend falls [format %.1f [expr {$time * 1e12}]]}
+        set previous $level
+    }
+    return $falls
+}
+test seed-deck {a seed deck sets its seed before the corner, holds the PFD in reset and the band and trim, and sweeps through the ends of the range} {
+    write_file $netlist $lock_netlist
+    set deck [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 2 trim 5 \
         windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}}]]
+    set text [dict get $deck text]
     list [expr {[string first ".option seed=4" $text] < [string first ".include \"header.spice\"" $text]}] \
-        [regexp -line {^Vband1 band1 0 \{vdd\}$} $text] \
-        [regexp -line {^Vtrim3 trim3 0 \{vdd\}\nVtrim2 trim2 0 0\nVtrim1 trim1 0 0\nVtrim0 trim0 0 \{vdd\}$} $text] \
-        [regexp -line {^dc Vsweep 0 59 1$} $text] [regexp -line {^Bramp ramp 0 V=pwl\(v\(sweep\), 0, 0.226, 1, 0.228, } $text] \
-        [regexp {, 12, 0.25, } $text] [regexp {, 47, 0.5, } $text] \
+        [expr {[string first "\nXbias " $text] < [string first "\nXpump " $text] && [string first "\nXpump " $text] < [string first "\nXpfd " $text]}] \
+        [regexp -line {^Xpfd vdd_dll 0 ref fbk clkd reset up upb dn dnb pfd$} $text] \
+        [regexp -line {^Vref_source ref_source 0 0$} $text] [regexp -line {^Vreset_source reset_source 0 \{vdd\}$} $text] \
+        [regexp -line {^Vhold_control hold_control 0 1$} $text] \
+        [regexp -line {^Vband1 band1 0 \{vdd\}\nVband0 band0 0 0\nVtrim3 trim3 0 0\nVtrim2 trim2 0 \{vdd\}\nVtrim1 trim1 0 0\nVtrim0 trim0 0 \{vdd\}$} $text] \
+        [regexp -line {^dc Vsweep 0 59 1$} $text] [regexp -line {^Bhold hold 0 V=pwl\(v\(sweep\), 0, 0.226, 1, 0.228, } $text] \
+        [regexp {, 12, 0.25, } $text] [regexp {, 47, 0.5, } $text] [dict get $deck middles] \
         [regexp -line {^wrdata sweep.txt v\(vctl\) v\(below\) v\(vlow\) v\(above\) v\(vhigh\)$} $text] \
-        [regexp -all -line {^let value_current = i\(vhold\)\[(12|47)\]$} $text] [regexp -all -line {^alter Vsweep dc=(12|47)$} $text] \
-        [regexp -all -line {^echo seed (up|down) [01] } $text] \
-        [expr {[string last "echo seed settled 1" $text] < [string first "\nop\n" $text]}] [regexp {gminsteps} $text] \
-        [regexp -line {^option gminsteps=0$} [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
-            windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} stepping source]]] \
+        [regexp -line {^write sweep.raw$} $text] [regexp {gminsteps|\ntran } $text] \
         [regexp {\.control\nset wr_singlescale\nset wr_vecnames\noptran 1 1 1 0 10u 0\ndc Vsweep } $text]
-} {1 1 1 1 1 1 1 1 2 2 4 1 0 1 1}
-test seed-deck-reverse {a seed deck swept from the top down reads the middles at their own points} {
-    write_file $netlist ".subckt bias vdd vss enable nbias vhigh\n.ends\n.subckt pump vdd vss up enable nbias vhigh vctl above\n.ends\n"
-    set text [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 3 trim 9 \
+} {1 1 1 1 1 1 1 1 1 1 1 {12 47} 1 1 0 1}
+test seed-deck-reverse {a seed deck swept from the top down keeps the middles' indices} {
+    write_file $netlist $lock_netlist
+    set deck [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 0 trim 0 \
         windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} direction reverse]]
-    list [regexp -line {^dc Vsweep 59 0 -1$} $text] [regexp -all -line {^let value_current = i\(vhold\)\[(47|12)\]$} $text] \
-        [regexp -line {^let value_current = i\(vhold\)\[47\]\nlet gate0} $text] [regexp -all -line {^alter Vsweep dc=(12|47)$} $text] \
-        [regexp -line {^alter Vsweep dc=12$} $text]
-} {1 2 1 2 1}
+    list [regexp -line {^dc Vsweep 59 0 -1$} [dict get $deck text]] [dict get $deck middles]
+} {1 {12 47}}
+test pattern-deck {a pattern deck has the seed deck's circuit with the pattern's edges, every input falling at one time a cycle} {
+    write_file $netlist $lock_netlist
+    set seed_text [dict get [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 0 trim 0 \
+        windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}}]] text]
+    set text [blocks::pattern_deck header.spice $netlist [dict create seed 4 vctl 0.25 band 2 trim 5 pattern $lock_pattern \
+        charge_tolerance 5e-18 largest 10e-12 nodeset ".nodeset v(xpump.dump)=0.251\n"]]
+    set shared [lsearch -all -inline -regexp [split $text \n] {^(X|R|Shold|Cwire|Csync)}]
+    set falls [lmap name {ref fbk clkd} {pwl_falls $text $name}]
+    list [expr {[string first ".option seed=4" $text] < [string first ".include \"header.spice\"" $text]}] \
+        [expr {[llength $shared] > 10}] [llength [lmap line $shared {expr {[string first "\n$line\n" "\n$seed_text\n"] >= 0 ? [continue] : $line}}]] \
+        [lindex $falls 0] [expr {[lindex $falls 0] eq [lrange [lindex $falls 1] 0 end] && [lindex $falls 0] eq [lrange [lindex $falls 2] end-3 end]}] \
+        [regexp -line {^Vref_source ref_source 0 pwl\(0 0 1.5e-10 0 1.7e-10 vdd } $text] \
+        [regexp -line {^Vfbk_source fbk_source 0 pwl\(0 0 1.9e-10 0 2.1e-10 vdd } $text] \
+        [regexp -line {^Vclkd_source clkd_source 0 pwl\(0 0 8e-11 0 1e-10 vdd 1.6e-10 vdd 1.8e-10 0 2.3e-10 0 } $text] \
+        [regexp -line {^Vreset_source reset_source 0 pwl\(0 \{vdd\} 10e-12 \{vdd\} 3e-11 0\)$} $text] \
+        [regexp -line {^Vhold_control hold_control 0 pwl\(0 1 2e-11 1 2.1e-11 0\)$} $text] [regexp -line {^Vhold hold 0 0.25$} $text] \
+        [regexp -line {^Vband1 band1 0 \{vdd\}\nVband0 band0 0 0\nVtrim3 trim3 0 0\nVtrim2 trim2 0 \{vdd\}\nVtrim1 trim1 0 0\nVtrim0 trim0 0 \{vdd\}$} $text] \
+        [regexp -line {^\.nodeset v\(xpump.dump\)=0.251$} $text] [regexp -line {^\.option rshunt=1e9 chgtol=5e-18$} $text] \
+        [regexp -line {^tran 2.5e-12 1.885e-09 0 10e-12$} $text] [regexp -line {^wrdata pattern.txt v\(ref\) v\(fbk\) v\(vctl\)$} $text]
+} {1 1 0 {485.0 985.0 1485.0 1985.0} 1 1 1 1 1 1 1 1 1 1 1 1}
+test pattern-deck-nominal {a pattern deck without a seed sets none and says so} {
+    write_file $netlist $lock_netlist
+    set text [blocks::pattern_deck header.spice $netlist [dict create seed "" vctl 0.5 band 0 trim 0 pattern $lock_pattern \
+        charge_tolerance 5e-18 largest 10e-12]]
+    list [regexp {option seed} $text] [regexp -line {^\* .*, without offsets$} $text] [regexp {nodeset} $text]
+} {0 1 0}
+test pattern-deck-missing {a pattern without its windows fails} -body {
+    write_file $netlist $lock_netlist
+    blocks::pattern_deck header.spice $netlist [dict create seed 1 vctl 0.5 band 0 trim 0 pattern [dict remove $lock_pattern windows] \
+        charge_tolerance 5e-18 largest 10e-12]
+} -returnCodes error -result {the lock pattern has no windows}
 test sweep-values {two windows joined by steps of at most the largest, each window's points on its own grid} {
     set values [blocks::sweep_values {0.226 0.274 0.002} {0.476 0.524 0.002} 0.02]
     set steps [lmap a [lrange $values 0 end-1] b [lrange $values 1 end] {expr {$b - $a}}]
