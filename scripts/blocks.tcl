@@ -122,6 +122,8 @@ runs::submit injection [blocks::injection_deck $header $netlist $injection]
 
 # The seeds run with the pump at the least current too, where the lock pattern runs. Their comparators' trips
 # at band 0, trim 0 were those at band 3, trim 9 to 0.1 uV for seeds 1 to 4 at tt.
+runs::submit pattern_points [blocks::pattern_points_deck $header $netlist [dict create band $injection_band \
+    trim $injection_trim points $pattern_points]] 1
 set seed_names {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     lappend seed_names seed$seed
@@ -201,23 +203,33 @@ foreach comparator {above below} {
 }
 
 # The lock pattern of each seed at both ends of the control range, from the operating point of the seed's own
-# sweep there. TD is this run's, on the 2.5 ps grid. A charge tolerance of 2e-17 C moved the up/down error by
-# -0.0035 to -0.0001 and the fixed part by up to 0.1 ps against 1e-18 C, over seeds 2, 7, 13 and 19 at both
-# ends at tt, with about half the time steps (560 to 575 against 1087 to 1128).
+# sweep there for the bias and the pump and that without offsets for the PFD and the inputs. TD is this run's,
+# on the 2.5 ps grid. A charge tolerance of 2e-17 C moved the up/down error by -0.0046 to +0.0011 and the
+# fixed part by -0.17 to +0.08 ps against 1e-18 C, over seeds 2, 7, 13 and 19 at both ends at tt, with about
+# half the time steps (556 to 574 against 1087 to 1128).
 set pattern [blocks::lock_pattern_setup $td]
 set pattern_runs {}
 set pattern_failures [lmap name $lost_seeds {string cat "$name: no operating point in any of its decks"}]
-foreach name $seed_names {
+runs::await pattern_points
+if {[dict get $runs::logs pattern_points] eq ""} {
+    lappend pattern_failures "pattern_points: no operating point without offsets"
+    set pattern_seeds {}
+} else {
+    set nominal_points [lmap index {0 1} {mismatch_measure::read_operating_point [file join $folder pattern_points operating_point_$index.txt]}]
+    set pattern_seeds $seed_names
+}
+foreach name $pattern_seeds {
     if {$name in $lost_seeds} continue
     set seed [string range $name 4 end]
     if {[catch {mismatch_measure::raw_points [file join $folder $name sweep.raw] $pattern_indices} operating_points]} {
         lappend pattern_failures "$name: $operating_points"
         continue
     }
-    foreach vctl $pattern_points point {low high} operating_point $operating_points {
+    foreach vctl $pattern_points point {low high} operating_point $operating_points nominal $nominal_points {
         set run pattern_${name}_$point
+        set nodeset [mismatch_deck::nodesets [blocks::pattern_nodesets $nominal $operating_point]]
         set setup [dict create seed $seed vctl $vctl band $injection_band trim $injection_trim pattern $pattern \
-            charge_tolerance 2e-17 largest 10e-12 nodeset [mismatch_deck::nodesets [dict remove $operating_point sweep]]]
+            charge_tolerance 2e-17 largest 10e-12 nodeset $nodeset]
         runs::submit $run [blocks::pattern_deck $header $mismatch_netlist $setup] 1
         lappend pattern_runs [list $run $seed $point]
     }
@@ -523,7 +535,7 @@ foreach clock $clocks {
 }
 set parameters [json::write object \
     corner [json::write string $corner] \
-    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias, the pump and the PFD, taken inward, with the pump at band $injection_band, trim $injection_trim. pump_ratio_3sigma is the worst over vctl [join $pattern_points { and }] V, the ends of the control range, of |mean| + 3 sigma over the same seeds of the code-dependent part of the pump's error in the lock pattern at 2 GHz at band $injection_band, trim $injection_trim, the least current: the relative up/down error that gives the bow of the seed's lock errors at codes 0, 32 and 63 from the line through codes 0 and 63, with the fixed part, the lock error at code 0, kept apart. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
+    source [json::write string "blocks bench at $corner, schematic with estimated wire loads. TD, the PFD's reset and release delays and the selector's shifts come from the runs of the analog top, the thresholds, vfast, the standby leakage and the preset from operating points of the bias and pump, the pump currents from DC sweeps with pgate held at its settled value, the injection from the run with ref and fbk on one clock, and the line delays from runs of line and buffer at each clock. The comparator offsets are |mean| + 3 sigma over $seeds seeds of offsets on every transistor of the bias and pump, taken inward, with the pump at band $injection_band, trim $injection_trim. pump_ratio_3sigma is the worst over vctl [join $pattern_points { and }] V, the ends of the control range, of |mean| + 3 sigma over the same seeds, with offsets on the PFD as well, of the code-dependent part of the pump's error in the lock pattern at 2 GHz at band $injection_band, trim $injection_trim, the least current. That part is the relative up/down error that gives the seed's lock errors at codes 0, 32 and 63 their bow from the line through codes 0 and 63, and the fixed part, the lock error at code 0, is kept apart. pfd.dead_zone and selector.sampler_offset are not measured and are zero. $noise_source"] \
     vdd $vdd \
     td [format %.6g $td] \
     capacitance [format %.6g $capacitance] \

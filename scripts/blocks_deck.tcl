@@ -652,13 +652,13 @@ proc blocks::pattern_input {name pulses} {
     return "V${name}_source ${name}_source 0 pwl($points)\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
 }
 
-# Bias, pump and PFD as the seed and pattern decks share them, all but the band and trim inputs and the source
+# Bias, pump and PFD as the pattern decks hold them, all but the band and trim inputs and the source
 # of vctl's hold. The PFD is held in reset until reset_fall, so that through the operating point the pump's
 # switches stay as it holds them and the balance servo settles with both currents in the dump. It leaves reset
 # on the first rise of clkd. vctl is held from the node hold through a switch that opens at hold_open, and is
 # then on the pump's own capacitor. Without a pattern every input holds its level at the start of the pattern,
-# as the seed deck's DC sweep needs, on the same nodes. The bias and the pump come first, so that they draw
-# the same offsets with the PFD as without it.
+# on the same nodes, for the operating points without offsets. The bias and the pump come first, so that they
+# draw the same offsets as in the seed decks, which hold no PFD.
 proc blocks::pattern_circuit {netlist {pattern {}}} {
     set text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
     append text [deck::bench_cells]
@@ -703,20 +703,24 @@ proc blocks::setting_bits {band trim} {
         trim2 [expr {$trim >> 2 & 1}] trim1 [expr {$trim >> 1 & 1}] trim0 [expr {$trim & 1}]]
 }
 
-# One seed of the bias, the pump and the PFD with offsets, the PFD held in reset, in one DC sweep of vctl across
-# vlow and on across vhigh, which gives each comparator's trip. One sweep carries both windows, joined by steps
-# of at most 20 mV, since each sweep starts with gmin stepping (about 0.8 s at tt). The pump is at the
-# pattern's band and trim, and the middles of the windows, the ends of the control range, give the seed's
-# pattern runs their nodesets: from those the pattern's operating point takes a few Newton iterations, where
-# it took 1.2 to 1.9 s of gmin stepping at tt from no nodesets or from those of the pump without offsets.
-# The deck writes the comparators' outputs to sweep.txt and every node to sweep.raw. Its result holds the
-# deck's text and the sweep's indices of the middles.
+# One seed of the bias and pump with offsets, the switches held as the PFD holds them in reset, in one DC sweep
+# of vctl across vlow and on across vhigh, which gives each comparator's trip. One sweep carries both windows,
+# joined by steps of at most 20 mV, since each sweep starts with gmin stepping (about 0.8 s at tt). The middles
+# of the windows are the ends of the control range, where the seed's lock-pattern runs take their nodesets for
+# the bias and the pump from the sweep's points. The deck writes the comparators' outputs to sweep.txt and every
+# node to sweep.raw. Its result holds the deck's text and the sweep's indices of the middles.
 proc blocks::seed_deck {header netlist setup} {
     dict with setup {}
-    set text "* ratstrobe blocks bench, bias, pump and PFD with offsets, seed $seed\n.option seed=$seed\n"
+    set text "* ratstrobe blocks bench, bias and pump with offsets, seed $seed\n.option seed=$seed\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text [pattern_circuit $netlist]
-    foreach {name level} [setting_bits $band $trim] {append text [deck::logic_level $name $level]}
+    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    append text [deck::bench_cells]
+    append text [top $netlist {bias pump}]
+    append text [synchronisers {above below}]
+    foreach {name level} {up 0 upb 1 dn 0 dnb 1} {append text [driven_level $name $level]}
+    foreach {name level} [concat {bias_enable 1 pump_enable 1 preset 0 search 0} [setting_bits $band $trim]] {
+        append text [deck::logic_level $name $level]
+    }
     set values [sweep_values [dict get $windows below] [dict get $windows above] 0.02]
     set middles {}
     foreach name {below above} {
@@ -728,7 +732,7 @@ proc blocks::seed_deck {header netlist setup} {
     }
     set corners {}
     foreach value $values index [lsearch -all $values *] {lappend corners $index $value}
-    append text "Vsweep sweep 0 0\nBhold hold 0 V=pwl(v(sweep), [join $corners {, }])\n"
+    append text "Vsweep sweep 0 0\nBramp ramp 0 V=pwl(v(sweep), [join $corners {, }])\nVhold vctl ramp 0\n"
     append text ".option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     # ngspice's last resort for an operating point, a transient of 10 us, is left out. It found no point of any
@@ -745,6 +749,45 @@ proc blocks::seed_deck {header netlist setup} {
     append text "set filetype=ascii\nwrite sweep.raw\n"
     append text "quit\n.endc\n.end\n"
     return [dict create text $text middles $middles]
+}
+
+# The pattern decks' circuit without offsets, an operating point at each control point written to
+# operating_point_N.txt, N counted from 0 in the order given. They give the seeds' pattern runs their nodesets
+# for the PFD and the bench's inputs, which the seed decks do not hold.
+proc blocks::pattern_points_deck {header netlist setup} {
+    dict with setup {}
+    set text "* ratstrobe blocks bench, lock pattern's operating points without offsets, band $band, trim $trim\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text [pattern_circuit $netlist]
+    foreach {name level} [setting_bits $band $trim] {append text [deck::logic_level $name $level]}
+    append text "Vhold hold 0 [lindex $points 0]\n"
+    append text ".option rshunt=1e9\n"
+    append text ".control\n"
+    set index 0
+    foreach vctl $points {
+        append text "alter Vhold dc=$vctl\nop\nprint all > operating_point_$index.txt\n"
+        incr index
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Nodesets of a seed's pattern run: every node of the operating point without offsets, at the seed's own value
+# where its sweep holds the node
+proc blocks::pattern_nodesets {nominal swept} {
+    if {[dict size $nominal] == 0} {error "no operating point without offsets"}
+    set merged [dict create]
+    set shared 0
+    dict for {node value} $nominal {
+        if {[dict exists $swept $node]} {
+            dict set merged $node [dict get $swept $node]
+            incr shared
+        } else {
+            dict set merged $node $value
+        }
+    }
+    if {$shared == 0} {error "the seed's sweep holds no node of the pattern's circuit"}
+    return $merged
 }
 
 # The bias, the pump and the PFD in the lock pattern at one control point, the pump at the pattern's band and

@@ -838,33 +838,43 @@ proc pwl_falls {text name} {
     }
     return $falls
 }
-test seed-deck {a seed deck sets its seed before the corner, holds the PFD in reset and the band and trim, and sweeps through the ends of the range} {
+test seed-deck {a seed deck sets its seed before the corner, holds the switches as in reset and the band and trim, and sweeps through the ends of the range} {
     write_file $netlist $lock_netlist
     set deck [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 2 trim 5 \
         windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}}]]
     set text [dict get $deck text]
     list [expr {[string first ".option seed=4" $text] < [string first ".include \"header.spice\"" $text]}] \
-        [expr {[string first "\nXbias " $text] < [string first "\nXpump " $text] && [string first "\nXpump " $text] < [string first "\nXpfd " $text]}] \
-        [regexp -line {^Xpfd vdd_dll 0 ref fbk clkd reset up upb dn dnb pfd$} $text] \
-        [regexp -line {^Vref_source ref_source 0 0$} $text] [regexp -line {^Vreset_source reset_source 0 \{vdd\}$} $text] \
-        [regexp -line {^Vhold_control hold_control 0 1$} $text] \
+        [expr {[string first "\nXbias " $text] < [string first "\nXpump " $text]}] [regexp {\nXpfd } $text] \
+        [regexp -line {^Vup_source up_source 0 0$} $text] [regexp -line {^Vupb_source upb_source 0 \{vdd\}$} $text] \
         [regexp -line {^Vband1 band1 0 \{vdd\}\nVband0 band0 0 0\nVtrim3 trim3 0 0\nVtrim2 trim2 0 \{vdd\}\nVtrim1 trim1 0 0\nVtrim0 trim0 0 \{vdd\}$} $text] \
-        [regexp -line {^dc Vsweep 0 59 1$} $text] [regexp -line {^Bhold hold 0 V=pwl\(v\(sweep\), 0, 0.226, 1, 0.228, } $text] \
+        [regexp -line {^dc Vsweep 0 59 1$} $text] [regexp -line {^Bramp ramp 0 V=pwl\(v\(sweep\), 0, 0.226, 1, 0.228, } $text] \
         [regexp {, 12, 0.25, } $text] [regexp {, 47, 0.5, } $text] [dict get $deck middles] \
         [regexp -line {^wrdata sweep.txt v\(vctl\) v\(below\) v\(vlow\) v\(above\) v\(vhigh\)$} $text] \
-        [regexp -line {^write sweep.raw$} $text] [regexp {gminsteps|\ntran } $text] \
+        [regexp -line {^write sweep.raw$} $text] [regexp {gminsteps|\ntran |\nop\n} $text] \
         [regexp {\.control\nset wr_singlescale\nset wr_vecnames\noptran 1 1 1 0 10u 0\ndc Vsweep } $text]
-} {1 1 1 1 1 1 1 1 1 1 1 {12 47} 1 1 0 1}
+} {1 1 0 1 1 1 1 1 1 1 {12 47} 1 1 0 1}
 test seed-deck-reverse {a seed deck swept from the top down keeps the middles' indices} {
     write_file $netlist $lock_netlist
     set deck [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 0 trim 0 \
         windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}} direction reverse]]
     list [regexp -line {^dc Vsweep 59 0 -1$} [dict get $deck text]] [dict get $deck middles]
 } {1 {12 47}}
-test pattern-deck {a pattern deck has the seed deck's circuit with the pattern's edges, every input falling at one time a cycle} {
+test pattern-points-deck {the operating points without offsets hold the pattern's circuit at its start, one a control point} {
     write_file $netlist $lock_netlist
-    set seed_text [dict get [blocks::seed_deck header.spice $netlist [dict create vdd 0.7 seed 4 band 0 trim 0 \
-        windows {above {0.476 0.524 0.002} below {0.226 0.274 0.002}}]] text]
+    set text [blocks::pattern_points_deck header.spice $netlist [dict create band 0 trim 0 points {0.25 0.5}]]
+    list [regexp {option seed} $text] [regexp -line {^Xpfd vdd_dll 0 ref fbk clkd reset up upb dn dnb pfd$} $text] \
+        [regexp -line {^Vref_source ref_source 0 0$} $text] [regexp -line {^Vreset_source reset_source 0 \{vdd\}$} $text] \
+        [regexp -line {^Vhold_control hold_control 0 1$} $text] [regexp -line {^Shold hold vctl hold_control 0 hold_switch$} $text] \
+        [regexp {alter Vhold dc=0.25\nop\nprint all > operating_point_0.txt\nalter Vhold dc=0.5\nop\nprint all > operating_point_1.txt\n} $text]
+} {0 1 1 1 1 1 1}
+test pattern-nodesets {the seed's own values where its sweep holds the node, those without offsets elsewhere, and only the pattern's nodes} {
+    set merged [blocks::pattern_nodesets {vctl 0.25 xpump.dump 0.2501 xpfd.clear 0.7} {vctl 0.25 xpump.dump 0.2493 up_source 0 sweep 12}]
+    list [dict get $merged xpump.dump] [dict get $merged xpfd.clear] [dict exists $merged up_source] [dict exists $merged sweep] \
+        [catch {blocks::pattern_nodesets {} {vctl 0.25}}] [catch {blocks::pattern_nodesets {xpfd.clear 0.7} {vctl 0.25}}]
+} {0.2493 0.7 0 0 1 1}
+test pattern-deck {a pattern deck has the circuit of the operating points with the pattern's edges, every input falling at one time a cycle} {
+    write_file $netlist $lock_netlist
+    set seed_text [blocks::pattern_points_deck header.spice $netlist [dict create band 0 trim 0 points {0.25 0.5}]]
     set text [blocks::pattern_deck header.spice $netlist [dict create seed 4 vctl 0.25 band 2 trim 5 pattern $lock_pattern \
         charge_tolerance 5e-18 largest 10e-12 nodeset ".nodeset v(xpump.dump)=0.251\n"]]
     set shared [lsearch -all -inline -regexp [split $text \n] {^(X|R|Shold|Cwire|Csync)}]

@@ -120,7 +120,7 @@ class Parameters:
 
         ratio = table.get("pump_ratio_3sigma", "missing")
         if ratio == "missing":
-            _fail("pump_ratio_3sigma", "missing (null when the mismatch bench gave none)")
+            _fail("pump_ratio_3sigma", "missing (null when the blocks bench gave none)")
         if ratio is None:
             self.pump_ratio_3sigma = None
         else:

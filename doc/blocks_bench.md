@@ -42,7 +42,9 @@ ports change must be wired here too. The clock is the loop decks' bench clock, a
 | `pump` | a bias and a pump for every band, trim and switch state, and for standby and the preset | up, upb, dn and dnb from bench buffers, each pump's vctl from one swept source through a source of its own, 1 fF on above and below | one DC sweep over the control range |
 | `pump` fallback | bias and pump | as above, one pump | DC sweeps over band, trim and vctl, then the pump in standby and the preset |
 | `injection` | bias, PFD and pump | ref, fbk and clkd all on the bench clock at 2 GHz, vctl held by a source | 3.5 ns at 1 ps |
-| `seed1` to `seed20` | bias and pump, with an offset on every transistor, band 3, trim 9 | as `pump` | one sweep of vctl across vlow and vhigh, then at each end of the control range operating points with up on and with dn on |
+| `seed1` to `seed20` | bias and pump, with an offset on every transistor, the pump at the least current | as `pump` | one sweep of vctl across vlow and vhigh, every node written at every point |
+| `pattern_points` | bias, pump and PFD, the pump at the least current | the PFD held in reset, its inputs low through 50 Ω and bench buffers, vctl held through a switch | an operating point at each end of the control range |
+| `pattern_seedS_low`, `pattern_seedS_high` | bias, pump and PFD, with an offset on every transistor, the pump at the least current | ref, fbk and clkd from 20 ps edges behind 50 Ω and bench buffers, reset through a bench buffer, vctl held through a switch until 20 ps and then on the pump's capacitor, nodesets from the seed's sweep and from `pattern_points` | the lock pattern at one end of the control range, four cycles at 2 GHz (1.885 ns at tt), the time step set by a charge tolerance of 2e-17 C up to 10 ps |
 | `line_bB_L_F` | line and buffer at band B, level L and clock F | its own bench clock, loaded by the selector's and the divider's clock inputs, vctl source and band levels, nbias from a source at the bias's level, the selector's strobe input and 10 fF on strobe | 3.5 periods from the operating point, or 2.5 where the next faster clock gave the level a steady delay |
 | `line_fill_bB_F_N` | as the line runs | as the line runs | 3.5 periods at the middle of a gap where band B stops passing clock F |
 | `cornerF_code0`, `cornerF_code63`, `cornerF_supply_high`, `cornerF_supply_low` | as the line runs | as the line runs, the supply runs with line and buffer on a source of their own | 4.5 periods |
@@ -78,8 +80,12 @@ at 5 ps gave a delay 3.6 ps longer than at 2.5 ps.
 | `divider_ratio_1g6`, `divider_ratio_2g4` | divider | the clk4 period farthest from 4 clock periods, after 1 ns |
 | `divider_ratio` | divider | the farther from 4 of those two |
 | `pump_ratio_min`, `pump_ratio_max` | pump | least and greatest up current over down current, every band, trim and control point from 0.25 to 0.50 V × vdd/0.70 |
-| `pump_ratio_3sigma` | seeds | the larger over the two ends of the control range of \|mean\| + 3 sigma over the seeds of the up/down ratio less one, band 3, trim 9 |
-| `pump_ratio_3sigma_vctl_v` | seeds | the end where that lies |
+| `pump_ratio_3sigma` | pattern | the larger over the two ends of the control range of \|mean\| + 3 sigma over the seeds of the code-dependent part of the pump's error in the lock pattern at the least current, as a relative up/down error (Lock pattern, below) |
+| `pump_ratio_3sigma_vctl_v` | pattern | the end where that lies |
+| `pump_lock_ratio_mean_E`, `pump_lock_ratio_sigma_E` | pattern | mean and sample sigma over the seeds of that error at end E, `low` or `high` |
+| `pump_lock_fixed_mean_E_ps`, `pump_lock_fixed_sigma_E_ps` | pattern | mean and sample sigma over the seeds of the fixed part, the lock error at code 0 |
+| `pump_lock_fixed_charge_E_as` | pattern | mean over the seeds of the charge of a sel-low cycle whose feedback edge meets the clock edge |
+| `pump_lock_fixed_ps`, `pump_lock_fixed_vctl_v` | pattern | the larger over the two ends of \|mean\| + 3 sigma of the fixed part, a figure that no row holds, and the end where it lies |
 | `pump_current_min_ua`, `pump_current_max_ua` | pump | least and greatest of both currents |
 | `pump_trim_step_max`, `pump_trim_step_min` | pump | greatest and least ratio of a trim's mean current to the trim below it, every band and control point, with the place of each on a line of its own |
 | `pump_trim_range_min` | pump | least ratio of trim 15's mean current to trim 0's, every band and control point |
@@ -160,38 +166,76 @@ once a cycle there. The figure includes the pump's standing current with both cu
 
 Each seed is one deck of the bias and the pump with `scripts/mismatch.tcl` offsets on every transistor
 (sigma_vt_1fin / sqrt(nfin)) and `.option seed` set to the seed before the corner's header, for seeds 1 to
-`mismatch_runs`, at band 3, trim 9, whose current is the nearest of the sixteen trims to trim 1 of the earlier
-two-bit trim (1.03 times it). The least current, at band 0 and trim 0, is not judged here. With the switches as
-the PFD holds them in reset and pgate free, one sweep takes vctl 24 mV either side of the nominal vlow in
-2 mV steps, on in steps of at most 20 mV, and 24 mV either side of the nominal vhigh in 2 mV steps (0.25 and
-0.50 V × vdd/0.70). A comparator's offset is its one crossing of half the supply less its own threshold over
-the sweep, `below` falling across vlow and `above` rising across vhigh. At tt the trips lay within 11 mV of
-the nominal thresholds, and every trip fell midway between two steps, so the reading is good to 1 mV.
+`mismatch_runs`. The pump is at the band and trim of the least current in this run's pump table, where the
+injection run is made too (band 0, trim 0 with the present pump). With the switches as the PFD holds them in
+reset and pgate free, one sweep takes vctl 24 mV either side of the nominal vlow in 2 mV steps, on in steps of
+at most 20 mV, and 24 mV either side of the nominal vhigh in 2 mV steps (0.25 and 0.50 V × vdd/0.70). A
+comparator's offset is its one crossing of half the supply less its own threshold over the sweep, `below`
+falling across vlow and `above` rising across vhigh. At tt the trips lay within 11 mV of the nominal
+thresholds, and every trip fell midway between two steps, so the reading is good to 1 mV. The seed decks ran
+at band 3, trim 9 before. For seeds 1 to 4 at tt the trips at band 0, trim 0 were the same to 0.1 µV, and over
+the twenty seeds `comparator_below_offset_3sigma_mv` moved from 20.959 to 20.963 mV and
+`comparator_above_offset_3sigma_mv` not at all. All seeds giving one offset fails the bench, since that is what
+lost offsets look like.
 
-The middles of the two windows are the ends of the control range, where the up/down ratio is read. At each end
-pgate is held through 1 Ω at its settled value from the sweep, and the current into the held vctl is read at
-an operating point with up on and with dn on, as in the pump deck. `pump_ratio_3sigma` is the larger over the
-two ends of |mean| + 3 sigma over the seeds of the ratio less one. At band 3 and trim 1 of the two-bit trim the
-nominal ratio rose with vctl over the whole range, so the ends bound it. That was not checked again at trim 9. All seeds giving one offset or one ratio fails the
-bench, since that is what lost offsets look like.
+The sweep writes every node at every point to `sweep.raw`. Its points at the middles of the two windows, the
+ends of the control range, are the bias's and the pump's operating points in the seed's lock-pattern runs, and
+become their nodesets. The seed decks hold no PFD, which cost about a third more time an iteration in the
+sweep. The PFD's and the bench inputs' nodesets come from the `pattern_points` deck, the pattern's circuit
+without offsets at both ends.
 
 Every analysis in these decks starts with ngspice's gmin stepping, about 0.8 s each at tt, and so does every
-flip of a comparator within a sweep. One sweep across both windows instead of two saves one, and a seed deck
-took 5.2 s against 6.8 s at tt with the same trips and currents. A seed deck whose operating points find no
-solution with gmin stepping first runs again with source stepping alone for them, as seed 18 did at ff.
+flip of a comparator within a sweep. One sweep across both windows instead of two saves one.
 With the four-bit pump, seeds 2, 5 and 20 at tt lost their way in the sweep at a comparator's flip: Newton from
 the point before found no solution, and gmin stepping, source stepping and the transient operating point all
 failed from there, while an operating point of that flip alone was found at once. The sweep therefore runs
-from the top down, which meets each flip from the other side. All twenty seeds passed so at tt in 3.1 to 6.2 s
-each, and seed 10 in 23.4 s (run alone outside signoff with the bench's own decks). A seed that fails runs
-again from the bottom up, then from the top down with source stepping alone for its operating points, then from
-the bottom up so.
-Two ways to do with fewer steppings were tried and dropped. Source stepping first for the four operating
-points took 4.2 s a seed at tt, but at ff it found no operating point for five seeds, whose failed attempt and
-fallback run took 27 to 68 s each. Source stepping for the whole deck took 26.8 s for seed 1 at tt, one of its
-steppings failing. All twenty seeds as instances of one deck, each drawing its own offsets, was not tried: its
-forty comparator flips would fall on forty different sweep points, each a stepping of a deck twenty times as
-large, where the pump deck's copies, all flipping together, needed one.
+from the top down, which meets each flip from the other side. A seed that fails runs again from the bottom up.
+All twenty seeds as instances of one deck, each drawing its own offsets, was not tried: its forty comparator
+flips would fall on forty different sweep points, each a stepping of a deck twenty times as large, where the
+pump deck's copies, all flipping together, needed one.
+
+### Lock pattern
+
+In lock the PFD compares the feedback edge with the clock edge (sel low) or with clk+TD (sel high), and the
+modulator sets sel high in a fraction p = code/64 of the cycles. The loop settles where the pump's charge,
+averaged over that mix of cycles, is zero. Each seed's pattern run measures the charge of four cycles as the
+mismatch bench's lock pattern does (Mismatch bench, Lock pattern): the feedback edge at TD/2 and at 0 after the
+clock edge with sel low, then at TD/2 and TD with sel high, one cycle every 500 ps. TD is this run's `td_ps`
+rounded to 2.5 ps. The rise of vctl on the pump's own capacitor over each cycle's window, from 100 ps before
+its clock edge to 150 ps after TD, is the cycle's charge, with the simulator's shunt of 1 GΩ added back. A
+straight line through the two cycles of each sel gives the charge Q0(x) and Q1(x) against the feedback's offset
+x, read at the PFD's inputs, and the lock point of a code is the x where (1 − p) Q0(x) + p Q1(x) = 0. The
+lock error is that point less p·TD. The runs start from the seed's own operating point at each end of the control
+range, so their operating point takes a few Newton iterations, where from no nodesets or from those of the
+pattern without offsets alone it took 1.2 to 1.9 s of gmin stepping at tt. The pattern decks place the bias and
+the pump first, as the seed decks do, so that they draw the seed's offsets in the same order.
+
+The lock errors at codes 0, 32 and 63 hold a part that moves every code alike, a charge a cycle that does
+not depend on the feedback's offset, and a part that bends them. The model's INL takes the second as a
+relative up/down error e (Phase-domain loop model, Equations), under which a code moves by
+
+    err(p) = (err(0) (1 + e) − e p (1 − p) TD) / (1 + e (1 − p))
+
+with the fixed charge and the reset overlap's share both held in err(0). The bench takes the e whose bow at
+code 32, its distance from the straight line through codes 0 and 63, is the measured one. That is the
+end-point INL of the three codes, and a lock error straight in the code does not move it. Of the quadratic's
+two roots it takes the one nearest zero. The fixed part is err(0). For the ideal pair of sources the bow's e
+equals the ratio of the two lines' slopes less one, and for seed 1 at tt it did to 0.0001.
+`pump_ratio_3sigma` is the larger over the two ends of |mean| + 3 sigma over the seeds of e, and the fixed part
+is printed beside it with its charge, the charge of a sel-low cycle whose feedback edge meets the clock edge.
+
+The pattern differs from the mismatch bench's in two ways, both for time. Every input falls at one time in
+each cycle, midway between the cycle's window and the next, so the PFD rearms in one burst of time steps rather
+than three (about 12 % fewer steps). The step follows the charge on the nets' wire capacitors, a charge
+tolerance (chgtol) of 2e-17 C up to a largest step of 10 ps, rather than a fixed largest step of 2.5 ps. The
+fixed step misread the error. With the mismatch bench's falls, for seed 1 at tt, bottom end, it gave
+e = 0.0327, against 0.0464 and 0.0504 at 1.25 and 0.625 ps, and 0.0503 to 0.0507 at 1e-18 C with largest steps
+of 5 to 20 ps. With the falls together, 1e-19 C with a 2.5 ps step gave 0.0507. Against 1e-18 C, 2e-17 C moved e by −0.0046 to +0.0011 and the fixed part by
+−0.17 to +0.08 ps over seeds 2, 7, 13 and 19 at both ends at tt, with 556 to 574 time points a run against
+1087 to 1128. A largest step of 20 ps saved 9 % of the points and moved e by up to 0.0067, and 4e-17 C saved
+13 % and moved it by up to 0.013. A first cycle whose charge is not read, ahead of the four, moved e of the pump without offsets by
++0.0025 at the bottom end and by less than 0.0001 at the top at tt, so the PFD's release ahead of the first
+cycle does not bend the reading.
 
 The early sampler sits in the selector, which the seed decks do not hold, so `selector.sampler_offset` is 0 in
 the table and not measured.
@@ -284,7 +328,7 @@ the kick run of 78.
 | comparator_offset | −`comparator_above_offset_3sigma_mv` and +`comparator_below_offset_3sigma_mv`, so both trip inside their thresholds |
 | line | one sweep a clock, the six levels and the clock's gap middles rising, and the delays of each band, null where the line does not pass |
 | pump.vctl, pump.up, pump.down | the six control points and the up and down currents at each, for all 64 bands and trims |
-| pump_ratio_3sigma | `pump_ratio_3sigma` |
+| pump_ratio_3sigma | `pump_ratio_3sigma`, from the lock pattern at the least current |
 | pfd.reset_delay, pfd.release_delay | `pfd_reset_delay_ps`, `pfd_release_delay_ps` |
 | pfd.dead_zone | 0, not measured |
 | injection | the charge a cycle less the standing current over one cycle, since the model adds the leakage separately |
@@ -513,7 +557,7 @@ under `make test`. Its cases are written in the test itself.
 | Charge | 5 µA for 10 ps each cycle is 50 aC, a drawn current is negative, a window past the run fails |
 | Pump lines | up and down less the settled current, and their ratio, from known lines, a source that draws current with up on fails, a missing, cut, repeated or foreign point or a trim past 15 fails, a missing threshold fails, the lines of chosen bands and trims alone are read and a missing one fails |
 | Trim steps | the nominal table gives a greatest step of 1.1, a least of 1.077 and a range of 3.714, a trim at twice its current gives a step of 2.2 into it, the worst step and range are found in the last band as in the first, a table running down the trims gives steps and a range under one, a missing trim or a current that is not positive fails |
-| Decks | ports joined by name in any order, an unknown port and a missing block fail, the clock's high time is lengthened, a copy of line and buffer has nets, clock and supply of its own, a bias net the line takes is held at the bias's level and one with no level fails, a seed deck sets its seed before the corner, holds band 3, trim 9, sweeps both windows in one sweep and reads every sweep value before its operating points, the pump's copies each have a bias, up and dn copies take the settled copy's pgate, and source stepping is asked for only where wanted, the timing deck drives strobe from a delayed clock with no line or buffer, the standby steps open the switches and close the preset last |
+| Decks | ports joined by name in any order, an unknown port and a missing block fail, the clock's high time is lengthened, a copy of line and buffer has nets, clock and supply of its own, a bias net the line takes is held at the bias's level and one with no level fails, a seed deck sets its seed before the corner, places the bias and the pump before the PFD, holds the PFD in reset and its inputs low, holds the band and trim, sweeps both windows in one sweep through the ends of the range, writes every node and runs no operating point or transient, a pattern deck sets its seed before the corner, shares the seed deck's instances, drives each input with the pattern's edges, every input falling at one time a cycle, releases vctl at 20 ps and takes its nodesets, charge tolerance and largest step, one without a seed says so, the pump's copies each have a bias, up and dn copies take the settled copy's pgate, and source stepping is asked for only where wanted, the timing deck drives strobe from a delayed clock with no line or buffer, the standby steps open the switches and close the preset last |
 | Input load | the devices a port drives and those they drive, with their wire loads, opened out of the block's own subcircuits and named by instance, a port that drives no gate fails |
 | Sweep points | two windows joined by steps of at most 20 mV on their own grids, overlapping windows fail |
 | ngspice runs | a log with 'Timestep too small' or an error fails although ngspice exits 0, a run with no log fails, a value is read by name and a garbled or missing one fails |
@@ -527,7 +571,9 @@ under `make test`. Its cases are written in the test itself.
 | Lock point | the fastest band with the code range inside the acceptance thresholds in either order of the bands served, the fastest that serves where none keeps the range inside, a clock no band serves fails |
 | Standby and preset | the deck's lines read, a nan, a missing or a repeated line fails, the largest leakage found in both orders with its sign, 60 ns from a known slope with the points in both orders, a switch that pushes vctl away fails, 6 pF from {5p*cscale} at 1.2, a fixed or missing capacitor fails |
 | Comparators | trips of +5.5 and −2.5 mV with their signs on a rising and a falling output, no crossing, the wrong direction or a missing vector fails, the spread of known samples of either sign, a spread of one value fails, a DC sweep read by name and a garbled or cut one fails |
-| Pump ratio over seeds | up over down less the settled current from a seed deck's lines, a missing, repeated, foreign or garbled line fails and so does a pump that sinks with up on, the worst \|mean\| + 3 sigma of the ratio less one found at whichever point it lies |
+| Lock pattern | TD on the 2.5 ps grid with its windows and run length, a TD that rounds to nothing fails; an ideal pair of sources 5 % apart with a fixed charge, behind a PFD with a 23 ps reset overlap, read as the closed-form lock errors, currents and fixed charge, down strong holds code 32 late and up strong early, ref and fbk swapped fail as a wrong-sign pump, and a table without vctl, a pattern without its windows or a run that ends before the last window fails |
+| Lock error parts | errors made by the model's formula give back e of 0.05, −0.05, 0.1 and 0.3 and the fixed part, the ideal pair's pattern gives its ratio less one, a lock error straight in the code leaves e and the fixed part as they are and a shift moves the fixed part alone, codes 0 and 32 swapped give e of the other sign, a missing code, a word, a TD of zero and a bow that no e gives fail |
+| Worst spread | \|mean\| + 3 sigma of known samples at whichever end it lies, in both orders, no points or one value fails |
 | Start-up | 46.05 ns to 90 % of a known exponential, a current still rising at the end fails |
 | PFD and selector | the shorter pulse of each pair whichever input carries it, first-edge shifts of +3 and −2 ps with their signs, a select that only rises fails |
 | Duty | 40 % and, from the complement, 60 %, a duty that moves by 0.96 points between the last two periods fails, a strobe that stays high fails |

@@ -55,7 +55,7 @@ A missing key, an unknown key, a key of the wrong type or a table that breaks th
 | line[].delay | s | Four lists, one a band, clock to strobe at each point. null where the line cannot pass this clock. Must fall as vctl rises. A band with fewer than two points serves no code at that clock, and each sweep needs one band with two |
 | pump.vctl | V | Control points, rising |
 | pump.up, pump.down | A | Source and sink current at each point, keyed "band,trim" for all 64 pairs, bands 0 to 3 and trims 0 to 15 |
-| pump_ratio_3sigma | | Relative up/down error at 3 sigma from the mismatch bench, or null where there is none |
+| pump_ratio_3sigma | | The code-dependent part of the pump's error in the lock pattern at the least current, as the relative up/down error e of the formula above: the worse over the two ends of the control range of \|mean\| + 3 sigma over the blocks bench's seeds of the e that gives each seed's lock errors at codes 0, 32 and 63 their bow. The fixed charge a cycle, which moves every code alike, is kept out of it. null where there is none |
 | pfd.reset_delay | s | Reset delay, the minimum pulse on up and down |
 | pfd.dead_zone | s | Start of each pulse that delivers no current |
 | pfd.release_delay | s | Time from the rise of clkd at the mux output to the detector leaving reset |
