@@ -230,7 +230,12 @@ foreach name $pattern_seeds {
         set nodeset [mismatch_deck::nodesets [blocks::pattern_nodesets $nominal $operating_point]]
         set setup [dict create seed $seed vctl $vctl band $injection_band trim $injection_trim pattern $pattern \
             charge_tolerance 2e-17 largest 10e-12 nodeset $nodeset]
-        runs::submit $run [blocks::pattern_deck $header $mismatch_netlist $setup] 1
+        # A run whose time step falls too small, as 9 of 40 did at ff at the inputs' common fall, runs again
+        # with each input falling half a period after it rises, then so with Gear's method.
+        set apart [dict replace $setup pattern [dict replace $pattern falls apart]]
+        runs::submit $run [blocks::pattern_deck $header $mismatch_netlist $setup] 1 \
+            [blocks::pattern_deck $header $mismatch_netlist $apart] \
+            [blocks::pattern_deck $header $mismatch_netlist [dict replace $apart method gear]]
         lappend pattern_runs [list $run $seed $point]
     }
 }

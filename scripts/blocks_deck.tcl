@@ -676,13 +676,21 @@ proc blocks::pattern_circuit {netlist {pattern {}}} {
             set $key [dict get $pattern $key]
         }
         # Every input falls at one time in each cycle, midway between the cycle's window and the next, so that
-        # the PFD rearms in one burst of time steps rather than three.
+        # the PFD rearms in one burst of time steps rather than three. With falls apart each input falls half a
+        # period after it rises, as in the mismatch bench.
         set references {}
         set feedbacks {}
         set delayed [list [list $release 80e-12]]
+        set apart [expr {[dict exists $pattern falls] && [dict get $pattern falls] eq "apart"}]
         foreach cycle $cycles cycle_start $starts window_start $windows {
             lassign $cycle select offset
             set fall [expr {$window_start + ($window + $period) / 2 - $cycle_start}]
+            if {$apart} {
+                lappend references [list [expr {$cycle_start + $select * $td}] [expr {$period / 2}]]
+                lappend feedbacks [list [expr {$cycle_start + $offset}] [expr {$period / 2}]]
+                lappend delayed [list [expr {$cycle_start + $td}] [expr {$period / 2}]]
+                continue
+            }
             lappend references [list [expr {$cycle_start + $select * $td}] [expr {$fall - $select * $td}]]
             lappend feedbacks [list [expr {$cycle_start + $offset}] [expr {$fall - $offset}]]
             lappend delayed [list [expr {$cycle_start + $td}] [expr {$fall - $td}]]
@@ -796,7 +804,8 @@ proc blocks::pattern_nodesets {nominal swept} {
 # the nets' wire capacitors (chgtol, charge_tolerance), which places the steps on the edges, up to a largest
 # step between them. A fixed step of 2.5 ps gave seed 1 at tt an up/down error of 0.0327 at the bottom of
 # the range, against 0.0464 and 0.0504 at 1.25 and 0.625 ps, and 0.0503 to 0.0507 with a charge tolerance of
-# 1e-18 C and largest steps of 5 to 20 ps. The deck writes pattern.txt.
+# 1e-18 C and largest steps of 5 to 20 ps. With method the deck names its integration method. The deck writes
+# pattern.txt.
 proc blocks::pattern_deck {header netlist setup} {
     dict with setup {}
     set text "* ratstrobe blocks bench, lock pattern at $vctl V, band $band, trim $trim"
@@ -806,7 +815,7 @@ proc blocks::pattern_deck {header netlist setup} {
     foreach {name level} [setting_bits $band $trim] {append text [deck::logic_level $name $level]}
     append text "Vhold hold 0 $vctl\n"
     if {[info exists nodeset]} {append text $nodeset}
-    append text ".option rshunt=1e9 chgtol=$charge_tolerance\n"
+    append text ".option rshunt=1e9 chgtol=$charge_tolerance[expr {[info exists method] ? " method=$method" : ""}]\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
     append text "optran 1 1 1 0 10u 0\n"
     append text "tran 2.5e-12 [format %.6g [dict get $pattern stop]] 0 $largest\n"

@@ -891,6 +891,13 @@ test pattern-deck {a pattern deck has the circuit of the operating points with t
         [regexp -line {^\.nodeset v\(xpump.dump\)=0.251$} $text] [regexp -line {^\.option rshunt=1e9 chgtol=5e-18$} $text] \
         [regexp -line {^tran 2.5e-12 1.885e-09 0 10e-12$} $text] [regexp -line {^wrdata pattern.txt v\(ref\) v\(fbk\) v\(vctl\)$} $text]
 } {1 1 0 {485.0 985.0 1485.0 1985.0} 1 1 1 1 1 1 1 1 1 1 1 1}
+test pattern-deck-apart {with falls apart each input falls half a period after it rises, and a method goes on the options line} {
+    write_file $netlist $lock_netlist
+    set text [blocks::pattern_deck header.spice $netlist [dict create seed 4 vctl 0.25 band 0 trim 0 \
+        pattern [dict replace $lock_pattern falls apart] charge_tolerance 5e-18 largest 10e-12 method gear]]
+    list [pwl_falls $text ref] [pwl_falls $text fbk] [lrange [pwl_falls $text clkd] 1 end] \
+        [regexp -line {^\.option rshunt=1e9 chgtol=5e-18 method=gear$} $text]
+} {{420.0 920.0 1500.0 2000.0} {460.0 920.0 1460.0 2000.0} {500.0 1000.0 1500.0 2000.0} 1}
 test pattern-deck-nominal {a pattern deck without a seed sets none and says so} {
     write_file $netlist $lock_netlist
     set text [blocks::pattern_deck header.spice $netlist [dict create seed "" vctl 0.5 band 0 trim 0 pattern $lock_pattern \
