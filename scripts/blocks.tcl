@@ -477,6 +477,7 @@ runs::await [lmap run $pattern_runs {lindex $run 0}]
 set pattern_ratios [dict create]
 set pattern_fixed [dict create]
 set pattern_charges [dict create]
+set pattern_unlocked {}
 foreach run $pattern_runs {
     lassign $run name seed point
     if {[dict get $runs::logs $name] eq ""} {
@@ -486,13 +487,24 @@ foreach run $pattern_runs {
     if {[catch {
         set table [mismatch_measure::read_table [file join $folder $name pattern.txt]]
         set lock [blocks::lock_pattern $table $pattern $half {0 32 63} $shunt $capacitance]
-        blocks::lock_error_parts [dict get $lock errors] [dict get $pattern td]
+        if {[dict get $lock locked]} {
+            blocks::lock_error_parts [dict get $lock errors] [dict get $pattern td]
+        } else {
+            list [expr {[dict get $lock up] / [dict get $lock down] - 1.0}] ""
+        }
     } parts]} {
         lappend pattern_failures "$name: $parts"
         continue
     }
+    # A seed whose up current falls as the feedback lags has no lock point at the low codes. Its error is the
+    # ratio of the lines' slopes less one, which for a seed that locks is the bow's error to 0.0001 (seed 1
+    # at tt), and it has no fixed part.
     lassign $parts error fixed
     dict lappend pattern_ratios $point $error
+    if {$fixed eq ""} {
+        lappend pattern_unlocked [format "%s (up %.3g uA, down %.3g uA)" $name [expr {[dict get $lock up] * 1e6}] [expr {[dict get $lock down] * 1e6}]]
+        continue
+    }
     dict lappend pattern_fixed $point $fixed
     dict lappend pattern_charges $point [dict get $lock fixed]
 }
@@ -504,7 +516,12 @@ if {[llength $pattern_failures] > 0} {
         error "every seed gives the pump the same up/down error, so the offsets had no effect"
     }
     lassign [blocks::worst_spread $pattern_ratios] ratio_3sigma ratio_3sigma_point
-    lassign [blocks::worst_spread $pattern_fixed] fixed_3sigma fixed_3sigma_point
+    if {[llength $pattern_unlocked] > 0} {
+        lappend runs::unmade "pump_lock_fixed: no lock point at the low codes for [join $pattern_unlocked {, }], whose up/down error is its lines' slopes"
+        set fixed_3sigma ""
+    } else {
+        lassign [blocks::worst_spread $pattern_fixed] fixed_3sigma fixed_3sigma_point
+    }
 }
 
 # Noise at ss only, where the jitter rows are, with the kick run. It runs after every other run, since its
@@ -603,13 +620,16 @@ if {$ratio_3sigma ne ""} {
         lassign [mismatch_measure::statistics [dict get $pattern_ratios $point]] mean sigma
         puts [format "pump_lock_ratio_mean_%s = %.5f" $point $mean]
         puts [format "pump_lock_ratio_sigma_%s = %.5f" $point $sigma]
+        if {$fixed_3sigma eq ""} continue
         lassign [mismatch_measure::statistics [dict get $pattern_fixed $point]] mean sigma
         puts [format "pump_lock_fixed_mean_%s_ps = %.4f" $point [expr {$mean * 1e12}]]
         puts [format "pump_lock_fixed_sigma_%s_ps = %.4f" $point [expr {$sigma * 1e12}]]
         puts [format "pump_lock_fixed_charge_%s_as = %.4f" $point [expr {[measure::mean [dict get $pattern_charges $point]] * 1e18}]]
     }
-    puts [format "pump_lock_fixed_ps = %.4f" [expr {$fixed_3sigma * 1e12}]]
-    puts [format "pump_lock_fixed_vctl_v = %.4f" [lindex $pattern_points [lsearch {low high} $fixed_3sigma_point]]]
+    if {$fixed_3sigma ne ""} {
+        puts [format "pump_lock_fixed_ps = %.4f" [expr {$fixed_3sigma * 1e12}]]
+        puts [format "pump_lock_fixed_vctl_v = %.4f" [lindex $pattern_points [lsearch {low high} $fixed_3sigma_point]]]
+    }
 }
 puts [format "pump_current_min_ua = %.4f" [expr {min($up_min, $down_min) * 1e6}]]
 puts [format "pump_current_max_ua = %.4f" [expr {max($up_max, $down_max) * 1e6}]]

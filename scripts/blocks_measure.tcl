@@ -633,7 +633,9 @@ proc blocks::spread {values} {
 # sel high. A line through the two cycles of each sel gives the charge against offset, and a code's lock
 # point is where the mix of the two lines is zero. The result holds the lock error (lock point less
 # code/64 TD) of each code, the up and down currents as the slopes of the two lines times the capacitance,
-# and fixed, the charge of a sel-low cycle whose feedback meets the clock edge.
+# and fixed, the charge of a sel-low cycle whose feedback meets the clock edge. A pump whose up current falls
+# as the feedback lags has no lock point at the low codes, and its result holds locked 0 and no errors. One
+# whose down current does so, or both, fails, since ref and fbk read the other way round look the same.
 proc blocks::lock_pattern {table pattern level codes shunt capacitance} {
     foreach key {td cycles windows window} {
         if {![dict exists $pattern $key]} {error "the lock pattern has no $key"}
@@ -656,13 +658,20 @@ proc blocks::lock_pattern {table pattern level codes shunt capacitance} {
         lassign [dict get $points $select] first second
         set lines($select) [mismatch_measure::line {*}$first {*}$second]
     }
-    set errors [dict create]
-    foreach code $codes {
-        set fraction [expr {$code / 64.0}]
-        dict set errors $code [expr {[mismatch_measure::lock_offset $fraction $lines(0) $lines(1)] - $fraction * $td}]
+    set up [expr {[lindex $lines(0) 0] * $capacitance}]
+    set down [expr {[lindex $lines(1) 0] * $capacitance}]
+    if {$down <= 0} {
+        error [format "charge falls as the feedback lags with sel high (up %.4g A, down %.4g A)" $up $down]
     }
-    return [dict create errors $errors up [expr {[lindex $lines(0) 0] * $capacitance}] \
-        down [expr {[lindex $lines(1) 0] * $capacitance}] fixed [expr {[lindex $lines(0) 1] * $capacitance}]]
+    set errors [dict create]
+    set locked [expr {$up > 0}]
+    if {$locked} {
+        foreach code $codes {
+            set fraction [expr {$code / 64.0}]
+            dict set errors $code [expr {[mismatch_measure::lock_offset $fraction $lines(0) $lines(1)] - $fraction * $td}]
+        }
+    }
+    return [dict create errors $errors locked $locked up $up down $down fixed [expr {[lindex $lines(0) 1] * $capacitance}]]
 }
 
 # The lock errors of codes 0, 32 and 63 split into the part that moves every code alike and the relative

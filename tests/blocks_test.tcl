@@ -662,8 +662,8 @@ test lock-pattern-strong-up {up 5 % strong with a fixed charge: the ideal pair's
     }
     # the sel-low charge with the feedback on the clock edge: 0.05 uA over the 23 ps reset less 2 aC
     list {*}$result [close_to [dict get $lock up] 1.05e-6 1e-12] [close_to [dict get $lock down] 1e-6 1e-12] \
-        [close_to [dict get $lock fixed] [expr {0.05e-6 * 23e-12 - 2e-18}] 1e-22]
-} {1 1 1 1 1 1}
+        [close_to [dict get $lock fixed] [expr {0.05e-6 * 23e-12 - 2e-18}] 1e-22] [dict get $lock locked]
+} {1 1 1 1 1 1 1}
 test lock-pattern-strong-down {down 5 % strong holds code 32 late, up strong early} {
     set late [blocks::lock_pattern [ideal_lock_table 1e-6 1.05e-6 23e-12 0 $lock_pattern] $lock_pattern 0.35 {32} "" 5e-12]
     set early [blocks::lock_pattern [ideal_lock_table 1.05e-6 1e-6 23e-12 0 $lock_pattern] $lock_pattern 0.35 {32} "" 5e-12]
@@ -673,6 +673,13 @@ test lock-pattern-swapped {ref and fbk read the other way round give a wrong-sig
     set table [ideal_lock_table 1e-6 1e-6 23e-12 0 $lock_pattern]
     blocks::lock_pattern [dict replace $table v(ref) [dict get $table v(fbk)] v(fbk) [dict get $table v(ref)]] $lock_pattern 0.35 {32} "" 5e-12
 } -returnCodes error -match glob -result {charge falls as the feedback lags*}
+test lock-pattern-no-lock {a pump whose up current is drawn out reads its currents with no lock point, one whose down current is fails} {
+    set lock [blocks::lock_pattern [ideal_lock_table -0.2e-6 1e-6 23e-12 0 $lock_pattern] $lock_pattern 0.35 {0 32 63} "" 5e-12]
+    list [dict get $lock locked] [dict size [dict get $lock errors]] [close_to [dict get $lock up] -0.2e-6 1e-12] \
+        [close_to [dict get $lock down] 1e-6 1e-12] \
+        [catch {blocks::lock_pattern [ideal_lock_table 1e-6 -0.2e-6 23e-12 0 $lock_pattern] $lock_pattern 0.35 {0 32 63} "" 5e-12} message] \
+        [string match {charge falls as the feedback lags with sel high*} $message]
+} {0 0 1 1 1 1}
 test lock-pattern-missing {a table without vctl, or a pattern without its windows, fails} {
     set table [ideal_lock_table 1e-6 1e-6 23e-12 0 $lock_pattern]
     list [catch {blocks::lock_pattern [dict remove $table v(vctl)] $lock_pattern 0.35 {32} "" 5e-12} message] $message \

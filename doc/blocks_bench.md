@@ -224,6 +224,12 @@ equals the ratio of the two lines' slopes less one, and for seed 1 at tt it did 
 `pump_ratio_3sigma` is the larger over the two ends of |mean| + 3 sigma over the seeds of e, and the fixed part
 is printed beside it with its charge, the charge of a sel-low cycle whose feedback edge meets the clock edge.
 
+A seed whose up current falls as the feedback lags, so that the sel-low line's slope is negative, has no lock
+point at the low codes. Its e is then the ratio of the two lines' slopes less one, below −1, and the fixed
+part is not made, with the seeds named under `figures not made`. A seed whose sel-high line falls so fails the
+reading, since ref and fbk read the other way round turn both lines over. Only the pump-servo fault has
+given seeds without a lock point (below).
+
 The pattern differs from the mismatch bench's in two ways, both for time. Every input falls at one time in
 each cycle, midway between the cycle's window and the next, so the PFD rearms in one burst of time steps rather
 than three (about 12 % fewer steps). The step follows the charge on the nets' wire capacitors, a charge
@@ -236,6 +242,12 @@ of 5 to 20 ps. With the falls together, 1e-19 C with a 2.5 ps step gave 0.0507. 
 13 % and moved it by up to 0.013. A first cycle whose charge is not read, ahead of the four, moved e of the pump without offsets by
 +0.0025 at the bottom end and by less than 0.0001 at the top at tt, so the PFD's release ahead of the first
 cycle does not bend the reading.
+
+At ff, 9 of the 40 runs stopped with a time step too small at the inputs' common fall, the trouble at the
+bias's core node. A run that stops so runs again with each input falling half a period after it rises, as in
+the mismatch bench, and then so with Gear's method. Seed 1 at ff, bottom end, read e = 0.0797 with the falls
+together and 0.0772 with them apart, and seed 4 there 0.0691 with them apart and 0.0652 with Gear's method.
+The runs made again are printed under `runs that failed and ran again as their fallback decks`.
 
 The early sampler sits in the selector, which the seed decks do not hold, so `selector.sampler_offset` is 0 in
 the table and not measured.
@@ -446,6 +458,37 @@ At ff the pump's copies found no operating point with source stepping, and the d
 fallback. Seed 18 at ff found no operating point with up on at the bottom point with gmin stepping first, and
 ran again with source stepping for its operating points.
 
+### Lock pattern and INL
+
+One run of `signoff sim signoff/ratstrobe.toml blocks --corner C` at each corner with the lock pattern, on the
+schematic with estimated wire loads. The ss run was made before the fallback decks were added, and none of its
+pattern runs failed. The `pump_ratio_3sigma` and `inl_ps` of the table above come from the bench before the
+lock pattern, from DC operating points at band 3, trim 9. `inl_ps` is the model's on this run's table.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock pattern | band 0, trim 0, TD 80.0 ps | band 0, trim 0, TD 115.0 ps | band 0, trim 0, TD 57.5 ps |
+| `pump_lock_ratio_mean_low`, `pump_lock_ratio_sigma_low` | 0.04615, 0.01628 | 0.01214, 0.00895 | 0.06310, 0.03244 |
+| `pump_lock_ratio_mean_high`, `pump_lock_ratio_sigma_high` | −0.04252, 0.02065 | −0.00815, 0.12204 | −0.05208, 0.03445 |
+| `pump_ratio_3sigma` (end) | 0.10445 (high) | 0.37426 (high) | 0.16040 (low) |
+| `pump_lock_fixed_mean_low_ps`, sigma | 1.168, 1.461 | 0.059, 1.947 | 0.963, 1.782 |
+| `pump_lock_fixed_mean_high_ps`, sigma | −2.211, 2.003 | −3.961, 8.092 | −2.449, 2.484 |
+| `pump_lock_fixed_charge_low_as`, `_high_as` | −3.385, 5.418 | −0.380, 15.342 | −3.103, 5.630 |
+| `pump_lock_fixed_ps` (end) | 8.221 (high) | 28.238 (high) | 9.902 (high) |
+| `comparator_above_offset_3sigma_mv`, `below` | 16.240, 20.963 | 16.881, 21.054 | 16.381, 20.348 |
+| `inl_ps` (model), row at most 1.0 | 1.876, missed | 7.461, missed | 1.978, missed |
+| Pattern runs made again | none | none | 9 with the falls apart, 2 of them then with Gear's method |
+
+The error is mostly the pump's own, not the seeds'. Without offsets at tt the lock pattern's lines give an up
+current of 2.46 µA against a down current of 2.34 µA at the bottom of the range (e = 0.051) and 2.46 µA against
+2.56 µA at the top (e = −0.040), where the DC pump deck gives up over down within 0.1 % of one at every point
+(`pump_ratio_min` and `pump_ratio_max`, 1.00002 and 1.00088). At ss seed 13 at the top of the range reads
+e = 0.509, with 5.12 µA up against 3.39 µA down, and the same from an operating point found by gmin stepping
+without nodesets. In its seed deck the dump node sits 139.3 mV above vctl at 0.475 V, where the other nineteen
+seeds hold it between 1.8 mV below and 13.2 mV above, so its balance servo has lost control at DC. The other nineteen seeds at ss read e between
+−0.053 and −0.021 there. The INL row fails at every corner, and it stands in `signoff/pending` (note "Pump: the
+lock pattern's up/down error").
+
 ### Against the bench before these changes
 
 The bench as it stood on the second line before these changes was run through `signoff sim` once at ss and
@@ -522,6 +565,11 @@ that finds no operating point under the fault had spent 178 s at tt.
   selector, so the sampler's offset does not come from them.
 - The noise estimate at tt and ff, so `random_jitter_ps` is printed at ss alone.
 - The CPU time at ss and ff (above).
+- The lock pattern between the two ends of the control range, and at bands, trims and clocks other than the
+  least current and 2 GHz. At every corner the mean error changes sign between the two ends, and whether its
+  spread peaks between them was not checked.
+- The modulator's own sequence and the selector. The pattern has four cycles with one select change, as the
+  mismatch bench's has, and ref and fbk come from the bench.
 
 ## Planted faults
 
@@ -539,10 +587,15 @@ and not again since.
 With the fault, select moves on the rise of clkd that follows the fall the bench expects, about 206 ps after
 clkd_mux fell, so it settles after clk_mux has risen again and the end slack is negative.
 
-A fault that leaves the pump's balance servo open, tying the source's gate to pmid instead of pgate, was run
-the same way at tt on the first line. It moved `pump_ratio_3sigma` from 0.0065 to 28.7, and the model then
-rejected the table ("a relative error of 28.6718 is not a ratio near 1"), so the `inl` row failed as not
-measured rather than missed. Its patch is not in the project, and no `[[fault]]` entry runs it.
+`tests/faults/pump_servo_open.patch`, a deliberate test bug run by a `[[fault]]` entry against the `inl` row,
+puts the balance servo's sensing input on vctl in place of the dump node, so the servo no longer trims the
+source. It was run with the lock pattern at tt in a copy of the project with the patch applied, through
+`signoff sim signoff/ratstrobe.toml blocks --corner tt`. In a first run, before seeds without a lock point were
+read by their slopes, three seeds at the bottom of the range had a sel-low line that falls as the feedback
+lags (seeds 15, 18 and 19), so `pump_ratio_3sigma` and `inl_ps` were not made and the row failed as not
+measured. FAULT_RESULT
+With the lock pattern the row already fails without the fault (above), so the fault's entry tells nothing
+about the bench until the pump meets the row.
 
 ## Tests
 
@@ -571,7 +624,7 @@ under `make test`. Its cases are written in the test itself.
 | Lock point | the fastest band with the code range inside the acceptance thresholds in either order of the bands served, the fastest that serves where none keeps the range inside, a clock no band serves fails |
 | Standby and preset | the deck's lines read, a nan, a missing or a repeated line fails, the largest leakage found in both orders with its sign, 60 ns from a known slope with the points in both orders, a switch that pushes vctl away fails, 6 pF from {5p*cscale} at 1.2, a fixed or missing capacitor fails |
 | Comparators | trips of +5.5 and −2.5 mV with their signs on a rising and a falling output, no crossing, the wrong direction or a missing vector fails, the spread of known samples of either sign, a spread of one value fails, a DC sweep read by name and a garbled or cut one fails |
-| Lock pattern | TD on the 2.5 ps grid with its windows and run length, a TD that rounds to nothing fails; an ideal pair of sources 5 % apart with a fixed charge, behind a PFD with a 23 ps reset overlap, read as the closed-form lock errors, currents and fixed charge, down strong holds code 32 late and up strong early, ref and fbk swapped fail as a wrong-sign pump, and a table without vctl, a pattern without its windows or a run that ends before the last window fails |
+| Lock pattern | TD on the 2.5 ps grid with its windows and run length, a TD that rounds to nothing fails; an ideal pair of sources 5 % apart with a fixed charge, behind a PFD with a 23 ps reset overlap, read as the closed-form lock errors, currents and fixed charge, down strong holds code 32 late and up strong early, ref and fbk swapped fail as a wrong-sign pump, an up current drawn out reads its currents with no lock point and a down current drawn out fails, and a table without vctl, a pattern without its windows or a run that ends before the last window fails |
 | Lock error parts | errors made by the model's formula give back e of 0.05, −0.05, 0.1 and 0.3 and the fixed part, the ideal pair's pattern gives its ratio less one, a lock error straight in the code leaves e and the fixed part as they are and a shift moves the fixed part alone, codes 0 and 32 swapped give e of the other sign, a missing code, a word, a TD of zero and a bow that no e gives fail |
 | Worst spread | \|mean\| + 3 sigma of known samples at whichever end it lies, in both orders, no points or one value fails |
 | Start-up | 46.05 ns to 90 % of a known exponential, a current still rising at the end fails |
