@@ -48,9 +48,9 @@ proc attempt {what script} {
 
 set timing [blocks::timing_setup $vdd $step]
 
-# Comparators and the pump's lock pattern over mismatch: the bias, the pump and the PFD with offsets on every
-# transistor, one deck a seed for the comparators and one a seed and end of the control range for the lock
-# pattern, at the least current.
+# Comparators and the pump's lock pattern over mismatch, with offsets on every transistor: one deck of the bias
+# and the pump a seed for the comparators, and one of the bias, the pump and the PFD a seed and end of the
+# control range for the lock pattern, both at the least current.
 set handle [open $netlist]
 set mismatch_text [mismatch::offsets [read $handle] sigma_vt_1fin {bias pump pfd}]
 close $handle
@@ -120,10 +120,12 @@ set injection [dict create period $injection_period release 0.3e-9 band $injecti
     vctl [lindex $voltages $injection_index] step 1e-12 stop 3.5e-9]
 runs::submit injection [blocks::injection_deck $header $netlist $injection]
 
-# The seeds run with the pump at the least current too, where the lock pattern runs. Their comparators' trips
-# at band 0, trim 0 were those at band 3, trim 9 to 0.1 uV for seeds 1 to 4 at tt.
+# The lock pattern's circuit without offsets at both ends of the control range, for the PFD's nodesets
 runs::submit pattern_points [blocks::pattern_points_deck $header $netlist [dict create band $injection_band \
     trim $injection_trim points $pattern_points]] 1
+
+# The seeds run with the pump at the least current too, where the lock pattern runs. Their comparators' trips
+# at band 0, trim 0 were those at band 3, trim 9 to 0.1 uV for seeds 1 to 4 at tt.
 set seed_names {}
 for {set seed 1} {$seed <= $seeds} {incr seed} {
     lappend seed_names seed$seed

@@ -559,6 +559,25 @@ that finds no operating point under the fault had spent 178 s at tt.
   comparator's flip and at the four operating points. At ff seed 18's fallback added 30 s. One sweep across
   both windows saved a quarter of a seed deck at tt and nothing at ff (6.5 s against 6.3 s for seed 1 by hand).
 
+#### Lock pattern
+
+The lock pattern took the place of the seed decks' DC operating points of the ratio. Its cost against the
+bench before it, from `signoff sim` runs of both on the same machine within an hour, the bench before in a copy
+of the project as it stood (CPU-s, the parts as the bench prints them):
+
+| Part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| seed | 66.6 | 38.6 | 69.6 | 25.5 | 100.5 | 50.0 |
+| pattern, with `pattern_points` | | 75.2 | | 67.6 | | 117.9 |
+| seed and pattern | 66.6 | 113.8 | 69.6 | 93.1 | 100.5 | 167.9 |
+| whole bench | 278.6 | 349.4 | 387.7 | 413.6 | 361.1 | 432.0 |
+
+The lock pattern adds 47, 24 and 67 CPU-s at tt, ss and ff to the seeds' part. At ff the 9 runs made again
+took 3.9 to 9.5 s each against 1.7 to 2.6 s for the other 31, about 30 s of the 67. A pattern run takes 1.5 to
+2.6 s at tt, about 565 time points, and `pattern_points` about 1 s. The seed decks lost their four operating
+points and the two fallback decks that served them. The other parts moved by up to 40 % between the runs with
+the machine's load (timing 15.8 against 22.0 s at tt) and share no deck with the lock pattern.
+
 ## Left out
 
 - The PFD's dead zone and the early sampler's offset, which the table gives as zero. The seed decks hold no
@@ -593,9 +612,15 @@ source. It was run with the lock pattern at tt in a copy of the project with the
 `signoff sim signoff/ratstrobe.toml blocks --corner tt`. In a first run, before seeds without a lock point were
 read by their slopes, three seeds at the bottom of the range had a sel-low line that falls as the feedback
 lags (seeds 15, 18 and 19), so `pump_ratio_3sigma` and `inl_ps` were not made and the row failed as not
-measured. FAULT_RESULT
-With the lock pattern the row already fails without the fault (above), so the fault's entry tells nothing
-about the bench until the pump meets the row.
+measured. Read by their slopes, those seeds gave e of −1.16, −1.43 and −1.42, and the run gave
+`pump_ratio_3sigma` 2.678 at the bottom of the range (mean −0.842, sigma 0.612 over the seeds) and `inl_ps`
+0.4514, under the row's 1 ps. Calibration failed on that table, so the model ran at band 0 and the start trim 9.
+With the up current scaled by 3.68 the model's mean placements run from 327 to 405 ps over
+the 64 codes, and lie within 0.45 ps of their line, against 0.14 ps at the table's own currents and 0.10 ps
+with the up current divided by 3.68. Why a ratio this large leaves the placement so straight was not examined.
+The fault therefore no longer moves the row by itself. With the lock pattern the row already fails
+without the fault (above), so the entry tells nothing about the bench until the pump meets the row. It is
+listed in `signoff/pending`.
 
 ## Tests
 
