@@ -230,18 +230,18 @@ part is not made, with the seeds named under `figures not made`. A seed whose se
 reading, since ref and fbk read the other way round turn both lines over. Only the pump-servo fault has
 given seeds without a lock point (below).
 
-The pattern differs from the mismatch bench's in two ways, both for time. Every input falls at one time in
-each cycle, midway between the cycle's window and the next, so the PFD rearms in one burst of time steps rather
-than three (about 12 % fewer steps). The step follows the charge on the nets' wire capacitors, a charge
-tolerance (chgtol) of 2e-17 C up to a largest step of 10 ps, rather than a fixed largest step of 2.5 ps. The
-fixed step misread the error. With the mismatch bench's falls, for seed 1 at tt, bottom end, it gave
-e = 0.0327, against 0.0464 and 0.0504 at 1.25 and 0.625 ps, and 0.0503 to 0.0507 at 1e-18 C with largest steps
-of 5 to 20 ps. With the falls together, 1e-19 C with a 2.5 ps step gave 0.0507. Against 1e-18 C, 2e-17 C moved e by −0.0046 to +0.0011 and the fixed part by
-−0.17 to +0.08 ps over seeds 2, 7, 13 and 19 at both ends at tt, with 556 to 574 time points a run against
-1087 to 1128. A largest step of 20 ps saved 9 % of the points and moved e by up to 0.0067, and 4e-17 C saved
-13 % and moved it by up to 0.013. A first cycle whose charge is not read, ahead of the four, moved e of the pump without offsets by
-+0.0025 at the bottom end and by less than 0.0001 at the top at tt, so the PFD's release ahead of the first
-cycle does not bend the reading.
+The pattern differs from the mismatch bench's in two ways, both for time. Every input falls at one time in each
+cycle, midway between the cycle's window and the next, so the PFD rearms in one burst of time steps rather than
+three (about 11 % fewer steps). The step follows the charge on the nets' wire capacitors, a charge tolerance
+(chgtol) of 2e-17 C up to a largest step of 10 ps, rather than a fixed largest step of 2.5 ps. The fixed step
+misread the error. With the mismatch bench's falls, for seed 1 at tt, bottom end, it gave e = 0.0327, against
+0.0464 and 0.0504 at 1.25 and 0.625 ps, and 0.0503 to 0.0507 at 1e-18 C with largest steps of 5 to 20 ps. With
+the falls together, 1e-19 C with a 2.5 ps step gave 0.0507. Against 1e-18 C, 2e-17 C moved e by −0.0046 to
++0.0011 and the fixed part by −0.17 to +0.08 ps over seeds 2, 7, 13 and 19 at both ends at tt, with 556 to 574
+time points a run against 1087 to 1128. A largest step of 20 ps saved 9 % of the points and moved e by up to
+0.0067, and 4e-17 C saved 13 % and moved it by up to 0.013. A first cycle whose charge is not read, ahead of the
+four, moved e of the pump without offsets by +0.0025 at the bottom end and by less than 0.0001 at the top at tt,
+so the PFD's release ahead of the first cycle does not bend the reading.
 
 At ff, 9 of the 40 runs stopped with a time step too small at the inputs' common fall, the trouble at the
 bias's core node. A run that stops so runs again with each input falling half a period after it rises, as in
@@ -461,8 +461,10 @@ ran again with source stepping for its operating points.
 ### Lock pattern and INL
 
 One run of `signoff sim signoff/ratstrobe.toml blocks --corner C` at each corner with the lock pattern, on the
-schematic with estimated wire loads. The ss run was made before the fallback decks were added, and none of its
-pattern runs failed. The `pump_ratio_3sigma` and `inl_ps` of the table above come from the bench before the
+schematic with estimated wire loads. The tt and ss runs were made before the fallback decks and the slope
+reading of seeds without a lock point were added, and the ff run before the slope reading. None of their
+pattern runs failed at tt and ss, and every seed had a lock point at all three, so neither change moves their
+figures. A run at tt with the bench as it now stands gave the same figures to the printed digit. The `pump_ratio_3sigma` and `inl_ps` of the table above come from the bench before the
 lock pattern, from DC operating points at band 3, trim 9. `inl_ps` is the model's on this run's table.
 
 | Figure | tt | ss | ff |
@@ -572,7 +574,8 @@ of the project as it stood (CPU-s, the parts as the bench prints them):
 | seed and pattern | 66.6 | 113.8 | 69.6 | 93.1 | 100.5 | 167.9 |
 | whole bench | 278.6 | 349.4 | 387.7 | 413.6 | 361.1 | 432.0 |
 
-The lock pattern adds 47, 24 and 67 CPU-s at tt, ss and ff to the seeds' part. At ff the 9 runs made again
+The lock pattern adds 47, 24 and 67 CPU-s at tt, ss and ff to the seeds' part. A second run at tt with the
+bench as it now stands took 35.7 s for the seeds and 82.8 s for the pattern, 52 s more than before. At ff the 9 runs made again
 took 3.9 to 9.5 s each against 1.7 to 2.6 s for the other 31, about 30 s of the 67. A pattern run takes 1.5 to
 2.6 s at tt, about 565 time points, and `pattern_points` about 1 s. The seed decks lost their four operating
 points and the two fallback decks that served them. The other parts moved by up to 40 % between the runs with
