@@ -15,10 +15,12 @@ Nline3_n line3 line2 vss vss nmos_rvt nfin=2 l=60n $ 60 nm: about 12 ps a stage 
 Nline3_p line3 line2 vdd vdd pmos_rvt nfin=2 l=60n
 Nline4_n line4 line3 vss vss nmos_rvt nfin=2 l=60n $ 60 nm: about 12 ps a stage at tt
 Nline4_p line4 line3 vdd vdd pmos_rvt nfin=2 l=60n
-Nline5_n line5 line4 vss vss nmos_rvt nfin=2 l=60n $ 60 nm: about 12 ps a stage at tt
-Nline5_p line5 line4 vdd vdd pmos_rvt nfin=2 l=60n
-Nline6_n line6 line5 vss vss nmos_rvt nfin=2 l=100n $ 100 nm: brings TD to 80 ps at tt
-Nline6_p line6 line5 vdd vdd pmos_rvt nfin=2 l=100n
+Nline5_n line5 line4 vss vss nmos_rvt nfin=2 l=120n $ 120 nm: brings TD to 80 ps at tt
+Nline5_p line5 line4 vdd vdd pmos_rvt nfin=2 l=120n
+* The last stage is short and as strong as the clock input, so that the clkd driver sees the edge that the clk
+* driver sees. With the slow stage last, ref came 0.3 to 0.9 ps later after clkd_mux than after clk_mux.
+Nline6_n line6 line5 vss vss nmos_rvt nfin=3 l=20n $ 3 fins: as the clock input
+Nline6_p line6 line5 vdd vdd pmos_rvt nfin=3 l=20n
 C2 line1 vss {cwire}
 C3 line2 vss {cwire}
 C4 line3 vss {cwire}
