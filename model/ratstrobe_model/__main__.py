@@ -2,7 +2,7 @@ import argparse
 import sys
 import time
 
-from . import figures
+from . import figures, offset
 from .loop import Loop
 from .parameters import BANDS, TRIMS, ModelError, ParameterError, Parameters
 
@@ -98,6 +98,24 @@ def command_figures(parameters, options):
         raise ModelError("not made: " + ", ".join(failed))
 
 
+def command_offset(parameters, options):
+    if options.band is None or options.trim is None:
+        raise ParameterError("offset needs --band and --trim")
+    result = offset.offset(parameters, options.clock, options.band, options.trim, options.code,
+                           options.pump_band, options.pump_trim, options.up_scale, options.path_offset)
+    show("offset_band", options.band, "{:d}")
+    show("offset_trim", options.trim, "{:d}")
+    show("offset_pump_band", result["pump_band"], "{:d}")
+    show("offset_pump_trim", result["pump_trim"], "{:d}")
+    show("offset_lock_vctl", result["vctl"], "{:.4f}")
+    show("offset_pump_current_ua", result["current"] * 1e6, "{:.4f}")
+    for name, value in result["parts"].items():
+        show(f"offset_{name}_ps", value * 1e12, "{:.4f}")
+    show("offset_path_ps", result["path"] * 1e12, "{:.4f}")
+    show("offset_loop_ps", result["loop"] * 1e12, "{:.4f}")
+    show("offset_ps", result["offset"] * 1e12, "{:.4f}")
+
+
 COMMANDS = {
     "decay": (command_decay, 2.0e9),
     "bandwidth": (command_bandwidth, None),
@@ -106,6 +124,7 @@ COMMANDS = {
     "random_jitter": (command_random_jitter, 1.6e9),
     "relock": (command_relock, None),
     "figures": (command_figures, None),
+    "offset": (command_offset, 2.0e9),
 }
 
 
@@ -119,6 +138,11 @@ def main(arguments=None):
     parser.add_argument("--code", type=int, default=32, choices=range(64))
     parser.add_argument("--error", type=float, default=20e-12, help="phase error in s")
     parser.add_argument("--cycles", type=int, default=200)
+    parser.add_argument("--pump-band", type=int, choices=range(BANDS), help="offset: the pump's band, if not --band")
+    parser.add_argument("--pump-trim", type=int, choices=range(TRIMS), help="offset: the pump's trim, if not --trim")
+    parser.add_argument("--up-scale", type=float, default=1.0, help="offset: factor on the pump's up current")
+    parser.add_argument("--path-offset", type=float, default=0.0,
+                        help="offset: the placement offset of the selector's paths in s, added to the loop's")
     options = parser.parse_args(arguments)
     handler, clock = COMMANDS[options.command]
     if options.clock is None:
