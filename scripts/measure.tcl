@@ -285,3 +285,199 @@ proc measure::shorter_pulses {up_rises up_falls down_rises down_falls period} {
     if {[llength $widths] == 0} {error "no up and down pulses pair up"}
     return $widths
 }
+
+# Time from the latest edge at or before a time to that time; an error where none lies within a period before it.
+proc measure::since {edges time period} {
+    if {[llength $edges] == 0} {error "no edges"}
+    set at [nearest $edges $time]
+    if {[lindex $edges $at] > $time} {incr at -1}
+    if {$at < 0} {error "no edge before [format %.4g $time] s"}
+    set delay [expr {$time - [lindex $edges $at]}]
+    if {$delay > $period} {error "no edge within a period before [format %.4g $time] s"}
+    return $delay
+}
+
+# Delay of each target edge between two times from the latest source edge before it.
+proc measure::following_delays {sources targets period from to} {
+    set delays [lmap target [within $targets $from $to] {since $sources $target $period}]
+    if {[llength $delays] == 0} {error "no target edges between [format %.4g $from] and [format %.4g $to] s"}
+    return $delays
+}
+
+# Delay of each reference edge between two times from the clock edge it came from, less TD where it came
+# through the delayed mux input. It came through the input whose latest rise is the more recent, since TD is
+# longer than the mux's own delay. Returns {delay selected} for each.
+proc measure::reference_delays {clock mux delayed reference td period from to} {
+    if {![string is double -strict $td] || $td <= 0 || $td >= $period / 2} {error "TD '$td' is not between zero and half a period"}
+    set delays {}
+    foreach edge [within $reference $from $to] {
+        set from_mux [since $mux $edge $period]
+        set from_delayed [since $delayed $edge $period]
+        set selected [expr {$from_delayed < $from_mux}]
+        set input [expr {$edge - ($selected ? $from_delayed : $from_mux)}]
+        set launch [expr {$input - [since $clock $input $period]}]
+        lappend delays [list [expr {$edge - $launch - ($selected ? $td : 0.0)}] $selected]
+    }
+    if {[llength $delays] == 0} {error "no reference edges between [format %.4g $from] and [format %.4g $to] s"}
+    return $delays
+}
+
+# Placement offset of the selector's paths: the mean delay from a clock edge to the reference edge it made,
+# less TD where the select was high, less the mean delay from a strobe edge to its feedback edge. A strobe
+# settles this much late when both reach the PFD together. Returns {offset reference feedback}.
+proc measure::path_offset {clock mux delayed reference strobe feedback td period from to} {
+    set reference_delay [mean [lmap pair [reference_delays $clock $mux $delayed $reference $td $period $from $to] {lindex $pair 0}]]
+    set feedback_delay [mean [following_delays $strobe $feedback $period $from $to]]
+    return [list [expr {$reference_delay - $feedback_delay}] $reference_delay $feedback_delay]
+}
+
+# The PFD's delay from reference to up less its delay from feedback to down, rising edges.
+proc measure::pfd_skew {reference feedback up down period from to} {
+    return [expr {[mean [following_delays $reference $up $period $from $to]] - [mean [following_delays $feedback $down $period $from $to]]}]
+}
+
+# Mean of each clock period less the nominal one, by the position of its first edge in groups of four (the
+# divider's states), over the edges between two times. Returns the four means.
+proc measure::phase_periods {edges period from to} {
+    set edges [within $edges $from $to]
+    if {[llength $edges] < 9} {error "fewer than two whole groups of four clock periods"}
+    foreach phase {0 1 2 3} {set deviations($phase) {}}
+    for {set index 0} {$index < [llength $edges] - 1} {incr index} {
+        set this [lindex $edges $index]
+        set next [lindex $edges $index+1]
+        if {$next - $this > 1.5 * $period || $next - $this < 0.5 * $period} {
+            error "the clock period at [format %.4g $this] s is [format %.4g [expr {$next - $this}]] s, not about [format %.4g $period] s"
+        }
+        lappend deviations([expr {$index % 4}]) [expr {$next - $this - $period}]
+    }
+    return [lmap phase {0 1 2 3} {mean $deviations($phase)}]
+}
+
+# Charge a cycle into a held vctl with ref and fbk on one clock, over whole cycles from half a period before
+# the third clock rise. Returns {charge standing injection skew}: the net charge a cycle, the current into
+# vctl at the start (the PFD held in reset), the charge less that current over a cycle, and the mean delay of
+# each up rise from its clock rise less that of each down rise. Each of up and dn must pulse once a cycle.
+proc measure::pump_charge {table level period cycles} {
+    foreach name {time v(clk) i(vhold) v(up) v(dn)} {
+        if {![dict exists $table $name]} {error "the pump's charge run has no $name"}
+    }
+    set time [dict get $table time]
+    set rises [crossings $time [dict get $table v(clk)] $level rise]
+    if {[llength $rises] < $cycles + 3} {error "the pump's charge run has [llength $rises] clock rises, not [expr {$cycles + 3}]"}
+    set from [expr {[lindex $rises 2] - $period / 2.0}]
+    set to [expr {$from + $cycles * $period}]
+    foreach name {up dn} {
+        set pulses($name) [within [crossings $time [dict get $table v($name)] $level rise] $from $to]
+        if {[llength $pulses($name)] != $cycles} {error "$name pulsed [llength $pulses($name)] times in $cycles cycles"}
+    }
+    set charge [blocks::charge_per_cycle $time [dict get $table i(vhold)] $from $period $cycles]
+    set standing [lindex [dict get $table i(vhold)] 0]
+    set skew [expr {[mean [following_delays $rises $pulses(up) $period $from $to]] - [mean [following_delays $rises $pulses(dn) $period $from $to]]}]
+    return [list $charge $standing [expr {$charge - $standing * $period}] $skew]
+}
+
+# Charge a cycle into a held vctl with ref moved by the select and fbk between, over one window a cycle, each
+# {from select} a period long. Each window must hold one rise of ref and one of fbk, and as many windows must
+# have the select low as high. Returns {low high offset}: the mean charge of the windows with the select low
+# and with it high, and the mean delay of fbk after ref over all windows, which is zero where fbk lies midway.
+proc measure::pattern_charge {table level period windows} {
+    foreach name {time i(vhold) v(ref) v(fbk)} {
+        if {![dict exists $table $name]} {error "the pump's pattern run has no $name"}
+    }
+    set time [dict get $table time]
+    foreach name {ref fbk} {set rises($name) [crossings $time [dict get $table v($name)] $level rise]}
+    set charges(0) {}
+    set charges(1) {}
+    set offsets {}
+    foreach window $windows {
+        lassign $window from select
+        if {$select ni {0 1}} {error "select '$select' is not 0 or 1"}
+        set to [expr {$from + $period}]
+        foreach name {ref fbk} {
+            set edge($name) [within $rises($name) $from $to]
+            if {[llength $edge($name)] != 1} {error "$name rose [llength $edge($name)] times in the window from [format %.4g $from] s"}
+        }
+        lappend charges($select) [blocks::charge_per_cycle $time [dict get $table i(vhold)] $from $period 1]
+        lappend offsets [expr {$edge(fbk) - $edge(ref)}]
+    }
+    if {[llength $charges(0)] == 0 || [llength $charges(0)] != [llength $charges(1)]} {
+        error "[llength $charges(0)] windows with the select low and [llength $charges(1)] with it high"
+    }
+    return [list [mean $charges(0)] [mean $charges(1)] [mean $offsets]]
+}
+
+# Terms of the pump's charge in the lock pattern of code 32 from the charge a cycle with ref and fbk together and
+# the pattern's figures: the charge a picosecond of offset, which is the mean of the up and down currents, the
+# charge a cycle with fbk midway, and the up current less the down current, which adds its difference over
+# TD/4 of each cycle to the charge with ref and fbk together. Returns {current lock_charge difference}.
+proc measure::pattern_terms {together low high offset td} {
+    foreach value [list $together $low $high $offset $td] {
+        if {![string is double -strict $value]} {error "'$value' is not a number"}
+    }
+    if {$td <= 0} {error "TD [format %.4g $td] s is not positive"}
+    set current [expr {($low - $high) / $td}]
+    if {$current <= 0} {error "the charge with the select low is not above that with it high"}
+    set lock_charge [expr {($low + $high) / 2.0 - $current * $offset}]
+    return [list $current $lock_charge [expr {4.0 * ($lock_charge - $together) / $td}]]
+}
+
+# Current that a circuit draws out of a node held by a source, the mean over the last whole periods of a run,
+# less what the bench's shunt of the node draws. The source's current is positive into its positive end.
+proc measure::drawn_current {table name level period periods shunt} {
+    if {![dict exists $table $name]} {error "the run has no $name"}
+    if {$periods < 1} {error "no whole period to average"}
+    set time [dict get $table time]
+    set from [expr {[lindex $time end] - $periods * $period}]
+    if {$from < [lindex $time 0]} {error "the run is shorter than $periods periods"}
+    set into [expr {[blocks::charge_per_cycle $time [dict get $table $name] $from $period $periods] / $period}]
+    return [expr {-$into - $level / $shunt}]
+}
+
+# Charge a cycle and the feedback's offset over windows of whole modulator patterns of a loop run: the charge is
+# the loop capacitance times the rise of vctl from a fifth of a period before one clock edge to as much before
+# the edge a window later, over the window's cycles, and the offset the mean delay of each feedback edge after
+# the reference edge nearest it. Returns {time offset charge} for each window that ends before the given time.
+proc measure::charge_windows {clock reference feedback times vctl capacitance period cycles from to} {
+    set clock [within $clock $from $to]
+    set windows {}
+    for {set first 0} {$first + $cycles < [llength $clock]} {incr first $cycles} {
+        set start [lindex $clock $first]
+        set end [lindex $clock $first+$cycles]
+        set rise [expr {[blocks::value_at $times $vctl [expr {$end - $period / 5.0}]] - [blocks::value_at $times $vctl [expr {$start - $period / 5.0}]]}]
+        set offsets {}
+        foreach edge [within $reference $start [expr {$end - 1e-15}]] {
+            set partner [lindex $feedback [nearest $feedback $edge]]
+            if {abs($partner - $edge) > $period / 2.0} {error "no feedback edge within half a period of the reference edge at [format %.4g $edge] s"}
+            lappend offsets [expr {$partner - $edge}]
+        }
+        if {[llength $offsets] != $cycles} {error "[llength $offsets] reference edges in a window of $cycles cycles from [format %.4g $start] s"}
+        lappend windows [list $start [mean $offsets] [expr {$capacitance * $rise / $cycles}]]
+    }
+    if {[llength $windows] == 0} {error "no whole window of $cycles cycles between [format %.4g $from] and [format %.4g $to] s"}
+    return $windows
+}
+
+# The offset at which the charge a cycle is zero, from a straight line through {time offset charge} windows that
+# lie on both sides of it. Returns {zero intercept slope residual}, the residual the rms charge off the line.
+proc measure::zero_charge {windows} {
+    if {[llength $windows] < 3} {error "fewer than three windows to fit"}
+    set n 0.0; set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    set below 0; set above 0
+    foreach window $windows {
+        lassign $window - x y
+        if {![string is double -strict $x] || ![string is double -strict $y]} {error "garbled window '$window'"}
+        if {$x < 0} {incr below} else {incr above}
+        set n [expr {$n + 1}]; set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    if {$below == 0 || $above == 0} {error "every window lies on one side of zero offset"}
+    set slope [expr {($n * $sxy - $sx * $sy) / ($n * $sxx - $sx * $sx)}]
+    if {$slope <= 0} {error "the charge does not rise with the feedback's offset"}
+    set intercept [expr {($sy - $slope * $sx) / $n}]
+    set residual 0.0
+    foreach window $windows {
+        lassign $window - x y
+        set residual [expr {$residual + ($y - $intercept - $slope * $x) ** 2}]
+    }
+    return [list [expr {-$intercept / $slope}] $intercept $slope [expr {sqrt($residual / $n)}]]
+}

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] files.tcl]
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts deck.tcl]
 source [file join [file dirname [info script]] .. scripts blocks_deck.tcl]
+source [file join [file dirname [info script]] .. scripts blocks_measure.tcl]
 
 proc clock_edges {count period {start 0.0}} {
     set edges {}
@@ -227,6 +228,247 @@ test pulses-none {no down pulse anywhere near fails} -body {
     lassign [pulses 4 500e-12 100e-12 22e-12] up_rises up_falls
     measure::shorter_pulses $up_rises $up_falls {5e-9} {5.02e-9} 500e-12
 } -returnCodes error -result {no up and down pulses pair up}
+
+# paths to the PFD
+proc shifted {edges by} {lmap edge $edges {expr {$edge + $by}}}
+# A selector: clk to clk_mux 12 ps, TD 80 ps, the mux 15 ps more, and the select high in cycles 4 to 7 of 8.
+proc selector_edges {reference_path {high_extra 0.0}} {
+    set clock [clock_edges 40 500e-12 1e-9]
+    set mux [shifted $clock 12e-12]
+    set delayed [shifted $mux 80e-12]
+    set reference {}
+    foreach edge $mux index [lsearch -all $mux *] {
+        set high [expr {$index % 8 >= 4}]
+        lappend reference [expr {$edge + $reference_path + ($high ? 80e-12 + $high_extra : 0.0)}]
+    }
+    return [list $clock $mux $delayed $reference]
+}
+test reference-delays-known {each reference edge is read from its clock edge, less TD where the select was high} {
+    lassign [selector_edges 15e-12] clock mux delayed reference
+    set delays [measure::reference_delays $clock $mux $delayed $reference 80e-12 500e-12 2e-9 18e-9]
+    list [llength $delays] [close_to [measure::mean [lmap pair $delays {lindex $pair 0}]] 27e-12 1e-18] \
+        [lmap pair [lrange $delays 0 7] {lindex $pair 1}]
+} {32 1 {0 0 1 1 1 1 0 0}}
+test reference-delays-select-shift {a reference 2 ps later through the delayed input moves the mean by half of it at half the cycles} {
+    lassign [selector_edges 15e-12 2e-12] clock mux delayed reference
+    close_to [measure::mean [lmap pair [measure::reference_delays $clock $mux $delayed $reference 80e-12 500e-12 5e-9 21e-9] {lindex $pair 0}]] 28e-12 1e-18
+} 1
+test reference-delays-bad-td {a TD that is not a number or over half a period fails} -body {
+    lassign [selector_edges 15e-12] clock mux delayed reference
+    list [catch {measure::reference_delays $clock $mux $delayed $reference 300e-12 500e-12 2e-9 18e-9} message] $message \
+        [catch {measure::reference_delays $clock $mux $delayed $reference {} 500e-12 2e-9 18e-9} message] $message
+} -result {1 {TD '300e-12' is not between zero and half a period} 1 {TD '' is not between zero and half a period}}
+test path-offset-sign {a reference path 3 ps longer than the feedback path reads +3 ps, and the other way -3 ps} {
+    lassign [selector_edges 15e-12] clock mux delayed reference
+    set strobe [shifted $clock 540e-12]
+    set slow [measure::path_offset $clock $mux $delayed $reference $strobe [shifted $strobe 24e-12] 80e-12 500e-12 2e-9 18e-9]
+    set fast [measure::path_offset $clock $mux $delayed $reference $strobe [shifted $strobe 30e-12] 80e-12 500e-12 2e-9 18e-9]
+    list [close_to [lindex $slow 0] 3e-12 1e-18] [close_to [lindex $slow 1] 27e-12 1e-18] [close_to [lindex $slow 2] 24e-12 1e-18] \
+        [close_to [lindex $fast 0] -3e-12 1e-18]
+} {1 1 1 1}
+test path-offset-no-feedback {a feedback with no edge in the window fails} -body {
+    lassign [selector_edges 15e-12] clock mux delayed reference
+    measure::path_offset $clock $mux $delayed $reference [shifted $clock 540e-12] {} 80e-12 500e-12 2e-9 18e-9
+} -returnCodes error -result {no target edges between 2e-09 and 1.8e-08 s}
+test following-late {a target more than a period after its source fails} -body {
+    measure::following_delays {0 5e-10} {1.2e-9} 500e-12 0 2e-9
+} -returnCodes error -match glob -result {no edge within a period before*}
+test following-first {a target before every source fails} -body {
+    measure::following_delays {1e-9 1.5e-9} {0.9e-9} 500e-12 0 2e-9
+} -returnCodes error -match glob -result {no edge before*}
+test pfd-skew-sign {up 20 ps after ref and dn 17 ps after fbk read +3 ps, and the other way -3 ps} {
+    set reference [clock_edges 20 500e-12 1e-9]
+    set feedback [shifted $reference 1e-12]
+    list [close_to [measure::pfd_skew $reference $feedback [shifted $reference 20e-12] [shifted $feedback 17e-12] 500e-12 0 20e-9] 3e-12 1e-18] \
+        [close_to [measure::pfd_skew $reference $feedback [shifted $reference 17e-12] [shifted $feedback 20e-12] 500e-12 0 20e-9] -3e-12 1e-18]
+} {1 1}
+
+# clock periods by the divider's state
+proc kicked_clock {kicks count} {
+    set edges {}
+    set time 1e-9
+    for {set k 0} {$k < $count} {incr k} {
+        lappend edges $time
+        set time [expr {$time + 500e-12 + [lindex $kicks [expr {$k % 4}]]}]
+    }
+    return $edges
+}
+test phase-periods-known {each period's deviation is read by its place in groups of four, in either order} {
+    set kicks {0.2e-12 -0.1e-12 0.0 -0.1e-12}
+    set forward [measure::phase_periods [kicked_clock $kicks 41] 500e-12 0 1]
+    set backward [measure::phase_periods [kicked_clock [lreverse $kicks] 41] 500e-12 0 1]
+    list {*}[lmap value $forward expected $kicks {close_to $value $expected 1e-18}] \
+        {*}[lmap value $backward expected [lreverse $kicks] {close_to $value $expected 1e-18}]
+} {1 1 1 1 1 1 1 1}
+test phase-periods-missing {a missing clock edge fails} -body {
+    measure::phase_periods [lreplace [clock_edges 20 500e-12] 10 10] 500e-12 0 1
+} -returnCodes error -match glob -result {the clock period at * is 1e-09 s, not about 5e-10 s}
+test phase-periods-short {too few edges fail} -body {
+    measure::phase_periods [clock_edges 6 500e-12] 500e-12 0 1
+} -returnCodes error -result {fewer than two whole groups of four clock periods}
+
+# the pump's charge runs, as tables of 1 ps steps, their edges on whole steps
+proc square {step from width} {
+    expr {$step >= $from && $step < $from + $width ? 0.7 : 0.0}
+}
+# A held vctl with a standing current and, each cycle, an up pulse and a down pulse from 100 ps after the cycle's
+# start, the clock's rise, up delayed by up_delay ps and dn by down_delay ps, each ending 30 ps after the later.
+proc charge_table {standing up_current down_current up_delay down_delay {cycles 8} {drop ""}} {
+    set table [dict create time {} v(clk) {} i(vhold) {} v(up) {} v(dn) {}]
+    set end [expr {max($up_delay, $down_delay) + 30}]
+    for {set step 0} {$step <= $cycles * 500} {incr step} {
+        set cycle [expr {$step / 500}]
+        set start [expr {500 * $cycle + 100}]
+        set up [square $step [expr {$start + $up_delay}] [expr {$end - $up_delay}]]
+        set down [square $step [expr {$start + $down_delay}] [expr {$end - $down_delay}]]
+        if {$cycle eq $drop} {set down 0.0}
+        dict lappend table time [expr {$step * 1e-12}]
+        dict lappend table v(clk) [square $step $start 250]
+        dict lappend table v(up) $up
+        dict lappend table v(dn) $down
+        dict lappend table i(vhold) [expr {$standing + ($up > 0 ? $up_current : 0.0) - ($down > 0 ? $down_current : 0.0)}]
+    }
+    return $table
+}
+test pump-charge-known {equal pulses give the standing charge alone, and an up current 5 % above the down current 5 % of a pulse's charge} {
+    lassign [measure::pump_charge [charge_table -2e-9 5e-6 5e-6 0 0] 0.35 500e-12 4] charge standing injection skew
+    lassign [measure::pump_charge [charge_table -2e-9 5.25e-6 5e-6 0 0] 0.35 500e-12 4] - - unequal
+    list [close_to $charge -1e-18 0.01e-18] [close_to $standing -2e-9 1e-15] [close_to $injection 0.0 0.01e-18] \
+        [close_to $skew 0.0 1e-18] [close_to $unequal 7.5e-18 0.2e-18]
+} {1 1 1 1 1}
+test pump-charge-skew {an up rise 2 ps after the down rise reads a skew of +2 ps and 10 aC less charge, and the other way -2 ps and more} {
+    lassign [measure::pump_charge [charge_table 0.0 5e-6 5e-6 2 0] 0.35 500e-12 4] - - late skew_late
+    lassign [measure::pump_charge [charge_table 0.0 5e-6 5e-6 0 2] 0.35 500e-12 4] - - early skew_early
+    list [close_to $skew_late 2e-12 0.01e-12] [close_to $late -10e-18 0.2e-18] [close_to $skew_early -2e-12 0.01e-12] [close_to $early 10e-18 0.2e-18]
+} {1 1 1 1}
+test pump-charge-missing-pulse {a cycle without its down pulse fails} -body {
+    measure::pump_charge [charge_table -2e-9 5e-6 5e-6 0 0 8 3] 0.35 500e-12 4
+} -returnCodes error -result {dn pulsed 3 times in 4 cycles}
+test pump-charge-missing-vector {a run without the held source's current fails} -body {
+    measure::pump_charge [dict remove [charge_table -2e-9 5e-6 5e-6 0 0] i(vhold)] 0.35 500e-12 4
+} -returnCodes error -result {the pump's charge run has no i(vhold)}
+test pump-charge-short {a run too short for its cycles fails} -body {
+    measure::pump_charge [charge_table -2e-9 5e-6 5e-6 0 0 5] 0.35 500e-12 4
+} -returnCodes error -result {the pump's charge run has 5 clock rises, not 7}
+
+# A lock pattern: fbk 40 ps after each cycle's start plus an offset in whole picoseconds, ref at the start or
+# 80 ps after it, and each cycle's charge as a 50 ps block of current after the later edge.
+proc pattern_table {selects low high offset} {
+    set table [dict create time {} i(vhold) {} v(ref) {} v(fbk) {}]
+    for {set step 0} {$step <= [llength $selects] * 500 + 5} {incr step} {
+        set cycle [expr {min($step / 500, [llength $selects] - 1)}]
+        set start [expr {500 * $cycle + 100}]
+        set select [lindex $selects $cycle]
+        set charge [expr {$select ? $high : $low}]
+        dict lappend table time [expr {$step * 1e-12}]
+        dict lappend table v(ref) [square $step [expr {$start + $select * 80}] 250]
+        dict lappend table v(fbk) [square $step [expr {$start + 40 + $offset}] 250]
+        dict lappend table i(vhold) [expr {[square $step [expr {$start + 150}] 50] > 0 ? $charge / 50e-12 : 0.0}]
+    }
+    return $table
+}
+proc pattern_windows {selects} {
+    lmap select $selects cycle [lsearch -all $selects *] {list [expr {500e-12 * $cycle}] $select}
+}
+test pattern-charge-known {the charge of each select and the feedback's offset are read, in either order of the selects} {
+    set selects {0 0 1 1}
+    lassign [measure::pattern_charge [pattern_table $selects 200e-18 -230e-18 2] 0.35 500e-12 [pattern_windows $selects]] low high offset
+    set selects {1 1 0 0}
+    lassign [measure::pattern_charge [pattern_table $selects 200e-18 -230e-18 -2] 0.35 500e-12 [pattern_windows $selects]] low2 high2 offset2
+    list [close_to $low 200e-18 0.5e-18] [close_to $high -230e-18 0.5e-18] [close_to $offset 2e-12 0.01e-12] \
+        [close_to $low2 200e-18 0.5e-18] [close_to $high2 -230e-18 0.5e-18] [close_to $offset2 -2e-12 0.01e-12]
+} {1 1 1 1 1 1}
+test pattern-charge-unequal {more windows of one select than the other fail} -body {
+    set selects {0 0 1}
+    measure::pattern_charge [pattern_table $selects 200e-18 -230e-18 0] 0.35 500e-12 [pattern_windows $selects]
+} -returnCodes error -result {2 windows with the select low and 1 with it high}
+test pattern-charge-two-edges {a window with two reference rises fails} -body {
+    set selects {0 0 1 1}
+    measure::pattern_charge [pattern_table $selects 200e-18 -230e-18 0] 0.35 1000e-12 {{0 0} {1e-9 1}}
+} -returnCodes error -result {ref rose 2 times in the window from 0 s}
+test pattern-charge-missing {a run without fbk fails} -body {
+    set selects {0 1}
+    measure::pattern_charge [dict remove [pattern_table $selects 200e-18 -230e-18 0] v(fbk)] 0.35 500e-12 [pattern_windows $selects]
+} -returnCodes error -result {the pump's pattern run has no v(fbk)}
+proc pattern_of {together up down offset} {
+    set td 80e-12
+    set low [expr {$together + $up * ($td / 2 + $offset)}]
+    set high [expr {$together - $down * ($td / 2 - $offset)}]
+    measure::pattern_terms $together $low $high $offset $td
+}
+test pattern-terms-known {the currents' mean and difference and the charge with fbk midway come back, for either current the larger} {
+    lassign [pattern_of 1e-18 5.1e-6 4.9e-6 0.5e-12] current lock difference
+    lassign [pattern_of 1e-18 4.9e-6 5.1e-6 -0.5e-12] current2 lock2 difference2
+    list [close_to $current 5e-6 0.01e-6] [close_to $lock 5e-18 0.05e-18] [close_to $difference 0.2e-6 0.003e-6] \
+        [close_to $current2 5e-6 0.01e-6] [close_to $lock2 -3e-18 0.05e-18] [close_to $difference2 -0.2e-6 0.003e-6]
+} {1 1 1 1 1 1}
+test pattern-terms-garbled {a charge that is no number, or the selects' charges in the wrong order, fail} -body {
+    list [catch {measure::pattern_terms 1e-18 oops -2e-16 0 80e-12} message] $message \
+        [catch {measure::pattern_terms 1e-18 -2e-16 2e-16 0 80e-12} message] $message
+} -result {1 {'oops' is not a number} 1 {the charge with the select low is not above that with it high}}
+
+# current drawn out of a held node
+test drawn-current-known {a source that supplies 3 nA besides the shunt's current reads 3 nA drawn, and one that takes 3 nA reads -3 nA} {
+    set times [lmap step [lsearch -all [lrepeat 1001 0] *] {expr {$step * 1e-12}}]
+    set supplies [dict create time $times i(vctl_p) [lmap time $times {expr {-3e-9 - 0.4 / 1e9 + 1e-6 * sin(2 * 3.141592653589793 * $time / 500e-12)}}]]
+    set takes [dict create time $times i(vctl_p) [lmap time $times {expr {3e-9 - 0.4 / 1e9}}]]
+    list [close_to [measure::drawn_current $supplies i(vctl_p) 0.4 500e-12 2 1e9] 3e-9 0.01e-9] \
+        [close_to [measure::drawn_current $takes i(vctl_p) 0.4 500e-12 2 1e9] -3e-9 0.01e-9]
+} {1 1}
+test drawn-current-missing {a run without the source's current, or shorter than its periods, fails} -body {
+    set table [dict create time {0 1e-12 2e-12} i(vctl_p) {0 0 0}]
+    list [catch {measure::drawn_current $table i(vctl_x) 0.4 500e-12 2 1e9} message] $message \
+        [catch {measure::drawn_current $table i(vctl_p) 0.4 500e-12 2 1e9} message] $message
+} -result {1 {the run has no i(vctl_x)} 1 {the run is shorter than 2 periods}}
+
+# charge windows of a loop run
+# vctl that rises by charge/C each cycle in steps just after each clock edge, with fbk offset from ref
+proc loop_run {charge offset cycles} {
+    set clock [clock_edges $cycles 500e-12 1e-9]
+    set reference [shifted $clock 25e-12]
+    set feedback [shifted $reference $offset]
+    set times {}; set vctl {}
+    set level 0.4
+    foreach edge $clock {
+        lappend times [expr {$edge + 50e-12}] $level
+        set level [expr {$level + $charge / 5e-12}]
+        lappend times [expr {$edge + 150e-12}] $level
+    }
+    set pairs $times
+    set times [lmap {time value} $pairs {set time}]
+    set vctl [lmap {time value} $pairs {set value}]
+    return [list $clock $reference $feedback $times $vctl]
+}
+test charge-windows-known {each window reads the charge a cycle from vctl's rise and the feedback's offset} {
+    lassign [loop_run 3e-18 2e-12 40] clock reference feedback times vctl
+    set windows [measure::charge_windows $clock $reference $feedback $times $vctl 5e-12 500e-12 16 1.2e-9 30e-9]
+    list [llength $windows] [close_to [lindex $windows 0 1] 2e-12 1e-18] [close_to [lindex $windows 0 2] 3e-18 1e-22] \
+        [close_to [lindex $windows 1 2] 3e-18 1e-22]
+} {2 1 1 1}
+test charge-windows-falling {a falling vctl reads a negative charge} {
+    lassign [loop_run -3e-18 -2e-12 40] clock reference feedback times vctl
+    set windows [measure::charge_windows $clock $reference $feedback $times $vctl 5e-12 500e-12 16 1.2e-9 30e-9]
+    list [close_to [lindex $windows 0 1] -2e-12 1e-18] [close_to [lindex $windows 0 2] -3e-18 1e-22]
+} {1 1}
+test charge-windows-missing-edge {a window short of a reference edge fails} -body {
+    lassign [loop_run 3e-18 2e-12 40] clock reference feedback times vctl
+    measure::charge_windows $clock [lreplace $reference 5 5] $feedback $times $vctl 5e-12 500e-12 16 1.2e-9 30e-9
+} -returnCodes error -match glob -result {15 reference edges in a window of 16 cycles*}
+test zero-charge-known {a line of 5 uA crossing zero charge at -0.3 ps comes back, in either order of the windows} {
+    set windows {}
+    foreach offset {-20e-12 -18e-12 -16e-12 13e-12 15e-12 17e-12} {
+        lappend windows [list 0 $offset [expr {5e-6 * ($offset + 0.3e-12)}]]
+    }
+    set forward [measure::zero_charge $windows]
+    set backward [measure::zero_charge [lreverse $windows]]
+    list [close_to [lindex $forward 0] -0.3e-12 1e-18] [close_to [lindex $forward 2] 5e-6 1e-12] \
+        [close_to [lindex $forward 3] 0.0 1e-24] [close_to [lindex $backward 0] -0.3e-12 1e-18]
+} {1 1 1 1}
+test zero-charge-one-side {windows all on one side of zero fail, as does a falling line} -body {
+    list [catch {measure::zero_charge {{0 1e-12 1e-18} {0 2e-12 2e-18} {0 3e-12 3e-18}}} message] $message \
+        [catch {measure::zero_charge {{0 -1e-12 1e-18} {0 2e-12 -2e-18} {0 3e-12 -3e-18}}} message] $message \
+        [catch {measure::zero_charge {{0 -1e-12 oops} {0 2e-12 -2e-18} {0 3e-12 -3e-18}}} message] $message
+} -result {1 {every window lies on one side of zero offset} 1 {the charge does not rise with the feedback's offset} 1 {garbled window '0 -1e-12 oops'}}
 
 # tables
 set folder [makeDirectory measure_tables]
