@@ -138,7 +138,7 @@ proc deck::loop {title header netlist root setup} {
     append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append text "meas tran supply_current avg i(Vdll) from=$exit to=$stop\n"
     append text "print supply_current\n"
-    append text "wrdata edges.txt v(clk) v(strobe) v(xdll.xselector.clk_mux) v(xdll.xselector.clkd_mux) v(xdll.vctl) v(sel) v(xdll.up) v(xdll.dn)\n"
+    append text "wrdata edges.txt v(clk) v(strobe) v(xdll.xselector.clk_mux) v(xdll.xselector.clkd_mux) v(xdll.vctl) v(sel) v(xdll.up) v(xdll.dn) v(xdll.ref) v(xdll.fbk)\n"
     append text "quit\n.endc\n.end\n"
     return $text
 }

@@ -104,8 +104,11 @@ proc submit_point {run vctl band} {
     set setup [dict create period $::period vdd $::vdd step $::sweep_step \
         stop [expr {($::line_periods + 0.5) * $::period + 60e-12}] points [list [list p $vctl $band $::vdd]] \
         bias_levels $::bias_levels]
+    # The current into the line's vctl, which the loop's vctl carries too
     set decks [lmap deck [blocks::line_decks $::header $::netlist $setup] {
-        deck::with_models $deck $::models $::extra_files
+        set deck [deck::with_models $deck $::models $::extra_files]
+        if {[string first "wrdata line.txt " $deck] < 0} {error "a line deck writes no line.txt"}
+        string map {"wrdata line.txt " "wrdata line.txt i(vctl_p) "} $deck
     }]
     runs::submit $run [lindex $decks 0] 0 {*}[lrange $decks 1 end]
     lappend ::line_runs $run
@@ -119,6 +122,49 @@ proc read_point {run} {
         [expr {$::line_periods - 1}]] delay reason
     if {$delay eq "null"} {return [list {} $reason]}
     return [list $delay [format "%.1f ps" [expr {$delay * 1e12}]]]
+}
+
+# Rising edges as a source behind 50 ohm and a bench buffer, each high for half a period
+proc edge_source {name rises period} {
+    set points [list 0 0]
+    foreach rise $rises {
+        lappend points [format %.6g $rise] 0 [format %.6g [expr {$rise + 20e-12}]] "{vdd}" \
+            [format %.6g [expr {$rise + $period / 2}]] "{vdd}" [format %.6g [expr {$rise + $period / 2 + 20e-12}]] 0
+    }
+    return "V${name}_source ${name}_source 0 pwl([join $points])\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
+}
+
+# The pump in a lock pattern with vctl held: bias, PFD and pump, fbk TD/2 after each cycle's start, ref at the
+# start where the cycle's select is low and TD after it where high, and clkd TD after it.
+proc pattern_deck {header netlist setup} {
+    dict with setup {}
+    set starts [lmap cycle [lsearch -all $selects *] {expr {$first + $cycle * $period}}]
+    set text "* ratstrobe loop bench, pump charge in the lock pattern\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text ".param period=$period\n"
+    append text [deck::bench_cells]
+    append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
+    append text [edge_source ref [lmap start $starts select $selects {expr {$start + $select * $td}}] $period]
+    append text [edge_source fbk [lmap start $starts {expr {$start + $td / 2}}] $period]
+    append text [edge_source clkd [lmap start $starts {expr {$start + $td}}] $period]
+    append text [blocks::top $netlist {bias pfd pump}]
+    append text [blocks::synchronisers {above below}]
+    append text [deck::logic_step reset 1 0 $release]
+    foreach {name level} [list pump_enable 1 bias_enable 1 preset 0 search 0 band1 [expr {$band >> 1}] band0 $band \
+        trim3 [expr {$trim >> 3}] trim2 [expr {$trim >> 2}] trim1 [expr {$trim >> 1}] trim0 $trim] {
+        append text [deck::logic_level $name [expr {$level & 1}]]
+    }
+    append text "Vhold vctl 0 $vctl\n.option rshunt=1e9\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append text "tran $step [format %.6g $stop] 0 $step\n"
+    append text "wrdata pattern.txt i(vhold) v(ref) v(fbk) v(up) v(dn)\n"
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Current out of vctl into the line at one point, over its last two periods, less the bench's shunt of vctl
+proc line_current {run vctl} {
+    return [measure::drawn_current [measure::read_table [file join $::folder $run line.txt]] i(vctl_p) $vctl $::period 2 1e9]
 }
 
 # TD from one run of the selector as the loop loads it, beside the band probe at the middle of the acceptance
@@ -231,8 +277,11 @@ if {![regexp -line {^Cl vctl vss \{([0-9.]+)p\*cscale\}} $netlist_text -> picofa
 }
 set loop_capacitance [expr {$picofarads * 1e-12 * $env(SIGNOFF_CSCALE)}]
 
-proc write_model_table {path run_td reset_delay reset_source} {
+proc write_model_table {path run_td reset_delay reset_source {injection 0} {leakage 0} {terms ""}} {
     global corner vdd period sweep_voltages table_voltages voltages delays bias loop_capacitance pump_currents
+    if {$terms eq ""} {
+        set terms "leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero"
+    }
     set line_delays {}
     foreach table_band {0 1 2 3} {
         lappend line_delays [json::write array {*}[lmap voltage $table_voltages {
@@ -243,11 +292,11 @@ proc write_model_table {path run_td reset_delay reset_source} {
     set handle [open $path w]
     puts $handle [json::write object \
         corner [json::write string $corner] \
-        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from a run of the selector or the loop pair, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; leakage, comparator offsets, injection, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero, and the preset time constant a placeholder"] \
+        source [json::write string "loop bench at $corner, schematic: line from its 2 GHz sweep of the band in use, TD from a run of the selector or the loop pair, pump from DC sweeps, thresholds and vfast from the bias's operating point, $reset_source; $terms, and the preset time constant a placeholder"] \
         vdd $vdd \
         td [format %.6g $run_td] \
         capacitance [format %.6g $loop_capacitance] \
-        leakage 0 \
+        leakage [format %.6g $leakage] \
         vfast [format %.6g [dict get $bias vfast]] \
         preset_time_constant 1e-07 \
         thresholds [blocks::thresholds_table $bias] \
@@ -257,7 +306,7 @@ proc write_model_table {path run_td reset_delay reset_source} {
         pump [blocks::pump_table $pump_currents $sweep_voltages] \
         pump_ratio_3sigma null \
         pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay 0] \
-        injection 0 \
+        injection [format %.6g $injection] \
         selector [json::write object shift_to_delayed 0 shift_to_clock 0 sampler_offset 0] \
         noise [json::write object line_white 0 line_flicker 0 pump_current 0 reference 0]]
     close $handle
@@ -279,6 +328,65 @@ set trim_output [run_model [list decay [file join $folder model_trim.json] --clo
 set trim [expr {int([ngspice::logged_value $trim_output trim])}]
 if {$trim ni $blocks::trims} {error "the trim calibration picked trim $trim, which the pump does not have"}
 puts "trim calibration picks in band $chosen_band: $trim"
+
+# The pump's charge a cycle for the model's settled offset, with bias, PFD and pump and vctl held at the lock
+# point: one run with ref, fbk and clkd on one clock, as the blocks bench's injection run, and one in the lock
+# pattern of code 32, where fbk lies midway between ref's two places. Both run at the pair's band and trim and
+# at the pump's least current at the lock point. The line's share of vctl's current comes from its runs beside
+# the lock point.
+set least ""
+foreach pump_band {0 1 2 3} {
+    foreach pump_trim $blocks::trims {
+        set means [lmap index [lsearch -all $sweep_voltages *] {
+            set value [dict get $pump_currents [list $pump_band $pump_trim $index]]
+            expr {([dict get $value up] + [dict get $value down]) / 2}
+        }]
+        set current [interpolate $sweep_voltages $means $vctl_lock]
+        if {$least eq "" || $current < $least} {
+            set least $current
+            set least_setting [list $pump_band $pump_trim]
+        }
+    }
+}
+set charge_settings [dict create pair [list $chosen_band $trim] least $least_setting]
+set pattern_selects {0 0 0 0 0 0 1 1 1 1}
+set pattern_first 0.5e-9
+set pattern_windows [lmap select [lrange $pattern_selects 2 end] cycle [lrange [lsearch -all $pattern_selects *] 2 end] {
+    list [expr {$pattern_first + $cycle * $period - 100e-12}] $select
+}]
+set names {}
+dict for {name setting} $charge_settings {
+    lassign $setting pump_band pump_trim
+    set charge_setup [dict create period $period release 0.3e-9 band $pump_band trim $pump_trim \
+        vctl [format %.6g $vctl_lock] step 1e-12]
+    runs::submit ${name}_charge [deck::with_models [blocks::injection_deck $header $netlist \
+        [dict replace $charge_setup stop 3.5e-9]] $models $extra_files]
+    runs::submit ${name}_pattern [deck::with_models [pattern_deck $header $netlist [dict merge $charge_setup \
+        [dict create td $td first $pattern_first selects $pattern_selects \
+        stop [expr {[lindex $pattern_windows end 0] + $period + 10e-12}]]]] $models $extra_files]
+    lappend names ${name}_charge ${name}_pattern
+}
+runs::await $names
+set line_leakage [interpolate $fine_voltages [lmap run {fine_0 fine_1} voltage $fine_voltages {line_current $run $voltage}] $vctl_lock]
+dict for {name setting} $charge_settings {
+    lassign [measure::pump_charge [measure::read_table [file join $folder ${name}_charge injection.txt]] \
+        [expr {$vdd / 2}] $period 4] charge standing injection skew
+    lassign [measure::pattern_charge [measure::read_table [file join $folder ${name}_pattern pattern.txt]] \
+        [expr {$vdd / 2}] $period $pattern_windows] low high offset
+    lassign [measure::pattern_terms $charge $low $high $offset $td] current lock_charge difference
+    lassign $setting pump_band pump_trim
+    set table_ratio [expr {[interpolate $sweep_voltages [lmap index [lsearch -all $sweep_voltages *] {
+        dict get $pump_currents [list $pump_band $pump_trim $index] up}] $vctl_lock] /
+        [interpolate $sweep_voltages [lmap index [lsearch -all $sweep_voltages *] {
+        dict get $pump_currents [list $pump_band $pump_trim $index] down}] $vctl_lock]}]
+    # The loop's vctl carries the pump's standing current, the bench's shunt among it, and the line's gates.
+    dict set charges $name [dict create injection $injection leakage [expr {-$standing + $line_leakage}] skew $skew \
+        current $current lock_charge $lock_charge difference $difference \
+        ratio [expr {($current + $difference / 2) / ($current - $difference / 2)}] table_ratio $table_ratio]
+}
+puts [format "pump charge runs at vctl %.4f V, band %d trim %d and band %d trim %d: %.1f CPU-s" $vctl_lock \
+    {*}[dict get $charge_settings pair] {*}$least_setting \
+    [tcl::mathop::+ {*}[lmap name $names {dict get $runs::cpu $name}]]]
 
 # loop pair
 set release 1.0e-9
@@ -400,6 +508,64 @@ set model_output [run_model [list decay $model_table --clock [expr {1.0 / $perio
 set model_decay [ngspice::logged_value $model_output decay_per_cycle]
 set model_error [expr {100.0 * abs($model_decay - $decay) / $decay}]
 
+# The selector's paths and the PFD's skew, read over both runs of the pair from 2 ns after the exit
+set path_from [expr {$exit_time + $pair_fit_from}]
+set path_offsets {}
+array set path_parts {0 {} 1 {} feedback {}}
+set pfd_skews {}
+set phase_deviations {}
+set charge_windows {}
+foreach run {late early} {
+    set table [measure::read_table [file join $folder $run edges.txt]]
+    set time [dict get $table time]
+    foreach name {ref fbk} {dict set edges($run) $name [measure::crossings $time [dict get $table v(xdll.$name)] [expr {$vdd / 2}] rise]}
+    dict with edges($run) {
+        lassign [measure::path_offset $clock $mux $delayed $ref $strobe $fbk $run_td $period $path_from $stop] \
+            run_path reference_path feedback_path
+        lappend path_offsets $run_path
+        lappend path_parts(feedback) $feedback_path
+        foreach pair [measure::reference_delays $clock $mux $delayed $ref $run_td $period $path_from $stop] {
+            lappend path_parts([lindex $pair 1]) [lindex $pair 0]
+        }
+        lappend pfd_skews [measure::pfd_skew $ref $fbk $up $down $period $path_from $stop]
+        lappend phase_deviations [measure::phase_periods $clock $period $path_from $stop]
+        # The modulator's pattern at code 32 lasts 16 clock cycles.
+        foreach window [measure::charge_windows $clock $ref $fbk $time [dict get $table v(xdll.vctl)] $loop_capacitance \
+            $period 16 $path_from $stop] {
+            lappend charge_windows $window
+            puts [format "charge window, $run run: %.1f ns, feedback %.3f ps after the reference, %.3f aC a cycle" \
+                {*}[lmap value $window scale {1e9 1e12 1e18} {expr {$value * $scale}}]]
+        }
+    }
+}
+set path_offset [measure::mean $path_offsets]
+foreach part {0 1 feedback} {set path_part($part) [measure::mean $path_parts($part)]}
+lassign [measure::zero_charge $charge_windows] zero_offset zero_intercept zero_slope zero_residual
+set pfd_skew [measure::mean $pfd_skews]
+set phase_deviations [lmap phase {0 1 2 3} {measure::mean [lmap run $phase_deviations {lindex $run $phase}]}]
+set clock_kick [expr {[tcl::mathfunc::max {*}$phase_deviations] - [tcl::mathfunc::min {*}$phase_deviations]}]
+
+# The model's settled offset at 2 GHz and code 32 in the pair's band and trim, and with the pump at its least
+# current there, each from its own runs of the pump's charge. The model's pump carries the table's currents
+# with the up current scaled to the lock pattern's ratio, and its injection is the charge with ref and fbk
+# together less what that ratio gives over the reset pulses, which the model adds itself. The selector's path
+# offset moves the placement by itself.
+dict for {name setting} $charge_settings {
+    set terms [dict get $charges $name]
+    set offset_table [file join $folder model_offset_$name.json]
+    lassign $setting pump_band pump_trim
+    write_model_table $offset_table $run_td $reset_delay "the PFD's reset delay from the loop pair" \
+        [expr {[dict get $terms injection] - [dict get $terms difference] * $reset_delay}] [dict get $terms leakage] \
+        [format "injection from the run with ref and fbk on one clock at band %d, trim %d and vctl %.4f V less the up/down difference of the lock pattern over the reset pulses, leakage the pump's standing current there with the bench's shunt of vctl and the line's current from its runs beside the lock point, comparator offsets, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero" $pump_band $pump_trim $vctl_lock]
+    set arguments [list offset $offset_table --clock [expr {1.0 / $period}] --band $chosen_band --trim $trim --code $code \
+        --pump-band $pump_band --pump-trim $pump_trim \
+        --up-scale [format %.8g [expr {[dict get $terms ratio] / [dict get $terms table_ratio]}]] \
+        --path-offset [format %.6g $path_offset]]
+    set offset_output($name) [run_model $arguments]
+}
+set model_offset [expr {[ngspice::logged_value $offset_output(pair) offset_ps] * 1e-12}]
+set model_offset_least [expr {[ngspice::logged_value $offset_output(least) offset_ps] * 1e-12}]
+
 set described "every block on transistors"
 if {[llength [dict keys $models]] > 0} {set described "stand-ins for [join [dict keys $models] {, }], every other block on transistors"}
 puts "loop pair: $described, [format %.0f [expr {$pair_run * 1e9}]] ns after the exit from [format %.0f [expr {$error_start * 1e12}]] ps either side of the sweep's lock point, fitted from [format %.0f [expr {$pair_fit_from * 1e9}]] ns after the exit"
@@ -427,3 +593,35 @@ puts [format "settle_fit_amount_ps = %.3f" [expr {$amount * 1e12}]]
 puts [format "settle_time_constants = %.3f" $covered]
 puts [format "settle_signed_error_ps = %.3f" [expr {$settled * 1e12}]]
 puts [format "settle_error_ps = %.3f" [expr {abs($settled) * 1e12}]]
+dict for {name setting} $charge_settings {
+    set terms [dict get $charges $name]
+    set prefix [expr {$name eq "pair" ? "pump" : "least_pump"}]
+    if {$name eq "least"} {
+        puts [format "least_pump_band = %d" [lindex $setting 0]]
+        puts [format "least_pump_trim = %d" [lindex $setting 1]]
+    }
+    puts [format "${prefix}_current_ua = %.4f" [expr {[dict get $terms current] * 1e6}]]
+    puts [format "${prefix}_injection_as = %.4f" [expr {[dict get $terms injection] * 1e18}]]
+    puts [format "${prefix}_lock_charge_as = %.4f" [expr {[dict get $terms lock_charge] * 1e18}]]
+    puts [format "${prefix}_lock_ratio_pct = %.4f" [expr {100.0 * ([dict get $terms ratio] - 1)}]]
+    puts [format "${prefix}_table_ratio_pct = %.4f" [expr {100.0 * ([dict get $terms table_ratio] - 1)}]]
+    puts [format "${prefix}_pfd_skew_ps = %.4f" [expr {[dict get $terms skew] * 1e12}]]
+    puts [format "${prefix}_vctl_leakage_na = %.4f" [expr {[dict get $terms leakage] * 1e9}]]
+}
+puts [format "line_vctl_current_na = %.4f" [expr {$line_leakage * 1e9}]]
+puts [format "path_offset_ps = %.4f" [expr {$path_offset * 1e12}]]
+puts [format "path_reference_low_ps = %.4f" [expr {$path_part(0) * 1e12}]]
+puts [format "path_reference_high_ps = %.4f" [expr {$path_part(1) * 1e12}]]
+puts [format "path_feedback_ps = %.4f" [expr {$path_part(feedback) * 1e12}]]
+puts [format "pfd_skew_ps = %.4f" [expr {$pfd_skew * 1e12}]]
+puts [format "pair_zero_charge_offset_ps = %.4f" [expr {$zero_offset * 1e12}]]
+puts [format "pair_zero_charge_current_ua = %.4f" [expr {$zero_slope * 1e6}]]
+puts [format "pair_zero_charge_residual_as = %.4f" [expr {$zero_residual * 1e18}]]
+puts [format "settle_zero_charge_ps = %.4f" [expr {($path_offset + $zero_offset) * 1e12}]]
+puts [format "clock_phase_pp_ps = %.4f" [expr {$clock_kick * 1e12}]]
+foreach part {injection leakage ratio path loop} {
+    puts [format "model_offset_${part}_ps = %.4f" [ngspice::logged_value $offset_output(pair) offset_${part}_ps]]
+}
+puts [format "model_offset_ps = %.4f" [expr {$model_offset * 1e12}]]
+puts [format "model_offset_difference_ps = %.4f" [expr {abs($model_offset - $settled) * 1e12}]]
+puts [format "model_offset_least_ps = %.4f" [expr {$model_offset_least * 1e12}]]
