@@ -384,9 +384,10 @@ dict for {name setting} $charge_settings {
         current $current lock_charge $lock_charge difference $difference \
         ratio [expr {($current + $difference / 2) / ($current - $difference / 2)}] table_ratio $table_ratio]
 }
-puts [format "pump charge runs at vctl %.4f V, band %d trim %d and band %d trim %d: %.1f CPU-s" $vctl_lock \
+set seconds [lmap name $names {expr {[dict exists $runs::cpu $name] ? [dict get $runs::cpu $name] : ""}}]
+puts [format "pump charge runs at vctl %.4f V, band %d trim %d and band %d trim %d: %s" $vctl_lock \
     {*}[dict get $charge_settings pair] {*}$least_setting \
-    [tcl::mathop::+ {*}[lmap name $names {dict get $runs::cpu $name}]]]
+    [expr {"" in $seconds ? "CPU not read for every run" : [format "%.1f CPU-s" [tcl::mathop::+ {*}$seconds]]}]]
 
 # loop pair
 set release 1.0e-9
