@@ -1,0 +1,106 @@
+# Loop: what sets the settled offset
+
+The loop pair settles off the ideal placement by +0.437, +0.701 and +1.584 ps at tt, ss and ff
+(settle_signed_error_ps, positive where the strobe is late), against the nominal offset's budget of 0.5 ps
+(ratstrobe architecture, Static offset). The loop bench now measures the terms that set it in its own runs, at
+the pair's band and trim and at the lock point, and prints the model's settled offset from them. Every figure
+below comes from one run a corner of `signoff sim signoff/ratstrobe.toml loop --corner CORNER` on the schematic
+netlists with every block on transistors, at 2 GHz and code 32 (tt band 3 trim 6, ss band 1 trim 13, ff band 3
+trim 0, as in CI).
+
+## How the terms add
+
+In lock the pump's charge a cycle, over a whole pattern of the modulator, is zero. The PFD compares fbk with ref,
+so the strobe settles where fbk reaches the PFD at the mean of ref's two places, less the offset at which that
+charge is zero. The settled offset at the strobe port against the clk port is therefore the selector's path
+offset (clk to ref less the select's TD, less strobe to fbk) plus the offset of fbk at the PFD at which the charge
+is zero. That charge is the pump's charge in the lock pattern with fbk midway, plus the standing current of vctl
+and the line's current into vctl over a cycle, and divided by the pump's mean current it is a time. A charge
+into vctl speeds the line up, so a positive charge moves the strobe early.
+
+The terms are measured so that they hold with any pump. The pump enters only through the current of a source
+that holds vctl at the lock point, in two runs of bias, PFD and pump, one with ref and fbk on one clock and one in
+the lock pattern with fbk midway. The selector's paths and the PFD's skew are read from ref, fbk, up and dn in the
+pair, and the line's current from its own runs beside the lock point.
+
+## Terms
+
+| Term | tt | ss | ff |
+|---|---|---|---|
+| Pump's mean current, from the lock pattern | 5.753 µA | 9.406 µA | 3.313 µA |
+| Selector, clk to ref with the select low, less strobe to fbk | +1.045 ps | +1.625 ps | +0.732 ps |
+| Selector, the select-high path beyond TD between the mux inputs, half the cycles | +0.31 ps | +0.48 ps | +0.22 ps |
+| Selector's paths together (`path_offset_ps`) | +1.346 ps | +2.085 ps | +0.940 ps |
+| Pump's charge with ref and fbk together, less the standing current | −0.309 ps (+1.775 aC) | −0.256 ps (+2.407 aC) | −0.738 ps (+2.446 aC) |
+| Pump's up/down ratio in the lock pattern | +0.196 ps (−0.97 %) | +0.380 ps (−1.32 %) | −0.121 ps (+0.83 %) |
+| Pump's standing current out of vctl, the bench's shunt among it | +0.176 ps (2.025 nA) | +0.101 ps (1.906 nA) | +0.265 ps (1.758 nA) |
+| Line's current into vctl | −0.269 ps (3.094 nA) | −0.225 ps (4.223 nA) | −0.431 ps (2.857 nA) |
+| PFD's skew in the pair less that with ref and fbk together | +0.138 ps | −0.022 ps | −0.023 ps |
+| Divider's kick, clock period by its four states, peak to peak | 0.137 ps, none on the mean | 0.186 ps, none | 0.132 ps, none |
+| Sum | +1.278 ps | +2.064 ps | −0.108 ps |
+
+The selector's paths set most of the offset at every corner. The clk port's rise at tt takes 8.7 ps from 20 to
+80 % of vdd and the strobe port's 6.2 ps (read from the pair's waveforms with the bench's crossing procedure,
+outside the bench), so the selector's clock input inverter switches later after its port's crossing than the
+strobe input's copy does, the effect that the note on the strobe's slew found for a larger difference. The
+select-high path adds 0.4 to 1.0 ps beyond the TD measured between the two mux inputs, which lies between the
+clkd mux input and ref.
+
+The pump's terms and the leakage nearly cancel at ss and leave −0.21 ps at tt and −1.03 ps at ff. The pump's
+charge with ref and fbk together is positive at every corner, and the line's current into vctl, through the
+tuning devices' gates, is larger than the pump's standing current out of it, so both move the strobe early,
+while the standing current, and at tt and ss the ratio, move it late. The pump's DC table gives up/down ratios of
++0.025, +0.048 and +0.053 % at these settings, while the lock pattern gives −0.97, −1.32 and +0.83 %, so the
+ratio that moves the settled point is the pump's in the pattern, not at DC. The bench's 1 GΩ shunt of vctl is
+0.034, 0.021 and 0.052 ps of the standing current's share. The PFD's skew with ref and fbk on one bench clock is
+inside that run's charge, so only its difference in the pair, where ref and fbk come from the selector's gates,
+is a term of its own. The divider moves each clock period by its state, but every state falls once in each
+modulator cycle and four periods always add to the bench clock's, so it leaves the mean.
+
+## Three readings of the settled point
+
+| Reading | tt | ss | ff |
+|---|---|---|---|
+| The pair's fit of its mean at its half-difference's rate (`settle_signed_error_ps`) | +0.437 ps | +0.701 ps | +1.584 ps |
+| The paths plus the zero of the charge a cycle read from vctl in the pair (`settle_zero_charge_ps`) | +1.037 ps | +2.062 ps | +0.306 ps |
+| The model on the measured terms (`model_offset_ps`) | +1.133 ps | +2.075 ps | −0.094 ps |
+| The terms added by hand | +1.278 ps | +2.064 ps | −0.108 ps |
+
+The second reading needs no fit in time. Over windows of 16 cycles, one modulator pattern at code 32, it takes
+the rise of vctl times the loop capacitance as the charge a cycle and the mean of fbk less ref as the offset,
+and puts a line through the windows of both runs, which lie between 12 and 23 ps either side of zero. The
+line's slope is 5.759, 9.602 and 3.149 µA against the lock pattern's 5.753, 9.406 and 3.313 µA. Its zero and
+the pump's terms with the pair's PFD skew agree within 0.24 ps at tt and 0.001 ps at ss, and differ by 0.41 ps
+at ff, where the line's slope is 5 % under the pattern's. The windows scatter 2.97, 6.54 and 1.03 aC rms about
+the line.
+
+The scatter is not random. At a given offset the charge a cycle rises over the late run, by about 10.6 aC at tt
+and 20.6 aC at ss over 48 ns, and falls over the early run, by 4.9 and 15.9 aC. That points to a node of the
+pump or the bias that follows vctl over tens of nanoseconds after the standby exit, which the runs do not
+record. The note on the pump's static error gave its balance servo, as it stood then, 121 and 290 ns at bands
+0 and 3 to settle within 10 % after a 25 mV step at tt. The two runs' moves do not cancel in their mean, which
+the pair's fit extrapolates from 0.26 to 0.29 of a time constant at one rate for both runs.
+
+The model and the terms added by hand agree within 0.15 ps at every corner, and the model and the reading from
+the charge windows within 0.10 ps at tt, 0.013 ps at ss and 0.40 ps at ff. The pair's fit lies 0.6 to 0.7 ps
+below both at tt and 1.4 ps below both at ss, and 1.3 to 1.7 ps above them at ff, where the pair started 16.3 ps
+late and 21.7 ps early and the fit's amount still to decay was −4.3 ps. The fit is therefore the likely outlier.
+The settled point that the lock rows read from it would then be too small at tt and ss, and at ss both direct
+readings exceed the 2 ps of lock_corners. A pair long enough for the pump to settle, or a run started at the
+settled point, would tell, and neither is made.
+
+## Least current
+
+At the pump's least current at the lock point, band 0, trim 0 (2.442, 2.816 and 2.393 µA), its charge with ref
+and fbk together is +3.184, +4.067 and +3.303 aC and its ratio in the lock pattern −0.78, −0.81 and +0.89 %.
+With the same line, selector and leakage the model settles at −0.035, +0.427 and −0.818 ps
+(`model_offset_least_ps`). There the fixed charge alone is worth −1.30, −1.44 and −1.38 ps, so the pump's terms
+and the selector's paths nearly cancel at tt.
+
+## Fix
+
+Not made here. The budget's 0.5 ps cannot hold while the selector's paths alone give 0.9 to 2.1 ps. Matching the
+clk port's edge to the strobe's at the selector's inputs, and the select-high path to TD, would remove most of
+it, and the pump's fixed charge, its ratio in the pattern and the line's gate current would then set the rest.
+The row `model_offset` is printed as unmet, since the model and the pair's fit differ by 0.696, 1.373 and
+1.678 ps.
