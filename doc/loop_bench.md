@@ -2,7 +2,7 @@
 
 The loop bench (`scripts/loop.tcl`) closes the whole loop in ngspice at one corner, with every block on
 transistors and the modulator in Icarus through d_cosim. signoff runs it as the command bench `loop`, and
-`make loop` runs it by hand at the typical corner. It runs five things in turn.
+`make loop` runs it by hand at the typical corner. It runs six things in turn.
 
 1. **Bias and pump at DC.** DC sweeps of the bias and pump give the pump's up and down currents over the
    control points 0.25 to 0.50 V, for band 0 at every trim and the other bands at trim 9, with the rest of the
@@ -29,14 +29,23 @@ transistors and the modulator in Icarus through d_cosim. signoff runs it as the 
 3. **Model table and trim.** With the pump's currents, the line sweep, TD and the loop capacitor from the
    netlist, the bench makes a parameter table for the phase-domain model, and the model's copy of the logic's
    trim step picks the trim in the swept band. The loop runs use that trim, as calibration would.
-4. **Loop pair.** Two runs of the whole loop at code 32, made in parallel. Each starts in standby (pump switches
+4. **Pump's charge.** Four runs of the bias, PFD and pump with vctl held at the lock point by a source whose
+   current is recorded, at 1 ps steps, two at once. At the pair's band and trim and at the pump's least current
+   at the lock point, one run has ref, fbk and clkd on one bench clock, as the blocks bench's injection run,
+   and one drives the lock pattern of code 32, fbk TD/2 after each cycle's start and ref at the start for four
+   cycles and TD after it for four, each from its own bench source and buffer. The line's runs beside the lock
+   point also record the current of their vctl source, which gives the line's share of vctl's current.
+5. **Loop pair.** Two runs of the whole loop at code 32, made in parallel. Each starts in standby (pump switches
    open) with vctl preset so that the strobe sits 20 ps late (the late run) or 20 ps early (the early run) of
    the lock point that the sweep predicts. The PFD, selector and modulator run from 1 ns, the pump switches close
    on a fall of clk at 4.27 ns, and the loop then runs alone for 60 ns.
-5. **Model comparison.** The table is written again with TD and the PFD's reset delay from the pair, and the
+6. **Model comparison.** The table is written again with TD and the PFD's reset delay from the pair, and the
    model runs a 20 ps step at code 32 in the chosen band and trim for the same 120 cycles. Its decay is compared
-   with the pair's. Leakage, comparator offsets, injection, the selector's shifts and noise are not measured in
-   this bench and go in as zero, which moves the model's lock point but not its decay.
+   with the pair's. Leakage, comparator offsets, injection, the selector's shifts and noise go in as zero in
+   this table, which moves the model's lock point but not its decay. Two more tables carry the pump's charge
+   and vctl's leakage from step 4, one for each pump setting, and the model's `offset` command gives the loop's
+   settled offset on each at 2 GHz and code 32 in the pair's band and line, with the selector's path offset
+   read from the pair added (see the settled offset below).
 
 Both loop runs use a largest time step of 2.5 ps, chosen as in `doc/timestep.md`.
 
@@ -74,6 +83,25 @@ below a fifth of a time constant.
 | `band`, `trim` | sweep, model | the swept band, and the trim that the model's copy of the logic's trim step picks in it |
 | `model_decay_per_cycle` | model | the model's per-cycle decay on a 20 ps step, fitted through log of its error |
 | `model_error_pct` | both | the magnitude of the model's decay less the pair's, over the pair's, in percent |
+| `pump_current_ua` | pump's charge | charge a cycle in the lock pattern with the select low less that with it high, over TD, which is the mean of the up and down currents |
+| `pump_injection_as` | pump's charge | net charge a cycle into the held vctl with ref and fbk on one clock, less the standing current at the start over a cycle |
+| `pump_lock_charge_as` | pump's charge | net charge a cycle in the lock pattern with fbk midway between ref's two places, standing current included |
+| `pump_lock_ratio_pct`, `pump_table_ratio_pct` | pump's charge, DC sweeps | up current over down current less one, from the lock pattern's charge less the charge with ref and fbk together over TD/4, and from the DC table at the lock point |
+| `pump_pfd_skew_ps` | pump's charge | mean delay from a clock rise to the up rise less that to the dn rise, with ref and fbk together |
+| `pump_vctl_leakage_na` | pump's charge, line | current out of vctl: the pump's standing current with the bench's shunt of vctl, plus `line_vctl_current_na` |
+| `line_vctl_current_na` | line | current out of vctl into the line over the last two periods of its runs 15 mV either side of the lock point, less the shunt, interpolated at the lock point |
+| `least_pump_*` | pump's charge | the same at the least current at the lock point, with its band and trim |
+| `path_offset_ps` | both runs | mean delay from a clk rise to the ref rise it made, less TD where the select was high, less the mean delay from a strobe rise to its fbk rise |
+| `path_reference_low_ps`, `path_reference_high_ps`, `path_feedback_ps` | both runs | the parts of `path_offset_ps`, the reference's with the select low and high |
+| `pfd_skew_ps` | both runs | the PFD's delay from ref to up less that from fbk to dn |
+| `clock_phase_pp_ps` | both runs | greatest less least mean clock period by its place in groups of four |
+| `pair_zero_charge_offset_ps` | both runs | fbk's offset after ref at which the charge a cycle is zero, from a line through windows of 16 cycles |
+| `pair_zero_charge_current_ua`, `pair_zero_charge_residual_as` | both runs | that line's slope and the rms charge of the windows off it |
+| `settle_zero_charge_ps` | both runs | `path_offset_ps` plus `pair_zero_charge_offset_ps`, a settled point that needs no fit in time |
+| `model_offset_ps` | model | the model's settled offset in the pair's band and trim, signed as `settle_signed_error_ps` |
+| `model_offset_injection_ps`, `_leakage_ps`, `_ratio_ps`, `_path_ps`, `_loop_ps` | model | its parts, each term alone, and the loop's offset without the path |
+| `model_offset_difference_ps` | model, pair | magnitude of `model_offset_ps` less `settle_signed_error_ps` |
+| `model_offset_least_ps` | model | the model's settled offset with the pump at its least current, a figure and not a gate |
 
 The placement error of a strobe rise is its time less the nearest clock rise one period plus 32/64 × TD earlier,
 with TD measured in the same runs. Edges are the crossings of vdd/2, interpolated between time points. The tests
@@ -81,6 +109,36 @@ of these measurements are in `tests/measure_test.tcl`.
 
 The error is measured at the strobe port against the clk port. A difference in slew between the two at the
 selector's inputs shifts it directly (see `doc/notes/buffer-strobe-slew.md`).
+
+## The settled offset
+
+In lock the pump's charge a cycle over a whole pattern of the modulator is zero, and the PFD compares fbk with
+ref. The strobe therefore settles off its ideal place by the selector's path offset (clk to ref less the
+select's TD, less strobe to fbk) plus the offset of fbk after ref at which the charge is zero. The bench reads
+the first from the pair's ref and fbk, and gives the model what sets the second, from its runs of the pump's
+charge and the line.
+
+- The charge with ref and fbk on one clock, less the standing current over a cycle, is the model's injection,
+  as in the blocks bench. It holds the PFD's own skew between up and dn.
+- The lock pattern's charge with fbk midway, less that charge, is the up current less the down current over
+  TD/4 of each cycle. The model's up current is scaled so that its ratio at the lock point is that one, and the
+  injection it is given is the charge with ref and fbk together less that difference over the reset pulses,
+  which the model adds itself. The DC table's ratio is far smaller (see the results).
+- The leakage out of vctl is the pump's standing current at the start of the run with ref and fbk together,
+  with the bench's shunt of vctl, since the pair carries the same shunt, plus the line's current from its runs
+  beside the lock point, which is into vctl.
+
+The model's `offset` command runs the locked loop in the pair's band and trim with its line for 12 time
+constants and averages 8192 cycles, whole patterns of the modulator, once with every term and once with each
+term alone, and adds the path offset. With the pump at its least current it runs on the pair's line with that
+setting's currents, charge and leakage, since the settled offset in time does not depend on the line's gain.
+
+The pair's charge windows give a second settled point that needs no fit in time. Over windows of 16 cycles, one
+pattern of the modulator at code 32, the rise of vctl times the loop capacitance is the charge a cycle and the
+mean of fbk less ref the offset. A line through the windows of both runs, which lie 13 to 21 ps either side of
+zero, crosses zero charge at `pair_zero_charge_offset_ps`, and `settle_zero_charge_ps` adds the path offset to
+it. The pump's current barely moves between the two runs' control voltages, so the line interpolates where the
+fit in time extrapolates. `doc/notes/loop-settled-offset.md` gives what sets the offset at each corner.
 
 ## Length of the pair
 
@@ -162,6 +220,43 @@ two-bit trim) decaying at 0.00273 a cycle and settling at +1.7 to +1.8 ps, and a
 a cycle and +2.28 ps. The settled point's offset from the ideal placement is the static offset of the
 architecture (ratstrobe architecture, Static offset), whose repair in the circuit at the least current is not done
 yet.
+
+### Settled offset
+
+The rows below come from one run a corner of `signoff sim signoff/ratstrobe.toml loop --corner CORNER` with the
+pump's charge runs and the model's settled offset, on the schematic netlists with every block on transistors.
+Every figure of the table above came out as there, bar the times. The machine carried other runs.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `settle_signed_error_ps` | +0.437 ps | +0.701 ps | +1.584 ps |
+| `settle_zero_charge_ps` | +1.037 ps | +2.062 ps | +0.306 ps |
+| `model_offset_ps` | +1.133 ps | +2.075 ps | −0.094 ps |
+| `model_offset_difference_ps` (`model_offset`, at most 0.3 ps) | 0.696 ps | 1.373 ps | 1.678 ps |
+| `model_offset_injection_ps`, `_leakage_ps`, `_ratio_ps` | −0.526, −0.094, +0.407 ps | −0.646, −0.125, +0.762 ps | −0.604, −0.168, −0.262 ps |
+| `path_offset_ps` | +1.346 ps | +2.085 ps | +0.940 ps |
+| `path_reference_low_ps`, `_high_ps`, `path_feedback_ps` | 25.912, 26.537, 24.867 ps | 35.512, 36.465, 33.887 ps | 19.512, 19.943, 18.780 ps |
+| `pfd_skew_ps`, `pump_pfd_skew_ps` | 0.220, 0.083 ps | 0.101, 0.122 ps | 0.026, 0.050 ps |
+| `pump_current_ua` | 5.753 µA | 9.406 µA | 3.313 µA |
+| `pump_injection_as` | +1.775 aC | +2.407 aC | +2.446 aC |
+| `pump_lock_charge_as` | −0.364 aC | −2.121 aC | +1.967 aC |
+| `pump_lock_ratio_pct`, `pump_table_ratio_pct` | −0.966, +0.025 % | −1.321, +0.048 % | +0.826, +0.053 % |
+| `line_vctl_current_na` | −3.094 nA | −4.223 nA | −2.857 nA |
+| `pump_vctl_leakage_na` | −1.069 nA | −2.317 nA | −1.099 nA |
+| `pair_zero_charge_offset_ps` | −0.309 ps | −0.023 ps | −0.634 ps |
+| `pair_zero_charge_current_ua`, `_residual_as` | 5.759 µA, 2.967 aC | 9.602 µA, 6.543 aC | 3.149 µA, 1.030 aC |
+| `clock_phase_pp_ps` | 0.137 ps | 0.186 ps | 0.132 ps |
+| `least_pump_band`, `least_pump_trim`, `least_pump_current_ua` | 0, 0, 2.442 µA | 0, 0, 2.816 µA | 0, 0, 2.393 µA |
+| `least_pump_injection_as`, `least_pump_lock_ratio_pct` | +3.184 aC, −0.784 % | +4.067 aC, −0.811 % | +3.303 aC, +0.887 % |
+| `model_offset_least_ps` | −0.035 ps | +0.427 ps | −0.818 ps |
+| Pump's charge runs | 35.5 CPU-s | 43.0 CPU-s | 39.6 CPU-s |
+| Bench, wall and CPU | 293 s, 523 CPU-s | 285 s, 510 CPU-s | 384 s, 624 CPU-s |
+
+The four charge runs take 35 to 45 CPU-s a corner and the model's two offset runs about 3 CPU-s each. The same
+bench at tt without them took 438 CPU-s in a run just before on the same machine, whose load moves the pair's
+own CPU by tens of seconds. `model_offset` is not met at any corner. The model and the settled point read from
+the pair's charge windows agree within 0.10, 0.013 and 0.40 ps, and the pair's fit lies away from both, which
+`doc/notes/loop-settled-offset.md` traces to the pump's charge moving over the 60 ns after the exit.
 
 ## Cost of the line sweep
 
