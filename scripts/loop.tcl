@@ -437,6 +437,58 @@ proc finish_loop_run {name title setup pipe} {
     set pipe [run_ngspice $name [deck::loop "ratstrobe $title" $::header $::netlist $::root [dict replace $setup options chgtol=1e-16]]]
     return [finish_ngspice $name $pipe]
 }
+# Hold study: loop runs started at given offsets from the sweep's lock point, in ps, two at once, for the pair's
+# length, to show where the loop holds. Each run's mean error over whole modulator patterns at the start and at
+# the end, and the zero of the charge windows over all runs, are printed.
+if {[setting RATSTROBE_STUDY ""] eq "hold"} {
+    set starts [setting RATSTROBE_HOLD_STARTS ""]
+    if {[llength $starts] != 2} {error "RATSTROBE_HOLD_STARTS gives [llength $starts] start offsets, not two"}
+    set names {}
+    set pipes {}
+    foreach start $starts {
+        set name hold_[regsub -all {[.-]} [format %g $start] _]
+        set hold_setup($name) [dict replace $setup vctl_start [expr {$vctl_lock - $start * 1e-12 / $gain}]]
+        lappend pipes [run_ngspice $name [deck::loop "ratstrobe hold study from $start ps" $header $netlist $root $hold_setup($name)]]
+        lappend names $name
+    }
+    foreach name $names pipe $pipes {finish_loop_run $name "hold study run $name" $hold_setup($name) $pipe}
+    set windows {}
+    set paths {}
+    foreach name $names start $starts {
+        set table [measure::read_table [file join $folder $name edges.txt]]
+        set time [dict get $table time]
+        foreach {key vector} {clock v(clk) mux v(xdll.xselector.clk_mux) delayed v(xdll.xselector.clkd_mux)
+            strobe v(strobe) ref v(xdll.ref) fbk v(xdll.fbk)} {
+            set edge($key) [measure::crossings $time [dict get $table $vector] [expr {$vdd / 2}] rise]
+        }
+        set from [expr {$exit_time + $pair_fit_from}]
+        set run_errors [measure::placement_errors $edge(clock) $edge(strobe) [expr {$period + $code / 64.0 * $td}]]
+        set first [measure::mean [measure::errors_between $run_errors $from [expr {$from + 16 * 8 * $period}]]]
+        set last [measure::mean [measure::errors_between $run_errors [expr {$stop - 16 * 8 * $period}] $stop]]
+        lappend paths [lindex [measure::path_offset $edge(clock) $edge(mux) $edge(delayed) $edge(ref) $edge(strobe) \
+            $edge(fbk) $td $period $from $stop] 0]
+        foreach window [measure::charge_windows $edge(clock) $edge(ref) $edge(fbk) $time [dict get $table v(xdll.vctl)] \
+            $loop_capacitance $period 16 $from $stop] {
+            lappend windows $window
+            puts [format "charge window, start %s ps: %.1f ns, feedback %.3f ps after the reference, %.3f aC a cycle" $start \
+                {*}[lmap value $window scale {1e9 1e12 1e18} {expr {$value * $scale}}]]
+        }
+        puts [format "hold from %s ps: mean error %.3f ps over the first 128 cycles from %.0f ns after the exit, %.3f ps over the last 128" \
+            $start [expr {$first * 1e12}] [expr {$pair_fit_from * 1e9}] [expr {$last * 1e12}]]
+    }
+    # Runs that start on one side of the settled point give windows on one side of zero charge, which the line
+    # would only extend, so that reading is then left out and said so.
+    if {[catch {measure::zero_charge $windows} line]} {
+        puts [format "hold study: path offset %.4f ps, zero of the charge not read (%s)" [expr {[measure::mean $paths] * 1e12}] $line]
+    } else {
+        lassign $line zero - slope residual
+        puts [format "hold study: path offset %.4f ps, zero of the charge %.4f ps, settled %.4f ps, slope %.4f uA, residual %.3f aC" \
+            [expr {[measure::mean $paths] * 1e12}] [expr {$zero * 1e12}] [expr {([measure::mean $paths] + $zero) * 1e12}] \
+            [expr {$slope * 1e6}] [expr {$residual * 1e18}]]
+    }
+    exit 0
+}
+
 set started [clock seconds]
 set pipes {}
 foreach run {late early} preset [list $vctl_late $vctl_early] {

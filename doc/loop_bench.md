@@ -140,6 +140,12 @@ zero, crosses zero charge at `pair_zero_charge_offset_ps`, and `settle_zero_char
 it. The pump's current barely moves between the two runs' control voltages, so the line interpolates where the
 fit in time extrapolates. `doc/notes/loop-settled-offset.md` gives what sets the offset at each corner.
 
+A hold study runs in place of the pair with `RATSTROBE_STUDY=hold` and two start offsets in ps from the sweep's
+lock point in `RATSTROBE_HOLD_STARTS`, for `RATSTROBE_PAIR_RUN`. It prints each run's mean error over the first
+and the last 128 cycles, whole patterns of the modulator, and the settled point from the charge windows of both
+runs. Runs started near the settled point move little, so their drift shows which reading of the settled point
+holds. It is a development run and gives no row's figure.
+
 ## Length of the pair
 
 A loop run costs about 3.9 CPU-s a simulated ns at tt, so the pair runs only as long as its figures need. The
