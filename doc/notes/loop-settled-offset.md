@@ -86,8 +86,29 @@ the charge windows within 0.10 ps at tt, 0.013 ps at ss and 0.40 ps at ff. The p
 below both at tt and 1.4 ps below both at ss, and 1.3 to 1.7 ps above them at ff, where the pair started 16.3 ps
 late and 21.7 ps early and the fit's amount still to decay was −4.3 ps. The fit is therefore the likely outlier.
 The settled point that the lock rows read from it would then be too small at tt and ss, and at ss both direct
-readings exceed the 2 ps of lock_corners. A pair long enough for the pump to settle, or a run started at the
-settled point, would tell, and neither is made.
+readings exceed the 2 ps of lock_corners. The hold study below bears that out at ss.
+
+## Hold study at ss
+
+Development runs of the bench's hold study at ss (schematic, outside CI) started two loop runs near the settled
+point and ran them longer than the pair. The starts asked for are offsets from the sweep's lock point, and the
+error over the first 16 cycles after the exit was read afterwards from each run's edges with the bench's
+placement procedure. Other mean errors are over 128 cycles, whole patterns of the modulator.
+
+| Run | Start asked for | First 16 cycles | 2 to 66 ns after the exit | Last 64 ns |
+|---|---|---|---|---|
+| 150 ns | 0.6 ps | −0.816 ps | −0.213 ps | +0.829 ps |
+| 150 ns | 1.96 ps | +0.554 ps | +0.978 ps | +1.513 ps |
+| 300 ns | 2.1 ps | +0.709 ps | +1.094 ps | +2.060 ps |
+| 300 ns | 2.6 ps | +1.148 ps | +1.491 ps | +2.184 ps |
+
+Every run rises through the whole run, and in the 300 ns runs the charge a cycle is still negative at the end
+(−2.80 and −1.62 aC a cycle), so the strobe is still moving late. At the pair's decay rate both 300 ns runs
+point to +2.58 ps (worked by hand from the table). Their charge windows lie on both sides of zero offset and
+give a settled point of +2.486 ps (path offset 2.081 ps, zero of the charge 0.405 ps, slope 8.23 µA, 0.65 aC
+rms off the line). The loop at ss therefore holds the strobe about 2.5 ps late, over the 2 ps of lock_corners,
+while the pair's fit reads +0.701 ps. It also lies about 0.4 ps above the pair's charge windows and the model, as
+it would if the pump's balance still moves over hundreds of nanoseconds after the exit.
 
 ## Least current
 
