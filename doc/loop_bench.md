@@ -128,14 +128,14 @@ charge and the line.
   with the bench's shunt of vctl, since the pair carries the same shunt, plus the line's current from its runs
   beside the lock point, which is into vctl.
 
-The model's `offset` command runs the locked loop in the pair's band and trim with its line for 12 time
-constants and averages 8192 cycles, whole patterns of the modulator, once with every term and once with each
-term alone, and adds the path offset. With the pump at its least current it runs on the pair's line with that
+The model's `offset` command runs the locked loop in the pair's band and trim with its line for 8000 cycles
+or 12 time constants, whichever is longer, and averages the next 8192 cycles, whole patterns of the modulator.
+It does so once with every term and once with each term alone, and adds the path offset. With the pump at its least current it runs on the pair's line with that
 setting's currents, charge and leakage, since the settled offset in time does not depend on the line's gain.
 
 The pair's charge windows give a second settled point that needs no fit in time. Over windows of 16 cycles, one
 pattern of the modulator at code 32, the rise of vctl times the loop capacitance is the charge a cycle and the
-mean of fbk less ref the offset. A line through the windows of both runs, which lie 13 to 21 ps either side of
+mean of fbk less ref the offset. A line through the windows of both runs, which lie 12 to 23 ps either side of
 zero, crosses zero charge at `pair_zero_charge_offset_ps`, and `settle_zero_charge_ps` adds the path offset to
 it. The pump's current barely moves between the two runs' control voltages, so the line interpolates where the
 fit in time extrapolates. `doc/notes/loop-settled-offset.md` gives what sets the offset at each corner.
@@ -143,8 +143,8 @@ fit in time extrapolates. `doc/notes/loop-settled-offset.md` gives what sets the
 A hold study runs in place of the pair with `RATSTROBE_STUDY=hold` and two start offsets in ps from the sweep's
 lock point in `RATSTROBE_HOLD_STARTS`, for `RATSTROBE_PAIR_RUN`. It prints each run's mean error over the first
 and the last 128 cycles, whole patterns of the modulator, and the settled point from the charge windows of both
-runs. Runs started near the settled point move little, so their drift shows which reading of the settled point
-holds. It is a development run and gives no row's figure.
+runs where those lie on both sides of zero offset. Runs started near the settled point move little, so their
+drift shows which reading of the settled point holds. It is a development run and gives no row's figure.
 
 ## Length of the pair
 
