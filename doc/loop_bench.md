@@ -173,7 +173,8 @@ at 80 ns. The bench's own pairs of 60 ns at each corner, refitted the same way, 
 So the settled point of a 60 ns pair carries an uncertainty of about 0.2 ps at tt and about 0.5 ps at ss and
 ff, where the mean moves less of its way or has further to go. The pair's charge windows (see the settled offset
 above) put the fit further off than that spread shows, 0.6 to 1.7 ps from the settled point they read, and hold
-runs of 300 ns at ss put the loop about 2.5 ps late where the fit reads 0.70 ps. A development run of the bench at ss with a
+runs of 300 ns put the loop about 2.5 ps late at ss and 1.4 to 1.5 ps late at tt, where the fit reads 0.70 and
+0.44 ps. A development run of the bench at ss with a
 2.5 ps sweep step put the presets 0.2 mV away and gave +0.789 ps. A pair of 50 ns would save about 80 CPU-s a
 corner but covers only 0.20 time constants at ss, at the fit's guard. A longer pair would narrow the spread
 at about 8 CPU-s a ns for the two runs, so the pair runs 60 ns to stay near the bench's budget of about 600

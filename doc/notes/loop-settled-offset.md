@@ -86,29 +86,34 @@ the charge windows within 0.10 ps at tt, 0.013 ps at ss and 0.40 ps at ff. The p
 below both at tt and 1.4 ps below both at ss, and 1.3 to 1.7 ps above them at ff, where the pair started 16.3 ps
 late and 21.7 ps early and the fit's amount still to decay was −4.3 ps. The fit is therefore the likely outlier.
 The settled point that the lock rows read from it would then be too small at tt and ss, and at ss both direct
-readings exceed the 2 ps of lock_corners. The hold study below bears that out at ss.
+readings exceed the 2 ps of lock_corners. The hold studies below bear that out.
 
-## Hold study at ss
+## Hold studies at tt and ss
 
-Development runs of the bench's hold study at ss (schematic, outside CI) started two loop runs near the settled
-point and ran them longer than the pair. The starts asked for are offsets from the sweep's lock point, and the
-error over the first 16 cycles after the exit was read afterwards from each run's edges with the bench's
-placement procedure. Other mean errors are over 128 cycles, whole patterns of the modulator.
+Development runs of the bench's hold study (schematic, outside CI) started two loop runs near the settled point
+and ran them longer than the pair. The starts asked for are offsets from the sweep's lock point, and the error
+over the first 16 cycles after the exit was read afterwards from each run's edges with the bench's placement
+procedure. Other mean errors are over 128 cycles, whole patterns of the modulator.
 
-| Run | Start asked for | First 16 cycles | 2 to 66 ns after the exit | Last 64 ns |
+| Corner, run | Start asked for | First 16 cycles | 2 to 66 ns after the exit | Last 64 ns |
 |---|---|---|---|---|
-| 150 ns | 0.6 ps | −0.816 ps | −0.213 ps | +0.829 ps |
-| 150 ns | 1.96 ps | +0.554 ps | +0.978 ps | +1.513 ps |
-| 300 ns | 2.1 ps | +0.709 ps | +1.094 ps | +2.060 ps |
-| 300 ns | 2.6 ps | +1.148 ps | +1.491 ps | +2.184 ps |
+| ss, 150 ns | 0.6 ps | −0.816 ps | −0.213 ps | +0.829 ps |
+| ss, 150 ns | 1.96 ps | +0.554 ps | +0.978 ps | +1.513 ps |
+| ss, 300 ns | 2.1 ps | +0.709 ps | +1.094 ps | +2.060 ps |
+| ss, 300 ns | 2.6 ps | +1.148 ps | +1.491 ps | +2.184 ps |
+| tt, 300 ns | 1.4 ps | −0.175 ps | +0.092 ps | +0.992 ps |
+| tt, 300 ns | 2.0 ps | +0.430 ps | +0.586 ps | +1.175 ps |
 
 Every run rises through the whole run, and in the 300 ns runs the charge a cycle is still negative at the end
-(−2.80 and −1.62 aC a cycle), so the strobe is still moving late. At the pair's decay rate both 300 ns runs
-point to +2.58 ps (worked by hand from the table). Their charge windows lie on both sides of zero offset and
-give a settled point of +2.486 ps (path offset 2.081 ps, zero of the charge 0.405 ps, slope 8.23 µA, 0.65 aC
-rms off the line). The loop at ss therefore holds the strobe about 2.5 ps late, over the 2 ps of lock_corners,
-while the pair's fit reads +0.701 ps. It also lies about 0.4 ps above the pair's charge windows and the model, as
-it would if the pump's balance still moves over hundreds of nanoseconds after the exit.
+(−2.80 and −1.62 aC a cycle at ss, −2.02 and −1.24 aC at tt), so the strobe is still moving late. At the pair's
+decay rate the 300 ns runs point to +2.58 ps at ss and +1.47 and +1.48 ps at tt (worked by hand from the
+table, from the first 16 cycles to the middle of the last 64 ns). At ss their charge windows lie on both sides
+of zero offset and give a settled point of +2.486 ps (path offset 2.081 ps, zero of the charge 0.405 ps, slope
+8.23 µA, 0.65 aC rms off the line). At tt they lie on one side, and the last window carried along the lock
+pattern's current to zero charge gives +1.41 ps (by hand). The loop therefore holds the strobe about 2.5 ps late
+at ss, over the 2 ps of lock_corners, where the pair's fit reads +0.701 ps, and about 1.4 to 1.5 ps late at tt,
+where it reads +0.437 ps. Both lie 0.3 to 0.5 ps above the pair's charge windows and the model, as they would
+if the pump's balance still moves over hundreds of nanoseconds after the exit.
 
 ## Least current
 
