@@ -129,4 +129,6 @@ Not made here. The budget's 0.5 ps cannot hold while the selector's paths alone 
 clk port's edge to the strobe's at the selector's inputs, and the select-high path to TD, would remove most of
 it, and the pump's fixed charge, its ratio in the pattern and the line's gate current would then set the rest.
 The row `model_offset` is printed as unmet, since the model and the pair's fit differ by 0.696, 1.373 and
-1.678 ps.
+1.678 ps. Against the hold studies the model still lies 0.3 to 0.5 ps early at tt and ss, which is about the
+pump's balance moving after the exit, which the bench's short charge runs from a DC operating point do not see.
+A charge run long enough for that balance to settle, or a pair long enough, would close that part.
