@@ -234,9 +234,10 @@ yet.
 
 The rows below come from one run a corner of `signoff sim signoff/ratstrobe.toml loop --corner CORNER` with the
 pump's charge runs and the model's settled offset, on the schematic netlists with every block on transistors.
-The machine carried other runs. The figures that the table above also gives came out as in CI's runs of the
-bench before this change, not as in that table, which an earlier bench made. Among them the decay a cycle was
-0.0022814, 0.0023701 and 0.0025065 and `model_error_pct` 4.60, 0.95 and 5.67 %.
+The machine carried other runs. The settled points came out as in CI's runs of the bench before this change,
+and at tt every figure of the table above as in a run of that bench on this machine, not as in the table, which
+an earlier bench made. Among them the decay a cycle was 0.0022814, 0.0023701 and 0.0025065 and
+`model_error_pct` 4.60, 0.95 and 5.67 %.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
