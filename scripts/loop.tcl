@@ -602,7 +602,8 @@ set clock_kick [expr {[tcl::mathfunc::max {*}$phase_deviations] - [tcl::mathfunc
 # current there, each from its own runs of the pump's charge. The model's pump carries the table's currents
 # with the up current scaled to the lock pattern's ratio, and its injection is the charge with ref and fbk
 # together less what that ratio gives over the reset pulses, which the model adds itself. The selector's path
-# offset moves the placement by itself.
+# offset moves the placement by itself. Values go after an equals sign, since the model's parser takes a
+# negative number in exponent form, such as -9.4e-13, for an option.
 dict for {name setting} $charge_settings {
     set terms [dict get $charges $name]
     set offset_table [file join $folder model_offset_$name.json]
@@ -612,8 +613,8 @@ dict for {name setting} $charge_settings {
         [format "injection from the run with ref and fbk on one clock at band %d, trim %d and vctl %.4f V less the up/down difference of the lock pattern over the reset pulses, leakage the pump's standing current there with the bench's shunt of vctl and the line's current from its runs beside the lock point, comparator offsets, the PFD's dead zone and release, selector shifts and noise not measured here and set to zero" $pump_band $pump_trim $vctl_lock]
     set arguments [list offset $offset_table --clock [expr {1.0 / $period}] --band $chosen_band --trim $trim --code $code \
         --pump-band $pump_band --pump-trim $pump_trim \
-        --up-scale [format %.8g [expr {[dict get $terms ratio] / [dict get $terms table_ratio]}]] \
-        --path-offset [format %.6g $path_offset]]
+        --up-scale=[format %.8g [expr {[dict get $terms ratio] / [dict get $terms table_ratio]}]] \
+        --path-offset=[format %.6g $path_offset]]
     set offset_output($name) [run_model $arguments]
 }
 set model_offset [expr {[ngspice::logged_value $offset_output(pair) offset_ps] * 1e-12}]

@@ -97,6 +97,19 @@ class Command(unittest.TestCase):
         self.assertAlmostEqual(float(values["offset_injection_ps"]), expected, delta=0.01)
         self.assertAlmostEqual(float(values["offset_ps"]), expected + 0.5, delta=0.01)
 
+    def test_a_negative_path_offset_in_exponent_form_after_an_equals_sign(self):
+        folder = build_folder("offset")
+        path = os.path.join(folder, "negative.json")
+        table = case_table("linear")
+        table.update(injection=0.0, leakage=0.0)
+        with open(path, "w", encoding="utf-8") as handle:
+            json.dump(table, handle)
+        status, output, _ = self.run_command(["offset", path, "--band", "1", "--trim", "9",
+                                              "--path-offset=-9.4e-13"])
+        self.assertEqual(status, 0)
+        values = dict(line.split(" = ") for line in output.splitlines())
+        self.assertAlmostEqual(float(values["offset_path_ps"]), -0.94, delta=0.001)
+
     def test_without_band_and_trim_or_on_a_garbled_table_it_fails(self):
         status, _, errors = self.run_command(["offset", os.path.join(os.path.dirname(__file__), "..", "cases",
                                                                       "model_linear.json")])
