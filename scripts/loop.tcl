@@ -595,6 +595,10 @@ set path_offset [measure::mean $path_offsets]
 foreach part {0 1 feedback} {set path_part($part) [measure::mean $path_parts($part)]}
 lassign [measure::zero_charge $charge_windows] zero_offset zero_intercept zero_slope zero_residual
 set pfd_skew [measure::mean $pfd_skews]
+# The pair's fit and its charge windows part by up to 1.4 ps, since a node of the pump or bias still drifts
+# 60 ns after the exit (doc/notes/loop-settled-offset.md). The lock rows take the reading of larger magnitude.
+set zero_settled [expr {$path_offset + $zero_offset}]
+lassign [measure::worse_reading [list $settled $zero_settled]] lock_settled lock_reading
 set phase_deviations [lmap phase {0 1 2 3} {measure::mean [lmap run $phase_deviations {lindex $run $phase}]}]
 set clock_kick [expr {[tcl::mathfunc::max {*}$phase_deviations] - [tcl::mathfunc::min {*}$phase_deviations]}]
 
@@ -645,8 +649,10 @@ puts [format "duty_max_pct = %.3f" $duty_max]
 puts [format "power_mw = %.4f" [expr {-$supply_current * $vdd * 1e3}]]
 puts [format "settle_fit_amount_ps = %.3f" [expr {$amount * 1e12}]]
 puts [format "settle_time_constants = %.3f" $covered]
-puts [format "settle_signed_error_ps = %.3f" [expr {$settled * 1e12}]]
-puts [format "settle_error_ps = %.3f" [expr {abs($settled) * 1e12}]]
+puts [format "settle_fit_error_ps = %.3f" [expr {$settled * 1e12}]]
+puts "settled point for the lock rows from [lindex {{the pair's fit} {the pair's charge windows}} $lock_reading]"
+puts [format "settle_signed_error_ps = %.3f" [expr {$lock_settled * 1e12}]]
+puts [format "settle_error_ps = %.3f" [expr {abs($lock_settled) * 1e12}]]
 dict for {name setting} $charge_settings {
     set terms [dict get $charges $name]
     set prefix [expr {$name eq "pair" ? "pump" : "least_pump"}]
@@ -671,11 +677,11 @@ puts [format "pfd_skew_ps = %.4f" [expr {$pfd_skew * 1e12}]]
 puts [format "pair_zero_charge_offset_ps = %.4f" [expr {$zero_offset * 1e12}]]
 puts [format "pair_zero_charge_current_ua = %.4f" [expr {$zero_slope * 1e6}]]
 puts [format "pair_zero_charge_residual_as = %.4f" [expr {$zero_residual * 1e18}]]
-puts [format "settle_zero_charge_ps = %.4f" [expr {($path_offset + $zero_offset) * 1e12}]]
+puts [format "settle_zero_charge_ps = %.4f" [expr {$zero_settled * 1e12}]]
 puts [format "clock_phase_pp_ps = %.4f" [expr {$clock_kick * 1e12}]]
 foreach part {injection leakage ratio path loop} {
     puts [format "model_offset_${part}_ps = %.4f" [ngspice::logged_value $offset_output(pair) offset_${part}_ps]]
 }
 puts [format "model_offset_ps = %.4f" [expr {$model_offset * 1e12}]]
-puts [format "model_offset_difference_ps = %.4f" [expr {abs($model_offset - $settled) * 1e12}]]
+puts [format "model_offset_difference_ps = %.4f" [expr {abs($model_offset - $lock_settled) * 1e12}]]
 puts [format "model_offset_least_ps = %.4f" [expr {$model_offset_least * 1e12}]]

@@ -481,3 +481,18 @@ proc measure::zero_charge {windows} {
     }
     return [list [expr {-$intercept / $slope}] $intercept $slope [expr {sqrt($residual / $n)}]]
 }
+
+# The settled point of the larger magnitude among its readings, signed. Returns {value index}.
+proc measure::worse_reading {readings} {
+    if {[llength $readings] == 0} {error "no reading of the settled point"}
+    set worst ""
+    set index -1
+    foreach reading $readings position [lsearch -all $readings *] {
+        if {![string is double -strict $reading]} {error "garbled reading '$reading'"}
+        if {$worst eq "" || abs($reading) > abs($worst)} {
+            set worst $reading
+            set index $position
+        }
+    }
+    return [list $worst $index]
+}

@@ -470,6 +470,14 @@ test zero-charge-one-side {windows all on one side of zero fail, as does a falli
         [catch {measure::zero_charge {{0 -1e-12 oops} {0 2e-12 -2e-18} {0 3e-12 -3e-18}}} message] $message
 } -result {1 {every window lies on one side of zero offset} 1 {the charge does not rise with the feedback's offset} 1 {garbled window '0 -1e-12 oops'}}
 
+test worse-reading-both-orders {the reading of larger magnitude is kept with its sign, in either order} {
+    list [measure::worse_reading {-1.3e-12 0.01e-12}] [measure::worse_reading {0.01e-12 -1.3e-12}] \
+        [measure::worse_reading {0.5e-12 -0.9e-12}]
+} {{-1.3e-12 0} {-1.3e-12 1} {-0.9e-12 1}}
+test worse-reading-garbled {an empty list or a word in place of a reading fails} -body {
+    list [catch {measure::worse_reading {}} message] $message [catch {measure::worse_reading {0.1e-12 oops}} message] $message
+} -result {1 {no reading of the settled point} 1 {garbled reading 'oops'}}
+
 # tables
 set folder [makeDirectory measure_tables]
 proc write_table {name lines} {

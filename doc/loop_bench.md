@@ -68,8 +68,9 @@ below a fifth of a time constant.
 
 | Figure | Run | Definition |
 |---|---|---|
-| `settle_error_ps` | pair | magnitude of the settled point |
-| `settle_signed_error_ps` | pair | the settled point, positive where the strobe settles late |
+| `settle_error_ps` | pair | magnitude of `settle_signed_error_ps`, the lock rows' figure |
+| `settle_signed_error_ps` | pair | the larger in magnitude of `settle_fit_error_ps` and `settle_zero_charge_ps`, positive where the strobe settles late |
+| `settle_fit_error_ps` | pair | the settled point from the fit of the pair's mean at its half-difference's rate |
 | `settle_fit_amount_ps` | pair | the part of the mean still to decay 2 ns after the exit, from the same fit |
 | `settle_time_constants` | pair | time constants at the pair's decay that the fitted edges cover, at least a fifth or the fit fails |
 | `pair_decay_per_cycle` | pair | per-cycle decay from a straight-line fit of log of the half-difference from 2 ns after the exit |
@@ -102,6 +103,12 @@ below a fifth of a time constant.
 | `model_offset_injection_ps`, `_leakage_ps`, `_ratio_ps`, `_path_ps`, `_loop_ps` | model | its parts, each term alone, and the loop's offset without the path |
 | `model_offset_difference_ps` | model, pair | magnitude of `model_offset_ps` less `settle_signed_error_ps` |
 | `model_offset_least_ps` | model | the model's settled offset with the pump at its least current, a figure and not a gate |
+
+The two readings of the settled point part by up to 1.4 ps, since the pump's charge at a given offset still
+moves over the 60 ns after the exit, which bends the pair's mean away from one exponential and moves the
+charge windows' line. Longer runs in the hold study lay beyond both at tt and ss with the selector's paths as
+they were (`doc/notes/loop-settled-offset.md`). Until that drift is repaired the lock rows take the reading of
+larger magnitude, and the bench names it.
 
 The placement error of a strobe rise is its time less the nearest clock rise one period plus 32/64 × TD earlier,
 with TD measured in the same runs. Edges are the crossings of vdd/2, interpolated between time points. The tests
