@@ -132,3 +132,26 @@ The row `model_offset` is printed as unmet, since the model and the pair's fit d
 1.678 ps. Against the hold studies the model still lies 0.3 to 0.5 ps early at tt and ss, which is about the
 pump's balance moving after the exit, which the bench's short charge runs from a DC operating point do not see.
 A charge run long enough for that balance to settle, or a pair long enough, would close that part.
+
+## After the paths were matched
+
+The buffer's output stage now gives the strobe the clock's edge, and the TD line ends in a stage as strong as the
+clock input (`doc/notes/selector-buffer-path-match.md`). One run a corner of the loop bench through `signoff sim`
+on the schematic then gave the following, the lock rows still read from the pair's fit.
+
+| Reading | tt | ss | ff |
+|---|---|---|---|
+| `path_offset_ps` | −0.007 ps | +0.048 ps | −0.077 ps |
+| The pair's fit | −0.905 ps | −1.297 ps | +0.524 ps |
+| The charge windows (`settle_zero_charge_ps`) | −0.394 ps | +0.010 ps | −0.861 ps |
+| `model_offset_ps` | −0.202 ps | +0.022 ps | −1.085 ps |
+| `model_offset_least_ps` | −1.359 ps | −1.659 ps | −1.811 ps |
+
+The paths no longer count, and what is left is the pump's charge with ref and fbk together, its ratio in the
+pattern, the pump's standing current and the line's current into vctl. The model and the charge windows agree
+within 0.19, 0.012 and 0.22 ps, while the pair's fit lies 0.7, 1.3 and 1.6 ps from the model, so the fit stays
+the outlier. The lock rows now take the reading of larger magnitude, which is within 2 ps at every corner, and
+`model_offset` is judged against it and stays open. At the least current the model settles 1.4 to 1.8 ps early,
+which is the pump's fixed charge over its least current (`doc/notes/pump-fixed-charge.md`) and over the 0.5 ps of
+the plan's budget.
+
