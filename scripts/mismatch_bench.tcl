@@ -29,11 +29,10 @@ set points [dict create]
 foreach {point voltage} {low 0.25 middle 0.375 high 0.50} {
     dict set points $point [format %.5g [expr {$voltage * $vdd / 0.70}]]
 }
-# Band 3 at trim 9, whose current is the nearest of the sixteen trims to trim 1 of the earlier two-bit trim
-# (1.03 times it), so that these figures stay comparable with the earlier ones. Band 0 at trim 0 carries the
-# least current, where a given charge error costs the most phase, and is not judged here.
-set band 3
-set trim 9
+# Band 0 at trim 0, the least current of the trim table at every corner (2.3 to 2.7 uA), where a fixed charge
+# a cycle costs the most phase.
+set band 0
+set trim 0
 set shunt 1e9
 set capacitance [expr {5e-12 * $env(SIGNOFF_CSCALE)}]
 set workers 2

@@ -705,7 +705,7 @@ test iterations-word {a count that is a word fails} -body {
     mismatch_measure::iterations "Total iterations = many\n"
 } -returnCodes error -result {0 counts of total iterations in the log, not one}
 test deck-counts-iterations {each deck asks ngspice for its iterations before it ends} {
-    set setup [dict create seed 1 header h.spice netlist n.spice band 3 trim 9 voltage 0.375 hold_open 20e-12 shunt 1e9 \
+    set setup [dict create seed 1 header h.spice netlist n.spice band 0 trim 0 voltage 0.375 hold_open 20e-12 shunt 1e9 \
         sweep_first 0.19 sweep_last 0.56 sweep_step 0.002]
     regexp {rusage totiter\necho "mismatch_run_complete = 1"} [mismatch_deck::comparators $setup]
 } 1
@@ -717,13 +717,31 @@ test run-part-unknown {a run of no known part fails} -body {
     mismatch_measure::run_part seed3_anything
 } -returnCodes error -result {run seed3_anything belongs to no part of the bench}
 
+# the pump's band and trim as its select inputs
+proc pump_levels {band trim} {
+    set text [mismatch_deck::pump_part [dict create band $band trim $trim voltage 0.375 hold_open 20e-12]]
+    lmap input {band1 band0 trim3 trim2 trim1 trim0} {
+        if {![regexp -line "^V$input $input 0 (\\S+)$" $text -> level]} {error "no source on $input"}
+        dict get {0 0 {{vdd}} 1} $level
+    }
+}
+test pump-least-current {band 0, trim 0, the least current, holds every select input low} {
+    pump_levels 0 0
+} {0 0 0 0 0 0}
+test pump-bits-order {band 2, trim 9 set band1, trim3 and trim0 alone, so neither word is taken backwards} {
+    pump_levels 2 9
+} {1 0 1 0 0 1}
+test pump-bits-other-order {band 1, trim 6 set band0, trim2 and trim1 alone} {
+    pump_levels 1 6
+} {0 1 0 1 1 0}
+
 # source stepping
 test stepping-source {the deck gains gminsteps=0 and the transient operating point switched off, and nothing else changes} {
     mismatch_deck::source_stepping "* deck\n.option rshunt=1e9\n.control\nop\n.endc\n"
 } "* deck\n.option rshunt=1e9 gminsteps=0\n.control\noptran 1 0 1 0 10u 0\nop\n.endc\n"
 test stepping-comparators {the comparators' deck takes source stepping} {
     regexp -line {^\.option rshunt=1e9 gminsteps=0$} [mismatch_deck::source_stepping [mismatch_deck::comparators [dict create \
-        seed 1 header h.spice netlist n.spice band 3 trim 9 voltage 0.375 hold_open 20e-12 shunt 1e9 \
+        seed 1 header h.spice netlist n.spice band 0 trim 0 voltage 0.375 hold_open 20e-12 shunt 1e9 \
         sweep_first 0.19 sweep_last 0.56 sweep_step 0.002]]]
 } 1
 test stepping-no-option {a deck without its option line fails} -body {

@@ -145,7 +145,7 @@ above, so a line with other gains needs no change here.
 |---|---|
 | Inputs | 2 GHz, ref, fbk, clkd and the PFD's reset from 20 ps edges behind 50 Ω and two 6-fin inverters |
 | TD | 80, 115 and 60 ps at tt, ss and ff |
-| Pump | band 3, trim 9, enabled, no preset, search low |
+| Pump | band 0, trim 0, enabled, no preset, search low |
 | Control points | vctl 0.25, 0.375 and 0.50 V × vdd/0.70 (low, middle, high) |
 | Codes | 0, 32 and 63 |
 | Loads | each PFD output drives the pump, 1 fF on each comparator output, {cwire} on every net between blocks |
@@ -161,10 +161,9 @@ above, so a line with other gains needs no change here.
 TD is the loop bench's TD at the mux inputs (80.7, 114.3 and 58.8 ps) rounded to the 2.5 ps time step, so
 that every edge of the pattern sits at the same place on the time grid. In runs without offsets at tt during
 the bench's development, this cut the change of the up/down ratio at the low point between 2.5 and 1 ps steps
-from 0.017 to 0.009. The pump runs at band 3 and trim 9, whose current is the nearest of the sixteen trims to
-trim 1 of the earlier two-bit trim (1.03 times it), so that the figures stay comparable with the earlier ones.
-Band 0 at trim 0 carries the least current, where a given charge error costs the most phase, and is not judged
-here.
+from 0.017 to 0.009. The pump runs at band 0 and trim 0, the least current of its trim table at every corner
+(2.3 to 2.7 µA), since a charge that moves every code alike costs the most phase there. The bench ran at band 3
+and trim 9 (about 7 µA) before, and its figures there are not comparable with those at the least current.
 
 The simulator's shunt of 1 GΩ from every node to ground drains vctl / 1 GΩ from the loop capacitor. No part of
 the pump delivers that charge, so the bench adds it back. At tt it is worth about 0.1 ps at the high point.
@@ -210,7 +209,8 @@ run reads 1.64 and 0.01 s as 1.65 s in either order, the iteration count of a lo
 transient's, and a time or log without its figure, with a word in it or with two counts fails. Every run's
 name maps to its part, and a name of no part fails. A deck made for source stepping gains its option and the
 transient operating point switched off and nothing else, and one without its option line or control section
-fails.
+fails. Band and trim reach the pump's select inputs bit by bit, which the tests check at band 0, trim 0
+and at two settings whose words have unequal bits.
 
 ## Results
 
@@ -504,7 +504,7 @@ These were tried and not taken, on the runs before the cuts at tt unless said:
 - The servo's shift in lock. Its balance is the DC one, with both currents in the dump node. In lock each
   current leaves the dump node during its pulses.
 - vctl's ripple in the loop and the line's response to it.
-- Bands and trims other than band 3, trim 9, and clocks other than 2 GHz.
+- Bands and trims other than band 0, trim 0, and clocks other than 2 GHz.
 - The error of the 2.5 ps time step, given under Results, and that of the strobe runs' 5 ps step, which at ff
   moves a run's duty by up to half a point.
 - Duty at 1.6 GHz, code 0 and at 2.4 GHz, code 63, the range's other corners.
