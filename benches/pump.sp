@@ -68,7 +68,7 @@ X0 vddp 0 up upb dn dnb enable preset band1 band0 trim3 trim2 trim1 trim0 search
 .option itl1=400
 
 .control
-save all @n.x0.ns0[ids] @n.x0.ns2[ids] @n.x0.nk1[vdssat] @n.x0.nk0[vdssat]
+save all @n.x0.ns0[ids] @n.x0.ns2[ids] @n.x0.ns4[ids] @n.x0.nk1[vdssat] @n.x0.nk0[vdssat]
 * Icp of each point, kept in the constant plot for the pulse runs
 foreach point 0 1 2 3
   foreach mv 250 375 500
@@ -111,7 +111,8 @@ foreach point 0 1 2 3
     alter Vhold dc = $&vc
     tran 2p 3.2n 0 10p
     let up_w = abs(@n.x0.ns0[ids])
-    let dn_w = abs(@n.x0.ns2[ids])
+    * the sink's pmos carries most of the sink current at the top of the range
+    let dn_w = abs(@n.x0.ns2[ids]) + abs(@n.x0.ns4[ids])
     let net_w = i(Vhold)
     let dump_w = v(x0.dump)-v(vctl)
     let ipump_w = -i(Vddp)
