@@ -214,8 +214,43 @@ and at two settings whose words have unequal bits.
 
 ## Results
 
-The present design, with the second line and the pump whose current was raised by 1.4 (a 7-leg sink and a
-64-fin source), gives the following. Each figure comes from one run of the present bench at its corner through
+### At the least current
+
+The bench runs at band 0, trim 0. Each figure comes from one run of the bench at its corner through
+`signoff sim signoff/ratstrobe.toml mismatch`, on the schematics with estimated wire loads, and every figure is a
+transistor figure. Before is the pump as it stood when the bench moved to band 0, trim 0 (build folders
+`before-tt`, `before-ss`, `before-ff`), and now is the pump with a one-fin pmos beside each sink switch
+(`final-mismatch-tt`, `-ss`, `-ff`).
+
+| Figure | tt before, now | ss before, now | ff before, now | Limit |
+|---|---|---|---|---|
+| `static_phase_error_ps` | 8.228, 8.582, missed | 42.177, 9.323, missed | 11.612, 17.671, missed | at most 6 |
+| Worst case | code 0 high, code 32 middle | code 63 high, code 0 high | code 0 high, code 0 middle | |
+| `updown_error_pct` | 8.552, 10.943 | 37.218, 4.334 | 15.998, 12.130 | |
+| `above_offset_3sigma_mv` | 16.104, 15.705 | 16.102, 15.887 | 16.263, 15.852 | |
+| `below_offset_3sigma_mv` | 20.804, 20.331 | 21.098, 20.975 | 20.980, 20.163 | |
+| `duty_mismatch_pct` | 2.533, 2.533 | 2.011, 2.011 | 2.758, 2.758 | at most 5 |
+| Bench user CPU | 213, 239 s | 227, 257 s | 291, 316 s | |
+
+Up/down ratio now, mean and three sigma:
+
+| Corner | Low | Middle | High |
+|---|---|---|---|
+| tt | 1.0428, 0.0667 | 1.0014, 0.0196 | 0.9902, 0.0185 |
+| ss | 1.0112, 0.0195 | 0.9863, 0.0134 | 0.9800, 0.0233 |
+| ff | 1.0179, 0.1034 | 0.9769, 0.0773 | 0.9710, 0.0664 |
+
+The two pmos devices come after the steering switches in the pump, so every device after them draws another
+offset, which moved the comparators' figures by up to 0.8 mV. The line and buffer draw their own and the duty
+did not move. At ss before, seed 13 ran the balance servo to its rail at the high point, with the dump 139 mV
+above vctl and a ratio of 1.51, which set both the row and the ratio there. The note on the pump's fixed charge
+gives the attempts and what is left: the fixed charge a cycle still runs from about −2 to +7 aC over the control
+range, and the pump current at band 0, trim 0 spreads from 0.74 to 5.5 µA over the seeds at ff.
+
+### At band 3, trim 9
+
+The bench ran at band 3, trim 9 before. The design then, with the second line and the pump whose current was
+raised by 1.4 (a 7-leg sink and a 64-fin source), gave the following. Each figure comes from one run of the present bench at its corner through
 `signoff sim signoff/ratstrobe.toml mismatch`, on the schematics with estimated wire loads. Every figure is a
 transistor figure. The column before gives the same run of the bench as it stood before the cuts under Run time,
 with six pulses a strobe run and windows of a whole period.
@@ -505,6 +540,9 @@ These were tried and not taken, on the runs before the cuts at tt unless said:
   current leaves the dump node during its pulses.
 - vctl's ripple in the loop and the line's response to it.
 - Bands and trims other than band 0, trim 0, and clocks other than 2 GHz.
+- The simulator's 1 GΩ shunts on the inner drain nodes of the devices whose drain is vctl, five with the present
+  pump. The bench adds back vctl's own shunt alone, so the lock pattern loses about 2.5 nA × vctl / 0.5 V,
+  1.25 aC a cycle or 0.5 ps at band 0, trim 0 at the high point (see the note on the pump's fixed charge).
 - The error of the 2.5 ps time step, given under Results, and that of the strobe runs' 5 ps step, which at ff
   moves a run's duty by up to half a point.
 - Duty at 1.6 GHz, code 0 and at 2.4 GHz, code 63, the range's other corners.
