@@ -137,6 +137,23 @@ was not remeasured. The current path, the source, the servo and the capacitors a
 | Standby leakage at 0.25, 0.375, 0.50 V | 0.004, 0.050, 0.148 nA | 0.004, 0.049, 0.147 nA |
 | Ratio error with both switch pairs on vctl, band 3, trim 15, 0.50 V | −0.045 % | −0.072 % |
 
+The blocks bench through `signoff sim signoff/ratstrobe.toml blocks` ran at all three corners on the kept pump
+(build folders `final-blocks-tt`, `-ss`, `-ff`, schematic). Before is the figure the blocks bench gave on the pump
+as it stood.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `pump_injection_as`, before and after | −3.23, −2.8823 | −1.71, −1.2195 | −2.60, −2.3261 |
+| `pump_injection_ps`, before and after | −1.38, −1.2353 | −0.64, −0.4579 | −1.13, −1.0129 |
+| `standby_leakage_na`, before and after | 2.15, 2.6508 | 2.19, 2.6819 | 2.34, 2.8620 |
+| `pump_ratio_min`, `pump_ratio_max` | 1.00006, 1.00116 | 0.99905, 1.00789 | 1.00015, 1.00119 |
+| `pump_trim_step_max`, `pump_trim_step_min`, `pump_trim_range_min` | 1.0985, 1.0758, 3.6217 | 1.0979, 1.0754, 3.5858 | 1.0989, 1.0761, 3.6383 |
+| `pump_current_min_ua`, `pump_current_max_ua` | 2.3326, 12.4199 | 2.6526, 13.9535 | 2.2958, 12.3802 |
+
+The blocks bench's injection point is 0.25 V × vdd/0.70, where the charge is least. Its standby leakage rose by
+0.50 nA at each corner, the shunt on the inner drain node of the new pmos at 0.50 V, while the pump bench, which
+sets no shunt, gives the same leakage before and after.
+
 ## Where it stands
 
 The row is missed at every corner. The fixed charge at the least current is within 1.2 aC nowhere over the
