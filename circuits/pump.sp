@@ -86,9 +86,8 @@ Ns0 vctl gate_up source vdd pmos_lvt nfin=4 l=20n
 Ns1 dump gate_upd source vdd pmos_lvt nfin=4 l=20n
 Ns2 vctl gate_dn sink vss nmos_lvt nfin=4 l=20n
 Ns3 dump gate_dnd sink vss nmos_lvt nfin=4 l=20n
-* A one-fin pmos beside each sink switch, on the other gate of its pair: at band 0, trim 0 and the top of the
-* vctl range at ss the nmos pair has under 0.2 V of gate drive, and a seed with a weak sink ran the servo to
-* its rail, the dump 139 mV above vctl.
+* A one-fin pmos beside each sink switch keeps the sink node on vctl at the top of the range, where the nmos
+* pair has under 0.2 V of drive at ss and a seed with a weak sink ran the servo to its rail.
 Ns4 vctl gate_dnd sink vdd pmos_lvt nfin=1 l=20n
 Ns5 dump gate_dn sink vdd pmos_lvt nfin=1 l=20n
 * holds the dump within a few mV of vctl through the modulator's pattern
