@@ -121,21 +121,26 @@ and an up/down ratio of 1.51. The pmos keeps the sink node on vctl there, and th
 and the larger positive charge at the middle and high points raise the row at ff from 11.612 to 17.671 ps. It is
 kept because its worst corner, 17.671 ps, is far below the 42.177 ps of the pump as it stood.
 
-Other figures of the pump before and after attempt 6, from the pump bench at tt (schematic, run directly with
-the corner's models). The trim sweeps of that run found no operating point with either pump, so the trim table
-was not remeasured. The current path, the source, the servo and the capacitors are as they were.
+Other figures of the pump before and after attempt 6, from the pump bench at tt and ss (schematic, run directly
+with the corner's models). The trim sweeps of those runs found no operating point with either pump, so the trim
+table comes from the blocks bench below. The current path, the source, the servo and the capacitors are as
+they were.
 
-| Figure | Before | After |
+| Figure | tt before, after | ss before, after |
 |---|---|---|
-| Servo to 10 % and 1 % after 25 mV, band 0, trim 0 | 300.6, 603.4 ns | 299.6, 603.2 ns |
-| Servo to 10 % and 1 % after 25 mV, band 3, trim 15 | 70.2, 257.4 ns | 69.7, 243.3 ns |
-| Servo overshoot, band 0 trim 0 and band 3 trim 15 | 13.7, 19.9 % | 13.6, 19.6 % |
-| Source margin over vdsat, band 3, trim 15, 0.50 V | 75.5 mV | 75.1 mV |
-| Sink margin over vdsat, band 3, trim 15, 0.20 V | 78.7 mV | 78.8 mV |
-| Comparator trips, above and below, tracking and search | 500.25, 250.25, 480.25, 270.24 mV | the same |
-| Preset to 1 % | 3.08 ns | 3.08 ns |
-| Standby leakage at 0.25, 0.375, 0.50 V | 0.004, 0.050, 0.148 nA | 0.004, 0.049, 0.147 nA |
-| Ratio error with both switch pairs on vctl, band 3, trim 15, 0.50 V | −0.045 % | −0.072 % |
+| Servo to 10 % after 25 mV, band 0 trim 0 and band 3 trim 15 | 300.6, 70.2 ns; 299.6, 69.7 ns | 454.7, 91.0 ns; 450.3, 52.5 ns |
+| Servo to 1 % after 25 mV, band 0 trim 0 and band 3 trim 15 | 603.4, 257.4 ns; 603.2, 243.3 ns | 740.7, 256.0 ns; 740.2, 150.7 ns |
+| Servo overshoot, band 0 trim 0 and band 3 trim 15 | 13.7, 19.9 %; 13.6, 19.6 % | 11.2, 10.1 %; 11.1, 9.7 % |
+| Source margin over vdsat, band 3, trim 15, 0.50 V × vdd/0.70 | 75.5, 75.1 mV | 15.3, 14.9 mV |
+| Sink margin over vdsat, band 3, trim 15, 0.20 V × vdd/0.70 | 78.7, 78.8 mV | 28.8, 29.2 mV |
+| Comparator trips, above and below, tracking and search | 500.25, 250.25, 480.25, 270.24 mV, the same after | 500.25, 250.25, 480.25, 270.25 mV, the same after |
+| Comparator delay at 240 and 510 mV | 11.06, 12.44 ns, the same after | 10.09, 11.63 ns, the same after |
+| Preset to 1 % | 3.08 ns, the same after | 5.01 ns, the same after |
+| Standby leakage of vctl at 0.50 V, magnitude | 0.148, 0.147 nA | 0.475, 0.503 nA |
+| Ratio error with both switch pairs on vctl, band 3, trim 15, 0.50 V | −0.045, −0.072 % | −0.928, −0.999 % |
+
+At ss the source's margin at the top of the range fell by 0.5 mV and the standby leakage at 0.50 V rose by
+0.03 nA, so attempt 6 leaves both a little worse than they were.
 
 The blocks bench through `signoff sim signoff/ratstrobe.toml blocks` ran at all three corners on the kept pump
 (build folders `final-blocks-tt`, `-ss`, `-ff`, schematic). Before is the figure the blocks bench gave on the pump
