@@ -237,15 +237,19 @@ added rows 30 to 34. No limit was eased. Rows still open name their line in ``si
      - blocks static_phase_error
      - Judge the row at the least current calibration can pick and repair the pump's fixed charge and servo
        offset until it holds there.
-     - Open. The mismatch bench runs band 3 at trim 9, the four-bit trim nearest the old trim 1
-       (``review-static-error-least-current``).
+     - The mismatch bench at band 0, trim 0, the least current of the trim table at every corner. The row is
+       missed there (``ratstrobe:spec:static_phase_error``) with seven pump changes recorded in
+       ``doc/notes/pump-fixed-charge.md``.
    * - 23
      - The INL took the pump's ratio from DC sweeps (0.875 % at tt) while the pump in the lock pattern shows 3.8
        to 8.3 %. The model's INL on the tt table is 0.73 ps at 3.8 % and 1.03 ps at 5.4 %.
      - blocks INL
      - The model takes the code-dependent part of the pump's error in the lock pattern at the least current,
        measured in the blocks bench's own run, with the fixed charge a cycle kept apart.
-     - Open (``review-inl-lock-pattern``). The pump-servo fault stays on the INL row.
+     - The blocks bench's lock-pattern runs of bias, PFD and pump over its seeds at the least current and the
+       ends of the control range (``doc/blocks_bench.md``). The row is missed (``ratstrobe:spec:inl``,
+       ``doc/notes/pump-lock-pattern-error.md``), so the pump-servo fault on it cannot show a catch
+       (``ratstrobe:faults:pump_servo_open``).
    * - 24
      - Relock was counted from the ideal placement, so the loop's static offset (1.33 ps at tt) left 0.67 ps
        of the 2 ps window, which the 32-cycle mean's pattern ripple crosses again and again.
@@ -279,7 +283,11 @@ added rows 30 to 34. No limit was eased. Rows still open name their line in ``si
      - blocks lock rows
      - The settled error from all-transistor runs whose decay and settled point are fitted apart.
      - The loop bench's pair of 60 ns all-transistor runs from 20 ps either side of lock, its decay from their
-       half-difference and its settled point from their mean (``doc/loop_bench.md``).
+       half-difference, its settled point from their mean and from their charge windows, the larger taken, and
+       the model's settled offset beside it on the bench's own runs of the pump's charge, the line's current and
+       the selector's paths (``doc/loop_bench.md``, ``doc/notes/loop-settled-offset.md``). The selector's paths
+       were matched (``doc/notes/selector-buffer-path-match.md``). ``model_offset`` is missed and the two
+       readings part while a node drifts after the exit (``loop-settled-readings``).
    * - 29
      - Each circuit fault reran the whole blocks bench at three corners, and a loaded machine stretched the ss
        blocks bench past its 15-minute limit, so the run ended FAIL and both faults read as catching nothing.
@@ -324,4 +332,6 @@ added rows 30 to 34. No limit was eased. Rows still open name their line in ``si
      - degrades margin
      - The offset is budgeted as a charge a cycle at the least current (about 1.2 aC) plus about 1 nA of
        leakage at 125 °C.
-     - Open with row 22, on the mismatch bench and the loop pair at the least current.
+     - The loop bench prints the model's settled offset at the least current (``model_offset_least_ps``),
+       1.4 to 1.8 ps early, and the mismatch bench the static phase error there. Both are over the budget
+       with the pump as it stands (``ratstrobe:spec:static_phase_error``).
