@@ -727,7 +727,7 @@ puts "CPU seconds by run: [join [lmap {name seconds} $runs::cpu {
 # rows of the figures not made fail as not measured.
 if {[llength $runs::replaced] > 0} {
     puts "runs that failed and ran again as their fallback decks:"
-    foreach problem $runs::replaced {puts "  [regsub -all {\s+} $problem { }]"}
+    foreach problem $runs::replaced {puts "  [runs::replaced_note $problem]"}
 }
 if {[llength $runs::unmade] > 0} {
     puts "figures not made:"

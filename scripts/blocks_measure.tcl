@@ -394,6 +394,16 @@ proc blocks::table_at {xs ys x} {
     return null
 }
 
+# vctl moved onto a level of the sweep within 1 uV of it. The line's levels are written with six digits and
+# the acceptance thresholds moved by the offsets are not, so a threshold can fall just past its level, and
+# past a level whose neighbour has no delay the table gives none.
+proc blocks::on_level {sweep vctl} {
+    foreach level [lindex $sweep 0] {
+        if {abs($vctl - $level) <= 1e-6} {return $level}
+    }
+    return $vctl
+}
+
 # A band's sweep at one clock, as vctl rising and delay, turned to run from the fast end (vhigh) down.
 proc blocks::from_fast_end {sweep} {
     lassign $sweep vctls delays
@@ -453,8 +463,8 @@ proc blocks::line_figures {sweeps td thresholds offsets} {
         }
         foreach faster [lrange $bands_sorted 0 end-1] slower [lrange $bands_sorted 1 end] {
             if {$faster ni $serving || $slower ni $serving} continue
-            set slow_end [table_at {*}[from_fast_end [dict get $bands $faster]] $inner_low]
-            set fast_end [table_at {*}[from_fast_end [dict get $bands $slower]] $inner_high]
+            set slow_end [table_at {*}[from_fast_end [dict get $bands $faster]] [on_level [dict get $bands $faster] $inner_low]]
+            set fast_end [table_at {*}[from_fast_end [dict get $bands $slower]] [on_level [dict get $bands $slower] $inner_high]]
             if {$slow_end ne "null" && $fast_end ne "null"} {
                 lappend overlaps [list [expr {$slow_end - $fast_end}] $faster $slower $clock]
             }

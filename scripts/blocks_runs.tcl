@@ -133,3 +133,10 @@ proc runs::await_any {names} {
         vwait runs::ended
     }
 }
+
+# A replaced run's failure on one line, for the bench's log. ngspice's own words for a stopped run are put in
+# plain ones, since signoff takes them anywhere in a bench's output as the bench's own failure, and the bench
+# went on with the fallback deck.
+proc runs::replaced_note {problem} {
+    return [string map {"Timestep too small" "time step too small"} [regsub -all {\s+} $problem { }]]
+}

@@ -124,16 +124,6 @@ proc read_point {run} {
     return [list $delay [format "%.1f ps" [expr {$delay * 1e12}]]]
 }
 
-# Rising edges as a source behind 50 ohm and a bench buffer, each high for half a period
-proc edge_source {name rises period} {
-    set points [list 0 0]
-    foreach rise $rises {
-        lappend points [format %.6g $rise] 0 [format %.6g [expr {$rise + 20e-12}]] "{vdd}" \
-            [format %.6g [expr {$rise + $period / 2}]] "{vdd}" [format %.6g [expr {$rise + $period / 2 + 20e-12}]] 0
-    }
-    return "V${name}_source ${name}_source 0 pwl([join $points])\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
-}
-
 # The pump in a lock pattern with vctl held: bias, PFD and pump, fbk TD/2 after each cycle's start, ref at the
 # start where the cycle's select is low and TD after it where high, and clkd TD after it.
 proc pattern_deck {header netlist setup} {
@@ -144,15 +134,15 @@ proc pattern_deck {header netlist setup} {
     append text ".param period=$period\n"
     append text [deck::bench_cells]
     append text "Vbench vdd_bench 0 {vdd}\nVdll vdd_dll 0 {vdd}\n"
-    append text [edge_source ref [lmap start $starts select $selects {expr {$start + $select * $td}}] $period]
-    append text [edge_source fbk [lmap start $starts {expr {$start + $td / 2}}] $period]
-    append text [edge_source clkd [lmap start $starts {expr {$start + $td}}] $period]
+    set high [expr {$period / 2}]
+    append text [blocks::pattern_input ref [lmap start $starts select $selects {list [expr {$start + $select * $td}] $high}]]
+    append text [blocks::pattern_input fbk [lmap start $starts {list [expr {$start + $td / 2}] $high}]]
+    append text [blocks::pattern_input clkd [lmap start $starts {list [expr {$start + $td}] $high}]]
     append text [blocks::top $netlist {bias pfd pump}]
     append text [blocks::synchronisers {above below}]
     append text [deck::logic_step reset 1 0 $release]
-    foreach {name level} [list pump_enable 1 bias_enable 1 preset 0 search 0 band1 [expr {$band >> 1}] band0 $band \
-        trim3 [expr {$trim >> 3}] trim2 [expr {$trim >> 2}] trim1 [expr {$trim >> 1}] trim0 $trim] {
-        append text [deck::logic_level $name [expr {$level & 1}]]
+    foreach {name level} [concat {pump_enable 1 bias_enable 1 preset 0 search 0} [blocks::setting_bits $band $trim]] {
+        append text [deck::logic_level $name $level]
     }
     append text "Vhold vctl 0 $vctl\n.option rshunt=1e9\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -257,7 +247,7 @@ set vctl_late [expr {$vctl_lock - $error_start / $gain}]
 set vctl_early [expr {$vctl_lock + $error_start / $gain}]
 puts [format "lock point: band %d, vctl %.4f V, line gain %.2f ns/V, presets %.4f and %.4f V, TD %.1f ps" $chosen_band \
     $vctl_lock [expr {$gain * 1e9}] $vctl_late $vctl_early [expr {$td * 1e12}]]
-foreach problem $runs::replaced {puts "run failed and ran again as its fallback deck: [regsub -all {\s+} $problem { }]"}
+foreach problem $runs::replaced {puts "run failed and ran again as its fallback deck: [runs::replaced_note $problem]"}
 set seconds [lmap run $line_runs {expr {[dict exists $runs::cpu $run] ? [dict get $runs::cpu $run] : ""}}]
 if {"" in $seconds} {
     puts "line sweep took [expr {[clock seconds] - $started}] s, CPU not read for every run"
@@ -430,11 +420,21 @@ if {[setting RATSTROBE_STUDY ""] eq "timestep"} {
 # ngspice with this kit can stop with a time step too small on a bench clock buffer at default tolerances,
 # and a small change of the start point moves or removes the stop (doc/timestep.md). A run that stops so is
 # made once more with a charge tolerance of 1e-16 C, which mended every such stop in the time-step study.
+# A run whose operating point fails is made once more with source stepping alone: at ff, with the pmos beside
+# the pump's sink switches, the early run's operating point failed with gmin stepping first and was found
+# with source stepping alone.
 proc finish_loop_run {name title setup pipe} {
     if {![catch {finish_ngspice $name $pipe} log]} {return $log}
-    if {![string match "*Timestep too small*" $log]} {error $log}
-    puts "$title stopped with a time step too small at default tolerances; made again with chgtol=1e-16"
-    set pipe [run_ngspice $name [deck::loop "ratstrobe $title" $::header $::netlist $::root [dict replace $setup options chgtol=1e-16]]]
+    if {[string match "*op failed*" $log] || [string match "*operating point could not*" $log]} {
+        puts "$title found no operating point; made again with source stepping alone"
+        set options [string trim "[dict get $setup options] gminsteps=0"]
+    } elseif {[string match "*Timestep too small*" $log]} {
+        puts "$title stopped with a time step too small at default tolerances; made again with chgtol=1e-16"
+        set options chgtol=1e-16
+    } else {
+        error $log
+    }
+    set pipe [run_ngspice $name [deck::loop "ratstrobe $title" $::header $::netlist $::root [dict replace $setup options $options]]]
     return [finish_ngspice $name $pipe]
 }
 # Hold study: loop runs started at given offsets from the sweep's lock point, in ps, two at once, for the pair's

@@ -389,6 +389,16 @@ test table-at {straight-line value between points, null outside and past a null 
         [blocks::table_at {0.25 0.35 0.45} {800e-12 600e-12 400e-12} 0.50] \
         [blocks::table_at {0.45 0.35 0.25} {400e-12 null 800e-12} 0.30]
 } {7e-10 null null}
+test replaced-note {a replaced run's failure on one line, with ngspice's words for a stopped run put plainly} {
+    list [runs::replaced_note "ngspice run pattern_seed1_high stopped\n   (Timestep too small); see x/run.err"] \
+        [runs::replaced_note "ngspice run fine_1 stopped (Error: The operating point could not be simulated successfully.)"]
+} {{ngspice run pattern_seed1_high stopped (time step too small); see x/run.err} {ngspice run fine_1 stopped (Error: The operating point could not be simulated successfully.)}}
+test on-level {a threshold within 1 uV of a level moves onto it, and one 2 uV away stays} {
+    set sweep {{0.256575 0.276539 0.303598} {null 869.7e-12 775.7e-12}}
+    list [blocks::on_level $sweep 0.2765386] [blocks::on_level $sweep 0.2765394] [blocks::on_level $sweep 0.276537] \
+        [format %.4g [blocks::table_at {*}[blocks::from_fast_end $sweep] [blocks::on_level $sweep 0.2765386]]] \
+        [blocks::table_at {*}[blocks::from_fast_end $sweep] 0.2765386]
+} {0.276539 0.276539 0.276537 8.697e-10 null}
 test holds-known {vctl that gives a delay, counted from the fast end} {
     list [format %.4g [blocks::holds {{0.25 0.35 0.45} {800e-12 600e-12 400e-12}} 500e-12]] \
         [blocks::holds {{0.25 0.35 0.45} {null 600e-12 400e-12}} 700e-12] \
