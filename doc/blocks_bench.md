@@ -301,7 +301,9 @@ A clock that no band serves is listed among the figures not made.
 
 The overlap of two adjacent bands is the delay of the faster band at the lower inner threshold less that of the
 slower band at the upper one, at every clock that both serve, and `band_overlap_ps` is the least over pairs
-and clocks. A pair that serves no clock together leaves the figure unmade.
+and clocks. A pair that serves no clock together leaves the figure unmade. The line's levels are written with
+six digits, so an inner threshold within 1 µV of a level is read on that level. At ss the lower threshold once
+fell 0.3 µV past its level, whose neighbour had no delay, and the overlap of bands 1 and 2 went unmade.
 
 ### Duty and supply
 
