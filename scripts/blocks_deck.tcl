@@ -641,15 +641,7 @@ proc blocks::lock_pattern_setup {td} {
 
 # Edges of a lock-pattern input, {rise width} pairs with 20 ps edges, through 50 ohm and a bench buffer
 proc blocks::pattern_input {name pulses} {
-    set points {0 0}
-    foreach pulse $pulses {
-        lassign $pulse rise width
-        foreach time [list $rise [expr {$rise + 20e-12}] [expr {$rise + $width}] [expr {$rise + $width + 20e-12}]] \
-            level {0 {vdd} {vdd} 0} {
-            lappend points [format %.6g $time] $level
-        }
-    }
-    return "V${name}_source ${name}_source 0 pwl($points)\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
+    return "V${name}_source ${name}_source 0 [mismatch_deck::edges $pulses]\nR$name ${name}_source ${name}_pad 50\nX${name}_buffer ${name}_pad $name vdd_bench 0 bench_buffer\n"
 }
 
 # Bias, pump and PFD as the pattern decks hold them, all but the band and trim inputs and the source

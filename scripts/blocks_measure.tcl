@@ -653,21 +653,8 @@ proc blocks::lock_pattern {table pattern level codes shunt capacitance} {
     set td [dict get $pattern td]
     set windows [dict get $pattern windows]
     set window [dict get $pattern window]
-    set time [mismatch_measure::column $table time]
-    set steps [mismatch_measure::cycle_steps $time [mismatch_measure::column $table v(vctl)] $windows $window $shunt $capacitance]
-    set references [mismatch_measure::window_rises $time [mismatch_measure::column $table v(ref)] $level $windows $window]
-    set feedbacks [mismatch_measure::window_rises $time [mismatch_measure::column $table v(fbk)] $level $windows $window]
-    set points [dict create 0 {} 1 {}]
-    foreach cycle [dict get $pattern cycles] reference $references feedback $feedbacks step $steps {
-        set select [lindex $cycle 0]
-        if {$select ni {0 1}} {error "sel is '$select', not 0 or 1"}
-        dict lappend points $select [list [expr {$feedback - $reference + $select * $td}] $step]
-    }
-    foreach select {0 1} {
-        if {[llength [dict get $points $select]] != 2} {error "the pattern has [llength [dict get $points $select]] cycles with sel $select, not two"}
-        lassign [dict get $points $select] first second
-        set lines($select) [mismatch_measure::line {*}$first {*}$second]
-    }
+    lassign [mismatch_measure::pattern_lines $table [dict get $pattern cycles] $windows $window $td $level $shunt \
+        $capacitance] lines(0) lines(1)
     set up [expr {[lindex $lines(0) 0] * $capacitance}]
     set down [expr {[lindex $lines(1) 0] * $capacitance}]
     if {$down <= 0} {

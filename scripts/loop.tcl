@@ -6,6 +6,7 @@ source [file join $here ngspice.tcl]
 source [file join $here blocks_deck.tcl]
 source [file join $here blocks_measure.tcl]
 source [file join $here blocks_runs.tcl]
+source [file join $here mismatch_deck.tcl]
 package require json::write
 
 proc setting {name default} {

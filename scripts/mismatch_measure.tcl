@@ -162,11 +162,9 @@ proc mismatch_measure::check_log {log} {
     if {![regexp -line {^mismatch_run_complete = 1$} $log]} {error "ngspice did not reach the end of its script"}
 }
 
-# Lock errors and the up/down ratio of one control point, from a run of the lock pattern. Each cycle is
-# {sel offset}, the offset being where the feedback edge was placed after the clock edge. The offset used is
-# the one measured at the PFD's inputs, and with sel high the reference edge stands for the clock edge + TD.
-# Each window starts at its cycle's window start and lasts the given length.
-proc mismatch_measure::pattern_figures {table cycles windows length td level codes {shunt ""} {capacitance ""}} {
+# The vctl step of a cycle against the feedback's offset, as a line through the two cycles of each select, from a
+# run of the lock pattern. Returns the lines with sel low and high, each {slope intercept}.
+proc mismatch_measure::pattern_lines {table cycles windows length td level shunt capacitance} {
     set time [column $table time]
     set steps [cycle_steps $time [column $table v(vctl)] $windows $length $shunt $capacitance]
     set references [window_rises $time [column $table v(ref)] $level $windows $length]
@@ -177,11 +175,21 @@ proc mismatch_measure::pattern_figures {table cycles windows length td level cod
         if {$select ni {0 1}} {error "sel is '$select', not 0 or 1"}
         dict lappend points $select [list [expr {$feedback - $reference + $select * $td}] $step]
     }
+    set lines {}
     foreach select {0 1} {
         if {[llength [dict get $points $select]] != 2} {error "the pattern has [llength [dict get $points $select]] cycles with sel $select, not two"}
         lassign [dict get $points $select] first second
-        set lines($select) [line {*}$first {*}$second]
+        lappend lines [line {*}$first {*}$second]
     }
+    return $lines
+}
+
+# Lock errors and the up/down ratio of one control point, from a run of the lock pattern. Each cycle is
+# {sel offset}, the offset being where the feedback edge was placed after the clock edge. The offset used is
+# the one measured at the PFD's inputs, and with sel high the reference edge stands for the clock edge + TD.
+# Each window starts at its cycle's window start and lasts the given length.
+proc mismatch_measure::pattern_figures {table cycles windows length td level codes {shunt ""} {capacitance ""}} {
+    lassign [pattern_lines $table $cycles $windows $length $td $level $shunt $capacitance] lines(0) lines(1)
     set errors [dict create]
     foreach code $codes {
         set fraction [expr {$code / 64.0}]
