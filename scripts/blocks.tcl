@@ -244,19 +244,8 @@ foreach name $pattern_seeds {
 
 # injection
 runs::await injection
-set table [measure::read_table [file join $folder injection injection.txt]]
-set time [dict get $table time]
-set cycles 4
-set clock_rises [measure::crossings $time [dict get $table v(clk)] $half rise]
-if {[llength $clock_rises] < 7} {error "the injection run has [llength $clock_rises] clock rises, not 7"}
-set window_start [expr {[lindex $clock_rises 2] - $injection_period / 2}]
-set window_end [expr {$window_start + $cycles * $injection_period}]
-foreach name {up dn} {
-    set pulses [measure::within [measure::crossings $time [dict get $table v($name)] $half rise] $window_start $window_end]
-    if {[llength $pulses] != $cycles} {error "$name pulsed [llength $pulses] times in $cycles cycles of the injection run"}
-}
-set charge [blocks::charge_per_cycle $time [dict get $table i(vhold)] $window_start $injection_period $cycles]
-set standing [lindex [dict get $table i(vhold)] 0]
+lassign [measure::pump_charge [measure::read_table [file join $folder injection injection.txt]] $half \
+    $injection_period 4] charge standing injection_charge
 set injection_ps [expr {$charge / $least * 1e12}]
 
 # Line sweeps at six levels from the fast end of the tracking range to the slow end: vhigh, the two
@@ -572,7 +561,7 @@ set parameters [json::write object \
     pump [blocks::pump_table $currents $voltages] \
     pump_ratio_3sigma [expr {$ratio_3sigma eq "" ? "null" : [format %.6g $ratio_3sigma]}] \
     pfd [json::write object reset_delay [format %.6g $reset_delay] dead_zone 0 release_delay [format %.6g $release_delay]] \
-    injection [format %.6g [expr {$charge - $standing * $injection_period}]] \
+    injection [format %.6g $injection_charge] \
     selector [json::write object shift_to_delayed [format %.6g [dict get $shifts rise]] shift_to_clock [format %.6g [dict get $shifts fall]] sampler_offset 0] \
     noise [json::write object {*}[concat {*}[lmap {key value} $noise_parameters {list $key [format %.6g $value]}]]] \
     comment [json::write string [format "injection is the net charge a cycle at band %d, trim %d, vctl %s V less the pump's standing current over a cycle (%.4g A)" \

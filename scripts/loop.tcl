@@ -438,6 +438,25 @@ proc finish_loop_run {name title setup pipe} {
     set pipe [run_ngspice $name [deck::loop "ratstrobe $title" $::header $::netlist $::root [dict replace $setup options $options]]]
     return [finish_ngspice $name $pipe]
 }
+
+# Rising edges of a loop run's recorded nodes, and the falls of the strobe and the pump's switches
+proc loop_edges {table} {
+    set time [dict get $table time]
+    set level [expr {$::vdd / 2}]
+    return [dict create \
+        clock [measure::crossings $time [dict get $table v(clk)] $level rise] \
+        ref [measure::crossings $time [dict get $table v(xdll.ref)] $level rise] \
+        fbk [measure::crossings $time [dict get $table v(xdll.fbk)] $level rise] \
+        mux [measure::crossings $time [dict get $table v(xdll.xselector.clk_mux)] $level rise] \
+        delayed [measure::crossings $time [dict get $table v(xdll.xselector.clkd_mux)] $level rise] \
+        strobe [measure::crossings $time [dict get $table v(strobe)] $level rise] \
+        strobe_falls [measure::crossings $time [dict get $table v(strobe)] $level fall] \
+        up [measure::crossings $time [dict get $table v(xdll.up)] $level rise] \
+        up_falls [measure::crossings $time [dict get $table v(xdll.up)] $level fall] \
+        down [measure::crossings $time [dict get $table v(xdll.dn)] $level rise] \
+        down_falls [measure::crossings $time [dict get $table v(xdll.dn)] $level fall]]
+}
+
 # Hold study: loop runs started at given offsets from the sweep's lock point, in ps, two at once, for the pair's
 # length, to show where the loop holds. Each run's mean error over whole modulator patterns at the start and at
 # the end, and the zero of the charge windows over all runs, are printed.
@@ -458,18 +477,17 @@ if {[setting RATSTROBE_STUDY ""] eq "hold"} {
     foreach name $names start $starts {
         set table [measure::read_table [file join $folder $name edges.txt]]
         set time [dict get $table time]
-        foreach {key vector} {clock v(clk) mux v(xdll.xselector.clk_mux) delayed v(xdll.xselector.clkd_mux)
-            strobe v(strobe) ref v(xdll.ref) fbk v(xdll.fbk)} {
-            set edge($key) [measure::crossings $time [dict get $table $vector] [expr {$vdd / 2}] rise]
-        }
+        set edge [loop_edges $table]
         set from [expr {$exit_time + $pair_fit_from}]
-        set run_errors [measure::placement_errors $edge(clock) $edge(strobe) [expr {$period + $code / 64.0 * $td}]]
+        set run_errors [measure::placement_errors [dict get $edge clock] [dict get $edge strobe] [expr {$period + $code / 64.0 * $td}]]
         set first [measure::mean [measure::errors_between $run_errors $from [expr {$from + 16 * 8 * $period}]]]
         set last [measure::mean [measure::errors_between $run_errors [expr {$stop - 16 * 8 * $period}] $stop]]
-        lappend paths [lindex [measure::path_offset $edge(clock) $edge(mux) $edge(delayed) $edge(ref) $edge(strobe) \
-            $edge(fbk) $td $period $from $stop] 0]
-        foreach window [measure::charge_windows $edge(clock) $edge(ref) $edge(fbk) $time [dict get $table v(xdll.vctl)] \
-            $loop_capacitance $period 16 $from $stop] {
+        dict with edge {
+            lappend paths [lindex [measure::path_offset $clock $mux $delayed $ref $strobe $fbk $td $period $from $stop] 0]
+            set run_windows [measure::charge_windows $clock $ref $fbk $time [dict get $table v(xdll.vctl)] \
+                $loop_capacitance $period 16 $from $stop]
+        }
+        foreach window $run_windows {
             lappend windows $window
             puts [format "charge window, start %s ps: %.1f ns, feedback %.3f ps after the reference, %.3f aC a cycle" $start \
                 {*}[lmap value $window scale {1e9 1e12 1e18} {expr {$value * $scale}}]]
@@ -501,26 +519,11 @@ foreach run {late early} pipe $pipes {
 }
 puts "loop pair took [expr {[clock seconds] - $started}] s"
 
-proc loop_edges {name} {
-    set table [measure::read_table [file join $::folder $name edges.txt]]
-    set time [dict get $table time]
-    set level [expr {$::vdd / 2}]
-    return [dict create \
-        clock [measure::crossings $time [dict get $table v(clk)] $level rise] \
-        mux [measure::crossings $time [dict get $table v(xdll.xselector.clk_mux)] $level rise] \
-        delayed [measure::crossings $time [dict get $table v(xdll.xselector.clkd_mux)] $level rise] \
-        strobe [measure::crossings $time [dict get $table v(strobe)] $level rise] \
-        strobe_falls [measure::crossings $time [dict get $table v(strobe)] $level fall] \
-        up [measure::crossings $time [dict get $table v(xdll.up)] $level rise] \
-        up_falls [measure::crossings $time [dict get $table v(xdll.up)] $level fall] \
-        down [measure::crossings $time [dict get $table v(xdll.dn)] $level rise] \
-        down_falls [measure::crossings $time [dict get $table v(xdll.dn)] $level fall]]
-}
-
 # figures of each run
 set td_samples {}
 foreach run {late early} {
-    set edges($run) [loop_edges $run]
+    set tables($run) [measure::read_table [file join $folder $run edges.txt]]
+    set edges($run) [loop_edges $tables($run)]
     foreach clock [lrange [dict get $edges($run) mux] 2 end-2] delayed [lrange [dict get $edges($run) delayed] 2 end-2] {
         lappend td_samples [expr {$delayed - $clock}]
     }
@@ -570,9 +573,7 @@ set pfd_skews {}
 set phase_deviations {}
 set charge_windows {}
 foreach run {late early} {
-    set table [measure::read_table [file join $folder $run edges.txt]]
-    set time [dict get $table time]
-    foreach name {ref fbk} {dict set edges($run) $name [measure::crossings $time [dict get $table v(xdll.$name)] [expr {$vdd / 2}] rise]}
+    set time [dict get $tables($run) time]
     dict with edges($run) {
         lassign [measure::path_offset $clock $mux $delayed $ref $strobe $fbk $run_td $period $path_from $stop] \
             run_path reference_path feedback_path
@@ -584,7 +585,7 @@ foreach run {late early} {
         lappend pfd_skews [measure::pfd_skew $ref $fbk $up $down $period $path_from $stop]
         lappend phase_deviations [measure::phase_periods $clock $period $path_from $stop]
         # The modulator's pattern at code 32 lasts 16 clock cycles.
-        foreach window [measure::charge_windows $clock $ref $fbk $time [dict get $table v(xdll.vctl)] $loop_capacitance \
+        foreach window [measure::charge_windows $clock $ref $fbk $time [dict get $tables($run) v(xdll.vctl)] $loop_capacitance \
             $period 16 $path_from $stop] {
             lappend charge_windows $window
             puts [format "charge window, $run run: %.1f ns, feedback %.3f ps after the reference, %.3f aC a cycle" \
