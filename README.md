@@ -26,7 +26,7 @@ clone of the revision that judges the static phase error and the INL at the pump
 selector's reference and feedback paths, with its bench code tidied after (later commits change only documents). Its `signoff
 run signoff/ratstrobe.toml` ended `SIGNOFF OPEN` with 30 of 36 rows passed, three of the four planted faults
 caught, and every miss on the pending list, the pump-servo fault among them, since the inl row it is aimed at
-fails without it. The whole run took 1120 s on eight cores and 84.9 CPU-minutes, inside the budget of 30
+fails without it. The whole run took 1114 s on eight cores and 86.7 CPU-minutes, inside the budget of 30
 minutes and 100 CPU-minutes. Every transistor figure is from the schematics with estimated wire loads, since
 ASAP7 has no analog layout here. Every loop figure is all transistors with the modulator in Icarus, from a pair
 of 60 ns runs from 20 ps either side of lock, and the lock rows take the larger of its two readings of the settled
@@ -156,7 +156,7 @@ Each sign-off bench runs alone at one corner through `signoff sim`, for example 
 `make timing`, `make blocks`, `make mismatch`, `make logic` or `make flow`. `make behavioural` closes the loop with every block replaced by its
 stand-in in `behavioural/`, and `make timestep` repeats the time-step study of `doc/timestep.md`. The whole
 sign-off is `signoff run signoff/ratstrobe.toml`, which CI runs on every landing (about 19 minutes on eight
-cores and 85 CPU-minutes in all, against a budget of 30 minutes and 100 CPU-minutes).
+cores and 87 CPU-minutes in all, against a budget of 30 minutes and 100 CPU-minutes).
 
 The Python packages are numpy, numba and cocotb at the versions in `requirements.txt`, installed from PyPI into
 `.venv` so that the system's Python is left alone.
