@@ -1,8 +1,9 @@
 # ratstrobe
 
-ratstrobe is an analog delay-locked loop for the DQS read path of a DDR5 PHY on the ASAP7 predictive FinFET
-kit, at 0.7 V ±5 % from −40 to 125 °C. It places its strobe one clock period plus code/64 × TD behind a 1.6 to
-2.4 GHz clock, where code (0 to 63) comes from read training and TD is a fixed delay of about 80 ps.
+ratstrobe is an analog delay-locked loop for the DQS read path of a DDR5 PHY on the ASAP7 predictive FinFET kit, at
+0.7 V ±5 % from −40 to 125 °C (except at fast transistors near 125 °C, where it cannot lock at 1.6 GHz, as the open
+items say). It places its strobe one clock period plus code/64 × TD behind a 1.6 to 2.4 GHz clock, where code (0 to
+63) comes from read training and TD is a fixed delay of about 80 ps.
 
 The fine offset does not come from matched taps. A second-order single-bit sigma-delta modulator, clocked at
 clk/4, chooses every modulator cycle whether the phase detector compares the line against the clock or against a
