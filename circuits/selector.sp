@@ -2,8 +2,11 @@
 .subckt selector vdd vss clk sel strobe ref fbk clkd early
 
 * clock input
-Nclk_in_n clk_bar clk vss vss nmos_rvt nfin=3 l=20n $ 3 fins: line and mux driver, as the strobe input
-Nclk_in_p clk_bar clk vdd vdd pmos_rvt nfin=3 l=20n
+* Skewed to a low threshold, which starts the timed rising edge earlier on a slow port edge and offsets its later
+* finish. Its delay moves by at most 0.7 ps over port edges of 3 to 14 ps (20 to 80 %), where an even inverter's
+* moved by 4.3 ps and put the strobe 1.4 ps early behind a stiffer clock driver.
+Nclk_in_n clk_bar clk vss vss nmos_slvt nfin=6 l=20n $ 6 fins slvt: line and mux driver, as the strobe input
+Nclk_in_p clk_bar clk vdd vdd pmos_slvt nfin=2 l=20n $ 2 fins: the untimed edge as fast as before
 C1 clk_bar vss {cwire}
 
 * TD line
@@ -97,8 +100,8 @@ C25 ref_stack_a vss {cwire}
 C26 ref_stack_b vss {cwire}
 
 * strobe input, a copy of the clock input
-Nstrobe_in_n strobe_bar strobe vss vss nmos_rvt nfin=3 l=20n $ 3 fins: as the clock input
-Nstrobe_in_p strobe_bar strobe vdd vdd pmos_rvt nfin=3 l=20n
+Nstrobe_in_n strobe_bar strobe vss vss nmos_slvt nfin=6 l=20n $ as the clock input
+Nstrobe_in_p strobe_bar strobe vdd vdd pmos_slvt nfin=2 l=20n
 Nstrobe_line_n strobe_line strobe_bar vss vss nmos_rvt nfin=2 l=60n $ as line stage one, equal input load
 Nstrobe_line_p strobe_line strobe_bar vdd vdd pmos_rvt nfin=2 l=60n
 Nstrobe_drive_n strobe_mux strobe_bar vss vss nmos_rvt nfin=2 l=20n $ 2 fins: as the clk driver

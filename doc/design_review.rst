@@ -336,3 +336,9 @@ added rows 30 to 34. No limit was eased. Rows still open name their line in ``si
      - The loop bench prints the model's settled offset at the least current (``model_offset_least_ps``),
        1.4 to 1.8 ps early, and the mismatch bench the static phase error there. Both are over the budget
        with the pump as it stands (``ratstrobe:spec:static_phase_error``).
+   * - 35
+     - The lock rows were read outside calibration's band. In band 0 behind a BUFx4-sized clock the strobe
+       settled 1.97 ps early at tt.
+     - blocks lock rows
+     - Band search as calibration, skewed selector inputs.
+     - Loop bench held runs on two clocks (``lock_kit_clock``).

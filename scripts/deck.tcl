@@ -16,15 +16,27 @@ Xsecond middle out vdd vss bench_inverter
 }
 }
 
-# Bench parts: a clock with 20 ps edges behind 50 ohm and two inverters, and buffered logic levels.
-proc deck::bench_parts {} {
-    return "[bench_cells]
-Vbench vdd_bench 0 {vdd}
-Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})
-Rclock clock_source clock_pad 50
-Xclock clock_pad clk vdd_bench 0 bench_buffer
-Cclk clk 0 1f
-"
+# Bench parts: a clock with 20 ps edges behind 50 ohm and two inverters, and buffered logic levels. The
+# kit_buffer clock instead comes from 25 ps edges through a buffer of the kit's BUFx4 sizes, two fins and then
+# twelve, whose stiffer output gives the clk port a faster edge than the strobe's.
+proc deck::bench_parts {{clock bench}} {
+    set text "[bench_cells]\nVbench vdd_bench 0 {vdd}\n"
+    switch -- $clock {
+        bench {
+            append text "Vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period/2-20p} {period})\n"
+            append text "Rclock clock_source clock_pad 50\nXclock clock_pad clk vdd_bench 0 bench_buffer\n"
+        }
+        kit_buffer {
+            append text "Vclock clock_pad 0 pulse(0 {vdd} 0 25p 25p {period/2-25p} {period})\n"
+            append text "Nclock_first_p clock_middle clock_pad vdd_bench vdd_bench pmos_rvt nfin=2 l=20n\n"
+            append text "Nclock_first_n clock_middle clock_pad 0 0 nmos_rvt nfin=2 l=20n\n"
+            append text "Nclock_second_p clk clock_middle vdd_bench vdd_bench pmos_rvt nfin=12 l=20n\n"
+            append text "Nclock_second_n clk clock_middle 0 0 nmos_rvt nfin=12 l=20n\n"
+        }
+        default {error "no bench clock '$clock'"}
+    }
+    append text "Cclk clk 0 1f\n"
+    return $text
 }
 
 # A logic input: a step at a given time, buffered so that it reaches the block with a real edge.
@@ -39,15 +51,15 @@ proc deck::logic_level {name level} {
 }
 
 # The top level with some blocks swapped for stand-ins: models maps a block to the subcircuit and
-# parameters that take its place.
-proc deck::top {root name models} {
+# parameters that take its place. ports are inner nets brought out as ports after the top's own.
+proc deck::top {root name models {ports {}}} {
     set handle [open [file join $root circuits dll.sp]]
     set text [string map {"\n+" " "} [read $handle]]
     close $handle
     set lines {}
     foreach line [split $text \n] {
         if {[regexp {^\.subckt dll } $line]} {
-            set line [regsub {^\.subckt dll } $line ".subckt $name "]
+            set line [string trimright "[regsub {^\.subckt dll } $line ".subckt $name "] [join $ports]"]
         } elseif {[regexp {^\.ends} $line]} {
             set line ".ends $name"
         }
@@ -111,16 +123,18 @@ proc deck::selector_td {header netlist setup} {
     return $text
 }
 
-# The closed loop: standby with vctl preset, exit on a fall of clk, then the loop runs alone.
+# The closed loop: standby with vctl preset, exit on a fall of clk, then the loop runs alone. With hold set,
+# vctl is instead held at that level by a source, Vhold, from the start, and the loop stays open.
 proc deck::loop {title header netlist root setup} {
     dict with setup {}
+    set held [dict exists $setup hold]
     set text "* $title\n.include \"$header\"\n.include \"$netlist\"\n"
     foreach file $extra_files {append text ".include \"$file\"\n"}
-    append text [top $root $top $models]\n
+    append text [top $root $top $models [expr {$held ? "vctl" : ""}]]\n
     append text ".param period=$period\n"
-    append text [bench_parts]
+    append text [bench_parts [expr {[dict exists $setup clock] ? [dict get $setup clock] : "bench"}]]
     append text "Vdll vdd_dll 0 {vdd}\nCstrobe strobe 0 10f\n"
-    append text "Xdll vdd_dll 0 clk sel reset bias_enable pump_enable preset search band1 band0 trim3 trim2 trim1 trim0\n+ strobe clk4 early above below $top\n"
+    append text "Xdll vdd_dll 0 clk sel reset bias_enable pump_enable preset search band1 band0 trim3 trim2 trim1 trim0\n+ strobe clk4 early above below[expr {$held ? " vctl" : ""}] $top\n"
     append text [logic_step reset 1 0 $release]
     append text [logic_step pump_enable 0 1 $exit]
     append text [logic_level bias_enable 1]
@@ -133,12 +147,26 @@ proc deck::loop {title header netlist root setup} {
     append text [logic_level trim1 [expr {($trim >> 1) & 1}]]
     append text [logic_level trim0 [expr {$trim & 1}]]
     append text [modulator $root $code $release]
-    append text ".ic v(xdll.vctl)=$vctl_start $initial\n"
+    # With the kit-sized clock buffer the operating point at ff was found only with clk held at its start level.
+    set clock_start [expr {[dict exists $setup clock] && [dict get $setup clock] eq "kit_buffer" ? "v(clk)=0" : ""}]
+    # The held source's charge is integrated by the simulator itself, in 1 pF. A sum of its sampled current
+    # misses the steps that ngspice takes by backward Euler at source corners, by attocoulombs a cycle beside
+    # the line's coupling of hundreds.
+    if {$held} {
+        append text "Vhold vctl 0 $hold\nFcharge 0 held_charge Vhold 1\nCcharge held_charge 0 1p\n"
+        if {"$initial$clock_start" ne ""} {append text ".ic $clock_start $initial\n"}
+    } else {
+        append text ".ic v(xdll.vctl)=$vctl_start $clock_start $initial\n"
+    }
     append text ".option rshunt=1e9 $options\n.tran $step $stop 0 $step\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nrun\n"
     append text "meas tran supply_current avg i(Vdll) from=$exit to=$stop\n"
     append text "print supply_current\n"
-    append text "wrdata edges.txt v(clk) v(strobe) v(xdll.xselector.clk_mux) v(xdll.xselector.clkd_mux) v(xdll.vctl) v(sel) v(xdll.up) v(xdll.dn) v(xdll.ref) v(xdll.fbk)\n"
+    if {$held} {
+        append text "wrdata edges.txt v(clk) v(strobe) v(xdll.xselector.clk_mux) v(xdll.xselector.clkd_mux) v(xdll.ref) v(xdll.fbk) v(held_charge)\n"
+    } else {
+        append text "wrdata edges.txt v(clk) v(strobe) v(xdll.xselector.clk_mux) v(xdll.xselector.clkd_mux) v(xdll.vctl) v(sel) v(xdll.up) v(xdll.dn) v(xdll.ref) v(xdll.fbk)\n"
+    }
     append text "quit\n.endc\n.end\n"
     return $text
 }

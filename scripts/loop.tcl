@@ -31,10 +31,13 @@ set period 500e-12
 set code 32
 set step [setting RATSTROBE_STEP 2.5e-12]
 set error_start 20e-12
-# The pair runs 60 ns after the exit, about a quarter of a time constant at the slowest corner, which is
-# what the settled point's fit needs (see doc/loop_bench.md).
-set pair_run [setting RATSTROBE_PAIR_RUN 60e-9]
+# The pair gives the decay, count, sign, duty and power, and runs 40 ns after the exit. The held runs give the
+# settled point from windows that start 2 ns after the exit. In development runs of 200 to 400 ns at tt and ss
+# their reading moved by at most 0.2 ps after the first 40 ns (doc/notes/loop-calibrated-band.md).
+set pair_run [setting RATSTROBE_PAIR_RUN 40e-9]
 set pair_fit_from 2e-9
+set held_run [setting RATSTROBE_HELD_RUN 28e-9]
+set held_clocks {bench kit_buffer}
 set sweep_voltages {0.25 0.30 0.35 0.40 0.45 0.50}
 
 # stand-ins for development runs
@@ -158,58 +161,57 @@ proc line_current {run vctl} {
     return [measure::drawn_current [measure::read_table [file join $::folder $run line.txt]] i(vctl_p) $vctl $::period 2 1e9]
 }
 
-# TD from one run of the selector as the loop loads it, beside the band probe at the middle of the acceptance
-# window. TD is read from the clk mux input to the clkd mux input at the second and third clock rises, which
-# gave it within 0.01 ps of a run twice as long at tt. The strobe follows the clock by 32/64 of a nominal
-# 80 ps TD, as the locked loop places it.
+# TD from one run of the selector as the loop loads it, beside the band search's points. TD is read from the
+# clk mux input to the clkd mux input at the second and third clock rises, which gave it within 0.01 ps of a run
+# twice as long at tt. The strobe follows the clock by 32/64 of a nominal 80 ps TD, as the locked loop places it.
 set started [clock seconds]
 set td_setup [dict create period $period step $sweep_step stop [expr {2 * $period + 200e-12}] \
     strobe_delay [expr {$code / 64.0 * 80e-12}] models $models extra_files $extra_files]
 runs::submit td [deck::selector_td $header $netlist [dict replace $td_setup stepping source]] 0 \
     [deck::selector_td $header $netlist $td_setup]
 lappend line_runs td
-set middle [expr {($vlow_in + $vhigh_in) / 2}]
-foreach band {0 1 2 3} {submit_point probe_$band $middle $band}
-runs::await [concat td [lmap band {0 1 2 3} {string cat probe_$band}]]
+
+# Band search as calibration makes it: from the fastest band, the first band whose sweep places code 0 at or
+# below vhigh_in and code 63 at or above vlow_in, so that neither comparator fires on the acceptance thresholds.
+# A code's place lies between two neighbouring points that both passed the clock. The line passes no 2 GHz clock
+# at vlow_in in band 0 at tt, so two more points 10 and 20 mV above it find code 63's place there.
+set band_voltages [lsort -real -unique [concat $sweep_voltages [lmap offset {0 0.010 0.020} {
+    format %.4f [expr {$vlow_in + $offset}]}] [format %.4f $vhigh_in]]]
+runs::await td
 set td [blocks::td [measure::read_table [file join $folder td td.txt]] [expr {$vdd / 2}] [expr {$period / 2}]]
-set report {}
-foreach band {0 1 2 3} {
-    lassign [read_point probe_$band] probe_delay($band) text
-    lappend report "band $band $text"
-}
 set target [expr {$period + $code / 64.0 * $td}]
 set chosen_band ""
-foreach band {0 1 2 3} {
-    set delay $probe_delay($band)
-    if {$delay eq ""} continue
-    set distance [expr {abs(log($delay / $target))}]
-    if {$chosen_band eq "" || $distance < $nearest} {
-        set nearest $distance
-        set chosen_band $band
-    }
-}
-puts [format "band probe at %.3f V: %s" $middle [join $report {, }]]
-if {$chosen_band eq ""} {error "no band passes the clock at [format %.3f $middle] V"}
-
-set names {}
-foreach voltage $sweep_voltages index [lsearch -all $sweep_voltages *] {
-    submit_point sweep_$index $voltage $chosen_band
-    lappend names sweep_$index
-}
-runs::await $names
 foreach band {0 1 2 3} {
     set voltages($band) {}
     set delays($band) {}
 }
-set report {}
-foreach voltage $sweep_voltages index [lsearch -all $sweep_voltages *] {
-    lassign [read_point sweep_$index] delay text
-    lappend report [format "%.2f V %s" $voltage $text]
-    if {$delay eq ""} continue
-    lappend voltages($chosen_band) $voltage
-    lappend delays($chosen_band) $delay
+foreach band {0 1 2 3} {
+    set names {}
+    foreach voltage $band_voltages index [lsearch -all $band_voltages *] {
+        submit_point sweep_${band}_$index $voltage $band
+        lappend names sweep_${band}_$index
+    }
+    runs::await $names
+    set report {}
+    set points {}
+    foreach voltage $band_voltages index [lsearch -all $band_voltages *] {
+        lassign [read_point sweep_${band}_$index] delay text
+        lappend report [format "%.4f V %s" $voltage $text]
+        lappend points [list $voltage $delay]
+        if {$delay eq ""} continue
+        lappend voltages($band) $voltage
+        lappend delays($band) $delay
+    }
+    puts "line band $band: [join $report {, }]"
+    if {[measure::band_accepted $points $period [expr {$period + 63 / 64.0 * $td}] $vlow_in $vhigh_in]} {
+        set chosen_band $band
+        break
+    }
 }
-puts "line band $chosen_band: [join $report {, }]"
+if {$chosen_band eq ""} {
+    error "no band holds codes 0 and 63 at [format %.4f $vlow_in] to [format %.4f $vhigh_in] V"
+}
+puts "band search takes band $chosen_band"
 
 # Lock point inside the acceptance thresholds
 if {[llength $delays($chosen_band)] < 2 || $target > [lindex $delays($chosen_band) 0] || $target < [lindex $delays($chosen_band) end]} {
@@ -238,7 +240,7 @@ puts "line band $chosen_band beside the lock point: [join $report {, }]"
 set points [lsort -real -index 0 $points]
 set voltages($chosen_band) [lmap point $points {lindex $point 0}]
 set delays($chosen_band) [lmap point $points {lindex $point 1}]
-set table_voltages [lsort -real -unique [concat $sweep_voltages $fine_voltages]]
+set table_voltages [lsort -real -unique [concat $band_voltages $fine_voltages]]
 
 set vctl_lock [interpolate $delays($chosen_band) $voltages($chosen_band) $target]
 set below [interpolate $delays($chosen_band) $voltages($chosen_band) [expr {$target + 10e-12}]]
@@ -508,16 +510,25 @@ if {[setting RATSTROBE_STUDY ""] eq "hold"} {
     exit 0
 }
 
+# The held runs beside the pair: vctl held at the sweep's lock point, so that the loop stays open while the
+# pump's servo settles with the PFD's pulses, one on the bench clock and one on the kit-sized clock buffer.
 set started [clock seconds]
 set pipes {}
 foreach run {late early} preset [list $vctl_late $vctl_early] {
     set run_setup($run) [dict replace $setup vctl_start $preset]
-    lappend pipes [run_ngspice $run [deck::loop "ratstrobe loop pair, $run run" $header $netlist $root $run_setup($run)]]
 }
-foreach run {late early} pipe $pipes {
+foreach clock $held_clocks {
+    set run_setup(held_$clock) [dict replace $setup hold [format %.6g $vctl_lock] clock $clock \
+        stop [expr {$exit_time + $held_run}]]
+}
+set loop_runs [concat {late early} [lmap clock $held_clocks {string cat held_$clock}]]
+foreach run $loop_runs {
+    lappend pipes [run_ngspice $run [deck::loop "ratstrobe loop bench, $run run" $header $netlist $root $run_setup($run)]]
+}
+foreach run $loop_runs pipe $pipes {
     set log($run) [finish_loop_run $run "$run run" $run_setup($run) $pipe]
 }
-puts "loop pair took [expr {[clock seconds] - $started}] s"
+puts "loop pair and held runs took [expr {[clock seconds] - $started}] s"
 
 # figures of each run
 set td_samples {}
@@ -551,12 +562,12 @@ lassign [measure::pair_duty $duties(late) $duties(early)] duty_min duty_max
 set reset_delay [measure::mean $reset_pulses]
 set supply_current [ngspice::logged_value $log(late) supply_current]
 
-# decay and settled point from the pair
+# decay from the pair
 set pairs [lmap pair [measure::pair_errors $errors(late) $errors(early) $period] {
     if {[lindex $pair 0] < $exit_time + $pair_fit_from || [lindex $pair 0] > $stop} continue
     set pair
 }]
-lassign [measure::pair_fit $pairs $period] decay settled amount covered
+set decay [measure::pair_decay $pairs $period]
 
 # The model on the same step, with this pair's TD and reset delay
 write_model_table $model_table $run_td $reset_delay "the PFD's reset delay from the shorter pulse of each pair in the loop pair"
@@ -597,10 +608,39 @@ set path_offset [measure::mean $path_offsets]
 foreach part {0 1 feedback} {set path_part($part) [measure::mean $path_parts($part)]}
 lassign [measure::zero_charge $charge_windows] zero_offset zero_intercept zero_slope zero_residual
 set pfd_skew [measure::mean $pfd_skews]
-# The pair's fit and its charge windows part by up to 1.4 ps, since a node of the pump or bias still drifts
-# 60 ns after the exit (doc/notes/loop-settled-offset.md). The lock rows take the reading of larger magnitude.
 set zero_settled [expr {$path_offset + $zero_offset}]
-lassign [measure::worse_reading [list $settled $zero_settled]] lock_settled lock_reading
+
+# The held runs: over windows of 16 cycles from 2 ns after the exit, the strobe's error less the charge a cycle
+# into vctl over the pump's current in the lock pattern, the mean of the later half being the settled point.
+# A run whose later half lies more than 0.3 ps from its earlier half has not settled and gives no settled point,
+# and then neither do the lock rows.
+set held_drift_allowed 0.3e-12
+set held_charge_scale 1e-12
+set settled_clocks {}
+foreach clock $held_clocks {
+    set table [measure::read_table [file join $folder held_$clock edges.txt]]
+    set time [dict get $table time]
+    set windows [measure::held_windows \
+        [measure::crossings $time [dict get $table v(clk)] [expr {$vdd / 2}] rise] \
+        [measure::crossings $time [dict get $table v(strobe)] [expr {$vdd / 2}] rise] \
+        $time [lmap value [dict get $table v(held_charge)] {expr {$value * $held_charge_scale}}] $run_target $period 16 \
+        [expr {$exit_time + $pair_fit_from}] [dict get $run_setup(held_$clock) stop]]
+    foreach window $windows {
+        puts [format "held window, $clock clock: %.1f ns, error %.3f ps, %.3f aC a cycle" \
+            {*}[lmap value $window scale {1e9 1e12 1e18} {expr {$value * $scale}}]]
+    }
+    lassign [measure::held_settled $windows [dict get $charges pair current]] held_settled($clock) held_drift($clock)
+    if {abs($held_drift($clock)) > $held_drift_allowed} {
+        puts [format "held run on the %s clock: its later half lies %.3f ps from its earlier half, so it gives no settled point" \
+            $clock [expr {$held_drift($clock) * 1e12}]]
+    } else {
+        lappend settled_clocks $clock
+    }
+}
+set lock_read [expr {[llength $settled_clocks] == [llength $held_clocks]}]
+if {$lock_read} {
+    lassign [measure::worse_reading [lmap clock $held_clocks {set held_settled($clock)}]] lock_settled lock_reading
+}
 set phase_deviations [lmap phase {0 1 2 3} {measure::mean [lmap run $phase_deviations {lindex $run $phase}]}]
 set clock_kick [expr {[tcl::mathfunc::max {*}$phase_deviations] - [tcl::mathfunc::min {*}$phase_deviations]}]
 
@@ -629,6 +669,7 @@ set model_offset_least [expr {[ngspice::logged_value $offset_output(least) offse
 set described "every block on transistors"
 if {[llength [dict keys $models]] > 0} {set described "stand-ins for [join [dict keys $models] {, }], every other block on transistors"}
 puts "loop pair: $described, [format %.0f [expr {$pair_run * 1e9}]] ns after the exit from [format %.0f [expr {$error_start * 1e12}]] ps either side of the sweep's lock point, fitted from [format %.0f [expr {$pair_fit_from * 1e9}]] ns after the exit"
+puts "held runs: $described, vctl held at the sweep's lock point for [format %.0f [expr {$held_run * 1e9}]] ns after the exit, on the [join $held_clocks { and }] clocks"
 puts [format "td_ps = %.3f" [expr {$run_td * 1e12}]]
 puts [format "band = %d" $chosen_band]
 puts [format "trim = %d" $trim]
@@ -649,12 +690,21 @@ puts [format "correction_sign = %d" $sign]
 puts [format "duty_min_pct = %.3f" $duty_min]
 puts [format "duty_max_pct = %.3f" $duty_max]
 puts [format "power_mw = %.4f" [expr {-$supply_current * $vdd * 1e3}]]
-puts [format "settle_fit_amount_ps = %.3f" [expr {$amount * 1e12}]]
-puts [format "settle_time_constants = %.3f" $covered]
-puts [format "settle_fit_error_ps = %.3f" [expr {$settled * 1e12}]]
-puts "settled point for the lock rows from [lindex {{the pair's fit} {the pair's charge windows}} $lock_reading]"
-puts [format "settle_signed_error_ps = %.3f" [expr {$lock_settled * 1e12}]]
-puts [format "settle_error_ps = %.3f" [expr {abs($lock_settled) * 1e12}]]
+foreach clock $held_clocks {
+    puts [format "held_${clock}_drift_ps = %.3f" [expr {$held_drift($clock) * 1e12}]]
+    if {$clock ni $settled_clocks} continue
+    puts [format "held_${clock}_signed_error_ps = %.3f" [expr {$held_settled($clock) * 1e12}]]
+}
+if {"kit_buffer" in $settled_clocks} {
+    puts [format "held_kit_buffer_error_ps = %.3f" [expr {abs($held_settled(kit_buffer)) * 1e12}]]
+}
+if {$lock_read} {
+    puts "settled point for the lock rows from the held run on the [lindex $held_clocks $lock_reading] clock"
+    puts [format "settle_signed_error_ps = %.3f" [expr {$lock_settled * 1e12}]]
+    puts [format "settle_error_ps = %.3f" [expr {abs($lock_settled) * 1e12}]]
+} else {
+    puts "no settled point for the lock rows: a held run did not settle"
+}
 dict for {name setting} $charge_settings {
     set terms [dict get $charges $name]
     set prefix [expr {$name eq "pair" ? "pump" : "least_pump"}]
@@ -685,5 +735,7 @@ foreach part {injection leakage ratio path loop} {
     puts [format "model_offset_${part}_ps = %.4f" [ngspice::logged_value $offset_output(pair) offset_${part}_ps]]
 }
 puts [format "model_offset_ps = %.4f" [expr {$model_offset * 1e12}]]
-puts [format "model_offset_difference_ps = %.4f" [expr {abs($model_offset - $lock_settled) * 1e12}]]
+if {$lock_read} {
+    puts [format "model_offset_difference_ps = %.4f" [expr {abs($model_offset - $lock_settled) * 1e12}]]
+}
 puts [format "model_offset_least_ps = %.4f" [expr {$model_offset_least * 1e12}]]

@@ -185,18 +185,11 @@ proc measure::pair_errors {late early period} {
     return $pairs
 }
 
-# Decay a cycle from the half-difference of a pair, and the settled point from a least-squares fit of
-# mean = settled + amount * exp(-rate * (t - t0)) at the half-difference's own rate. Returns
-# {decay settled amount time_constants}. The mean starts where the line sweep put the lock point and moves
-# towards the loop's own settled point at the loop's rate, so over a short run the settled point is an
-# extrapolation whose leverage grows as one over the time constants covered. A pair that covers under a
-# fifth of one fails.
-proc measure::pair_fit {pairs period} {
+# Decay a cycle from the half-difference of a pair, {time half_difference mean} for each paired edge.
+proc measure::pair_decay {pairs period} {
     if {![string is double -strict $period] || $period <= 0} {error "the period '$period' is not a positive number"}
     if {[llength $pairs] < 8} {error "too few paired edges to fit"}
-    set times {}
     set halves {}
-    set means {}
     foreach pair $pairs {
         lassign $pair time half mean
         if {[llength $pair] != 3 || ![string is double -strict $time] || ![string is double -strict $half]
@@ -204,20 +197,11 @@ proc measure::pair_fit {pairs period} {
             error "garbled pair '$pair'"
         }
         if {$half <= 0} {error "the late run is not behind the early run at [format %.4g $time] s"}
-        lappend times $time
         lappend halves [list $time $half]
-        lappend means $mean
     }
-    set start [lindex $times 0]
-    set span [expr {[lindex $times end] - $start}]
-    if {$span <= 0} {error "edges do not advance in time"}
     set decay [decay_per_cycle $halves $period]
     if {$decay <= 0 || $decay >= 1} {error "the half-difference does not decay ([format %.4g $decay] a cycle)"}
-    set rate [expr {-log(1.0 - $decay) / $period}]
-    set covered [expr {$rate * $span}]
-    if {$covered < 0.2} {error "the pair covers [format %.3f $covered] time constants, under a fifth"}
-    lassign [settled_solve $times $means $start $rate] settled amount
-    return [list $decay $settled $amount $covered]
+    return $decay
 }
 
 # Figures of a pair taken at its worse run: count errors add, the sign is the lesser, the duty spans both.
@@ -243,29 +227,6 @@ proc measure::pair_duty {first second} {
         }
     }
     return [list [expr {min([lindex $first 0], [lindex $second 0])}] [expr {max([lindex $first 1], [lindex $second 1])}]]
-}
-
-# Linear least squares for settled and amount at one rate; returns {settled amount squared_residual}.
-proc measure::settled_solve {times values start rate} {
-    set n 0.0; set sx 0.0; set sxx 0.0; set sy 0.0; set sxy 0.0
-    foreach time $times value $values {
-        set x [expr {exp(-$rate * ($time - $start))}]
-        set n [expr {$n + 1.0}]
-        set sx [expr {$sx + $x}]
-        set sxx [expr {$sxx + $x * $x}]
-        set sy [expr {$sy + $value}]
-        set sxy [expr {$sxy + $x * $value}]
-    }
-    set determinant [expr {$n * $sxx - $sx * $sx}]
-    if {abs($determinant) < 1e-12 * $n * $sxx} {return [list 0.0 0.0 Inf]}
-    set amount [expr {($n * $sxy - $sx * $sy) / $determinant}]
-    set settled [expr {($sy - $amount * $sx) / $n}]
-    set residual 0.0
-    foreach time $times value $values {
-        set misfit [expr {$value - $settled - $amount * exp(-$rate * ($time - $start))}]
-        set residual [expr {$residual + $misfit * $misfit}]
-    }
-    return [list $settled $amount $residual]
 }
 
 # Width of the shorter pulse of each up and down pair, which in lock is the PFD's reset delay. Each up pulse
@@ -480,6 +441,72 @@ proc measure::zero_charge {windows} {
         set residual [expr {$residual + ($y - $intercept - $slope * $x) ** 2}]
     }
     return [list [expr {-$intercept / $slope}] $intercept $slope [expr {sqrt($residual / $n)}]]
+}
+
+# vctl at which a swept band's delay equals a target, between two neighbouring points that both passed the clock,
+# or empty where none does. Points are {vctl delay} in rising vctl, with an empty delay where the line passed no
+# clock. The line speeds up as vctl rises.
+proc measure::lock_level {points target} {
+    foreach first [lrange $points 0 end-1] second [lrange $points 1 end] {
+        lassign $first v0 d0
+        lassign $second v1 d1
+        foreach value [list $v0 $v1] {if {![string is double -strict $value]} {error "garbled point '$first' or '$second'"}}
+        if {$v1 <= $v0} {error "points do not rise in vctl at $v1 V"}
+        if {$d0 eq "" || $d1 eq ""} continue
+        foreach value [list $d0 $d1] {if {![string is double -strict $value]} {error "garbled delay '$value'"}}
+        if {$d0 >= $target && $target >= $d1 && $d0 > $d1} {
+            return [expr {$v0 + ($d0 - $target) * ($v1 - $v0) / ($d0 - $d1)}]
+        }
+    }
+    return ""
+}
+
+# Whether a swept band holds codes 0 and 63 with neither comparator firing on the acceptance thresholds: code 0's
+# place at or below high, and code 63's at or above low.
+proc measure::band_accepted {points fast_target slow_target low high} {
+    if {$fast_target >= $slow_target} {error "code 0's place is not before code 63's"}
+    if {$low >= $high} {error "the lower threshold is not below the upper one"}
+    set fast [lock_level $points $fast_target]
+    set slow [lock_level $points $slow_target]
+    if {$fast eq "" || $slow eq ""} {return 0}
+    return [expr {$fast <= $high && $slow >= $low}]
+}
+
+# Windows of a run with vctl held by a source: from one clock edge to the edge a window later, over whole
+# modulator patterns, the charge a cycle into the held vctl, from the simulator's own running integral of the
+# source's current (positive into vctl), and the mean placement error of the strobe edges. Returns
+# {start error charge} for each window that ends before to.
+proc measure::held_windows {clock strobe times charge target period cycles from to} {
+    set clock [within $clock $from $to]
+    set errors [placement_errors $clock $strobe $target]
+    set windows {}
+    for {set first 0} {$first + $cycles < [llength $clock]} {incr first $cycles} {
+        set start [expr {[lindex $clock $first] - $period / 5.0}]
+        set end [expr {$start + $cycles * $period}]
+        set window_errors [errors_between $errors [expr {$start + $target}] [expr {$end + $target - 1e-15}]]
+        if {[llength $window_errors] != $cycles} {error "[llength $window_errors] strobe edges in a window of $cycles cycles from [format %.4g $start] s"}
+        set moved [expr {[blocks::value_at $times $charge $end] - [blocks::value_at $times $charge $start]}]
+        lappend windows [list $start [mean $window_errors] [expr {$moved / $cycles}]]
+    }
+    if {[llength $windows] < 2} {error "fewer than two whole windows of $cycles cycles between [format %.4g $from] and [format %.4g $to] s"}
+    return $windows
+}
+
+# The settled point from held windows and the pump's current: each window's error less its charge over the
+# current, where the charge would be zero. Returns {settled drift}, the mean over the later half of the windows
+# and that less the mean over the earlier half.
+proc measure::held_settled {windows current} {
+    if {![string is double -strict $current] || $current <= 0} {error "the pump's current '$current' is not positive"}
+    if {[llength $windows] < 2} {error "fewer than two windows"}
+    set zeros {}
+    foreach window $windows {
+        lassign $window - error charge
+        if {![string is double -strict $error] || ![string is double -strict $charge]} {error "garbled window '$window'"}
+        lappend zeros [expr {$error - $charge / $current}]
+    }
+    set half [expr {[llength $zeros] / 2}]
+    set later [mean [lrange $zeros end-[expr {$half - 1}] end]]
+    return [list $later [expr {$later - [mean [lrange $zeros 0 $half-1]]}]]
 }
 
 # The settled point of the larger magnitude among its readings, signed. Returns {value index}.

@@ -136,44 +136,28 @@ proc pair_runs {settled amount half decay stop {ripple 0.0}} {
     }
     return [list $late $early]
 }
-proc pair_fit_of {late early} {
-    measure::pair_fit [measure::pair_errors $late $early 500e-12] 500e-12
+proc pair_decay_of {late early} {
+    measure::pair_decay [measure::pair_errors $late $early 500e-12] 500e-12
 }
-test pair-known {a pair 20 ps either side of a point 1.7 ps late gives its decay and settled point} {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
-    lassign [pair_fit_of $late $early] decay settled amount
-    list [close_to $decay 0.0027 1e-6] [close_to $settled 1.7e-12 0.01e-12] [close_to $amount -1.7e-12 0.01e-12]
-} {1 1 1}
-test pair-twice {twice the decay reads twice, and the settled point is fitted at the pair's own rate} {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0054 60e-9] late early
-    lassign [pair_fit_of $late $early] decay settled
-    list [close_to $decay 0.0054 2e-6] [close_to $settled 1.7e-12 0.01e-12]
-} {1 1}
-test pair-early-point {a settled point below zero keeps its sign} {
-    lassign [pair_runs -1.2e-12 0.8e-12 20e-12 0.0027 60e-9] late early
-    lassign [pair_fit_of $late $early] decay settled amount
-    list [close_to $settled -1.2e-12 0.01e-12] [close_to $amount 0.8e-12 0.01e-12]
-} {1 1}
-test pair-ripple {a pattern ripple common to both runs leaves the decay and moves the settled point little} {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9 0.5e-12] late early
-    lassign [pair_fit_of $late $early] decay settled
-    list [close_to $decay 0.0027 1e-6] [close_to $settled 1.7e-12 0.05e-12]
-} {1 1}
-test pair-covered {the time constants covered are the pair's rate times its span} {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
-    close_to [lindex [pair_fit_of $late $early] 3] [expr {-log(1.0 - 0.0027) * 120}] 1e-6
+test pair-known {a pair 20 ps either side of a point 1.7 ps late gives its decay} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 40e-9] late early
+    close_to [pair_decay_of $late $early] 0.0027 1e-6
+} 1
+test pair-twice {twice the decay reads twice} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0054 40e-9] late early
+    close_to [pair_decay_of $late $early] 0.0054 2e-6
+} 1
+test pair-ripple {a pattern ripple common to both runs leaves the decay} {
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 40e-9 0.5e-12] late early
+    close_to [pair_decay_of $late $early] 0.0027 1e-6
 } 1
 test pair-swapped {runs given the wrong way round fail} -body {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
-    pair_fit_of $early $late
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 40e-9] late early
+    pair_decay_of $early $late
 } -returnCodes error -match glob -result {the late run is not behind the early run*}
-test pair-short {a pair under a fifth of a time constant fails} -body {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 30e-9] late early
-    pair_fit_of $late $early
-} -returnCodes error -match glob -result {the pair covers 0.16* time constants, under a fifth}
 test pair-growing {a half-difference that grows fails} -body {
-    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 -0.0027 60e-9] late early
-    pair_fit_of $late $early
+    lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 -0.0027 40e-9] late early
+    pair_decay_of $late $early
 } -returnCodes error -match glob -result {the half-difference does not decay*}
 test pair-missing-edge {an edge missing from one run leaves only its own clock edge unpaired} {
     lassign [pair_runs 1.7e-12 -1.7e-12 20e-12 0.0027 60e-9] late early
@@ -189,7 +173,7 @@ test pair-garbled {a garbled edge fails} -body {
     measure::pair_errors [lreplace $late 3 3 {2.1e-9 oops}] $early 500e-12
 } -returnCodes error -result {garbled pair '2.1e-9 oops' in the late run}
 test pair-few {too few paired edges fail} -body {
-    measure::pair_fit {{0 1e-11 1e-12} {5e-10 1e-11 1e-12}} 500e-12
+    measure::pair_decay {{0 1e-11 1e-12} {5e-10 1e-11 1e-12}} 500e-12
 } -returnCodes error -result {too few paired edges to fit}
 test pair-count-both-orders {count errors of both runs add, whichever run has them} {
     list [measure::pair_count 0 2] [measure::pair_count 2 0] [measure::pair_count 1 1] [measure::pair_count 0 0]
@@ -477,6 +461,85 @@ test worse-reading-both-orders {the reading of larger magnitude is kept with its
 test worse-reading-garbled {an empty list or a word in place of a reading fails} -body {
     list [catch {measure::worse_reading {}} message] $message [catch {measure::worse_reading {0.1e-12 oops}} message] $message
 } -result {1 {no reading of the settled point} 1 {garbled reading 'oops'}}
+
+# band search
+proc band_points {slope} {
+    # delay = 700 ps - slope * (vctl - 0.25 V), the slow end passing no clock at 0.25 V
+    set points {}
+    foreach voltage {0.25 0.27 0.30 0.35 0.40 0.45 0.48 0.50} {
+        lappend points [list $voltage [expr {$voltage == 0.25 ? "" : 700e-12 - $slope * ($voltage - 0.25)}]]
+    }
+    return $points
+}
+test lock-level-known {a straight line of 1 ns/V puts 640 ps at 0.31 V and skips a point that passed no clock} {
+    list [close_to [measure::lock_level [band_points 1e-9] 640e-12] 0.31 1e-9] \
+        [measure::lock_level [band_points 1e-9] 690e-12] [measure::lock_level [band_points 1e-9] 400e-12]
+} {1 {} {}}
+test lock-level-twice {twice the gain puts the same delay half as far from the slow end} {
+    close_to [measure::lock_level [band_points 2e-9] 640e-12] 0.28 1e-9
+} 1
+test lock-level-garbled {points that fall in vctl or carry a word fail} -body {
+    list [catch {measure::lock_level {{0.30 6e-10} {0.25 7e-10}} 6.5e-10} message] $message \
+        [catch {measure::lock_level {{0.25 oops} {0.30 6e-10}} 6.5e-10} message] $message
+} -result {1 {points do not rise in vctl at 0.25 V} 1 {garbled delay 'oops'}}
+test band-accepted-known {code 0 at or below the upper threshold and code 63 at or above the lower one, and not otherwise} {
+    set points [band_points 1e-9]
+    # codes 0 and 63 at 0.45 and 0.29 V
+    list [measure::band_accepted $points 500e-12 660e-12 0.27 0.48] \
+        [measure::band_accepted $points 500e-12 660e-12 0.30 0.48] \
+        [measure::band_accepted $points 500e-12 660e-12 0.27 0.44] \
+        [measure::band_accepted $points 500e-12 690e-12 0.27 0.48]
+} {1 0 0 0}
+test band-accepted-swapped {targets or thresholds given the wrong way round fail} -body {
+    list [catch {measure::band_accepted [band_points 1e-9] 660e-12 500e-12 0.27 0.48} message] $message \
+        [catch {measure::band_accepted [band_points 1e-9] 500e-12 660e-12 0.48 0.27} message] $message
+} -result {1 {code 0's place is not before code 63's} 1 {the lower threshold is not below the upper one}}
+
+# held runs
+proc held_run {settled error_start drift current} {
+    # strobe edges 540 ps after each clock edge plus an error that moves from error_start by drift over the run,
+    # and the running charge of a held source that takes current * (error - settled) a cycle
+    set period 500e-12
+    set clock {}
+    set strobe {}
+    set times {}
+    set charges {}
+    set total 0.0
+    for {set k 0} {$k < 80} {incr k} {
+        set edge [expr {$k * $period}]
+        set error [expr {$error_start + $drift * $k / 80.0}]
+        lappend clock $edge
+        lappend strobe [expr {$edge + 540e-12 + $error}]
+        # the charge of cycle k, from 100 ps before its clock edge, arrives in one step at the edge
+        lappend times [expr {$edge - 1e-12}] $edge
+        lappend charges $total [set total [expr {$total + $current * ($error - $settled)}]]
+    }
+    return [list $clock $strobe $times $charges]
+}
+test held-known {windows of a run 2 ps early whose zero lies at -0.4 ps give it, whatever the error's drift} {
+    lassign [held_run -0.4e-12 -2e-12 0.8e-12 6e-6] clock strobe times currents
+    set windows [measure::held_windows $clock $strobe $times $currents 540e-12 500e-12 16 1e-9 40e-9]
+    lassign [measure::held_settled $windows 6e-6] settled drift
+    list [llength $windows] [close_to [lindex $windows 0 1] -1.92e-12 0.02e-12] [close_to $settled -0.4e-12 0.01e-12] \
+        [close_to $drift 0.0 0.01e-12]
+} {4 1 1 1}
+test held-twice-current {twice the current in the run and the reading keeps the zero, half of it moves the reading} {
+    lassign [held_run 0.3e-12 2e-12 0 12e-6] clock strobe times currents
+    set windows [measure::held_windows $clock $strobe $times $currents 540e-12 500e-12 16 1e-9 40e-9]
+    list [close_to [lindex [measure::held_settled $windows 12e-6] 0] 0.3e-12 0.01e-12] \
+        [close_to [lindex [measure::held_settled $windows 6e-6] 0] -1.4e-12 0.01e-12]
+} {1 1}
+test held-drift-both-orders {a zero that moves reads as drift with its sign, later half less earlier half} {
+    set rising {{0 -1e-12 0} {8e-9 -1e-12 0} {16e-9 -0.5e-12 0} {24e-9 -0.5e-12 0}}
+    set falling {{0 -0.5e-12 0} {8e-9 -0.5e-12 0} {16e-9 -1e-12 0} {24e-9 -1e-12 0}}
+    list [measure::held_settled $rising 6e-6] [measure::held_settled $falling 6e-6]
+} {{-5e-13 5e-13} {-1e-12 -5e-13}}
+test held-garbled {a missing strobe edge, a garbled window or no current fails} -body {
+    lassign [held_run 0 0 0 6e-6] clock strobe times currents
+    list [catch {measure::held_windows $clock [lreplace $strobe 20 20] $times $currents 540e-12 500e-12 16 1e-9 40e-9} message] $message \
+        [catch {measure::held_settled {{0 oops 0} {1 0 0}} 6e-6} message] $message \
+        [catch {measure::held_settled {{0 0 0} {1 0 0}} 0} message] $message
+} -match glob -result {1 {15 strobe edges in a window of 16 cycles from*} 1 {garbled window '0 oops 0'} 1 {the pump's current '0' is not positive}}
 
 # tables
 set folder [makeDirectory measure_tables]

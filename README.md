@@ -135,7 +135,7 @@ specification not yet met and every part not yet built.
 | `timing` | `scripts/timing.tcl` | TD, the select window at 2.4 GHz and the divider ratio at 1.6 and 2.4 GHz, each block loaded by its next stage |
 | `blocks` | `scripts/blocks.tcl` (`doc/blocks_bench.md`) | TD again for the model, the pump by band and trim, the bias, the line's span, band overlap and gain at 1.6 to 2.4 GHz, the comparators' offsets and the pump's ratio over 20 seeds, duty and supply at lock points, bias start-up, noise at ss, and the model's table and figures |
 | `mismatch` | `scripts/mismatch_bench.tcl` (`doc/mismatch_bench.md`) | the static phase error of the PFD and pump over 20 seeds, the comparators' offsets, and the strobe's duty over 20 seeds of the line and buffer |
-| `loop` | `scripts/loop.tcl` (`doc/loop_bench.md`) | a pair of all-transistor runs from 20 ps either side of lock at the trim calibration picks: the settled point, count, sign, duty, power, and the model against the pair's decay |
+| `loop` | `scripts/loop.tcl` (`doc/loop_bench.md`) | the band and trim that calibration takes at 2 GHz, a pair of all-transistor runs from 20 ps either side of lock (count, sign, duty, power, and the model against the pair's decay), and two runs with vctl held, on the bench clock and on a clock buffer of the kit's BUFx4 sizes, for the settled point |
 | `logic` | `tests/logic/run.sh` (`doc/logic.md`) | the logic's cocotb bench around the model, and the four-state reset test |
 | `flow` | `flow/flow.tcl` (`doc/flow.md`) | the logic through the stock OpenROAD flow, with slack at the slow and fast corners, routing violations and power |
 
