@@ -31,10 +31,10 @@ set period 500e-12
 set code 32
 set step [setting RATSTROBE_STEP 2.5e-12]
 set error_start 20e-12
-# The pair gives the decay, count, sign, duty and power, and runs 32 ns after the exit. The held runs give the
+# The pair gives the decay, count, sign, duty and power, and runs 24 ns after the exit. The held runs give the
 # settled point from two windows that start 2 ns after the exit. In development runs of 200 to 400 ns at tt and
 # ss their reading moved by at most 0.2 ps after the first 40 ns (doc/notes/loop-calibrated-band.md).
-set pair_run [setting RATSTROBE_PAIR_RUN 32e-9]
+set pair_run [setting RATSTROBE_PAIR_RUN 24e-9]
 set pair_fit_from 2e-9
 set held_run [setting RATSTROBE_HELD_RUN 20e-9]
 set held_clocks {bench kit_buffer}

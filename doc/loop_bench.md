@@ -45,12 +45,12 @@ transistors and the modulator in Icarus through d_cosim. signoff runs it as the 
 5. **Loop pair and held runs.** Four runs of the whole loop at code 32, two at a time. Each starts in standby
    (pump switches open), the PFD, selector and modulator run from 1 ns, and the pump switches close on a fall of
    clk at 4.27 ns. In the pair, vctl is preset so that the strobe sits 20 ps late (the late run) or 20 ps early
-   (the early run) of the lock point that the sweep predicts, and the loop then runs alone for 32 ns. In the two
+   (the early run) of the lock point that the sweep predicts, and the loop then runs alone for 24 ns. In the two
    held runs a source holds vctl at that lock point for 20 ns after the exit, one on the bench clock and one on
    a clock buffer of the kit's BUFx4 sizes (25 ps edges, two fins and then twelve), whose stiffer edge at the clk
    port tests the placement's dependence on the clock's edge.
 6. **Model comparison.** The table is written again with TD and the PFD's reset delay from the pair, and the
-   model runs a 20 ps step at code 32 in the chosen band and trim for the same 64 cycles. Its decay is compared
+   model runs a 20 ps step at code 32 in the chosen band and trim for the same 48 cycles. Its decay is compared
    with the pair's. Leakage, comparator offsets, injection, the selector's shifts and noise go in as zero in
    this table, which moves the model's lock point but not its decay. Two more tables carry the pump's charge
    and vctl's leakage from step 4, one for each pump setting, and the model's `offset` command gives the loop's
@@ -159,7 +159,7 @@ setting's currents, charge and leakage, since the settled offset in time does no
 The pair's charge windows give another reading of the settled point. Over windows of 16 cycles the rise of vctl
 times the loop capacitance is the charge a cycle and the mean of fbk less ref the offset. A line through the
 windows of both runs crosses zero charge at `pair_zero_charge_offset_ps`, and `settle_zero_charge_ps` adds the
-path offset to it. It is read in the first 32 ns after the exit and gates nothing.
+path offset to it. It is read in the first 24 ns after the exit and gates nothing.
 
 A hold study runs in place of the pair with `RATSTROBE_STUDY=hold` and two start offsets in ps from the sweep's
 lock point in `RATSTROBE_HOLD_STARTS`, for `RATSTROBE_PAIR_RUN`. It prints each run's mean error over the first
