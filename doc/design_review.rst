@@ -325,8 +325,8 @@ added rows 30 to 34. No limit was eased. Rows still open name their line in ``si
      - The pump-servo fault stays on the INL row, the blocks bench is kept near 5 minutes a corner, and the
        budget is 100 CPU-minutes and 30 minutes on 8 cores with every fault rerun.
      - ``signoff run`` faults, three of four caught, the pump-servo fault open while the inl row fails
-       without it, and the times ``.ci/run`` prints: 86.7 CPU-minutes and 1114 s in its clean-clone run, with
-       the static phase error and the INL judged at the pump's least current.
+       without it, and the times ``.ci/run`` prints: 97.2 CPU-minutes and 1034 s in its clean-clone run, with
+       the lock rows judged in calibration's band from runs with vctl held.
    * - 34
      - The static-error budget still granted 1 ps of injection and 1.5 ps of systematic error, more than the
        0.5 ps nominal offset now budgeted, and its terms add to 5.6 ps, not 3.9.
