@@ -513,7 +513,6 @@ if {[setting RATSTROBE_STUDY ""] eq "hold"} {
 # The held runs beside the pair: vctl held at the sweep's lock point, so that the loop stays open while the
 # pump's servo settles with the PFD's pulses, one on the bench clock and one on the kit-sized clock buffer.
 set started [clock seconds]
-set pipes {}
 foreach run {late early} preset [list $vctl_late $vctl_early] {
     set run_setup($run) [dict replace $setup vctl_start $preset]
 }
